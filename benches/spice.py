@@ -1,0 +1,165 @@
+"""Running ngspice for the project's benches.
+
+Under `signoff` a command bench gets the corner's model header ($SIGNOFF_HEADER) and the
+cells' netlist ($SIGNOFF_NETLIST) and works in $SIGNOFF_DIR.  Outside it (a designer's own run)
+`setup()` writes a typical-corner header of the same model libraries and a netlist of the
+project's blocks, so a bench runs the same way from a shell.  Every failure raises: a bench
+that cannot simulate exits non-zero.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+BLOCKS = ["bias", "dac", "dco", "div", "c2c", "counter", "residue", "ta"]
+
+# Corner values when no signoff run sets them: the typical corner of the locked limits.
+_TT = {"CORNER": "tt", "PROCESS": "tt", "VDD": "1.2", "VCC": "2.5", "TEMP": "27",
+       "RES": "typ", "CAP": "typ", "HBT": "typ", "SEED": ""}
+
+
+class SimError(RuntimeError):
+    """A simulation that did not run to its end, or a figure that could not be measured."""
+
+
+def corner():
+    """The corner this run is at, as a dict of strings (name, process, vdd, vcc, temp...)."""
+    return {k.lower(): os.environ.get("SIGNOFF_" + k, v) for k, v in _TT.items()}
+
+
+def _own_header(path):
+    mos = {"tt": "mos_tt"}[corner()["process"]]
+    lines = ["* typical corner, written by benches/spice.py outside signoff",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib {mos}",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib {mos}",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerRES.lib res_typ",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerHBT.lib hbt_typ",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerDIO.lib dio_tt",
+             f".include {KIT}/libs.tech/ngspice/models/sg13g2_bondpad.lib",
+             ".temp 27", ".param vdd=1.2", ".param vcc=2.5"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def _own_netlist(path, cells):
+    text = ["* the project's blocks, written by benches/spice.py outside signoff"]
+    for c in cells:
+        f = ROOT / "blocks" / f"{c}.sp"
+        if not f.exists():
+            raise SimError(f"block {c} has no file {f}")
+        text.append(f.read_text())
+    path.write_text("\n".join(text) + "\n")
+
+
+def setup(name, cells=BLOCKS):
+    """Return (run folder, header path, netlist path) for this bench at this corner."""
+    if os.environ.get("SIGNOFF_DIR"):
+        run = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for p in (header, netlist):
+            if not p.exists():
+                raise SimError(f"signoff gave no file {p}")
+    else:
+        run = ROOT / "build" / "bench" / name / corner()["corner"]
+        run.mkdir(parents=True, exist_ok=True)
+        header, netlist = run / "header.spice", run / "cells.spice"
+        _own_header(header)
+        _own_netlist(netlist, cells)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", run / ".spiceinit")
+    return run, header, netlist
+
+
+_ERR = re.compile(r"^\s*(error|.*\berror\b:|.*fatal|.*failed|.*no convergence|.*singular matrix|"
+                  r".*timestep too small|.*measure.*failed|.*could not)", re.I)
+
+
+def run(deck, folder, log_name=None, timeout_s=None):
+    """Run `ngspice -b deck` in folder with one thread; return the log text.
+
+    Raises SimError on a non-zero exit or any error, failed measure or convergence line."""
+    folder = Path(folder).resolve()
+    deck = Path(deck).resolve()
+    log = folder / (log_name or deck.stem + ".log")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
+    with open(log, "w") as fh:
+        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=fh,
+                           stderr=subprocess.STDOUT, env=env, timeout=timeout_s)
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.splitlines() if _ERR.match(ln)
+           and "warning" not in ln.lower() and "no error" not in ln.lower()]
+    if p.returncode != 0 or bad:
+        raise SimError(f"ngspice failed on {deck} (exit {p.returncode}): "
+                       + ("; ".join(bad[:3]) or "see " + str(log)))
+    return text
+
+
+def read_raw(path):
+    """Read an ngspice raw file (binary or ASCII, real transient data) into {name: array}."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimError(f"no waveform file {path}")
+    data = path.read_bytes()
+    names, npts, nvars, binary, pos = [], None, None, None, 0
+    lines = iter(data.split(b"\n"))
+    for raw in lines:
+        pos += len(raw) + 1
+        ln = raw.decode("latin-1").strip()
+        low = ln.lower()
+        if low.startswith("no. variables:"):
+            nvars = int(ln.split(":")[1])
+        elif low.startswith("no. points:"):
+            npts = int(ln.split(":")[1])
+        elif low.startswith("flags:") and "complex" in low:
+            raise SimError(f"{path}: complex data is not read here")
+        elif low.startswith("variables:"):
+            if nvars is None:
+                raise SimError(f"{path}: garbled header")
+            for _ in range(nvars):
+                v = next(lines)
+                pos += len(v) + 1
+                parts = v.decode("latin-1").split()
+                names.append(parts[1].lower())
+        elif low.startswith("binary:"):
+            binary = True
+            break
+        elif low.startswith("values:"):
+            binary = False
+            break
+    if binary is None or not names or npts is None:
+        raise SimError(f"{path}: garbled or empty raw file")
+    if binary:
+        need = npts * nvars * 8
+        arr = np.frombuffer(data[pos:pos + need], dtype="<f8")
+        if arr.size != npts * nvars:
+            raise SimError(f"{path}: raw file cut short ({arr.size} of {npts * nvars} values)")
+        arr = arr.reshape(npts, nvars)
+    else:
+        tokens = data[pos:].split()
+        vals = []
+        i = 0
+        try:
+            while len(vals) < npts * nvars:
+                tok = tokens[i].decode()
+                i += 1
+                if len(vals) % nvars == 0:
+                    tok = tokens[i].decode()  # skip the point index
+                    i += 1
+                vals.append(float(tok))
+        except (IndexError, ValueError) as exc:
+            raise SimError(f"{path}: garbled ASCII data") from exc
+        arr = np.array(vals).reshape(npts, nvars)
+    return {n: arr[:, k].copy() for k, n in enumerate(names)}
+
+
+def figure(name, value):
+    """Print one figure as signoff reads it: `name = number`.  NaN or inf raises."""
+    if value is None or not np.isfinite(value):
+        raise SimError(f"figure {name} was not measured")
+    print(f"{name} = {value:.6g}", flush=True)
