@@ -100,6 +100,17 @@ def run(deck, folder, log_name=None, timeout_s=None):
     return text
 
 
+def _count(path, line):
+    """The whole number after the colon of a header line, or SimError."""
+    try:
+        n = int(line.split(":")[1])
+    except (IndexError, ValueError):
+        raise SimError(f"{path}: garbled header line {line!r}") from None
+    if n < 0:
+        raise SimError(f"{path}: garbled header line {line!r}")
+    return n
+
+
 def read_raw(path):
     """Read an ngspice raw file (binary or ASCII, real transient data) into {name: array}."""
     path = Path(path)
@@ -113,18 +124,20 @@ def read_raw(path):
         ln = raw.decode("latin-1").strip()
         low = ln.lower()
         if low.startswith("no. variables:"):
-            nvars = int(ln.split(":")[1])
+            nvars = _count(path, ln)
         elif low.startswith("no. points:"):
-            npts = int(ln.split(":")[1])
+            npts = _count(path, ln)
         elif low.startswith("flags:") and "complex" in low:
             raise SimError(f"{path}: complex data is not read here")
         elif low.startswith("variables:"):
             if nvars is None:
                 raise SimError(f"{path}: garbled header")
             for _ in range(nvars):
-                v = next(lines)
+                v = next(lines, b"")
                 pos += len(v) + 1
                 parts = v.decode("latin-1").split()
+                if len(parts) < 2 or parts[0] != str(len(names)):
+                    raise SimError(f"{path}: garbled or cut-short variable list")
                 names.append(parts[1].lower())
         elif low.startswith("binary:"):
             binary = True
@@ -136,6 +149,8 @@ def read_raw(path):
         raise SimError(f"{path}: garbled or empty raw file")
     if binary:
         need = npts * nvars * 8
+        if len(data) - pos < need:
+            raise SimError(f"{path}: raw file cut short ({len(data) - pos} of {need} bytes)")
         arr = np.frombuffer(data[pos:pos + need], dtype="<f8")
         if arr.size != npts * nvars:
             raise SimError(f"{path}: raw file cut short ({arr.size} of {npts * nvars} values)")

@@ -1,0 +1,54 @@
+# skaqpll: build, the typical closed loop, and the tests.
+#   make          the typical closed loop on transistors: prints its figures, writes docs/lock.png
+#   make test     everything CI runs (.ci/run): installs, builds, pytest, signoff run
+PYTHON ?= python3
+BUILD  := build
+
+.PHONY: all deps rtl sizing loop test check pytest rtl-test signoff behav-loop clean
+
+all: deps rtl loop
+
+# Python packages the benches, the model and the tests import.
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# The logic for d_cosim: one .vvp that the loop deck loads through ngspice's ivlng.
+rtl: $(BUILD)/rtl/logic_cosim.vvp
+
+$(BUILD)/rtl/logic_cosim.vvp: rtl/*.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ -s logic_cosim rtl/skaqpll_logic.sv rtl/logic_cosim.sv
+
+# Sizing tables (gm/ID, HBT fT and delay) at the typical corner, into build/sizing/tt.
+sizing:
+	$(PYTHON) sizing/mos.py
+	$(PYTHON) sizing/hbt.py
+
+# The typical closed loop on transistors, as the loop bench runs it, with its plot.
+loop: rtl
+	$(PYTHON) benches/loop.py --plot docs/lock.png
+
+# The loop closed on behavioural blocks (development; not part of sign-off).
+behav-loop: rtl
+	$(PYTHON) benches/loop.py --behav all --plot $(BUILD)/behav-lock.png
+
+test:
+	bash .ci/run
+
+check: rtl pytest rtl-test signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	$(MAKE) -f rtl/Makefile.inc rtl-test
+
+signoff:
+	@set -e; for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$cfg"; signoff run $$cfg; \
+	  echo "== signoff/pending"; cat signoff/pending; \
+	done
+
+clean:
+	rm -rf $(BUILD)
