@@ -19,9 +19,16 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 BLOCKS = ["bias", "dac", "dco", "div", "c2c", "counter", "residue", "ta"]
 
-# Corner values when no signoff run sets them: the typical corner of the locked limits.
-_TT = {"CORNER": "tt", "PROCESS": "tt", "VDD": "1.2", "VCC": "2.5", "TEMP": "27",
-       "RES": "typ", "CAP": "typ", "HBT": "typ", "SEED": ""}
+# Corner values when no signoff run sets them: the locked limits' corners, chosen by name with
+# SKAQPLL_CORNER (default tt), for a designer's own runs.
+_CORNERS = {
+    "tt": {"CORNER": "tt", "PROCESS": "tt", "VDD": "1.2", "VCC": "2.5", "TEMP": "27",
+           "RES": "typ", "CAP": "typ", "HBT": "typ", "SEED": ""},
+    "slow": {"CORNER": "slow", "PROCESS": "ss", "VDD": "1.14", "VCC": "2.375", "TEMP": "125",
+             "RES": "wcs", "CAP": "wcs", "HBT": "wcs", "SEED": ""},
+    "fast": {"CORNER": "fast", "PROCESS": "ff", "VDD": "1.26", "VCC": "2.625", "TEMP": "-40",
+             "RES": "bcs", "CAP": "bcs", "HBT": "bcs", "SEED": ""},
+}
 
 
 class SimError(RuntimeError):
@@ -30,20 +37,25 @@ class SimError(RuntimeError):
 
 def corner():
     """The corner this run is at, as a dict of strings (name, process, vdd, vcc, temp...)."""
-    return {k.lower(): os.environ.get("SIGNOFF_" + k, v) for k, v in _TT.items()}
+    base = _CORNERS.get(os.environ.get("SKAQPLL_CORNER", "tt"))
+    if base is None:
+        raise SimError(f"SKAQPLL_CORNER={os.environ['SKAQPLL_CORNER']} is not a corner of the "
+                       f"locked limits ({', '.join(_CORNERS)})")
+    return {k.lower(): os.environ.get("SIGNOFF_" + k, v) for k, v in base.items()}
 
 
 def _own_header(path):
-    mos = {"tt": "mos_tt"}[corner()["process"]]
-    lines = ["* typical corner, written by benches/spice.py outside signoff",
-             f".lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib {mos}",
-             f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib {mos}",
-             f".lib {KIT}/libs.tech/ngspice/models/cornerRES.lib res_typ",
-             f".lib {KIT}/libs.tech/ngspice/models/cornerCAP.lib cap_typ",
-             f".lib {KIT}/libs.tech/ngspice/models/cornerHBT.lib hbt_typ",
-             f".lib {KIT}/libs.tech/ngspice/models/cornerDIO.lib dio_tt",
+    c = corner()
+    dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[c["process"]]
+    lines = [f"* {c['corner']} corner, written by benches/spice.py outside signoff",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{c['process']}",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_{c['process']}",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerRES.lib res_{c['res']}",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerCAP.lib cap_{c['cap']}",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerHBT.lib hbt_{c['hbt']}",
+             f".lib {KIT}/libs.tech/ngspice/models/cornerDIO.lib {dio}",
              f".include {KIT}/libs.tech/ngspice/models/sg13g2_bondpad.lib",
-             ".temp 27", ".param vdd=1.2", ".param vcc=2.5"]
+             f".temp {c['temp']}", f".param vdd={c['vdd']}", f".param vcc={c['vcc']}"]
     path.write_text("\n".join(lines) + "\n")
 
 
