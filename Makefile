@@ -12,12 +12,10 @@ all: deps rtl loop
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# The logic for d_cosim: one .vvp that the loop deck loads through ngspice's ivlng.
-rtl: $(BUILD)/rtl/logic_cosim.vvp
+include rtl/Makefile.inc
 
-$(BUILD)/rtl/logic_cosim.vvp: rtl/*.sv
-	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ -s logic_cosim rtl/skaqpll_logic.sv rtl/logic_cosim.sv
+# The logic for d_cosim (the loop bench builds its own copy with its configuration built in).
+rtl: logic-vvp
 
 # Sizing tables (gm/ID, HBT fT and delay) at the typical corner, into build/sizing/tt.
 sizing:
@@ -40,8 +38,7 @@ check: rtl pytest rtl-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-rtl-test:
-	$(MAKE) -f rtl/Makefile.inc rtl-test
+rtl-test: logic-test logic-synth
 
 signoff:
 	@set -e; for cfg in signoff/*.toml; do \

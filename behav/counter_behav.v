@@ -1,0 +1,41 @@
+// counter (behavioural, for the first loop closure): the counter block's timing as the
+// architecture states it, with a 60 ps clock-to-Q on every register. One input vector and one
+// output vector, as d_cosim wants them.
+//   in  = {fcw[5:0], cmp, ref, ckc}
+//   out = {cnt_t[5:0], cnt_r[5:0], ovf, pre, ckt, ckr}   (cnt_* in Gray code)
+`timescale 1ps/1ps
+module counter_behav(input [8:0] in, output [15:0] out);
+  wire ckc = in[0];
+  wire ref_in = in[1];
+  wire cmp = in[2];
+  wire [5:0] fcw = in[8:3];
+  reg [5:0] cnt = 0;            // binary count of CKC edges
+  reg ckr = 0;                  // REF retimed on CKC
+  reg c1 = 0, c2 = 0;           // two-stage CMP retimer
+  reg ckt = 0, ovf_run = 0;     // CKT (crossing or time-out) and its time-out flag
+  reg [5:0] timer = 0;          // CKC edges since CKR's rise
+  reg [5:0] sr = 0, st = 0;     // Gray-tracking sample registers
+  reg [5:0] cnt_r = 0, cnt_t = 0;
+  reg ovf = 0;
+  wire [5:0] gray = cnt ^ (cnt >> 1);
+  wire [5:0] t_out = fcw[5:1] - 6'd4;  // time-out count
+  wire [5:0] t_rel = fcw[5:1] - 6'd3;  // precharge release count
+  always @(posedge ckc) begin
+    cnt <= #60 cnt + 6'd1;
+    ckr <= #60 ref_in;
+    c1 <= #60 cmp;
+    c2 <= #60 c1;
+    if (!ckr) sr <= #60 gray;                 // frozen while CKR is high
+    if (!ckt) st <= #60 gray;                 // frozen at CKT
+    if (ref_in && !ckr) timer <= #60 6'd1;    // restarts at every CKR rise
+    else timer <= #60 timer + 6'd1;
+    if (!ckt && (c1 && !c2)) ckt <= #60 1'b1;                       // crossing retimed
+    else if (!ckt && timer == t_out) begin ckt <= #60 1'b1; ovf_run <= #60 1'b1; end
+    else if (timer == t_rel) begin                                  // release count
+      ckt <= #60 1'b0; ovf_run <= #60 1'b0;
+      cnt_t <= #60 st; ovf <= #60 ovf_run;
+    end
+    if (!ref_in && ckr) cnt_r <= #60 sr;      // loads at CKR's fall
+  end
+  assign out = {cnt_t, cnt_r, ovf, ckt, ckt, ckr};  // pre is high from CKT to the release
+endmodule

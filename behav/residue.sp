@@ -1,0 +1,15 @@
+* residue (behavioural): REFd = REF delayed by 20 ps (the behavioural counter's 60 ps
+* clock-to-Q less a 40 ps pedestal); TIN = (CKR xor REFd) and REFd. Ports as blocks/residue.sp.
+.subckt residue ref ckr tin vdd vss
+Ain [ref ckr] [dref dckr] adc1
+Adly dref drefd buf20
+Ax [dckr drefd] dx xor1
+Aa [dx drefd] dtin and1
+Aout [dtin] [tin0] dac1
+Btin tin vss V = v(vdd)*v(tin0)
+.model adc1 adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12)
+.model buf20 d_buffer(rise_delay=19e-12 fall_delay=19e-12)
+.model xor1 d_xor(rise_delay=1e-12 fall_delay=1e-12)
+.model and1 d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model dac1 dac_bridge(out_low=0 out_high=1 t_rise=5e-12 t_fall=5e-12)
+.ends

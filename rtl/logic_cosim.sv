@@ -1,0 +1,72 @@
+// logic_cosim: skaqpll_logic packed for ngspice's d_cosim (simulation="ivlng", Icarus).
+// One input vector and one output vector: Verilator's vlnggen reorders separate ports, so the
+// same one-of-each layout serves both simulators. Index i of each vector is the i-th node in
+// the d_cosim instance's input or output list (d_cosim gives the list's first node to the
+// vector's leftmost bit, so the vectors are declared [0:N-1]). Buses go LSB first, as the
+// blocks' ports do.
+//
+//   din  [0]      ckr              dout [0:4]    band[0..4]
+//        [1]      rstn                  [5:14]   dac[0..9]
+//        [2:7]    cnt_r[0..5]           [15:30]  tr[0..15]
+//        [8:13]   cnt_t[0..5]           [31]     valid
+//        [14]     ovf
+//
+// ngspice 45's Icarus shim carries each vector port in one 32-bit word: a 33rd bit is lost
+// (seen in a d_cosim run with a 33-bit input, and a 57-bit input hung the run). So neither
+// vector may pass 32 bits, and the static configuration pins are parameters here, set when
+// the .vvp is built (iverilog -P logic_cosim.FCW=40 ...), and e_out stays inside (the Icarus
+// benches read it). The logic samples them at reset release as it would the pins.
+//
+// The timescale sets d_cosim's time step: one Icarus tick a picosecond.
+`timescale 1ps / 1ps
+`default_nettype none
+
+module logic_cosim #(
+  parameter int FCW  = 40,   // DCO cycles a reference cycle, 32..40
+  parameter int KP   = 9,    // proportional gain, DAC codes per LSB
+  parameter int KI   = 4,    // integral gain, 1/16 code per LSB a cycle
+  parameter int BAND = 16,   // band, 0..31
+  parameter int TRIM = 16,   // TA trim, ones in tr
+  parameter int DAC  = 512,  // integrator preset
+  parameter int F0   = 3     // fine code of a zero residue (the tdc bench's lowest code)
+) (
+  // Ascending on purpose: index i is the i-th node of the d_cosim list.
+  /* verilator lint_off ASCRANGE */
+  input  logic [0:14] din,
+  output logic [0:31] dout
+  /* verilator lint_on ASCRANGE */
+);
+
+  logic [5:0]  cnt_r, cnt_t;
+  logic [4:0]  band;
+  logic [9:0]  dac;
+  logic [15:0] tr;
+  logic        valid;
+
+  // The buses arrive LSB first: cnt_r[i] is din[2 + i].
+  always_comb
+    for (int i = 0; i < 6; i++) begin
+      cnt_r[i] = din[2 + i];
+      cnt_t[i] = din[8 + i];
+    end
+
+  // e_out is left inside: it does not fit the 32-bit output vector, and only benches read it.
+  /* verilator lint_off PINCONNECTEMPTY */
+  skaqpll_logic logic_i (
+    .ckr(din[0]), .rstn(din[1]), .cnt_r, .cnt_t, .ovf(din[14]),
+    .fcw(6'(FCW)), .kp(5'(KP)), .ki(5'(KI)), .band_cfg(5'(BAND)), .trim_cfg(5'(TRIM)),
+    .dac_cfg(10'(DAC)), .f0_cfg(6'(F0)),
+    .band, .dac, .tr, .e_out(), .valid
+  );
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  always_comb begin
+    for (int i = 0; i < 5; i++)  dout[i]      = band[i];
+    for (int i = 0; i < 10; i++) dout[5 + i]  = dac[i];
+    for (int i = 0; i < 16; i++) dout[15 + i] = tr[i];
+    dout[31] = valid;
+  end
+
+endmodule
+
+`default_nettype wire
