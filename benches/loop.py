@@ -12,8 +12,9 @@ Set up, in the order a designer would on the bench:
   3. measure and print, as name = number:
        lock_err_ps       peak-to-peak over the last 32 reference cycles of the time from each
                          reference edge to the nearest I edge, unwrapped
-       pull_in_mhz       |DCO frequency in the first reference cycle after reset release -
-                         locked frequency| (the run starts off frequency)
+       pull_in_mhz       |DCO frequency in the first reference cycle once the logic drives its
+                         band and preset (CONFIG_CYCLES after reset release) - locked frequency|
+                         (the run starts off frequency)
        ref_spur_dbc      larger spur at +-100 MHz from the I carrier, FFT of ip - in over the
                          last 32 reference cycles
        power_mw          both supplies, mean over the last 32 reference cycles (lane repeaters
@@ -47,6 +48,7 @@ T_REF_S = 1 / F_REF_HZ
 T_RSTN_S = 40e-9         # reset release: the ring and counter have started by then
 SETTLE_CYCLES = 60       # reference cycles allowed to settle after reset release
 HOLD_CYCLES = 32         # locked hold measured by the rows
+CONFIG_CYCLES = 3        # reset releases through two flops on CKR, then band and preset apply
 DAC_OFFSET = 12          # preset codes above the locked code: >= 2 MHz at ~0.35 MHz a code
 KP, KI = 9, 4            # architecture "Loop and budgets": Kp ~ 9, Ki ~ 1/4 (4/16)
 TRIM_NOMINAL = 8         # 8 ones: G = 8
@@ -102,10 +104,6 @@ def block_models(behav, run):
     lines = []
     for b in behav:
         lines.append(f".include {ROOT / 'behav' / (b + '.sp')}")
-    if "counter" in behav:
-        shutil.copy(ROOT / "behav" / "counter_behav.v", run)
-        subprocess.run(["ngspice", "vlnggen", "--", "--timing", "counter_behav.v"], cwd=run,
-                       check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     return "\n".join(lines)
 
 
@@ -167,7 +165,7 @@ def measure_loop(raw, vdd, vcc):
     ref = measure.edges(t, w["v(ref)"], vdd / 2, "rise", min_count=HOLD_CYCLES + 4, name="REF")
     i_edges = measure.diff_edges(t, w["v(ip)"], w["v(in)"], "rise", min_count=100, name="I")
     ckc = measure.edges(t, w["v(xpll.ckc)"], vdd / 2, "rise", min_count=100, name="CKC")
-    ref_run = ref[ref > T_RSTN_S]
+    ref_run = ref[ref > T_RSTN_S][CONFIG_CYCLES:]
     fig = {}
     fig["lock_err_ps"] = measure.lock_err_pp_ps(ref, i_edges, HOLD_CYCLES, name="I")
     t0, t1 = measure.cycles_window_s(ref, HOLD_CYCLES)
