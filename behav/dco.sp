@@ -1,11 +1,13 @@
-* dco (behavioural): f = F_TOP / (1 + K_BAND band) * (1 + K_CODE (code - 512)), the shape of a
-* ring whose band caps add delay linearly; phase integrated exactly on a 1 nF node in cycles,
-* output a limited sine at ECL levels. F_TOP 5.45 GHz and 32 bands as the architecture's
-* typical range; K_CODE gives 0.35 MHz per code near 4 GHz (architecture, loop and budgets).
+* dco (behavioural): the ring's frequency as the loop bench fits it at the corner from the
+* transistor dco at one band:
+*   f = dco_f_hz * (1 + dco_kd_hz/dco_f_hz * (code - dco_code_ref)) * (1 + dco_k_band * (band - dco_band_ref))
+* (linear in the DAC code near the fitted point; higher bands switch caps out and run faster,
+* about dco_k_band a band near the fitted one). The phase is integrated exactly on a 1 nF node in cycles; the output is a limited
+* sine at ECL levels. The deck sets the .param values (benches/loop.py writes them); the
+* behavioural dac hands the code over as itail = code/1024 volts. Ports as blocks/dco.sp.
 .subckt dco op on b0 b1 b2 b3 b4 itail vcc vdd vss
-.param f_top=5.45e9 k_band=0.0426 k_code=8.75e-5
 Bband band vss V = (v(b0)>0.6?1:0) + 2*(v(b1)>0.6?1:0) + 4*(v(b2)>0.6?1:0) + 8*(v(b3)>0.6?1:0) + 16*(v(b4)>0.6?1:0)
-Bf fghz vss V = f_top*1e-9 / (1 + k_band*v(band)) * (1 + k_code*(v(itail)*1024 - 512))
+Bf fghz vss V = dco_f_hz*1e-9 * (1 + dco_kd_hz/dco_f_hz*(v(itail)*1024 - dco_code_ref)) * (1 + dco_k_band*(v(band) - dco_band_ref))
 * phase in cycles: d(phi)/dt = f; C = 1 nF and I = f * 1e-9 keep phi in cycles
 Bphi vss phi I = v(fghz)
 Cphi phi vss 1n
