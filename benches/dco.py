@@ -1,0 +1,376 @@
+"""dco bench: the ECL ring with its tail-current DAC, loaded as in the IP.
+
+Circuit: bias (en high) -> dac (ib_dac) -> dco (itail) -> div (ckp/ckn, ib_div) -> one c2c on
+I and one on Q, each c2c output loaded by a kit inverter; 5 fF of wire on each dco output; the
+ta's bias pin ends in an hv NMOS diode like the ta's own. Band and code bits are static levels
+through 1 kohm, about a kit buffer's output resistance. The dco and dac have their own vcc and
+vdd sources, so their power is measured alone.
+
+Measurements:
+  first the start-up run: band 0, code 0 (most latch current: the slowest start), both
+  supplies ramped from 0 in T_RAMP_NS, no kick; start-up time = ramp start to the first
+  cycle at 90 % of the settled differential amplitude; its last node voltages become the
+  .nodeset of every later point (the whole bench's operating point does not converge without);
+  then every band at code 0 and 1023 in one ngspice process (alterparam), supplies on, the
+  ring kicked by .ic on stage 1's outputs; frequency = N_MEAS cycles / the time between
+  rising zero crossings of v(op) - v(on) N_MEAS cycles apart, at the end of the run, once each
+  cycle's amplitude is within 1 % of the one before (settling counted in cycles);
+  then the band and code nearest 4.0 GHz and codes 64 either side (K_D, power).
+  Time step: a rough period of the band / 1.2 / 50; a point lasts 13 such periods (x 1.2).
+  About 12 s a point and 14 minutes a corner at tt on this machine.
+Figures (name = number on stdout, schematic): fmin_mhz, fmax_mhz, overlap_min_pct,
+band_step_max_pct (bands around 3.2..4.0 GHz at this corner), band_step_all_max_pct,
+dac_span_min_pct, kd_mhz_per_lsb, startup_ns, power_mw (dco and dac), point_s (seconds a
+point). Any failed step exits non-zero. Writes build/dco/tuning.png (tuning_<corner>.png
+away from tt).
+
+The loop bench imports dco_frequency_mhz() and nearest_setting().
+Hand runs at slow or fast: SKAQPLL_CORNER=slow (or fast) python3 benches/dco.py; spice.setup
+writes that corner's header.
+"""
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+CELLS = ["bias", "dac", "dco", "div", "c2c"]
+BANDS = 32
+CODE_MAX = 1023
+F_TARGET_MHZ = 4000.0
+F_MAX_EXPECT_MHZ = 6500.0       # highest frequency a corner may reach: sets the time step
+STEPS_PER_CYCLE = 50            # trap, 50 steps a cycle for frequency (known on this machine)
+N_MEAS = 5                      # cycles the period is averaged over
+SETTLE_TOL = 0.01               # settled once each cycle's amplitude is within 1 % of the one
+                                # before (the HBTs' self-heating then still creeps ~0.3 %)
+SETTLE_CYCLES = 6               # cycles a kicked point takes to settle (4..5 seen at tt)
+GUESS_PERIOD_PS = (435.0, 175.0)    # rough period of band 0 and band 31 at tt, for step/stop
+GUESS_MARGIN = 1.2              # corners move the period by up to ~20 %: step and stop allow it
+T_RAMP_NS = 0.5                 # supply ramp of the start-up run
+T_START_NS = 10.0               # start-up run length
+NODESET = "dco_nodes.ic"        # the start-up run's last node voltages: OP guesses of the points
+KD_SPAN_CODES = 64              # K_D from codes c - 64 and c + 64
+BAND_RANGE_MHZ = (3200.0, 4000.0)   # the channels: band steps are judged where they fall
+
+
+def step_ps(band=None):
+    """Largest time step in ps: a rough period of the band (period linear in band, as the
+    bank's capacitance) shortened by GUESS_MARGIN, over STEPS_PER_CYCLE; without a band,
+    1 / (STEPS_PER_CYCLE * F_MAX_EXPECT)."""
+    if band is None:
+        return 1e6 / (STEPS_PER_CYCLE * F_MAX_EXPECT_MHZ)
+    return guess_period_ps(band) / GUESS_MARGIN / STEPS_PER_CYCLE
+
+
+def guess_period_ps(band):
+    """Rough period of a band: linear from band 0 to band 31 (tt, explore runs)."""
+    p0, p31 = GUESS_PERIOD_PS
+    return p0 + (p31 - p0) * band / (BANDS - 1)
+
+
+def stop_ns(band):
+    """Point length: SETTLE_CYCLES + N_MEAS + 2 cycles of a period GUESS_MARGIN longer."""
+    return (SETTLE_CYCLES + N_MEAS + 2) * guess_period_ps(band) * GUESS_MARGIN / 1e3
+
+
+def bench_text(header, netlist, kick):
+    """The bench circuit (no .control): supplies, bit drivers, the five cells and the loads.
+
+    kick: True puts .ic on the ring's stage 1 outputs and holds the supplies at their value;
+    False ramps both supplies from 0 in T_RAMP_NS and lets the ring start by itself."""
+    c = spice.corner()
+    vcc, vdd = float(c["vcc"]), float(c["vdd"])
+    if kick:
+        sup = lambda v: f"DC {v}"  # noqa: E731
+    else:
+        sup = lambda v: f"PWL(0 0 {T_RAMP_NS}n {v})"  # noqa: E731
+    lines = [f"* dco bench at corner {c['corner']}",
+             f".include {header}", f".include {netlist}", f".include {spice.STDCELL}",
+             ".param band=0 code=0",
+             f"Vccd vccd 0 {sup(vcc)}", f"Vddd vddd 0 {sup(vdd)}",
+             f"Vcco vcco 0 {sup(vcc)}", f"Vddo vddo 0 {sup(vdd)}"]
+    # static bits: the logic's buffer as a source of 1 kohm (a kit buffer's output resistance
+    # is of that order); the bits do not move during a point
+    for k in range(10):
+        lines.append(f"Vc{k} c{k}s 0 {{{vdd}*(floor(code/{2 ** k})%2)}}")
+        lines.append(f"Rc{k} c{k}s c{k} 1k")
+    for k in range(5):
+        lines.append(f"Vb{k} b{k}s 0 {{{vdd}*(floor(band/{2 ** k})%2)}}")
+        lines.append(f"Rb{k} b{k}s b{k} 1k")
+    lines += [
+        "Xbias vddo ib_dac ib_div ib_ta vcco vddo 0 bias",
+        "Xdac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib_dac itail vccd vddd 0 dac",
+        "Xdco op on b0 b1 b2 b3 b4 itail vccd vddd 0 dco",
+        "Xwop op 0 cparasitic c=5f", "Xwon on 0 cparasitic c=5f",
+        "Xdiv op on ip in qp qn ib_div vcco 0 div",
+        "Xc2ci ip in ckc vcco vddo 0 c2c",
+        "Xc2cq qp qn ckq vcco vddo 0 c2c",
+        "Xldi ckcb ckc vddo 0 sg13g2_inv_1",
+        "Xldq ckqb ckq vddo 0 sg13g2_inv_1",
+        "* the ta's bias diode",
+        "XMta ib_ta ib_ta 0 0 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"]
+    if kick:
+        hi = vcc - 0.85
+        lines.append(f".include {NODESET}")
+        lines.append(f".ic v(xdco.a1p)={hi:.3f} v(xdco.a1n)={hi - 0.4:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def raw_name(band, code, tag="pt"):
+    """Waveform file of one point."""
+    return f"dco_{tag}_b{band:02d}_c{code:04d}.raw"
+
+
+def write_deck(run, header, netlist, points, tag="pt", name="dco_points"):
+    """Write a deck that loops over (band, code) points in one ngspice process, each kicked
+    by .ic from the start-up run's node voltages (.nodeset)."""
+    ctl = [".control", "set num_threads=1", "option method=trap"]
+    for band, code in points:
+        h = step_ps(band)
+        ctl += [f"alterparam band={band}", f"alterparam code={code}", "reset",
+                f"tran {h:.3f}p {stop_ns(band):.3f}n 0 {h:.3f}p",
+                f"write {raw_name(band, code, tag)} v(op) v(on) i(vccd) i(vddd)"]
+    ctl += ["quit", ".endc", ".end"]
+    deck = Path(run) / f"{name}.sp"
+    deck.write_text(bench_text(header, netlist, kick=True) + "\n".join(ctl) + "\n")
+    return deck
+
+
+def rising_crossings_s(t, v):
+    """Times where v rises through 0, linearly interpolated between samples."""
+    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def cycle_amplitudes_v(t, v, tc):
+    """Peak-to-peak of v within each cycle between successive rising crossings tc."""
+    return np.array([np.ptp(v[(t >= a) & (t < b)]) for a, b in zip(tc[:-1], tc[1:])])
+
+
+def settled_index(amp):
+    """First cycle k from which every cycle's amplitude is within SETTLE_TOL of the one
+    before: |A_j - A_(j-1)| <= SETTLE_TOL A_j for all j >= k."""
+    ok = np.abs(np.diff(amp)) <= SETTLE_TOL * amp[1:]
+    bad = np.where(~ok)[0]
+    return 0 if bad.size == 0 else int(bad[-1] + 2)
+
+
+def frequency_from_wave_mhz(t, v):
+    """f = N_MEAS / (tc[-1] - tc[-1 - N_MEAS]) over the last N_MEAS settled cycles of v."""
+    tc = rising_crossings_s(t, v)
+    if tc.size < N_MEAS + 3:
+        raise spice.SimError(f"only {tc.size} rising crossings: the ring did not oscillate")
+    amp = cycle_amplitudes_v(t, v, tc)
+    if amp[-1] < 0.1:
+        raise spice.SimError(f"differential swing {amp[-1]:.3f} V: not a full ECL swing")
+    first = settled_index(amp)
+    if tc.size - first < N_MEAS + 1:
+        raise spice.SimError(f"only {tc.size - first} settled crossings, {N_MEAS + 1} needed")
+    return N_MEAS / (tc[-1] - tc[-1 - N_MEAS]) / 1e6
+
+
+_trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+
+def power_from_wave_mw(d, t0, t1):
+    """P = -(mean i(vccd)) vcc - (mean i(vddd)) vdd over [t0, t1], in mW."""
+    c = spice.corner()
+    t = d["time"]
+    m = (t >= t0) & (t <= t1)
+    ic = _trapezoid(d["i(vccd)"][m], t[m]) / (t1 - t0)
+    idd = _trapezoid(d["i(vddd)"][m], t[m]) / (t1 - t0)
+    return -(ic * float(c["vcc"]) + idd * float(c["vdd"])) * 1e3
+
+
+def sweep(run, header, netlist, points, tag="pt"):
+    """Frequency (MHz) and power (mW) of each (band, code) point, one ngspice process.
+
+    Returns {(band, code): (f_mhz, p_mw)}."""
+    points = list(dict.fromkeys((int(b), int(c)) for b, c in points))
+    for b, c in points:
+        if not (0 <= b < BANDS and 0 <= c <= CODE_MAX):
+            raise spice.SimError(f"point band {b} code {c} outside the ports' range")
+    if not (Path(run) / NODESET).exists():
+        startup_ns(run, header, netlist)
+    deck = write_deck(run, header, netlist, points, tag=tag, name=f"dco_{tag}")
+    spice.run(deck, run)
+    out = {}
+    for b, c in points:
+        d = spice.read_raw(Path(run) / raw_name(b, c, tag))
+        v = d["v(op)"] - d["v(on)"]
+        f = frequency_from_wave_mhz(d["time"], v)
+        tc = rising_crossings_s(d["time"], v)
+        out[(b, c)] = (f, power_from_wave_mw(d, tc[-1 - N_MEAS], tc[-1]))
+    return out
+
+
+def dco_frequency_mhz(run, header, netlist, band, code):
+    """DCO frequency in MHz at one band and DAC code (the loop bench imports this)."""
+    return sweep(run, header, netlist, [(band, code)], tag="one")[(band, code)][0]
+
+
+def nearest_setting(run, header, netlist, target_mhz, table=None):
+    """Band and code whose frequency is nearest target_mhz.
+
+    Without a table: band by bisection at code 512 (frequency rises with band), the nearer of
+    the two neighbours; then the code by two secant steps on f(code) from codes 0 and 1023
+    (frequency rises with code, close to linearly), the nearest of the codes simulated.
+    With table = {(band, code): (f, p)} from a sweep at codes 0 and 1023, the band is the one
+    whose range holds the target nearest its middle, and the code the linear guess between
+    its ends (no simulation).
+    """
+    if table:
+        def miss(b):
+            lo, hi = table[(b, 0)][0], table[(b, CODE_MAX)][0]
+            return 0.0 if lo <= target_mhz <= hi else min(abs(lo - target_mhz),
+                                                          abs(hi - target_mhz))
+        cands = [b for b in range(BANDS) if (b, 0) in table and (b, CODE_MAX) in table]
+        mid = lambda b: abs(table[(b, 0)][0] + table[(b, CODE_MAX)][0] - 2 * target_mhz)  # noqa
+        band = min(cands, key=lambda b: (miss(b), mid(b)))
+        lo, hi = table[(band, 0)][0], table[(band, CODE_MAX)][0]
+        code = int(np.clip(round(CODE_MAX * (target_mhz - lo) / (hi - lo)), 0, CODE_MAX))
+        return band, code
+    f = {}
+
+    def at(points):
+        new = [p for p in points if p not in f]
+        if new:
+            f.update({k: v[0] for k, v in sweep(run, header, netlist, new, tag="near").items()})
+        return [f[p] for p in points]
+
+    lo, hi = 0, BANDS - 1
+    while hi - lo > 1:
+        m = (lo + hi) // 2
+        if at([(m, 512)])[0] < target_mhz:
+            lo = m
+        else:
+            hi = m
+    at([(lo, 512), (hi, 512)])
+    band = min((lo, hi), key=lambda b: abs(f[(b, 512)] - target_mhz))
+    c0, c1 = 0, CODE_MAX
+    f0, f1 = at([(band, c0), (band, c1)])
+    for _ in range(2):
+        if f1 == f0:
+            break
+        c = int(np.clip(round(c0 + (target_mhz - f0) * (c1 - c0) / (f1 - f0)), 0, CODE_MAX))
+        fc = at([(band, c)])[0]
+        (c0, f0), (c1, f1) = sorted([(c, fc), min([(c0, f0), (c1, f1)],
+                                                   key=lambda p: abs(p[1] - target_mhz))])
+    code = min((c for b, c in f if b == band), key=lambda c: abs(f[(band, c)] - target_mhz))
+    return band, code
+
+
+def tuning_figures(table):
+    """Range, overlap, band step and DAC span from {(band, code): (f, p)} at codes 0, 1023.
+
+    overlap_k = (f(k, 1023) - f(k+1, 0)) / (f(k, 1023) - f(k, 0))   (share of band k's range)
+    step_k    = f(k+1, 0) / f(k, 0) - 1;  span_k = f(k, 1023) / f(k, 0) - 1."""
+    lo = np.array([table[(b, 0)][0] for b in range(BANDS)])
+    hi = np.array([table[(b, CODE_MAX)][0] for b in range(BANDS)])
+    if np.any(hi <= lo):
+        raise spice.SimError("a band's frequency does not rise from code 0 to 1023")
+    if np.any(np.diff(lo) <= 0):
+        raise spice.SimError("frequency at code 0 does not rise with band")
+    overlap = (hi[:-1] - lo[1:]) / (hi[:-1] - lo[:-1]) * 100
+    step = (lo[1:] / lo[:-1] - 1) * 100
+    span = (hi / lo - 1) * 100
+    touch = [k for k in range(BANDS - 1)
+             if hi[k + 1] >= BAND_RANGE_MHZ[0] and lo[k] <= BAND_RANGE_MHZ[1]]
+    if not touch:
+        raise spice.SimError("no band reaches 3.2..4.0 GHz: band step there not measured")
+    return {"fmin_mhz": lo[0], "fmax_mhz": hi[-1], "overlap_min_pct": overlap.min(),
+            "band_step_max_pct": step[touch].max(), "band_step_all_max_pct": step.max(),
+            "dac_span_min_pct": span.min()}, lo, hi
+
+
+def startup_ns(run, header, netlist, band=0, code=0):
+    """Ramp start to the first rising crossing of a cycle at >= 90 % of the settled swing.
+
+    Also writes the last node voltages as .nodeset lines (NODESET) for the kicked points:
+    without that guess the operating point of the whole bench does not converge."""
+    deck = Path(run) / "dco_start.sp"
+    ctl = [".control", "set num_threads=1", "option method=trap",
+           f"alterparam band={band}", f"alterparam code={code}", "reset",
+           f"tran {step_ps():.3f}p {T_START_NS}n 0 {step_ps():.3f}p",
+           f"write {raw_name(band, code, 'start')} v(op) v(on) i(vccd) i(vddd)",
+           "wrnodev dco_nodes.tmp", "quit", ".endc", ".end"]
+    deck.write_text(bench_text(header, netlist, kick=False) + "\n".join(ctl) + "\n")
+    spice.run(deck, run)
+    d = spice.read_raw(Path(run) / raw_name(band, code, "start"))
+    t, v = d["time"], d["v(op)"] - d["v(on)"]
+    frequency_from_wave_mhz(t, v)          # fails unless the ring settled to a full swing
+    ns = [ln.replace(".ic ", ".nodeset ", 1) for ln in
+          (Path(run) / "dco_nodes.tmp").read_text().splitlines()
+          if ln.startswith(".ic ") and "xdco.a1p)" not in ln and "xdco.a1n)" not in ln]
+    if len(ns) < 50:
+        raise spice.SimError("the start-up run wrote no node voltages")
+    (Path(run) / NODESET).write_text("\n".join(ns) + "\n")
+    tc = rising_crossings_s(t, v)
+    amp = cycle_amplitudes_v(t, v, tc)
+    k = int(np.argmax(amp >= 0.9 * amp[-1]))
+    return tc[k] * 1e9
+
+
+def plot_tuning(path, lo, hi):
+    """build/dco/tuning.png: frequency against band at codes 0 and 1023."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        print("matplotlib is not installed: no tuning plot", file=sys.stderr)
+        return
+    c = spice.corner()["corner"]
+    fig, ax = plt.subplots(figsize=(7, 4.5))
+    b = np.arange(BANDS)
+    ax.plot(b, lo / 1e3, "o-", ms=3, label="DAC code 0")
+    ax.plot(b, hi / 1e3, "s-", ms=3, label="DAC code 1023")
+    ax.axhspan(BAND_RANGE_MHZ[0] / 1e3, BAND_RANGE_MHZ[1] / 1e3, color="0.9", label="3.2..4.0 GHz")
+    ax.set_xlabel("band")
+    ax.set_ylabel("DCO frequency (GHz)")
+    ax.set_title(f"dco tuning, corner {c} (schematic, divider load)")
+    ax.grid(True, alpha=0.4)
+    ax.legend()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=110, bbox_inches="tight")
+
+
+def main():
+    run, header, netlist = spice.setup("dco", CELLS)
+    corner = spice.corner()["corner"]
+    (Path(run) / NODESET).unlink(missing_ok=True)
+    t_start = startup_ns(run, header, netlist)
+    t0 = time.time()
+    points = [(b, c) for b in range(BANDS) for c in (0, CODE_MAX)]
+    table = sweep(run, header, netlist, points)
+    per_point_s = (time.time() - t0) / len(points)
+    figs, lo, hi = tuning_figures(table)
+    for b in range(BANDS):
+        print(f"band {b:2d}: {lo[b]:8.1f} .. {hi[b]:8.1f} MHz", file=sys.stderr)
+    band, code = nearest_setting(run, header, netlist, F_TARGET_MHZ, table)
+    c_lo, c_hi = max(code - KD_SPAN_CODES, 0), min(code + KD_SPAN_CODES, CODE_MAX)
+    near = sweep(run, header, netlist, [(band, c_lo), (band, code), (band, c_hi)], tag="kd")
+    kd = (near[(band, c_hi)][0] - near[(band, c_lo)][0]) / (c_hi - c_lo)
+    print(f"4.0 GHz setting: band {band} code {code}: {near[(band, code)][0]:.1f} MHz",
+          file=sys.stderr)
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_min_pct", "band_step_max_pct",
+                 "band_step_all_max_pct", "dac_span_min_pct"):
+        spice.figure(name, figs[name])
+    spice.figure("kd_mhz_per_lsb", kd)
+    spice.figure("startup_ns", t_start)
+    spice.figure("power_mw", near[(band, code)][1])
+    spice.figure("point_s", per_point_s)
+    out = spice.ROOT / "build" / "dco" / ("tuning.png" if corner == "tt"
+                                          else f"tuning_{corner}.png")
+    plot_tuning(out, lo, hi)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, OSError, KeyError, ValueError) as exc:
+        print(f"dco bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,76 @@
+* dac: 10-bit binary tail-current DAC for the dco's latch tails. ib (50 uA from the bias block)
+* sets a 0.25 uA unit; bit k switches 2^k units into a summing PMOS diode whenever ck = 0, and
+* a 5:16 PMOS mirror sources the sum out of itail. So itail = (1023 - code) x 77 nA:
+* 79 uA at code 0 (the most latch current, lowest dco frequency) and 0 at code 1023
+* (highest); monotonic by construction (binary units of one device, one summing node).
+* Measured (DC at every code, tt, schematic, bias block on ib, itail into the dco's diode
+* device): 78.7 uA at code 0, 39.4 uA at 512, 24 pA at 1023; monotonic, steps within
+* 1.3 % of an LSB (no mismatch in that run).
+* Ports: c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib itail vcc vdd vss
+*   c9..c0 code, binary, LSB c0, vdd-level logic
+*   ib     50 uA into this block's hv NMOS diode (pin near 0.69 V)
+*   itail  current OUT of this block from vcc into the dco's hv NMOS diode (pin near 0.93 V)
+.subckt dac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib itail vcc vdd vss
+
+* ---- reference: 200 units of 1u/3u hv NMOS take the 50 uA, 0.25 uA a unit in moderate
+* inversion (gm/ID about 15, hv NMOS at L = 1.8 um and longer, gm/ID table) ----
+XMR ib ib vss vss sg13_hv_nmos w=1u l=3u ng=1 m=200 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- binary unit sinks: bit k is 2^k units (0.25 uA each) ----
+XMU0 d0 ib vss vss sg13_hv_nmos w=1u l=3u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU1 d1 ib vss vss sg13_hv_nmos w=1u l=3u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU2 d2 ib vss vss sg13_hv_nmos w=1u l=3u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU3 d3 ib vss vss sg13_hv_nmos w=1u l=3u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU4 d4 ib vss vss sg13_hv_nmos w=1u l=3u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU5 d5 ib vss vss sg13_hv_nmos w=1u l=3u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU6 d6 ib vss vss sg13_hv_nmos w=1u l=3u ng=1 m=64 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7 d7 ib vss vss sg13_hv_nmos w=1u l=3u ng=1 m=128 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU8 d8 ib vss vss sg13_hv_nmos w=1u l=3u ng=1 m=256 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU9 d9 ib vss vss sg13_hv_nmos w=1u l=3u ng=1 m=512 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- series switches: hv NMOS 1u/0.45u a unit, gate at vdd when the bit is 0; the unit's drain
+* then sits at 0.49 V (DC check, tt), over its 0.15 V saturation voltage (2/(gm/ID)) ----
+XMS0 s n0 d0 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS1 s n1 d1 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS2 s n2 d2 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS3 s n3 d3 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS4 s n4 d4 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS5 s n5 d5 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS6 s n6 d6 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=64 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS7 s n7 d7 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=128 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS8 s n8 d8 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=256 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS9 s n9 d9 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=512 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---- code inverters: 1u/0.5u lv devices, each drives at most 512 um of switch gate
+* statically (gm/ID table) ----
+XIP0 n0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN0 n0 c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP1 n1 c1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN1 n1 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP2 n2 c2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN2 n2 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP3 n3 c3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN3 n3 c3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP4 n4 c4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN4 n4 c4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP5 n5 c5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN5 n5 c5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP6 n6 c6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN6 n6 c6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP7 n7 c7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN7 n7 c7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP8 n8 c8 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN8 n8 c8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIP9 n9 c9 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIN9 n9 c9 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- summing diode and output mirror: hv PMOS 2u/2u units, 16 in the diode, 5 out (5:16);
+* at the full 256 uA a diode unit carries 16 uA (4 uA/um: strong inversion on the hv PMOS
+* gm/ID table at L = 1.6 um; V_SG 1.7 V in the DC check at tt, still 0.3 V over the switches'
+* drains); L = 2 um for output resistance at itail's 1.6 V of V_SD ----
+XMP0 s s vcc vcc sg13_hv_pmos w=2u l=2u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP1 itail s vcc vcc sg13_hv_pmos w=2u l=2u ng=1 m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* wire load (estimated) on the summing node and the output toward the dco
+XWS s vss cparasitic c=10f
+XWO itail vss cparasitic c=10f
+.ends dac

@@ -1,0 +1,22 @@
+# dco: at fast the lowest band starts above 3.2 GHz and the top bands lose their DAC span
+
+**Seen.** The dco bench by hand at fast (ff, 1.26/2.625 V, -40 C, bcs passives and HBT):
+band 0 at code 0 is 3248 MHz (the specification's oscillator row needs <= 3200), and the DAC
+span, 11.9 % at band 0, falls with frequency to 3.6 % at band 24 (6.2 GHz), 1.8 % at band 28
+and 0.9 % at band 31 (7.6 GHz), so bands 24..31 no longer overlap (least overlap -136 %,
+bands 30/31). The same bench gives 2373..5664 MHz and 58 % least overlap at tt, 1719..4115 MHz
+and 66 % at slow: the corners move every band's frequency by +37 % (fast) and -27 % (slow),
+where the architecture planned about +-20 %. The dac delivers the same itail at fast as at tt
+(78.4 against 78.7 uA at code 0, DC check of the dac with the bias block).
+
+**Cause.** The period is set by the rppd loads times the node capacitance (both -10 % at fast)
+and by the HBTs' own delay, which falls at -40 C; the main tails run from an rppd reference
+whose current rises at fast (2.625 V, bcs rppd). Together the range at tt (2.39:1) is just
+the 1.25 x 1.88 = 2.35:1 that fast and slow need, with no margin. The latch's share of a
+stage's delay falls as the stage gets faster, so above about 6 GHz its tuning fades.
+
+**Fix (not yet run).** Widen the range at the bottom (tt band 0 at code 0 near 2.2 GHz:
+larger bank unit or a sixth band bit, which changes the dco's port list) so fast starts under
+3.0 GHz; and keep the top bands inside the latch's working range at fast: a larger fixed cap
+with a bank that keeps slow's top over 4.0 GHz, or a latch current that rises with band. The
+bench at the three corners has to be run again on that change.
