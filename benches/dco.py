@@ -35,7 +35,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
+from model import measure  # noqa: E402
 
 CELLS = ["bias", "dac", "dco", "div", "c2c"]
 BANDS = 32
@@ -172,17 +174,24 @@ def frequency_from_wave_mhz(t, v):
     return N_MEAS / (tc[-1] - tc[-1 - N_MEAS]) / 1e6
 
 
-_trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 
 def power_from_wave_mw(d, t0, t1):
-    """P = -(mean i(vccd)) vcc - (mean i(vddd)) vdd over [t0, t1], in mW."""
+    """P = -(mean i(vccd)) vcc - (mean i(vddd)) vdd over [t0, t1], in mW.
+
+    The means are the measurement module's (trapezoids, the window's ends interpolated); a
+    window outside the run, or a total that is not positive (currents the wrong way round),
+    raises."""
     c = spice.corner()
-    t = d["time"]
-    m = (t >= t0) & (t <= t1)
-    ic = _trapezoid(d["i(vccd)"][m], t[m]) / (t1 - t0)
-    idd = _trapezoid(d["i(vddd)"][m], t[m]) / (t1 - t0)
-    return -(ic * float(c["vcc"]) + idd * float(c["vdd"])) * 1e3
+    try:
+        ic = measure.mean_over_window(d["time"], d["i(vccd)"], t0, t1, "i(vccd)")
+        idd = measure.mean_over_window(d["time"], d["i(vddd)"], t0, t1, "i(vddd)")
+    except measure.MeasureError as exc:
+        raise spice.SimError(str(exc)) from exc
+    p_mw = -(ic * float(c["vcc"]) + idd * float(c["vdd"])) * 1e3
+    if not p_mw > 0:
+        raise spice.SimError(f"dco power {p_mw:.4g} mW is not positive: supply currents reversed?")
+    return p_mw
 
 
 def sweep(run, header, netlist, points, tag="pt"):

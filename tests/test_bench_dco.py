@@ -1,0 +1,370 @@
+"""Tests of the dco bench's own measurements on synthetic waveforms and tables with known answers.
+
+No ngspice: the functions are fed hand-made ring waveforms (sampled on a seeded non-uniform
+grid, as ngspice's adaptive steps give) and hand-made tuning tables {(band, code): (f, p)}.
+Tolerances catch a factor of 2, a swapped edge or a sign; where a worst is picked, unequal
+values are given in both orders; a missing or garbled input must fail.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import dco  # noqa: E402
+from spice import SimError  # noqa: E402
+
+F_RING = 4.0e9
+
+
+def grid(t_stop, dt_min=1e-12, dt_max=6e-12, seed=3):
+    """Seeded non-uniform time grid from 0 to t_stop, steps in [dt_min, dt_max]."""
+    rng = np.random.default_rng(seed)
+    n = int(t_stop / dt_min) + 10
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(dt_min, dt_max, n))))
+    t = t[t < t_stop]
+    return np.append(t, t_stop)
+
+
+def ring_wave(t, f_hz=F_RING, amp_v=0.8, tau_s=0.3e-9):
+    """v(op) - v(on) of a kicked ring: amp (1 - exp(-t/tau)) sin(2 pi f t), rising zeros at k/f."""
+    return amp_v * (1 - np.exp(-t / tau_s)) * np.sin(2 * np.pi * f_hz * t)
+
+
+@pytest.fixture
+def tt(monkeypatch):
+    """The typical corner from spice.corner(), whatever the shell that runs the tests sets."""
+    monkeypatch.setenv("SKAQPLL_CORNER", "tt")
+    for k in ("VCC", "VDD", "CORNER"):
+        monkeypatch.delenv("SIGNOFF_" + k, raising=False)
+
+
+# ---------------------------------------------------------------- crossings and amplitudes
+
+def test_rising_crossings_are_the_rises_only_at_known_times():
+    t = grid(3e-9)
+    v = 0.4 * np.sin(2 * np.pi * F_RING * t + 0.7)
+    tc = dco.rising_crossings_s(t, v)
+    k = np.arange(1, 13)
+    want = (k - 0.7 / (2 * np.pi)) / F_RING
+    assert tc.size == want.size and np.max(np.abs(tc - want)) < 0.05e-12
+    # inverted (op and on swapped): the crossings are the falls, half a period away
+    fall = dco.rising_crossings_s(t, -v)
+    assert np.max(np.abs(fall - (want - 0.5 / F_RING))) < 0.05e-12
+
+
+def test_rising_crossing_is_interpolated_between_coarse_samples():
+    # a ramp from -0.3 V to +0.1 V over 40 ps, sampled every 10 ps: zero at 30 ps
+    t = np.array([0.0, 10e-12, 20e-12, 30.5e-12, 40e-12]) + 1e-9
+    v = -0.3 + 0.4 * (t - 1e-9) / 40e-12
+    tc = dco.rising_crossings_s(t, v)
+    assert tc.size == 1 and abs(tc[0] - (1e-9 + 30e-12)) < 1e-18
+
+
+def test_cycle_amplitudes_are_peak_to_peak_per_cycle():
+    t = grid(3e-9)
+    a = np.where(t < 1.5e-9, 0.3, 0.5)            # the amplitude steps at 1.5 ns (cycle 6)
+    v = 0.2 + a * np.sin(2 * np.pi * F_RING * t)   # an offset does not change a peak-to-peak
+    tc = dco.rising_crossings_s(t, v - 0.2)
+    amp = dco.cycle_amplitudes_v(t, v, tc)
+    assert amp.size == tc.size - 1
+    assert np.allclose(amp[:5], 0.6, atol=1e-3)
+    assert np.allclose(amp[6:], 1.0, atol=1e-3)
+
+
+# ---------------------------------------------------------------- settling
+
+def test_settled_index_rising_amplitude():
+    # |dA| <= 1 % of A from cycle 5 on; cycle 4 moves 0.01 V against 1 % of 0.80 = 0.008 V
+    amp = np.array([0.1, 0.5, 0.7, 0.79, 0.80, 0.801, 0.8015])
+    assert dco.settled_index(amp) == 5
+
+
+def test_settled_index_falling_amplitude_and_the_one_percent_line():
+    amp = np.array([1.0, 0.9, 0.85, 0.849, 0.8485])
+    assert dco.settled_index(amp) == 3
+    assert dco.settled_index(np.array([0.5, 1.0, 1.009])) == 2      # 0.9 % of A_j: settled
+    assert dco.settled_index(np.array([0.5, 1.0, 1.015])) == 3      # 1.5 %: not yet
+    assert dco.settled_index(np.full(8, 0.8)) == 0
+
+
+def test_settled_index_a_late_disturbance_counts_early_or_late():
+    base = np.full(12, 0.8)
+    early, late = base.copy(), base.copy()
+    early[2] = 0.7
+    late[9] = 0.7
+    assert dco.settled_index(early) == 4
+    assert dco.settled_index(late) == 11
+
+
+# ---------------------------------------------------------------- frequency
+
+def test_frequency_of_a_settling_ring_known_answer():
+    t = grid(4e-9)
+    f = dco.frequency_from_wave_mhz(t, ring_wave(t))
+    assert f == pytest.approx(4000.0, rel=1e-5)
+    t2 = grid(8e-9, seed=5)
+    assert dco.frequency_from_wave_mhz(t2, ring_wave(t2, f_hz=2.0e9)) == \
+        pytest.approx(2000.0, rel=1e-5)
+
+
+def test_frequency_is_taken_at_the_end_of_the_run():
+    # the ring starts at 3.6 GHz and pulls to 4.0 GHz with a 0.2 ns time constant: the last
+    # cycles are at 4.0 GHz while a mean over the whole run would read ~3.9 GHz
+    t = grid(4e-9, seed=7)
+    tau = 0.2e-9
+    phase = 2 * np.pi * (F_RING * t - 0.4e9 * tau * (1 - np.exp(-t / tau)))
+    v = 0.8 * (1 - np.exp(-t / 0.3e-9)) * np.sin(phase)
+    assert dco.frequency_from_wave_mhz(t, v) == pytest.approx(4000.0, rel=1e-5)
+
+
+def test_frequency_fails_on_a_ring_that_does_not_oscillate():
+    t = grid(4e-9)
+    with pytest.raises(SimError, match="rising crossings"):
+        dco.frequency_from_wave_mhz(t, np.full(t.size, 0.02))
+    # the ring stops after 1 ns (4 cycles)
+    with pytest.raises(SimError, match="rising crossings"):
+        dco.frequency_from_wave_mhz(t, np.where(t < 1e-9, ring_wave(t), 0.05))
+
+
+def test_frequency_fails_on_a_small_swing():
+    t = grid(4e-9)
+    with pytest.raises(SimError, match="not a full ECL swing"):
+        dco.frequency_from_wave_mhz(t, ring_wave(t, amp_v=0.04))
+
+
+def test_frequency_fails_on_a_ring_still_growing():
+    # amplitude grows 3 % a cycle to the end of the run: never settled within 1 %
+    t = grid(4e-9)
+    v = 0.2 * np.exp(t * F_RING * np.log(1.03)) * np.sin(2 * np.pi * F_RING * t)
+    with pytest.raises(SimError, match="settled crossings"):
+        dco.frequency_from_wave_mhz(t, v)
+
+
+def test_frequency_fails_on_a_nan_sample_near_the_end():
+    t = grid(4e-9)
+    v = ring_wave(t)
+    k = np.searchsorted(t, 3.4e-9)
+    v[k] = np.nan
+    with pytest.raises(SimError):
+        dco.frequency_from_wave_mhz(t, v)
+
+
+# ---------------------------------------------------------------- power
+
+def supply_waves(t, i_vcc_a, i_vdd_a):
+    """read_raw's dict with constant branch currents of the dco's and dac's supplies."""
+    return {"time": t, "i(vccd)": np.full(t.size, i_vcc_a), "i(vddd)": np.full(t.size, i_vdd_a)}
+
+
+def test_power_known_answer_at_tt(tt):
+    # delivering supplies read negative: 4 mA from 2.5 V and 1 mA from 1.2 V is 11.2 mW
+    t = np.linspace(0, 4e-9, 4001)
+    d = supply_waves(t, -4e-3, -1e-3)
+    assert dco.power_from_wave_mw(d, 1e-9, 3e-9) == pytest.approx(11.2, rel=1e-9)
+    # vcc and vdd currents exchanged: 1 mA at 2.5 V + 4 mA at 1.2 V = 7.3 mW
+    d = supply_waves(t, -1e-3, -4e-3)
+    assert dco.power_from_wave_mw(d, 1e-9, 3e-9) == pytest.approx(7.3, rel=1e-9)
+
+
+def test_power_uses_the_corners_supplies(monkeypatch):
+    monkeypatch.setenv("SKAQPLL_CORNER", "slow")
+    for k in ("VCC", "VDD", "CORNER"):
+        monkeypatch.delenv("SIGNOFF_" + k, raising=False)
+    t = np.linspace(0, 4e-9, 4001)
+    d = supply_waves(t, -4e-3, -1e-3)
+    assert dco.power_from_wave_mw(d, 1e-9, 3e-9) == pytest.approx(4 * 2.375 + 1.14, rel=1e-9)
+
+
+def test_power_averages_over_the_window_only(tt):
+    # 10 mA drawn before 1 ns, 4 mA from then on: the window after 1 ns reads 4 mA
+    t = grid(4e-9)
+    i = np.where(t < 1e-9, -10e-3, -4e-3)
+    d = {"time": t, "i(vccd)": i, "i(vddd)": np.zeros(t.size)}
+    assert dco.power_from_wave_mw(d, 1.5e-9, 3.5e-9) == pytest.approx(10.0, rel=0.01)
+
+
+def test_power_fails_on_a_missing_current(tt):
+    t = np.linspace(0, 4e-9, 401)
+    d = supply_waves(t, -4e-3, -1e-3)
+    del d["i(vddd)"]
+    with pytest.raises(KeyError):
+        dco.power_from_wave_mw(d, 1e-9, 3e-9)
+
+
+def test_power_fails_on_currents_the_wrong_way_round(tt):
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(SimError):
+        dco.power_from_wave_mw(supply_waves(t, 4e-3, 1e-3), 1e-9, 3e-9)
+
+
+def test_power_fails_on_a_window_outside_the_run(tt):
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(SimError):
+        dco.power_from_wave_mw(supply_waves(t, -4e-3, -1e-3), 5e-9, 6e-9)
+
+
+def test_power_window_ends_between_samples(tt):
+    # the bench's step (period / 60) and window (N_MEAS cycles between interpolated crossings)
+    t = np.arange(0, 601) * (250e-12 / 60)
+    d = supply_waves(t, -4e-3, -1e-3)
+    t0 = t[100] + 0.9 * (t[101] - t[100])
+    t1 = t0 + dco.N_MEAS * 250e-12
+    assert dco.power_from_wave_mw(d, t0, t1) == pytest.approx(11.2, rel=1e-4)
+
+
+# ---------------------------------------------------------------- tuning table
+
+def ladder(step_mhz=100.0, range_mhz=150.0, f0_mhz=2000.0):
+    """lo_b = f0 + step b, hi_b = lo_b + range: overlap (range - step) / range of each band."""
+    lo = f0_mhz + step_mhz * np.arange(dco.BANDS)
+    return lo, lo + range_mhz
+
+
+def table_of(lo, hi):
+    """{(band, code): (f, p)} at codes 0 and 1023 from the two frequency lists."""
+    t = {}
+    for b in range(dco.BANDS):
+        t[(b, 0)] = (float(lo[b]), 10.0)
+        t[(b, dco.CODE_MAX)] = (float(hi[b]), 12.0)
+    return t
+
+
+def test_tuning_figures_known_answer():
+    lo, hi = ladder()
+    figs, lo_out, hi_out = dco.tuning_figures(table_of(lo, hi))
+    assert np.array_equal(lo_out, lo) and np.array_equal(hi_out, hi)
+    assert figs["fmin_mhz"] == pytest.approx(2000.0)
+    assert figs["fmax_mhz"] == pytest.approx(5250.0)               # band 31 at code 1023
+    assert figs["overlap_min_pct"] == pytest.approx(100 * 50 / 150)
+    assert figs["band_step_all_max_pct"] == pytest.approx(100 * 100 / 2000)   # band 0 to 1
+    # band pairs touching 3.2..4.0 GHz: hi(k+1) >= 3200 and lo(k) <= 4000, k = 10..20; the
+    # largest step there is band 10 to 11: 100 / 3000
+    assert figs["band_step_max_pct"] == pytest.approx(100 * 100 / 3000)
+    assert figs["dac_span_min_pct"] == pytest.approx(100 * 150 / 5100)       # band 31
+
+
+def test_overlap_is_a_share_of_the_lower_bands_range():
+    lo, hi = ladder()
+    hi[7] = lo[7] + 300.0          # band 7 wider: overlap 7 = (300 - 100) / 300
+    hi[8] = lo[8] + 120.0          # band 8 narrower: overlap 8 = (120 - 100) / 120 -> the least
+    figs, _, _ = dco.tuning_figures(table_of(lo, hi))
+    assert figs["overlap_min_pct"] == pytest.approx(100 * 20 / 120)
+    hi[8] = lo[8] + 150.0
+    hi[7] = lo[7] + 110.0          # overlap 7 = 10 / 110 (a share of band 8's would be 10 / 150)
+    figs, _, _ = dco.tuning_figures(table_of(lo, hi))
+    assert figs["overlap_min_pct"] == pytest.approx(100 * 10 / 110)
+
+
+@pytest.mark.parametrize("k", [2, 27])
+def test_a_gap_between_bands_reads_a_negative_overlap(k):
+    lo, hi = ladder()
+    hi[k] = lo[k] + 80.0           # band k ends 20 MHz below band k+1's start
+    figs, _, _ = dco.tuning_figures(table_of(lo, hi))
+    assert figs["overlap_min_pct"] == pytest.approx(-100 * 20 / 80)
+
+
+@pytest.mark.parametrize("first, second", [(3, 25), (25, 3)])
+def test_least_overlap_in_either_order(first, second):
+    lo, hi = ladder()
+    hi[first] = lo[first] + 125.0      # 20 %
+    hi[second] = lo[second] + 110.0    # 9.09 %: the least, wherever it is
+    figs, _, _ = dco.tuning_figures(table_of(lo, hi))
+    assert figs["overlap_min_pct"] == pytest.approx(100 * 10 / 110)
+
+
+@pytest.mark.parametrize("a, b", [(12, 19), (19, 12)])
+def test_largest_band_step_in_range_in_either_order(a, b):
+    steps = np.full(dco.BANDS - 1, 100.0)
+    steps[a] += 20.0                   # step a -> a+1 larger (< 3.8 %)
+    steps[b] += 60.0                   # step b -> b+1 larger still (> 4 %): the largest
+    lo = np.r_[2000.0, 2000.0 + np.cumsum(steps)]
+    hi = lo + 200.0
+    figs, _, _ = dco.tuning_figures(table_of(lo, hi))
+    want = 100 * (lo[b + 1] / lo[b] - 1)
+    assert figs["band_step_max_pct"] == pytest.approx(want)
+    assert figs["band_step_max_pct"] == pytest.approx(100 * steps[b] / lo[b])
+
+
+def test_band_step_outside_the_channels_counts_only_in_the_all_bands_figure():
+    lo, _ = ladder()
+    lo_big = lo.copy()
+    lo_big[26:] += 300.0               # band 25 to 26 jumps 400 MHz, far above 4.0 GHz
+    hi_big = lo_big + 150.0
+    hi_big[25] = lo_big[25] + 500.0    # keep the bands overlapping
+    figs, _, _ = dco.tuning_figures(table_of(lo_big, hi_big))
+    assert figs["band_step_max_pct"] == pytest.approx(100 * 100 / 3000)
+    assert figs["band_step_all_max_pct"] == pytest.approx(100 * 400 / lo[25])
+
+
+@pytest.mark.parametrize("k", [0, 30])
+def test_least_dac_span_in_either_place(k):
+    lo, hi = ladder(range_mhz=400.0)
+    other = 30 if k == 0 else 0
+    hi[k] = lo[k] * 1.01               # 1 % span: the least, wherever it is
+    hi[other] = lo[other] * 1.02       # 2 %: the next least, on the other side
+    figs, _, _ = dco.tuning_figures(table_of(lo, hi))
+    assert figs["dac_span_min_pct"] == pytest.approx(1.0)
+
+
+def test_swapped_bands_fail():
+    lo, hi = ladder()
+    lo[[12, 13]] = lo[[13, 12]]
+    hi[[12, 13]] = hi[[13, 12]]
+    with pytest.raises(SimError, match="does not rise with band"):
+        dco.tuning_figures(table_of(lo, hi))
+
+
+def test_codes_swapped_in_a_band_fail():
+    lo, hi = ladder()
+    lo[9], hi[9] = hi[9], lo[9]
+    with pytest.raises(SimError, match="does not rise from code 0 to 1023"):
+        dco.tuning_figures(table_of(lo, hi))
+
+
+def test_no_band_in_the_channels_fails():
+    lo, hi = ladder(f0_mhz=4500.0)
+    with pytest.raises(SimError, match="no band reaches"):
+        dco.tuning_figures(table_of(lo, hi))
+
+
+def test_a_missing_band_fails():
+    lo, hi = ladder()
+    tab = table_of(lo, hi)
+    del tab[(17, dco.CODE_MAX)]
+    with pytest.raises(KeyError):
+        dco.tuning_figures(tab)
+
+
+# ---------------------------------------------------------------- nearest setting from a table
+
+def test_nearest_setting_band_whose_middle_is_nearest_in_either_order():
+    tab = table_of(*ladder())
+    # 4.0 GHz is inside band 19 (3900..4050, middle 3975) and band 20 (4000..4150, middle 4075)
+    assert dco.nearest_setting(None, None, None, 4000.0, tab) == (19, round(1023 * 100 / 150))
+    # 4040 MHz: band 20's middle is nearer
+    assert dco.nearest_setting(None, None, None, 4040.0, tab) == (20, round(1023 * 40 / 150))
+    assert dco.nearest_setting(None, None, None, 3980.0, tab) == (19, round(1023 * 80 / 150))
+
+
+def test_nearest_setting_outside_the_range_clips():
+    tab = table_of(*ladder())
+    assert dco.nearest_setting(None, None, None, 1900.0, tab) == (0, 0)
+    assert dco.nearest_setting(None, None, None, 6000.0, tab) == (31, dco.CODE_MAX)
+
+
+def test_nearest_setting_in_a_gap_takes_the_nearer_band_end():
+    lo, hi = ladder()
+    hi[12] = lo[12] + 80.0             # gap 3280..3300 between band 12 and band 13
+    tab = table_of(lo, hi)
+    assert dco.nearest_setting(None, None, None, 3285.0, tab) == (12, dco.CODE_MAX)
+    assert dco.nearest_setting(None, None, None, 3296.0, tab) == (13, 0)
+
+
+def test_nearest_setting_with_no_complete_band_fails():
+    tab = {(b, 0): (2000.0 + 100 * b, 10.0) for b in range(dco.BANDS)}
+    with pytest.raises(ValueError):
+        dco.nearest_setting(None, None, None, 4000.0, tab)
