@@ -1,0 +1,177 @@
+* ta: time amplifier of the TDC (architecture, "Blocks" and "One reference cycle of the TDC").
+* C_A and C_B = 4 C_A (cap_cmim) are precharged to vdd while pre is high. C_A is discharged by I_A
+* while tin is high; C_B by I_B = I_A/2 from the rise of ckr until pre (a flop inside the TA holds
+* the start after ckr falls, so the clock's duty is not in the gain); a comparator fires cmp when
+* v(C_B) falls below v(C_A). Gain G = (C_B/C_A)(I_A/I_B) = 4 x 2 = 8; trim tr0..tr15 adds unit currents to I_A:
+* n ones give I_A = (24 + n) units, I_B = 16 units, G = 6 + n/4 (the paper "A 7.6-GHz fractional-N
+* counter-assisted digital PLL with a time-amplifier-based TDC", sections II.2 and II.5).
+* Unit current 1.25 uA = ib/40: I_A = 40 uA at n = 8, a 0.27 V drop on C_A for the longest
+* residue (Tc + p = 0.665 ns at 1.6 GHz), so v(C_A) stays >= 0.75 V at slow with trim 16.
+* cmp is high from the crossing until pre rises, low otherwise (gated by the start of I_B).
+* Ports: tin ckr pre tr0..tr15 (thermometer, LSB first) ib (50 uA sourced in by the bias block)
+*        cmp vdd vss
+* Device reasons cite the gm/ID tables of sizing/ (mos_sg13_lv_nmos, mos_sg13_lv_pmos, tt, Vds 0.6 V).
+* Junctions: 0.34 um source/drain strips, shared between fingers.
+.subckt ta tin ckr pre tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13 tr14 tr15 ib cmp vdd vss
+
+* ---- capacitors: one 8 x 8 um cap_cmim unit (97 fF: 1.5 fF/um2 + 40 aF/um edge) for C_A,
+* four equal units for C_B, so the ratio of 4 is a count of equal units.
+* C_A >= 100 fF class: kT/C noise 0.2 mV, under 1 % of the 33 mV a code is on C_A.
+XCA va vss cap_cmim w=8u l=8u
+XCB1 vb vss cap_cmim w=8u l=8u
+XCB2 vb vss cap_cmim w=8u l=8u
+XCB3 vb vss cap_cmim w=8u l=8u
+XCB4 vb vss cap_cmim w=8u l=8u
+
+* ---- bias: diode of 40 units takes ib = 50 uA; every current source is made of the same unit
+* (W 0.6 um, L 2 um, one finger): gm/ID ~ 11 (ID/W 3.1 uA/um at gm/ID 12, L = 1 um, halved at
+* L = 2 um), 1.25 uA a unit with Vdsat ~ 0.15 V, so a unit stays saturated at 0.2 V on its drain;
+* long L for matching and output resistance. Each unit has a series switch in its
+* source (W 0.5 um, L 0.13 um), gate at vdd where always on, so on and trimmed units match.
+XMD ib ib sd vss sg13_lv_nmos w=24u l=2u ng=40 as=4.18p ad=4.18p ps=38.5u pd=38.5u
+XMDS sd vdd vss vss sg13_lv_nmos w=20u l=0.13u ng=40 as=3.49p ad=3.49p ps=34.4u pd=34.4u
+
+* ---- I_B: 16 units = 20 uA into node xb.
+XMB xb ib sb vss sg13_lv_nmos w=9.6u l=2u ng=16 as=1.73p ad=1.73p ps=16u pd=16u
+XMBS sb vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=16 as=1.45p ad=1.45p ps=14.3u pd=14.3u
+
+* ---- I_A: 24 fixed units (30 uA) and 16 trim units (1.25 uA each, gate of the source switch = tr_k)
+XMA xa ib sa vss sg13_lv_nmos w=14.4u l=2u ng=24 as=2.55p ad=2.55p ps=23.5u pd=23.5u
+XMAS sa vdd vss vss sg13_lv_nmos w=12u l=0.13u ng=24 as=2.12p ad=2.12p ps=21u pd=21u
+XMT0 xa ib st0 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT1 xa ib st1 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT2 xa ib st2 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT3 xa ib st3 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT4 xa ib st4 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT5 xa ib st5 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT6 xa ib st6 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT7 xa ib st7 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT8 xa ib st8 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT9 xa ib st9 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT10 xa ib st10 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT11 xa ib st11 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT12 xa ib st12 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT13 xa ib st13 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT14 xa ib st14 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMT15 xa ib st15 vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMTS0 st0 tr0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS1 st1 tr1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS2 st2 tr2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS3 st3 tr3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS4 st4 tr4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS5 st5 tr5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS6 st6 tr6 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS7 st7 tr7 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS8 st8 tr8 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS9 st9 tr9 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS10 st10 tr10 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS11 st11 tr11 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS12 st12 tr12 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS13 st13 tr13 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS14 st14 tr14 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTS15 st15 tr15 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- steering: each source always runs; a pair of switches driven by complementary logic levels
+* sends it to its capacitor or to vdd, so xa and xb stay near 0.6 V (the on switch is then the
+* source's cascode) and no charge is shared at the switch. gm/ID ~ 12 at L = 0.13 um (ID/W
+* 12 uA/um): W = 4 um for I_A = 40 uA at n = 8, W = 2 um for I_B = 20 uA, the same current
+* density, so the two sources see the same drain voltage over the same swing of C_A and C_B
+* (their ratio stays 2 whatever their output resistance).
+XSA va a xa vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSAD vdd tinb xa vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSB vb bon xb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSBD vdd bonb xb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---- precharge: PMOS to vdd while pre is high. B: W 16 um (about 170 ohm at Vsg 1.2 V, from ID/W
+* 34 uA/um at Vsg 0.73 V, L = 0.13 um): tau 70 ps on C_B, so 0.4 V settles to 1 mV in 0.45 ns, a
+* time-out's single count. A: a quarter of B, the same tau on C_A and the same kick per farad.
+XPA va preb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+XPB vb preb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.4p ad=3.4p ps=21.7u pd=21.7u
+
+* ---- drive of the switches: kit standard cells (the kit's transistors) and two hand-sized devices.
+* The flop (D = vdd, reset while pre is high) holds I_B on from the rise of ckr until pre.
+XIP preb pre vdd vss sg13g2_inv_4
+* tin input: a low-threshold inverter (~0.45 V: NMOS 1 um, PMOS 0.5 um, the smallest load on the
+* residue's gate), since the pulse of the smallest residues has slow edges; what follows sees
+* clean full-swing edges, and the width above a fixed low level moves one for one with the residue.
+XNT1 tinb tin vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPT1 tinb tin vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The on switch takes a = not tinb, the dummy tinb itself: the dummy lets go one gate before the
+* on switch takes over (a fixed loan of charge from C_A each pulse, the same for every residue),
+* and at the end the on switch lets go first (xa then dips and is refilled from vdd, not from C_A).
+XIT2 a tinb vdd vss sg13g2_inv_2
+XFF q ckr vdd preb vdd vss sg13g2_dfrbpq_1
+* I_B starts at the rise of ckr itself (nor then inverter, the same two gates as tin's path to the
+* on switch), not a clock-to-Q later, and the flop holds it after ckr falls.
+XNB bonb ckr q vdd vss sg13g2_nor2_1
+XIB bon bonb vdd vss sg13g2_inv_2
+
+* ---- comparator: its inputs sit at 0.75..1.2 V, close to vdd: a resistor-loaded NMOS preamp,
+* then a folded cascode (NMOS pair whose drains f1, f2 near 1.0 V fold into PMOS cascodes, NMOS
+* mirror at the bottom); out rises when vb < va. The ramp at the crossing is only
+* I_B/C_B = 50 mV/ns, so the delay is set by gm/C at out (about 0.6 ns at tt): out is kept small,
+* clamped just under the read-out threshold, and held low until I_B starts (no memory of the last
+* cycle, so the smallest residue sees the same comparator as the largest).
+* Preamp: NMOS pair with rppd loads (8 kohm: 30 squares of 260 ohm at w 1 um), gain ~6 with a
+* 80 ps pole; its outputs p1, p2 sit near 0.8 V, where the second stage's NMOS pair works.
+* Pair: gm/ID ~ 15 (weak inversion, ID/W 4.8 uA/um at L = 0.26 um): W 12 um at 50 uA a side;
+* L = 0.26 um for offset. It is also the only load on C_A and C_B: its gate capacitance is in
+* both, and the B input stays on until the crossing.
+XM1 p1 va tail vss sg13_lv_nmos w=12u l=0.26u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
+XM2 p2 vb tail vss sg13_lv_nmos w=12u l=0.26u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
+XRL1 vdd p1 vss rppd w=1u l=29u
+XRL2 vdd p2 vss rppd w=1u l=29u
+* Tail: 80 units (100 uA); Vdsat ~ 0.2 V keeps it saturated down to an input of 0.72 V.
+XMC tail ib sc vss sg13_lv_nmos w=48u l=2u ng=80 as=8.26p ad=8.26p ps=76.1u pd=76.1u
+XMCS sc vdd vss vss sg13_lv_nmos w=40u l=0.13u ng=80 as=6.89p ad=6.89p ps=68u pd=68u
+* Second stage pair (inputs p2, p1 near 0.8 V): gm/ID ~ 14 at L = 0.13 um (ID/W 8 uA/um):
+* W 6 um at 50 uA a side, small to keep the preamp's pole fast.
+XM3 f1 p2 tail2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
+XM4 f2 p1 tail2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
+XMC2 tail2 ib sc2 vss sg13_lv_nmos w=48u l=2u ng=80 as=8.26p ad=8.26p ps=76.1u pd=76.1u
+XMC2S sc2 vdd vss vss sg13_lv_nmos w=40u l=0.13u ng=80 as=6.89p ad=6.89p ps=68u pd=68u
+* Fold sources: 120 uA each (more than the whole tail, so a cascode never starves), twice a PMOS
+* diode fed by 48 units (60 uA); gm/ID ~ 8 at L = 0.52 um (ID/W 4.4 uA/um): 14 um a 60 uA, Vdsat ~ 0.2 V.
+XMPB pbias ib spb vss sg13_lv_nmos w=28.8u l=2u ng=48 as=5p ad=5p ps=46.1u pd=46.1u
+XMPBS spb vdd vss vss sg13_lv_nmos w=24u l=0.13u ng=48 as=4.17p ad=4.17p ps=41.2u pd=41.2u
+XPPB pbias pbias vdd vdd sg13_lv_pmos w=14u l=0.52u ng=2 as=3.57p ad=3.57p ps=22u pd=22u
+XPF1 f1 pbias vdd vdd sg13_lv_pmos w=28u l=0.52u ng=4 as=5.95p ad=5.95p ps=36.7u pd=36.7u
+XPF2 f2 pbias vdd vdd sg13_lv_pmos w=28u l=0.52u ng=4 as=5.95p ad=5.95p ps=36.7u pd=36.7u
+* Cascodes: gm/ID ~ 9 at L = 0.13 um (ID/W 12 uA/um): W 6 um at 70 uA, small for the capacitance
+* at out. Their gate vcp comes from a diode at 1.7 times their current density (16 units, 20 uA,
+* W 1 um), so f1, f2 sit ~0.2 V under vdd, above the second pair's drain needs.
+XPC1 d1 vcp f1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
+XPC2 out vcp f2 vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
+XPCD vcp vcp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB vcp ib scb vss sg13_lv_nmos w=9.6u l=2u ng=16 as=1.73p ad=1.73p ps=16u pd=16u
+XMCBS scb vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=16 as=1.45p ad=1.45p ps=14.3u pd=14.3u
+* Bottom mirror: gm/ID ~ 6 at L = 0.26 um (ID/W 39 uA/um at 70 uA): W 1.8 um, small for out.
+XN1 d1 d1 vss vss sg13_lv_nmos w=1.8u l=0.26u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XN2 out d1 vss vss sg13_lv_nmos w=1.8u l=0.26u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+* Reset: out held at vss while I_B is off (bonb high), released when I_B starts.
+XNR out bonb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Clamp: an NMOS follower from vdd holds out at ~0.29 V (0.39 V slow) while vb > va (the mirror
+* would pull it to vss), so at the crossing out rises only ~0.25 V to the read-out threshold. Its gate vc (0.82 V)
+* is a long narrow NMOS diode (W 0.8 um, L 2 um: strong inversion) at 20 uA from a PMOS of a third
+* of the fold-source diode; W 0.5 um put the clamp above the read-out threshold at slow, where cmp
+* then fired at once. A 4 x 4 um cap_cmim (25 fF) holds vc against the clamp's gate kicks.
+XNCL vdd vc out vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPVC vc pbias vdd vdd sg13_lv_pmos w=4.7u l=0.52u as=1.6p ad=1.6p ps=10.1u pd=10.1u
+XNV1 vc vc vss vss sg13_lv_nmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XCVC vc vss cap_cmim w=4u l=4u
+* Positive feedback: once outb starts to fall, a PMOS (W 0.5 um) from vdd pushes out on up.
+XPFB out outb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Read-out inverter skewed low (threshold ~0.55 V: NMOS 2 um against PMOS 0.5 um, minimum L).
+XNI outb out vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPI outb out vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cmp = crossed and started: NOR of outb and bonb; nor2_2 drives the counter's input.
+XNC cmp outb bonb vdd vss sg13g2_nor2_2
+
+* ---- estimated wire loads (A and B in the ratio of their capacitors)
+XWA va vss cparasitic c=2f
+XWB vb vss cparasitic c=8f
+XWT tin vss cparasitic c=2f
+XWK ckr vss cparasitic c=2f
+XWP pre vss cparasitic c=2f
+XWC cmp vss cparasitic c=3f
+.ends ta
