@@ -17,7 +17,7 @@ place (specification, "The check"), each figure naming its run:
             DAC_OFFSET codes (>= 2 MHz) above the fitted code, the reference accumulator seeded
             at reset release (several LSB of phase error); settles, then holds HOLD_CYCLES;
   transistor  every block as transistors (bias, dac, dco, div, both c2c, counter, residue, ta)
-            with the logic, started in lock (DAC preset TR_OFFSET codes above the settled code),
+            with the logic, started in lock (DAC preset TR_OFFSET codes above the fitted code),
             TR_CYCLES reference cycles: the right count each cycle and a correction of the right
             sign, and the transistor figures (power, reference spur, REF to CKC distance).
 
@@ -36,6 +36,7 @@ and the set-up figures (band, code, K_D, f0).  `--behav all` runs one loop on be
 blocks alone (development: the first closure of the loop).  Any failed step exits non-zero.
 """
 import argparse
+import concurrent.futures
 import shutil
 import subprocess
 import sys
@@ -52,20 +53,21 @@ from model import measure  # noqa: E402
 FCW = 40                 # 4.0 GHz channel, the architecture's top channel
 F_REF_HZ = 100e6
 T_REF_S = 1 / F_REF_HZ
-T_RSTN_S = 40e-9         # reset release: the ring and counter have started by then
+T_RSTN_S = 20e-9         # settling and offset runs: reset release (behavioural ring: no start-up)
 CONFIG_CYCLES = 3        # reset releases through two flops on CKR, then band and preset apply
-SETTLE_CYCLES = 28       # reference cycles to settle after the configuration applies
+SETTLE_CYCLES = 22       # reference cycles to settle after the configuration applies
 HOLD_CYCLES = 32         # locked hold measured by the rows
 DAC_OFFSET = 12          # settle preset above the fitted code: >= 2 MHz at ~0.35 MHz a code
-TR_OFFSET = 8            # transistor run preset above the settled code: a correction to make
+TR_OFFSET = 8            # transistor run preset above the fitted code: a correction to make
 TR_CYCLES = 10           # transistor run: reference cycles after the configuration applies
 KP, KI = 9, 4            # architecture "Loop and budgets": Kp ~ 9, Ki ~ 1/4 (4/16)
 TRIM_NOMINAL = 8         # 8 ones: G = 8
 OFFSET_DF_HZ = 25e6      # offset run: residue walks 25 MHz x 10 ns = 1/4 DCO cycle a cycle
-OFFSET_CYCLES = 12
+OFFSET_CYCLES = 10
 KD_SPAN = 64             # codes either side of the fitted code for K_D
 STEPS_PER_DCO_CYCLE = 50
 L_SUPPLY_H, R_SUPPLY_OHM = 1e-9, 0.2
+T_RAMP_S = 0.5e-9        # transistor run: supply ramp from zero (as the dco bench's start-up)
 SETTLE_BEHAV = ["c2c", "counter", "dac", "dco", "div", "residue"]
 # architecture values for the behavioural oscillator when nothing is fitted (--behav all)
 ARCH_FIT = {"band": 9, "code": 512, "f_hz": 4.0e9, "kd_hz": 0.35e6, "k_band": 0.035}
@@ -125,8 +127,12 @@ def netlist_without(netlist, behav, folder):
     return p
 
 
-def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s, save):
-    """The loop deck: the top cell, its supplies, REF and RSTN; `behav` blocks behavioural."""
+def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s, save, ramp):
+    """The loop deck: the top cell, its supplies, REF and RSTN; `behav` blocks behavioural.
+
+    ramp: the supplies rise from 0 in T_RAMP_S and the run starts from zero (uic) instead of
+    from an operating point, which the whole transistor deck does not find (a ring's balanced
+    point, dynamic nodes); the dco bench starts its ring the same way."""
     models = [f".include {netlist_without(netlist, behav, folder)}"]
     models += [f".include {ROOT / 'behav' / (b + '.sp')}" for b in behav]
     t_step = 1 / (FCW * F_REF_HZ) / STEPS_PER_DCO_CYCLE
@@ -142,10 +148,10 @@ def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s,
 * the behavioural oscillator's fit at this corner (used only where dco is behavioural)
 {params}
 * supplies through the package: 1 nH + 0.2 ohm each, the IP's own decoupling inside the top
-Vvcc vcc_src 0 {vcc}
+Vvcc vcc_src 0 {f"PWL(0 0 {T_RAMP_S} {vcc})" if ramp else vcc}
 Lvcc vcc_src vcc_l {L_SUPPLY_H}
 Rvcc vcc_l vcc_pin {R_SUPPLY_OHM}
-Vvdd vdd_src 0 {vdd}
+Vvdd vdd_src 0 {f"PWL(0 0 {T_RAMP_S} {vdd})" if ramp else vdd}
 Lvdd vdd_src vdd_l {L_SUPPLY_H}
 Rvdd vdd_l vdd_pin {R_SUPPLY_OHM}
 * REF: 100 MHz CMOS, 30 ps edges, 50 %, from a 50 ohm driver
@@ -160,7 +166,7 @@ Cin in 0 20f
 Cqp qp 0 20f
 Cqn qn 0 20f
 Xpll ref rstn ip in qp qn vcc_pin vdd_pin 0 skaqpll
-.tran {t_step} {t_stop_s} 0 {t_step}
+.tran {t_step} {t_stop_s} 0 {t_step}{" uic" if ramp else ""}
 .control
 set num_threads=1
 option method=trap
@@ -178,7 +184,8 @@ SAVE_WORDS = " ".join(f"v(xpll.r{k}) v(xpll.t{k})" for k in range(6)) + " v(xpll
     " ".join(f"v(xpll.c{k})" for k in range(10))
 
 
-def run_loop(run, name, header, netlist, behav, fit, logic, t_stop_s, t_rstn_s, words=False):
+def run_loop(run, name, header, netlist, behav, fit, logic, t_stop_s, t_rstn_s, words=False,
+             ramp=False):
     """One loop run in its own folder; returns its waveforms and simulation seconds."""
     c = spice.corner()
     folder = run_folder(run, name)
@@ -186,7 +193,7 @@ def run_loop(run, name, header, netlist, behav, fit, logic, t_stop_s, t_rstn_s, 
     deck = folder / "loop.sp"
     deck.write_text(loop_deck(header, netlist, behav, folder, fit, t_stop_s, float(c["vdd"]),
                               float(c["vcc"]), t_rstn_s,
-                              SAVE_BASE + (" " + SAVE_WORDS if words else "")))
+                              SAVE_BASE + (" " + SAVE_WORDS if words else ""), ramp))
     log = spice.run(deck, folder)
     secs = [float(ln.split("=")[1]) for ln in log.splitlines()
             if ln.strip().startswith("Total analysis time")]
@@ -290,7 +297,7 @@ def transistor_figures(w, vdd, preset):
     return fig
 
 
-T_RSTN_TR_S = 30e-9
+T_RSTN_TR_S = 30e-9      # transistor run: the ring starts within about 10 ns (dco bench)
 
 
 def plot_lock(w, vdd, path, title):
@@ -337,10 +344,23 @@ def main():
     fit = dict(ARCH_FIT) if args.behav == "all" else dco_fit(run, header, netlist)
     f0, codes = tdc_f0(run, header, netlist, settle_behav, fit, vdd)
     print(f"loop: fit {fit}, f0 {f0} from codes {list(codes)}", file=sys.stderr)
-    t_stop = T_RSTN_S + (CONFIG_CYCLES + SETTLE_CYCLES + HOLD_CYCLES + 1) * T_REF_S
-    w, secs = run_loop(run, "settle", header, netlist, settle_behav, fit,
-                       dict(band=fit["band"], preset=fit["code"] + DAC_OFFSET, f0=f0,
-                            trim=TRIM_NOMINAL), t_stop, T_RSTN_S, words=True)
+    # the settling run and the transistor run are independent: run them side by side
+    t_settle = T_RSTN_S + (CONFIG_CYCLES + SETTLE_CYCLES + HOLD_CYCLES + 1) * T_REF_S
+    code_lock = fit["code"] + int(round((FCW * F_REF_HZ - fit["f_hz"]) / fit["kd_hz"]))
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs["settle"] = pool.submit(
+            run_loop, run, "settle", header, netlist, settle_behav, fit,
+            dict(band=fit["band"], preset=code_lock + DAC_OFFSET, f0=f0, trim=TRIM_NOMINAL),
+            t_settle, T_RSTN_S, True)
+        if args.behav != "all" and not args.skip_transistor:
+            preset = code_lock + TR_OFFSET
+            t_tr = T_RSTN_TR_S + (CONFIG_CYCLES + TR_CYCLES + 1) * T_REF_S
+            jobs["transistor"] = pool.submit(
+                run_loop, run, "transistor", header, netlist, [], fit,
+                dict(band=fit["band"], preset=preset, f0=f0, trim=TRIM_NOMINAL),
+                t_tr, T_RSTN_TR_S, True, True)
+    w, secs = jobs["settle"].result()
     fig = settle_figures(w, vdd)
     for k in ("lock_err_ps", "pull_in_mhz", "ref_ckc_distance_lsb", "f_locked_mhz",
               "phase_first_to_locked_ps", "dac_settled"):
@@ -351,20 +371,16 @@ def main():
                 "transistor TA, fitted behavioural oscillator and dividers")
         plot_lock(w, vdd, args.plot, f"skaqpll lock, FCW {FCW}, {c['corner']}: settling run, "
                   f"schematic\n({what})")
-    if args.behav != "all" and not args.skip_transistor:
-        preset = int(fig["dac_settled"]) + TR_OFFSET
-        t_stop = T_RSTN_TR_S + (CONFIG_CYCLES + TR_CYCLES + 1) * T_REF_S
-        w, secs = run_loop(run, "transistor", header, netlist, [], fit,
-                           dict(band=fit["band"], preset=preset, f0=f0, trim=TRIM_NOMINAL),
-                           t_stop, T_RSTN_TR_S, words=True)
+    if "transistor" in jobs:
+        w, secs = jobs["transistor"].result()
         trf = transistor_figures(w, vdd, preset)
         for k in ("ref_spur_dbc", "power_mw", "tr_count_step_min", "tr_count_step_max",
                   "tr_dac_first", "tr_dac_last", "tr_freq_err_first_mhz",
                   "tr_freq_err_last_mhz", "tr_ref_ckc_distance_lsb"):
             spice.figure(k, trf[k])
         spice.figure("transistor_sim_s", secs)
-    for k in ("band", "code"):
-        spice.figure(f"fit_{k}", fit[k])
+    spice.figure("fit_band", fit["band"])
+    spice.figure("fit_code_locked", code_lock)
     spice.figure("fit_kd_mhz_per_lsb", fit["kd_hz"] / 1e6)
     spice.figure("f0", f0)
 
