@@ -280,6 +280,7 @@ def transistor_figures(w, vdd, preset):
     ckr, r, _, _, dac = cycle_words(w, vdd, t_cfg)
     steps = np.diff(r) % 64
     fig = {"tr_count_step_min": float(steps.min()), "tr_count_step_max": float(steps.max())}
+    fig["tr_count_ok"] = float(bool(np.all(np.abs(steps - FCW // 2) <= 1)))
     fig["tr_dac_first"], fig["tr_dac_last"] = float(dac[0]), float(dac[-1])
     f_err = []
     for a, b in zip(ckr[:-1], ckr[1:]):
@@ -288,11 +289,17 @@ def transistor_figures(w, vdd, preset):
     fig["tr_freq_err_first_mhz"], fig["tr_freq_err_last_mhz"] = f_err[0], f_err[-1]
     n = min(8, ref[ref > t_cfg].size - 1)
     t0, t1 = measure.cycles_window_s(ref, n)
-    fig["ref_spur_dbc"] = measure.spur_dbc(t, w["v(ip)"] - w["v(in)"], FCW * F_REF_HZ / 2,
-                                           F_REF_HZ, t0, t1, name="I")
-    fig["power_mw"] = measure.average_power_mw(
-        t, {"vcc": (w["v(vcc_pin)"], w["i(vvcc)"]), "vdd": (w["v(vdd_pin)"], w["i(vvdd)"])},
-        ref, n)
+    # the rows ask for power and spur in lock: only a run that counts right a cycle gives them
+    if fig["tr_count_ok"]:
+        fig["ref_spur_dbc"] = measure.spur_dbc(t, w["v(ip)"] - w["v(in)"],
+                                               FCW * F_REF_HZ / 2, F_REF_HZ, t0, t1, name="I")
+        fig["power_mw"] = measure.average_power_mw(
+            t, {"vcc": (w["v(vcc_pin)"], w["i(vvcc)"]),
+                "vdd": (w["v(vdd_pin)"], w["i(vvdd)"])}, ref, n)
+    else:
+        fig["tr_power_not_in_lock_mw"] = measure.average_power_mw(
+            t, {"vcc": (w["v(vcc_pin)"], w["i(vvcc)"]),
+                "vdd": (w["v(vdd_pin)"], w["i(vvdd)"])}, ref, n)
     fig["tr_ref_ckc_distance_lsb"] = measure.ref_distance_to_edges_lsb(ref, ckc, n)
     return fig
 
@@ -374,10 +381,14 @@ def main():
     if "transistor" in jobs:
         w, secs = jobs["transistor"].result()
         trf = transistor_figures(w, vdd, preset)
-        for k in ("ref_spur_dbc", "power_mw", "tr_count_step_min", "tr_count_step_max",
-                  "tr_dac_first", "tr_dac_last", "tr_freq_err_first_mhz",
-                  "tr_freq_err_last_mhz", "tr_ref_ckc_distance_lsb"):
-            spice.figure(k, trf[k])
+        if not trf["tr_count_ok"]:
+            print("loop: the transistor run does not count FCW/2 each cycle, so it gives no "
+                  "power or spur in lock", file=sys.stderr)
+        for k in ("ref_spur_dbc", "power_mw", "tr_power_not_in_lock_mw", "tr_count_ok",
+                  "tr_count_step_min", "tr_count_step_max", "tr_dac_first", "tr_dac_last",
+                  "tr_freq_err_first_mhz", "tr_freq_err_last_mhz", "tr_ref_ckc_distance_lsb"):
+            if k in trf:
+                spice.figure(k, trf[k])
         spice.figure("transistor_sim_s", secs)
     spice.figure("fit_band", fit["band"])
     spice.figure("fit_code_locked", code_lock)
