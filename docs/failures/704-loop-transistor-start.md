@@ -1,0 +1,19 @@
+# The ten-cycle transistor run does not start in lock
+
+**Seen.** Loop bench at tt, transistor run. First from an operating point: ngspice spent 434 s
+and stopped, "Transient op failed, timestep too small". Then from a 0.5 ns supply ramp (uic):
+CKC stopped from about 20 ns to 100 ns while the divider's outputs ran at odd rates, so the
+logic left reset only at about 115 ns; from then the ring ran at 4.29 GHz at DAC 594, band 20,
+where the fitted ring gives 4.0 GHz. Count steps 10..22 against 20, tr_count_ok = 0.
+
+**Cause.** The whole deck's operating point is hard to find (the ring's balanced point; the
+dco bench meets the same, failure note 202, and starts from its own start-up run's node
+voltages). From a ramp the c2c's AC-coupled self-bias and the divider take about 100 ns to
+settle, and the HBTs start cold: with the kit's self-heating on, the ring runs fast until the
+junctions warm up, far longer than the ten cycles.
+
+**Fix.** Open. The bench now prints power and spur only when the run counts FCW/2 every cycle;
+both rows stand on the pending list with the figure measured. Next: start the transistor run
+from the node voltages of a start-up run of the analog chain (as the dco bench does), mapped
+into the top's hierarchy, with the ring kicked by .ic, so that it starts at the operating point
+with the junctions at their temperature.
