@@ -21,7 +21,41 @@ in `signoff/skaqpll.limits.toml`.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/skaqpll.toml` in CI (all schematic: hand-written transistor
+netlists with estimated wire loads; nothing is drawn, so nothing is extracted; no figure here is
+from the model, which is not built yet). Limits are the specification's binding rows.
+
+| row | figure | limit | tt | slow | fast | run | state |
+|---|---|---|---|---|---|---|---|
+| dco_fmin | dco.fmin_mhz | <= 3200 | 2373 | 1719 | 3248 | dco bench | misses at fast |
+| dco_fmax | dco.fmax_mhz | >= 4000 | 5664 | 4115 | 7692 | dco bench | met |
+| dco_band_overlap | dco.overlap_min_pct | >= 20 | 57.6 | 66.1 | -136 | dco bench | misses at fast (top bands above ~6 GHz) |
+| iq_spacing | div.iq_err_deg | <= 4 | 0.0011 | 0.0013 | 0.0010 | div bench, 4.0 GHz in | met |
+| iq_duty | div.duty_err_pct | <= 3 | 0.0001 | 0.0001 | 0.00004 | div bench | met |
+| iq_spacing_mismatch | div.iq_err_deg | <= 4 | worst of 10: 0.47 | | | div bench, 10 samples at tt | met |
+| iq_duty_mismatch | div.duty_err_pct | <= 3 | worst of 10: 0.082 | | | div bench, 10 samples at tt | met |
+| tdc_fullscale, tdc_inl (and mismatch) | tdc.* | <= 1, <= 0.75 LSB | TDC_TT | see pending | see pending | tdc bench | open |
+| lock_tt, lock | loop.lock_err_ps | <= 150 | LOCK_TT | LOCK_SLOW | LOCK_FAST | loop bench, settling run | LOCK_STATE |
+| lock_pull_in | loop.pull_in_mhz | >= 2 | PULL_TT | PULL_SLOW | PULL_FAST | loop bench, settling run | PULL_STATE |
+| ref_spur | loop.ref_spur_dbc | <= -35 | not measured in lock | | | loop bench, transistor run | open |
+| power | loop.power_mw | <= 70 | not measured in lock (18.5 mW with the loop not in lock) | | | loop bench, transistor run | open |
+| model_agreement, dj, rj, cold_start | model.* | | not built | | | | open |
+| lane_*, logic_bench, flow_* | | | not built | | | | open |
+
+Other figures of the same runs (schematic): K_D 0.325 / 0.287 / 0.408 MHz a code at tt / slow /
+fast; dco start-up at DAC 0: 3.8 / 4.7 / 3.0 ns; dco + dac power 14.3 / 11.4 / 17.9 mW; divider
+and both c2c 5.7 / 5.7 / 6.3 mW; REF to CKC distance in lock (design review DR4) REFDIST LSB at
+tt (settling run). The DCO tuning curves are in `docs/dco-tuning.png` (dco bench, tt,
+schematic) and the typical lock transient in `docs/lock.png` (loop bench, settling run, tt,
+schematic).
+
+The loop bench uses the specification's two-run form, because a whole transistor loop takes
+hours a corner here (docs/ci-time.md): the settling run has the oscillator, DAC and dividers
+(div, c2c, and the counter with its residue former) behavioural, fitted to the transistor
+oscillator at the corner, and the time amplifier, bias and logic (through d_cosim, driving kit
+buffers) as they are; the ten-cycle run has every block as transistors. That ten-cycle run does
+not yet start in lock (docs/failures/704-loop-transistor-start.md), so it gives no power or
+spur in lock.
 
 Each figure names the run that made it and what it comes from: "schematic" is a transistor
 netlist of hand-written blocks with estimated wire loads (nothing is drawn yet); no figure here
