@@ -34,18 +34,18 @@ from the model, which is not built yet). Limits are the specification's binding 
 | iq_duty | div.duty_err_pct | <= 3 | 0.0001 | 0.0001 | 0.00004 | div bench | met |
 | iq_spacing_mismatch | div.iq_err_deg | <= 4 | worst of 10: 0.47 | | | div bench, 10 samples at tt | met |
 | iq_duty_mismatch | div.duty_err_pct | <= 3 | worst of 10: 0.082 | | | div bench, 10 samples at tt | met |
-| tdc_fullscale, tdc_inl (and mismatch) | tdc.* | <= 1, <= 0.75 LSB | TDC_TT | see pending | see pending | tdc bench | open |
-| lock_tt, lock | loop.lock_err_ps | <= 150 | LOCK_TT | LOCK_SLOW | LOCK_FAST | loop bench, settling run | LOCK_STATE |
-| lock_pull_in | loop.pull_in_mhz | >= 2 | PULL_TT | PULL_SLOW | PULL_FAST | loop bench, settling run | PULL_STATE |
-| ref_spur | loop.ref_spur_dbc | <= -35 | not measured in lock | | | loop bench, transistor run | open |
-| power | loop.power_mw | <= 70 | not measured in lock (18.5 mW with the loop not in lock) | | | loop bench, transistor run | open |
+| tdc_fullscale, tdc_inl (and mismatch) | tdc.* | <= 1, <= 0.75 LSB | 2000 MHz: trim 12 predicted (G 8.97 at trim 16), the code falls near the seam, so no full scale or INL; 1600 MHz: the counter counts backwards in the walk | see pending | see pending | tdc bench | open |
+| lock_tt, lock | loop.lock_err_ps | <= 150 | 19.3 | 21.7 | 62.0 | loop bench, settling run | met (settling run) |
+| lock_pull_in | loop.pull_in_mhz | >= 2 | 9.4 | 4.0 | 6.5 | loop bench, settling run | met (settling run) |
+| ref_spur | loop.ref_spur_dbc | <= -35 | not measured in lock | | | loop bench, transistor run | open (the run does not start in lock) |
+| power | loop.power_mw | <= 70 | not measured in lock (17.7 mW with the loop not in lock, figure tr_power_not_in_lock_mw) | | | loop bench, transistor run | open |
 | model_agreement, dj, rj, cold_start | model.* | | not built | | | | open |
 | lane_*, logic_bench, flow_* | | | not built | | | | open |
 
 Other figures of the same runs (schematic): K_D 0.325 / 0.287 / 0.408 MHz a code at tt / slow /
 fast; dco start-up at DAC 0: 3.8 / 4.7 / 3.0 ns; dco + dac power 14.3 / 11.4 / 17.9 mW; divider
-and both c2c 5.7 / 5.7 / 6.3 mW; REF to CKC distance in lock (design review DR4) REFDIST LSB at
-tt (settling run). The DCO tuning curves are in `docs/dco-tuning.png` (dco bench, tt,
+and both c2c 5.7 / 5.7 / 6.3 mW; REF to CKC distance in lock (design review DR4) 2.8 / 2.1 / 3.4 LSB at
+tt / slow / fast (settling run). The DCO tuning curves are in `docs/dco-tuning.png` (dco bench, tt,
 schematic) and the typical lock transient in `docs/lock.png` (loop bench, settling run, tt,
 schematic).
 
