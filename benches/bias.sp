@@ -10,7 +10,7 @@
 * Exits 1 on any failed measurement, a start-up that does not settle within 2 % of the
 * operating point, or an off current over 10 nA (0.02 % of one output: the subthreshold
 * leakage of the 330 um of output PMOS at V_SG = 0 is 2.3 nA at 125 C).
-* Hand run (typical corner): mkdir -p build/bias && cd build/bias &&
+* Run outside signoff (typical corner): mkdir -p build/bias && cd build/bias &&
 *   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . &&
 *   PDK=ihp-sg13g2 ngspice -b ../../benches/bias.sp
 * Other corners: a copy of this deck with the corner's .lib sections, .temp and supplies.

@@ -25,7 +25,7 @@ point). Any failed step exits non-zero. Writes build/dco/tuning.png (tuning_<cor
 away from tt).
 
 The loop bench imports dco_frequency_mhz() and nearest_setting().
-Hand runs at slow or fast: SKAQPLL_CORNER=slow (or fast) python3 benches/dco.py; spice.setup
+Runs outside signoff at slow or fast: SKAQPLL_CORNER=slow (or fast) python3 benches/dco.py; spice.setup
 writes that corner's header.
 """
 import sys

@@ -5,7 +5,7 @@
 * outputs holds the two sides complementary and averages their edges; an output inverter
 * drives out. out is in phase with inp (four inversions from inp); an equal dummy inverter
 * with an equal load ends the inn side, so both CML outputs of the divider see one load.
-* No bias pin: the inverters bias themselves. Range (div bench by hand, schematic): ckc up to
+* No bias pin: the inverters bias themselves. Range (div bench outside signoff, schematic): ckc up to
 * 3.0 GHz at tt, slow and fast; at slow transistors and -40 C only to 2.2 GHz (failure note
 * "the c2c runs out of speed at slow transistors and -40 C").
 * Ports: inp inn out vcc vdd vss (vcc is not used inside: the inputs reach here AC-coupled)

@@ -20,7 +20,7 @@
 * rating: ECL stage table, sizing).
 * Measured (dco bench, tt, schematic, divider and c2c load): 2373 MHz (band 0, code 0) to
 * 5664 MHz (band 31, code 1023); bands 1.9..3.5 % apart, each band's DAC span 7.2..13.3 %;
-* K_D 0.32 MHz per code at 4.0 GHz (band 20); 14.3 mW with the dac. Same bench by hand:
+* K_D 0.32 MHz per code at 4.0 GHz (band 20); 14.3 mW with the dac. Same bench outside signoff:
 * slow 1719..4115 MHz, least overlap 66 %; fast 3248..7692 MHz, band 0 above 3.2 GHz and the
 * DAC span of bands 24..31 down to 0.9..3.6 %, so they do not overlap (open: range and top
 * span at fast, see the failure notes).

@@ -8,7 +8,7 @@ miss, which the runner turns into a failure. Needs build/logic/logic_cosim.vvp (
     python3 tests/cosim/smoke.py [--corner tt|slow|fast]
 
 The deck is written for the typical corner; --corner slow or fast runs a copy with its four
-corner lines swapped for that corner's (run by hand, outside CI).
+corner lines swapped for that corner's (run outside signoff, outside CI).
 """
 import argparse
 import re

@@ -1,7 +1,7 @@
 # 103 bias: the first bias bench printed empty figures and exited 0
 
 ## Seen
-First hand run of the bias bench at tt: every figure line read `ib_dac_ua = ` with no number,
+First run outside signoff of the bias bench at tt: every figure line read `ib_dac_ua = ` with no number,
 the start-up meas lines read "failed!", and ngspice still exited 0.
 
 ## Cause

@@ -1,7 +1,7 @@
 # 104 bias: the compliance point at vcc - 1.0 V was outside its own sweep
 
 ## Seen
-Hand runs of the bias bench at slow, fast and at tt with vcc at 2.375 and 2.625 V: "meas dc
+Runs outside signoff of the bias bench at slow, fast and at tt with vcc at 2.375 and 2.625 V: "meas dc
 ipin_hi find i(vpin) at=1.625 failed! ... out of interval", the bench exited 1.
 
 ## Cause

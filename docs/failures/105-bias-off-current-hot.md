@@ -1,7 +1,7 @@
 # 105 bias: off current over the bench's first 1 nA check at 125 C
 
 ## Seen
-Hand run of the bias bench at slow (ss, 125 C): off_current_na = 2.3 with en low (sum of the
+Run outside signoff of the bias bench at slow (ss, 125 C): off_current_na = 2.3 with en low (sum of the
 three outputs into their diodes), over the 1 nA the bench first checked; tt 0.005, fast 0.03.
 
 ## Cause

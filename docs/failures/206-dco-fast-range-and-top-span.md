@@ -1,6 +1,6 @@
 # dco: at fast the lowest band starts above 3.2 GHz and the top bands lose their DAC span
 
-**Seen.** The dco bench by hand at fast (ff, 1.26/2.625 V, -40 C, bcs passives and HBT):
+**Seen.** The dco bench outside signoff at fast (ff, 1.26/2.625 V, -40 C, bcs passives and HBT):
 band 0 at code 0 is 3248 MHz (the specification's oscillator row needs <= 3200), and the DAC
 span, 11.9 % at band 0, falls with frequency to 3.6 % at band 24 (6.2 GHz), 1.8 % at band 28
 and 0.9 % at band 31 (7.6 GHz), so bands 24..31 no longer overlap (least overlap -136 %,

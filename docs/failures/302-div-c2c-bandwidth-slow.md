@@ -1,7 +1,7 @@
 # 302 div: the c2c lost its output above 2.25 GHz at the slow corner
 
 ## Seen
-Div bench run by hand at slow with the input moved to the band-search range (first argument of
+Div bench run outside signoff at slow with the input moved to the band-search range (first argument of
 the bench, schematic, rppd stand-in for the bias block), c2c first stage 1u/2u driving an equal
 second stage: ckc_duty_err_pct 1.9 at 4.5 GHz in (2.25 GHz ckc) and 33.5 at 5.5 GHz in; tt and
 fast stayed under 0.4. The counter must count right up to 2.2 GHz ckc at slow (architecture,

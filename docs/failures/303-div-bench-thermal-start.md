@@ -1,7 +1,7 @@
 # 303 div: the bench read a start-up skew of I against Q from self-heating
 
 ## Seen
-Div bench by hand with the clock source as a PULSE starting at a rail: iq_err_deg 0.29..0.45
+Div bench outside signoff with the clock source as a PULSE starting at a rail: iq_err_deg 0.29..0.45
 with 30 ps edges and 1.05..1.82 with 100 ps edges at tt, slow and fast (schematic), falling
 as the run went on. In a 40 ns run at fast (100 ps edges, 0.3 V swing) the delay from the
 ckp rise to I's edge and from the ckn rise to Q's edge differed by 2.9 ps at the start, 1.5 ps

@@ -1,7 +1,7 @@
 # 304 div: the c2c runs out of speed at slow transistors and -40 C
 
 ## Seen
-Div bench run by hand at the crossing slow and cold (mos_ss, res_wcs, cap_wcs, hbt_wcs, -40 C,
+Div bench run outside signoff at the crossing slow and cold (mos_ss, res_wcs, cap_wcs, hbt_wcs, -40 C,
 vdd 1.14 V, vcc 2.375 V, schematic, bias block): ckc_duty_err_pct 3.3 at 4.0 GHz in, 5.5 at
 4.4 GHz, and at 5.0 GHz ckc stops after two edges (the divider itself stays exact:
 iq_err_deg 0.002). At the slow corner (125 C) the same c2c reaches 6.0 GHz in.
