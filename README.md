@@ -35,8 +35,8 @@ from the model, which is not built yet). Limits are the specification's binding 
 | iq_spacing_mismatch | div.iq_err_deg | <= 4 | worst of 10: 0.47 | | | div bench, 10 samples at tt | met |
 | iq_duty_mismatch | div.duty_err_pct | <= 3 | worst of 10: 0.082 | | | div bench, 10 samples at tt | met |
 | tdc_fullscale, tdc_inl (and mismatch) | tdc.* | <= 1, <= 0.75 LSB | 2000 MHz: trim 12 predicted (G 8.97 at trim 16), the code falls near the seam, so no full scale or INL; 1600 MHz: the counter counts backwards in the walk | see pending | see pending | tdc bench | open |
-| lock_tt, lock | loop.lock_err_ps | <= 150 | 19.3 | 21.7 | 62.0 | loop bench, settling run | met (settling run) |
-| lock_pull_in | loop.pull_in_mhz | >= 2 | 9.4 | 4.0 | 6.5 | loop bench, settling run | met (settling run) |
+| lock_tt, lock | loop.lock_err_ps | <= 150 | 19.3 | 21.7 | (62.0) | loop bench, settling run | met at tt and slow; at fast the bench stops in its transistor run, so signoff takes no value there (62.0 read from the settling run's waveforms outside signoff) |
+| lock_pull_in | loop.pull_in_mhz | >= 2 | 9.4 | 4.0 | (6.5) | loop bench, settling run | met at tt and slow; fast as for lock |
 | ref_spur | loop.ref_spur_dbc | <= -35 | not measured in lock | | | loop bench, transistor run | open (the run does not start in lock) |
 | power | loop.power_mw | <= 70 | not measured in lock (17.7 mW with the loop not in lock, figure tr_power_not_in_lock_mw) | | | loop bench, transistor run | open |
 | model_agreement, dj, rj, cold_start | model.* | | not built | | | | open |

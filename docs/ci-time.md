@@ -15,4 +15,4 @@ busy with the run's other jobs), so they are upper figures; "runs" is what `sign
 
 The whole transistor loop of 0.7 us with the 634-device counter would take about two hours a
 corner, so the loop bench uses the specification's two-run form (benches/loop.py says why and
-how). `.ci/run` prints its own time at the end; the last run took CI_MIN minutes.
+how). `.ci/run` prints its own time at the end; the last run took 66 minutes, of which `signoff run` 4003 s (its report).

@@ -13,4 +13,4 @@ All figures are from schematics (no block is drawn yet). "CI" means `.ci/run` ru
 | DR5 the logic reads cnt_r as it is overwritten | output registers: cnt_t and ovf load at the precharge release count; cnt_r at CKR's fall, a point independent of FCW and of the DCO frequency (so a slow DCO in band search cannot move the load past the next CKR) | counter bench `cnt_r_setup_ns`, `cnt_r_hold_ns` (runs outside signoff); flow hold slack with the input window as input delays | shown for the counter's outputs in runs outside signoff; open: the flow (not built) |
 | DR6 reset and watchdogs need the controlled clock | RSTN asserts asynchronously (LOCK 0, band 16, dac 512, trim 16) and releases through two flops on CKR | tests/rtl/tb_reset.sv: reset with CKR stopped low and high, no X or Z on any output, release after two edges (CI); dco bench `startup_ns` at DAC 0 at every corner (CI); counter counts right to 3.0 GHz at fast (counter bench, run outside signoff) | shown for reset and start-up; open: the two watchdogs (not built) |
 | DR7 tuning range misses both ends at the corners | typical range about 2.35..5.45 GHz in 32 bands | dco bench `fmin_mhz`, `fmax_mhz`, `overlap_min_pct` at tt, slow and fast (CI); crossings run outside CI | open: CI's dco bench meets fmin and fmax at tt and slow, misses fmin (3248 MHz) and overlap (-136 %) at fast; the crossings are not run |
-| DR8 CI time | tdc trim by bisection with the logic's rule, short loop runs, the two-run loop form | docs/ci-time.md (measured seconds a point), `.ci/run` timing | shown in part: the last CI run took about 75 minutes against the 60-minute aim (docs/ci-time.md) |
+| DR8 CI time | tdc trim by bisection with the logic's rule, short loop runs, the two-run loop form | docs/ci-time.md (measured seconds a point), `.ci/run` timing | shown in part: the last CI run took 66 minutes against the 60-minute aim (docs/ci-time.md) |

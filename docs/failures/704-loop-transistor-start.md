@@ -17,3 +17,9 @@ both rows stand on the pending list with the figure measured. Next: start the tr
 from the node voltages of a start-up run of the analog chain (as the dco bench does), mapped
 into the top's hierarchy, with the ring kicked by .ic, so that it starts at the operating point
 with the junctions at their temperature.
+
+**Seen again in CI** (`signoff run`, loop bench): at tt and slow the transistor run counted
+42..52 and 42..60 a cycle (tr_count_ok = 0; the lighter counter also counts backwards there,
+failure note 456); at fast CKC gave only 41 edges in the whole run and the bench stopped on its
+edge-count check, so signoff took none of the bench's figures at fast, the settling run's lock
+figures included (lock and lock_pull_in stay pending for that).
