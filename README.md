@@ -45,9 +45,9 @@ from the model, which is not built yet). Limits are the specification's binding 
 Other figures of the same runs (schematic): K_D 0.325 / 0.287 / 0.408 MHz a code at tt / slow /
 fast; dco start-up at DAC 0: 3.8 / 4.7 / 3.0 ns; dco + dac power 14.3 / 11.4 / 17.9 mW; divider
 and both c2c 5.7 / 5.7 / 6.3 mW; REF to CKC distance in lock (design review DR4) 2.8 / 2.1 / 3.4 LSB at
-tt / slow / fast (settling run). The DCO tuning curves are in `docs/dco-tuning.png` (dco bench, tt,
-schematic) and the typical lock transient in `docs/lock.png` (loop bench, settling run, tt,
-schematic).
+tt / slow / fast (settling run). The DCO tuning curves are in `docs/dco-tuning.png` (written by benches/dco.py at tt,
+schematic) and the typical lock transient in `docs/lock.png` (written by benches/loop.py, its
+settling run at tt, schematic; `make` writes it again).
 
 The loop bench uses the specification's two-run form, because a whole transistor loop takes
 hours a corner here (docs/ci-time.md): the settling run has the oscillator, DAC and dividers
