@@ -11,6 +11,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+from synth import clock_pwl  # noqa: E402
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,15 +40,7 @@ def grid(t_stop, dt_min=1e-12, dt_max=6e-12, seed=11):
 
 def square(t, rises, falls, low, high, tr=T_EDGE):
     """Trapezoid through the given mid-level rise and fall times (linear 0..100 % edges of tr)."""
-    ev = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls])
-    tp, vp = [t[0]], [high if ev[0][1] == 0 else low]
-    for x, up in ev:
-        a, b = (low, high) if up else (high, low)
-        tp += [x - tr / 2, x + tr / 2]
-        vp += [a, b]
-    tp.append(t[-1])
-    vp.append(vp[-1])
-    return np.interp(t, tp, vp)
+    return clock_pwl(t, rises, falls, low, high, tr)
 
 
 def pair(t, rises, falls, amp_v, cm_v=VCC - 0.4):
