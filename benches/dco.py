@@ -37,7 +37,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
-from model import measure  # noqa: E402
+import measure  # noqa: E402
 
 CELLS = ["bias", "dac", "dco", "div", "c2c"]
 BANDS = 32

@@ -17,7 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
-from model import measure  # noqa: E402
+import measure  # noqa: E402
 
 F_IN_HZ = 4.0e9          # DCO frequency at the top channel: I and Q at 2.0 GHz (the
                          # first argument, in GHz, moves it for runs outside signoff)

@@ -48,7 +48,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import spice  # noqa: E402
-from model import measure  # noqa: E402
+import measure  # noqa: E402
 
 FCW = 40                 # 4.0 GHz channel, the architecture's top channel
 F_REF_HZ = 100e6

@@ -1,6 +1,4 @@
-"""skaqpll's Python side: the phase-domain model and the measurements that the benches share.
+"""skaqpll's phase-domain model (NumPy and SciPy, one function an equation).
 
-`model.measure` turns ngspice waveforms ({name: array} from benches/spice.py's read_raw, on the
-simulator's non-uniform time grid) into the specification's figures: edges, period, TIE,
-phase to the nearest edge, spur, duty, I/Q spacing and average power.
-"""
+The measurements that the benches share (edges, TIE, phase, spur, duty, I/Q spacing, power)
+are bench code and live in benches/measure.py.

@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import div  # noqa: E402
-from model import measure  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 F_IN = 4.0e9
 T_OUT = 2 / F_IN                  # I and Q at 2.0 GHz

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import spice  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 VDD = 1.2
 T_EDGE = 30e-12

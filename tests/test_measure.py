@@ -1,4 +1,4 @@
-"""Tests of model/measure.py on synthetic waveforms and edges whose answers are known.
+"""Tests of benches/measure.py on synthetic waveforms and edges whose answers are known.
 
 Each signal is sampled on a seeded random non-uniform grid, as ngspice's adaptive steps give.
 Tolerances are tight enough to catch a factor of 2, a swapped edge (rise/fall, I/Q) or a sign;
@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure as m  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure as m  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 F_REF = 100e6          # the specification's reference
 F_C = 2.0e9            # I at FCW 40

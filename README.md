@@ -87,8 +87,8 @@ failed stands in `signoff/pending`, with its reason.
 | `blocks/` | one hand-written SPICE subcircuit a block: bias, dac, dco, div, c2c, counter, residue, ta, and the top `skaqpll` |
 | `behav/` | behavioural models of the blocks with the same ports (B-sources and XSPICE), for closing the loop before the transistors and for the loop's settling run |
 | `rtl/` | the logic in SystemVerilog (phase detector, PI filter) and its d_cosim wrapper |
-| `benches/` | the benches (`dco`, `div`, `tdc`, `loop`, and decks run outside signoff), `spice.py` runs ngspice |
-| `model/` | measurement code used by the benches (edges, TIE, phase, spur, duty, I/Q, power) |
+| `benches/` | the benches (`dco`, `div`, `tdc`, `loop`, and decks run outside signoff), `spice.py` runs ngspice, `measure.py` the shared measurements (edges, TIE, phase, spur, duty, I/Q, power) |
+| `model/` | the phase-domain model (being built) |
 | `sizing/` | scripts that sweep the kit for the gm/ID and HBT fT and delay tables |
 | `tests/` | pytest tests of the measurement code, Icarus tests of the logic, a d_cosim smoke deck |
 | `signoff/` | the sign-off configuration, the locked limits (copied from the lock) and the pending list |
