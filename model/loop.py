@@ -58,7 +58,7 @@ class LoopTrace:
     t_ckr_s: np.ndarray          # NaN where the REF pulse was dropped
     count: np.ndarray            # n, unwrapped count of the CKC edge that makes CKR
     residue_tc: np.ndarray
-    fine_code: np.ndarray
+    fine_code: np.ndarray        # -1 where the REF pulse was dropped
     ovf: np.ndarray
     f_dco_hz: np.ndarray         # DCO frequency after this edge's retune
     dropped: np.ndarray          # bool
@@ -122,9 +122,11 @@ def run_loop(controller, plant, cycles, ref_edges_s=None, dropped=(), sample_err
                        ("f", w.fine_code), ("ovf", w.ovf), ("fdco", plant.f_hz)):
             rec[key].append(v)
 
-    t_end = float(t_ref[-1])
-    t_bp = np.array(plant.t_bp_s + [max(t_end, plant.t_bp_s[-1])])
-    phase_bp = np.array(plant.phase_bp + [plant.phase_at(t_bp[-1])])
+    # the phase runs on past the last breakpoint to the last REF edge
+    t_bp, phase_bp = list(plant.t_bp_s), list(plant.phase_bp)
+    if t_ref[-1] > t_bp[-1]:
+        t_bp.append(float(t_ref[-1]))
+        phase_bp.append(plant.phase_at(t_bp[-1]))
     keys = sorted(set().union(*(o.keys() for o in outs)))
     out = {key: np.asarray([o.get(key) for o in outs]) for key in keys}
     return LoopTrace(fcw=plant.fcw, t_ref_s=t_ref, t_ckr_s=np.asarray(rec["t_ckr"]),
@@ -132,4 +134,4 @@ def run_loop(controller, plant, cycles, ref_edges_s=None, dropped=(), sample_err
                      fine_code=np.asarray(rec["f"]), ovf=np.asarray(rec["ovf"]),
                      f_dco_hz=np.asarray(rec["fdco"]),
                      dropped=np.isin(np.arange(cycles), sorted(dropped)), out=out,
-                     t_bp_s=t_bp, phase_bp_cycles=phase_bp)
+                     t_bp_s=np.asarray(t_bp), phase_bp_cycles=np.asarray(phase_bp))

@@ -60,6 +60,13 @@ def isf_fourier(kick_time_s, phase_shift_rad, kick_charge_c, q_max_c, period_s,
             "rms": float(np.sqrt(c0 ** 2 / 4 + np.sum(cn ** 2) / 2))}
 
 
+def phase_shift_rad(edge_shift_s, period_s):
+    """Phase shift of a kick from the shift of the oscillator's later edges against an
+    unkicked run: dphi = -2 pi dt / T (edges earlier: a positive phase shift)."""
+    return -2 * np.pi * finite_array(edge_shift_s, "edge_shift_s") / positive(period_s,
+                                                                                "period_s")
+
+
 def isf_value(isf, x_rad):
     """Gamma(x) = c_0/2 + sum_n c_n cos(n x + theta_n)."""
     x = np.asarray(x_rad, dtype=float)

@@ -48,6 +48,11 @@ def test_isf_of_a_known_kick_response_gives_its_coefficients():
                                                     + 0.25 * np.cos(2 * x - 1.1), abs=1e-9)
 
 
+def test_earlier_edges_are_a_positive_phase_shift():
+    assert noise.phase_shift_rad([-2.5e-12, 5e-12], T_OSC) == pytest.approx(
+        [2 * np.pi * 0.01, -2 * np.pi * 0.02])
+
+
 def test_garbled_kicks_fail():
     t, dphi = kicks(n=20)
     for args in ((t, dphi[:-1]), (t, np.r_[dphi[:-1], np.nan]), (t[:2], dphi[:2]),
