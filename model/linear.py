@@ -1,6 +1,7 @@
 """The loop's linear model, from the bit-exact gains of the logic (architecture, "Loop and
-budgets"): Kp and Ki in DAC codes per LSB of phase error, K_D in Hz a DAC code, the reference
-period T and the latency tau from the REF edge to the DCO's new frequency.
+budgets"): Kp and Ki in DAC codes per LSB of phase error (the logic's pins: Kp = kp,
+Ki = ki / 16), K_D in Hz a DAC code, the reference period T and the latency tau from the REF
+edge to the DCO's new frequency (CKR's place in the cycle, the logic's clock-to-out, the DAC).
 
 Phase is in DCO cycles; an LSB is a quarter of a DCO cycle, so the phase detector's gain is 4.
 The sample taken at REF edge k sets the DAC at CKR edge k + 1 (one cycle, z^-1), the DAC holds

@@ -51,6 +51,13 @@ def tdc_offset_counts(crossing_offset_s, tc_s):
     return crossing_offset_s / tc_s + RETIMER_EDGES
 
 
+def crossing_offset_from_f0_s(f0, tc_s):
+    """Comparator delay t_x read from the lowest fine code f0 alone (when the crossing line's
+    intercept is not measured): f0 = floor(t_x / Tc + 2), taken mid-bin,
+        t_x = (f0 - 2 + 1/2) Tc."""
+    return (f0 - RETIMER_EDGES + 0.5) * tc_s
+
+
 def fine_code(residue, gain, offset_counts, timeout):
     """Fine code and time-out flag (f, ovf) of one cycle:
 

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 from model.inputs import ModelError  # noqa: E402
 from model.plant import Plant  # noqa: E402
-from model.tdc import (fine_code, gray, gray_to_bin, residue_tc, ta_gain,  # noqa: E402
-                       tdc_offset_counts, timeout_counts)
+from model.tdc import (crossing_offset_from_f0_s, fine_code, gray, gray_to_bin,  # noqa: E402
+                       residue_tc, ta_gain, tdc_offset_counts, timeout_counts)
 from model_stand_ins import linear_law  # noqa: E402
 
 
@@ -53,6 +53,10 @@ def test_fine_code_and_time_out():
     assert fine_code(0.84, 10.0, 7.5, 16) == (15, 0)
     # the comparator's delay of one Tc and the two retimer edges
     assert tdc_offset_counts(0.5e-9, 0.5e-9) == pytest.approx(3.0)
+    # and back from the lowest code, mid-bin: f0 = 3 is t_x = 1.5 Tc, whose f0 is 3 again
+    tx = crossing_offset_from_f0_s(3, 0.5e-9)
+    assert tx == pytest.approx(0.75e-9)
+    assert fine_code(0.0, 8.0, tdc_offset_counts(tx, 0.5e-9), 16) == (3, 0)
 
 
 def test_residue_is_ref_to_the_next_ckc_edge():
