@@ -12,8 +12,8 @@ from dataclasses import dataclass
 
 from model.dco import dco_frequency_hz
 from model.inputs import ModelError, positive
-from model.tdc import (ckr_count, fine_code, gray, residue_tc, ta_gain, tdc_offset_counts,
-                       timeout_counts)
+from model.tdc import (ckr_count, code_edge_shifts, fine_code, gray, residue_tc, ta_gain,
+                       tdc_offset_counts, timeout_counts)
 
 RESET_BAND = 16       # reset values of the logic's outputs (architecture, "Logic": reset)
 RESET_DAC = 512
@@ -47,10 +47,13 @@ class Plant:
     ckr_delay_s      from the CKC edge that makes CKR to CKR itself (retimer clock-to-Q)
     band, dac, trim  settings before the logic's first output (the logic's reset values)
     phase_dco_cycles DCO phase at t = 0
+    inl_counts       {code: shift of its lower edge in counts}, the measured transfer's
+                     departure from the ideal quantizer (model.tdc.fine_code); None: ideal
     """
 
     def __init__(self, law, fcw, gain16, crossing_offset_s, latency_s=0.0, ckr_delay_s=0.0,
-                 band=RESET_BAND, dac=RESET_DAC, trim=RESET_TRIM, phase_dco_cycles=0.0):
+                 band=RESET_BAND, dac=RESET_DAC, trim=RESET_TRIM, phase_dco_cycles=0.0,
+                 inl_counts=None):
         if not (isinstance(fcw, int) and 32 <= fcw <= 40):
             raise ModelError(f"FCW {fcw!r}: a whole number 32..40 expected")
         self.law = law
@@ -62,6 +65,7 @@ class Plant:
         self.latency_s = float(latency_s)
         self.ckr_delay_s = float(ckr_delay_s)
         self.timeout = timeout_counts(fcw)
+        self.inl_counts = code_edge_shifts(inl_counts)
         self.band, self.dac, self.trim = band, dac, trim
         self.gain = ta_gain(self.gain16, trim)
         self.offset_hz = 0.0
@@ -88,7 +92,7 @@ class Plant:
         r = residue_tc(phi_c)
         tc_s = 2.0 / self.f_hz
         f, ovf = fine_code(r, self.gain, tdc_offset_counts(self.crossing_offset_s, tc_s),
-                           self.timeout)
+                           self.timeout, self.inl_counts)
         t_ckr = t_ref_s + r * tc_s + self.ckr_delay_s
         return Words(gray(n + cnt_r_error), gray(n + f + cnt_t_error), ovf, n, r, f, phi, t_ckr)
 

@@ -58,17 +58,43 @@ def crossing_offset_from_f0_s(f0, tc_s):
     return (f0 - RETIMER_EDGES + 0.5) * tc_s
 
 
-def fine_code(residue, gain, offset_counts, timeout):
+def fine_code(residue, gain, offset_counts, timeout, inl_counts=None):
     """Fine code and time-out flag (f, ovf) of one cycle:
 
-        f_x = floor(G r + phi_0);  ovf = (f_x >= time-out);  f = time-out if ovf else f_x
+        x = G r + phi_0;  f_x = the number of code edges k + d_k at or below x
+        ovf = (f_x >= time-out);  f = time-out if ovf else f_x
 
-    CKT that would come at or after the time-out count is forced there and ovf is set (the
-    budget keeps the top code a count below it, architecture "One reference cycle")."""
-    f_x = math.floor(gain * residue + offset_counts)
+    with d_k the measured shift of code k's lower edge (counts, |d_k| < 1; none: f_x =
+    floor(x), the ideal quantizer). CKT that would come at or after the time-out count is
+    forced there and ovf is set (the budget keeps the top code a count below it,
+    architecture "One reference cycle")."""
+    x = gain * residue + offset_counts
+    f_x = math.floor(x)
+    if inl_counts:
+        if x < f_x + inl_counts.get(f_x, 0.0):
+            f_x -= 1
+        elif x >= f_x + 1 + inl_counts.get(f_x + 1, 0.0):
+            f_x += 1
     if f_x >= timeout:
         return timeout, 1
     return f_x, 0
+
+
+def code_edge_shifts(inl_counts):
+    """Check a table {code: d_k} of code-edge shifts: whole codes, |d_k| < 1 count, and the
+    edges in order (k + d_k < k + 1 + d_{k+1}, a monotonic TDC); returns it as floats."""
+    if inl_counts is None:
+        return None
+    try:
+        table = {int(k): float(v) for k, v in dict(inl_counts).items()}
+    except (TypeError, ValueError) as exc:
+        raise ModelError(f"code-edge shifts: a table of code -> counts expected ({exc})") from exc
+    if any(not math.isfinite(v) or abs(v) >= 1 for v in table.values()):
+        raise ModelError("code-edge shifts: each must be a number within +-1 count")
+    for k, v in table.items():
+        if k + 1 + table.get(k + 1, 0.0) <= k + v:
+            raise ModelError(f"code-edge shifts: the edges of codes {k} and {k + 1} cross")
+    return table
 
 
 def gray(count):

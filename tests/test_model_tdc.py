@@ -59,6 +59,19 @@ def test_fine_code_and_time_out():
     assert fine_code(0.0, 8.0, tdc_offset_counts(tx, 0.5e-9), 16) == (3, 0)
 
 
+def test_measured_code_edges_move_the_code():
+    inl = {7: 0.3, 8: -0.2}
+    assert fine_code(0.5, 8.0, 3.0, 16, inl) == (6, 0)          # x = 7.0, below 7.3
+    assert fine_code(0.5375, 8.0, 3.0, 16, inl) == (7, 0)       # x = 7.3
+    assert fine_code(0.475, 8.0, 3.0, 16, inl) == (6, 0)        # x = 6.8
+    assert fine_code(0.6125, 8.0, 3.0, 16, inl) == (8, 0)       # x = 7.9, above 7.8
+    assert fine_code(0.3, 8.0, 3.0, 16, inl) == (5, 0)          # other codes are ideal
+    law = linear_law(4e9, 1.0)
+    for bad in ({7: 1.0}, {7: float("nan")}, {7: 0.6, 8: -0.5}, {"x": 0.1}):
+        with pytest.raises(ModelError):
+            Plant(law, 40, gain16=10.0, crossing_offset_s=0.5e-9, dac=0, inl_counts=bad)
+
+
 def test_residue_is_ref_to_the_next_ckc_edge():
     assert residue_tc(10.25) == pytest.approx(0.75)
     assert residue_tc(10.0) == 0.0
