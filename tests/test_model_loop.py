@@ -1,8 +1,8 @@
 """Tests of the loop driver and the model's figures (model/loop.py, model/figures.py,
-model/linear.py) with known answers: a reference phase step through a known P and PI loop,
-the TIE of a known limit cycle, the cold-start time of a known lock edge, the comparison of
-two step responses, the worst of unequal channels in both orders; injections (dropped REF,
-sample error) reach the controller as the architecture says; garbled input fails.
+model/linear.py) with known answers: a reference phase step through a known P and PI loop in
+closed form, the TIE of a known limit cycle, the cold-start time of a known lock edge, the
+comparison of two step responses, the worst of unequal channels in both orders; injections
+(dropped REF, sample error) reach the controller as the architecture says; garbled input fails.
 """
 import sys
 from pathlib import Path
@@ -59,6 +59,27 @@ def test_p_loop_phase_step_has_the_closed_form():
     # the linear model gives the closed form exactly
     lin = phase_step_response_lsb(d.size, s, kp, 0.0, KD, T_REF)
     assert np.max(np.abs(lin - closed)) < 1e-9 * abs(s)
+
+
+def test_pi_loop_phase_step_has_the_closed_form():
+    # PI with G = 4 K_D T, G Kp = 8/27 and G Ki = 1/27: the error's characteristic polynomial
+    # z^3 - 2 z^2 + (1 + G Kp + G Ki) z - G Kp = (z - 2/3)^3, and from e_0 = e_1 = s,
+    # e_2 = 2 s / 3: e_m = s (1 + 3 m / 4 - m^2 / 4) (2/3)^m
+    kd = 1.4e6
+    g = 4 * kd * T_REF
+    kp, ki = 8 / 27 / g, 1 / 27 / g
+    law = linear_law(F_DCO - kd * DAC0, kd)
+    plant = Plant(law, FCW, gain16=10.0, crossing_offset_s=2.0 / F_DCO, trim=8, dac=DAC0,
+                  phase_dco_cycles=1.0)
+    ctl = PIController(FCW, kp, ki, f0=3, dac0=DAC0, trim=8, integer_dac=False)
+    d = figures.step_response_lsb(ref_step_run(ctl, plant, 6 / F_DCO), 40)
+    m = np.arange(d.size)
+    closed = -24.0 * (1 + 0.75 * m - 0.25 * m ** 2) * (2 / 3) ** m
+    # quantization and CKR's place in the cycle (r = 0.5: 0.25 ns late) differ: 0.67 LSB seen
+    assert np.max(np.abs(d - closed)) < 1.0
+    assert closed[3] == pytest.approx(-24.0 * 8 / 27)
+    assert np.max(np.abs(phase_step_response_lsb(d.size, -24.0, kp, ki, kd, T_REF) - closed)) \
+        < 1e-9
 
 
 def test_pi_loop_phase_step_follows_the_linear_model():
