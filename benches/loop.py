@@ -102,10 +102,14 @@ def run_folder(run, name):
 
 
 def build_logic(folder, band, preset, f0, trim, kp=KP, ki=KI):
-    """Compile the logic for d_cosim (Icarus) into folder with its configuration built in."""
-    src = [ROOT / "rtl" / "logic_cosim.sv", ROOT / "rtl" / "skaqpll_logic.sv"]
+    """Compile the logic for d_cosim (Icarus) into folder with its configuration built in: the
+    forcing mode (band, trim, integrator preset and f0 given; no band search, no trim), so the
+    loop starts near lock at once."""
+    src = [ROOT / "rtl" / n for n in ("logic_cosim.sv", "skaqpll_logic.sv",
+                                      "skaqpll_watchdog.sv", "skaqpll_gain_est.sv")]
     cfg = {"FCW": FCW, "KP": kp, "KI": ki, "BAND": band, "TRIM": trim,
-           "DAC": int(np.clip(preset, 0, 1023)), "F0": f0}
+           "DAC": int(np.clip(preset, 0, 1023)), "F0": f0,
+           "FORCE_BAND": 1, "SKIP_SEARCH": 1, "FORCE_TRIM": 1, "FORCE_DAC": 1}
     subprocess.run(["iverilog", "-g2012", "-s", "logic_cosim", "-o", "logic_cosim.vvp"]
                    + [f"-Plogic_cosim.{k}={v}" for k, v in cfg.items()]
                    + [str(s) for s in src], cwd=folder, check=True)

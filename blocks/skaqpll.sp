@@ -22,11 +22,13 @@ Xwckq ckq vss cparasitic c=10f
 Xcnt ckc ref cmp vdd vss vss vdd vss vdd ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 vdd vss counter
 Xres ref ckr tin vdd vss residue
 Xta tin ckr pre tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13 tr14 tr15 ib_ta cmp vdd vss ta
-* ---- logic: inputs bridged at vdd/2, one input and one output vector (rtl/logic_cosim.sv)
-Alog_in [ckr rstn r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 ovf]
-+ [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf] logic_adc
-Alogic [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf]
-+ [d_b0 d_b1 d_b2 d_b3 d_b4 d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_tr0 d_tr1 d_tr2 d_tr3 d_tr4 d_tr5 d_tr6 d_tr7 d_tr8 d_tr9 d_tr10 d_tr11 d_tr12 d_tr13 d_tr14 d_tr15 d_valid] logic_sim
+* ---- logic: inputs bridged at vdd/2, one input and one output vector (rtl/logic_cosim.sv);
+* REF clocks the REF watchdog; the counter brings no free-running MSB out, so the LOCK
+* watchdog's clock is tied to vss here (that watchdog never fires in this deck)
+Alog_in [ckr rstn r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 ovf ref vss]
++ [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf d_ref d_msb] logic_adc
+Alogic [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf d_ref d_msb]
++ [d_b0 d_b1 d_b2 d_b3 d_b4 d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_tr0 d_tr1 d_tr2 d_tr3 d_tr4 d_tr5 d_tr6 d_tr7 d_tr8 d_tr9 d_tr10 d_tr11 d_tr12 d_tr13 d_tr14 d_tr15 d_lock] logic_sim
 Alog_out [d_b0 d_b1 d_b2 d_b3 d_b4 d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_tr0 d_tr1 d_tr2 d_tr3 d_tr4 d_tr5 d_tr6 d_tr7 d_tr8 d_tr9 d_tr10 d_tr11 d_tr12 d_tr13 d_tr14 d_tr15]
 + [a_b0 a_b1 a_b2 a_b3 a_b4 a_c0 a_c1 a_c2 a_c3 a_c4 a_c5 a_c6 a_c7 a_c8 a_c9 a_tr0 a_tr1 a_tr2 a_tr3 a_tr4 a_tr5 a_tr6 a_tr7 a_tr8 a_tr9 a_tr10 a_tr11 a_tr12 a_tr13 a_tr14 a_tr15] logic_dac
 * kit buffers, sg13g2_buf_1 each: the smallest kit buffer; each drives one static or 100 MHz

@@ -8,14 +8,20 @@
 //   din  [0]      ckr              dout [0:4]    band[0..4]
 //        [1]      rstn                  [5:14]   dac[0..9]
 //        [2:7]    cnt_r[0..5]           [15:30]  tr[0..15]
-//        [8:13]   cnt_t[0..5]           [31]     valid
+//        [8:13]   cnt_t[0..5]           [31]     lock
 //        [14]     ovf
+//        [15]     ref (REF, the REF watchdog's clock)
+//        [16]     cnt_msb (the counter's free-running MSB, the LOCK watchdog's clock)
 //
 // ngspice 45's Icarus shim carries each vector port in one 32-bit word: a 33rd bit is lost
 // (seen in a d_cosim run with a 33-bit input, and a 57-bit input hung the run). So neither
 // vector may pass 32 bits, and the static configuration pins are parameters here, set when
-// the .vvp is built (iverilog -P logic_cosim.FCW=40 ...), and e_out stays inside (the Icarus
-// benches read it). The logic samples them at reset release as it would the pins.
+// the .vvp is built (iverilog -P logic_cosim.FCW=40 ...); the logic samples them at reset
+// release as it would the pins. The other status pins (lol, cal_fail, band_err, trim, f0,
+// state), e_out and valid stay inside: only the Icarus benches read them.
+//
+// The defaults are the forcing mode that the loop bench's runs use (band, trim, integrator
+// preset and f0 given, no band search, no trim): the loop starts near lock at once.
 //
 // The timescale sets d_cosim's time step: one Icarus tick a picosecond.
 `timescale 1ps / 1ps
@@ -28,11 +34,15 @@ module logic_cosim #(
   parameter int BAND = 16,   // band, 0..31
   parameter int TRIM = 16,   // TA trim, ones in tr
   parameter int DAC  = 512,  // integrator preset
-  parameter int F0   = 3     // fine code of a zero residue (the tdc bench's lowest code)
+  parameter int F0   = 3,    // fine code of a zero residue (the tdc bench's lowest code)
+  parameter bit FORCE_BAND  = 1'b1,  // band := BAND for good
+  parameter bit SKIP_SEARCH = 1'b1,  // no first band search
+  parameter bit FORCE_TRIM  = 1'b1,  // trim := TRIM, f0 := F0, no TA trim
+  parameter bit FORCE_DAC   = 1'b1   // the integrator starts from DAC (else 512)
 ) (
   // Ascending on purpose: index i is the i-th node of the d_cosim list.
   /* verilator lint_off ASCRANGE */
-  input  logic [0:14] din,
+  input  logic [0:16] din,
   output logic [0:31] dout
   /* verilator lint_on ASCRANGE */
 );
@@ -41,7 +51,7 @@ module logic_cosim #(
   logic [4:0]  band;
   logic [9:0]  dac;
   logic [15:0] tr;
-  logic        valid;
+  logic        lock;
 
   // The buses arrive LSB first: cnt_r[i] is din[2 + i].
   always_comb
@@ -50,13 +60,17 @@ module logic_cosim #(
       cnt_t[i] = din[8 + i];
     end
 
-  // e_out is left inside: it does not fit the 32-bit output vector, and only benches read it.
+  // The status pins past 32 bits are left inside: only benches read them.
   /* verilator lint_off PINCONNECTEMPTY */
   skaqpll_logic logic_i (
-    .ckr(din[0]), .rstn(din[1]), .cnt_r, .cnt_t, .ovf(din[14]),
-    .fcw(6'(FCW)), .kp(5'(KP)), .ki(5'(KI)), .band_cfg(5'(BAND)), .trim_cfg(5'(TRIM)),
-    .dac_cfg(10'(DAC)), .f0_cfg(6'(F0)),
-    .band, .dac, .tr, .e_out(), .valid
+    .ckr(din[0]), .rstn(din[1]), .ref_clk(din[15]), .cnt_msb(din[16]), .cnt_r, .cnt_t,
+    .ovf(din[14]),
+    .fcw(6'(FCW)), .kp(5'(KP)), .ki(5'(KI)),
+    .force_band(FORCE_BAND), .skip_search(SKIP_SEARCH), .force_trim(FORCE_TRIM),
+    .force_dac(FORCE_DAC),
+    .band_cfg(5'(BAND)), .trim_cfg(5'(TRIM)), .dac_cfg(10'(DAC)), .f0_cfg(6'(F0)),
+    .band, .dac, .tr, .lock, .lol(), .cal_fail(), .band_err(), .trim(), .f0(), .state(),
+    .e_out(), .valid()
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
@@ -64,7 +78,7 @@ module logic_cosim #(
     for (int i = 0; i < 5; i++)  dout[i]      = band[i];
     for (int i = 0; i < 10; i++) dout[5 + i]  = dac[i];
     for (int i = 0; i < 16; i++) dout[15 + i] = tr[i];
-    dout[31] = valid;
+    dout[31] = lock;
   end
 
 endmodule

@@ -2,7 +2,7 @@
 
 Runs tests/cosim/smoke.sp in the logic's run folder (build/logic/) through the project's
 ngspice runner and prints its figures as `name = number`. The deck itself checks the codes it
-reads back (dac_end = 306, band 16, tr all ones, valid 1, clean levels) and exits non-zero on a
+reads back (dac_end = 306, band 16, tr all ones, LOCK 0, clean levels) and exits non-zero on a
 miss, which the runner turns into a failure. Needs build/logic/logic_cosim.vvp (make logic-vvp).
 
     python3 tests/cosim/smoke.py [--corner tt|slow|fast]
@@ -34,7 +34,7 @@ CORNER_LINES = {
     "fast": (".lib cornerMOSlv.lib mos_ff", ".lib cornerCAP.lib cap_bcs", ".param vdd=1.26",
              ".temp -40"),
 }
-FIGURES = ("dac_end", "band_end", "valid_end_v", "tr0_end_v", "tr15_end_v", "dac9_latency_ps",
+FIGURES = ("dac_end", "band_end", "lock_end_v", "tr0_end_v", "tr15_end_v", "dac9_latency_ps",
            "levels_between_rails")
 
 

@@ -2,7 +2,8 @@
 * Kp 9, Ki 4/16, band 16, trim 16, integrator preset 512, f0 3) run by ngspice through d_cosim
 * (Icarus). Counter words come from pulse sources through adc_bridge; every output goes through
 * a dac_bridge into a kit buffer (sg13g2_buf_1 on vdd) with a wire load, and the codes are
-* read back from the buffers' outputs. 100 MHz ckr, 20 cycles.
+* read back from the buffers' outputs. 100 MHz ckr, 20 cycles; REF 1 ns ahead of ckr and the
+* counter's MSB at 31.25 MHz clock the two watchdogs, which must not act.
 *
 * Stimulus: rstn rises at 12 ns, between the edges at 5 and 15 ns. The counter's words change
 * 6 ns after each ckr edge (4 ns before the next): cnt_r steps 0, 21, 42, 0 ... (21, 21, 22
@@ -10,7 +11,7 @@
 * window) with fine code f0 + 4. The edge at 15 ns is the first reset flop, 25 ns releases
 * (dac = 512), 35 ns sets the reference accumulator, and 45..195 ns are 16 used samples: the
 * error reaches the clamp (-16 LSB) at the third, P = -144 and I falls 4 codes a cycle, so
-* dac_end = 306, band 16, tr all ones, valid 1 (the Icarus bench, tests/rtl/tb_logic.sv, runs
+* dac_end = 306, band 16, tr all ones, LOCK 0 (the Icarus bench, tests/rtl/tb_logic.sv, runs
 * the same sequence and expects the same). A wrong code or a level between the rails fails the
 * run (exit 1).
 *
@@ -30,6 +31,8 @@ vdd vdd 0 {vdd}
 * ---- sources: 100 MHz ckr and the counter's words, 100 ps edges crossing mid-rail on time
 vckr  ckr  0 pulse(0 {vdd} 4.95n 0.1n 0.1n 4.9n 10n)
 vrstn rstn 0 pulse(0 {vdd} 11.95n 0.1n 0.1n 1 2)
+vref  ref  0 pulse(0 {vdd} 3.95n 0.1n 0.1n 4.9n 10n)
+vmsb  msb  0 pulse(0 {vdd} 7.95n 0.1n 0.1n 15.9n 32n)
 * cnt_r Gray: 0 -> 000000, 21 -> 011111, 42 -> 111111 (bit 0 first)
 vr0 r0 0 pulse(0 {vdd} 10.95n 0.1n 0.1n 19.9n 30n)
 vr1 r1 0 pulse(0 {vdd} 10.95n 0.1n 0.1n 19.9n 30n)
@@ -48,17 +51,18 @@ vovf ovf 0 0
 
 * ---- into the logic: threshold at mid-rail; 1 ps delay (XSPICE's default is 1 ns)
 .model adc_vdd adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-aad [ckr rstn r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 ovf]
-+   [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf] adc_vdd
+aad [ckr rstn r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 ovf ref msb]
++   [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf d_ref d_msb]
++   adc_vdd
 
-* ---- the logic: one input vector (15 nodes) and one output vector (32 nodes), in the order
+* ---- the logic: one input vector (17 nodes) and one output vector (32 nodes), in the order
 * of rtl/logic_cosim.sv; delay 1 ps, the least d_cosim takes (its default is 1 ns), so the
 * kit buffers give the only real edge
-alogic [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf]
+alogic [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf d_ref d_msb]
 + [d_b0 d_b1 d_b2 d_b3 d_b4
 +  d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9
 +  d_tr0 d_tr1 d_tr2 d_tr3 d_tr4 d_tr5 d_tr6 d_tr7 d_tr8 d_tr9 d_tr10 d_tr11 d_tr12 d_tr13
-+  d_tr14 d_tr15 d_valid] logic_cosim
++  d_tr14 d_tr15 d_lock] logic_cosim
 .model logic_cosim d_cosim simulation="ivlng" sim_args=["logic_cosim.vvp"] delay=1p
 
 * ---- out of the logic: 50 ps edges into the kit buffers
@@ -66,11 +70,11 @@ alogic [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5
 ada [d_b0 d_b1 d_b2 d_b3 d_b4
 +  d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9
 +  d_tr0 d_tr1 d_tr2 d_tr3 d_tr4 d_tr5 d_tr6 d_tr7 d_tr8 d_tr9 d_tr10 d_tr11 d_tr12 d_tr13
-+  d_tr14 d_tr15 d_valid]
++  d_tr14 d_tr15 d_lock]
 + [a_b0 a_b1 a_b2 a_b3 a_b4
 +  a_c0 a_c1 a_c2 a_c3 a_c4 a_c5 a_c6 a_c7 a_c8 a_c9
 +  a_tr0 a_tr1 a_tr2 a_tr3 a_tr4 a_tr5 a_tr6 a_tr7 a_tr8 a_tr9 a_tr10 a_tr11 a_tr12 a_tr13
-+  a_tr14 a_tr15 a_valid] dac_vdd
++  a_tr14 a_tr15 a_lock] dac_vdd
 
 * kit buffers, each with 5 fF of wire (a short route to its block)
 .subckt bufload a y vdd
@@ -108,7 +112,7 @@ xtr12 a_tr12 tr12 vdd bufload
 xtr13 a_tr13 tr13 vdd bufload
 xtr14 a_tr14 tr14 vdd bufload
 xtr15 a_tr15 tr15 vdd bufload
-xvalid a_valid valid vdd bufload
+xlock a_lock lock vdd bufload
 
 .control
 set num_threads=1
@@ -134,7 +138,7 @@ meas tran b4_v find v(b4) at=199n
 meas tran tr0_v find v(tr0) at=199n
 meas tran tr7_v find v(tr7) at=199n
 meas tran tr15_v find v(tr15) at=199n
-meas tran valid_v find v(valid) at=199n
+meas tran lock_v find v(lock) at=199n
 meas tran vdd_v find v(vdd) at=199n
 * latency from the ckr edge at 45 ns (the first used sample) to dac[9] falling at a buffer,
 * both at 0.6 V (mid-rail at the typical corner)
@@ -162,7 +166,7 @@ let lv[14] = b4_v
 let lv[15] = tr0_v
 let lv[16] = tr7_v
 let lv[17] = tr15_v
-let lv[18] = valid_v
+let lv[18] = lock_v
 let lv[19] = c9_40
 let lv[20] = c8_40
 let mid = 0
@@ -197,11 +201,11 @@ echo "dac_end = $&dac_end"
 echo "band_end = $&band_end"
 echo "tr0_end_v = $&tr0_v"
 echo "tr15_end_v = $&tr15_v"
-echo "valid_end_v = $&valid_v"
+echo "lock_end_v = $&lock_v"
 echo "dac9_latency_ps = $&t_dac9_ps"
 echo "levels_between_rails = $&mid"
-if (dac_end ne 306) | (band_end ne 16) | (mid gt 0) | (valid_v lt hi) | (dac_40_msbs ne 2)
-  echo "smoke failed: expected dac_end = 306, band_end = 16, valid 1, dac 512 at 40 ns, clean levels"
+if (dac_end ne 306) | (band_end ne 16) | (mid gt 0) | (lock_v gt lo) | (dac_40_msbs ne 2)
+  echo "smoke failed: expected dac_end = 306, band_end = 16, LOCK 0, dac 512 at 40 ns, clean levels"
   quit 1
 end
 if (tr0_v lt hi) | (tr7_v lt hi) | (tr15_v lt hi)

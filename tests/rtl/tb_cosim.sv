@@ -1,14 +1,15 @@
 // tb_cosim: Icarus check of logic_cosim's packing, the layout that d_cosim sees. Built with
 // unequal, non-symmetric settings (band 5, trim 3, preset 300, FCW 36, f0 2) so that a swapped
 // or reversed bus shows: every output bit is compared at its vector index, and the input
-// buses are read back inside the logic. Prints "N passed, M failed", exits non-zero on a
-// failure, and fails on any unknown output.
+// buses are read back inside the logic; a locked count sequence (18 counts a cycle, fine code
+// f0 + 4) sets LOCK at dout[31] at the 64th sample and not before. Prints "N passed, M
+// failed", exits non-zero on a failure, and fails on any unknown output.
 `timescale 1ps / 1ps
 `default_nettype none
 
 module tb_cosim;
 
-  logic [0:14] din;
+  logic [0:16] din;
   wire  [0:31] dout;
 
   logic_cosim #(.FCW(36), .KP(9), .KI(4), .BAND(5), .TRIM(3), .DAC(300), .F0(2)) dut (
@@ -35,9 +36,22 @@ module tb_cosim;
       din[8 + i] = t[i];
     end
     din[14] = ov;
+    din[15] = ckr;     // REF beside CKR
   endtask
 
-  int i;
+  // The counter's MSB at CKC / 64 (1.8 GHz at FCW 36): 17.8 ns a half period.
+  initial begin
+    din[16] = 1'b0;
+    forever #17778 din[16] = ~din[16];
+  end
+
+  function automatic logic [5:0] gray(input int b);
+    logic [5:0] x;
+    x = b[5:0];
+    return x ^ (x >> 1);
+  endfunction
+
+  int i, lock_edge;
   bit ok;
   logic [4:0]  band;
   logic [9:0]  dac;
@@ -69,7 +83,24 @@ module tb_cosim;
     check(dut.logic_i.cnt_r == 6'b000111 && dut.logic_i.cnt_t == 6'b110001 && dut.logic_i.ovf == 1'b1,
           "din[2:7], din[8:13], din[14]: cnt_r, cnt_t LSB first and ovf");
     check(dut.logic_i.fcw_q == 36 && dut.logic_i.f0_q == 2 && dut.logic_i.kp_q == 9
-          && dut.logic_i.ki_q == 4, "parameters reach the configuration pins");
+          && dut.logic_i.ki_q == 4 && dut.logic_i.fband_q && dut.logic_i.ftrim_q
+          && dut.logic_i.preset_q == 300, "parameters reach the configuration pins");
+    check(dut.logic_i.ref_clk === din[15] && dut.logic_i.cnt_msb === din[16],
+          "din[15], din[16]: REF and the counter's MSB");
+    check(dout[31] === 1'b0, "dout[31]: LOCK 0 after release");
+
+    // A locked sequence: 18 counts a cycle, fine code f0 + 4: e = +1/2 every cycle after the
+    // accumulator is seeded, so LOCK sets at the 64th used sample: edge 0 is held (its step is
+    // from the word before), edge 1 seeds the accumulator, edges 2..65 are the 64 samples.
+    lock_edge = -1;
+    for (i = 0; i < 80; i++) begin
+      drive(1'b0, 1'b1, gray(18 * i), gray(18 * i + 2 + 4), 1'b0);
+      #5000 din[0] = 1'b1;
+      #1000 if (dout[31] === 1'b1 && lock_edge < 0) lock_edge = i;
+      #4000 din[0] = 1'b0;
+    end
+    check(lock_edge == 65, $sformatf("dout[31]: LOCK at the 64th used sample, edge 65 (%0d)", lock_edge));
+    check((^dout) !== 1'bx, "locked: no unknown output");
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);   // exit code 1 on a failure; no line after the count
   end

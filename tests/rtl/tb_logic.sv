@@ -1,5 +1,7 @@
 // tb_logic: self-checking Icarus bench of skaqpll_logic's phase detector and PI filter on
-// hand-made count sequences (Gray in), at a 100 MHz ckr.
+// hand-made count sequences (Gray in), at a 100 MHz ckr, in the forcing mode (band, trim,
+// integrator preset and f0 given: no band search, no trim), with REF and the counter's MSB
+// running so that neither watchdog acts.
 //
 // The DCO's phase theta (LSB = Tc/8) is held here as a number and turned into what the
 // counter would give for it: cnt_r = ceil(theta / 8) counts, f = f0 + 8 cnt_r - theta, both as
@@ -22,21 +24,29 @@ module tb_logic;
   // ------------------------------------------------------------------ the logic
   logic        ckr = 1'b0;
   logic        rstn;
+  logic        ref_clk = 1'b0, cnt_msb = 1'b0;
   logic [5:0]  cnt_r, cnt_t;
   logic        ovf;
   logic [5:0]  fcw;
   logic [4:0]  kp, ki, band_cfg, trim_cfg;
   logic [9:0]  dac_cfg;
   logic [5:0]  f0_cfg;
+  logic        force_band = 1'b1, skip_search = 1'b1, force_trim = 1'b1, force_dac = 1'b1;
   wire  [4:0]  band;
   wire  [9:0]  dac;
   wire  [15:0] tr;
+  wire         lock, lol, cal_fail, band_err;
+  wire  [4:0]  trim;
+  wire  [5:0]  f0;
+  wire  [2:0]  state;
   wire  signed [6:0] e_out;
   wire         valid;
 
   skaqpll_logic dut (.*);
 
   always #5 ckr = ~ckr;     // REF period 10 ns
+  always @(ckr) ref_clk <= #4 ckr;   // REF (any phase against CKR serves the watchdog)
+  always #6.4 cnt_msb = ~cnt_msb;    // the counter's MSB at CKC / 64, 2 GHz
 
   // ------------------------------------------------------------------ bookkeeping
   int passed = 0, failed = 0;
@@ -243,7 +253,7 @@ module tb_logic;
     check(all_ok, "locked: every sample used, e = +1/2, -1/2 alternately");
     check(lo >= 500 - 5 && hi <= 500 + 5, $sformatf("locked: dac within 500 +- 5 (%0d..%0d)", lo, hi));
     check(dut.integ >= 500 * 64 - 8 && dut.integ <= 500 * 64 + 8, "locked: I holds its preset");
-    check(dut.ref_acc[2:0] == 3'd4, "locked: accumulator low bits at the seed 4 (even FCW)");
+    check(dut.ref2[3:1] == 3'd4, "locked: accumulator low bits at the seed 4 (even FCW)");
     end_case();
 
     // 1b. Locked, FCW 33 (odd): the accumulator's low bits walk 2, 6, 2, ...
@@ -254,7 +264,7 @@ module tb_logic;
       apply_theta(th);
       th += 4 * 33;
       all_ok &= (valid === 1'b1) && (e_out == 1);
-      okc += (dut.ref_acc[2:0] == 3'd2 || dut.ref_acc[2:0] == 3'd6);
+      okc += (dut.ref2[3:1] == 3'd2 || dut.ref2[3:1] == 3'd6);
     end
     check(all_ok, "FCW 33: every sample used, e = +1/2");
     check(okc == 64, "FCW 33: accumulator low bits 2 or 6, never near the seam");

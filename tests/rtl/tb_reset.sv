@@ -1,8 +1,11 @@
 // tb_reset: Icarus reset test of skaqpll_logic with CKR stopped (DR6).
 //
-// rstn asserts with no clock at all (ckr held low, then held high) while the counter's words
-// are unknown (a counter that has no CKC yet): every output, and every register inside, must
-// be defined and at its reset value (band 16, dac 512, tr all ones, e_out 0, valid 0). Then
+// rstn asserts with no clock at all (ckr held low, then held high; REF and the counter's MSB
+// stopped or unknown) while the counter's words are unknown (a counter that has no CKC yet):
+// every output, and every register inside, must be defined and at its reset value (band 16,
+// dac 512, tr all ones, trim 16, LOCK 0, lol 0, cal_fail 0, band_err 0, f0 0, state BAND,
+// e_out 0, valid 0). REF then runs with CKR still stopped: the REF watchdog fires and holds the
+// logic at its reset values after release too, with no unknown output. Then
 // the release: with ckr still stopped nothing moves; once ckr runs, the outputs leave reset at
 // the second rising edge and not before, also when rstn rises just before an edge. Reset is
 // asserted again mid-run with the clock stopped, low and high, and as a 1 ns pulse between
@@ -15,6 +18,12 @@ module tb_reset;
 
   logic        ckr;
   logic        rstn;
+  logic        ref_clk, cnt_msb;
+  logic        force_band = 1'b1, skip_search = 1'b1, force_trim = 1'b1, force_dac = 1'b1;
+  wire         lock, lol, cal_fail, band_err;
+  wire  [4:0]  trim;
+  wire  [5:0]  f0;
+  wire  [2:0]  state;
   logic [5:0]  cnt_r, cnt_t;
   logic        ovf;
   logic [5:0]  fcw;
@@ -51,11 +60,13 @@ module tb_reset;
   initial begin
     #0.25;
     forever begin
-      if (reset_seen && has_xz({band, dac, tr, e_out, valid})) begin
+      if (reset_seen && has_xz({band, dac, tr, e_out, valid, lock, lol, cal_fail, band_err,
+                                trim, f0, state})) begin
         x_seen++;
         if (x_seen <= 5)
-          $display("FAIL: unknown output band=%b dac=%b tr=%b e_out=%b valid=%b (t = %0t)",
-                   band, dac, tr, e_out, valid, $time);
+          $display("FAIL: unknown output band=%b dac=%b tr=%b e_out=%b valid=%b lock=%b lol=%b cal_fail=%b band_err=%b trim=%b f0=%b state=%b (t = %0t)",
+                   band, dac, tr, e_out, valid, lock, lol, cal_fail, band_err, trim, f0, state,
+                   $time);
       end
       #0.5;
     end
@@ -64,13 +75,23 @@ module tb_reset;
   // Every register of the logic, by name: none may be unknown in reset.
   function automatic bit regs_defined();
     return !has_xz({dut.rst_q1, dut.rst_q2, dut.fcw_q, dut.f0_q, dut.kp_q, dut.ki_q,
-                    dut.band, dut.tr, dut.r_prev, dut.ref_acc, dut.primed, dut.integ,
-                    dut.dac, dut.e_out, dut.valid});
+                    dut.fband_q, dut.ftrim_q, dut.preset_q, dut.state_q, dut.band_q,
+                    dut.trim_q, dut.tr_q, dut.r_prev, dut.ref2, dut.primed, dut.integ,
+                    dut.dac_q, dut.e_q, dut.valid_q})
+        && !has_xz({dut.cyc, dut.sar, dut.csum, dut.best_err, dut.best_band, dut.lock_cnt,
+                    dut.bad_cnt, dut.held_cnt, dut.rail_cnt, dut.lock_q, dut.cal_fail_q,
+                    dut.band_err_q, dut.trimmed, dut.h_ovf, dut.lol, dut.hb_bin, dut.hb,
+                    dut.ref_s1, dut.ref_seen, dut.msb_s1, dut.msb_seen})
+        && !has_xz(dut.hist)
+        && !has_xz({dut.wd_ref.s1, dut.wd_ref.s2, dut.wd_ref.s_prev, dut.wd_ref.quiet,
+                    dut.wd_ref.fire, dut.wd_msb.s1, dut.wd_msb.s2, dut.wd_msb.s_prev,
+                    dut.wd_msb.quiet, dut.wd_msb.fire});
   endfunction
 
   function automatic bit at_reset();
     return band === 5'd16 && dac === 10'd512 && tr === 16'hFFFF && e_out === 7'sd0
-        && valid === 1'b0 && dut.integ === 16'd512 * 64;
+        && valid === 1'b0 && dut.integ === 16'd512 * 64 && trim === 5'd16 && lock === 1'b0
+        && cal_fail === 1'b0 && band_err === 1'b0 && f0 === 6'd0 && state === 3'd0;
   endfunction
 
   function automatic logic [15:0] thermo(input int n);
@@ -102,7 +123,7 @@ module tb_reset;
 
   initial begin
     // ---- power-up: no clock, unknown counter words, rstn from unknown to asserted
-    ckr = 1'b0; rstn = 1'bx;
+    ckr = 1'b0; rstn = 1'bx; ref_clk = 1'bx; cnt_msb = 1'bx;
     cnt_r = 'x; cnt_t = 'x; ovf = 1'bx;
     fcw = 6'd36; kp = 5'd7; ki = 5'd3; f0_cfg = 6'd3;
     band_cfg = 5'd5; trim_cfg = 5'd3; dac_cfg = 10'd100;
@@ -112,11 +133,26 @@ module tb_reset;
     #10;
     check(at_reset(), "ckr stopped low: outputs at their reset values");
     check(regs_defined(), "ckr stopped low: every register defined");
+    check(lol === 1'b0, "ckr stopped low: lol 0");
     ckr = 1'b1;                                   // a clock edge inside reset does nothing
     #10;
     check(at_reset() && regs_defined(), "ckr stopped high: outputs and registers at reset");
     ckr = 1'b0;
+    ref_clk = 1'b0; cnt_msb = 1'b0;
     #10;
+
+    // ---- REF runs, CKR stopped (no DCO yet): released, the REF watchdog holds the reset
+    rstn = 1'b1;
+    repeat (12) begin
+      #5 ref_clk = 1'b1;
+      #5 ref_clk = 1'b0;
+    end
+    check(dut.ref_fire === 1'b1, "REF running, ckr stopped: the REF watchdog fires");
+    check(at_reset() && regs_defined(), "REF running, ckr stopped: still at reset values");
+    rstn = 1'b0;
+    #10;
+    check(dut.ref_fire === 1'b0 && at_reset(), "rstn clears the watchdog");
+    // from here REF stays low: the tests below are of rstn and ckr alone
 
     // ---- release with the clock stopped: nothing moves
     rstn = 1'b1;
@@ -130,6 +166,8 @@ module tb_reset;
     cycle();
     check(at_config(), $sformatf("second ckr edge: band %0d, tr %h, dac %0d from configuration",
                                  band, tr, dac));
+    check(trim === 5'd3 && f0 === 6'd3 && state === 3'd3 && lock === 1'b0,
+          "second ckr edge: trim 3, f0 3, state ACQUIRE (forced), LOCK 0");
     check(dut.kp_q == 7 && dut.ki_q == 3 && dut.fcw_q == 36 && dut.f0_q == 3,
           "second ckr edge: kp, ki, FCW and f0 sampled");
     repeat (20) cycle();
