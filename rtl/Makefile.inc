@@ -38,8 +38,9 @@ $(LOGIC_BUILD)/logic_cosim.vvp: $(LOGIC_COSIM) $(LOGIC_RTL) | $(LOGIC_BUILD)
 logic-vvp: $(LOGIC_BUILD)/logic_cosim.vvp
 
 # Each bench prints "N passed, M failed" and exits non-zero on a failure.
+# (tests/rtl/tb_dump.sv, the trace for model/controller.py, is built by tests/test_controller.py.)
 $(LOGIC_BUILD)/tb_logic.vvp $(LOGIC_BUILD)/tb_seq.vvp $(LOGIC_BUILD)/tb_watchdog.vvp \
-$(LOGIC_BUILD)/tb_reset.vvp $(LOGIC_BUILD)/tb_dump.vvp: \
+$(LOGIC_BUILD)/tb_reset.vvp: \
 $(LOGIC_BUILD)/%.vvp: tests/rtl/%.sv $(LOGIC_RTL) tests/rtl/plant.svh | $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -Itests/rtl -s $* -o $@ $(LOGIC_RTL) $<
 
