@@ -1,10 +1,11 @@
 # skaqpll: build, the typical closed loop, and the tests.
 #   make          the typical closed loop on transistors: prints its figures, writes docs/lock.png
 #   make test     everything CI runs (.ci/run): installs, builds, pytest, signoff run
+#   make logic-bench  the logic's RTL in Icarus around the model, against its reference
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all deps rtl sizing loop test check pytest rtl-test signoff behav-loop clean
+.PHONY: all deps rtl sizing loop test check pytest rtl-test signoff behav-loop logic-bench clean
 
 all: deps rtl loop
 
@@ -29,6 +30,11 @@ loop: rtl
 # The loop closed on behavioural blocks (development; not part of sign-off).
 behav-loop: rtl
 	$(PYTHON) benches/loop.py --behav all --plot $(BUILD)/behav-lock.png
+
+# The logic bench: RTL (cocotb, Icarus) closed around the phase-domain model, every output
+# against the bit-exact reference each cycle; then the reset test. Prints failures = N.
+logic-bench:
+	$(PYTHON) benches/logic.py
 
 test:
 	bash .ci/run
