@@ -75,6 +75,27 @@ module tb_seq;
     run(64);
     check(lock === 1'b1, "cold start: lock held 64 cycles on");
 
+    // 1b. Cold starts with band search leaving 0, 40 and 75 MHz of error (bands 4 % apart, the
+    // channel at band 12 plus the error) and K_D at 0.5, 1 and 2 times 0.35 MHz a code (DR3):
+    // each locks within 25 us with the trim's G within 8 +- 0.5 and no cal_fail. Not run: 75 MHz
+    // at half K_D, where the DAC spans 179 MHz, under 1.25 band steps (the architecture's
+    // overlap rule), and the rail rule reruns band search during the pull-in (the failure note
+    // "the rail rule reruns band search during a long pull-in").
+    all_ok = 1;
+    for (n = 0; n < 9; n++) begin
+      if (n == 2) continue;
+      p_kb = 1.04; p_kd = 0.175e6 * (1 << (n / 3));
+      p_f_lo = (4.0e9 + ((n % 3 == 0) ? 0.0 : (n % 3 == 1) ? 40.0e6 : 75.0e6)) / (1.04 ** 12);
+      start(40);
+      run_until_state(S_LOCKED, 2500);
+      g_final = p_gain(trim);
+      $display("  cold start, K_D %0.3f MHz, band error %0.0f MHz: band %0d, trim %0d, LOCK after %0d cycles",
+               p_kd / 1e6, p_freq_hz(band, 512) / 1e6 - 4000.0, band, trim, waited);
+      all_ok &= (waited > 0) && (cal_fail === 1'b0) && g_final >= 7.5 && g_final <= 8.5;
+    end
+    check(all_ok, "cold starts, band error 0..75 MHz, K_D 0.5x..2x: lock within 25 us, G 8 +- 0.5");
+    p_kb = 1.03; p_kd = 0.35e6; p_f_lo = 2.6e9;
+
     // 2. Band search on counting plants: the channel at many places in the band range.
     // The count over 16 cycles resolves 12.5 MHz of DCO (one count), so where the two nearest
     // bands lie within two counts (25 MHz) of equally far, either is right.
