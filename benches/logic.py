@@ -24,13 +24,17 @@ phi_0 = t_x / Tc + 2, is 3.5 codes at the channel (end bins of half a code) unle
 its end-bin offset. Plant timing: CKR 0.2 ns after the CKC edge, the new DCO setting 2 ns after
 CKR (design values).
 
-Cases (the design review DR2, DR3, DR4, DR6, R7, R8 and the cases of its second review):
-cold starts at FCW 32, 33, 36, 40; band search leaving 0, 40 and 80 MHz of error; K_D at half
-and double; end-bin offsets of 0.1, 0.5 and 0.9 code; calibration that cannot succeed, gain too
-low and too high; one-count sample errors and a dropped REF pulse in lock; a run of held samples
-in lock; the band forced far off channel; band search at the slow corner (FCW 32 and 40) and
-down to band 0; loss of lock by a DCO frequency step and re-acquisition; the distance of REF
-from the CKC edges in lock at FCW 33 (>= 1.5 LSB) and FCW 40 (>= 2 LSB, R7). Then the Icarus
+Cases (the design review DR2, DR3, DR4, DR6, R7, R8; "Second review of the plan: cases that
+held", cases 1 and 2): cold starts at FCW 32, 33, 36, 40; band search leaving 0, 40 and 80 MHz
+of error; K_D at half and double; end-bin offsets of 0.1, 0.5 and 0.9 code; calibration that
+cannot succeed, gain too low and too high; one-count sample errors and a dropped REF pulse in
+lock; a run of held samples in lock (BAND again); the band forced far off channel (LOCK never
+set, band_err: case 2); band search under the slow corner's law at FCW 32 and 40, whose low
+bands give 13 to 14 counts a reference period (case 1), and a search that ends in band 0 (its
+sixth step); loss of lock by a DCO frequency step and re-acquisition; the distance of REF from
+the CKC edges in lock at FCW 33 (>= 1.5 LSB) and FCW 40 (>= 2 LSB, DR4 and R7). Every cold
+start also checks that band search ends on the nearest band at code 512 (within one count of
+its 16-cycle sum, 12.5 MHz) and that trim ends within one trim step of G = 8. Then the Icarus
 reset test tests/rtl/tb_reset.sv with CKR stopped (its failures counted here).
 
 Prints, for each case, its figures as `<case>_<figure> = number`, then
@@ -87,6 +91,8 @@ HOLD_CYCLES = 256            # lock must hold at least this long at the end of a
 FULLSCALE_MAX_LSB = 0.25     # one trim step: the rule stops within half a step of 8 (DR2)
 ODD_DISTANCE_MIN_LSB = 1.5   # R7: REF from a CKC edge in lock, odd FCW
 EVEN_DISTANCE_MIN_LSB = 2.0  # DR4: even FCW
+
+SEARCH_COUNT_MHZ = 12.5     # one count of band search's 16-cycle sum: 2 x 100 MHz / 16
 
 OUTPUTS = ("band", "dac", "tr", "trim", "f0", "lock", "lol", "cal_fail", "band_err", "state",
            "e", "valid")
@@ -279,6 +285,26 @@ def band_error_mhz(law, band, fcw, code=512):
     return abs(dco_frequency_hz(law, band, code) - fcw * F_REF_HZ) / 1e6
 
 
+def nearest_band_error_mhz(law, fcw, code=512):
+    """The least |f_dco(b, 512) - FCW f_ref| over the 32 bands, in MHz: what a band search
+    that picks the nearest band at code 512 leaves."""
+    return min(band_error_mhz(law, b, fcw, code) for b in range(BANDS))
+
+
+def search_counts(count, state, band_state=0):
+    """Count steps a reference cycle while the sequencer is in band search (state 0), the
+    first edge of each run of it left out (its step spans the change): n_k - n_{k-1}."""
+    n = np.asarray(count, dtype=float)
+    st = np.asarray(state)
+    if n.shape != st.shape or n.size < 2:
+        raise BenchError("counts and states: equal runs of at least two cycles expected")
+    steps = np.diff(n)
+    sel = (st[1:] == band_state) & (st[:-1] == band_state) & np.isfinite(steps)
+    if not np.any(sel):
+        raise BenchError("no band-search cycle in the run")
+    return steps[sel]
+
+
 def max_abs_e_lsb(e_half_lsb, start, stop=None):
     """Largest |e| of the logic's samples from `start` to `stop`, in LSB (e_out is in half
     LSB)."""
@@ -349,6 +375,13 @@ def judge(case, run):
         chk["fullscale"] = (fig["fullscale_err_lsb"] <= FULLSCALE_MAX_LSB,
                             f"|G(trim {trim}) - 8| = {fig['fullscale_err_lsb']:.3f} LSB")
         fig["band_err_mhz"] = band_error_mhz(run["law"], band, case.fcw)
+        fig["band_nearest_mhz"] = nearest_band_error_mhz(run["law"], case.fcw)
+        chk["band_nearest"] = (fig["band_err_mhz"] <= fig["band_nearest_mhz"] + SEARCH_COUNT_MHZ,
+                               f"band {band} leaves {fig['band_err_mhz']:.1f} MHz, the nearest "
+                               f"band {fig['band_nearest_mhz']:.1f} MHz")
+        steps = search_counts(run["count"], out["state"])
+        fig["search_counts_min"] = float(np.min(steps))
+        fig["search_counts_max"] = float(np.max(steps))
     if case.kind == "calfail":
         chk["cal_fail"] = (fig["cal_fail"] == 1, f"cal_fail {fig['cal_fail']}")
         chk["nearest_kept"] = (trim == case.expect["trim"],

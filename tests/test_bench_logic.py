@@ -132,6 +132,22 @@ def test_fullscale_err():
     assert logic.fullscale_err_lsb(7.0, 16) == pytest.approx(1.0)
 
 
+def test_nearest_band_and_search_counts():
+    law = logic.law_leaving(40, 40e6)
+    assert logic.nearest_band_error_mhz(law, 40) == pytest.approx(40.0, abs=1e-6)
+    law = logic.law_leaving(40, -30e6)
+    assert logic.nearest_band_error_mhz(law, 40) == pytest.approx(30.0, abs=1e-6)
+    # steps in band search only, the first edge of each search left out
+    count = [0, 14, 28, 41, 61, 81, 95, 109]
+    state = [0, 0, 0, 0, 1, 1, 0, 0]
+    assert list(logic.search_counts(count, state)) == [14, 14, 13, 14]
+    assert list(logic.search_counts(count[::-1], state[::-1])) == [-14, -13, -14, -14]
+    with pytest.raises(BenchError):
+        logic.search_counts(count, [1] * 8)
+    with pytest.raises(BenchError):
+        logic.search_counts(count, state[:-1])
+
+
 def test_max_abs_e_lsb():
     e = [0, 1, -1, 3, -19, 2]        # half LSB
     assert logic.max_abs_e_lsb(e, 0) == pytest.approx(9.5)
@@ -179,7 +195,7 @@ def _run(n, lock, **kw):
     out["band"][:] = 16
     out["f0"][:] = 3
     out.update(kw.pop("out", {}))
-    run = dict(cycles=n, mismatches=0, first_mismatch="", out=out,
+    run = dict(cycles=n, mismatches=0, first_mismatch="", out=out, count=np.arange(n) * 20,
                residue_tc=np.full(n, 0.5), t_ckr_s=np.arange(n) * 10e-9 + 10.3e-9,
                t_ref_s=np.arange(n) * 10e-9 + 10e-9, law=logic.law_leaving(40, 0.0))
     run.update(kw)

@@ -153,5 +153,6 @@ async def case(dut, name):
     path.write_text(json.dumps({
         "cycles": c.cycles, "mismatches": ctl.mismatches,
         "first_mismatch": "; ".join(ctl.first), "out": out,
-        "residue_tc": _jsonable(trace.residue_tc), "t_ckr_s": _jsonable(trace.t_ckr_s),
+        "residue_tc": _jsonable(trace.residue_tc), "count": _jsonable(trace.count),
+        "t_ckr_s": _jsonable(trace.t_ckr_s),
         "t_ref_s": _jsonable(trace.t_ref_s)}))
