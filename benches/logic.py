@@ -305,14 +305,27 @@ def search_counts(count, state, band_state=0):
     return steps[sel]
 
 
-def max_abs_e_lsb(e_half_lsb, start, stop=None):
-    """Largest |e| of the logic's samples from `start` to `stop`, in LSB (e_out is in half
-    LSB)."""
+def used_e_lsb(e_half_lsb, valid, start, stop=None):
+    """The phase errors |e| of the samples that the filter used (valid) from `start` to
+    `stop`, in LSB (e_out is in half LSB)."""
     e = np.asarray(e_half_lsb, dtype=float)
-    seg = e[start:stop]
+    v = _flags(valid, "valid")
+    if e.shape != v.shape:
+        raise BenchError(f"e {e.shape} and valid {v.shape} differ")
+    seg = np.abs(e[start:stop][v[start:stop]]) / 2.0
     if seg.size == 0:
-        raise BenchError(f"no cycles from {start} to {stop}")
-    return float(np.max(np.abs(seg)) / 2.0)
+        raise BenchError(f"no used sample from {start} to {stop}")
+    return seg
+
+
+def max_abs_e_lsb(e_half_lsb, valid, start, stop=None):
+    """Largest |e| of the used samples from `start` to `stop`, in LSB."""
+    return float(np.max(used_e_lsb(e_half_lsb, valid, start, stop)))
+
+
+def e_over_count(e_half_lsb, valid, start, limit_lsb=2.0):
+    """Used samples from `start` on with |e| > limit (the lock detector's 2 LSB), a count."""
+    return int(np.count_nonzero(used_e_lsb(e_half_lsb, valid, start) > limit_lsb))
 
 
 def compare_outputs(rtl, ref):
@@ -397,7 +410,8 @@ def judge(case, run):
         chk["locked_before"] = (k_lock is not None and k_lock < first and
                                 lock_drops(lock[:first], k_lock) == 0 if k_lock is not None
                                 else False, f"LOCK set and held before the injection at {first}")
-        fig["e_max_lsb"] = max_abs_e_lsb(out["e"], first)
+        fig["e_max_lsb"] = max_abs_e_lsb(out["e"], out["valid"], first)
+        fig["e_over_2lsb"] = e_over_count(out["e"], out["valid"], first)
         lol = np.asarray(out["lol"])
         if case.kind == "hold":
             chk["lock_held"] = (lock_drops(lock, first) == 0 and int(lol[-1]) == 0,

@@ -148,13 +148,22 @@ def test_nearest_band_and_search_counts():
         logic.search_counts(count, state[:-1])
 
 
-def test_max_abs_e_lsb():
+def test_max_abs_e_lsb_used_samples_only():
     e = [0, 1, -1, 3, -19, 2]        # half LSB
-    assert logic.max_abs_e_lsb(e, 0) == pytest.approx(9.5)
-    assert logic.max_abs_e_lsb(e, 0, 4) == pytest.approx(1.5)
-    assert logic.max_abs_e_lsb([0, 19, -3], 0) == pytest.approx(9.5)
+    valid = [1, 1, 1, 1, 1, 1]
+    assert logic.max_abs_e_lsb(e, valid, 0) == pytest.approx(9.5)
+    assert logic.max_abs_e_lsb(e, valid, 0, 4) == pytest.approx(1.5)
+    assert logic.max_abs_e_lsb([0, 19, -3], [1, 1, 1], 0) == pytest.approx(9.5)
+    # a held sample (valid 0) is not an error the loop acted on
+    assert logic.max_abs_e_lsb(e, [1, 1, 1, 1, 0, 1], 0) == pytest.approx(1.5)
+    assert logic.e_over_count(e, valid, 0) == 1               # 9.5 LSB
+    assert logic.e_over_count([5, -6, 4, -4], [1, 1, 1, 1], 0) == 2   # 2.5 and 3 LSB over 2
     with pytest.raises(BenchError):
-        logic.max_abs_e_lsb(e, 6)
+        logic.max_abs_e_lsb(e, valid, 6)
+    with pytest.raises(BenchError):
+        logic.max_abs_e_lsb(e, [0] * 6, 0)
+    with pytest.raises(BenchError):
+        logic.max_abs_e_lsb(e, [1, 1], 0)
 
 
 def test_compare_outputs():
@@ -194,6 +203,7 @@ def _run(n, lock, **kw):
     out["trim"][:] = 8
     out["band"][:] = 16
     out["f0"][:] = 3
+    out["valid"][:] = 1
     out.update(kw.pop("out", {}))
     run = dict(cycles=n, mismatches=0, first_mismatch="", out=out, count=np.arange(n) * 20,
                residue_tc=np.full(n, 0.5), t_ckr_s=np.arange(n) * 10e-9 + 10.3e-9,
