@@ -91,6 +91,11 @@ def reseed_half_lsb(ref2_next, theta):
     return (ref2_next - 16 * k) & 1023
 
 
+def abs_ge(x, bound):
+    """|x| >= bound."""
+    return x >= bound or x <= -bound
+
+
 def pi_filter(integ, e, kp, ki):
     """PI filter in 1/64 code: P = 32 kp e, I += 2 ki e, with anti-windup (no integration into
     a rail the output sits on, I within 0..1023 codes); dac = clamp(floor(P + I), 0, 1023).
@@ -147,6 +152,7 @@ class Controller:
         self.integ, self.dac, self.e, self.valid = I_MID, 512, 0, 0
         self.cyc, self.sar, self.csum, self.best_err, self.best_band = 0, 4, 0, 1023, 16
         self.lock_cnt = self.bad_cnt = self.held_cnt = self.rail_cnt = 0
+        self.d2_prev, self.slipped, self.slip_dir = 0, 0, 0
         self.lock = self.cal_fail = self.band_err = self.trimmed = 0
         self.lol = 0
         self.hist, self.h_ovf = [0] * 16, 0
@@ -188,6 +194,12 @@ class Controller:
         held_run = (not sample_ok) and q["held_cnt"] == 15
         rail_now = used and (freeze or i_new in (0, I_MAX))
         rail_run = rail_now and q["rail_cnt"] == 63
+        d2 = signed(ref2_next - 2 * theta, 10)
+        slip = (used and (q["d2_prev"] < 0) != (d2 < 0) and abs_ge(q["d2_prev"], 256)
+                and abs_ge(d2, 256))
+        slip_dir = 0 if q["d2_prev"] < 0 else 1
+        slip_run = slip and q["slipped"] and q["slip_dir"] == slip_dir
+        reach_lost = rail_run or slip_run
         lol_set = False
         self.valid = 0
 
@@ -228,11 +240,13 @@ class Controller:
                     self.state = ACQUIRE if (q["trimmed"] or q["ftrim"]) else ACQ_FULL
                     self.integ, self.dac, self.primed = q["preset"] << I_FRAC, q["preset"], 0
                     self.lock_cnt = self.bad_cnt = self.held_cnt = self.rail_cnt = 0
+                    self.slipped = 0
         elif run:
             if not q["primed"]:
                 if sample_ok:
                     self.ref2 = ((theta >> 3) << 4) | (seed_lsb(q["fcw"]) << 1)
                     self.primed = 1
+                    self.d2_prev = 0
             else:
                 self.ref2 = (reseed_half_lsb(ref2_next, theta)
                              if dropped_ref(step, q["fcw"]) and f_ok else ref2_next)
@@ -243,9 +257,14 @@ class Controller:
             if used:
                 self.bad_cnt = min(q["bad_cnt"] + 1, 3) if bad else 0
                 self.rail_cnt = (q["rail_cnt"] + 1) & 63 if rail_now else 0
+                self.d2_prev = d2
+            if slip:
+                self.slipped, self.slip_dir = int(not slip_run), slip_dir
+            if q["lock"]:
+                self.slipped = 0
             self.held_cnt = 0 if sample_ok else (q["held_cnt"] + 1) & 15
 
-            if (held_run or rail_run) and not q["fband"]:
+            if (held_run or reach_lost) and not q["fband"]:
                 # band search again: the loop has lost its samples or sits at a rail
                 lol_set = held_run or bool(q["lock"])
                 self.lock = 0
@@ -253,14 +272,14 @@ class Controller:
                 if not q["trimmed"] and not q["ftrim"]:
                     self.trim, self.tr, self.hist, self.h_ovf = 16, 0xFFFF, [0] * 16, 0
             else:
-                if held_run or rail_run:
+                if held_run or reach_lost:
                     # the band is forced: flag it, the loop runs on
                     self.band_err = 1
                     lol_set = held_run or bool(q["lock"])
                     self.lock = 0
                     if q["state"] == LOCKED:
                         self.state = ACQUIRE
-                self._sequence(q, good, bad, rail_run, s_ok, ovf, f_raw)
+                self._sequence(q, good, bad, reach_lost, s_ok, ovf, f_raw)
                 lol_set = lol_set or self._lol_set
         self.r_prev = r
         if lol_set:
@@ -268,14 +287,14 @@ class Controller:
         self.q2, self.q1 = q["q1"], 1
         return self.outputs()
 
-    def _sequence(self, q, good, bad, rail_run, s_ok, ovf, f_raw):
+    def _sequence(self, q, good, bad, reach_lost, s_ok, ovf, f_raw):
         """ACQUIRE, TRIM and LOCKED transitions of one edge in the loop."""
         self._lol_set = False
         state = q["state"]
-        if state == ACQ_FULL and good and q["lock_cnt"] == 63 and not rail_run:
+        if state == ACQ_FULL and good and q["lock_cnt"] == 63 and not reach_lost:
             self.state, self.cyc, self.lock_cnt = TRIM, 0, 0
             self.hist, self.h_ovf = [0] * 16, 0
-        elif state == ACQUIRE and good and q["lock_cnt"] == 63 and not rail_run:
+        elif state == ACQUIRE and good and q["lock_cnt"] == 63 and not reach_lost:
             self.state, self.lock = LOCKED, 1
         elif state == LOCKED and bad and q["bad_cnt"] == 3:
             self.state, self.lock, self.lock_cnt, self._lol_set = ACQUIRE, 0, 0, True

@@ -21,8 +21,11 @@
 // ACQUIRE -> LOCKED (LOCK set) after 64 used samples in a row with |e| <= 2 LSB (ACQUIRE at
 // trim 16 goes to TRIM there instead). LOCKED -> ACQUIRE (LOCK cleared, lol set) after 4 used
 // samples in a row with |e| > 8 LSB. A held sample never counts toward lock; 16 held samples in
-// a row, or the integrator at a rail for 64 used samples in a row, clear LOCK and rerun BAND
-// (the held run also sets lol), or, with the band forced, set band_err and let the loop run on.
+// a row, the integrator at a rail for 64 used samples in a row, or the phase slipping a whole
+// turn of the accumulator (512 LSB) twice the same way, clear LOCK and rerun BAND (the held run
+// also sets lol), or, with the band forced, set band_err and let the loop run on. The slips
+// catch a band 0.2..0.4 GHz off: its count steps stay within FCW/2 +- 2 (no held samples) and
+// the error wraps through both signs, so the integrator never holds a rail for 64 cycles.
 // A count step within FCW +- 2 (one REF pulse dropped, two periods counted) with a good fine
 // code moves the accumulator to the DCO's phase by whole counts, its seeded low bits kept (R8).
 //
@@ -193,6 +196,9 @@ module skaqpll_logic (
   logic [1:0]    bad_cnt;     // used samples in a row with |e| > 8 LSB, 0..3
   logic [3:0]    held_cnt;    // held samples in a row, 0..15
   logic [5:0]    rail_cnt;    // used samples in a row with I at a rail, 0..63
+  logic signed [9:0] d2_prev; // the last used sample's unclamped error, half LSB
+  logic          slipped;     // one slip seen since the loop started or locked
+  logic          slip_dir;    // its direction: 1 where the DCO fell behind
   logic          lock_q, cal_fail_q, band_err_q, trimmed;
   logic [95:0]   hist;        // codes 0..15 of this trim step, 6 bits each
   logic [5:0]    h_ovf;       // ovf (and codes >= 16) of this trim step
@@ -216,6 +222,8 @@ module skaqpll_logic (
   logic [9:0]    csum_d, best_err_d;
   logic [4:0]    best_band_d;
   logic [5:0]    lock_cnt_d, rail_cnt_d;
+  logic signed [9:0] d2_prev_d;
+  logic          slipped_d, slip_dir_d;
   logic [1:0]    bad_cnt_d;
   logic [3:0]    held_cnt_d;
   logic          lock_d, lol_set, cal_fail_d, band_err_d, trimmed_d;
@@ -330,13 +338,20 @@ module skaqpll_logic (
                    (dac_fl > (S_MAX >>> IF)) ? 10'd1023 : dac_fl[9:0];
 
   // ---------------------------------------------------------------- lock detection
-  logic used, good, bad, held_run, rail_now, rail_run;
+  logic used, good, bad, held_run, rail_now, rail_run, slip, slip_run, reach_lost;
   assign used     = primed && sample_ok;
   assign good     = used && (e >= -7'sd4) && (e <= 7'sd4);     // |e| <= 2 LSB
   assign bad      = used && ((e > 7'sd16) || (e < -7'sd16));   // |e| > 8 LSB
   assign held_run = !sample_ok && (held_cnt == 4'd15);         // the 16th held in a row
   assign rail_now = used && (freeze || i_new == '0 || i_new == I_MAX);
   assign rail_run = rail_now && (rail_cnt == 6'd63);           // the 64th at a rail
+  // A slip: the unclamped error jumps across the wrap, from beyond +-128 LSB to beyond the
+  // other sign's 128 LSB, between two used samples.
+  assign slip     = used && (d2_prev[9] != d2[9])
+                    && (d2_prev >= 10'sd256 || d2_prev <= -10'sd256)
+                    && (d2 >= 10'sd256 || d2 <= -10'sd256);
+  assign slip_run = slip && slipped && (slip_dir == !d2_prev[9]);
+  assign reach_lost = rail_run || slip_run;
 
   // ---------------------------------------------------------------- band search
   logic [9:0] target, n_meas, err_meas;
@@ -370,6 +385,7 @@ module skaqpll_logic (
     e_d = e_q;  valid_d = 1'b0;
     cyc_d = cyc;  sar_d = sar;  csum_d = csum;  best_err_d = best_err;  best_band_d = best_band;
     lock_cnt_d = lock_cnt;  bad_cnt_d = bad_cnt;  held_cnt_d = held_cnt;  rail_cnt_d = rail_cnt;
+    d2_prev_d = d2_prev;  slipped_d = slipped;  slip_dir_d = slip_dir;
     lock_d = lock_q;  lol_set = 1'b0;  cal_fail_d = cal_fail_q;  band_err_d = band_err_q;
     trimmed_d = trimmed;  hist_d = hist;  h_ovf_d = h_ovf;
 
@@ -413,14 +429,16 @@ module skaqpll_logic (
           dac_d   = preset_q;
           primed_d = 1'b0;
           lock_cnt_d = '0;  bad_cnt_d = '0;  held_cnt_d = '0;  rail_cnt_d = '0;
+          slipped_d = 1'b0;
         end
       end
     end else if (run) begin
       // ---- the loop: ACQUIRE (either), TRIM, LOCKED
       if (!primed) begin
         if (sample_ok) begin
-          ref2_d   = ref2_init;
-          primed_d = 1'b1;
+          ref2_d    = ref2_init;
+          primed_d  = 1'b1;
+          d2_prev_d = '0;
         end
       end else begin
         // The reference advances every cycle; a held sample only leaves the filter still.
@@ -436,8 +454,14 @@ module skaqpll_logic (
       if (used) bad_cnt_d = bad ? ((bad_cnt == 2'd3) ? 2'd3 : bad_cnt + 2'd1) : '0;
       held_cnt_d = sample_ok ? '0 : held_cnt + 4'd1;           // wraps to 0 after a run
       if (used) rail_cnt_d = rail_now ? rail_cnt + 6'd1 : '0;  // wraps to 0 after a run
+      if (used) d2_prev_d = d2;
+      if (slip) begin
+        slipped_d  = !slip_run;                                 // cleared after a second
+        slip_dir_d = !d2_prev[9];
+      end
+      if (lock_q) slipped_d = 1'b0;
 
-      if ((held_run || rail_run) && !fband_q) begin
+      if ((held_run || reach_lost) && !fband_q) begin
         // ---- band search again: the loop has lost its samples or sits at a rail
         lol_set = held_run || lock_q;
         lock_d  = 1'b0;
@@ -448,7 +472,7 @@ module skaqpll_logic (
           trim_d = 5'd16;  tr_d = 16'hFFFF;  hist_d = '0;  h_ovf_d = '0;
         end
       end else begin
-        if (held_run || rail_run) begin
+        if (held_run || reach_lost) begin
           // ---- the band is forced: flag it, the loop runs on
           band_err_d = 1'b1;
           lol_set    = held_run || lock_q;
@@ -457,11 +481,11 @@ module skaqpll_logic (
         end
         case (state_q)
           S_ACQ_FULL:
-            if (good && lock_cnt == 6'd63 && !rail_run) begin
+            if (good && lock_cnt == 6'd63 && !reach_lost) begin
               state_d = S_TRIM;  cyc_d = '0;  hist_d = '0;  h_ovf_d = '0;  lock_cnt_d = '0;
             end
           S_ACQUIRE:
-            if (good && lock_cnt == 6'd63 && !rail_run) begin
+            if (good && lock_cnt == 6'd63 && !reach_lost) begin
               state_d = S_LOCKED;
               lock_d  = 1'b1;
             end
@@ -516,6 +540,7 @@ module skaqpll_logic (
       e_q <= '0;  valid_q <= 1'b0;
       cyc <= '0;  sar <= 3'd4;  csum <= '0;  best_err <= 10'd1023;  best_band <= 5'd16;
       lock_cnt <= '0;  bad_cnt <= '0;  held_cnt <= '0;  rail_cnt <= '0;
+      d2_prev <= '0;  slipped <= 1'b0;  slip_dir <= 1'b0;
       lock_q <= 1'b0;  cal_fail_q <= 1'b0;  band_err_q <= 1'b0;  trimmed <= 1'b0;
       hist <= '0;  h_ovf <= '0;
     end else begin
@@ -530,6 +555,7 @@ module skaqpll_logic (
       best_band <= best_band_d;
       lock_cnt <= lock_cnt_d;  bad_cnt <= bad_cnt_d;  held_cnt <= held_cnt_d;
       rail_cnt <= rail_cnt_d;
+      d2_prev <= d2_prev_d;  slipped <= slipped_d;  slip_dir <= slip_dir_d;
       lock_q <= lock_d;  cal_fail_q <= cal_fail_d;  band_err_q <= band_err_d;
       trimmed <= trimmed_d;  hist <= hist_d;  h_ovf <= h_ovf_d;
     end

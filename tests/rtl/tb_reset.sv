@@ -79,7 +79,8 @@ module tb_reset;
                     dut.trim_q, dut.tr_q, dut.r_prev, dut.ref2, dut.primed, dut.integ,
                     dut.dac_q, dut.e_q, dut.valid_q})
         && !has_xz({dut.cyc, dut.sar, dut.csum, dut.best_err, dut.best_band, dut.lock_cnt,
-                    dut.bad_cnt, dut.held_cnt, dut.rail_cnt, dut.lock_q, dut.cal_fail_q,
+                    dut.bad_cnt, dut.held_cnt, dut.rail_cnt, dut.d2_prev, dut.slipped,
+                    dut.slip_dir, dut.lock_q, dut.cal_fail_q,
                     dut.band_err_q, dut.trimmed, dut.h_ovf, dut.lol, dut.hb_bin, dut.hb,
                     dut.ref_s1, dut.ref_seen, dut.msb_s1, dut.msb_seen})
         && !has_xz(dut.hist)

@@ -8,8 +8,9 @@
 // 0.5 and 0.9 code; cal_fail at both ends of the trim; lock after 64 samples within 2 LSB, a
 // held sample not counting toward it, loss of lock after 4 samples beyond 8 LSB with lol sticky;
 // one held sample and a one-count sample error with lock held; a run of held samples (band
-// search again, or band_err with the band forced); a dropped REF pulse with lock held (R8); the
-// integrator at a rail (band search again, or band_err); an odd channel's locked phases (R7).
+// search again, or band_err with the band forced); a dropped REF pulse with lock held (R8); a
+// band out of the DAC's reach (held samples, slips, the integrator at a rail: band search
+// again, or band_err); an odd channel's locked phases (R7).
 // Neither watchdog may fire here (REF and the counter's MSB run throughout).
 // Prints "N passed, M failed" and exits non-zero on a failure.
 `timescale 1ns / 1ps
@@ -239,19 +240,31 @@ module tb_seq;
     check(waited > 0 && order == 34034 && band == p_nearest_band(40),
           $sformatf("16 held: BAND, ACQUIRE (trim kept), LOCKED, nearest band (%0d)", order));
 
-    // 8. The integrator at a rail: band 6 is far too slow for 4.0 GHz; 64 samples at the rail
-    // rerun band search (skip_search), or set band_err (band forced).
-    band_cfg = 5'd6; force_dac = 1'b0;
-    start(40);
-    run_until_state(S_BAND, 600);
-    check(waited > 0 && dac == 512, $sformatf("rail: band search again after %0d cycles", waited));
-    run_until_state(S_LOCKED, 600);
-    check(waited > 0 && band == p_nearest_band(40), $sformatf("rail: then locks at band %0d", band));
-    force_band = 1'b1; skip_search = 1'b0;
-    start(40);
-    run(300);
-    check(band_err === 1'b1 && band == 6 && state != S_BAND,
-          $sformatf("rail, band forced: band_err, band 6 kept (state %0d)", state));
+    // 8. A band the DAC cannot reach, started there by skip_search (trim forced): band 6
+    // (3.1 GHz: the count steps 15.5 a cycle, all held), band 11 (3.6 GHz: steps within
+    // FCW/2 +- 2, the error slips a turn every ~50 cycles), band 13 (3.82 GHz, 3 MHz beyond the
+    // DAC's reach: the integrator holds the top rail) and band 18 (4.43 GHz, slipping the other
+    // way). Each reruns band search and then locks at the nearest band (lol set by the held run
+    // and by nothing else here); with the band forced each sets band_err and keeps the band.
+    for (n = 0; n < 4; n++) begin
+      force_band = 1'b0; skip_search = 1'b1;
+      band_cfg = (n == 0) ? 5'd6 : (n == 1) ? 5'd11 : (n == 2) ? 5'd13 : 5'd18;
+      force_dac = 1'b0; force_trim = 1'b1; trim_cfg = 5'd8;
+      start(40);
+      run_until_state(S_ACQUIRE, 10);     // out of reset
+      run_until_state(S_BAND, 600);
+      check(waited > 0 && dac == 512 && lol == (n == 0),
+            $sformatf("band %0d: band search again after %0d cycles, lol %0d", band_cfg, waited, lol));
+      run_until_state(S_LOCKED, 600);
+      check(waited > 0 && band == p_nearest_band(40),
+            $sformatf("band %0d: then locks at band %0d", band_cfg, band));
+      force_band = 1'b1; skip_search = 1'b0;
+      start(40);
+      run(400);
+      check(band_err === 1'b1 && band == band_cfg && state != S_BAND,
+            $sformatf("band %0d forced: band_err, band kept (state %0d)", band_cfg, state));
+    end
+    force_band = 1'b0; force_trim = 1'b0;
 
     // 9. Odd channel (R7): at FCW 33 the accumulator's seeded low bits walk 2, 6 LSB (4 at FCW
     // 40), checked here. The loop dithers the DCO's phase about a code threshold, which lies

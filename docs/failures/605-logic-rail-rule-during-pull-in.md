@@ -16,6 +16,8 @@ case is outside the architecture's overlap rule (the DAC spans 179 MHz at half K
 band steps, 200 MHz), which is why a 75 MHz band error does not arise with a conforming
 oscillator; the oscillator's measured K_D and band steps decide whether it can.
 
-**Fix.** Open. Counting a rail only while |e| is below its clamp (a frequency the DAC cannot
-reach leaves the error wrapping through the clamp, a pull-in does not) would separate the two,
-but was not tried here; the case stays out of the bench with its reason written beside it.
+**Fix.** Open. The slips of the phase error (the failure note "a band 0.2..0.4 GHz off never
+reruns band search") separate a frequency the DAC cannot reach from a pull-in, but the rail
+rule, which catches a band just beyond the DAC's reach (3 MHz past it: band search again after
+248 cycles), still counts a pull-in held at a rail. The case stays out of the bench with its
+reason written beside it.
