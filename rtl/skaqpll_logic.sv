@@ -350,7 +350,9 @@ module skaqpll_logic (
   assign slip     = used && (d2_prev[9] != d2[9])
                     && (d2_prev >= 10'sd256 || d2_prev <= -10'sd256)
                     && (d2 >= 10'sd256 || d2 <= -10'sd256);
-  assign slip_run = slip && slipped && (slip_dir == !d2_prev[9]);
+  logic slip_dir_now;                                         // 1: the DCO fell behind
+  assign slip_dir_now = !d2_prev[9];
+  assign slip_run = slip && slipped && (slip_dir == slip_dir_now);
   assign reach_lost = rail_run || slip_run;
 
   // ---------------------------------------------------------------- band search
@@ -457,7 +459,7 @@ module skaqpll_logic (
       if (used) d2_prev_d = d2;
       if (slip) begin
         slipped_d  = !slip_run;                                 // cleared after a second
-        slip_dir_d = !d2_prev[9];
+        slip_dir_d = slip_dir_now;
       end
       if (lock_q) slipped_d = 1'b0;
 
