@@ -27,15 +27,16 @@ CKR (design values).
 Cases (the design review DR2, DR3, DR4, DR6, R7, R8; "Second review of the plan: cases that
 held", cases 1 and 2): cold starts at FCW 32, 33, 36, 40; band search leaving 0, 40 and 80 MHz
 of error; K_D at half and double; end-bin offsets of 0.1, 0.5 and 0.9 code; calibration that
-cannot succeed, gain too low and too high; one-count sample errors and a dropped REF pulse in
-lock; a run of held samples in lock (BAND again); the band forced far off channel (LOCK never
-set, band_err: case 2); band search under the slow corner's law at FCW 32 and 40, whose low
-bands give 13 to 14 counts a reference period (case 1), and a search that ends in band 0 (its
-sixth step); loss of lock by a DCO frequency step and re-acquisition; the distance of REF from
-the CKC edges in lock at FCW 33 (>= 1.5 LSB) and FCW 40 (>= 2 LSB, DR4 and R7). Every cold
-start also checks that band search ends on the nearest band at code 512 (within one count of
-its 16-cycle sum, 12.5 MHz) and that trim ends within one trim step of G = 8. Then the Icarus
-reset test tests/rtl/tb_reset.sv with CKR stopped (its failures counted here).
+cannot succeed, gain too low and too high; a gain of 12 at trim 16 that trim could still bring
+to 8; one-count sample errors and a dropped REF pulse in lock; a run of held samples in lock
+(BAND again); the band forced far off channel (LOCK never set, band_err: case 2); band search
+under the slow corner's law at FCW 32 and 40, whose low bands give 13 to 14 counts a reference
+period (case 1), and a search that ends in band 0 (its sixth step); loss of lock by a DCO
+frequency step and re-acquisition; the distance of REF from the CKC edges in lock at FCW 33
+(>= 1.5 LSB) and FCW 40 (>= 2 LSB, DR4 and R7). Every cold start also checks that band search
+ends on the nearest band at code 512 (within one count of its 16-cycle sum, 12.5 MHz) and that
+trim ends within one trim step of G = 8. Then the Icarus reset test tests/rtl/tb_reset.sv with
+CKR stopped (its failures counted here).
 
 Prints, for each case, its figures as `<case>_<figure> = number`, then
     failures = N        failed checks not on KNOWN_MISSES (the reset test's failures included)
@@ -181,6 +182,8 @@ def _cases():
     # gain too low: G_est < 8 at trim 16; too high: still over 8 at trim 0 (G(0) = 0.6 G16)
     cs.append(Case("calfail_low", "calfail", gain16=7.0, expect=dict(trim=16)))
     cs.append(Case("calfail_high", "calfail", gain16=14.5, expect=dict(trim=0)))
+    # gain 1.5 x at trim 16 (trim could still reach 8 at trim 3: G(3) = 8.1)
+    cs.append(Case("trim_from_gain12", "cold", gain16=12.0))
     cs.append(Case("sample_error", "hold",
                    sample_errors={INJECT_AT: (1, 0), INJECT_AT + 100: (0, 1),
                                   INJECT_AT + 200: (1, 1), INJECT_AT + 300: (-1, 0)}))
@@ -202,19 +205,25 @@ def _cases():
 CASES = _cases()
 
 # Checks that fail and stay in, each with its reason: "<case>.<check>": reason.
-_CALFAIL_HIGH = ("a TA gain still over 8 at trim 0 (G16 > 13.5) never reaches TRIM: ACQUIRE at "
-                 "trim 16 holds every sample with f above f0 + 9 (G16 = 14.5 spans codes 3..17), "
-                 "so 16 held samples in a row rerun band search about every 100 cycles; the "
-                 "logic's sample window, not the bench, keeps cal_fail from being set")
+_HIGH_GAIN = ("at trim 16 a TA gain of 12 or more codes a counter period spans f - f0 = 0..12, "
+              "and ACQUIRE at full gain is drawn to where theta = 8 n - (f - f0) sits at the seeded "
+              "4 LSB on the far side of the seam, f - f0 = 12, at the edge of the sample window "
+              "(f0 - 1..f0 + 9): the samples above it are held, 16 held in a row rerun band "
+              "search about every 100 cycles, and neither TRIM, LOCK nor cal_fail comes (G16 = "
+              "11.75 still trims to 3 and locks; 12.0 does not); the logic's sample window and "
+              "held-run rule, not the bench")
 KNOWN_MISSES = {
     "endbin_9.f0": "with the end bins 0.9 and 0.1 code wide, the last trim step's walk (32 "
                    "samples half a code apart) lands in code 3's 0.1-code bin about once in five "
                    "seam crossings, so f0 = min f reads 4: the phase detector's zero moves by "
                    "one LSB (lock and trim are not affected)",
-    "calfail_high.locks": _CALFAIL_HIGH,
-    "calfail_high.cal_fail": _CALFAIL_HIGH,
-    "calfail_high.nearest_kept": _CALFAIL_HIGH,
-    "calfail_high.runs_on": _CALFAIL_HIGH,
+    "calfail_high.locks": _HIGH_GAIN,
+    "calfail_high.cal_fail": _HIGH_GAIN,
+    "calfail_high.nearest_kept": _HIGH_GAIN,
+    "calfail_high.runs_on": _HIGH_GAIN,
+    "trim_from_gain12.locks": _HIGH_GAIN,
+    "trim_from_gain12.lock_held": _HIGH_GAIN,
+    "trim_from_gain12.fullscale": _HIGH_GAIN,
 }
 
 
