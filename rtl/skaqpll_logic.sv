@@ -295,11 +295,11 @@ module skaqpll_logic (
 
   // After a dropped pulse: the accumulator moved by whole counts (16 half LSB) to within
   // -4..+3.5 LSB of theta, k = round(d / 8 LSB).
-  logic signed [6:0] k_counts;
+  logic [5:0]         k_counts;   // k mod 64: the accumulator is mod 1024 half LSB
   logic signed [10:0] d2_round;
   assign d2_round    = {d2[9], d2} + 11'sd8;
-  assign k_counts    = 7'(d2_round >>> 4);
-  assign ref2_reseed = ref2_next - {k_counts[5:0], 4'b0000};
+  assign k_counts    = 6'(d2_round >>> 4);
+  assign ref2_reseed = ref2_next - {k_counts, 4'b0000};
 
   // ---------------------------------------------------------------- PI filter
   // All in 1/64 code: P = kp e = kp (e/2) * 64 = 32 kp e; ki e = (ki/16)(e/2) * 64 = 2 ki e.
