@@ -25,18 +25,18 @@ its end-bin offset. Plant timing: CKR 0.2 ns after the CKC edge, the new DCO set
 CKR (design values).
 
 Cases (the design review DR2, DR3, DR4, DR6, R7, R8; "Second review of the plan: cases that
-held", cases 1 and 2): cold starts at FCW 32, 33, 36, 40; band search leaving 0, 40 and 80 MHz
-of error; K_D at half and double; end-bin offsets of 0.1, 0.5 and 0.9 code; calibration that
-cannot succeed, gain too low and too high; a gain of 12 at trim 16 that trim could still bring
-to 8; one-count sample errors and a dropped REF pulse in lock; a run of held samples in lock
-(BAND again); the band forced far off channel (LOCK never set, band_err: case 2); band search
-under the slow corner's law at FCW 32 and 40, whose low bands give 13 to 14 counts a reference
-period (case 1), and a search that ends in band 0 (its sixth step); loss of lock by a DCO
-frequency step and re-acquisition; the distance of REF from the CKC edges in lock at FCW 33
-(>= 1.5 LSB) and FCW 40 (>= 2 LSB, DR4 and R7). Every cold start also checks that band search
-ends on the nearest band at code 512 (within one count of its 16-cycle sum, 12.5 MHz) and that
-trim ends within one trim step of G = 8. Then the Icarus reset test tests/rtl/tb_reset.sv with
-CKR stopped (its failures counted here).
+held", cases 1 and 2): cold starts at FCW 32, 33, 35, 36, 37, 39, 40; band search leaving 0,
+40 and 80 MHz of error; K_D at half and double; end-bin offsets of 0.1, 0.5 and 0.9 code (and
+0.9 at FCW 39); calibration that cannot succeed, gain too low and too high; a gain of 12 at
+trim 16 that trim could still bring to 8; one-count sample errors and a dropped REF pulse in
+lock; a run of held samples in lock (BAND again); the band forced far off channel (LOCK never
+set, band_err: case 2); band search under the slow corner's law at FCW 32 and 40, whose low
+bands give 13 to 14 counts a reference period (case 1), and a search that ends in band 0 (its
+sixth step); loss of lock by a DCO frequency step and re-acquisition. Every cold start also
+checks that band search ends on the nearest band at code 512 (within one count of its 16-cycle
+sum, 12.5 MHz), that trim ends within one trim step of G = 8, and the distance of REF from the
+CKC edges in lock: >= 2 LSB at even FCW, >= 1.5 LSB at odd FCW (DR4, R7). Then the Icarus reset
+test tests/rtl/tb_reset.sv with CKR stopped (its failures counted here).
 
 Prints, for each case, its figures as `<case>_<figure> = number`, then
     failures = N        failed checks not on KNOWN_MISSES (the reset test's failures included)
@@ -169,7 +169,7 @@ class Case:
 
 def _cases():
     cs = []
-    for fcw in (32, 33, 36, 40):
+    for fcw in (32, 33, 35, 36, 37, 39, 40):
         cs.append(Case(f"coldstart_fcw{fcw}", "cold", fcw=fcw))
     for err_mhz in (0, 40, 80):
         cs.append(Case(f"bandsearch_err{err_mhz}mhz", "cold",
@@ -179,6 +179,7 @@ def _cases():
     for off in (0.1, 0.5, 0.9):
         cs.append(Case(f"endbin_{int(round(off * 10))}", "cold", end_bin=off,
                        expect=dict(f0=PHI0_WHOLE)))
+    cs.append(Case("endbin_9_fcw39", "cold", fcw=39, end_bin=0.9))
     # gain too low: G_est < 8 at trim 16; too high: still over 8 at trim 0 (G(0) = 0.6 G16)
     cs.append(Case("calfail_low", "calfail", gain16=7.0, expect=dict(trim=16)))
     cs.append(Case("calfail_high", "calfail", gain16=14.5, expect=dict(trim=0)))
@@ -212,7 +213,17 @@ _HIGH_GAIN = ("at trim 16 a TA gain of 12 or more codes a counter period spans f
               "search about every 100 cycles, and neither TRIM, LOCK nor cal_fail comes (G16 = "
               "11.75 still trims to 3 and locks; 12.0 does not); the logic's sample window and "
               "held-run rule, not the bench")
+_ODD_SEED = ("at odd FCW the seed puts theta at 2 and 6 LSB, but the code edge that the mid-rise "
+             "loop dithers on lies the TDC's end-bin offset c below the residue's own 2 LSB "
+             "(theta = 8 n - (f - f0) counts whole codes from f0, whose edge is c into the "
+             "counter period), so REF sits about 2 - c LSB from a CKC edge less the dither: "
+             "1.37..1.39 LSB at c = 0.5 (FCW 35, 37, 39; 1.51 at FCW 33), 0.97 at c = 0.9 "
+             "(FCW 39); the seed does not take c out (the design review, R7)")
 KNOWN_MISSES = {
+    "coldstart_fcw35.ref_ckc_distance": _ODD_SEED,
+    "coldstart_fcw37.ref_ckc_distance": _ODD_SEED,
+    "coldstart_fcw39.ref_ckc_distance": _ODD_SEED,
+    "endbin_9_fcw39.ref_ckc_distance": _ODD_SEED,
     "endbin_9.f0": "with the end bins 0.9 and 0.1 code wide, the last trim step's walk (32 "
                    "samples half a code apart) lands in code 3's 0.1-code bin about once in five "
                    "seam crossings, so f0 = min f reads 4: the phase detector's zero moves by "
@@ -449,10 +460,9 @@ def judge(case, run):
         use[k_lock:] = lock[k_lock:].astype(bool)
         d = ref_ckc_distance_lsb(run["residue_tc"], use)
         fig["ref_ckc_distance_lsb"] = d
-        if case.name in ("coldstart_fcw33", "coldstart_fcw40"):
-            lim = ODD_DISTANCE_MIN_LSB if case.fcw % 2 else EVEN_DISTANCE_MIN_LSB
-            chk["ref_ckc_distance"] = (d >= lim, f"REF {d:.3f} LSB from a CKC edge in lock, "
-                                       f">= {lim} needed")
+        lim = ODD_DISTANCE_MIN_LSB if case.fcw % 2 else EVEN_DISTANCE_MIN_LSB
+        chk["ref_ckc_distance"] = (d >= lim, f"REF {d:.3f} LSB from a CKC edge in lock, "
+                                   f">= {lim} needed")
     return fig, chk
 
 
@@ -579,6 +589,11 @@ def main(argv=None):
         results[name] = judge(CASES[name], run)
         for fname, v in results[name][0].items():
             print(f"{name}_{fname} = {_number(v)}")
+    for parity, name in ((1, "odd"), (0, "even")):
+        d = [results[n][0]["ref_ckc_distance_lsb"] for n in names
+             if CASES[n].fcw % 2 == parity and "ref_ckc_distance_lsb" in results[n][0]]
+        if d:
+            print(f"ref_ckc_distance_{name}_min_lsb = {_number(min(d))}")
     passed, reset_failed = run_reset_test(RUN_DIR)
     print(f"reset_passed = {passed}")
     print(f"reset_failed = {reset_failed}")
