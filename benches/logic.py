@@ -62,8 +62,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+# benches/model.py shares its name with the model package: the package's folder goes first
+sys.path[:] = [str(ROOT)] + [p for p in sys.path if Path(p or ".").resolve() != ROOT]
 
 from model.dco import BANDS, CODES, dco_frequency_hz, dco_law_fit  # noqa: E402
 from model.tdc import ta_gain  # noqa: E402
@@ -543,10 +543,11 @@ def run_cases(names, run_dir):
     sim_dir = run_dir / "sim"
     runner.build(sources=_rtl_sources(), hdl_toplevel=RTL_TOP, build_dir=sim_dir,
                  always=True, timescale=("1ns", "1ps"), log_file=run_dir / "build.log")
-    # the runner hands this process's sys.path to the simulation as its PYTHONPATH
-    for p in (str(ROOT / "benches"), str(COCOTB_DIR)):
-        if p not in sys.path:
-            sys.path.insert(0, p)
+    # the runner hands this process's sys.path to the simulation as its PYTHONPATH; the
+    # project's root stays first, ahead of benches/ (whose model.py is not the model package)
+    first = [ROOT, ROOT / "benches", COCOTB_DIR]
+    sys.path[:] = [str(p) for p in first] + [
+        p for p in sys.path if Path(p or ".").resolve() not in first]
     env = {"LOGIC_BENCH_CASES": ",".join(names), "LOGIC_BENCH_RESULTS": str(res_dir)}
     runner.test(test_module="rtl_loop", hdl_toplevel=RTL_TOP, build_dir=sim_dir,
                 test_dir=sim_dir, extra_env=env, seed=1, log_file=run_dir / "sim.log")

@@ -9,8 +9,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# benches/ after the root: benches/model.py shares its name with the model package
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import logic  # noqa: E402
 from logic import BenchError  # noqa: E402
 from model.dco import dco_frequency_hz  # noqa: E402
