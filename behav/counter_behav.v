@@ -1,14 +1,15 @@
 // counter (behavioural, for the first loop closure): the counter block's timing as the
 // architecture states it, with a 60 ps clock-to-Q on every register. One input vector and one
 // output vector, as d_cosim wants them.
-//   in  = {fcw[5:0], cmp, ref, ckc}
+//   in  = {rstn, fcw[5:0], cmp, ref, ckc}   (rstn low: asynchronous clear of the count)
 //   out = {cnt_t[5:0], cnt_r[5:0], ovf, pre, ckt, ckr}   (cnt_* in Gray code)
 `timescale 1ps/1ps
-module counter_behav(input [8:0] in, output [15:0] out);
+module counter_behav(input [9:0] in, output [15:0] out);
   wire ckc = in[0];
   wire ref_in = in[1];
   wire cmp = in[2];
   wire [5:0] fcw = in[8:3];
+  wire rstn = in[9];
   reg [5:0] cnt = 0;            // binary count of CKC edges
   reg ckr = 0;                  // REF retimed on CKC
   reg c1 = 0, c2 = 0;           // two-stage CMP retimer
@@ -20,8 +21,10 @@ module counter_behav(input [8:0] in, output [15:0] out);
   wire [5:0] gray = cnt ^ (cnt >> 1);
   wire [5:0] t_out = fcw[5:1] - 6'd4;  // time-out count
   wire [5:0] t_rel = fcw[5:1] - 6'd3;  // precharge release count
+  always @(posedge ckc or negedge rstn)
+    if (!rstn) cnt <= #1 6'd0;
+    else cnt <= #60 cnt + 6'd1;
   always @(posedge ckc) begin
-    cnt <= #60 cnt + 6'd1;
     ckr <= #60 ref_in;
     c1 <= #60 cmp;
     c2 <= #60 c1;

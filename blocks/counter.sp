@@ -1,23 +1,31 @@
 * counter: the loop counter and the TDC's coarse part, all on the counter clock CKC (DCO/2).
-* - count: a 6-bit Gray counter whose every bit is a flop output, so the sample latches see one
-*   clean bit change a count. Low part on clkd (clk four inversions later, so the count moves
-*   after the sample latches freeze): g0 and b1 form a two-flop Johnson pair (g0 next = not b1,
-*   b1 next = g0; it walks the 2-bit Gray sequence), g1 toggles when (g0 b1) = (1 0); upper
-*   part g2..g5 clocked by b1's fall (the 11 -> 00 count; one ripple level, the architecture's
-*   ripple high bits), toggle values from pass gates on bits steady for two periods (b2 = not g1
-*   there);
+* - count: a 6-bit Gray counter g5..g0 whose every bit is a flop output, so the sample latches
+*   see one clean bit change a count, and whose every state is on the count cycle or joins it
+*   within three counts (the design review, R1). All seven count flops are on one count clock,
+*   clkd (clk six inversions later, so no count moves near a sample freeze); no flop is
+*   clocked by another flop (R2). Low part: the Johnson pair g0, b1 (g0 next = not b1,
+*   b1 next = g0) walks the 2-bit Gray sequence from any of its four states; b1 is the count's
+*   binary bit 1. Upper part g2..g5: a 4-bit Gray counter that steps at the edge leaving
+*   (g0 b1) = (0 1), i.e. when the low part wraps, with its own parity p = g2^g3^g4^g5 (its
+*   binary LSB b2). g1 = b1 xor b2 is not kept as free state: g1 next = g0 ? not p : g1, which
+*   is g1's own next value on the count cycle and forces it onto the cycle at the first edge
+*   with g0 = 1 (at most three counts). The toggle values and p come from bits steady for at
+*   least two periods (p changes at the upper step, is read at the edge two later);
+* - clear: rstn low (asynchronous) holds every count flop's output at 0 (count 0, on the cycle);
 * - REF retimer: REF sampled on CKC gives CKR (one flop; the residue block replicates its
 *   clock-to-Q); CKR is also the logic's clock;
 * - CMP retimer: two CKC stages (q1, then the ckt flop), so CKT rises two CKC edges after CMP;
 *   the crossing is q1's rise (q1 and not q2), so a cmp still high after the release does not
 *   set CKT again (failure note: CKT set again after the release at 3.0 GHz);
 * - Gray-tracking sample latches: cnt_r's transparent while CKR and its copy one edge later
-*   (ckr1) are low, cnt_t's while ckt is low. They freeze two gates after CKR (CKT) rises, before
-*   the count moves on clkd, so they hold the count before the CKR (CKT) edge, as a flop on that
-*   edge would; a late freeze costs one count, never a split word;
+*   (ckr1) are low, cnt_t's while ckt is low. They freeze two gates after CKR (CKT) rises, so
+*   they hold the count of the edge before the CKR (CKT) edge, as a flop on that edge would; the
+*   count moves on clkd, at least 0.23 of a period from CKR's rise at each corner's fastest
+*   clock (counter bench); a late freeze costs one count, never a split word;
 * - timer: a 5-bit linear feedback shift register (x^5 + x^2 + 1, period 31), loaded at the
-*   edge after CKR (start = CKR and not ckr1) with the state that reaches the 4-zero window
-*   (unique in a period) F - 7 edges later (F = floor(FCW/2) = fcw5..fcw1, static); that match,
+*   second edge after CKR (ld = start one edge later, start = CKR and not ckr1) with the state
+*   that reaches the 4-zero window (unique in a period) F - 8 edges later, i.e. F - 6 edges
+*   after CKR (F = floor(FCW/2) = fcw5..fcw1, static); that match,
 *   registered (mto), forces CKT and captures ovf at CKR + (F - 4); tor, mto one edge later,
 *   releases at CKR + (F - 3). Period 31 > 30 counts (3.0 GHz), so it fires once a cycle. A
 *   match left over from a cycle that the next CKR cut short (band search) forces CKT but never
@@ -27,13 +35,15 @@
 *   CKC period), cnt_t and ovf from pre's fall for half a period (rl: tor sampled on clkb,
 *   CKC's falling edge).
 * Ports: ckc ref cmp fcw0..fcw5 (FCW 32..40, static; fcw0 sets only FCW's parity, which
-* floor(FCW/2) does not use) ckr ckt pre ovf r0..r5 (cnt_r, Gray) t0..t5 (cnt_t, Gray) vdd vss
+* floor(FCW/2) does not use) ckr ckt pre ovf r0..r5 (cnt_r, Gray) t0..t5 (cnt_t, Gray)
+* rstn (active low, asynchronous clear of the count) vdd vss
 * One-cycle paths are a flop output, then one inverter and up to two pass gates (or one kit
 * nor4 into the match flop); kit standard cells (sg13g2_stdcell.spice, which the deck includes)
 * serve on the static FCW decode and on signals steady for a period or more.
 * Sizes: lv devices at L = 0.13 um; drive from the gm/ID table at V_GS = vdd (L = 0.13 um):
 * ID/W = 376 uA/um (n), 170 uA/um (p), so P = 2 N gives equal edges; a gate's delay is
-* C*vdd/2 over that current (about 20 ps for 10 fF on 0.84 um at typical).
+* C*vdd/2 over that current (about 20 ps for 10 fF on 0.84 um at typical); gate capacitance
+* 1.9 fF/um (gm and fT of the same table).
 * Junction areas: as = ad = W * 0.34 um, ps = pd = 2 (W + 0.34 um) (the kit cells' own rule).
 
 * ---------------------------------------------------------------------------------------------
@@ -123,9 +133,56 @@ XN2 x y vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0
 XP2 x y vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 .ends counter_lat
 
+* counter_tspcr: counter_tspc with an asynchronous clear (rstn low: q = 0) and an output
+* inverter of width wo (n; p = 2 wo) for its load. Clear: a p device pulls qb up while rstn is
+* low, and a series n device gated by rstn cuts stage 3's pull-down, so nothing fights it
+* whatever the clock does. The series device is 3 um (always on in operation, at the stack's
+* foot), so the three-high pull-down keeps about 0.5 um of effective width against the 0.6 um
+* of two 1.2 um devices; the pull-up 0.3 um, the least load on qb: every count flop is low
+* 0.6 ns after rstn falls at typical (counter bench), far inside any clear
+.subckt counter_tspcr d ck q rstn vdd vss wo=1u
+XM1 n0 d vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM2 n1 ck n0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM3 n1 d w vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XM15 w n2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XM12 nn1 n1 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.14p ad=0.14p ps=1.52u pd=1.52u
+XM13 nn1 n1 vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.36u pd=2.36u
+XM4 n2 ck vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.36u pd=2.36u
+XM5 n2 n1 x vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM6 x ck vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7 qb n2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM8 qb ck z vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XM14 z nn1 y vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XM16 y rstn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM17 qb rstn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XM10 q qb vss vss sg13_lv_nmos w={wo} l=0.13u ng=1 as={wo*0.34u} ad={wo*0.34u} ps={2*wo+0.68u}
++ pd={2*wo+0.68u}
+XM11 q qb vdd vdd sg13_lv_pmos w={2*wo} l=0.13u ng=1 as={2*wo*0.34u} ad={2*wo*0.34u}
++ ps={4*wo+0.68u} pd={4*wo+0.68u}
+.ends counter_tspcr
+
+* counter_tspcpr: counter_tspcp with the same clear (series 3 um n at the foot of stage 3, 0.3 um
+* p pull-up on qb). Only where every reader is a flop on the same clock (b1)
+.subckt counter_tspcpr d ck q rstn vdd vss
+XM1 n0 d vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM2 n1 ck n0 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM3 n1 d vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XM4 n2 ck vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.36u pd=2.36u
+XM5 n2 n1 x vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM6 x ck vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7 qb n2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM8 qb ck z vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XM9 z n2 y vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XM16 y rstn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM17 qb rstn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* output inverter 1.5/3 um: b1 drives b1n (1.5/3 um) and four pass-gate selects, about 19 fF
+XM10 q qb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM11 q qb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+.ends counter_tspcpr
+
 * ---------------------------------------------------------------------------------------------
 .subckt counter ckc ref cmp fcw0 fcw1 fcw2 fcw3 fcw4 fcw5 ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1
-+ t2 t3 t4 t5 vdd vss
++ t2 t3 t4 t5 rstn vdd vss
 
 * ---- CKC clock tree. Input stage and second stage as before (1, 3 um), so ck2 carries the
 * same gate (11 um of inverters) and 3 fF that the residue block's replica copies. ck2 feeds the
@@ -145,19 +202,24 @@ XCW1 clk vss cparasitic c=40f
 XCW2 ck3 vss cparasitic c=5f
 XCW3 ck2 vss cparasitic c=3f
 XCW16 clkb vss cparasitic c=3f
-* count clock clkd: clk six inversions later (0.5, 0.5, 0.5, 0.5, 1, 3 um; about 130 ps at
-* typical, 230 ps at slow), so the count moves well after the sample latches have frozen on CKR
-* or CKT (each two gates after its flop; four inversions were too few at slow, 2.2 GHz, where g1
-* changed before the cnt_r freeze) and still a period before they freeze again. Low while CKC is
-* low, like clk, so the operating point finds every flop in its precharge phase (failure note: no
-* operating point with the count on CKC's falling edge)
+* count clock clkd: clk six inversions later (0.5, 0.5, 0.5, 1, 2, 6 um; 240 ps at typical,
+* 340 ps at slow, counter bench). With the count flops' clock-to-Q (95..145 ps at typical,
+* 130..200 ps at slow) the count then moves 0.23..0.32 of a period before CKR's rise and
+* 0.57..0.81 after at slow, 2.2 GHz; 0.46..0.52 and 0.39..0.47 at fast, 3.0 GHz; 0.57 and
+* 0.36..0.43 at typical, 2.0 GHz: clear of the cnt_r freeze at CKR's rise. Four inversions were
+* too few at slow, where the count moved into the cnt_r freeze (failure note: cnt_r one count
+* low at the slow corner, 2.2 GHz).
+* The last stages drive seven count flops (4.5 um of clock gate each, 60 fF) and 15 fF of wire,
+* fanout about 3 a stage. Low while CKC is low, like clk, so the operating point finds every
+* flop in its precharge phase (failure note: no operating point with the count on CKC's falling
+* edge)
 XD1 clk cd1 vdd vss counter_inv wn=0.5u
 XD2 cd1 cd2 vdd vss counter_inv wn=0.5u
 XD3 cd2 cd3 vdd vss counter_inv wn=0.5u
-XD4 cd3 cd4 vdd vss counter_inv wn=0.5u
-XD5 cd4 cd5 vdd vss counter_inv wn=1u
-XD6 cd5 clkd vdd vss counter_inv wn=3u
-XCW18 clkd vss cparasitic c=8f
+XD4 cd3 cd4 vdd vss counter_inv wn=1u
+XD5 cd4 cd5 vdd vss counter_inv wn=2u
+XD6 cd5 clkd vdd vss counter_inv wn=6u
+XCW18 clkd vss cparasitic c=15f
 
 * ---- REF retimer: REF through four 1/2 um inverters into the flop's d. They isolate the port
 * and delay REF about as much as the clock branch delays CKC (XC1, XC2, XC3R, XC4R), so the
@@ -179,11 +241,14 @@ XCW4 ckrn vss cparasitic c=5f
 XF1 ckrn clk ckr1n vdd vss counter_tspc
 XIK1 ckr1n ckr1 vdd vss counter_inv wn=1u
 XIK2 ckr1 ckr1nd vdd vss counter_inv wn=0.5u
-* start = CKR and not ckr1 (one CKC period from CKR's rise): loads the timer at the next edge
-* and blocks a left-over release. Kit nor2_1 drives startn (1 um) and five pass gates (about
-* 8 fF); startn 1/2 um drives the other five
-XG1 start ckrn ckr1 vdd vss sg13g2_nor2_1
-XIS1 start startn vdd vss counter_inv wn=1u
+* start = CKR and not ckr1 (one CKC period from CKR's rise): registered as ld, which loads the
+* timer at the second edge after CKR, and blocks a left-over release. Kit nor2_1 with ckrn on
+* its B pin (the p device next to the output, so the series node is charged before ckrn falls);
+* it drives two gates (ld's flop and the release gate, about 9 fF). Loading at the first edge
+* missed it at slow, 2.2 GHz: start and its complement reached the timer's selects 450 ps
+* after the clk edge, against a 455 ps period (failure note: timer loaded one edge late at slow,
+* 2.2 GHz); ld is a flop output, a whole period ahead of its edge
+XSG1 start ckr1 ckrn vdd vss sg13g2_nor2_1
 * cnt_r latch timing (kit nand2_1, inverters 1/2 um: each line drives six pass gates, 8 fF):
 * sample latches transparent while CKR and ckr1 are low (wl), frozen two gates after CKR rises;
 * output latches transparent while CKR is low and ckr1 high (wo: from CKR's fall for one CKC
@@ -194,50 +259,81 @@ XWL2 wln wl vdd vss counter_inv wn=1u
 XWO1 won ckrn ckr1 vdd vss sg13g2_nand2_1
 XWO2 won wo vdd vss counter_inv wn=1u
 
-* ---- count on clkd: Johnson pair g0, b1 (b1 glitch-free: its fall clocks the upper bits),
-* g1 (glitch-free: the upper bits' toggle values hang on it, sampled one inverter after b1) ----
-XB1 g0 clkd b1 vdd vss counter_tspc
-XG0 b1n clkd g0 vdd vss counter_tspcp
-XG1 dg1 clkd g1 vdd vss counter_tspc
-* b1n (2/4 um): clock of the four upper flops, g0's d and two selects (about 40 fF), 25 ps
-XIB1 b1 b1n vdd vss counter_inv wn=2u
-XCW5 b1n vss cparasitic c=5f
-* complements for selects and toggle data, 1/2 um (up to four pass gates, about 8 fF)
-XIG0 g0 g0n vdd vss counter_inv wn=1u
-XIG1 g1 g1n vdd vss counter_inv wn=1u
-* g1 toggles when (g0 b1) = (1 0): dg1 = b1 ? g1 : (g0 ? not g1 : g1)
-XM1A a1 g1 g1n g0 g0n vdd vss counter_mux
-XM1B dg1 a1 g1 b1 b1n vdd vss counter_mux
-* upper bits: a Gray counter of b5..b2 on b1's fall; its parity b2 is not g1 at that count.
-* g2 toggles if b2 = 0 (g1 = 1); else the bit left of the lowest one of g2, g3, (g4 g5).
-* Their inputs are steady from two periods before the clock (plain flops, 1/2 um complements)
-XG2 x2 b1n g2 vdd vss counter_tspcp
-XG3 x3 b1n g3 vdd vss counter_tspcp
-XG4 x4 b1n g4 vdd vss counter_tspcp
-XG5 x5 b1n g5 vdd vss counter_tspcp
+* ---- clear: rstn through two inverters (0.5/1 um, then 2/4 um: eight clear gates of 3.3 um,
+* about 50 fF, in 50 ps at typical; the clear is static) ----
+XRS1 rstn rstb vdd vss counter_inv wn=0.5u
+XRS2 rstb rsti vdd vss counter_inv wn=2u
+
+* ---- count on clkd ----
+* Johnson pair: b1 next = g0, g0 next = not b1. g0 is read by the sample latches, so it is a
+* glitch-free flop; its output inverter is 2/4 um: g0 drives b1's d, g0n, five selects and two
+* latches (about 32 fF) in 25 ps at typical. b1 is read only by flops on clkd (plain flop)
+XB1 g0 clkd b1 rsti vdd vss counter_tspcpr
+XG0 b1n clkd g0 rsti vdd vss counter_tspcr wo=2u
+* b1n, g0n (1.5/3 um): each drives four or five pass-gate selects and a flop's d (about 17 fF)
+* in 20 ps at typical: the one-cycle paths of the count are a flop, this inverter, one pass gate
+XIB1 b1 b1n vdd vss counter_inv wn=1.5u
+XIG0 g0 g0n vdd vss counter_inv wn=1.5u
+* g1 next = g0 ? not p : g1
+XG1 dg1 clkd g1 rsti vdd vss counter_tspcr
+XM1 dg1 g1 pn g0 g0n vdd vss counter_mux
+* upper bits g2..g5 (glitch-free flops: the sample latches read them); each holds unless
+* (g0 b1) = (0 1): d = g0 ? g : y, y = b1 ? x : g, x the bit's Gray step value. y is formed on
+* the complements and inverted (1/2 um), so the last pass gate, which g0's fall switches about
+* 0.45 of a period before the next edge at slow, is driven by an inverter and not by a chain of
+* pass gates (failure note: the count's enable too slow at slow, 2.2 GHz)
+XG2 d2 clkd g2 rsti vdd vss counter_tspcr
+XG3 d3 clkd g3 rsti vdd vss counter_tspcr
+XG4 d4 clkd g4 rsti vdd vss counter_tspcr
+XG5 d5 clkd g5 rsti vdd vss counter_tspcr
+XE2 y2n g2n x2n b1 b1n vdd vss counter_mux
+XE3 y3n g3n x3n b1 b1n vdd vss counter_mux
+XE4 y4n g4n x4n b1 b1n vdd vss counter_mux
+XE5 y5n g5n x5n b1 b1n vdd vss counter_mux
+XIY2 y2n y2 vdd vss counter_inv wn=1u
+XIY3 y3n y3 vdd vss counter_inv wn=1u
+XIY4 y4n y4 vdd vss counter_inv wn=1u
+XIY5 y5n y5 vdd vss counter_inv wn=1u
+XH2 d2 y2 g2 g0 g0n vdd vss counter_mux
+XH3 d3 y3 g3 g0 g0n vdd vss counter_mux
+XH4 d4 y4 g4 g0 g0n vdd vss counter_mux
+XH5 d5 y5 g5 g0 g0n vdd vss counter_mux
+* complements of the upper bits (steady for four periods): g2n, g3n 1/2 um (up to four pass
+* gates and a kit gate input, about 8 fF), g4n, g5n 0.5/1 um (two pass gates)
 XIG2 g2 g2n vdd vss counter_inv wn=1u
 XIG3 g3 g3n vdd vss counter_inv wn=1u
 XIG4 g4 g4n vdd vss counter_inv wn=0.5u
 XIG5 g5 g5n vdd vss counter_inv wn=0.5u
-* x2 = g1 ? not g2 : g2
-XM2 x2 g2 g2n g1 g1n vdd vss counter_mux
-* x3 = g1 ? g3 : (g2 ? not g3 : g3)
-XM3A a3 g3 g3n g2 g2n vdd vss counter_mux
-XM3B x3 a3 g3 g1 g1n vdd vss counter_mux
-* z = g1 or g2 (kit nor2_1 and a 1/2 um inverter: selects of two pass gates each)
-XZ1 nz g1 g2 vdd vss sg13g2_nor2_1
-XZ2 nz z vdd vss counter_inv wn=1u
-* x4 = z ? g4 : (g3 ? not g4 : g4); x5 = z ? g5 : (g3 ? g5 : not g5)
-XM4A a4 g4 g4n g3 g3n vdd vss counter_mux
-XM4B x4 a4 g4 z nz vdd vss counter_mux
-XM5A a5 g5n g5 g3 g3n vdd vss counter_mux
-XM5B x5 a5 g5 z nz vdd vss counter_mux
-XCW7 g0 vss cparasitic c=2f
+* parity p = (g2 ^ g3) ^ (g4 ^ g5): pass-gate XORs, complements 0.5/1 um; pn 1/2 um (three
+* selects and g1's data). Read two or more periods after it changes
+XP1 x23 g3 g3n g2 g2n vdd vss counter_mux
+XP2 x45 g5 g5n g4 g4n vdd vss counter_mux
+XIP1 x23 x23n vdd vss counter_inv wn=0.5u
+XIP2 x45 x45n vdd vss counter_inv wn=0.5u
+XP3 p x45 x45n x23 x23n vdd vss counter_mux
+XIP3 p pn vdd vss counter_inv wn=1u
+* Gray step of g5..g2: g2 toggles if p = 0; else the bit left of the lowest one of g2, g3, g4,
+* and g5 toggles when g2 = g3 = 0 (g4 = 1, or the wrap 1000 -> 0000). Formed as complements:
+* x2n = p ? not g2 : g2; x3n = p ? (g2 ? g3 : not g3) : not g3
+XS2 x2n g2 g2n p pn vdd vss counter_mux
+XA3 a3n g3n g3 g2 g2n vdd vss counter_mux
+XS3 x3n g3n a3n p pn vdd vss counter_mux
+* z = not (p and not g2) (kit nand2_1, and a 0.5/1 um inverter: selects of two pass gates each)
+XZ1 z p g2n vdd vss sg13g2_nand2_1
+XZ2 z nz vdd vss counter_inv wn=0.5u
+* x4n = z ? not g4 : (g3 ? g4 : not g4); x5n = z ? not g5 : (g3 ? not g5 : g5)
+XA4 a4n g4n g4 g3 g3n vdd vss counter_mux
+XS4 x4n a4n g4n z nz vdd vss counter_mux
+XA5 a5n g5 g5n g3 g3n vdd vss counter_mux
+XS5 x5n a5n g5n z nz vdd vss counter_mux
+XCW7 g0 vss cparasitic c=3f
 XCW8 g1 vss cparasitic c=2f
 XCW9 g2 vss cparasitic c=2f
 XCW10 g3 vss cparasitic c=2f
 XCW11 g4 vss cparasitic c=2f
 XCW17 g5 vss cparasitic c=2f
+XCW5 b1n vss cparasitic c=3f
+XCW19 g0n vss cparasitic c=3f
 
 * ---- cnt_r: sample latches (sr = not g) and output latches (r = g) ----
 XLR0 g0 sr0 wl wln vdd vss counter_lat
@@ -279,11 +375,12 @@ XWT2 wlt wltn vdd vss counter_inv wn=1u
 XWT3 wot ckq rln vdd vss sg13g2_nor2_1
 XWT4 wot wotn vdd vss counter_inv wn=1u
 
-* ---- timer: shift register q0..q4 on clk, q0 next = q4 xor q1 (period 31), loaded while start
-* is high with L(F): the state that reaches q3..q0 = 0000 after F - 7 edges. Found by stepping
-* the register back from 10000 for F = 16..20 (F - 16 = fcw3 fcw2 fcw1):
-* L0 = not fcw2, L1 = fcw3 or (fcw1 xnor fcw2), L2 = fcw2 or fcw3, L3 = fcw1 or L2, L4 = 1.
-* Static (FCW is), so kit gates of any speed ----
+* ---- timer: shift register q0..q4 on clk, q0 next = q4 xor q1 (period 31), loaded while ld
+* is high with L'(F), one step of the register after L(F), the state that reaches
+* q3..q0 = 0000 after F - 7 edges (found by stepping the register back from 10000 for
+* F = 16..20, F - 16 = fcw3 fcw2 fcw1): L0 = not fcw2, L1 = fcw3 or (fcw1 xnor fcw2),
+* L2 = fcw2 or fcw3, L3 = fcw1 or L2, L4 = 1; L' = (not L1, L0, L1, L2, L3), which reaches it
+* after F - 8 edges. Static (FCW is), so kit gates of any speed ----
 XT0 u0 clk q0 vdd vss counter_tspcp
 XT1 u1 clk q1t vdd vss counter_tspcp
 XT2 u2 clk q2t vdd vss counter_tspcp
@@ -293,16 +390,21 @@ XIQ1 q1t q1tn vdd vss counter_inv wn=1u
 XIQ4 q4t q4tn vdd vss counter_inv wn=0.5u
 * feedback: n0 = q1 ? not q4 : q4 (one pass gate after a flop and its complement)
 XN0 n0 q4t q4tn q1t q1tn vdd vss counter_mux
-XU0 u0 n0 l0 start startn vdd vss counter_mux
-XU1 u1 q0 l1 start startn vdd vss counter_mux
-XU2 u2 q1t l2 start startn vdd vss counter_mux
-XU3 u3 q2t l3 start startn vdd vss counter_mux
-XU4 u4 q3t vdd start startn vdd vss counter_mux
+* ld = start one edge later (glitch-free flop: it drives selects only, 1/2 um output stage);
+* ldn 1/2 um drives the other five selects (7 um of gate, 13 fF)
+XST2 start clk ld vdd vss counter_tspc
+XILD ld ldn vdd vss counter_inv wn=1u
+XU0 u0 n0 l1n ld ldn vdd vss counter_mux
+XU1 u1 q0 l0 ld ldn vdd vss counter_mux
+XU2 u2 q1t l1 ld ldn vdd vss counter_mux
+XU3 u3 q2t l2 ld ldn vdd vss counter_mux
+XU4 u4 q3t l3 ld ldn vdd vss counter_mux
 XLD0 fcw2 l0 vdd vss counter_inv wn=0.5u
 XLD1 xn12 fcw1 fcw2 vdd vss sg13g2_xnor2_1
 XLD2 l1 fcw3 xn12 vdd vss sg13g2_or2_1
 XLD3 l2 fcw2 fcw3 vdd vss sg13g2_or2_1
 XLD4 l3 fcw1 l2 vdd vss sg13g2_or2_1
+XLD5 l1 l1n vdd vss counter_inv wn=0.5u
 * match: q3..q0 = 0000 (kit nor4_1 into one flop input), registered as mto
 XMT1 dmto q0 q1t q2t q3t vdd vss sg13g2_nor4_1
 XMT dmto clk mto vdd vss counter_tspcp

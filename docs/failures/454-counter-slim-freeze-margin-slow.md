@@ -18,3 +18,6 @@ ripple together spread a count's change over most of a 455 ps period.
 **Fix.** None yet. The next step is to clock the upper bits on clkd with an enable (the
 registered carry, as the earlier block does), so every count bit moves within one clock-to-Q,
 and to shorten clkd's delay to what the freeze needs.
+
+**Later.** The cause is in the failure note "Counter: a redundant state bit ran the count backwards;
+the ripple level moved into the freeze", with the new count and its runs.

@@ -11,3 +11,6 @@ Gray bits, ckr1 or rl) is suspected of disturbing b1 or g0 near a clkd edge.
 
 **Fix.** None yet; the change proposed in the failure note "cnt_r one count off in every other
 cycle at slow, 2.2 GHz" (upper bits on clkd with an enable) removes the ripple clock; rerun here.
+
+**Later.** The cause is in the failure note "Counter: a redundant state bit ran the count backwards;
+the ripple level moved into the freeze", with the new count and its runs.

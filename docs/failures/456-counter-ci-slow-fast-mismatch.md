@@ -15,3 +15,6 @@ slow 2.2 GHz and fast 3.0 GHz on the counter bench too.
 **Fix.** Open: clock the upper bits from the count clock with a registered carry enable (one
 clock, no ripple), shorten the count clock's delay, then rerun the counter bench at slow 2.2 GHz,
 fast 3.0 GHz and with mismatch, and the tdc bench. The tdc rows stay on the pending list.
+
+**Later.** The cause is in the failure note "Counter: a redundant state bit ran the count backwards;
+the ripple level moved into the freeze", with the new count and its runs.
