@@ -1,0 +1,681 @@
+"""model bench: the block runs that the phase-domain model fits at this corner, the fits, and the
+model's figures (specification, "The check": the model takes its parameters from block
+simulations made at the same corner; architecture, "Model" and "Verification", row model).
+
+Block runs, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic), one ngspice at a time:
+  dco     the dco bench's circuit and functions (benches/dco.py: startup_ns, sweep,
+          nearest_setting): the start-up run; code 512 at COARSE_BANDS; codes 0 and 1023 of the
+          bands nearest 3.2..4.0 GHz at code 512 and one band either side; then the band and code
+          nearest each channel FCW 32..40 (nearest_setting on that table), one point each;
+  dac     the DAC alone (its own transistors, the bias block's current into its ib pin) into the
+          oscillator's own tail input device (its line read from the dco subcircuit), the
+          output current at every code 0..1023 in one DC sweep of the code;
+  ta      the TA alone, trims static, ib_ta from the bias block, TIN, PED, CKR and PRE each from
+          a source through two kit inverters: TA_RESIDUES_S residues at trim 16 and at trim 8; the crossing time of CMP after CKR against the residue r Tc = TIN
+          width - PED width gives the crossing gain (slope) and the comparator's delay
+          (intercept): G16, t_x;
+  isf     the oscillator at the FCW 40 setting, ISF_KICKS charge kicks of ISF_Q_C into the
+          collector node x1.xp of its first stage (a PWL current), ISF_SPACING + 1/ISF_KICKS
+          cycles apart so their phases cover the cycle; each kick's phase shift is the step of
+          the output edges against a kick-free run of the same deck (`kick_phase_shifts`);
+  noise   .noise at the same setting's operating point (the ring's balanced point, where the
+          stages cross), default solver, the output at the kicked node and a current source
+          into it as the input: each device's noise as a current at that node, by source;
+  drift   the FCW 40 setting at the ends of temperature (DRIFT_TEMPS_C) and of supply (vcc
+          +-5 %) at this corner: two short runs each (dco.sweep with `option temp` and
+          `alter`).
+Fits: the DCO law of every measured band is model.dco.dco_law_from_code_table on the DAC's
+table (quadratic in the tail current where a band has three codes); a band not measured gets
+the nearest measured band's law scaled by the coarse run's frequency at code 512, interpolated
+as a period linear in band (only band search visits those bands: an estimate). TDC: G16 and
+t_x + CKR's delay as the comparator's delay after the CKC edge (model.plant).
+Model: model.controller.Controller (bit-exact RTL) around model.plant.Plant, cold start from
+reset at each channel for COLD_CYCLES reference cycles.
+
+Figures (name = number; from the model fitted to schematic block runs):
+  dj_tie_pp_ps          TIE p-p at I over 20 us from the edge from which LOCK stays set, noise
+                        off, limit cycles included, worst of FCW 32..40 (dj_fcw<N>_ps each)
+  coldstart_us          reset release (plus the oscillator's start-up) to LOCK, worst channel
+                        (coldstart_fcw<N>_us each)
+  rj_rms_ps             10 kHz..50 MHz at 4.0 GHz, an estimate (ISF from kicks, device noise at
+                        one bias point taken over the whole cycle, an assumed reference floor);
+                        rj_share_<source>_pct each source's share of the variance
+  isf_rms_rad_per_fc    the ISF's rms over the cycle as phase a differential fC
+  kd_mhz_per_lsb        the law's K_D at FCW 40's locked code (kd_min/max over the channels)
+  gain16, gain_trim8, ta_offset_ps, band_step_max_pct (measured bands at code 512)
+  drift_mhz             |f(T_hot) - f(T_cold)| + |f(vcc + 5 %) - f(vcc - 5 %)| at the FCW 40
+                        setting, an estimate (the ends are the specification's ranges)
+  drift_lock_held       1 when LOCK stays set at every channel while the DCO drifts by
+                        +-drift (scaled to the channel) after lock, else 0
+and the seconds of each part (dco_s, dac_s, ta_s, isf_s, noise_s, drift_s, model_s) and the
+start-up time startup_ns. Any failed step exits non-zero.
+Runs outside signoff at slow or fast: SKAQPLL_CORNER=slow python3 benches/model.py.
+"""
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+# this file shares its name with the model package: the package's folder goes first
+sys.path[:] = [str(ROOT), str(ROOT / "benches")] + [
+    p for p in sys.path if Path(p or ".").resolve() not in (ROOT, ROOT / "benches")]
+import spice  # noqa: E402
+import measure  # noqa: E402
+import dco  # noqa: E402
+from logic import CKR_DELAY_S, LATENCY_S  # noqa: E402
+from model import figures, noise  # noqa: E402
+from model.controller import DEFAULT_CONFIG, Controller  # noqa: E402
+from model.dco import BANDS, CODES, dco_frequency_hz, dco_law_from_code_table, \
+    kd_hz_per_lsb  # noqa: E402
+from model.inputs import ModelError  # noqa: E402
+from model.loop import run_loop  # noqa: E402
+from model.plant import Plant  # noqa: E402
+from model.tdc import tdc_offset_counts  # noqa: E402
+
+CELLS = ["bias", "dac", "dco", "div", "c2c", "ta"]
+FCWS = tuple(range(32, 41))
+F_REF_HZ = 100e6
+COARSE_BANDS = (0, 10, 21, 31)   # code 512: where the channels' bands lie, and the band law
+COLD_CYCLES = 4000               # 40 us: lock (<= 25 us) and 20 us of lock after it
+DRIFT_START = 2500               # drift case: the ramp starts here (after every lock)
+DRIFT_RAMP = 1000                # ... and lasts this many cycles, a step each DRIFT_EVERY
+DRIFT_EVERY = 10
+DRIFT_CYCLES = 4000
+DRIFT_TEMPS_C = (-40.0, 125.0)   # the specification's temperature range (architecture, DCO)
+DRIFT_VCC_PCT = 5.0              # the specification's supplies, +-5 %
+# TA: residues r Tc (s) read at each trim (the first cycle reads as a later one: no warm-up)
+TA_RESIDUES_S = (50e-12, 150e-12, 250e-12, 350e-12)
+TA_TRIMS = (16, 8)
+TA_CYCLE_S = 11e-9               # pre high 2 ns, REFd at 3 ns; the crossing comes ~2.2 ns +
+                                 # G r Tc after CKR (tt): by ~10 ns at G 10
+TA_PRE_S = 2e-9
+TA_REFD_S = 3e-9
+TA_PED_S = 80e-12                # the pedestal's width (a few gate delays, residue block)
+TA_CKR_HIGH_S = 250e-12          # CKR high for half a 2 GHz CKC period
+TA_EDGE_S = 40e-12
+TA_STEP_S = 5e-12
+# ISF: kicks into the first stage's collector node
+ISF_NODE = ("xdco.x1.xp", "xdco.x1.xn")
+ISF_KICKS = 20
+ISF_SPACING = 3                  # whole cycles between kicks (the swing settles in ~1.5)
+ISF_SETTLE = 8                   # cycles from the operating point before the first kick
+ISF_Q_C = 0.5e-15                # each kick: a 10 ps triangle of 0.5 fC
+ISF_HALF_WIDTH_S = 5e-12
+ISF_STEPS = 200                  # steps a cycle for jitter (known on this machine)
+Q_MAX_C = 1e-15                  # the ISF is read as dphi q_max / q and used as Gamma / q_max:
+                                 # q_max cancels (model.noise), any positive value serves
+NOISE_F_HZ = (1e3, 100e9)
+WHITE_FROM_F_DCO = 5             # white parts read from 5 x f_dco up (noise_by_source)
+BIAS_PHASES = 12                 # one bias point's densities taken at 12 phases of the cycle
+REF_FLOOR_DBC_HZ = -150.0        # the reference's floor at 100 MHz: assumed, the specification
+                                 # states none (a crystal oscillator's order)
+
+
+# ---------------------------------------------------------------- oscillator
+
+def band_frequencies_hz(coarse_hz):
+    """f(b, 512) of every band 0..31 from the coarse bands {band: f}: the period taken as a
+    straight line in band between the measured bands (the bank adds capacitance linearly)."""
+    b = np.array(sorted(coarse_hz), dtype=float)
+    if b.size < 2:
+        raise spice.SimError("fewer than two coarse bands measured")
+    period = 1.0 / np.array([coarse_hz[int(k)] for k in b])
+    if np.any(np.diff(period) >= 0):
+        raise spice.SimError("the frequency at code 512 does not rise with band")
+    slope = np.polyfit(b, period, 1)
+    all_b = np.arange(BANDS, dtype=float)
+    p = np.interp(all_b, b, period)
+    out = (all_b < b[0]) | (all_b > b[-1])
+    p[out] = np.polyval(slope, all_b[out])
+    return 1.0 / p
+
+
+def channel_bands(f512_hz, fcws=FCWS, margin=1):
+    """Bands nearest each channel FCW x 100 MHz at code 512, and `margin` either side."""
+    near = [int(np.argmin(np.abs(f512_hz - n * F_REF_HZ))) for n in fcws]
+    return list(range(max(0, min(near) - margin), min(BANDS - 1, max(near) + margin) + 1))
+
+
+def dco_law(code_table, points, f512_hz):
+    """The DCO law of every band: measured bands fitted to their points in the DAC's table
+    (quadratic where three codes); others scaled from the nearest measured band by f512."""
+    meas = sorted({b for b, _ in points})
+    band, code, f = [], [], []
+    for (b, c), fb in points.items():
+        band.append(b)
+        code.append(c)
+        f.append(fb)
+    law = dco_law_from_code_table(code_table, band, code, f, order=2)
+    for b in range(BANDS):
+        if b in meas:
+            continue
+        bn = min(meas, key=lambda m: abs(m - b))
+        scale = f512_hz[b] / f512_hz[bn]
+        for c in (0, 512, CODES - 1):
+            band.append(b)
+            code.append(c)
+            f.append(scale * dco_frequency_hz(law, bn, c))
+    return dco_law_from_code_table(code_table, band, code, f, order=2)
+
+
+def drift_hz(run, header, netlist, band, code):
+    """Frequency change at (band, code) between the ends of temperature and of supply:
+    |f(T_hot) - f(T_cold)| and |f(vcc + 5 %) - f(vcc - 5 %)| (Hz), each end one short run."""
+    c = spice.corner()
+    f = {}
+    for t in DRIFT_TEMPS_C:
+        f[t] = dco.sweep(run, header, netlist, [(band, code)], tag=f"t{t:+.0f}",
+                         after=(f"option temp={t:.2f}",))[(band, code)][0] * 1e6
+    for s in (-1, 1):
+        v = float(c["vcc"]) * (1 + s * DRIFT_VCC_PCT / 100)
+        f[s] = dco.sweep(run, header, netlist, [(band, code)], tag=f"v{s:+d}",
+                         after=(f"alter vccd dc={v:.4f}", f"alter vcco dc={v:.4f}"))[
+                             (band, code)][0] * 1e6
+    return abs(f[DRIFT_TEMPS_C[1]] - f[DRIFT_TEMPS_C[0]]), abs(f[1] - f[-1])
+
+
+# ---------------------------------------------------------------- DAC
+
+def tail_load_line(netlist_text):
+    """The oscillator's tail input device (the diode on its itail pin) as a bench line on net
+    itd: the instance of subcircuit dco whose first two nodes are both itail."""
+    subs = dco.subckts(netlist_text)
+    if "dco" not in subs:
+        raise spice.SimError("the netlist has no subcircuit dco")
+    ports, lines = subs["dco"]
+    for ln in lines:
+        tok = ln.split()
+        if len(tok) > 3 and tok[1].lower() == "itail" and tok[2].lower() == "itail":
+            return " ".join(["XLOAD", "itd", "itd"] + ["0" if t.lower() == "vss" else t
+                                                      for t in tok[3:]])
+    raise spice.SimError("the dco subcircuit has no diode on itail")
+
+
+def dac_deck(header, netlist, vdd, vcc):
+    """The DAC alone into the oscillator's tail device, its code a DC sweep of vcode: bit k is
+    vdd floor(x / 2^k) mod 2 (x = code + 0.5) through 1 kohm, as the dco bench drives it."""
+    bits = []
+    for k in range(10):
+        x = "(v(vcode)+0.5)"
+        bits.append(f"B{k} c{k}s 0 V={vdd}*(floor({x}/{2 ** k})-2*floor({x}/{2 ** (k + 1)}))")
+        bits.append(f"Rc{k} c{k}s c{k} 1k")
+    return "\n".join([
+        "* model bench: the DAC's code table", f".include {header}", f".include {netlist}",
+        f"Vcc vcc 0 {vcc}", f"Vdd vdd 0 {vdd}", "Vcode vcode 0 0", *bits,
+        "Xbias vdd ib_dac ib_div ib_ta vcc vdd 0 bias",
+        "* the bias block's other outputs end in hv NMOS diodes like their consumers'",
+        "XMdv ib_div ib_div 0 0 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        "XMta ib_ta ib_ta 0 0 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        " ".join(["Xdac"] + [f"c{k}" for k in range(10)] + ["ib_dac itail vcc vdd 0 dac"]),
+        "Vm itail itd 0", tail_load_line(Path(netlist).read_text()),
+        ".control", "set num_threads=1", f"dc vcode 0 {CODES - 1} 1",
+        "wrdata dac_table.txt i(vm)", "quit", ".endc", ".end", ""])
+
+
+def read_dac_table(path):
+    """The DAC's output current of every code from `wrdata` (two columns: code, i(vm)):
+    returns CODES currents (A, out of the DAC); anything else raises."""
+    p = Path(path)
+    if not p.exists():
+        raise spice.SimError(f"no DAC table {p}")
+    rows = []
+    for ln in p.read_text().splitlines():
+        if not ln.strip():
+            continue
+        try:
+            rows.append([float(x) for x in ln.split()])
+        except ValueError:
+            raise spice.SimError(f"{p}: garbled line {ln!r}") from None
+    a = np.array(rows)
+    if a.ndim != 2 or a.shape != (CODES, 2):
+        raise spice.SimError(f"{p}: {a.shape} values, {CODES} rows of (code, current) expected")
+    if not np.all(np.isfinite(a)) or not np.allclose(a[:, 0], np.arange(CODES), atol=1e-6):
+        raise spice.SimError(f"{p}: codes not 0..{CODES - 1} in order, or a NaN")
+    return a[:, 1]
+
+
+# ---------------------------------------------------------------- TA
+
+def ta_widths_s():
+    """Per cycle (TIN width, PED width): TA_RESIDUES_S, each TIN = r Tc + the pedestal."""
+    return [(r + TA_PED_S, TA_PED_S) for r in TA_RESIDUES_S]
+
+
+def _pwl_pulses(starts_s, widths_s, vdd):
+    """PWL of high pulses (TA_EDGE_S edges) with the given starts and widths, low between."""
+    pts = ["0 0"]
+    for t, w in zip(starts_s, widths_s):
+        pts += [f"{t:.4e} 0", f"{t + TA_EDGE_S:.4e} {vdd}", f"{t + w:.4e} {vdd}",
+                f"{t + w + TA_EDGE_S:.4e} 0"]
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def ta_deck(header, netlist, vdd, vcc, trim, raw):
+    """The TA alone: TIN, PED, CKR and PRE from sources through two kit inverters each, its
+    trim static, ib_ta from the bias block, CMP into a kit inverter."""
+    cyc = ta_widths_s()
+    t0 = [k * TA_CYCLE_S for k in range(len(cyc))]
+    # two inverters: the source's pulse is the pin's pulse, later by two gate delays
+    src = {"tin": ([t + TA_REFD_S for t in t0], [w for w, _ in cyc]),
+           "ped": ([t + TA_REFD_S for t in t0], [p for _, p in cyc]),
+           "ckr": ([t + TA_REFD_S + w for t, (w, _) in zip(t0, cyc)],
+                   [TA_CKR_HIGH_S] * len(cyc)),
+           "pre": ([t for t in t0], [TA_PRE_S] * len(cyc))}
+    lines = ["* model bench: the TA's crossing gain and delay", f".include {header}",
+             f".include {netlist}", f".include {spice.STDCELL}",
+             f"Vcc vcc 0 {vcc}", f"Vdd vdd 0 {vdd}",
+             "Xbias vdd ib_dac ib_div ib_ta vcc vdd 0 bias",
+             "XMdc ib_dac ib_dac 0 0 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u "
+             "pd=8.68u",
+             "XMdv ib_div ib_div 0 0 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u "
+             "pd=8.68u"]
+    for name, (starts, widths) in src.items():
+        lines += [f"V{name} {name}_s 0 {_pwl_pulses(starts, widths, vdd)}",
+                  f"X{name}1 {name}_b {name}_s vdd 0 sg13g2_inv_1",     # Y A VDD VSS
+                  f"X{name}2 {name} {name}_b vdd 0 sg13g2_inv_1"]
+    for k in range(16):
+        lines += [f"Vtr{k} tr{k}s 0 {vdd if k < trim else 0}", f"Rtr{k} tr{k}s tr{k} 1k"]
+    trs = " ".join(f"tr{k}" for k in range(16))
+    lines += [f"Xta tin ped ckr pre {trs} ib_ta cmp vdd 0 ta",
+              "Xcl cmpb cmp vdd 0 sg13g2_inv_1",
+              ".control", "set num_threads=1", "option method=trap",
+              f"tran {TA_STEP_S} {len(cyc) * TA_CYCLE_S} 0 {TA_STEP_S}",
+              f"write {raw} v(tin) v(ped) v(ckr) v(pre) v(cmp)", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ta_cycles(w, vdd):
+    """Per cycle: (r Tc, t_cmp) with r Tc = TIN width - PED width at the
+    pins and t_cmp = CMP's rise - CKR's rise, all at vdd/2."""
+    t = w["time"]
+    n = len(ta_widths_s())
+    e = {}
+    for name in ("tin", "ped", "ckr", "cmp"):
+        v = measure.waveform(w, f"v({name})")[1]
+        e[name] = (measure.edges(t, v, vdd / 2, "rise", name=name),
+                   measure.edges(t, v, vdd / 2, "fall", name=name))
+    out = []
+    for k in range(n):
+        a, b = k * TA_CYCLE_S, (k + 1) * TA_CYCLE_S
+        pick = {nm: (r[(r >= a) & (r < b)], f[(f >= a) & (f < b)]) for nm, (r, f) in e.items()}
+        if any(pick[nm][0].size != 1 for nm in pick) or pick["tin"][1].size != 1 or \
+                pick["ped"][1].size != 1:
+            raise measure.MeasureError(f"TA cycle {k}: not one rise of each input and of CMP "
+                                       f"({ {nm: p[0].size for nm, p in pick.items()} })")
+        rtc = (pick["tin"][1][0] - pick["tin"][0][0]) - (pick["ped"][1][0] - pick["ped"][0][0])
+        out.append((rtc, pick["cmp"][0][0] - pick["ckr"][0][0]))
+    return np.array(out)
+
+
+def ta_gain_offset(rtc_s, t_cmp_s):
+    """Crossing gain and delay by least squares on t_cmp = G r Tc + t_x: returns (G, t_x)."""
+    r = np.asarray(rtc_s, dtype=float)
+    tc = np.asarray(t_cmp_s, dtype=float)
+    if r.ndim != 1 or r.size != tc.size or r.size < 3:
+        raise measure.MeasureError(f"TA fit: {r.size} residues against {tc.size} crossings, "
+                                   f"at least 3 of each needed")
+    if not (np.all(np.isfinite(r)) and np.all(np.isfinite(tc))) or np.ptp(r) <= 0:
+        raise measure.MeasureError("TA fit: NaN, or every residue the same")
+    g, tx = np.polyfit(r, tc, 1)
+    if not g > 1:
+        raise measure.MeasureError(f"TA fit: gain {g:.3g}, the crossing does not stretch")
+    return float(g), float(tx)
+
+
+# ---------------------------------------------------------------- ISF and noise
+
+def kick_times_s(period_s, n=ISF_KICKS):
+    """Kick k at (ISF_SETTLE + k (ISF_SPACING + 1/n)) T: their phases step 1/n of a cycle."""
+    return np.array([(ISF_SETTLE + k * (ISF_SPACING + 1.0 / n)) * period_s for k in range(n)])
+
+
+def kick_pwl(times_s, q_c=ISF_Q_C, half_width_s=ISF_HALF_WIDTH_S):
+    """PWL current of triangles of charge q (peak q / half width) centred on each time."""
+    peak = q_c / half_width_s
+    pts = ["0 0"]
+    for t in times_s:
+        pts += [f"{t - half_width_s:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + half_width_s:.6e} 0"]
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def isf_deck(header, netlist, band, code, period_s, kicks, raw):
+    """The dco bench's circuit at (band, code), a current from the first stage's collector
+    node xn into xp (a differential kick: a common-mode charge moves no edge)."""
+    h = period_s / ISF_STEPS
+    stop = (ISF_SETTLE + ISF_KICKS * (ISF_SPACING + 1.0 / ISF_KICKS) + 2) * period_s
+    src = kick_pwl(kick_times_s(period_s)) if kicks else "DC 0"
+    return (dco.bench_text(header, netlist, kick=True)
+            + f"Ikick {ISF_NODE[1]} {ISF_NODE[0]} {src}\n"
+            + "\n".join([".control", "set num_threads=1", "option method=trap",
+                         f"alterparam band={band}", f"alterparam code={code}", "reset",
+                         f"tran {h:.4e} {stop:.4e} 0 {h:.4e}",
+                         f"write {raw} v(op) v(on) v({ISF_NODE[0]}) v({ISF_NODE[1]})",
+                         "quit", ".endc", ".end", ""]))
+
+
+def kick_phase_shifts(ref_edges_s, kicked_edges_s, kicks_s, period_s, settle_cycles=1.5):
+    """Phase shift of each kick (rad, positive: edges earlier) from the output's rising edges
+    of a kicked run and of a kick-free run of the same deck, paired by index:
+    D_n = t_kicked,n - t_ref,n; D after kick i is the mean of D over the edges from
+    settle_cycles after it to the next kick (the run's end for the last); the shift of kick i
+    is -2 pi (D_after,i - D_after,i-1) / T, with D before the first kick the mean over the
+    edges of the two cycles before it."""
+    ref = np.asarray(ref_edges_s, dtype=float)
+    kic = np.asarray(kicked_edges_s, dtype=float)
+    k = np.asarray(kicks_s, dtype=float)
+    if ref.ndim != 1 or kic.ndim != 1 or k.ndim != 1 or k.size < 1:
+        raise measure.MeasureError("kick shifts: one-dimensional edges and kick times needed")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(kic)) and np.all(np.isfinite(k))):
+        raise measure.MeasureError("kick shifts: NaN among the edges or kicks")
+    n = min(ref.size, kic.size)
+    if abs(ref.size - kic.size) > 1:
+        raise measure.MeasureError(f"kick shifts: {kic.size} kicked edges against {ref.size}")
+    if np.any(np.diff(k) <= 0):
+        raise measure.MeasureError("kick shifts: kick times not increasing")
+    d = kic[:n] - ref[:n]
+    if np.any(np.abs(d) > period_s / 4):
+        raise measure.MeasureError("kick shifts: an edge moved by over a quarter period, the "
+                                   "runs' edges do not pair (a kick too large?)")
+    t = ref[:n]
+
+    def mean_between(a, b, what):
+        sel = (t >= a) & (t < b)
+        if not sel.any():
+            raise measure.MeasureError(f"kick shifts: no edge {what}")
+        return float(np.mean(d[sel]))
+
+    before = mean_between(k[0] - 2 * period_s, k[0], "before the first kick")
+    ends = np.append(k[1:], t[-1] + period_s)
+    after = np.array([mean_between(a + settle_cycles * period_s, b, f"after kick {i}")
+                      for i, (a, b) in enumerate(zip(k, ends))])
+    return -2 * np.pi * np.diff(np.concatenate([[before], after])) / period_s
+
+
+def kick_phases_rad(kicks_s, node_rises_s):
+    """Phase of each kick in the node's cycle: x = 2 pi (t - t_rise,prev) / (t_rise,next -
+    t_rise,prev), from the node's rising crossings in the kick-free run."""
+    r = np.asarray(node_rises_s, dtype=float)
+    out = []
+    for t in np.asarray(kicks_s, dtype=float):
+        j = np.searchsorted(r, t)
+        if j == 0 or j >= r.size:
+            raise measure.MeasureError(f"kick at {t:.4g} s: no node crossing either side")
+        out.append(2 * np.pi * (t - r[j - 1]) / (r[j] - r[j - 1]))
+    return np.array(out)
+
+
+def noise_deck(header, netlist, band, code, raw):
+    """.noise at the setting's operating point: v(xp, xn) of the kicked stage against a
+    current from xn into xp (the kicks' source)."""
+    return (dco.bench_text(header, netlist, kick=True)
+            + f"Ikick {ISF_NODE[1]} {ISF_NODE[0]} DC 0 AC 1\n"
+            + "\n".join([".control", "set num_threads=1",
+                         f"alterparam band={band}", f"alterparam code={code}", "reset", "op",
+                         f"noise v({ISF_NODE[0]},{ISF_NODE[1]}) ikick dec 10 {NOISE_F_HZ[0]:g} "
+                         f"{NOISE_F_HZ[1]:g} 1",
+                         "setplot noise1", f"write {raw} all", "quit", ".endc", ".end", ""]))
+
+
+def source_kind(device, stages):
+    """Group of a noise device from its ngspice name (prefix letter, path, model), or None:
+    (group, count). The first stage's devices stand for every stage (count = stages: alike,
+    uncorrelated, the same ISF shifted), the other stages' are left out; the dco's own
+    reference, the DAC and the rest are counted once. Kinds: q.* HBT; n.* a MOS (model
+    sg13_*mos) or the kit's resistor; r.* the series and thermal resistors inside the kit's
+    capacitors and HBTs."""
+    parts = device.lower().split(".")
+    if len(parts) < 3:
+        return "other", 1
+    path, model = parts[1:-1], parts[-1]
+    kind = ("hbt" if parts[0] == "q" else
+            ("mos" if "mos" in model else "res") if parts[0] == "n" else "parasitic")
+    if path[0] == "xdco" and len(path) > 2 and path[1] in stages:
+        return (f"ring_{kind}", len(stages)) if path[1] == stages[0] else None
+    if path[0] == "xdco":
+        return "ring_reference", 1
+    if path[0] == "xdac":
+        return "dac_devices", 1
+    return "other", 1
+
+
+def noise_by_source(nz, stages, white_from_hz):
+    """{group: (white A^2/Hz, flicker A^2, count)} of the devices' noise as a current between
+    the kicked nodes, `stages` the ring's stage instances (`source_kind` groups them).
+
+    A device's density at the nodes is its output density over |Z|^2 = (onoise / inoise)^2.
+    At the operating point the ring's loop is closed at every frequency below its own, so
+    there a device away from the nodes is referred through the loop's gain, which the
+    switching ring does not have; well above it (f >= white_from_hz) the loop's gain is gone
+    and each device is referred where it injects. So a device's white part is the median of
+    its density there, and its flicker part K = white x its own flicker corner, read at the
+    lowest frequency from its generators: corner = f_lo S_1/f / (S - S_1/f), the 1/f
+    generators being those named *_flicker or *_1overf (an estimate: a device's generators
+    are taken to reach the nodes alike)."""
+    f = nz.get("frequency")
+    if f is None or "onoise_spectrum" not in nz or "inoise_spectrum" not in nz:
+        raise spice.SimError("the noise run wrote no frequency or spectra")
+    hi = f >= white_from_hz
+    if hi.sum() < 3:
+        raise spice.SimError(f"the noise run has {hi.sum()} frequencies above "
+                             f"{white_from_hz:.3g} Hz, 3 needed")
+    z2 = (nz["onoise_spectrum"] / nz["inoise_spectrum"]) ** 2
+    names = [k[len("onoise_"):] for k in nz if k.startswith("onoise_") and k != "onoise_spectrum"]
+    devices = [n for n in names if any(m.startswith(n + "_") for m in names)]
+    if not devices:
+        raise spice.SimError("the noise run wrote no device contributions")
+    groups = {}
+    for dev in devices:
+        kind = source_kind(dev, stages)
+        if kind is None:
+            continue
+        white = float(np.median(nz["onoise_" + dev][hi] ** 2 / z2[hi]))
+        total = nz["onoise_" + dev][0] ** 2
+        one_f = sum(nz["onoise_" + m][0] ** 2 for m in names
+                    if m.startswith(dev + "_") and m[len(dev) + 1:] in ("flicker", "1overf"))
+        corner = f[0] * one_f / (total - one_f) if total > one_f else 0.0
+        g = groups.setdefault(kind[0], [0.0, 0.0, kind[1]])
+        g[0] += white
+        g[1] += white * corner
+    return {g: (np.full(BIAS_PHASES, w), np.full(BIAS_PHASES, k), n)
+            for g, (w, k, n) in groups.items()}
+
+
+def ring_stages(netlist_text):
+    """Instance names of the ring's stages (dco_stage inside subcircuit dco), in order."""
+    subs = dco.subckts(netlist_text)
+    names = [dco.instance_nodes(ln)[0] for ln in subs.get("dco", ([], []))[1]
+             if dco.instance_nodes(ln)[2] == "dco_stage"]
+    if len(names) < 2:
+        raise spice.SimError(f"the dco has {len(names)} instances of dco_stage")
+    return names
+
+
+# ---------------------------------------------------------------- model
+
+def f0_config(offset_s, fcw):
+    """The logic's f0 pin: the lowest fine code at the channel, floor(phi_0) with
+    phi_0 = t_x / Tc + 2 and Tc = 2 / (FCW f_ref) (model.tdc.tdc_offset_counts)."""
+    return int(np.floor(tdc_offset_counts(offset_s, 2.0 / (fcw * F_REF_HZ))))
+
+
+def cold_start(law, fcw, gain16, offset_s, cycles=COLD_CYCLES, dco_steps_hz=None):
+    """The logic's reference closed around the plant from reset, FCW fcw, its f0 pin set to
+    the measured TA's lowest code (`f0_config`), its other pins the reset configuration."""
+    plant = Plant(law, fcw, gain16, offset_s, latency_s=LATENCY_S, ckr_delay_s=CKR_DELAY_S)
+    ctl = Controller(dict(DEFAULT_CONFIG, fcw=fcw, f0_cfg=f0_config(offset_s, fcw)))
+    return run_loop(ctl, plant, cycles, dco_steps_hz=dco_steps_hz)
+
+
+def drift_steps_hz(delta_hz, start=DRIFT_START, ramp=DRIFT_RAMP, every=DRIFT_EVERY):
+    """A DCO frequency ramp from 0 to delta over `ramp` cycles from `start`, a step each
+    `every` cycles: {cycle: offset}."""
+    n = ramp // every
+    return {start + k * every: delta_hz * (k + 1) / n for k in range(n)}
+
+
+def lock_held_from(trace, first):
+    """1 when LOCK is set at `first` and every cycle after it, else 0."""
+    lock = np.asarray(trace.out["lock"]).astype(int)
+    return int(lock[first:].all())
+
+
+def worst_channel(figs):
+    """(channel, figure) of the largest of {channel: figure} (model.figures.worst)."""
+    return figures.worst(figs)
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    c = spice.corner()
+    vdd, vcc = float(c["vdd"]), float(c["vcc"])
+    run, header, netlist = spice.setup("model", CELLS)
+    net_text = Path(netlist).read_text()
+    secs = {}
+
+    # oscillator: start-up, coarse bands, the channels' bands at codes 0 and 1023, channels
+    t0 = time.time()
+    (Path(run) / dco.NODESET).unlink(missing_ok=True)
+    startup_ns = dco.startup_ns(run, header, netlist)
+    coarse = dco.sweep(run, header, netlist, [(b, 512) for b in COARSE_BANDS], tag="coarse")
+    f512 = band_frequencies_hz({b: coarse[(b, 512)][0] * 1e6 for b in COARSE_BANDS})
+    bands = channel_bands(f512)
+    table = dco.sweep(run, header, netlist, [(b, k) for b in bands for k in (0, CODES - 1)],
+                      tag="ends")
+    setting = {n: dco.nearest_setting(run, header, netlist, n * F_REF_HZ / 1e6, table)
+               for n in FCWS}
+    chan = dco.sweep(run, header, netlist, list(setting.values()), tag="chan")
+    secs["dco_s"] = time.time() - t0
+    print(f"model: bands {bands}, settings {setting}", file=sys.stderr)
+
+    # DAC code table
+    t0 = time.time()
+    deck = Path(run) / "model_dac.sp"
+    deck.write_text(dac_deck(header, netlist, vdd, vcc))
+    (Path(run) / "dac_table.txt").unlink(missing_ok=True)
+    spice.run(deck, run)
+    i_tail = read_dac_table(Path(run) / "dac_table.txt")
+    secs["dac_s"] = time.time() - t0
+
+    # TA crossing gain and delay at two trims
+    t0 = time.time()
+    ta = {}
+    for trim in TA_TRIMS:
+        raw = f"model_ta_{trim}.raw"
+        deck = Path(run) / f"model_ta_{trim}.sp"
+        deck.write_text(ta_deck(header, netlist, vdd, vcc, trim, raw))
+        spice.run(deck, run)
+        cyc = ta_cycles(spice.read_raw(Path(run) / raw), vdd)
+        ta[trim] = ta_gain_offset(cyc[:, 0], cyc[:, 1])
+    gain16, tx16 = ta[16]
+    secs["ta_s"] = time.time() - t0
+
+    # the law
+    points = {k: v[0] * 1e6 for k, v in {**table, **chan}.items()}
+    law = dco_law(i_tail, points, f512)
+    b40, c40 = setting[40]
+    f40 = chan[(b40, c40)][0] * 1e6
+
+    # ISF at FCW 40's setting: kicked and kick-free runs
+    t0 = time.time()
+    waves = {}
+    for kicks in (False, True):
+        raw = f"model_isf_{int(kicks)}.raw"
+        deck = Path(run) / f"model_isf_{int(kicks)}.sp"
+        deck.write_text(isf_deck(header, netlist, b40, c40, 1 / f40, kicks, raw))
+        spice.run(deck, run)
+        waves[kicks] = spice.read_raw(Path(run) / raw)
+    edges = {k: measure.diff_edges(w["time"], w["v(op)"], w["v(on)"], "rise", min_count=20,
+                                   name="op - on") for k, w in waves.items()}
+    period = measure.period_s(edges[False])
+    kt = kick_times_s(1 / f40)
+    dphi = kick_phase_shifts(edges[False], edges[True], kt, period)
+    w0 = waves[False]
+    node_rises = measure.diff_edges(w0["time"], w0[f"v({ISF_NODE[0]})"],
+                                    w0[f"v({ISF_NODE[1]})"], "rise", min_count=20, name="x1")
+    x = kick_phases_rad(kt, node_rises)
+    isf = noise.isf_fourier(x / (2 * np.pi) * period, dphi, ISF_Q_C, Q_MAX_C, period)
+    secs["isf_s"] = time.time() - t0
+
+    # device noise at the operating point, by source
+    t0 = time.time()
+    deck = Path(run) / "model_noise.sp"
+    deck.write_text(noise_deck(header, netlist, b40, c40, "model_noise.raw"))
+    spice.run(deck, run)
+    sources = noise_by_source(spice.read_raw(Path(run) / "model_noise.raw"),
+                              ring_stages(net_text), WHITE_FROM_F_DCO * f40)
+    secs["noise_s"] = time.time() - t0
+
+    # drift between the ends of temperature and supply at FCW 40's setting
+    t0 = time.time()
+    d_temp, d_vcc = drift_hz(run, header, netlist, b40, c40)
+    drift = d_temp + d_vcc
+    secs["drift_s"] = time.time() - t0
+
+    # the model: cold start, DJ, drift case at each channel
+    t0 = time.time()
+    offset_s = tx16 + CKR_DELAY_S
+    dj, cold, kd, held = {}, {}, {}, {}
+    for n in FCWS:
+        tr = cold_start(law, n, gain16, offset_s)
+        t_lock = figures.lock_start_s(tr)
+        dj[n] = figures.dj_tie_pp_ps(tr, t_lock)
+        cold[n] = figures.coldstart_us(tr, startup_s=startup_ns * 1e-9)
+        k_lock = int(np.searchsorted(tr.t_ckr_s, t_lock))
+        code = int(tr.out["dac"][-1])
+        kd[n] = kd_hz_per_lsb(law, int(tr.out["band"][-1]), code)
+        if k_lock >= DRIFT_START:
+            raise ModelError(f"FCW {n}: lock at cycle {k_lock}, after the drift's start")
+        rel = drift / f40
+        held[n] = min(lock_held_from(cold_start(law, n, gain16, offset_s, DRIFT_CYCLES,
+                                                drift_steps_hz(s * rel * n * F_REF_HZ)),
+                                     k_lock) for s in (-1, 1))
+        spice.figure(f"dj_fcw{n}_ps", dj[n])
+        spice.figure(f"coldstart_fcw{n}_us", cold[n])
+    secs["model_s"] = time.time() - t0
+
+    # random jitter at 4.0 GHz
+    f = noise.offset_grid_hz()
+    phases = np.arange(BIAS_PHASES) * 2 * np.pi / BIAS_PHASES
+    ring = {g: noise.phase_psd_rad2_hz(l) for g, l in noise.ring_phase_noise_by_source(
+        f, isf, Q_MAX_C, phases, sources).items()}
+    out = noise.output_psd_by_source(f, ring, 2 / f40 / 8, REF_FLOOR_DBC_HZ,
+                                     DEFAULT_CONFIG["kp"], DEFAULT_CONFIG["ki"] / 16, kd[40],
+                                     40, F_REF_HZ, LATENCY_S)
+    rj, share = noise.rj_rms_ps(f, out, 40 * F_REF_HZ)
+
+    _, dj_worst = worst_channel(dj)
+    _, cold_worst = worst_channel(cold)
+    spice.figure("dj_tie_pp_ps", dj_worst)
+    spice.figure("coldstart_us", cold_worst)
+    spice.figure("rj_rms_ps", rj)
+    for k, v in sorted(share.items()):
+        spice.figure("rj_share_" + re.sub(r"\W", "_", k) + "_pct", 100 * v)
+    spice.figure("isf_rms_rad_per_fc", isf["rms"] / Q_MAX_C * 1e-15)
+    spice.figure("kd_mhz_per_lsb", kd[40] / 1e6)
+    spice.figure("kd_min_mhz_per_lsb", min(kd.values()) / 1e6)
+    spice.figure("kd_max_mhz_per_lsb", max(kd.values()) / 1e6)
+    spice.figure("gain16", gain16)
+    spice.figure("ta_offset_ps", tx16 * 1e12)
+    spice.figure("gain_trim8", ta[8][0])
+    f_b = np.array([dco_frequency_hz(law, b, 512) for b in bands])
+    spice.figure("band_step_max_pct", 100 * np.max(f_b[1:] / f_b[:-1] - 1))
+    spice.figure("dac_tail_code0_ua", abs(i_tail[0]) * 1e6)
+    spice.figure("drift_mhz", drift / 1e6)
+    spice.figure("drift_temp_mhz", d_temp / 1e6)
+    spice.figure("drift_vcc_mhz", d_vcc / 1e6)
+    spice.figure("drift_lock_held", min(held.values()))
+    spice.figure("startup_ns", startup_ns)
+    for k, v in secs.items():
+        spice.figure(k, v)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, measure.MeasureError, ModelError, OSError, KeyError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

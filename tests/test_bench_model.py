@@ -1,0 +1,239 @@
+"""Tests of the model bench's own measurement code (benches/model.py) on signals with known
+answers: the kicks' phase shifts and phases on a synthetic kicked clock, the DAC's table reader,
+the TA's crossing gain and delay, the noise grouping, the band law, the worst channel in both
+orders; garbled inputs fail."""
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+_spec = importlib.util.spec_from_file_location("bench_model", ROOT / "benches" / "model.py")
+mb = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(mb)
+import measure  # noqa: E402  (on the path once the bench is loaded)
+import spice  # noqa: E402
+
+T = 250e-12
+
+
+def kicked_clock(shifts_rad, kicks_s, n_edges=120, t0=3e-12):
+    """Reference edges t0 + n T, and the same edges moved by every earlier kick's shift:
+    a phase shift dphi makes the later edges earlier by dphi T / (2 pi)."""
+    ref = t0 + np.arange(n_edges) * T
+    moved = ref.copy()
+    for k, d in zip(kicks_s, shifts_rad):
+        moved[ref > k] -= d * T / (2 * np.pi)
+    return ref, moved
+
+
+def test_kick_phase_shifts_read_each_kick():
+    kicks = mb.kick_times_s(T, n=10)
+    want = np.array([0.02, -0.01, 0.035, 0.0, -0.025, 0.01, 0.015, -0.03, 0.005, 0.02])
+    ref, moved = kicked_clock(want, kicks)
+    got = mb.kick_phase_shifts(ref, moved, kicks, T)
+    assert got == pytest.approx(want, abs=1e-12)
+    # the runs swapped give the opposite sign: the sign is read, not assumed
+    assert mb.kick_phase_shifts(moved, ref, kicks, T) == pytest.approx(-want, abs=1e-12)
+
+
+def test_kick_phase_shifts_refuse_garbled_input():
+    kicks = mb.kick_times_s(T, n=5)
+    ref, moved = kicked_clock(np.full(5, 0.01), kicks)
+    with pytest.raises(measure.MeasureError):
+        mb.kick_phase_shifts(ref, moved[:-5], kicks, T)          # edges missing
+    with pytest.raises(measure.MeasureError):
+        mb.kick_phase_shifts(ref, moved, kicks[::-1], T)          # kicks out of order
+    bad = moved.copy()
+    bad[40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        mb.kick_phase_shifts(ref, bad, kicks, T)
+    with pytest.raises(measure.MeasureError):
+        mb.kick_phase_shifts(ref, moved + T / 2, kicks, T)        # edges that do not pair
+    with pytest.raises(measure.MeasureError):                     # no edge after a kick
+        mb.kick_phase_shifts(ref[:20], moved[:20], kicks, T)
+
+
+def test_kick_phases_from_node_crossings():
+    rises = 1e-12 + np.arange(50) * T
+    kicks = rises[[5, 9, 20]] + np.array([0.25, 0.5, 0.9]) * T
+    assert mb.kick_phases_rad(kicks, rises) == pytest.approx(
+        2 * np.pi * np.array([0.25, 0.5, 0.9]), abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        mb.kick_phases_rad([rises[-1] + T], rises)
+
+
+def test_kick_pwl_carries_the_charge():
+    pwl = mb.kick_pwl([1e-9], q_c=0.5e-15, half_width_s=5e-12)
+    nums = [float(x) for x in pwl[4:-1].split()]
+    t, i = np.array(nums[0::2]), np.array(nums[1::2])
+    assert np.trapezoid(i, t) == pytest.approx(0.5e-15, rel=1e-9)
+    assert t[np.argmax(i)] == pytest.approx(1e-9)
+
+
+def write_table(path, currents, codes=None):
+    codes = np.arange(len(currents)) if codes is None else codes
+    path.write_text("\n".join(f" {c:.6e}\t{i:.6e}" for c, i in zip(codes, currents)) + "\n")
+
+
+def test_dac_table_reader(tmp_path):
+    i = (1023 - np.arange(1024)) * 94e-9
+    p = tmp_path / "dac_table.txt"
+    write_table(p, i)
+    assert mb.read_dac_table(p) == pytest.approx(i, rel=1e-6)
+    write_table(p, i[:-1])
+    with pytest.raises(spice.SimError):
+        mb.read_dac_table(p)                                       # a code missing
+    write_table(p, i, codes=np.arange(1024)[::-1])
+    with pytest.raises(spice.SimError):
+        mb.read_dac_table(p)                                       # codes out of order
+    p.write_text(p.read_text().replace("e-0", "x-0", 1))
+    with pytest.raises(spice.SimError):
+        mb.read_dac_table(p)
+    with pytest.raises(spice.SimError):
+        mb.read_dac_table(tmp_path / "none.txt")
+
+
+def test_ta_gain_and_delay_fit():
+    r = np.array([90e-12, 190e-12, 290e-12, 390e-12])
+    g, tx = mb.ta_gain_offset(r, 9.1 * r + 1.78e-9)
+    assert g == pytest.approx(9.1, rel=1e-9)
+    assert tx == pytest.approx(1.78e-9, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        mb.ta_gain_offset(r[:2], (9.1 * r + 1.78e-9)[:2])
+    with pytest.raises(measure.MeasureError):
+        mb.ta_gain_offset(r, [np.nan] * 4)
+    with pytest.raises(measure.MeasureError):
+        mb.ta_gain_offset(r, 1.78e-9 - 9.1 * r)                    # a falling crossing
+
+
+def ta_waves(gain, tx, vdd=1.2):
+    """Piecewise-linear pins of the TA deck's cycles: TIN r Tc + p wide, PED p wide, CKR at
+    TIN's fall, CMP rising gain r Tc + tx after CKR; 2 ps edges."""
+    t = np.arange(0, len(mb.TA_RESIDUES_S) * mb.TA_CYCLE_S, 1e-12)
+    w = {"time": t}
+    for name in ("tin", "ped", "ckr", "cmp"):
+        w[f"v({name})"] = np.zeros_like(t)
+
+    def high(name, a, b):
+        w[f"v({name})"] += vdd * np.clip(np.minimum(t - a, b - t) / 2e-12, 0, 1)
+
+    p = mb.TA_PED_S
+    for k, r in enumerate(mb.TA_RESIDUES_S):
+        a = k * mb.TA_CYCLE_S + mb.TA_REFD_S
+        high("tin", a, a + r + p)
+        high("ped", a, a + p)
+        high("ckr", a + r + p, a + r + p + 250e-12)
+        c = a + r + p + gain * r + tx
+        high("cmp", c, (k + 1) * mb.TA_CYCLE_S - 0.5e-9)
+    return w
+
+
+def test_ta_cycles_read_residue_and_crossing():
+    cyc = mb.ta_cycles(ta_waves(9.0, 2.0e-9), 1.2)
+    assert cyc[:, 0] == pytest.approx(mb.TA_RESIDUES_S, abs=1e-14)
+    g, tx = mb.ta_gain_offset(cyc[:, 0], cyc[:, 1])
+    assert g == pytest.approx(9.0, rel=1e-6)
+    assert tx == pytest.approx(2.0e-9, rel=1e-6)
+    w = ta_waves(9.0, 2.0e-9)
+    w["v(cmp)"][(w["time"] > mb.TA_CYCLE_S) & (w["time"] < 2 * mb.TA_CYCLE_S)] = 0
+    with pytest.raises(measure.MeasureError):
+        mb.ta_cycles(w, 1.2)                                        # a cycle without CMP
+
+
+def test_worst_channel_in_both_orders():
+    assert mb.worst_channel({32: 10.0, 40: 20.0}) == (40, 20.0)
+    assert mb.worst_channel({32: 20.0, 40: 10.0}) == (32, 20.0)
+    with pytest.raises(ValueError):
+        mb.worst_channel({32: np.nan, 40: 10.0})
+
+
+def test_band_law_and_channel_bands():
+    # period linear in band: 400 ps at band 0 down 8 ps a band
+    coarse = {b: 1 / (400e-12 - 8e-12 * b) for b in (0, 10, 21, 31)}
+    f = mb.band_frequencies_hz(coarse)
+    assert f[15] == pytest.approx(1 / 280e-12, rel=1e-12)
+    bands = mb.channel_bands(f)
+    near = [int(np.argmin(np.abs(1 / f - 1 / (n * 100e6)))) for n in (32, 40)]
+    assert bands[0] == near[0] - 1 and bands[-1] == near[1] + 1
+    with pytest.raises(spice.SimError):
+        mb.band_frequencies_hz({0: 3e9, 10: 2.9e9})                 # falls with band
+    with pytest.raises(spice.SimError):
+        mb.band_frequencies_hz({0: 3e9})
+
+
+def test_noise_grouping():
+    f = np.geomspace(1e3, 1e11, 81)
+    z = 50.0                                   # the output sees the input through 50 ohm
+    s_load, s_mos, k_mos = 1.6e-23, 8e-23, 8e-23 * 2e4
+    dev = {"n.xdco.x1.xrlp.nr1": (s_load, 0.0),              # first stage: counted 3 times
+           "n.xdco.x1.xmt.nsg13_hv_nmos": (s_mos, k_mos),
+           "n.xdco.x2.xmt.nsg13_hv_nmos": (s_mos, k_mos),    # another stage: left out
+           "n.xdac.xm1.nsg13_hv_nmos": (1e-24, 0.0)}
+    nz = {"frequency": f, "inoise_spectrum": np.full(f.size, 1.0)}
+    total = np.zeros(f.size)
+    for name, (sw, k) in dev.items():
+        s = sw + k / f
+        nz[f"onoise_{name}"] = np.sqrt(s) * z
+        nz[f"onoise_{name}_flicker"] = np.sqrt(k / f) * z
+        nz[f"onoise_{name}_thermal"] = np.sqrt(sw) * z
+        total += s * z * z
+    nz["onoise_spectrum"] = np.sqrt(total)
+    nz["inoise_spectrum"] = nz["onoise_spectrum"] / z
+    g = mb.noise_by_source(nz, ["x1", "x2", "x3"], 20e9)
+    assert set(g) == {"ring_res", "ring_mos", "dac_devices"}
+    assert g["ring_res"][0][0] == pytest.approx(s_load, rel=1e-6) and g["ring_res"][2] == 3
+    assert g["ring_mos"][0][0] == pytest.approx(s_mos, rel=1e-3)
+    assert g["ring_mos"][1][0] == pytest.approx(k_mos, rel=1e-3)
+    assert g["dac_devices"][2] == 1
+    with pytest.raises(spice.SimError):
+        mb.noise_by_source({"frequency": f}, ["x1"], 20e9)
+    with pytest.raises(spice.SimError):
+        mb.noise_by_source(nz, ["x1", "x2", "x3"], 2e11)            # no frequency that high
+
+
+def test_source_kinds():
+    st = ["x1", "x2", "x3"]
+    assert mb.source_kind("q.xdco.x1.xqp.qnpn13g2", st) == ("ring_hbt", 3)
+    assert mb.source_kind("n.xdco.x1.xrlp.nr1", st) == ("ring_res", 3)
+    assert mb.source_kind("r.xdco.x1.xqp.rt", st) == ("ring_parasitic", 3)
+    assert mb.source_kind("q.xdco.x3.xqp.qnpn13g2", st) is None
+    assert mb.source_kind("n.xdco.xmr1.nsg13_hv_pmos", st) == ("ring_reference", 1)
+    assert mb.source_kind("n.xdiv.xm1.nsg13_lv_nmos", st) == ("other", 1)
+
+
+def test_tail_load_line_and_stages():
+    text = """.subckt dco_stage inp inn outp outn nt nl vcc vss
+XQP cp inp e vss npn13G2 Nx=1
+.ends dco_stage
+.subckt dco op on itail vcc vdd vss
+XMD itail itail vss vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+X1 on op a1p a1n nt itail vcc vss dco_stage
+X2 a1p a1n op on nt itail vcc vss dco_stage
+.ends dco
+"""
+    assert mb.tail_load_line(text) == "XLOAD itd itd 0 0 sg13_hv_nmos w=5u l=0.45u ng=1 m=1"
+    assert mb.ring_stages(text) == ["x1", "x2"]
+    with pytest.raises(spice.SimError):
+        mb.tail_load_line(text.replace("XMD itail itail", "XMD itail x"))
+
+
+def test_drift_ramp_and_lock_held():
+    steps = mb.drift_steps_hz(-30e6, start=100, ramp=50, every=10)
+    assert sorted(steps) == [100, 110, 120, 130, 140]
+    assert steps[140] == pytest.approx(-30e6) and steps[100] == pytest.approx(-6e6)
+
+    class Trace:
+        out = {"lock": np.array([0, 0, 1, 1, 1, 1])}
+    assert mb.lock_held_from(Trace, 2) == 1
+    Trace.out = {"lock": np.array([0, 0, 1, 1, 0, 1])}
+    assert mb.lock_held_from(Trace, 2) == 0
+
+
+def test_f0_config():
+    # phi_0 = t_x / Tc + 2: 1.98 ns at Tc = 0.5 ns (FCW 40) is 5.96, at 0.625 ns 5.17
+    assert mb.f0_config(1.98e-9, 40) == 5
+    assert mb.f0_config(1.98e-9, 32) == 5
+    assert mb.f0_config(0.74e-9, 40) == 3
