@@ -16,10 +16,21 @@ place (specification, "The check"), each figure naming its run:
             buffers; supplies through 1 nH + 0.2 ohm with the IP's decoupling. FCW 40, started
             DAC_OFFSET codes (>= 2 MHz) above the fitted code, the reference accumulator seeded
             at reset release (several LSB of phase error); settles, then holds HOLD_CYCLES;
+  start-up  the analog chain alone (bias, dac, dco, div, both c2c, with the top's wires,
+            decoupling, band and dac buffers and loads) at the fitted band and the code the fit
+            puts TR_OFFSET_HZ above the channel, START_CYCLES from its operating point, so the
+            HBTs' thermal nodes and the c2c's self-bias settle; the dco bench's points are read
+            a few ns after their operating point, before the HBTs warm, so the code then moves
+            by the warm ring's error and the chain runs START_TRIM_CYCLES more: that code is the
+            preset; side by side with the offset run;
   transistor  every block as transistors (bias, dac, dco, div, both c2c, counter, residue, ta)
-            with the logic, started in lock (DAC preset TR_OFFSET codes above the fitted code),
-            TR_CYCLES reference cycles: the right count each cycle and a correction of the right
-            sign, and the transistor figures (power, reference spur, REF to CKC distance).
+            with the logic, started from the start-up run's last node voltages (thermal nodes
+            included, mapped into the top's hierarchy and held while the operating point is
+            solved), RSTN low for T_RSTN_TR_S so the CMOS blocks start cleared; the logic
+            drives its reset band and code until the configuration applies two CKR edges
+            after the release, then the preset; TR_START_CYCLES + TR_CYCLES reference cycles:
+            the count step each cycle, a correction of the right sign, and in lock the
+            transistor figures (power, reference spur, REF to CKC distance).
 
 Figures (name = number; all from the schematic, no block is drawn yet):
   lock_err_ps            settle: peak-to-peak over the last 32 reference cycles of the time
@@ -27,19 +38,30 @@ Figures (name = number; all from the schematic, no block is drawn yet):
   pull_in_mhz            settle: |DCO frequency in the first reference cycle once the logic
                          drives its band and preset - locked frequency|
   ref_ckc_distance_lsb   settle: least distance of REF from a CKC edge over the hold, TDC LSB
-  ref_spur_dbc           transistor: larger spur at +-100 MHz from the I carrier, FFT of ip - in
-                         over the run's last whole reference cycles
-  power_mw               transistor: both supplies over the last whole reference cycles
-  tr_count_step_min/max  transistor: cnt_r step a cycle (FCW/2 expected)
-  tr_dac_first/last, tr_freq_err_first_mhz/last_mhz  transistor: the correction's direction
-and the set-up figures (band, code, K_D, f0).  `--behav all` runs one loop on behavioural
-blocks alone (development: the first closure of the loop).  Any failed step exits non-zero.
+  tr_count_err_max       transistor: largest |cnt_r step - FCW/2| over the cycles from the
+                         configuration on, counts (a magnitude; a step wrapped to -32..31)
+  tr_correction_ok       transistor: 1 when the DAC code moves toward the locked code and the
+                         frequency error falls over the run, else 0 (`correction`)
+  ref_spur_dbc           transistor, when it counts right: larger spur at +-100 MHz from the I
+                         carrier, FFT of ip - in over the run's last whole reference cycles
+  power_mw               transistor, when it counts right: both supplies over those cycles
+  tr_ref_ckc_distance_lsb  transistor, when it counts right: least distance of REF from a CKC
+                         edge over those cycles, TDC LSB
+  tr_count_step_min/max, tr_dac_preset/end, tr_code_locked, tr_freq_err_first/end_mhz,
+  tr_cycles_corrected    transistor: the count steps and the correction's parts
+and the set-up figures (band, code, K_D, f0, the start-up's codes and frequencies) and the
+seconds of each part (fit_s, offset_s, startup_s: wall clock; startup_sim_s, settle_sim_s,
+transistor_sim_s: ngspice's analysis time).  `--behav all` runs one loop on behavioural blocks
+alone (development: the first closure of the loop); --transistor-only leaves out the settling
+run.  Any failed step exits non-zero.
 """
 import argparse
 import concurrent.futures
+import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -53,13 +75,13 @@ import measure  # noqa: E402
 FCW = 40                 # 4.0 GHz channel, the architecture's top channel
 F_REF_HZ = 100e6
 T_REF_S = 1 / F_REF_HZ
+T_REF0_S = 3.37e-9       # first REF edge: an arbitrary phase against the ring
 T_RSTN_S = 20e-9         # settling and offset runs: reset release (behavioural ring: no start-up)
 CONFIG_CYCLES = 3        # reset releases through two flops on CKR, then band and preset apply
 SETTLE_CYCLES = 22       # reference cycles to settle after the configuration applies
 HOLD_CYCLES = 32         # locked hold measured by the rows
 DAC_OFFSET = 12          # settle preset above the fitted code: >= 2 MHz at ~0.35 MHz a code
-TR_OFFSET = 8            # transistor run preset above the fitted code: a correction to make
-TR_CYCLES = 10           # transistor run: reference cycles after the configuration applies
+TR_CYCLES = 10           # transistor run: reference cycles of correction (the specification's ten)
 KP, KI = 9, 4            # architecture "Loop and budgets": Kp ~ 9, Ki ~ 1/4 (4/16)
 TRIM_NOMINAL = 8         # 8 ones: G = 8
 OFFSET_DF_HZ = 25e6      # offset run: residue walks 25 MHz x 10 ns = 1/4 DCO cycle a cycle
@@ -67,7 +89,16 @@ OFFSET_CYCLES = 10
 KD_SPAN = 64             # codes either side of the fitted code for K_D
 STEPS_PER_DCO_CYCLE = 50
 L_SUPPLY_H, R_SUPPLY_OHM = 1e-9, 0.2
-T_RAMP_S = 0.5e-9        # transistor run: supply ramp from zero (as the dco bench's start-up)
+START_CYCLES = 4         # start-up run: 40 ns from its operating point; the thermal nodes
+                         # settle with ~10 ns here (tt: the ring's HBT 4.8, 5.3, 5.6 K up at
+                         # 16, 24, 36 ns), the c2c's self-bias with ~4 ns
+START_TRIM_CYCLES = 2    # start-up run again from there at the code the warm ring asks
+TR_OFFSET_HZ = 12e6      # transistor run: preset this far above the channel, so that ten
+                         # cycles show the correction whatever phase the logic primes at
+                         # (failure note 706)
+TR_START_CYCLES = 4      # transistor run: reset release (two CKR edges), a count step on the
+                         # preset band, the priming sample; then TR_CYCLES corrections
+CHAIN = ("xbias", "xdac", "xdco", "xwop", "xwon", "xdiv", "xc2c_i", "xc2c_q", "xwckq")
 SETTLE_BEHAV = ["c2c", "counter", "dac", "dco", "div", "residue"]
 # architecture values for the behavioural oscillator when nothing is fitted (--behav all)
 ARCH_FIT = {"band": 9, "code": 512, "f_hz": 4.0e9, "kd_hz": 0.35e6, "k_band": 0.035}
@@ -131,16 +162,31 @@ def netlist_without(netlist, behav, folder):
     return p
 
 
-def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s, save, ramp):
+def package_supplies(vdd, vcc):
+    """vcc and vdd from their sources through the package, 1 nH + 0.2 ohm each, to vcc_pin and
+    vdd_pin (the supply currents are i(vvcc) and i(vvdd))."""
+    return "\n".join(f"V{n} {n}_src 0 {v}\nL{n} {n}_src {n}_l {L_SUPPLY_H}\n"
+                     f"R{n} {n}_l {n}_pin {R_SUPPLY_OHM}" for n, v in (("vcc", vcc), ("vdd", vdd)))
+
+
+def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s, save,
+              start=None):
     """The loop deck: the top cell, its supplies, REF and RSTN; `behav` blocks behavioural.
 
-    ramp: the supplies rise from 0 in T_RAMP_S and the run starts from zero (uic) instead of
-    from an operating point, which the whole transistor deck does not find (a ring's balanced
-    point, dynamic nodes); the dco bench starts its ring the same way."""
+    start: None starts from the operating point; or a file of .ic lines (a start-up run's
+    node voltages): the whole transistor deck finds no operating point of its own (the ring's
+    balanced point, the counter's dynamic nodes), so the operating point is taken with the
+    analog chain held where the start-up run left it, HBTs warm (ngspice holds .ic nodes while
+    it solves the operating point, then lets them go), the CMOS blocks with RSTN low, which
+    clears them; 1 Gohm from every node to ground (option rshunt: 1 nA a volt, a time constant
+    of 5 us on a 5 fF node against the run's 0.15 us) gives the dynamic nodes a path at the
+    operating point, which without it does not converge (gmin and source stepping fail,
+    failure note 705). A start by uic is no way round: .ic cannot reach the devices' internal
+    nodes."""
     models = [f".include {netlist_without(netlist, behav, folder)}"]
     models += [f".include {ROOT / 'behav' / (b + '.sp')}" for b in behav]
     t_step = 1 / (FCW * F_REF_HZ) / STEPS_PER_DCO_CYCLE
-    t_ref0 = 3.37e-9      # first REF edge: an arbitrary phase against the ring's start
+    t_ref0 = T_REF0_S
     params = (f".param dco_f_hz={fit['f_hz']:.6e} dco_code_ref={fit['code']} "
               f"dco_kd_hz={fit['kd_hz']:.6e} dco_band_ref={fit['band']} "
               f"dco_k_band={fit['k_band']:.5f}")
@@ -152,12 +198,7 @@ def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s,
 * the behavioural oscillator's fit at this corner (used only where dco is behavioural)
 {params}
 * supplies through the package: 1 nH + 0.2 ohm each, the IP's own decoupling inside the top
-Vvcc vcc_src 0 {f"PWL(0 0 {T_RAMP_S} {vcc})" if ramp else vcc}
-Lvcc vcc_src vcc_l {L_SUPPLY_H}
-Rvcc vcc_l vcc_pin {R_SUPPLY_OHM}
-Vvdd vdd_src 0 {f"PWL(0 0 {T_RAMP_S} {vdd})" if ramp else vdd}
-Lvdd vdd_src vdd_l {L_SUPPLY_H}
-Rvdd vdd_l vdd_pin {R_SUPPLY_OHM}
+{package_supplies(vdd, vcc)}
 * REF: 100 MHz CMOS, 30 ps edges, 50 %, from a 50 ohm driver
 Vref ref_src 0 PULSE(0 {vdd} {t_ref0} 30p 30p {T_REF_S / 2 - 30e-12} {T_REF_S})
 Rref ref_src ref 50
@@ -170,10 +211,12 @@ Cin in 0 20f
 Cqp qp 0 20f
 Cqn qn 0 20f
 Xpll ref rstn ip in qp qn vcc_pin vdd_pin 0 skaqpll
-.tran {t_step} {t_stop_s} 0 {t_step}{" uic" if ramp else ""}
+{f".include {start}" if start else ""}
+.tran {t_step} {t_stop_s} 0 {t_step}
 .control
 set num_threads=1
 option method=trap
+{"option rshunt=1e9" if start else ""}
 save {save}
 run
 write loop.raw
@@ -189,19 +232,211 @@ SAVE_WORDS = " ".join(f"v(xpll.r{k}) v(xpll.t{k})" for k in range(6)) + " v(xpll
 
 
 def run_loop(run, name, header, netlist, behav, fit, logic, t_stop_s, t_rstn_s, words=False,
-             ramp=False):
-    """One loop run in its own folder; returns its waveforms and simulation seconds."""
+             start=None):
+    """One loop run in its own folder; returns its waveforms and simulation seconds.
+    start: the .ic lines of a start-up run, or None (see loop_deck)."""
     c = spice.corner()
     folder = run_folder(run, name)
     build_logic(folder, **logic)
     deck = folder / "loop.sp"
+    if start:
+        (folder / "start.ic").write_text("\n".join(start) + "\n")
+        start = folder / "start.ic"
     deck.write_text(loop_deck(header, netlist, behav, folder, fit, t_stop_s, float(c["vdd"]),
                               float(c["vcc"]), t_rstn_s,
-                              SAVE_BASE + (" " + SAVE_WORDS if words else ""), ramp))
+                              SAVE_BASE + (" " + SAVE_WORDS if words else ""), start))
     log = spice.run(deck, folder)
     secs = [float(ln.split("=")[1]) for ln in log.splitlines()
             if ln.strip().startswith("Total analysis time")]
     return spice.read_raw(folder / "loop.raw"), (secs[0] if secs else float("nan"))
+
+
+def chain_instances(top_text):
+    """The top cell's instance lines of the analog chain (CHAIN, the decoupling and the kit
+    buffers of band and dac), continuation lines joined, and the nets they name."""
+    body, inside = [], False
+    for ln in top_text.splitlines():
+        low = ln.strip().lower()
+        if low.startswith(".subckt skaqpll "):
+            inside = True
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and low.startswith("+") and body:
+            body[-1] += " " + ln.strip()[1:]
+        elif inside and low and not low.startswith("*"):
+            body.append(ln.strip())
+    keep = [ln for ln in body if ln.split()[0].lower() in CHAIN or
+            ln.split()[0].lower().startswith(("xdc", "xbuf_b", "xbuf_c"))]
+    missing = [n for n in CHAIN if n not in {ln.split()[0].lower() for ln in keep}]
+    if missing:
+        raise spice.SimError(f"the top cell has no instance {', '.join(missing)}")
+    nets = set()
+    for ln in keep:
+        nets.update(tok.lower() for tok in ln.split()[1:] if "=" not in tok)
+    return keep, nets
+
+
+def chain_deck(header, netlist, folder, band, code, t_stop_s, vdd, vcc, warm=False):
+    """The start-up run's deck: the top's analog chain alone (bias, dac, dco, div, both c2c,
+    their wires, the decoupling, the band and dac buffers held at band and code), inside a
+    cell instanced as xpll so that its node names are the top's; the supplies through the
+    package as in the loop deck; CKC loaded as the counter loads it (the c2c's dummy load, 16 fF)
+    and ib_ta by the TA's bias diode. It starts from an operating point (the dco bench's node
+    voltages as guesses), the ring started by 2 fF more wire on op than on on (an .ic kick on
+    the ring stops the operating point at fast, failure note 208), or (warm) from the node
+    voltages of a start-up run before it (.ic lines in chain_start.ic, held while the
+    operating point is solved), and ends by writing every node voltage, the HBTs' thermal
+    nodes included (wrnodev writes the nodes of the netlist, not the devices' own internal
+    nodes, so a start by uic from them fails at once: the operating point fills those in)."""
+    keep, _ = chain_instances((ROOT / "blocks" / "skaqpll.sp").read_text())
+    bits = [f"Va_b{k} a_b{k} vss {vdd if (band >> k) & 1 else 0}" for k in range(5)]
+    bits += [f"Va_c{k} a_c{k} vss {vdd if (code >> k) & 1 else 0}" for k in range(10)]
+    t_step = 1 / (FCW * F_REF_HZ) / STEPS_PER_DCO_CYCLE
+    start = ".include chain_start.ic" if warm else ".include chain_nodeset.ic"
+    asym = "" if warm else ("* the first run's start: one asymmetry\n"
+                            "Xstart_wop op vss cparasitic c=2f")
+    return f"""* loop: start-up run of the analog chain, band {band}, dac {code}
+.include {header}
+.include {netlist_without(netlist, ['counter', 'residue', 'ta'], folder)}
+.include {spice.STDCELL}
+.subckt skaqpll_chain ip in qp qn vcc vdd vss
+{chr(10).join(keep)}
+{chr(10).join(bits)}
+* CKC's load in the counter: the c2c's dummy carries the same (10 fF and an inverter's gate)
+Xckc_load ckc vss cparasitic c=16f
+{asym}
+* ib_ta ends in the TA's bias diode and its source switch (the TA's XMD and XMDS)
+XMta_d ib_ta ib_ta ta_sd vss sg13_lv_nmos w=24u l=2u ng=40 as=4.18p ad=4.18p ps=38.5u pd=38.5u
+XMta_s ta_sd vdd vss vss sg13_lv_nmos w=20u l=0.13u ng=40 as=3.49p ad=3.49p ps=34.4u pd=34.4u
+.ends
+{package_supplies(vdd, vcc)}
+Cip ip 0 20f
+Cin in 0 20f
+Cqp qp 0 20f
+Cqn qn 0 20f
+Xpll ip in qp qn vcc_pin vdd_pin 0 skaqpll_chain
+{start}
+.tran {t_step} {t_stop_s} 0 {t_step}
+.control
+set num_threads=1
+option method=trap
+save v(ip) v(in) v(xpll.ckc) i(vvcc) i(vvdd) v(xpll.xdco.x1.xqp.t)
+run
+write chain.raw
+wrnodev chain_nodes.tmp
+rusage all
+.endc
+.end
+"""
+
+
+def chain_nodeset(dco_nodes, nets):
+    """The dco bench's node voltages (its start-up run) as .nodeset guesses in the top's
+    names: its cells' nodes under xpll (xc2ci, xc2cq are the top's xc2c_i, xc2c_q), its nets
+    that the chain shares; its bit drivers and own supplies are left out."""
+    rename = {"xc2ci": "xc2c_i", "xc2cq": "xc2c_q"}
+    out = []
+    for ln in Path(dco_nodes).read_text().splitlines():
+        if not ln.startswith(".nodeset v("):
+            continue
+        node, val = ln[len(".nodeset v("):].split(")", 1)
+        head, _, rest = node.partition(".")
+        if rest and head in ("xbias", "xdac", "xdco", "xdiv", "xc2ci", "xc2cq"):
+            out.append(f".nodeset v(xpll.{rename.get(head, head)}.{rest}){val}")
+        elif not rest and node in nets and not re.fullmatch(r"[bc]\d", node) \
+                and node not in ("ip", "in", "qp", "qn"):
+            out.append(f".nodeset v(xpll.{node}){val}")
+        elif node in ("ip", "in", "qp", "qn"):
+            out.append(f".nodeset v({node}){val}")
+    if len(out) < 100:
+        raise spice.SimError(f"{dco_nodes}: only {len(out)} node voltages to guess from")
+    return out
+
+
+def chain_ic(wrnodev_file, nets):
+    """The start-up run's last node voltages as .ic lines of the transistor run: the chain's
+    nodes under xpll (its nets and the inside of its instances, thermal nodes included) and the
+    supply pins and outputs; the chain's own bit sources and loads are left out (the logic's
+    bridges and the counter drive those nodes in the top), and so are the nodes between the
+    package inductors and their sources: an inductor is a short at the operating point, so a
+    node held there a few uV off its source puts a huge current in it at the first step."""
+    inst = {ln.split()[0].lower() for ln in
+            chain_instances((ROOT / "blocks" / "skaqpll.sp").read_text())[0]}
+    out = []
+    for ln in Path(wrnodev_file).read_text().splitlines():
+        if not ln.startswith(".ic v("):
+            continue
+        node = ln[len(".ic v("):].split(")", 1)[0]
+        if node in ("ip", "in", "qp", "qn", "vcc_pin", "vdd_pin"):
+            out.append(ln)
+            continue
+        if not node.startswith("xpll."):
+            continue
+        rest = node[len("xpll."):]
+        head = rest.split(".", 1)[0]
+        if ("." not in rest and rest in nets and not rest.startswith("a_")) or \
+                ("." in rest and head in inst):
+            out.append(ln)
+    thermal = [ln for ln in out if ln.startswith(".ic v(xpll.xdco.") and ".t)" in ln]
+    if len(out) < 200 or not thermal:
+        raise spice.SimError(f"{wrnodev_file}: {len(out)} node voltages of the chain, "
+                             f"{len(thermal)} thermal nodes: the start-up run wrote too few")
+    return out
+
+
+def startup_run(run, header, netlist, band, code, cycles, warm=None, name="startup"):
+    """A start-up run: the analog chain at band and code for `cycles` reference cycles, from
+    its operating point, or from warm = the .ic lines of the one before; returns (.ic lines
+    for the top, the DCO frequency over its last reference cycle, its waveforms, simulation
+    seconds)."""
+    c = spice.corner()
+    folder = run_folder(run, name)
+    _, nets = chain_instances((ROOT / "blocks" / "skaqpll.sp").read_text())
+    if warm:
+        (folder / "chain_start.ic").write_text("\n".join(warm) + "\n")
+    else:
+        dco_nodes = Path(run) / "dco_nodes.ic"
+        if not dco_nodes.exists():
+            raise spice.SimError(f"no {dco_nodes}: the fit's dco runs write it")
+        (folder / "chain_nodeset.ic").write_text("\n".join(chain_nodeset(dco_nodes, nets))
+                                                 + "\n")
+    deck = folder / "chain.sp"
+    deck.write_text(chain_deck(header, netlist, folder, band, code, cycles * T_REF_S,
+                               float(c["vdd"]), float(c["vcc"]), warm=bool(warm)))
+    log = spice.run(deck, folder)
+    secs = [float(ln.split("=")[1]) for ln in log.splitlines()
+            if ln.strip().startswith("Total analysis time")]
+    w = spice.read_raw(folder / "chain.raw")
+    ic = chain_ic(folder / "chain_nodes.tmp", nets)
+    t = w["time"]
+    i_edges = measure.diff_edges(t, w["v(ip)"], w["v(in)"], "rise", min_count=20, name="I")
+    f_hz = 2 * measure.frequency_hz(i_edges[i_edges >= t[-1] - T_REF_S], name="I")
+    return ic, f_hz, w, (secs[0] if secs else float("nan"))
+
+
+def warm_start(run, header, netlist, fit):
+    """The transistor run's start: the analog chain at the fitted band and at the code c1 the
+    fit puts TR_OFFSET_HZ above the channel, START_CYCLES from its operating point, giving f1;
+    the dco bench reads each point a few ns after its operating point, before the HBTs warm, so
+    f1 misses the target; the code c2 = c1 - (f1 - f_target) / K_D (the fit's), and the chain
+    runs START_TRIM_CYCLES more from there, giving f2; the warm gain K_w = (f1 - f2) / (c1 - c2)
+    (the fit's K_D when c1 = c2 or the slope is not positive) then sets the preset
+    c2 - (f2 - f_target) / K_w, within a few codes of c2, where the chain was left. Returns
+    (.ic lines for the top, preset code, warm gain in Hz a code, figures)."""
+    f_target = FCW * F_REF_HZ + TR_OFFSET_HZ
+    kd = fit["kd_hz"]
+    c1 = int(np.clip(fit["code"] + round((f_target - fit["f_hz"]) / kd), 0, 1023))
+    ic, f1, _, s_a = startup_run(run, header, netlist, fit["band"], c1, START_CYCLES)
+    c2 = int(np.clip(c1 - round((f1 - f_target) / kd), 0, 1023))
+    ic, f2, _, s_b = startup_run(run, header, netlist, fit["band"], c2, START_TRIM_CYCLES,
+                                 warm=ic, name="startup_warm")
+    kw = (f1 - f2) / (c1 - c2) if c1 != c2 else kd
+    kw = kw if kw > 0 else kd
+    preset = int(np.clip(c2 - round((f2 - f_target) / kw), 0, 1023))
+    return ic, preset, kw, {"tr_start_code_f_mhz": f1 / 1e6, "tr_start_code": c1,
+                            "tr_warm_code": c2, "tr_warm_code_f_mhz": f2 / 1e6,
+                            "tr_kd_warm_mhz_per_lsb": kw / 1e6, "tr_preset": preset,
+                            "startup_sim_s": s_a + s_b}
 
 
 def cycle_words(w, vdd, t_from_s):
@@ -274,41 +509,112 @@ def settle_figures(w, vdd):
     return fig
 
 
-def transistor_figures(w, vdd, preset):
-    """The transistor run's count check, correction direction, power and spur."""
-    t = w["time"]
-    ref = measure.edges(t, w["v(ref)"], vdd / 2, "rise", min_count=TR_CYCLES, name="REF")
-    i_edges = measure.diff_edges(t, w["v(ip)"], w["v(in)"], "rise", min_count=100, name="I")
-    ckc = measure.edges(t, w["v(xpll.ckc)"], vdd / 2, "rise", min_count=100, name="CKC")
-    t_cfg = T_RSTN_TR_S + CONFIG_CYCLES * T_REF_S
-    ckr, r, _, _, dac = cycle_words(w, vdd, t_cfg)
+def count_err_max(cnt_r):
+    """Largest |cnt_r step - FCW/2| over successive words, each step taken mod 64 and the
+    difference wrapped to -32..31 (a count that runs backwards, 44 a cycle mod 64, is 24 off,
+    not 24 ahead); returns (that magnitude, the steps mod 64)."""
+    r = np.asarray(cnt_r, dtype=int)
+    if r.ndim != 1 or r.size < 3:
+        raise measure.MeasureError(f"cnt_r: {r.size} words, at least 3 needed for two steps")
     steps = np.diff(r) % 64
-    fig = {"tr_count_step_min": float(steps.min()), "tr_count_step_max": float(steps.max())}
-    fig["tr_count_ok"] = float(bool(np.all(np.abs(steps - FCW // 2) <= 1)))
-    fig["tr_dac_first"], fig["tr_dac_last"] = float(dac[0]), float(dac[-1])
-    f_err = []
-    for a, b in zip(ckr[:-1], ckr[1:]):
-        e = i_edges[(i_edges >= a) & (i_edges <= b)]
-        f_err.append(abs(2 * measure.frequency_hz(e, name="I") - FCW * F_REF_HZ) / 1e6)
-    fig["tr_freq_err_first_mhz"], fig["tr_freq_err_last_mhz"] = f_err[0], f_err[-1]
-    n = min(8, ref[ref > t_cfg].size - 1)
+    err = (steps - FCW // 2 + 32) % 64 - 32
+    return int(np.abs(err).max()), steps
+
+
+def correction(dac, f_err_hz, preset, kd_hz, end_cycles=3):
+    """Does the loop correct the preset's frequency error with the right sign?
+
+    dac[j] is the code the logic drives over reference cycle j, f_err_hz[j] the DCO frequency
+    in that cycle less FCW x f_ref. Cycle m is the first whose code differs from the preset
+    (the loop's first correction), m - 1 the last at the preset: its error e0 sets the locked
+    code c_L = preset - e0 / K_D. Over the last end_cycles cycles, the mean code c_end and the
+    mean |error| e_end: ok = 1 when |c_end - c_L| < |preset - c_L| (the code moved toward the
+    locked code) and e_end < |e0| (the error fell), else 0; 0 also when the code never moves
+    or moves fewer than end_cycles cycles before the run ends."""
+    dac = np.asarray(dac, dtype=float)
+    f_err = np.asarray(f_err_hz, dtype=float)
+    if dac.ndim != 1 or f_err.ndim != 1 or dac.size != f_err.size or dac.size < 2:
+        raise measure.MeasureError(f"correction: {dac.size} codes against {f_err.size} "
+                                   f"cycle frequencies")
+    if not (np.all(np.isfinite(dac)) and np.all(np.isfinite(f_err)) and kd_hz > 0):
+        raise measure.MeasureError("correction: NaN in the codes or frequencies, or K_D <= 0")
+    at = np.flatnonzero(dac == preset)
+    if at.size == 0:
+        raise measure.MeasureError(f"correction: the DAC never reads its preset {preset}")
+    moved = np.flatnonzero((np.arange(dac.size) > at[0]) & (dac != preset))
+    out = {"tr_dac_preset": float(preset), "tr_freq_err_first_mhz": f_err[at[0]] / 1e6}
+    if moved.size == 0 or dac.size - moved[0] < end_cycles:
+        out.update(tr_correction_ok=0.0, tr_cycles_corrected=float(dac.size - moved[0]
+                                                                   if moved.size else 0))
+        return out
+    m = moved[0]
+    e0 = f_err[m - 1]
+    c_lock = preset - e0 / kd_hz
+    c_end = float(np.mean(dac[-end_cycles:]))
+    e_end = float(np.mean(np.abs(f_err[-end_cycles:])))
+    ok = abs(c_end - c_lock) < abs(preset - c_lock) and e_end < abs(e0)
+    out.update(tr_correction_ok=float(ok), tr_cycles_corrected=float(dac.size - m),
+               tr_freq_err_first_mhz=e0 / 1e6, tr_freq_err_end_mhz=e_end / 1e6,
+               tr_code_locked=c_lock, tr_dac_end=c_end)
+    return out
+
+
+def cycle_freq_err_hz(edges_s, bounds_s):
+    """Frequency of the DCO (twice that of I, whose rising edges are edges_s) in each interval
+    between successive bounds_s (CKR edges), less FCW x f_ref."""
+    out = []
+    for a, b in zip(bounds_s[:-1], bounds_s[1:]):
+        e = edges_s[(edges_s >= a) & (edges_s <= b)]
+        out.append(2 * measure.frequency_hz(e, name="I") - FCW * F_REF_HZ)
+    return np.array(out)
+
+
+def transistor_run(run, header, netlist, fit, preset, f0, start):
+    """The transistor run: every block as transistors, from the start-up run's node voltages;
+    RSTN low for T_RSTN_TR_S, then TR_START_CYCLES + TR_CYCLES reference cycles."""
+    t_stop = T_REF0_S + (TR_START_CYCLES + TR_CYCLES + 1) * T_REF_S
+    return run_loop(run, "transistor", header, netlist, [], fit,
+                    dict(band=fit["band"], preset=preset, f0=f0, trim=TRIM_NOMINAL),
+                    t_stop, T_RSTN_TR_S, True, start)
+
+
+def transistor_figures(w, vdd, preset, kd_hz):
+    """The transistor run's count check and correction; in lock also power, spur and the
+    distance of REF from CKC edges, over its last whole reference cycles.
+
+    The configuration (band, preset) applies at the second CKR rise after RSTN's release. The
+    words the logic reads at each later CKR (frozen at the one before) give the count steps;
+    the code it drives from each CKR on and the DCO frequency up to the next give the
+    correction. A wrong count or no correction is a figure; a missing waveform raises."""
+    t = w["time"]
+    ckr_all = measure.edges(t, w["v(xpll.ckr)"], vdd / 2, "rise", min_count=3, name="CKR")
+    after = ckr_all[ckr_all > T_RSTN_TR_S]
+    if after.size < 5:
+        raise measure.MeasureError(f"CKR: {after.size} edges after reset release, 5 needed")
+    ckr, r, _, _, dac = cycle_words(w, vdd, after[1] - 1e-12)
+    fig = {}
+    fig["tr_count_err_max"], steps = count_err_max(r[1:])
+    fig["tr_count_step_min"], fig["tr_count_step_max"] = float(steps.min()), float(steps.max())
+    i_edges = measure.diff_edges(t, w["v(ip)"], w["v(in)"], "rise", min_count=100, name="I")
+    f_err = cycle_freq_err_hz(i_edges, ckr)
+    fig.update(correction(dac[:-1], f_err, preset, kd_hz))
+    # the rows ask for power and spur in lock: only a run that counts right gives them
+    ref = measure.edges(t, w["v(ref)"], vdd / 2, "rise", min_count=TR_CYCLES, name="REF")
+    n = min(8, ref[ref > after[1]].size - 1)
     t0, t1 = measure.cycles_window_s(ref, n)
-    # the rows ask for power and spur in lock: only a run that counts right a cycle gives them
-    if fig["tr_count_ok"]:
+    supplies = {"vcc": (w["v(vcc_pin)"], w["i(vvcc)"]), "vdd": (w["v(vdd_pin)"], w["i(vvdd)"])}
+    if fig["tr_count_err_max"] <= 1:
         fig["ref_spur_dbc"] = measure.spur_dbc(t, w["v(ip)"] - w["v(in)"],
                                                FCW * F_REF_HZ / 2, F_REF_HZ, t0, t1, name="I")
-        fig["power_mw"] = measure.average_power_mw(
-            t, {"vcc": (w["v(vcc_pin)"], w["i(vvcc)"]),
-                "vdd": (w["v(vdd_pin)"], w["i(vvdd)"])}, ref, n)
+        fig["power_mw"] = measure.average_power_mw(t, supplies, ref, n)
+        ckc = measure.edges(t, w["v(xpll.ckc)"], vdd / 2, "rise", min_count=100, name="CKC")
+        fig["tr_ref_ckc_distance_lsb"] = measure.ref_distance_to_edges_lsb(ref, ckc, n)
     else:
-        fig["tr_power_not_in_lock_mw"] = measure.average_power_mw(
-            t, {"vcc": (w["v(vcc_pin)"], w["i(vvcc)"]),
-                "vdd": (w["v(vdd_pin)"], w["i(vvdd)"])}, ref, n)
-    fig["tr_ref_ckc_distance_lsb"] = measure.ref_distance_to_edges_lsb(ref, ckc, n)
+        fig["tr_power_not_in_lock_mw"] = measure.average_power_mw(t, supplies, ref, n)
     return fig
 
 
-T_RSTN_TR_S = 30e-9      # transistor run: the ring starts within about 10 ns (dco bench)
+T_RSTN_TR_S = 1e-9       # transistor run: RSTN low from the start (the CMOS blocks start at 0 V)
 
 
 def plot_lock(w, vdd, path, title):
@@ -346,32 +652,71 @@ def main():
     ap.add_argument("--plot", help="write the settling run's lock transient plot here")
     ap.add_argument("--skip-transistor", action="store_true",
                     help="development: stop after the settling run")
+    ap.add_argument("--transistor-only", action="store_true",
+                    help="development: the fit, offset, start-up and transistor runs, no "
+                    "settling run")
     args = ap.parse_args()
+    transistor = args.behav != "all" and not args.skip_transistor
     c = spice.corner()
     vdd = float(c["vdd"])
     run, header, netlist = spice.setup("loop", spice.BLOCKS if args.behav != "all" else [])
     settle_behav = spice.BLOCKS if args.behav == "all" else SETTLE_BEHAV
     settle_behav = [b for b in settle_behav if b != "bias" or args.behav == "all"]
+    t_wall = time.time()
     fit = dict(ARCH_FIT) if args.behav == "all" else dco_fit(run, header, netlist)
-    f0, codes = tdc_f0(run, header, netlist, settle_behav, fit, vdd)
+    fit_s = time.time() - t_wall
+    # the offset run and the transistor run's start-up runs are independent: side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        t_wall = time.time()
+        f0_job = pool.submit(tdc_f0, run, header, netlist, settle_behav, fit, vdd)
+        if transistor:
+            start_job = pool.submit(warm_start, run, header, netlist, fit)
+            start, preset, kd_warm, start_fig = start_job.result()
+            start_fig["startup_s"] = time.time() - t_wall
+        f0, codes = f0_job.result()
+        offset_s = time.time() - t_wall
     print(f"loop: fit {fit}, f0 {f0} from codes {list(codes)}", file=sys.stderr)
     # the settling run and the transistor run are independent: run them side by side
     t_settle = T_RSTN_S + (CONFIG_CYCLES + SETTLE_CYCLES + HOLD_CYCLES + 1) * T_REF_S
     code_lock = fit["code"] + int(round((FCW * F_REF_HZ - fit["f_hz"]) / fit["kd_hz"]))
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs["settle"] = pool.submit(
-            run_loop, run, "settle", header, netlist, settle_behav, fit,
-            dict(band=fit["band"], preset=code_lock + DAC_OFFSET, f0=f0, trim=TRIM_NOMINAL),
-            t_settle, T_RSTN_S, True)
-        if args.behav != "all" and not args.skip_transistor:
-            preset = code_lock + TR_OFFSET
-            t_tr = T_RSTN_TR_S + (CONFIG_CYCLES + TR_CYCLES + 1) * T_REF_S
-            jobs["transistor"] = pool.submit(
-                run_loop, run, "transistor", header, netlist, [], fit,
-                dict(band=fit["band"], preset=preset, f0=f0, trim=TRIM_NOMINAL),
-                t_tr, T_RSTN_TR_S, True, True)
-    w, secs = jobs["settle"].result()
+        if not args.transistor_only:
+            jobs["settle"] = pool.submit(
+                run_loop, run, "settle", header, netlist, settle_behav, fit,
+                dict(band=fit["band"], preset=code_lock + DAC_OFFSET, f0=f0, trim=TRIM_NOMINAL),
+                t_settle, T_RSTN_S, True)
+        if transistor:
+            jobs["transistor"] = pool.submit(transistor_run, run, header, netlist, fit, preset,
+                                             f0, start)
+    if "settle" in jobs:
+        settle_result(jobs["settle"].result(), vdd, args, c)
+    if "transistor" in jobs:
+        w, secs = jobs["transistor"].result()
+        trf = transistor_figures(w, vdd, preset, kd_warm)
+        if trf["tr_count_err_max"] > 1:
+            print("loop: the transistor run does not count FCW/2 each cycle, so it gives no "
+                  "power or spur in lock", file=sys.stderr)
+        for k in ("tr_count_err_max", "tr_correction_ok", "ref_spur_dbc", "power_mw",
+                  "tr_ref_ckc_distance_lsb", "tr_power_not_in_lock_mw", "tr_count_step_min",
+                  "tr_count_step_max", "tr_dac_preset", "tr_dac_end", "tr_code_locked",
+                  "tr_freq_err_first_mhz", "tr_freq_err_end_mhz", "tr_cycles_corrected"):
+            if k in trf:
+                spice.figure(k, trf[k])
+        for k, v in start_fig.items():
+            spice.figure(k, v)
+        spice.figure("transistor_sim_s", secs)
+    spice.figure("fit_band", fit["band"])
+    spice.figure("fit_code_locked", code_lock)
+    spice.figure("fit_kd_mhz_per_lsb", fit["kd_hz"] / 1e6)
+    spice.figure("f0", f0)
+    spice.figure("fit_s", fit_s)
+    spice.figure("offset_s", offset_s)
+
+
+def settle_result(result, vdd, args, c):
+    """The settling run's figures (and its plot)."""
+    w, secs = result
     fig = settle_figures(w, vdd)
     for k in ("lock_err_ps", "pull_in_mhz", "ref_ckc_distance_lsb", "f_locked_mhz",
               "phase_first_to_locked_ps", "dac_settled"):
@@ -382,22 +727,6 @@ def main():
                 "transistor TA, fitted behavioural oscillator and dividers")
         plot_lock(w, vdd, args.plot, f"skaqpll lock, FCW {FCW}, {c['corner']}: settling run, "
                   f"schematic\n({what})")
-    if "transistor" in jobs:
-        w, secs = jobs["transistor"].result()
-        trf = transistor_figures(w, vdd, preset)
-        if not trf["tr_count_ok"]:
-            print("loop: the transistor run does not count FCW/2 each cycle, so it gives no "
-                  "power or spur in lock", file=sys.stderr)
-        for k in ("ref_spur_dbc", "power_mw", "tr_power_not_in_lock_mw", "tr_count_ok",
-                  "tr_count_step_min", "tr_count_step_max", "tr_dac_first", "tr_dac_last",
-                  "tr_freq_err_first_mhz", "tr_freq_err_last_mhz", "tr_ref_ckc_distance_lsb"):
-            if k in trf:
-                spice.figure(k, trf[k])
-        spice.figure("transistor_sim_s", secs)
-    spice.figure("fit_band", fit["band"])
-    spice.figure("fit_code_locked", code_lock)
-    spice.figure("fit_kd_mhz_per_lsb", fit["kd_hz"] / 1e6)
-    spice.figure("f0", f0)
 
 
 if __name__ == "__main__":

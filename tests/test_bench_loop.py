@@ -278,3 +278,218 @@ def test_f0_fails_when_the_codes_do_not_span_a_counter_period(monkeypatch, f_lis
     offset_run(monkeypatch, [(60 + 20 * k) % 64 for k in range(11)], f_list, [0] * len(f_list))
     with pytest.raises(spice.SimError, match="do not span"):
         loop.tdc_f0(None, None, None, [], FIT, VDD)
+
+
+# ---------------------------------------------------------------- the transistor run's count
+
+def test_count_err_max_known_answer():
+    r = [10, 30, 50, 6, 27, 47, 2]           # steps 20, 20, 20, 21, 20, 19 (mod 64)
+    err, steps = loop.count_err_max(r)
+    assert err == 1
+    assert list(steps) == [20, 20, 20, 21, 20, 19]
+    err, _ = loop.count_err_max([0, 20, 43, 63])           # one step of 23
+    assert err == 3
+
+
+def test_count_err_max_reads_a_backward_count_as_wrong():
+    # a count running backwards, 44 a cycle mod 64 (-20): 24 from FCW/2, the worst of both
+    # orders of unequal steps
+    assert loop.count_err_max([0, 44, 24, 4])[0] == 24
+    assert loop.count_err_max([0, 52, 40, 28])[0] == 32   # 52 mod 64: -12, 32 off
+    for r in ([0, 20, 62, 18], [0, 42, 62, 18]):          # steps 20, 42, 20 in both orders
+        assert loop.count_err_max(r)[0] == 22
+
+
+def test_count_err_max_fails_on_too_few_words():
+    with pytest.raises(MeasureError, match="cnt_r"):
+        loop.count_err_max([5, 25])
+    with pytest.raises(MeasureError):
+        loop.count_err_max([])
+
+
+# ---------------------------------------------------------------- the transistor run's correction
+
+KD = 0.32e6
+
+
+def corr_case(preset, first_err_hz, codes):
+    """Codes over the cycles and each cycle's frequency error from a linear DCO: the cycles at
+    the preset carry first_err_hz, the others first_err_hz + K_D (code - preset)."""
+    dac = np.array(codes, dtype=float)
+    return dac, first_err_hz + KD * (dac - preset)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_of_the_right_sign_both_ways(sign):
+    # preset 37 codes off the locked code (12 MHz); the loop walks it back over 8 cycles
+    preset = 600
+    codes = [preset, preset] + [preset - sign * d for d in (4, 9, 15, 20, 24, 27, 29, 30)]
+    dac, f_err = corr_case(preset, sign * 12e6, codes)
+    out = loop.correction(dac, f_err, preset, KD)
+    assert out["tr_correction_ok"] == 1
+    assert out["tr_cycles_corrected"] == 8
+    assert out["tr_freq_err_first_mhz"] == pytest.approx(sign * 12.0)
+    assert out["tr_code_locked"] == pytest.approx(preset - sign * 12e6 / KD)
+    assert out["tr_dac_end"] == pytest.approx(preset - sign * (27 + 29 + 30) / 3)
+    assert out["tr_freq_err_end_mhz"] == pytest.approx((12e6 - (27 + 29 + 30) / 3 * KD) / 1e6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_of_the_wrong_sign_fails(sign):
+    preset = 600
+    codes = [preset, preset] + [preset + sign * d for d in (4, 9, 15, 20, 24, 27, 29, 30)]
+    dac, f_err = corr_case(preset, sign * 12e6, codes)
+    assert loop.correction(dac, f_err, preset, KD)["tr_correction_ok"] == 0
+
+
+def test_correction_past_the_locked_code_fails():
+    # moves the right way but ends further beyond the locked code than it started
+    preset = 600
+    dac, f_err = corr_case(preset, 12e6, [preset, preset, 560, 540, 520, 500, 490, 480])
+    assert loop.correction(dac, f_err, preset, KD)["tr_correction_ok"] == 0
+
+
+def test_correction_needs_the_error_to_fall_as_well():
+    # the code moves toward the locked code but the measured error grows (a DCO that does not
+    # follow its code): no correction
+    preset = 600
+    dac = np.array([preset, preset, 590, 580, 575, 570, 566, 564], dtype=float)
+    f_err = np.array([12e6, 12e6, 13e6, 14e6, 15e6, 15e6, 16e6, 16e6])
+    assert loop.correction(dac, f_err, preset, KD)["tr_correction_ok"] == 0
+
+
+def test_correction_takes_the_error_of_the_last_cycle_at_the_preset():
+    # a first cycle at the preset with another error (the band settling) is not the reference:
+    # the last cycle before the code moves is
+    preset = 600
+    dac = np.array([preset, preset, preset, 590, 585, 580, 578, 576], dtype=float)
+    f_err = np.array([30e6, 8e6, 10e6, 7e6, 5e6, 3.5e6, 2.8e6, 2.2e6])
+    out = loop.correction(dac, f_err, preset, KD)
+    assert out["tr_freq_err_first_mhz"] == pytest.approx(10.0)
+    assert out["tr_correction_ok"] == 1
+
+
+def test_correction_is_zero_when_the_code_never_moves():
+    preset = 600
+    dac, f_err = corr_case(preset, 12e6, [preset] * 10)
+    out = loop.correction(dac, f_err, preset, KD)
+    assert out["tr_correction_ok"] == 0 and out["tr_cycles_corrected"] == 0
+    dac, f_err = corr_case(preset, 12e6, [preset] * 8 + [590, 585])    # too late to judge
+    assert loop.correction(dac, f_err, preset, KD)["tr_correction_ok"] == 0
+
+
+def test_correction_fails_on_missing_or_garbled_input():
+    preset = 600
+    dac, f_err = corr_case(preset, 12e6, [preset, 590, 580, 570, 565])
+    with pytest.raises(MeasureError):
+        loop.correction(dac, f_err[:-1], preset, KD)
+    with pytest.raises(MeasureError):
+        loop.correction([], [], preset, KD)
+    bad = f_err.copy()
+    bad[2] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        loop.correction(dac, bad, preset, KD)
+    with pytest.raises(MeasureError, match="preset"):
+        loop.correction(dac + 1, f_err, preset, KD)      # the preset never applied
+    with pytest.raises(MeasureError):
+        loop.correction(dac, f_err, preset, 0.0)
+
+
+def test_cycle_freq_err_known_answer():
+    # I at 2.0025 GHz in the first cycle and 1.9990 GHz in the second: DCO errors +5, -2 MHz
+    f1, f2 = 2.0025e9, 1.9990e9
+    e1 = 1e-9 + np.arange(0, 10e-9, 1 / f1)
+    e2 = e1[-1] + 1 / f2 + np.arange(0, 10e-9, 1 / f2)
+    edges = np.concatenate([e1, e2])
+    bounds = np.array([1e-9, e1[-1], e2[-1]])
+    err = loop.cycle_freq_err_hz(edges, bounds)
+    assert err == pytest.approx([5e6, -2e6], abs=1e3)
+
+
+def test_cycle_freq_err_fails_without_edges_in_a_cycle():
+    edges = 1e-9 + np.arange(0, 8e-9, 0.5e-9)            # none from 9 ns on
+    with pytest.raises(MeasureError):
+        loop.cycle_freq_err_hz(edges, np.array([1e-9, 10e-9, 20e-9]))
+
+
+# ---------------------------------------------------------------- the start-up run's node map
+
+TOP = """* top
+.subckt skaqpll ref rstn ip in qp qn vcc vdd vss
+Xbias vdd ib_dac ib_div ib_ta vcc vdd vss bias
+Xdac c0 c1 ib_dac itail vcc vdd vss dac
+Xdco op on b0 itail vcc vdd vss dco
+Xwop op vss cparasitic c=5f
+Xwon on vss cparasitic c=5f
+Xdiv op on ip in qp qn ib_div vcc vss div
+Xc2c_i ip in ckc vcc vdd vss c2c
+Xc2c_q qp qn ckq vcc vdd vss c2c
+Xwckq ckq vss cparasitic c=10f
+Xcnt ckc ref cmp vdd vss
++ ckr r0 counter
+Xbuf_b0 b0 a_b0 vdd vss sg13g2_buf_1
+Xbuf_c0 c0 a_c0 vdd vss sg13g2_buf_1
+Xdcc vcc vss cap_cmim w=100u l=100u m=20
+.ends
+"""
+
+
+def test_chain_instances_takes_the_analog_chain_of_the_top():
+    keep, nets = loop.chain_instances(TOP)
+    names = [ln.split()[0].lower() for ln in keep]
+    assert "xcnt" not in names and "xta" not in names
+    assert set(loop.CHAIN) <= set(names)
+    assert {"xbuf_b0", "xbuf_c0", "xdcc"} <= set(names)
+    assert {"ckc", "itail", "a_b0", "ib_ta"} <= nets and "ckr" not in nets and "c=5f" not in nets
+
+
+def test_chain_instances_fails_when_a_block_is_missing():
+    with pytest.raises(spice.SimError, match="xdiv"):
+        loop.chain_instances(TOP.replace("Xdiv op on", "Xdivider op on"))
+
+
+def test_chain_ic_keeps_the_top_s_nodes_and_thermal_nodes(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    (tmp_path / "blocks").mkdir()
+    (tmp_path / "blocks" / "skaqpll.sp").write_text(TOP)
+    _, nets = loop.chain_instances(TOP)
+    lines = [".ic v(vcc_pin) = 2.49", ".ic v(ip) = 2.3", ".ic v(vcc_src) = 2.5",
+             ".ic v(vcc_l) = 2.50003",
+             ".ic v(xpll.a_b0) = 1.2", ".ic v(xpll.ckc) = 0.6", ".ic v(xpll.xckc_load.1) = 0.6",
+             ".ic v(xpll.xmta_d.d) = 0.4"]
+    lines += [f".ic v(xpll.xdco.x1.n{k}) = 1.{k}" for k in range(250)]
+    lines += [".ic v(xpll.xdco.x1.xqp.t) = 5.67"]
+    f = tmp_path / "nodes.tmp"
+    f.write_text("\n".join(lines) + "\n")
+    out = loop.chain_ic(f, nets)
+    assert ".ic v(xpll.xdco.x1.xqp.t) = 5.67" in out
+    assert ".ic v(vcc_pin) = 2.49" in out and ".ic v(ip) = 2.3" in out
+    assert ".ic v(xpll.ckc) = 0.6" in out
+    for gone in ("vcc_src", "vcc_l", "xpll.a_b0", "xckc_load", "xmta_d"):
+        assert not any(gone in ln for ln in out)
+    # too few nodes, or none thermal: the start-up run wrote too little
+    f.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(spice.SimError, match="thermal"):
+        loop.chain_ic(f, nets)
+    f.write_text("")
+    with pytest.raises(spice.SimError):
+        loop.chain_ic(f, nets)
+
+
+def test_chain_nodeset_maps_the_dco_bench_names_into_the_top(tmp_path):
+    _, nets = loop.chain_instances(TOP)
+    lines = [".nodeset v(vccd) = 2.5", ".nodeset v(c0s) = 0", ".nodeset v(c0) = 1e-8",
+             ".nodeset v(ckc) = 1.2", ".nodeset v(itail) = 0.7", ".nodeset v(ip) = 2.4",
+             ".nodeset v(xc2ci.a) = 0.61", ".nodeset v(xc2cq.a) = 0.62", ".nodeset v(ckcb) = 0"]
+    lines += [f".nodeset v(xdco.x1.n{k}) = 1.{k}" for k in range(100)]
+    f = tmp_path / "dco_nodes.ic"
+    f.write_text("\n".join(lines) + "\n")
+    out = loop.chain_nodeset(f, nets)
+    assert ".nodeset v(xpll.xc2c_i.a) = 0.61" in out and ".nodeset v(xpll.xc2c_q.a) = 0.62" in out
+    assert ".nodeset v(xpll.ckc) = 1.2" in out and ".nodeset v(xpll.itail) = 0.7" in out
+    assert ".nodeset v(ip) = 2.4" in out and ".nodeset v(xpll.xdco.x1.n7) = 1.7" in out
+    # the dco bench's own supplies, bit drivers and load inverter are not the top's
+    assert not any(k in ln for ln in out for k in ("vccd", "c0s", "(c0)", "xpll.c0)", "ckcb"))
+    f.write_text("\n".join(lines[:9]) + "\n")
+    with pytest.raises(spice.SimError, match="node voltages"):
+        loop.chain_nodeset(f, nets)
