@@ -1,7 +1,9 @@
 * ta (behavioural): C_A = 100 fF discharged by I_A = 75 uA x (6 + n/4)/8 during TIN; C_B = 4 C_A
 * by I_B = 37.5 uA from CKR's rise (latched) until precharge; both precharged to vdd while pre
-* is high; cmp = v(C_B) < v(C_A). Gain 8 at n = 8 ones. Ports as blocks/ta.sp.
-.subckt ta tin ckr pre tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13 tr14 tr15 ib cmp vdd vss
+* is high; cmp = v(C_B) < v(C_A). Gain 8 at n = 8 ones. During PED, 2 I_A discharges C_B: its
+* step is half C_A's for the pedestal, whose other half alone is amplified (design review R3).
+* Ports as blocks/ta.sp.
+.subckt ta tin ped ckr pre tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13 tr14 tr15 ib cmp vdd vss
 Rib ib vss 10k
 Bn n vss V = (v(tr0)>0.6?1:0)+(v(tr1)>0.6?1:0)+(v(tr2)>0.6?1:0)+(v(tr3)>0.6?1:0)+(v(tr4)>0.6?1:0)
 + +(v(tr5)>0.6?1:0)+(v(tr6)>0.6?1:0)+(v(tr7)>0.6?1:0)+(v(tr8)>0.6?1:0)+(v(tr9)>0.6?1:0)
@@ -20,7 +22,8 @@ CB vb vss 400f
 RLA va vdd 1g
 RLB vb vdd 1g
 BIA va vss I = 75u*(6 + v(n)/4)/8 * (v(tin) > 0.6 ? 1 : 0) * (v(va) > 0.05 ? 1 : 0) + v(sw)*(v(va) - v(vdd))/500
-BIB vb vss I = 37.5u * v(run) * (v(vb) > 0.05 ? 1 : 0) + v(sw)*(v(vb) - v(vdd))/500
+BIB vb vss I = (37.5u * v(run) + 2*75u*(6 + v(n)/4)/8 * (v(ped) > 0.6 ? 1 : 0)) * (v(vb) > 0.05 ? 1 : 0)
++ + v(sw)*(v(vb) - v(vdd))/500
 * the comparator is enabled by the run latch: before CKR both nodes may sit at vdd
 Bcmp c0 vss V = v(vdd)*(0.5 + 0.5*tanh(200*v(va,vb)))*v(run)*(1 - v(sw))
 Rc c0 cmp 100

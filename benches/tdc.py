@@ -1,5 +1,6 @@
 """tdc bench: the TDC of the architecture ("One reference cycle of the TDC"; design review DR1,
-DR2, DR8) on transistors: bias, counter, residue and ta, trimmed by the logic's rule predicted
+DR2, DR8; R3, R4) on transistors: bias, counter, residue and ta (the residue's ped pulse into
+the ta's pedestal cancellation), trimmed by the logic's rule predicted
 from a measured gain, then a 23-point residue walk across two counter seams at that trim.
 
 Set-up. CKC is a pulse source with 40 ps edges through two kit inverters (the c2c block's kind
@@ -25,13 +26,17 @@ Two transients a run, 33.8 reference cycles simulated in all (the CI budget is 3
     the step n* of the logic's rule (DR2): stepping down from 16, the first step with
     G_est <= 8 + 1/8 (half a step of 1/4). G_est = N / h_interior is the density of the
     interior codes, the same slope, so it is predicted by the crossing gain, not by the span.
+    The same walk gives the top code's margin to the time-out at full trim (R3): the latest
+    crossing of the cycles without ovf, moved along G16 to the top of the residue range.
  2. trim n*, 23 cycles, s = 2 Tc/23: the walk spans 22 s = 1.91 Tc from a residue near half a
     period, so it crosses two seams, as the logic's walk does. Folded onto one period, the
     second pass falls halfway between the first one's residues (23 is odd), so the walk reads
     23 different residues Tc/23 apart, 2.9 a code at G = 8 (a walk of 24 over two periods
     would end on its first residue again). From them: G_est by the DR2 histogram (ovf counted
     as beyond max), whether the rule holds at n* (trim_rule_ok), the codes per period and INL
-    from the code transitions, the time-out margin and f0.
+    from the code transitions, the time-out margin at n* and f0. Its residues fill one period
+    to within Tc/23 of each seam on both sides (R4 asks for 0.05 Tc): the lowest and the highest
+    lie within 1 - (max - min) of the seam, which the bench checks.
 Point counts: a transition is placed between two neighbouring residues, so it is off by at
 most half their spacing, Tc/46 = 0.17 LSB at G = 8; read on the 23 residues, an ideal
 quantizer of G 7.5..8.5 (any offset) shows an INL of up to 0.32 LSB against the 0.75 LSB
@@ -47,12 +52,14 @@ printed and the figures stay those of n* (no further run).
 
 Prints (name = number): fullscale_err_lsb (|codes per period - 8|), inl_lsb, trim_code,
 gain_est (G_est at the chosen trim), gain16_crossing, gain_crossing (crossing-time gain at
-trim 16 and at the chosen trim), trim_rule_ok, timeout_margin_counts (DR1, the latest crossing
-moved to the top of the residue range), f0, fcnt_mhz, tdc_runs, sim_ref_cycles (simulated
+trim 16 and at the chosen trim), trim_rule_ok, timeout_margin_counts (R3: at trim 16, the
+latest crossing moved to the top of the residue range; printed right after the first walk),
+timeout_margin_trim_counts (the same at the chosen trim), seam_gap_tc (the bound on the
+distance from each seam to the nearest walked residue), f0, fcnt_mhz, tdc_runs, sim_ref_cycles (simulated
 time of all transients over 10 ns), run_s. Diagnostics go to stderr. Exits non-zero on any
 failed step: a cycle without a crossing, pre not released 0.8 ns before the next CKR, a cnt_r
-step other than FCW/2 +- 1, a code that falls as the residue grows, a residue walk that does
-not span one period or does not cross two seams, no gain at trim 16 (crossing gain outside
+step other than FCW/2 +- 1, a code that falls as the residue grows, a residue walk that leaves
+a seam more than 0.05 Tc from its nearest residue or does not cross two seams, no gain at trim 16 (crossing gain outside
 4..16), ovf at the chosen trim.
 
 Run time: 3.5 s a simulated ns with the counter of 09:37 UTC: 328 s and 850 s, ~20 minutes a
@@ -84,6 +91,7 @@ G_STEP = 0.25                    # gain per trim unit (architecture: trim range 
 UNITS_FIXED = 24                 # I_A = (24 + n) units (ta block)
 N_TRIM = 16
 T_REF0_NS = 10.0
+SEAM_GAP_TC = 0.05               # walked residues within 0.05 Tc of each seam (design review R4)
 
 
 class BenchError(RuntimeError):
@@ -150,8 +158,8 @@ def deck_text(trim_n, n_cycles, step_tc, f_mhz, header, netlist, raw_name):
         "xldiv ib_div ib_div 0 0 sg13_hv_nmos w=10u l=1u ng=2",
         "xcnt ckc ref cmp " + " ".join("fch" if b else "fcl" for b in bits)
         + " ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 fch vdd 0 counter",
-        "xres ref ckr tin vdd 0 residue",
-        "xta tin ckr pre " + " ".join(trims) + " ib_ta cmp vdd 0 ta",
+        "xres ref ckr tin ped vdd 0 residue",
+        "xta tin ped ckr pre " + " ".join(trims) + " ib_ta cmp vdd 0 ta",
         "* next stages: the logic's clock pin and input wires",
         "xlck lckq ckr vdrv vdrv vdrv 0 sg13g2_dfrbpq_1",
         "xwck ckr 0 cparasitic c=10f",
@@ -378,6 +386,42 @@ def timeout_margin(t_cmp_s, f_mhz):
     return (fcw_of(f_mhz) // 2 - 4) - np.max(t) / tc - 2
 
 
+def seam_gap_tc(r):
+    """Bound on the distance from each counter seam to the nearest walked residue, in Tc: the
+    residues fill [a, a + 1) with a unknown, so a lies in (max(r) - 1, min(r)] and both the
+    lowest residue (just past the seam) and the highest (just before it) are within
+    1 - (max(r) - min(r)) of it."""
+    r = np.asarray(r, dtype=float)
+    if len(r) < 2 or not np.all(np.isfinite(r)):
+        raise BenchError("no residue walk")
+    gap = 1 - np.ptp(r)
+    if gap < 0:
+        raise BenchError(f"residues span {np.ptp(r):.3f} Tc, more than one counter period")
+    return gap
+
+
+def timeout_margin_at_top(r, t_cmp_s, ovf, gain, f_mhz):
+    """Time-out margin (counts) of the top code: the crossings of the cycles without ovf, the
+    latest moved along the gain to the top of the residue range (top_crossing_s); residues
+    that read ovf lie beyond the time-out, so with any ovf the margin is that of the top bound
+    and comes out at or below zero. Needs one crossing without ovf."""
+    r = np.asarray(r, dtype=float)
+    t = np.asarray(t_cmp_s, dtype=float)
+    o = np.asarray(ovf, dtype=float)
+    if not (r.shape == t.shape == o.shape):
+        raise BenchError("residues, crossing times and ovf flags do not match")
+    keep = o == 0
+    if not keep.any():
+        raise BenchError("every cycle read ovf: no crossing to place the top code")
+    if np.any(~np.isfinite(r)) or np.any(np.isnan(t[keep])):
+        raise BenchError("a cycle without ovf had no crossing before the next CKR")
+    if not 0 < gain < 64:
+        raise BenchError(f"gain {gain} cannot place the top crossing")
+    i = int(np.argmax(np.where(keep, t, -np.inf)))
+    top = t[i] + gain * (r.min() + 1 - r[i]) * 1e-6 / f_mhz
+    return timeout_margin(np.append(t[keep], top), f_mhz)
+
+
 def predicted_gain(g16, n):
     """G(n) = G16 (24 + n) / (24 + 16): the gain is proportional to I_A = (24 + n) units."""
     return g16 * (UNITS_FIXED + n) / (UNITS_FIXED + N_TRIM)
@@ -455,6 +499,9 @@ def main():
         raise BenchError(f"crossing gain {g16:.2f} at trim 16: no gain to trim")
     no_ovf = rows[:, 2] == 0
     transitions(rows[no_ovf, 0], rows[no_ovf, 1], STEP_SHORT_TC)   # fails on a falling code
+    # the top code's margin to the time-out at full trim (design review R3)
+    spice.figure("timeout_margin_counts",
+                 timeout_margin_at_top(rows[:, 0], rows[:, 3], rows[:, 2], g16, f_mhz))
     n = predict_trim(g16, limit)
     print(f"trim 16: crossing gain {g16:.3f}, G_est of 8 points "
           f"{gain_estimate(rows[:, 1], rows[:, 2]):.2f}; predicted step {n}: "
@@ -463,8 +510,9 @@ def main():
     # 2. the predicted step, 23 residues over two seams: the figures
     rows = w.walk(n, N_SWEEP, STEP_SWEEP_TC)
     r, f, ovf, t_cmp = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
-    if r.min() < -0.5 or r.max() > 1.5 or np.ptp(r) < 1 - 2 * R_SPACING_TC:
-        raise BenchError(f"residues span {r.min():.3f}..{r.max():.3f} Tc, not one period")
+    if r.min() < -0.5 or r.max() > 1.5 or seam_gap_tc(r) > SEAM_GAP_TC:
+        raise BenchError(f"residues span {r.min():.3f}..{r.max():.3f} Tc: the seam is not "
+                         f"walked within {SEAM_GAP_TC} Tc on both sides")
     if seams_crossed(r) != 2:
         raise BenchError(f"the residue walk crossed {seams_crossed(r)} seams, not 2")
     g_est = gain_estimate(f, ovf)
@@ -480,6 +528,7 @@ def main():
     spice.figure("gain_crossing", g_cross)
     spice.figure("trim_rule_ok", rule)
     spice.figure("f0", f.min())
+    spice.figure("seam_gap_tc", seam_gap_tc(r))
     spice.figure("fcnt_mhz", f_mhz)
     spice.figure("tdc_runs", len(w.done))
     spice.figure("sim_ref_cycles", w.sim_s / (T_REF0_NS * 1e-9))
@@ -488,7 +537,7 @@ def main():
         print(f"ovf read in {int(ovf.sum())} of {len(ovf)} cycles at the chosen trim: no "
               f"time-out margin", file=sys.stderr)
         return 1
-    spice.figure("timeout_margin_counts",
+    spice.figure("timeout_margin_trim_counts",
                  timeout_margin(np.append(t_cmp, top_crossing_s(r, t_cmp, g_cross, f_mhz)), f_mhz))
     spice.figure("fullscale_err_lsb", abs(codes_per_period(r, f) - G_TARGET))
     spice.figure("inl_lsb", inl_peak(r, f))

@@ -20,8 +20,8 @@ Xc2c_i ip in ckc vcc vdd vss c2c
 Xc2c_q qp qn ckq vcc vdd vss c2c
 Xwckq ckq vss cparasitic c=10f
 Xcnt ckc ref cmp vdd vss vss vdd vss vdd ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 rstn vdd vss counter
-Xres ref ckr tin vdd vss residue
-Xta tin ckr pre tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13 tr14 tr15 ib_ta cmp vdd vss ta
+Xres ref ckr tin ped vdd vss residue
+Xta tin ped ckr pre tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13 tr14 tr15 ib_ta cmp vdd vss ta
 * ---- logic: inputs bridged at vdd/2, one input and one output vector (rtl/logic_cosim.sv);
 * REF clocks the REF watchdog; the counter brings no free-running MSB out, so the LOCK
 * watchdog's clock is tied to vss here (that watchdog never fires in this deck)

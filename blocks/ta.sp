@@ -8,11 +8,17 @@
 * Unit current 1.25 uA = ib/40: I_A = 40 uA at n = 8, a 0.27 V drop on C_A for the longest
 * residue (Tc + p = 0.665 ns at 1.6 GHz), so v(C_A) stays >= 0.75 V at slow with trim 16.
 * cmp is high from the crossing until pre rises, low otherwise (gated by the start of I_B).
-* Ports: tin ckr pre tr0..tr15 (thermometer, LSB first) ib (50 uA sourced in by the bias block)
+* Pedestal cancellation (design review R3): tin is r*Tc + p wide; ped, from the same chain in
+* the residue block, is p wide. During ped a copy of I_A four times over (the same trim units,
+* four of each) discharges C_B = 4 C_A: C_B steps down by I_A p / C_A, the pedestal's own step
+* on C_A, so the crossing comes G r Tc plus the comparator's fixed delay after ckr and the
+* pedestal is not amplified. The copy is the A side's sources, switches and drivers scaled by 4
+* (the ratio of the capacitors), so its charge loans scale with them.
+* Ports: tin ped ckr pre tr0..tr15 (thermometer, LSB first) ib (50 uA sourced in by the bias block)
 *        cmp vdd vss
 * Device reasons cite the gm/ID tables of sizing/ (mos_sg13_lv_nmos, mos_sg13_lv_pmos, tt, Vds 0.6 V).
 * Junctions: 0.34 um source/drain strips, shared between fingers.
-.subckt ta tin ckr pre tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13 tr14 tr15 ib cmp vdd vss
+.subckt ta tin ped ckr pre tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13 tr14 tr15 ib cmp vdd vss
 
 * ---- capacitors: one 8 x 8 um cap_cmim unit (97 fF: 1.5 fF/um2 + 40 aF/um edge) for C_A,
 * four equal units for C_B, so the ratio of 4 is a count of equal units.
@@ -71,6 +77,48 @@ XMTS13 st13 tr13 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XMTS14 st14 tr14 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMTS15 st15 tr15 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* ---- replica of I_A for the pedestal: 43 fixed units and 16 trim units of two each, the same
+* unit device and source switch as I_A's, into node xr: 59 units at trim 8 against I_A's 32, half
+* the whole node ratio C_B/C_A (~3.8; the comparator's input gates and the switches' junctions load
+* both nodes alike), so half the pedestal's step is cancelled. The other half leaves v(C_B)
+* ~15..20 mV above v(C_A) when I_B starts for the smallest residue: with the pedestal cancelled in
+* full, the comparator, released from vss as I_B starts, fired ~0.5 ns after ckr for residues up
+* to ~40 ps (typical) and ~165 ps (slow) past the seam ----
+XMR xr ib sr vss sg13_lv_nmos w=25.8u l=2u ng=43 as=4.6p ad=4.6p ps=42u pd=42u
+XMRS sr vdd vss vss sg13_lv_nmos w=21.5u l=0.13u ng=43 as=3.8p ad=3.8p ps=37u pd=37u
+XMR0 xr ib sr0 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR1 xr ib sr1 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR2 xr ib sr2 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR3 xr ib sr3 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR4 xr ib sr4 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR5 xr ib sr5 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR6 xr ib sr6 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR7 xr ib sr7 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR8 xr ib sr8 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR9 xr ib sr9 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR10 xr ib sr10 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR11 xr ib sr11 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR12 xr ib sr12 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR13 xr ib sr13 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR14 xr ib sr14 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMR15 xr ib sr15 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
+XMRS0 sr0 tr0 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS1 sr1 tr1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS2 sr2 tr2 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS3 sr3 tr3 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS4 sr4 tr4 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS5 sr5 tr5 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS6 sr6 tr6 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS7 sr7 tr7 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS8 sr8 tr8 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS9 sr9 tr9 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS10 sr10 tr10 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS11 sr11 tr11 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS12 sr12 tr12 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS13 sr13 tr13 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS14 sr14 tr14 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+XMRS15 sr15 tr15 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+
 * ---- steering: each source always runs; a pair of switches driven by complementary logic levels
 * sends it to its capacitor or to vdd, so xa and xb stay near 0.6 V (the on switch is then the
 * source's cascode) and no charge is shared at the switch. gm/ID ~ 12 at L = 0.13 um (ID/W
@@ -81,6 +129,9 @@ XSA va a xa vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSAD vdd tinb xa vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSB vb bon xb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSBD vdd bonb xb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the replica's pair: twice XSA and XSAD (W 8 um at 74 uA), about the same current density
+XSR vb r xr vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.8u pd=10.8u
+XSRD vdd pedb xr vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.8u pd=10.8u
 
 * ---- precharge: PMOS to vdd while pre is high. B: W 16 um (about 170 ohm at Vsg 1.2 V, from ID/W
 * 34 uA/um at Vsg 0.73 V, L = 0.13 um): tau 70 ps on C_B, so 0.4 V settles to 1 mV in 0.45 ns, a
@@ -100,6 +151,11 @@ XPT1 tinb tin vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 * on switch takes over (a fixed loan of charge from C_A each pulse, the same for every residue),
 * and at the end the on switch lets go first (xa then dips and is refilled from vdd, not from C_A).
 XIT2 a tinb vdd vss sg13g2_inv_2
+* ped input: the same two stages twice over (NMOS 2 um, PMOS 1 um; kit inv_4), into the
+* replica's switches of twice the width, so ped reaches them as tin reaches A's
+XNT2 pedb ped vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPT2 pedb ped vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIT3 r pedb vdd vss sg13g2_inv_4
 XFF q ckr vdd preb vdd vss sg13g2_dfrbpq_1
 * I_B starts at the rise of ckr itself (nor then inverter, the same two gates as tin's path to the
 * on switch), not a clock-to-Q later, and the flop holds it after ckr falls.
@@ -171,6 +227,7 @@ XNC cmp outb bonb vdd vss sg13g2_nor2_2
 XWA va vss cparasitic c=2f
 XWB vb vss cparasitic c=8f
 XWT tin vss cparasitic c=2f
+XWD ped vss cparasitic c=4f
 XWK ckr vss cparasitic c=2f
 XWP pre vss cparasitic c=2f
 XWC cmp vss cparasitic c=3f

@@ -334,6 +334,58 @@ def test_timeout_margin_fails_on_a_missing_crossing(t):
         tdc.timeout_margin(t, 2000)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_timeout_margin_at_top_known_answer_at_1600(order):
+    # cancelled pedestal: t_cmp = G r Tc + d; residues 0.02..0.895 Tc, top bound 1.02 Tc
+    tc = 1e-6 / 1600
+    r = walk(8, 1 / 8, 0.895)
+    t = 9.0 * r * tc + 0.4e-9
+    top = 9.0 * (r.min() + 1) * tc + 0.4e-9
+    want = 12 - top / tc - 2
+    m = tdc.timeout_margin_at_top(r[::order], t[::order], np.zeros(8)[::order], 9.0, 1600)
+    assert m == pytest.approx(want, abs=1e-9)
+    assert m == pytest.approx(10 - 9.0 * 1.02 - 0.64, abs=1e-9)
+
+
+def test_timeout_margin_at_top_leaves_out_ovf_and_reads_the_same_bound():
+    tc = 1e-6 / 1600
+    r = walk(8, 1 / 8, 0.895)
+    t = 10.0 * r * tc + 0.5e-9
+    ovf = (r > 0.8).astype(int)
+    t_ovf = np.where(ovf == 1, np.nan, t)                # no crossing in the ovf cycle
+    m_all = tdc.timeout_margin_at_top(r, t, np.zeros(8), 10.0, 1600)
+    m_ovf = tdc.timeout_margin_at_top(r, t_ovf, ovf, 10.0, 1600)
+    assert m_ovf == pytest.approx(m_all, abs=1e-9)
+    assert m_ovf < 0                                      # G = 10 at trim 16 reaches the time-out
+
+
+@pytest.mark.parametrize("r, t, ovf, g", [
+    ([0.1, 0.5, 0.9], [1e-9, np.nan, 3e-9], [0, 0, 0], 8.0),     # no crossing, no ovf
+    ([0.1, 0.5, 0.9], [1e-9, 2e-9, 3e-9], [1, 1, 1], 8.0),       # every cycle ovf
+    ([0.1, 0.5, 0.9], [1e-9, 2e-9, 3e-9], [0, 0], 8.0),          # lengths differ
+    ([0.1, 0.5, 0.9], [1e-9, 2e-9, 3e-9], [0, 0, 0], np.nan),    # no gain
+])
+def test_timeout_margin_at_top_fails_on_garbled_input(r, t, ovf, g):
+    with pytest.raises(BenchError):
+        tdc.timeout_margin_at_top(r, t, ovf, g, 1600)
+
+
+def test_seam_gap_of_the_walks():
+    # the 23-point walk over two seams leaves the seam within Tc/23 on both sides (R4: 0.05 Tc)
+    r = walk(tdc.N_SWEEP, tdc.STEP_SWEEP_TC, tdc.R_FIRST_TC)
+    assert tdc.seam_gap_tc(r) == pytest.approx(1 / 23, abs=1e-9)
+    assert tdc.seam_gap_tc(r) <= tdc.SEAM_GAP_TC
+    assert tdc.seam_gap_tc(walk(8, 1 / 8, 0.95)) == pytest.approx(1 / 8)
+    # a walk that misses the top of the range by 0.1 Tc reads 0.1 plus its spacing
+    assert tdc.seam_gap_tc(np.linspace(0.0, 0.9, 10)) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("r", [[0.5], [0.1, np.nan, 0.5], [-0.1, 0.5, 1.05]])
+def test_seam_gap_fails_on_garbled_walks(r):
+    with pytest.raises(BenchError):
+        tdc.seam_gap_tc(r)
+
+
 # ---------------------------------------------------------------- trim prediction and rule
 
 @pytest.mark.parametrize("g16, n", [(10.0, 8), (9.6, 9), (12.0, 3), (8.93, 12), (8.0, 16),

@@ -1,0 +1,31 @@
+# 555 tdc: the REF retimer's CKR follows REF for ~75 ps past the seam
+
+## Seen
+Residue and TA bench (benches/ta_pedestal.py, outside signoff, schematic), tt, 1600 MHz, the
+counter's REF retimer as the counter builds it (XC1..XC4R, XRB1..XRB4, the retimer flop, XKB1,
+XKB3 and their loads), REF walking 15 ps a cycle against CKC. CKR after REF for the residues
+just past the seam (r = REF to the CKC edge that CKR follows, port to port):
+
+| r (ps) | -45.8 | -30.8 | -15.7 | -0.8 | 14.2 | 29.2 | 44.2 | 59.2 | 74.3 |
+|---|---|---|---|---|---|---|---|---|---|
+| CKR - REF (ps) | 372.3 | 374.2 | 377.3 | 379.9 | 382.9 | 389.3 | 401.2 | 415.4 | 429.9 |
+
+For the first ~75 ps past the seam CKR moves 0.2 ps a ps of residue; from there on it follows
+the clock (slope 1). In the same run, at the seam, the flop's d (refi) rose 1 ps after its clock
+(clkr) and was still taken: n1 fell 29 ps after d, n2 never discharged, qb fell 98 ps after d.
+
+## Cause
+The retimer is a single-phase clock flop: after its clock rises, n2 takes ~50 ps (typical) to
+discharge through XM5 and XM6, and a d that pulls n1 down before that is still taken; CKR then
+comes from d (d, n1, nn1, third stage, output inverter, XKB1, XKB3), not from the clock. TIN
+ends at CKR, so across that window TIN grows 0.2 ps a ps instead of 1: about 75 ps of residue
+(~1 LSB at 1600 MHz, Tc/8 = 78 ps) read one code, and the crossing measured from the CKC edge
+moves backwards there (the falling code near the seam of note 551).
+
+## Fix
+Not in the residue or the TA: the retimer decides it (the counter's flop, which the counter
+keeps). The residue block copies REF's data path and the flop's first and third stages as they
+stand in that window (clock already high), so its PED pulse equals TIN's width there and the
+cancellation holds across it (note 508). A retimer whose output follows only its clock once it
+has decided (a sense-amplifier flop, or a latch pair) would remove the window; that is for the
+counter. Open.
