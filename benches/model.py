@@ -11,9 +11,9 @@ Block runs, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic), one ng
           oscillator's own tail input device (its line read from the dco subcircuit), the
           output current at every code 0..1023 in one DC sweep of the code;
   ta      the TA alone, trims static, ib_ta from the bias block, TIN, PED, CKR and PRE each from
-          a source through two kit inverters: TA_RESIDUES_S residues at trim 16 and at trim 8; the crossing time of CMP after CKR against the residue r Tc = TIN
-          width - PED width gives the crossing gain (slope) and the comparator's delay
-          (intercept): G16, t_x;
+          a source through two kit inverters: TA_RESIDUES_S residues at trim 16 and at trim 8;
+          the crossing time of CMP after CKR against the residue r Tc = TIN width - PED width
+          gives the crossing gain (slope) and the comparator's delay (intercept): G16, t_x;
   isf     the oscillator at the FCW 40 setting, ISF_KICKS charge kicks of ISF_Q_C into the
           collector node x1.xp of its first stage (a PWL current), ISF_SPACING + 1/ISF_KICKS
           cycles apart so their phases cover the cycle; each kick's phase shift is the step of
@@ -28,7 +28,8 @@ Fits: the DCO law of every measured band is model.dco.dco_law_from_code_table on
 table (quadratic in the tail current where a band has three codes); a band not measured gets
 the nearest measured band's law scaled by the coarse run's frequency at code 512, interpolated
 as a period linear in band (only band search visits those bands: an estimate). TDC: G16 and
-t_x + CKR's delay as the comparator's delay after the CKC edge (model.plant).
+t_x + CKR's delay as the comparator's delay after the CKC edge (model.plant); the logic's f0
+pin is the lowest fine code that this delay gives at the channel (`f0_config`).
 Model: model.controller.Controller (bit-exact RTL) around model.plant.Plant, cold start from
 reset at each channel for COLD_CYCLES reference cycles.
 
@@ -421,11 +422,11 @@ def noise_deck(header, netlist, band, code, raw):
 
 def source_kind(device, stages):
     """Group of a noise device from its ngspice name (prefix letter, path, model), or None:
-    (group, count). The first stage's devices stand for every stage (count = stages: alike,
-    uncorrelated, the same ISF shifted), the other stages' are left out; the dco's own
-    reference, the DAC and the rest are counted once. Kinds: q.* HBT; n.* a MOS (model
-    sg13_*mos) or the kit's resistor; r.* the series and thermal resistors inside the kit's
-    capacitors and HBTs."""
+    (group, count); its share prints as rj_share_ring_<group>_pct. The first stage's devices
+    stand for every stage (count = stages: alike, uncorrelated, the same ISF shifted), the
+    other stages' are left out; the dco's own reference (bias), the DAC (dac_tail) and the rest
+    are counted once. Kinds: q.* HBT; n.* a MOS (model sg13_*mos) or the kit's resistor; r.*
+    the series and thermal resistors inside the kit's capacitors and HBTs."""
     parts = device.lower().split(".")
     if len(parts) < 3:
         return "other", 1
@@ -433,11 +434,11 @@ def source_kind(device, stages):
     kind = ("hbt" if parts[0] == "q" else
             ("mos" if "mos" in model else "res") if parts[0] == "n" else "parasitic")
     if path[0] == "xdco" and len(path) > 2 and path[1] in stages:
-        return (f"ring_{kind}", len(stages)) if path[1] == stages[0] else None
+        return (kind, len(stages)) if path[1] == stages[0] else None
     if path[0] == "xdco":
-        return "ring_reference", 1
+        return "bias", 1
     if path[0] == "xdac":
-        return "dac_devices", 1
+        return "dac_tail", 1
     return "other", 1
 
 

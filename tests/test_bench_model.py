@@ -183,11 +183,11 @@ def test_noise_grouping():
     nz["onoise_spectrum"] = np.sqrt(total)
     nz["inoise_spectrum"] = nz["onoise_spectrum"] / z
     g = mb.noise_by_source(nz, ["x1", "x2", "x3"], 20e9)
-    assert set(g) == {"ring_res", "ring_mos", "dac_devices"}
-    assert g["ring_res"][0][0] == pytest.approx(s_load, rel=1e-6) and g["ring_res"][2] == 3
-    assert g["ring_mos"][0][0] == pytest.approx(s_mos, rel=1e-3)
-    assert g["ring_mos"][1][0] == pytest.approx(k_mos, rel=1e-3)
-    assert g["dac_devices"][2] == 1
+    assert set(g) == {"res", "mos", "dac_tail"}
+    assert g["res"][0][0] == pytest.approx(s_load, rel=1e-6) and g["res"][2] == 3
+    assert g["mos"][0][0] == pytest.approx(s_mos, rel=1e-3)
+    assert g["mos"][1][0] == pytest.approx(k_mos, rel=1e-3)
+    assert g["dac_tail"][2] == 1
     with pytest.raises(spice.SimError):
         mb.noise_by_source({"frequency": f}, ["x1"], 20e9)
     with pytest.raises(spice.SimError):
@@ -196,11 +196,11 @@ def test_noise_grouping():
 
 def test_source_kinds():
     st = ["x1", "x2", "x3"]
-    assert mb.source_kind("q.xdco.x1.xqp.qnpn13g2", st) == ("ring_hbt", 3)
-    assert mb.source_kind("n.xdco.x1.xrlp.nr1", st) == ("ring_res", 3)
-    assert mb.source_kind("r.xdco.x1.xqp.rt", st) == ("ring_parasitic", 3)
+    assert mb.source_kind("q.xdco.x1.xqp.qnpn13g2", st) == ("hbt", 3)
+    assert mb.source_kind("n.xdco.x1.xrlp.nr1", st) == ("res", 3)
+    assert mb.source_kind("r.xdco.x1.xqp.rt", st) == ("parasitic", 3)
     assert mb.source_kind("q.xdco.x3.xqp.qnpn13g2", st) is None
-    assert mb.source_kind("n.xdco.xmr1.nsg13_hv_pmos", st) == ("ring_reference", 1)
+    assert mb.source_kind("n.xdco.xmr1.nsg13_hv_pmos", st) == ("bias", 1)
     assert mb.source_kind("n.xdiv.xm1.nsg13_lv_nmos", st) == ("other", 1)
 
 
