@@ -54,3 +54,7 @@ at slow and fast, and at tt the nominal run of `--corner tt --samples 10 -j 2`):
 | fast, 3.0 GHz | 0 | 30, 30, 30, 30 | 16 / 17 | 3.88 ns | 400 s |
 
 Each run also held every count flop low from 1.5 ns after rstn fell (clear_high_bits 0).
+Ten mismatch samples at tt, 2.0 GHz (the same tt command, `--samples 10`), each from a start
+state drawn from its seed (g0 b1 g1..g5: 0000100, 1000000, 1001110, 0110100, 0011111, 0001011, 0000101, 1100110, 1011010, 1100100):
+count_err_max 0 in every sample; ckr_tcq_ps 344.5..360.1, release_margin_ns 0.863..0.878,
+timeout and release counts 16 and 17 in all; ngspice 270..346 s a sample.
