@@ -50,8 +50,9 @@ Figures (name = number; all from the schematic, no block is drawn yet):
   tr_count_step_min/max, tr_dac_preset/end, tr_code_locked, tr_freq_err_first/end_mhz,
   tr_cycles_corrected    transistor: the count steps and the correction's parts
 and the set-up figures (band, code, K_D, f0, the start-up's codes and frequencies) and the
-seconds of each part (fit_s, offset_s, startup_s: wall clock; startup_sim_s, settle_sim_s,
-transistor_sim_s: ngspice's analysis time).  `--behav all` runs one loop on behavioural blocks
+seconds of each part (wall clock: fit_s; offset_s, the offset run and the start-up runs side
+by side; startup_s, the start-up runs; ngspice's analysis time: startup_sim_s, settle_sim_s,
+transistor_sim_s).  `--behav all` runs one loop on behavioural blocks
 alone (development: the first closure of the loop); --transistor-only leaves out the settling
 run.  Any failed step exits non-zero.
 """
