@@ -62,12 +62,16 @@ step other than FCW/2 +- 1, a code that falls as the residue grows, a residue wa
 a seam more than 0.05 Tc from its nearest residue or does not cross two seams, no gain at trim 16 (crossing gain outside
 4..16), ovf at the chosen trim.
 
-Run time: 3.5 s a simulated ns with the counter of 09:37 UTC: 328 s and 850 s, ~20 minutes a
-corner and fcnt for the 338 ns of both transients (about 28 with the former 1150-device counter).
-Runs so far (schematic): one at tt, 2.0 GHz (counter of 09:37 UTC, ta of 09:06): crossing gain
-8.97 at trim 16, step 12, crossing gain 8.10, G_est 8.94 (trim_rule_ok 0), margin 2.45 counts,
-then the bench failed on a code that falls at the bottom of the residue range (residue -0.137
-Tc reads 5, -0.095 Tc reads 4). 1.6 GHz, slow and fast have not been run with this bench.
+Run time: 1764 s at tt, 1600 MHz (566 s and 1198 s; counter of 0a984d5, residue and ta with the
+pedestal copy, ~8 % more devices than before, on a machine shared with other runs): over the
+17..20 minutes of the former counter; the simulated time (33.8 cycles) is unchanged.
+Runs so far (schematic): tt, 1600 MHz: crossing gain 9.02 at trim 16, time-out margin at trim 16
+-1.70 counts (failure note "at trim 16 the top code cannot clear the time-out by one count"),
+step 12, crossing gain 8.17, G_est 8.76 (trim_rule_ok 0), f0 3, seam gap 0.040 Tc, margin at
+step 12 0.10 count; the bench then stopped on a code that falls at the seam (residue -0.092 Tc
+reads 5, -0.050 Tc reads 3: failure note "a late CKR at the edge of the retimer's window is
+amplified by G + 1"). tt 2000 MHz and slow 1600 MHz: see the failure notes of this date; fast and
+the mismatch samples have not been run with this bench.
 """
 import os
 import sys
