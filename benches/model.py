@@ -51,6 +51,10 @@ Figures (name = number; from the model fitted to schematic block runs):
 and the seconds of each part (dco_s, dac_s, ta_s, isf_s, noise_s, drift_s, model_s) and the
 start-up time startup_ns. Any failed step exits non-zero.
 Runs outside signoff at slow or fast: SKAQPLL_CORNER=slow python3 benches/model.py.
+
+Run time at tt on this machine (loaded, one thread): about 20 minutes; the oscillator's 35
+points about 10 (17 s a point), the DAC's 1024-point sweep 1.5, the TA 1.8, the ISF's two
+transients of 71 cycles at T/200 5, .noise 0.3, the drift's four points 1, the model 0.1.
 """
 import re
 import sys
@@ -106,6 +110,7 @@ ISF_SETTLE = 8                   # cycles from the operating point before the fi
 ISF_Q_C = 0.5e-15                # each kick: a 10 ps triangle of 0.5 fC
 ISF_HALF_WIDTH_S = 5e-12
 ISF_STEPS = 200                  # steps a cycle for jitter (known on this machine)
+ISF_PERIOD_CYCLES = 20           # the period: the kick-free run's last 20 cycles
 Q_MAX_C = 1e-15                  # the ISF is read as dphi q_max / q and used as Gamma / q_max:
                                  # q_max cancels (model.noise), any positive value serves
 NOISE_F_HZ = (1e3, 100e9)
@@ -591,7 +596,9 @@ def main():
         waves[kicks] = spice.read_raw(Path(run) / raw)
     edges = {k: measure.diff_edges(w["time"], w["v(op)"], w["v(on)"], "rise", min_count=20,
                                    name="op - on") for k, w in waves.items()}
-    period = measure.period_s(edges[False])
+    # the kick-free run's settled period: its first edges are the start from the balanced
+    # operating point's small swing (crossings tens of ps apart)
+    period = measure.period_s(edges[False], ISF_PERIOD_CYCLES)
     kt = kick_times_s(1 / f40)
     dphi = kick_phase_shifts(edges[False], edges[True], kt, period)
     w0 = waves[False]
