@@ -11,23 +11,33 @@ Measurements:
   supplies ramped from 0 in T_RAMP_NS, no kick; start-up time = ramp start to the first
   cycle at 90 % of the settled differential amplitude; its last node voltages become the
   .nodeset of every later point (the whole bench's operating point does not converge without);
-  then every band at code 0 and 1023 in one ngspice process (alterparam), supplies on, the
-  ring kicked by .ic on stage 1's outputs; frequency = N_MEAS cycles / the time between
-  rising zero crossings of v(op) - v(on) N_MEAS cycles apart, at the end of the run, once each
-  cycle's amplitude is within 1 % of the one before (settling counted in cycles);
-  then the band and code nearest 4.0 GHz and codes 64 either side (K_D, power).
-  Time step: a rough period of the band / 1.2 / 50; a point lasts 13 such periods (x 1.2).
-  About 12 s a point and 14 minutes a corner at tt on this machine.
+  then every band at code 0 and 1023 in one ngspice process (alterparam), supplies on, each
+  point from its operating point (the ring starts from its wiring's one asymmetry: an .ic
+  kick stopped the operating point at fast, failure note 208); frequency = N_MEAS cycles /
+  the time between rising zero crossings of v(op) - v(on) N_MEAS cycles apart, at the end of
+  the run, once each cycle's amplitude is within 1 % of the one before (settling counted in
+  cycles); the same points write the collector and emitter of every npn13G2 of the dac and
+  dco, and the largest V_CE over the measured cycles is held against vce_max of the kit's
+  model card;
+  then the band and code nearest 4.0 GHz and codes 64 either side (K_D, power), and that
+  setting again with vcc moved 5 % and the temperature 25 K into the specification's ranges
+  (the drift estimate).
+  Time step: a rough period of the band at the corner / 1.2 / 50; a point lasts 13 such
+  periods (x 1.1).
 Figures (name = number on stdout, schematic): fmin_mhz, fmax_mhz, overlap_min_pct,
 band_step_max_pct (bands around 3.2..4.0 GHz at this corner), band_step_all_max_pct,
-dac_span_min_pct, kd_mhz_per_lsb, startup_ns, power_mw (dco and dac), point_s (seconds a
-point). Any failed step exits non-zero. Writes build/dco/tuning.png (tuning_<corner>.png
-away from tt).
+dac_span_min_pct (all bands), dac_span_channel_min_pct (the bands around 3.2..4.0 GHz),
+drift_est_pct, dac_span_need_est_pct and dac_span_margin_est_pct (the DAC span the design
+review's R5 asks of a band: one band step + 2 x (drift + 12.5 MHz + half a band step), an
+estimate: the drift's excursions are assumed), kd_mhz_per_lsb, vce_max_v, vce_margin_v,
+startup_ns, power_mw (dco and dac), point_s (seconds a point). Any failed step exits
+non-zero. Writes build/dco/tuning.png (tuning_<corner>.png away from tt).
 
 The loop bench imports dco_frequency_mhz() and nearest_setting().
 Runs outside signoff at slow or fast: SKAQPLL_CORNER=slow (or fast) python3 benches/dco.py; spice.setup
 writes that corner's header.
 """
+import re
 import sys
 import time
 from pathlib import Path
@@ -43,39 +53,51 @@ CELLS = ["bias", "dac", "dco", "div", "c2c"]
 BANDS = 32
 CODE_MAX = 1023
 F_TARGET_MHZ = 4000.0
-F_MAX_EXPECT_MHZ = 6500.0       # highest frequency a corner may reach: sets the time step
 STEPS_PER_CYCLE = 50            # trap, 50 steps a cycle for frequency (known on this machine)
 N_MEAS = 5                      # cycles the period is averaged over
 SETTLE_TOL = 0.01               # settled once each cycle's amplitude is within 1 % of the one
                                 # before (the HBTs' self-heating then still creeps ~0.3 %)
 SETTLE_CYCLES = 6               # cycles a kicked point takes to settle (4..5 seen at tt)
-GUESS_PERIOD_PS = (435.0, 175.0)    # rough period of band 0 and band 31 at tt, for step/stop
-GUESS_MARGIN = 1.2              # corners move the period by up to ~20 %: step and stop allow it
+GUESS_PERIOD_PS = {             # rough period of band 0 at code 0 and band 31 at code 1023 at
+    "tt": (457.0, 174.0),       # each corner (explore runs of the PTAT-referenced ring), for
+    "slow": (565.0, 218.0),     # step and stop; another corner name takes tt's
+    "fast": (372.0, 138.0)}
+GUESS_MARGIN = 1.2              # the time step allows a period 20 % under the guess (a band's
+                                # DAC span is up to 18 %, and the guess is its code-0 end)
+STOP_MARGIN = 1.1               # the point's length allows a period 10 % over the guess
 T_RAMP_NS = 0.5                 # supply ramp of the start-up run
 T_START_NS = 10.0               # start-up run length
 NODESET = "dco_nodes.ic"        # the start-up run's last node voltages: OP guesses of the points
 KD_SPAN_CODES = 64              # K_D from codes c - 64 and c + 64
 BAND_RANGE_MHZ = (3200.0, 4000.0)   # the channels: band steps are judged where they fall
+HBT_CELLS = ("dco", "dac")      # blocks whose npn13G2 V_CE the bench watches
+HBT_MODEL_LIB = "sg13g2_hbt_mod.lib"    # the kit's HBT model card, which holds vce_max
+LOCK_ERR_MHZ = 12.5             # frequency error the loop must pull in after band search
+VCC_NOM = 2.5                   # vcc's nominal value; the specification allows +-5 %
+DRIFT_VCC_PCT = 5.0             # supply excursion after a lock, % of VCC_NOM (range's width/2)
+DRIFT_TEMP_K = 25.0             # assumed die temperature excursion after a lock (estimate)
+TEMP_RANGE_C = (-40.0, 125.0)   # the specification's temperature range
 
 
-def step_ps(band=None):
+DAC_LINE = "Xdac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib_dac itail vccd vddd 0 dac"
+DCO_LINE = "Xdco op on b0 b1 b2 b3 b4 itail vccd vddd 0 dco"
+
+
+def step_ps(band):
     """Largest time step in ps: a rough period of the band (period linear in band, as the
-    bank's capacitance) shortened by GUESS_MARGIN, over STEPS_PER_CYCLE; without a band,
-    1 / (STEPS_PER_CYCLE * F_MAX_EXPECT)."""
-    if band is None:
-        return 1e6 / (STEPS_PER_CYCLE * F_MAX_EXPECT_MHZ)
+    bank's capacitance) shortened by GUESS_MARGIN, over STEPS_PER_CYCLE."""
     return guess_period_ps(band) / GUESS_MARGIN / STEPS_PER_CYCLE
 
 
 def guess_period_ps(band):
-    """Rough period of a band: linear from band 0 to band 31 (tt, explore runs)."""
-    p0, p31 = GUESS_PERIOD_PS
+    """Rough period of a band at this corner: linear from band 0 to band 31 (explore runs)."""
+    p0, p31 = GUESS_PERIOD_PS.get(spice.corner()["corner"], GUESS_PERIOD_PS["tt"])
     return p0 + (p31 - p0) * band / (BANDS - 1)
 
 
 def stop_ns(band):
-    """Point length: SETTLE_CYCLES + N_MEAS + 2 cycles of a period GUESS_MARGIN longer."""
-    return (SETTLE_CYCLES + N_MEAS + 2) * guess_period_ps(band) * GUESS_MARGIN / 1e3
+    """Point length: SETTLE_CYCLES + N_MEAS + 2 cycles of a period STOP_MARGIN longer."""
+    return (SETTLE_CYCLES + N_MEAS + 2) * guess_period_ps(band) * STOP_MARGIN / 1e3
 
 
 def bench_text(header, netlist, kick):
@@ -104,8 +126,7 @@ def bench_text(header, netlist, kick):
         lines.append(f"Rb{k} b{k}s b{k} 1k")
     lines += [
         "Xbias vddo ib_dac ib_div ib_ta vcco vddo 0 bias",
-        "Xdac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib_dac itail vccd vddd 0 dac",
-        "Xdco op on b0 b1 b2 b3 b4 itail vccd vddd 0 dco",
+        DAC_LINE, DCO_LINE,
         "Xwop op 0 cparasitic c=5f", "Xwon on 0 cparasitic c=5f",
         "Xdiv op on ip in qp qn ib_div vcco 0 div",
         "Xc2ci ip in ckc vcco vddo 0 c2c",
@@ -115,10 +136,106 @@ def bench_text(header, netlist, kick):
         "* the ta's bias diode",
         "XMta ib_ta ib_ta 0 0 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"]
     if kick:
-        hi = vcc - 0.85
         lines.append(f".include {NODESET}")
-        lines.append(f".ic v(xdco.a1p)={hi:.3f} v(xdco.a1n)={hi - 0.4:.3f}")
     return "\n".join(lines) + "\n"
+
+
+def subckts(text):
+    """{name: (ports, instance lines)} of the .subckt blocks of a netlist text; continuation
+    lines (+) are joined and comments dropped."""
+    lines = []
+    for ln in text.splitlines():
+        ln = ln.split("$")[0].rstrip()
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        elif ln.strip() and not ln.lstrip().startswith("*"):
+            lines.append(ln.strip())
+    out, cur = {}, None
+    for ln in lines:
+        tok = ln.split()
+        low = tok[0].lower()
+        if low == ".subckt":
+            cur = tok[1].lower()
+            out[cur] = ([t.lower() for t in tok[2:] if "=" not in t], [])
+        elif low == ".ends":
+            cur = None
+        elif cur is not None and low.startswith("x"):
+            out[cur][1].append(ln)
+    return out
+
+
+def instance_nodes(line):
+    """(instance name, nodes, subcircuit) of an X line: the subcircuit is the last token
+    before the first parameter (name=value)."""
+    tok = [t.lower() for t in line.split()]
+    k = next((i for i, t in enumerate(tok) if "=" in t), len(tok))
+    if k < 3:
+        raise spice.SimError(f"instance line {line!r} has no nodes")
+    return tok[0], tok[1:k - 1], tok[k - 1]
+
+
+def hbt_terminals(text, top_lines=(DAC_LINE, DCO_LINE)):
+    """[(path, collector net, emitter net)] of every npn13G2 under the bench's instances
+    top_lines, with nets named as ngspice names them (xdco.x1.cp; '0' for ground)."""
+    subs = subckts(text)
+    found = []
+
+    def walk(line, prefix, netmap):
+        name, nodes, sub = instance_nodes(line)
+        nodes = [netmap.get(n, prefix + n) for n in nodes]
+        if sub == "npn13g2":
+            found.append((prefix + name, nodes[0], nodes[2]))
+            return
+        if sub not in subs:
+            return                                  # a kit device: no HBT inside
+        ports, body = subs[sub]
+        if len(ports) != len(nodes):
+            raise spice.SimError(f"{name}: {len(nodes)} nodes on {sub} of {len(ports)} ports")
+        inner = dict(zip(ports, nodes))
+        for ln in body:
+            walk(ln, prefix + name + ".", inner)
+
+    for ln in top_lines:
+        walk(ln, "", {"0": "0"})
+    if not found:
+        raise spice.SimError("no npn13G2 found in the dac and dco netlists")
+    return found
+
+
+def hbt_vectors(pairs):
+    """The node vectors a run must write for the V_CE of pairs (ground has none)."""
+    return sorted({f"v({n})" for _, c, e in pairs for n in (c, e) if n != "0"})
+
+
+def vce_max_v(d, pairs, t0, t1):
+    """Largest v(c) - v(e) of any device in pairs over [t0, t1]: (V_CE in V, device path)."""
+    t = d["time"]
+    w = (t >= t0) & (t <= t1)
+    if w.sum() < 2:
+        raise spice.SimError("V_CE window holds fewer than two samples")
+    best = (-np.inf, None)
+    for path, c, e in pairs:
+        try:
+            vc = d[f"v({c})"][w] if c != "0" else 0.0
+            ve = d[f"v({e})"][w] if e != "0" else 0.0
+        except KeyError as exc:
+            raise spice.SimError(f"no vector {exc} for the V_CE of {path}") from None
+        v = np.max(vc - ve)
+        if not np.isfinite(v):
+            raise spice.SimError(f"V_CE of {path} is not a number")
+        best = max(best, (float(v), path), key=lambda b: b[0])
+    return best
+
+
+def kit_vce_rating_v(lib=None):
+    """vce_max of npn13G2 on the kit's HBT model card (the first model after its .subckt)."""
+    lib = Path(lib) if lib else spice.KIT / "libs.tech" / "ngspice" / "models" / HBT_MODEL_LIB
+    text = lib.read_text(errors="replace")
+    m = re.search(r"^\.subckt\s+npn13G2\s.*?^\+\s*vce_max\s*=\s*([0-9.eE+-]+)", text,
+                  re.M | re.S | re.I)
+    if not m:
+        raise spice.SimError(f"{lib}: no vce_max for npn13G2")
+    return float(m.group(1))
 
 
 def raw_name(band, code, tag="pt"):
@@ -126,15 +243,18 @@ def raw_name(band, code, tag="pt"):
     return f"dco_{tag}_b{band:02d}_c{code:04d}.raw"
 
 
-def write_deck(run, header, netlist, points, tag="pt", name="dco_points"):
-    """Write a deck that loops over (band, code) points in one ngspice process, each kicked
-    by .ic from the start-up run's node voltages (.nodeset)."""
+def write_deck(run, header, netlist, points, tag="pt", name="dco_points", extra=(), after=()):
+    """Write a deck that loops over (band, code) points in one ngspice process, each from an
+    operating point guessed by the start-up run's node voltages (.nodeset); the ring starts
+    from the one known asymmetry of its wiring. extra: more vectors to write; after: control
+    lines run after each reset (a supply or temperature change)."""
     ctl = [".control", "set num_threads=1", "option method=trap"]
+    vecs = " ".join(["v(op) v(on) i(vccd) i(vddd)", *extra])
     for band, code in points:
         h = step_ps(band)
-        ctl += [f"alterparam band={band}", f"alterparam code={code}", "reset",
+        ctl += [f"alterparam band={band}", f"alterparam code={code}", "reset", *after,
                 f"tran {h:.3f}p {stop_ns(band):.3f}n 0 {h:.3f}p",
-                f"write {raw_name(band, code, tag)} v(op) v(on) i(vccd) i(vddd)"]
+                f"write {raw_name(band, code, tag)} {vecs}"]
     ctl += ["quit", ".endc", ".end"]
     deck = Path(run) / f"{name}.sp"
     deck.write_text(bench_text(header, netlist, kick=True) + "\n".join(ctl) + "\n")
@@ -194,17 +314,21 @@ def power_from_wave_mw(d, t0, t1):
     return p_mw
 
 
-def sweep(run, header, netlist, points, tag="pt"):
+def sweep(run, header, netlist, points, tag="pt", vce=None, after=()):
     """Frequency (MHz) and power (mW) of each (band, code) point, one ngspice process.
 
-    Returns {(band, code): (f_mhz, p_mw)}."""
+    Returns {(band, code): (f_mhz, p_mw)}. With a dict vce, also fills it with
+    {(band, code): (largest V_CE of the dac's and dco's npn13G2 over the measured cycles,
+    device)}; after: control lines run after each reset."""
     points = list(dict.fromkeys((int(b), int(c)) for b, c in points))
     for b, c in points:
         if not (0 <= b < BANDS and 0 <= c <= CODE_MAX):
             raise spice.SimError(f"point band {b} code {c} outside the ports' range")
     if not (Path(run) / NODESET).exists():
         startup_ns(run, header, netlist)
-    deck = write_deck(run, header, netlist, points, tag=tag, name=f"dco_{tag}")
+    pairs = hbt_terminals(Path(netlist).read_text()) if vce is not None else []
+    deck = write_deck(run, header, netlist, points, tag=tag, name=f"dco_{tag}",
+                      extra=hbt_vectors(pairs), after=after)
     spice.run(deck, run)
     out = {}
     for b, c in points:
@@ -213,7 +337,37 @@ def sweep(run, header, netlist, points, tag="pt"):
         f = frequency_from_wave_mhz(d["time"], v)
         tc = rising_crossings_s(d["time"], v)
         out[(b, c)] = (f, power_from_wave_mw(d, tc[-1 - N_MEAS], tc[-1]))
+        if vce is not None:
+            vce[(b, c)] = vce_max_v(d, pairs, tc[-1 - N_MEAS], tc[-1])
     return out
+
+
+def inward(x, dx, lo, hi):
+    """x + dx if that stays within [lo, hi], else x - dx: an excursion into the range."""
+    return x + dx if lo - 1e-9 <= x + dx <= hi + 1e-9 else x - dx
+
+
+def drift_pct(run, header, netlist, band, code, f_mhz):
+    """Estimated drift after a lock at (band, code), in % of f_mhz:
+    |f(vcc + dV) - f| + |f(T + dT) - f|, the two measured one at a time at this corner (both
+    vcc sources moved; the temperature of the whole bench), each excursion taken into the
+    specification's range (dV = DRIFT_VCC_PCT of VCC_NOM, dT = DRIFT_TEMP_K; up at tt, toward
+    nominal at slow and fast). DRIFT_TEMP_K is an assumption of the estimate."""
+    c = spice.corner()
+    vcc = inward(float(c["vcc"]), VCC_NOM * DRIFT_VCC_PCT / 100, VCC_NOM * 0.95, VCC_NOM * 1.05)
+    hot = inward(float(c["temp"]), DRIFT_TEMP_K, *TEMP_RANGE_C)
+    f_v = sweep(run, header, netlist, [(band, code)], tag="vcc",
+                after=(f"alter vccd dc={vcc:.4f}", f"alter vcco dc={vcc:.4f}"))[(band, code)][0]
+    f_t = sweep(run, header, netlist, [(band, code)], tag="temp",
+                after=(f"option temp={hot:.2f}",))[(band, code)][0]
+    return (abs(f_v - f_mhz) + abs(f_t - f_mhz)) / f_mhz * 100
+
+
+def span_need_pct(step_pct, drift):
+    """DAC span a band needs (the design review, R5): one band step, plus twice the sum of
+    the drift after a lock, the loop's LOCK_ERR_MHZ at F_TARGET_MHZ and the band search's
+    error (half a band step: the search keeps the nearer of two bands), all in %."""
+    return step_pct + 2 * (drift + LOCK_ERR_MHZ / F_TARGET_MHZ * 100 + step_pct / 2)
 
 
 def dco_frequency_mhz(run, header, netlist, band, code):
@@ -290,9 +444,10 @@ def tuning_figures(table):
              if hi[k + 1] >= BAND_RANGE_MHZ[0] and lo[k] <= BAND_RANGE_MHZ[1]]
     if not touch:
         raise spice.SimError("no band reaches 3.2..4.0 GHz: band step there not measured")
+    chan = sorted({b for k in touch for b in (k, k + 1)})
     return {"fmin_mhz": lo[0], "fmax_mhz": hi[-1], "overlap_min_pct": overlap.min(),
             "band_step_max_pct": step[touch].max(), "band_step_all_max_pct": step.max(),
-            "dac_span_min_pct": span.min()}, lo, hi
+            "dac_span_min_pct": span.min(), "dac_span_channel_min_pct": span[chan].min()}, lo, hi
 
 
 def startup_ns(run, header, netlist, band=0, code=0):
@@ -303,7 +458,7 @@ def startup_ns(run, header, netlist, band=0, code=0):
     deck = Path(run) / "dco_start.sp"
     ctl = [".control", "set num_threads=1", "option method=trap",
            f"alterparam band={band}", f"alterparam code={code}", "reset",
-           f"tran {step_ps():.3f}p {T_START_NS}n 0 {step_ps():.3f}p",
+           f"tran {step_ps(band):.3f}p {T_START_NS}n 0 {step_ps(band):.3f}p",
            f"write {raw_name(band, code, 'start')} v(op) v(on) i(vccd) i(vddd)",
            "wrnodev dco_nodes.tmp", "quit", ".endc", ".end"]
     deck.write_text(bench_text(header, netlist, kick=False) + "\n".join(ctl) + "\n")
@@ -354,7 +509,8 @@ def main():
     t_start = startup_ns(run, header, netlist)
     t0 = time.time()
     points = [(b, c) for b in range(BANDS) for c in (0, CODE_MAX)]
-    table = sweep(run, header, netlist, points)
+    vce = {}
+    table = sweep(run, header, netlist, points, vce=vce)
     per_point_s = (time.time() - t0) / len(points)
     figs, lo, hi = tuning_figures(table)
     for b in range(BANDS):
@@ -363,11 +519,21 @@ def main():
     c_lo, c_hi = max(code - KD_SPAN_CODES, 0), min(code + KD_SPAN_CODES, CODE_MAX)
     near = sweep(run, header, netlist, [(band, c_lo), (band, code), (band, c_hi)], tag="kd")
     kd = (near[(band, c_hi)][0] - near[(band, c_lo)][0]) / (c_hi - c_lo)
-    print(f"4.0 GHz setting: band {band} code {code}: {near[(band, code)][0]:.1f} MHz",
-          file=sys.stderr)
+    f_set = near[(band, code)][0]
+    print(f"4.0 GHz setting: band {band} code {code}: {f_set:.1f} MHz", file=sys.stderr)
+    drift = drift_pct(run, header, netlist, band, code, f_set)
+    need = span_need_pct(figs["band_step_max_pct"], drift)
+    v_max, v_dev = max(vce.values(), key=lambda x: x[0])
+    rating = kit_vce_rating_v()
+    print(f"largest V_CE {v_max:.3f} V at {v_dev}; kit rating {rating} V", file=sys.stderr)
     for name in ("fmin_mhz", "fmax_mhz", "overlap_min_pct", "band_step_max_pct",
-                 "band_step_all_max_pct", "dac_span_min_pct"):
+                 "band_step_all_max_pct", "dac_span_min_pct", "dac_span_channel_min_pct"):
         spice.figure(name, figs[name])
+    spice.figure("drift_est_pct", drift)
+    spice.figure("dac_span_need_est_pct", need)
+    spice.figure("dac_span_margin_est_pct", figs["dac_span_channel_min_pct"] - need)
+    spice.figure("vce_max_v", v_max)
+    spice.figure("vce_margin_v", rating - v_max)
     spice.figure("kd_mhz_per_lsb", kd)
     spice.figure("startup_ns", t_start)
     spice.figure("power_mw", near[(band, code)][1])

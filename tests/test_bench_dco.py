@@ -368,3 +368,119 @@ def test_nearest_setting_with_no_complete_band_fails():
     tab = {(b, 0): (2000.0 + 100 * b, 10.0) for b in range(dco.BANDS)}
     with pytest.raises(ValueError):
         dco.nearest_setting(None, None, None, 4000.0, tab)
+
+
+@pytest.mark.parametrize("k", [10, 20])
+def test_least_dac_span_of_the_channel_bands_in_either_place(k):
+    # channel bands of the ladder: 10..21; band 31's span (2.9 %) is the least of all bands
+    lo, hi = ladder()
+    other = 20 if k == 10 else 10
+    hi[k] = lo[k] * 1.030              # 3.0 %: the least of the channel bands
+    hi[other] = lo[other] * 1.032      # 3.2 %: the next least, on the other side
+    figs, _, _ = dco.tuning_figures(table_of(lo, hi))
+    assert figs["dac_span_channel_min_pct"] == pytest.approx(3.0)
+    assert figs["dac_span_min_pct"] == pytest.approx(100 * 150 / 5100)
+
+
+# ---------------------------------------------------------------- DAC span needed
+
+def test_span_need_known_answer():
+    # step 3 %, drift 0.5 %: 3 + 2 (0.5 + 12.5/4000 x 100 + 1.5) = 3 + 2 x 2.3125 = 7.625 %
+    assert dco.span_need_pct(3.0, 0.5) == pytest.approx(7.625)
+    # the step counts twice as much as the drift: a factor 2 in either shows
+    assert dco.span_need_pct(6.0, 0.5) == pytest.approx(13.625)
+    assert dco.span_need_pct(3.0, 1.0) == pytest.approx(8.625)
+
+
+# ---------------------------------------------------------------- V_CE of the HBTs
+
+NETLIST = """* two levels, a port on ground, a comment and a continuation line
+.subckt leaf a b vss
+XQ1 a b m vss npn13G2 Nx=1
+* XQ9 a b m vss npn13G2 Nx=1
+XR m vss vss rppd w=2u
++ l=3u b=0
+.ends leaf
+.subckt top p q vcc vss
+XQT vcc p q vss npn13G2 Nx=2
+X1 p k vss leaf
+X2 k
++ q vss leaf
+.ends top
+"""
+
+
+def test_hbt_terminals_resolve_ports_and_inner_nets():
+    pairs = dco.hbt_terminals(NETLIST, top_lines=("Xdut n1 n2 vccd 0 top",))
+    assert sorted(pairs) == sorted([("xdut.xqt", "vccd", "n2"),
+                                    ("xdut.x1.xq1", "n1", "xdut.x1.m"),
+                                    ("xdut.x2.xq1", "xdut.k", "xdut.x2.m")])
+    assert dco.hbt_vectors(pairs) == sorted(["v(vccd)", "v(n1)", "v(n2)", "v(xdut.k)",
+                                             "v(xdut.x1.m)", "v(xdut.x2.m)"])
+
+
+def test_hbt_terminals_of_a_netlist_without_hbts_fail():
+    with pytest.raises(SimError, match="no npn13G2"):
+        dco.hbt_terminals(".subckt top p q\nXR p q q rppd w=1u l=1u\n.ends top\n",
+                          top_lines=("Xdut a b top",))
+
+
+def test_hbt_terminals_with_a_wrong_port_count_fail():
+    with pytest.raises(SimError, match="ports"):
+        dco.hbt_terminals(NETLIST, top_lines=("Xdut n1 n2 0 top",))
+
+
+PAIRS = [("xa", "c1", "e1"), ("xb", "c2", "0")]
+
+
+def vce_wave():
+    t = np.linspace(0, 1e-9, 201)
+    return {"time": t, "v(c1)": 1.5 + 0.1 * np.sin(2e10 * t), "v(e1)": np.full(t.size, 0.2),
+            "v(c2)": 1.0 + 0.6 * (t > 0.8e-9)}
+
+
+def test_vce_max_known_answer_and_its_window():
+    d = vce_wave()
+    v, dev = dco.vce_max_v(d, PAIRS, 0.0, 1e-9)
+    assert dev == "xb" and v == pytest.approx(1.6)          # xb steps to 1.6 V at 0.8 ns
+    v, dev = dco.vce_max_v(d, PAIRS, 0.0, 0.7e-9)           # before the step: xa at 1.4 V
+    assert dev == "xa" and v == pytest.approx(1.4, abs=1e-3)
+
+
+def test_vce_max_in_either_order():
+    d = vce_wave()
+    assert dco.vce_max_v(d, PAIRS[::-1], 0.0, 1e-9) == dco.vce_max_v(d, PAIRS, 0.0, 1e-9)
+
+
+def test_vce_max_fails_on_a_missing_node_or_nan():
+    d = vce_wave()
+    del d["v(e1)"]
+    with pytest.raises(SimError, match="no vector"):
+        dco.vce_max_v(d, PAIRS, 0.0, 1e-9)
+    d = vce_wave()
+    d["v(c2)"][150] = np.nan
+    with pytest.raises(SimError, match="not a number"):
+        dco.vce_max_v(d, PAIRS, 0.0, 1e-9)
+    with pytest.raises(SimError, match="fewer than two"):
+        dco.vce_max_v(vce_wave(), PAIRS, 2e-9, 3e-9)
+
+
+def test_kit_vce_rating_reads_the_npn13g2_card(tmp_path):
+    lib = tmp_path / "hbt.lib"
+    lib.write_text(".subckt npn13G2 c b e bn\n.model a npn\n+ vbe_max = 1.6\n+ vce_max = 1.6\n"
+                   ".ends\n.subckt npn13G2l c b e bn\n.model b npn\n+ vce_max = 1.9\n.ends\n")
+    assert dco.kit_vce_rating_v(lib) == pytest.approx(1.6)
+    lib.write_text(".subckt npn13G2 c b e bn\n.model a npn\n+ vbe_max = 1.6\n.ends\n")
+    with pytest.raises(SimError, match="no vce_max"):
+        dco.kit_vce_rating_v(lib)
+    with pytest.raises(OSError):
+        dco.kit_vce_rating_v(tmp_path / "missing.lib")
+
+
+def test_drift_excursions_go_into_the_range():
+    assert dco.inward(27.0, 25.0, -40.0, 125.0) == pytest.approx(52.0)
+    assert dco.inward(125.0, 25.0, -40.0, 125.0) == pytest.approx(100.0)
+    assert dco.inward(-40.0, 25.0, -40.0, 125.0) == pytest.approx(-15.0)
+    assert dco.inward(2.5, 0.125, 2.375, 2.625) == pytest.approx(2.625)   # the range's end
+    assert dco.inward(2.625, 0.125, 2.375, 2.625) == pytest.approx(2.5)
+    assert dco.inward(2.375, 0.125, 2.375, 2.625) == pytest.approx(2.5)

@@ -17,3 +17,11 @@ bit 2's two fingers (shared drain), so bit 2's cap swings more between on and of
 (3.66 x 3.47 um), bit 3 2.6 % (3.66 x 7.13 um), bit 4 1 % (7.32 x 7.25 um); the step pattern
 should then flatten to about 3.1 % at slow (estimate from the weights above, not a run). The
 bench at tt, slow and fast has to be run again on that change.
+
+**Run (PTAT-referenced ring, bank unit 5.94 fF).** Bits 2, 3, 4 at 5 %, 2.6 %, 1 % under binary
+(the fix above, scaled): the dco bench outside signoff at slow and fast showed the bit-4 step
+(15 -> 16) at 4.12 % and the bit-3 steps (7 -> 8, 23 -> 24) at 2.83 % and 4.08 %, against
+2.9..3.4 % beside them; bit 2 now 0.1 point light. Bits 2, 3, 4 set to 3.3 %, 4.5 %, 3.6 % under
+binary (3.98 x 3.85, 3.98 x 7.6, 7.96 x 7.67 um): signoff sim dco, band step of the channel
+bands 3.52 % at tt, 3.05 % at fast, 3.67 % at slow (28 -> 29; from the waveforms of the slow
+run, which signoff stopped at its 30-minute limit after the band points).
