@@ -7,8 +7,9 @@
 * tails and the latch tails both V_T ln 8 / R, the latch's share of a stage, hence the DAC
 * span, holds over the corners (the design review, R5): the latch current against the
 * vcc-driven main tail had fallen 0.7x at fast.
-* Measured: DC at code 0, tt, schematic, into the dco's diode device: 97.9 uA (the per-code DC
-* check of the former version is not repeated for this one). In the dco bench K_D is 0.42 /
+* Measured (DC at every code, tt, schematic, bias block on ib, itail into the dco's diode
+* device): 97.9 uA at code 0, 0.03 nA at 1023, 95.7 nA an LSB; monotonic, steps 0.995..1.013
+* LSB (no mismatch in that run; slow and fast not run). In the dco bench K_D is 0.42 /
 * 0.30 / 0.54 MHz a code at tt / slow / fast (4.0 GHz setting; slow from the run before the
 * last bank trim), under the 1 MHz step.
 * Ports: c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib itail vcc vdd vss (unchanged)
