@@ -1,7 +1,7 @@
 * dac: 10-bit binary tail-current DAC for the dco's latch tails. A PTAT reference, a replica of
 * the dco's main-tail reference (I0 = V_T ln 8 / R, same devices, same rppd), sets a 0.25 uA
 * unit at tt; bit k switches 2^k units into a summing PMOS diode whenever ck = 0, and a 6:16
-* PMOS mirror sources the sum out of itail. So itail = (1023 - code) x 94 nA at tt: 96 uA at
+* PMOS mirror sources the sum out of itail. So itail = (1023 - code) x 96 nA at tt: 98 uA at
 * code 0 (the most latch current, lowest dco frequency) and 0 at code 1023 (highest);
 * monotonic by construction (binary units of one device, one summing node). With the main
 * tails and the latch tails both V_T ln 8 / R, the latch's share of a stage, hence the DAC
@@ -97,7 +97,7 @@ XIN8 n8 c8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XIP9 n9 c9 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIN9 n9 c9 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ---- summing diode and output mirror: hv PMOS 2u/2u units, 16 in the diode, 6 out (6:16: 96 uA
+* ---- summing diode and output mirror: hv PMOS 2u/2u units, 16 in the diode, 6 out (6:16: 98 uA
 * at code 0 at tt, under the latch's 104 uA hold point, see blocks/dco.sp);
 * at the full 256 uA a diode unit carries 16 uA (4 uA/um: strong inversion on the hv PMOS
 * gm/ID table at L = 1.6 um; V_SG 1.7 V in the DC check at tt, still 0.3 V over the switches'

@@ -11,7 +11,7 @@
 *          ckp/ckn
 *   b0..b4 band, binary, vdd-level logic (a 1 removes that bit's caps)
 *   itail  current INTO this block, sourced by the dac from vcc, sunk here by an hv NMOS diode
-*          (pin near 0.9 V); 0..96 uA at tt; each stage's latch tail mirrors it 1:1
+*          (pin near 0.9 V); 0..98 uA at tt; each stage's latch tail mirrors it 1:1
 *   vcc 2.5 V (ring), vdd 1.2 V (band inverters), vss
 * Reference (the design review, R5): the main tails and the followers' sinks mirror one PTAT
 * current made here, I0 = V_T ln 8 / R with R an rppd of the loads' width, and the dac makes
@@ -74,7 +74,7 @@ XQN cn inn e vss npn13G2 Nx=1
 * 7.6 (10 uA/um at L = 0.45 um, gm/ID table); V_DS about 0.7 V against a 0.3 V saturation
 * voltage
 XMT e nt vss vss sg13_hv_nmos w=5u l=0.45u ng=1 m=20 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* latch: Nx=1; its tail mirrors itail 1:1 (0..96 uA at tt, 10 % of the tail) and sets the fine
+* latch: Nx=1; its tail mirrors itail 1:1 (0..98 uA at tt, 10 % of the tail) and sets the fine
 * tuning: the DAC span is 8..18 % a band (explore runs at the three corners; 80 uA gave 6..15 %);
 * it stays under I_L R_L = 2 V_T (104 uA at tt), where the latch alone would hold a state
 XQLP xn xp el vss npn13G2 Nx=1

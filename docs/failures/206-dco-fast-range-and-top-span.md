@@ -24,11 +24,11 @@ bench at the three corners has to be run again on that change.
 **Fix (run).** The design review's R5: the main tails and the followers' current sinks mirror a
 PTAT reference in the dco (I0 = V_T ln 8 / R, R an rppd of the loads' width), and the dac makes
 its latch current from a replica of that cell, so the swing is a fixed multiple of V_T and the
-latch's share holds over the corners; bank unit 5.94 fF, fixed cap 45 fF, DAC 96 uA at tt.
+latch's share holds over the corners; bank unit 5.94 fF, fixed cap 45 fF, DAC 98 uA at tt.
 Explore runs (build/dco/x, six points a corner) on the way: with the reference and 8 single
 devices as follower sinks and the old 60 fF, 2219..4904 MHz at tt; fixed cap 45 fF and one
 8-finger sink, 2413..5715 MHz at tt and 1946..4571 at slow; bank unit 5.94 fF, 2191..5764 at
-tt, 1769..4580 at slow, 2762..7260 at fast; DAC 80 -> 96 uA, fast band 0 span 15.2 -> 18.3 %,
+tt, 1769..4580 at slow, 2762..7260 at fast; DAC 80 -> 98 uA, fast band 0 span 15.2 -> 18.3 %,
 band 31 7.0 -> 8.3 %. Runs of the bench (`signoff sim signoff/skaqpll.toml dco --corner tt`,
 and fast): tt 2159..5766 MHz, least overlap 59.5 %; fast 2722..7275 MHz, 63.4 %; slow (its
 signoff run stopped at the bench's 30-minute limit after all 64 band points; figures from those

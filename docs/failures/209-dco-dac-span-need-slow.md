@@ -15,7 +15,7 @@ is least and the latch's share of a stage's delay smallest; the ring slows 0.05 
 (0.01 %/K at 27 C), and the 0.5 um PMOS that mirrors the reference into the tail diode sees
 vcc - V_GS, so 5 % of vcc moves the frequency 0.8..0.95 %.
 
-**Attempts.** DAC full scale 80 -> 96 uA (6:16 mirror; more passes I_L R_L = 2 V_T, where a
+**Attempts.** DAC full scale 80 -> 98 uA (6:16 mirror; more passes I_L R_L = 2 V_T, where a
 latch alone holds its state): spans up ~20 % at every corner. Bank bits trimmed (failure note
 on the bit-2 step): channel step at slow 4.08 -> 3.67 %. Still open: a cascoded or longer-L
 reference mirror (supply drift), a latch current that rises with band, or a sixth band bit
