@@ -38,8 +38,10 @@ Figures (name = number; all from the schematic, no block is drawn yet):
   pull_in_mhz            settle: |DCO frequency in the first reference cycle once the logic
                          drives its band and preset - locked frequency|
   ref_ckc_distance_lsb   settle: least distance of REF from a CKC edge over the hold, TDC LSB
-  tr_count_err_max       transistor: largest |cnt_r step - FCW/2| over the cycles from the
-                         configuration on, counts (a magnitude; a step wrapped to -32..31)
+  tr_count_err_max       transistor: largest |cnt_r step - FCW/2| over the cycles in lock,
+                         from the one the logic primes on (the last at the preset before its
+                         first correction), counts (a magnitude; a step wrapped to -32..31);
+                         tr_count_err_from_config the same from the configuration on
   tr_correction_ok       transistor: 1 when the DAC code moves toward the locked code and the
                          frequency error falls over the run, else 0 (`correction`)
   ref_spur_dbc           transistor, when it counts right: larger spur at +-100 MHz from the I
@@ -47,8 +49,9 @@ Figures (name = number; all from the schematic, no block is drawn yet):
   power_mw               transistor, when it counts right: both supplies over those cycles
   tr_ref_ckc_distance_lsb  transistor, when it counts right: least distance of REF from a CKC
                          edge over those cycles, TDC LSB
-  tr_count_step_min/max, tr_dac_preset/end, tr_code_locked, tr_freq_err_first/end_mhz,
-  tr_cycles_corrected    transistor: the count steps and the correction's parts
+  tr_count_step_min/max, tr_count_cycles, tr_dac_preset/end, tr_code_locked,
+  tr_freq_err_first/end_mhz, tr_cycles_corrected  transistor: the count steps and the
+                         correction's parts
 and the set-up figures (band, code, K_D, f0, the start-up's codes and frequencies) and the
 seconds of each part (wall clock: fit_s; offset_s, the offset run and the start-up runs side
 by side; startup_s, the start-up runs; ngspice's analysis time: startup_sim_s, settle_sim_s,
@@ -522,6 +525,17 @@ def count_err_max(cnt_r):
     return int(np.abs(err).max()), steps
 
 
+def first_correction(dac, preset):
+    """(a, m): a the first cycle whose code is the preset, m the first after it whose code
+    differs (the loop's first correction; None when the code never moves)."""
+    dac = np.asarray(dac)
+    at = np.flatnonzero(dac == preset)
+    if at.size == 0:
+        raise measure.MeasureError(f"correction: the DAC never reads its preset {preset}")
+    moved = np.flatnonzero((np.arange(dac.size) > at[0]) & (dac != preset))
+    return int(at[0]), (int(moved[0]) if moved.size else None)
+
+
 def correction(dac, f_err_hz, preset, kd_hz, end_cycles=3):
     """Does the loop correct the preset's frequency error with the right sign?
 
@@ -539,16 +553,12 @@ def correction(dac, f_err_hz, preset, kd_hz, end_cycles=3):
                                    f"cycle frequencies")
     if not (np.all(np.isfinite(dac)) and np.all(np.isfinite(f_err)) and kd_hz > 0):
         raise measure.MeasureError("correction: NaN in the codes or frequencies, or K_D <= 0")
-    at = np.flatnonzero(dac == preset)
-    if at.size == 0:
-        raise measure.MeasureError(f"correction: the DAC never reads its preset {preset}")
-    moved = np.flatnonzero((np.arange(dac.size) > at[0]) & (dac != preset))
-    out = {"tr_dac_preset": float(preset), "tr_freq_err_first_mhz": f_err[at[0]] / 1e6}
-    if moved.size == 0 or dac.size - moved[0] < end_cycles:
-        out.update(tr_correction_ok=0.0, tr_cycles_corrected=float(dac.size - moved[0]
-                                                                   if moved.size else 0))
+    at, m = first_correction(dac, preset)
+    out = {"tr_dac_preset": float(preset), "tr_freq_err_first_mhz": f_err[at] / 1e6}
+    if m is None or dac.size - m < end_cycles:
+        out.update(tr_correction_ok=0.0, tr_cycles_corrected=float(dac.size - m
+                                                                   if m is not None else 0))
         return out
-    m = moved[0]
     e0 = f_err[m - 1]
     c_lock = preset - e0 / kd_hz
     c_end = float(np.mean(dac[-end_cycles:]))
@@ -593,12 +603,19 @@ def transistor_figures(w, vdd, preset, kd_hz):
     if after.size < 5:
         raise measure.MeasureError(f"CKR: {after.size} edges after reset release, 5 needed")
     ckr, r, _, _, dac = cycle_words(w, vdd, after[1] - 1e-12)
-    fig = {}
-    fig["tr_count_err_max"], steps = count_err_max(r[1:])
-    fig["tr_count_step_min"], fig["tr_count_step_max"] = float(steps.min()), float(steps.max())
     i_edges = measure.diff_edges(t, w["v(ip)"], w["v(in)"], "rise", min_count=100, name="I")
     f_err = cycle_freq_err_hz(i_edges, ckr)
-    fig.update(correction(dac[:-1], f_err, preset, kd_hz))
+    fig = correction(dac[:-1], f_err, preset, kd_hz)
+    # in lock from the cycle the logic primes on, the last at the preset before its first
+    # correction: the cycles before carry the ring's settling from the logic's reset band and
+    # code (band 16, code 512) to the preset; r[j + 1] is the count frozen at the start of
+    # cycle j, so the steps of cycles i0.. are those of r[i0 + 1:]
+    _, m = first_correction(dac[:-1], preset)
+    i0 = m - 1 if m is not None else 0
+    fig["tr_count_err_max"], steps = count_err_max(r[i0 + 1:])
+    fig["tr_count_step_min"], fig["tr_count_step_max"] = float(steps.min()), float(steps.max())
+    fig["tr_count_cycles"] = float(steps.size)
+    fig["tr_count_err_from_config"] = float(count_err_max(r[1:])[0])
     # the rows ask for power and spur in lock: only a run that counts right gives them
     ref = measure.edges(t, w["v(ref)"], vdd / 2, "rise", min_count=TR_CYCLES, name="REF")
     n = min(8, ref[ref > after[1]].size - 1)
@@ -701,7 +718,8 @@ def main():
         for k in ("tr_count_err_max", "tr_correction_ok", "ref_spur_dbc", "power_mw",
                   "tr_ref_ckc_distance_lsb", "tr_power_not_in_lock_mw", "tr_count_step_min",
                   "tr_count_step_max", "tr_dac_preset", "tr_dac_end", "tr_code_locked",
-                  "tr_freq_err_first_mhz", "tr_freq_err_end_mhz", "tr_cycles_corrected"):
+                  "tr_freq_err_first_mhz", "tr_freq_err_end_mhz", "tr_cycles_corrected",
+                  "tr_count_cycles", "tr_count_err_from_config"):
             if k in trf:
                 spice.figure(k, trf[k])
         for k, v in start_fig.items():

@@ -493,3 +493,11 @@ def test_chain_nodeset_maps_the_dco_bench_names_into_the_top(tmp_path):
     f.write_text("\n".join(lines[:9]) + "\n")
     with pytest.raises(spice.SimError, match="node voltages"):
         loop.chain_nodeset(f, nets)
+
+
+def test_first_correction_known_answer():
+    assert loop.first_correction([512, 600, 600, 610, 600], 600) == (1, 3)
+    assert loop.first_correction([600, 590], 600) == (0, 1)
+    assert loop.first_correction([512, 600, 600], 600) == (1, None)
+    with pytest.raises(MeasureError, match="preset"):
+        loop.first_correction([512, 513], 600)

@@ -39,3 +39,24 @@ the ten-cycle run at tt (counter of the commit "Counter with half the devices", 
 signoff, 153 ns in 1947 s with the machine fully loaded) counted 20 every cycle after the
 configuration and corrected: 9.6 MHz above the channel in the last cycle at the preset, 0.3
 MHz over the last three, code 537 to 508.
+
+**Seen next** (the counter with its rstn clear, outside signoff, `build/loop-tr`): at tt the same
+figures (count 20 every cycle, 9.6 to 0.3 MHz, 2191 s); at slow the first cycle after the
+configuration counted 18 and the ring ran 63 MHz under the channel in it, then 12, 16.5, 9.7,
+26.7, 30.0 MHz above in the next cycles while the logic's first corrections moved the code up
+(priming phase) and then down.
+
+**Cause.** Until the configuration applies, two CKR edges after RSTN's release, the logic
+drives its reset band and code (band 16, code 512); at slow the fitted band is 31 and the
+preset 756, so for some 10 ns the ring runs at about 2.6 GHz with a quarter less tail current,
+and its HBTs cool; the switch to the preset then starts a thermal drift of some 15 MHz over
+the next cycles. The cycles before the logic's first sample are that start, not lock.
+
+**Fix.** The count rows are read over the run in lock: from the cycle the logic primes on (the
+last at the preset before its first correction), ten cycles at slow and eleven at tt;
+`tr_count_err_from_config` prints the count from the configuration on beside it. At slow:
+tr_count_err_max 1 (steps 20..21), from the configuration 2; tr_correction_ok 1 (16.5 to 11.1
+MHz, code 756 to 738 against 715 locked), ref_spur_dbc -42.8, power_mw 20.4,
+tr_ref_ckc_distance_lsb 0.12. Open: the drift after the switch; a logic whose reset drives the
+configured band and code (or a start-up run that ends in the reset's band and code) would
+remove it.
