@@ -609,9 +609,10 @@ def transistor_figures(w, vdd, preset, kd_hz):
     # in lock from the cycle the logic primes on, the last at the preset before its first
     # correction: the cycles before carry the ring's settling from the logic's reset band and
     # code (band 16, code 512) to the preset; r[j + 1] is the count frozen at the start of
-    # cycle j, so the steps of cycles i0.. are those of r[i0 + 1:]
+    # cycle j, so the steps of cycles i0.. are those of r[i0 + 1:]; a loop that never acts, or
+    # acts too late to leave two steps, is read from the configuration on
     _, m = first_correction(dac[:-1], preset)
-    i0 = m - 1 if m is not None else 0
+    i0 = m - 1 if m is not None and m + 3 <= r.size else 0
     fig["tr_count_err_max"], steps = count_err_max(r[i0 + 1:])
     fig["tr_count_step_min"], fig["tr_count_step_max"] = float(steps.min()), float(steps.max())
     fig["tr_count_cycles"] = float(steps.size)
