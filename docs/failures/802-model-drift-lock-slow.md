@@ -1,0 +1,22 @@
+# 802 model: LOCK does not hold the drift between temperature and supply ends at slow
+
+## Seen
+`signoff sim signoff/skaqpll.toml model --corner slow` (schematic): drift_lock_held = 0 against
+its row's 1. At the FCW 40 setting (band 28, code 414) the oscillator moved 136.1 MHz between
+-40 and 125 C and 89.3 MHz between vcc - 5 % and vcc + 5 % (drift_mhz = 225.3); with
+K_D = 0.33 MHz a code (0.32..0.35 over the channels) that is about 680 codes, and the channels
+lock at codes 352..645, so a drift of that size either way runs the code into 0 or 1023 and LOCK
+drops. At tt the same case held (drift_lock_held = 1; the first tt run read drift 156.4 MHz:
+87.8 by temperature, 68.6 by supply, K_D 0.44 MHz a code).
+
+## Cause
+The DAC's span (about 1023 x K_D = 340 MHz at slow) is less than a band step plus twice the
+drift, the design review's R5 requirement with the drift measured here. The figure is an
+estimate that leans high: the whole temperature range and the whole supply range are added,
+and a lock at the corner's own temperature and supply is driven the whole drift either way
+(a lock at one end drifting to the other moves once, not both ways).
+
+## Fix
+Not fixed in the model bench: the oscillator's and DAC's design set the span and the drift
+(blocks dco and dac). The row stands at slow as a miss until they change; the bench prints
+drift_temp_mhz, drift_vcc_mhz and the K_D range to judge a change by.
