@@ -70,8 +70,13 @@ Runs so far (schematic): tt, 1600 MHz: crossing gain 9.02 at trim 16, time-out m
 step 12, crossing gain 8.17, G_est 8.76 (trim_rule_ok 0), f0 3, seam gap 0.040 Tc, margin at
 step 12 0.10 count; the bench then stopped on a code that falls at the seam (residue -0.092 Tc
 reads 5, -0.050 Tc reads 3: failure note "a late CKR at the edge of the retimer's window is
-amplified by G + 1"). tt 2000 MHz and slow 1600 MHz: see the failure notes of this date; fast and
-the mismatch samples have not been run with this bench.
+amplified by G + 1"). tt, 2000 MHz (1711 s): crossing gain 8.94 at trim 16, margin at trim 16
+1.92 counts, step 12, crossing gain 8.18, G_est 8.47 (trim_rule_ok 0), f0 3, seam gap 0.042 Tc,
+margin at step 12 3.45 counts, fullscale_err_lsb 0.45, inl_lsb 0.16. slow, 1600 MHz, trim 16
+walk (434 s): crossing gain 9.17, margin at trim 16 -0.62 count, step 11 predicted; its two top
+residues (0.749 and 0.873 Tc) crossed only 48 ps apart (5.866 and 5.914 ns), where the line
+gives ~0.7 ns: not yet explained (v(C_A) near the comparator's lowest input there is a
+candidate). Fast and the mismatch samples have not been run with this bench.
 """
 import os
 import sys
