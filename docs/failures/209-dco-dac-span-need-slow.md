@@ -5,10 +5,10 @@
 rerun with vcc moved 5 % and the temperature 25 K into their ranges; an estimate, as the 25 K
 is assumed). `signoff sim signoff/skaqpll.toml dco --corner tt`: least span of the channel
 bands 10.94 % against 9.80 % needed (drift 1.07 %), margin +1.14 %; fast 14.39 % against
-8.49 % (drift 0.88 %), +5.90 %. Slow: least channel span 7.96 % and band step 3.67 % (the
-stopped signoff run's band points); the run before the last bank trim measured a drift of
-2.19 % there (+0.95 % for vcc + 5 %, -1.24 % for 125 -> 150 C, outside the range; the bench
-now moves toward 100 C), so about 12.4 % is needed: a margin near -4.4 % (estimate).
+8.49 % (drift 0.88 %), +5.90 %. Slow (the same bench outside signoff, `SKAQPLL_CORNER=slow`,
+run folder under build/dco; signoff's own slow run stopped at the bench's 30-minute limit):
+least channel span 7.96 %, band step 3.67 %, drift 1.95 %, 11.88 % needed: margin -3.92 %
+(estimate).
 
 **Cause.** At slow the channels fall in bands 22..29, near the top, where the node capacitance
 is least and the latch's share of a stage's delay smallest; the ring slows 0.05 %/K at 125 C
