@@ -76,7 +76,11 @@ margin at step 12 3.45 counts, fullscale_err_lsb 0.45, inl_lsb 0.16. slow, 1600 
 walk (434 s): crossing gain 9.17, margin at trim 16 -0.62 count, step 11 predicted; its two top
 residues (0.749 and 0.873 Tc) crossed only 48 ps apart (5.866 and 5.914 ns), where the line
 gives ~0.7 ns: not yet explained (v(C_A) near the comparator's lowest input there is a
-candidate). Fast and the mismatch samples have not been run with this bench.
+candidate). Its walk at step 11 (1458 s in all): crossing gain 8.15, G_est 9.86 (trim_rule_ok 0),
+f0 3, seam gap 0.041 Tc, margin 0.44 count, fullscale_err_lsb 1.06, inl_lsb 0.71: residues
+-0.107..0.113 Tc all read code 3 (t_cmp 1.16..1.34 ns), the comparator's start at slow (failure
+note "with the pedestal cancelled in full the comparator fired on its release"). Fast and the
+mismatch samples have not been run with this bench.
 """
 import os
 import sys
