@@ -1,5 +1,5 @@
 # skaqpll: build, the typical closed loop, and the tests.
-#   make          the typical closed loop on transistors: prints its figures, writes docs/lock.png
+#   make          the typical closed loop on transistors: prints its figures, writes doc/lock.png
 #   make test     everything CI runs (.ci/run): installs, builds, pytest, signoff run
 #   make logic-bench  the logic's RTL in Icarus around the model, against its reference
 PYTHON ?= python3
@@ -25,7 +25,7 @@ sizing:
 
 # The typical closed loop on transistors, as the loop bench runs it, with its plot.
 loop: rtl
-	$(PYTHON) benches/loop.py --plot docs/lock.png
+	$(PYTHON) benches/loop.py --plot doc/lock.png
 
 # The loop closed on behavioural blocks (development; not part of sign-off).
 behav-loop: rtl

@@ -13,4 +13,4 @@ the vector's leftmost bit, so a `[15:0]` vector takes its MSB first.
 **Fix.** `delay=1p` on every d_cosim model and explicit 1 ps bridge delays; the logic's wrapper
 declares its vectors `[0:N-1]` so the first node is index 0 (rtl/logic_cosim.sv), and the top
 cell lists nodes in that order. The behavioural loop (`make behav-loop`) then locked: see
-docs/failures/701-behav-two-cosim.md for why the behavioural counter is now gate level.
+the failure note "a second d_cosim instance in one deck crashes ngspice 45" for why the behavioural counter is now gate level.
