@@ -1,47 +1,241 @@
-Second review of the plan: cases that held
-==========================================
+skaqpll design review: findings, fixes and the runs that show them
+===================================================================
 
-A second reading of the plan and the specification (no simulation) raised three cases. Each
-is checked here against the design as built; a case that held for the plan is kept below with
-what was done about it and the run that shows it.
+This is the project's one review table. It holds the findings of the review of the plan (DR1 to
+DR8), the second review of the plan (cases 1 to 3) and the review of the first loop (R1 to R9):
+for each, the failing case, its severity, the fix (or the reason for none), the test or run that
+covers it, and its state. Every figure is from a schematic (hand-written transistor netlists
+with estimated wire loads) unless it says "model"; nothing is drawn yet. "CI" is ``.ci/run``
+(``signoff run signoff/skaqpll.toml``, pytest and the logic's Icarus benches); "outside
+signoff" is a run of the same bench or deck made by hand, its command named in the failure note
+cited. What is still open stands in the pending list (``signoff/pending``) under the key given.
 
-1. A slow DCO moves the count registers' load past the next CKR
-----------------------------------------------------------------
+Severity: **A** breaks lock or a binding row at a corner; **B** costs margin on a binding row or
+a design-review bound; **C** costs CI time or coverage.
 
-The plan loaded the count registers at CKR + (FCW/2 - 3) counts. In band search at the slow
-corner a low band gives 14 counts a reference period, so that load falls after the next CKR,
-or on the logic's own edge, and one false modulo-64 wrap turns the search the wrong way.
-Held for the plan.
+Review of the plan (DR1 to DR8)
+-------------------------------
 
-Done: the counter loads cnt_r into its output register at CKR's falling edge, half a
-reference period after CKR's rise whatever FCW and the DCO frequency; its timer restarts at
-every CKR rise (blocks/counter.sp). cnt_t and ovf still load at the release count, which the
-search does not read. Shown by the counter bench at 1.1 GHz CKC at the slow corner (a hand
-run; the figures are in the counter's block header). Band search itself is not built yet; its
-bench case is on the pending list.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 4 24 22 20
 
-2. Rejected samples hide a large frequency error from the lock flag
--------------------------------------------------------------------
+   * - finding
+     - failing case
+     - sev.
+     - fix
+     - covered by
+     - state
+   * - DR1
+     - FCW 40, G = 8: the largest residue's crossing retimes onto the time-out edge; the top
+       ~11 % of codes read ovf
+     - A
+     - pedestal instead of the retimer's clock-to-Q (residue block); time-out at FCW/2 - 4 and
+       release at FCW/2 - 3 counts (counter)
+     - tdc bench ``timeout_margin_counts`` (CI, project row tdc_timeout_margin at trim 16,
+       1600 MHz); counter bench ``timeout_count`` 16, ``release_count`` 17 at every corner (CI)
+     - open with R3: at the chosen trim the margin is 0.10 (tt) and 0.44 (slow) counts at
+       1600 MHz, 3.45 at tt 2000 MHz (tdc bench outside signoff); pending ``skaqpll:spec:tdc_*``
+   * - DR2
+     - the trim's whole-code swing cannot see fractional end bins: trim stops at G = 7.0
+     - A
+     - density rule G_est = (max - min - 1) + (h_min + h_max)/h_interior, stop at the first
+       step with G_est <= 8 + half a step (rtl/skaqpll_gain_est.sv)
+     - Icarus bench tests/rtl/tb_seq.sv (CI); logic bench cases ``endbin_1``, ``endbin_5``,
+       ``endbin_9`` (CI, row logic_bench); tdc bench ``trim_rule_ok`` (CI)
+     - built; the logic bench trims to 7 or 8 at the three offsets. A 32-sample step reads
+       G_est above 8.125 at G = 8.0, so trim often stops at G = 7.75 (full scale 0.25 LSB, inside
+       the row; failure note "the trim's stop rule lands up to one step below G = 8")
+   * - DR3
+     - trim open loop after band search aliases at 67..100 MHz of band error
+     - A
+     - ACQUIRE at full gain first, then trim in closed loop with the reference accumulator
+       ramped 0.5 LSB a cycle
+     - logic bench ``bandsearch_err0/40/80``, ``kd_half``, ``kd_double`` (CI)
+     - met in the logic bench (model, stand-in oscillator law): every case trims and locks
+   * - DR4
+     - locked, CMP sits on a CKC edge; a split sample rails the DAC and reruns BAND
+     - A
+     - Gray sample registers frozen by CKR/CKT, two-stage CMP retimer, seeded accumulator,
+       held samples, clamp, anti-windup, BAND only after a rail for 64 cycles
+     - logic bench ``sample_error``, ``dropped_ref`` (lock held), ``logic_even_distance`` row
+       (>= 2 LSB at FCW 40, CI); loop bench ``ref_ckc_distance_lsb`` (settling run, CI) and
+       ``tr_ref_ckc_distance_lsb`` (transistor run, CI)
+     - met in the logic bench (3.48 LSB at FCW 40, model); open in the transistor run (0.66 LSB
+       tt, 0.12 LSB slow, outside signoff): pending ``dr4_transistor_run_distance``
+   * - DR5
+     - the logic reads cnt_r as it is overwritten
+     - A
+     - output registers in the counter, loaded at CKR's fall (cnt_r) and at the release count
+       (cnt_t, ovf)
+     - counter bench ``cnt_r_setup_ns``, ``cnt_r_hold_ns`` (CI); the flow's hold slack with
+       that window as input delays (not built)
+     - open: setup 4.7..4.8 ns, hold 5.1..5.3 ns against the 7 ns the architecture asks
+       (counter bench, every corner, outside signoff); pending ``dr5_cnt_r_hold``, ``flow``
+   * - DR6
+     - REF absent or vcc late at power-up: CKR never runs, LOCK may read 1
+     - A
+     - RSTN asynchronous, released through two flops on CKR; watchdogs on REF (restarts the
+       sequence when the DCO stops) and on the counter MSB (clears LOCK when CKR stops); the
+       counter's asynchronous clear rstn
+     - tests/rtl/tb_reset.sv (CKR stopped, no X on any output, CI), tests/rtl/tb_watchdog.sv
+       (CI), logic bench's reset test (CI); dco bench ``startup_ns`` at DAC 0 (CI); counter
+       bench to 3.0 GHz at fast and ``counter_clear`` (CI)
+     - built; the MSB watchdog is not wired in the top (the counter has no MSB port): pending
+       ``watchdog_msb_port``
+   * - DR7
+     - the tuning range misses both ends at the kit's corners
+     - A
+     - one PTAT reference for the main tails, the followers and the DAC, swing a fixed multiple
+       of V_T (R5)
+     - dco bench ``fmin_mhz``, ``fmax_mhz``, ``overlap_min_pct`` at tt, slow, fast (CI)
+     - met outside signoff: 2159..5766 / 1743..4574 / 2722..7275 MHz, overlap >= 59.5 % (tt /
+       slow / fast); the crossings are not run (pending ``crossings``)
+   * - DR8
+     - CI time several times the 30-minute aim
+     - C
+     - tdc trim predicted from one short sweep, short loop runs, the two-run form
+     - the CI-time page
+     - open with R9
 
-With the band forced to one that runs far off channel, every count step is outside
-FCW/2 +- 2, every sample is held, e stays 0, the integrator never reaches a rail and a lock
-detector that counts small |e| would set LOCK off frequency. Held for the plan.
+The second review of the plan (cases 1 to 3)
+--------------------------------------------
 
-Done so far: the phase detector holds such samples and marks them (valid = 0), and the
-filter does not move on them (rtl/skaqpll_logic.sv). The lock detector is not built yet; its
-rule is: a held sample never counts toward lock; a run of successive held samples clears LOCK,
-sets lol and reruns BAND, or raises an error flag when the band is forced. The case goes into
-the logic bench with it, and stands on the pending list until then.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 4 24 22 20
 
-3. The DAC span leaves little room for the trim ramp and for drift after lock
------------------------------------------------------------------------------
+   * - case
+     - failing case
+     - sev.
+     - fix
+     - covered by
+     - state
+   * - 1
+     - in band search at slow a low band gives 14 counts a reference period, so a load at
+       CKR + (FCW/2 - 3) falls past the next CKR and a false wrap turns the search
+     - A
+     - cnt_r loads at CKR's fall, half a reference period after CKR whatever FCW; the timer
+       restarts at every CKR
+     - logic bench ``bandsearch_slow_fcw32``, ``bandsearch_slow_fcw40`` (slow law, 13..14
+       counts a cycle), ``bandsearch_band0`` (CI)
+     - met in the logic bench (model)
+   * - 2
+     - with the band forced far off channel every sample is held, e stays 0 and a lock detector
+       that counts small errors would set LOCK off frequency
+     - A
+     - a held sample never counts toward lock; a run of held samples clears LOCK, sets lol and
+       reruns BAND, or sets band_err when the band is forced; two slips of the phase error the
+       same way rerun BAND (a band 0.2..0.4 GHz off never railed the integrator: failure note
+       "a band 0.2..0.4 GHz off never reruns band search")
+     - logic bench ``held_run``, ``band_forced_far`` (CI); tests/rtl/tb_seq.sv (CI)
+     - met in the logic bench (model): LOCK never set with the band forced to 0, band_err 1
+   * - 3
+     - a DAC span of 1.25 band steps leaves less than the trim ramp's 12.5 MHz plus drift
+     - B
+     - DAC span >= one band step + 2 x (drift from any lock + 12.5 MHz + band search error)
+     - dco bench ``dac_span_channel_min_pct`` and its estimate of the need (CI); model bench's
+       drift case ``drift_lock_held`` (outside signoff)
+     - open at slow: span short of the need by 3.9 % (estimate), drift_lock_held 0 (model);
+       met at tt; pending ``case_dac_span_drift``
 
-A DAC span of 1.25 band steps meets the overlap row but leaves 0.125 step either side of a
-channel midway between bands: about 14 MHz, less than the trim ramp's 12.5 MHz plus drift over
-temperature and supply. Held for the plan.
+Review of the first loop (R1 to R9)
+-----------------------------------
 
-The requirement taken into the design: the DAC span is at least one band step plus twice the
-sum of the drift from any lock over temperature and supply, 12.5 MHz and the band search's
-error. The dco bench prints the span and the largest band step at each corner; the drift from
-one temperature and supply extreme to the other needs the model (a case that locks at one end
-and drifts to the other), which is not built yet: the case is on the pending list.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 4 24 22 20
+
+   * - finding
+     - failing case
+     - sev.
+     - fix
+     - covered by
+     - state
+   * - R1
+     - from g0 = 0, b1 = 1, the rest 0 the count runs backwards (steps of 44 at tt); 64 of 128
+       start states do
+     - A
+     - a count with no illegal state: g1 follows from the upper bits' own parity, every state
+       on the count cycle within three clocks; asynchronous clear rstn
+     - tests/test_counter_states.py (all 128 states through the equations and the netlist's
+       gates, CI); counter bench from the bad state, rows counter_count and counter_clear at
+       tt 2.0, slow 2.2, fast 3.0 GHz (CI); the same from ten seeded start states under
+       mismatch (outside signoff); the tdc bench's mismatch samples (CI)
+     - met: count_err_max 0 at every corner and in all ten samples (outside signoff; CI run
+       pending its report)
+   * - R2
+     - the ripple level settles ~520 ps after a clock at slow against a 455 ps period
+     - A
+     - all seven count flops on one count clock, no ripple
+     - counter bench at slow 2.2 GHz and fast 3.0 GHz (CI)
+     - met: the count moves >= 0.23 of a period from the cnt_r freeze at each corner's fastest
+       clock
+   * - R3
+     - the pedestal is amplified with the residue; the top codes reach the time-out at FCW 32
+     - A
+     - a PED pulse of the pedestal's width discharges C_B by a copy of I_A; half the
+       pedestal's step is cancelled (all of it made the comparator fire on its release: failure
+       note "with the pedestal cancelled in full the comparator fired on its release")
+     - tdc bench, project row tdc_timeout_margin at trim 16, 1600 MHz (CI); residue and TA
+       bench benches/ta_pedestal.py (outside signoff)
+     - open: -1.70 (tt) and -0.62 (slow) counts at trim 16; with G16 ~ 9 the margin cannot
+       reach 1 at full trim, while the architecture budgets it at G = 8; pending
+       ``skaqpll:spec:tdc_*``
+   * - R4
+     - TIN is a runt for the smallest residues; REF's own data path is not replicated
+     - A
+     - REF's data path into the retimer copied into the residue former; TIN and PED from nor
+       gates
+     - benches/ta_pedestal.py at tt, slow, fast (outside signoff); tdc walk within 0.05 Tc of
+       each seam (CI)
+     - open: TIN edges 57 ps at slow (limit 20), pedestal 129 ps at slow and 70 ps at fast
+       (80..100), C_A charge linear to 13.7 % at slow (2 %); every walk reached within 0.04 Tc
+       of each seam; pending ``r4_residue_ta``
+   * - R5
+     - the oscillator's corner spread ~1.9x; band 0 above 3.2 GHz at fast; the DAC span
+       collapses at fast
+     - A
+     - one PTAT reference (V_T ln 8 / R) for the main tails, the followers' current sinks and
+       the DAC; bank bits trimmed under binary
+     - dco bench at tt, slow, fast, every band at DAC 0 and 1023, ``vce_margin_v`` (project row
+       dco_vce), DAC span against its need (CI)
+     - met for range and overlap (spread 1.56:1); the DAC span need misses at slow by 3.9 %
+       (estimate): pending ``case_dac_span_drift``
+   * - R6
+     - the lock rows passed on a settling run with behavioural counter and residue while the
+       ten transistor cycles counted 42..52 and started cold
+     - A
+     - the transistor run starts in lock: start-up runs of the analog chain, then the whole
+       deck's operating point with the chain's nodes (thermal nodes included) held at their
+       values and RSTN low (``option rshunt=1e9``); locked rows lock_transistors_count and
+       lock_transistors_correction
+     - loop bench ``tr_count_err_max``, ``tr_correction_ok`` at every corner (CI)
+     - met at tt (0 counts; 9.6 -> 0.3 MHz) and slow (1 count; 16.5 -> 11.1 MHz) outside
+       signoff, counted from the cycle the logic primes on (``tr_count_err_from_config``,
+       printed beside it, counts from the configuration: 0 and 2); fast from CI
+   * - R7
+     - at odd FCW the four locked phases cannot all sit >= 2 LSB from an edge
+     - B
+     - seed the odd channels so the two locked phases sit at 2 and 6 LSB; bound 1.5 LSB at odd
+       FCW
+     - logic bench, project row logic_odd_distance (FCW 33, CI); the loop at FCW 33 outside CI
+     - FCW 33 met (1.51 LSB, model); FCW 35, 37, 39 miss (1.37..1.39, 0.97 with a 0.9-code end
+       bin): listed misses, pending ``logic_known_misses``; the loop run at FCW 33 is not made:
+       pending ``r7_loop_fcw33``
+   * - R8
+     - a dropped REF pulse leaves the accumulator 160 LSB off and throws lock away
+     - A
+     - a count step near FCW re-seeds ref from theta
+     - logic bench ``dropped_ref``, ``dropped_ref_fcw33`` (CI); tests/rtl/tb_seq.sv (CI)
+     - met in the logic bench (model): lock held, largest error 0.5 LSB (FCW 40), 3.5 LSB
+       (FCW 33)
+   * - R9
+     - CI near 70 minutes with four benches; the rest of the specification will not fit
+     - C
+     - a written budget a bench; faults aimed at short benches; the model bench measuring only
+       what it fits
+     - the CI-time page
+     - open: with the counter bench and the tdc runs that now reach their end, CI is over the
+       75-minute aim; the model bench and the counter's mismatch row run outside signoff for
+       now; pending ``ci_time``, ``model_bench_ci``

@@ -12,7 +12,9 @@ voltages). From a ramp the c2c's AC-coupled self-bias and the divider take about
 settle, and the HBTs start cold: with the kit's self-heating on, the ring runs fast until the
 junctions warm up, far longer than the ten cycles.
 
-**Fix.** Open. The bench now prints power and spur only when the run counts FCW/2 every cycle;
+**Fix.** Done later: the transistor run now starts in lock from start-up runs of the analog
+chain (failure note "the transistor run's start from a start-up run: what did not work on the
+way"). At the time of this note the bench printed power and spur only when the run counts FCW/2 every cycle;
 both rows stand on the pending list with the figure measured. Next: start the transistor run
 from the node voltages of a start-up run of the analog chain (as the dco bench does), mapped
 into the top's hierarchy, with the ring kicked by .ic, so that it starts at the operating point
