@@ -32,8 +32,8 @@ Review of the plan (DR1 to DR8)
      - A
      - pedestal instead of the retimer's clock-to-Q (residue block); time-out at FCW/2 - 4 and
        release at FCW/2 - 3 counts (counter)
-     - tdc bench ``timeout_margin_counts`` (CI, project row tdc_timeout_margin at trim 16,
-       1600 MHz); counter bench ``timeout_count`` 16, ``release_count`` 17 at every corner (CI)
+     - tdc bench ``timeout_margin_counts`` (project row tdc_timeout_margin at trim 16,
+       1600 MHz; the tdc bench runs outside signoff for now, see R9); counter bench ``timeout_count`` 16, ``release_count`` 17 at every corner (CI)
      - open with R3: at the chosen trim the margin is 0.10 (tt) and 0.44 (slow) counts at
        1600 MHz, 3.45 at tt 2000 MHz (tdc bench outside signoff); pending ``skaqpll:spec:tdc_*``
    * - DR2
@@ -42,7 +42,7 @@ Review of the plan (DR1 to DR8)
      - density rule G_est = (max - min - 1) + (h_min + h_max)/h_interior, stop at the first
        step with G_est <= 8 + half a step (rtl/skaqpll_gain_est.sv)
      - Icarus bench tests/rtl/tb_seq.sv (CI); logic bench cases ``endbin_1``, ``endbin_5``,
-       ``endbin_9`` (CI, row logic_bench); tdc bench ``trim_rule_ok`` (CI)
+       ``endbin_9`` (CI, row logic_bench); tdc bench ``trim_rule_ok`` (outside signoff)
      - built; the logic bench trims to 7 or 8 at the three offsets. A 32-sample step reads
        G_est above 8.125 at G = 8.0, so trim often stops at G = 7.75 (full scale 0.25 LSB, inside
        the row; failure note "the trim's stop rule lands up to one step below G = 8")
@@ -61,8 +61,9 @@ Review of the plan (DR1 to DR8)
      - logic bench ``sample_error``, ``dropped_ref`` (lock held), ``logic_even_distance`` row
        (>= 2 LSB at FCW 40, CI); loop bench ``ref_ckc_distance_lsb`` (settling run, CI) and
        ``tr_ref_ckc_distance_lsb`` (transistor run, CI)
-     - met in the logic bench (3.48 LSB at FCW 40, model); open in the transistor run (0.66 LSB
-       tt, 0.12 LSB slow, outside signoff): pending ``dr4_transistor_run_distance``
+     - met in the logic bench (3.48 LSB at FCW 40, model); open in the loop: settling run 2.16 /
+       1.58 / 2.85 LSB and transistor run 0.13 / 0.66 / 2.80 LSB at tt / slow / fast (CI):
+       pending ``dr4_transistor_run_distance``
    * - DR5
      - the logic reads cnt_r as it is overwritten
      - A
@@ -89,8 +90,8 @@ Review of the plan (DR1 to DR8)
      - one PTAT reference for the main tails, the followers and the DAC, swing a fixed multiple
        of V_T (R5)
      - dco bench ``fmin_mhz``, ``fmax_mhz``, ``overlap_min_pct`` at tt, slow, fast (CI)
-     - met outside signoff: 2159..5766 / 1743..4574 / 2722..7275 MHz, overlap >= 59.5 % (tt /
-       slow / fast); the crossings are not run (pending ``crossings``)
+     - met (CI): 2159..5766 / 1743..4574 / 2722..7275 MHz, overlap >= 59.5 % (tt / slow /
+       fast); the crossings are not run (pending ``crossings``)
    * - DR8
      - CI time several times the 30-minute aim
      - C
@@ -135,9 +136,9 @@ The second review of the plan (cases 1 to 3)
      - B
      - DAC span >= one band step + 2 x (drift from any lock + 12.5 MHz + band search error)
      - dco bench ``dac_span_channel_min_pct`` and its estimate of the need (CI); model bench's
-       drift case ``drift_lock_held`` (outside signoff)
+       drift case, project row drift_lock_held (CI)
      - open at slow: span short of the need by 3.9 % (estimate), drift_lock_held 0 (model);
-       met at tt; pending ``case_dac_span_drift``
+       met at tt; pending ``skaqpll:spec:drift_lock_held``
 
 Review of the first loop (R1 to R9)
 -----------------------------------
@@ -161,9 +162,9 @@ Review of the first loop (R1 to R9)
      - tests/test_counter_states.py (all 128 states through the equations and the netlist's
        gates, CI); counter bench from the bad state, rows counter_count and counter_clear at
        tt 2.0, slow 2.2, fast 3.0 GHz (CI); the same from ten seeded start states under
-       mismatch (outside signoff); the tdc bench's mismatch samples (CI)
-     - met: count_err_max 0 at every corner and in all ten samples (outside signoff; CI run
-       pending its report)
+       mismatch (outside signoff; left out of CI for its cost: pending
+       ``counter_count_mismatch_ci``)
+     - met: count_err_max 0 at every corner (CI) and in all ten samples (outside signoff)
    * - R2
      - the ripple level settles ~520 ps after a clock at slow against a 455 ps period
      - A
@@ -177,9 +178,10 @@ Review of the first loop (R1 to R9)
      - a PED pulse of the pedestal's width discharges C_B by a copy of I_A; half the
        pedestal's step is cancelled (all of it made the comparator fire on its release: failure
        note "with the pedestal cancelled in full the comparator fired on its release")
-     - tdc bench, project row tdc_timeout_margin at trim 16, 1600 MHz (CI); residue and TA
+     - tdc bench, project row tdc_timeout_margin at trim 16, 1600 MHz (outside signoff, and
+       the trim-16 transients of a partial CI run); residue and TA
        bench benches/ta_pedestal.py (outside signoff)
-     - open: -1.70 (tt) and -0.62 (slow) counts at trim 16; with G16 ~ 9 the margin cannot
+     - open: -1.71 (tt), -0.62 (slow), -1.34 (fast) counts at trim 16; with G16 ~ 9 the margin cannot
        reach 1 at full trim, while the architecture budgets it at G = 8; pending
        ``skaqpll:spec:tdc_*``
    * - R4
@@ -188,7 +190,7 @@ Review of the first loop (R1 to R9)
      - REF's data path into the retimer copied into the residue former; TIN and PED from nor
        gates
      - benches/ta_pedestal.py at tt, slow, fast (outside signoff); tdc walk within 0.05 Tc of
-       each seam (CI)
+       each seam (outside signoff)
      - open: TIN edges 57 ps at slow (limit 20), pedestal 129 ps at slow and 70 ps at fast
        (80..100), C_A charge linear to 13.7 % at slow (2 %); every walk reached within 0.04 Tc
        of each seam; pending ``r4_residue_ta``
@@ -201,7 +203,7 @@ Review of the first loop (R1 to R9)
      - dco bench at tt, slow, fast, every band at DAC 0 and 1023, ``vce_margin_v`` (project row
        dco_vce), DAC span against its need (CI)
      - met for range and overlap (spread 1.56:1); the DAC span need misses at slow by 3.9 %
-       (estimate): pending ``case_dac_span_drift``
+       (estimate): pending ``skaqpll:spec:drift_lock_held``
    * - R6
      - the lock rows passed on a settling run with behavioural counter and residue while the
        ten transistor cycles counted 42..52 and started cold
@@ -211,9 +213,12 @@ Review of the first loop (R1 to R9)
        values and RSTN low (``option rshunt=1e9``); locked rows lock_transistors_count and
        lock_transistors_correction
      - loop bench ``tr_count_err_max``, ``tr_correction_ok`` at every corner (CI)
-     - met at tt (0 counts; 9.6 -> 0.3 MHz) and slow (1 count; 16.5 -> 11.1 MHz) outside
-       signoff, counted from the cycle the logic primes on (``tr_count_err_from_config``,
-       printed beside it, counts from the configuration: 0 and 2); fast from CI
+     - count met at every corner (CI: 0 / 1 / 0 counts at tt / slow / fast, read from the cycle
+       the logic primes on; ``tr_count_err_from_config`` 0 / 1 / 0); correction met at tt and
+       slow (13.2 -> 2.0 MHz, 18.5 -> 9.3 MHz), open at fast: the error fell 11.9 -> 2.9 MHz
+       but the code ended past the bench's estimate of the locked code (failure note "the
+       transistor run at fast reads no correction although its frequency error falls"); pending
+       ``skaqpll:spec:lock_transistors_correction``
    * - R7
      - at odd FCW the four locked phases cannot all sit >= 2 LSB from an edge
      - B
@@ -236,6 +241,7 @@ Review of the first loop (R1 to R9)
      - a written budget a bench; faults aimed at short benches; the model bench measuring only
        what it fits
      - the CI-time page
-     - open: with the counter bench and the tdc runs that now reach their end, CI is over the
-       75-minute aim; the model bench and the counter's mismatch row run outside signoff for
-       now; pending ``ci_time``, ``model_bench_ci``
+     - open: with the new counter a tdc run takes an estimated 30..40 minutes under CI's load and its rows
+       need 16 runs, which would take CI past its 120-minute limit; the tdc bench and the
+       counter's mismatch row run outside signoff for now; pending ``ci_time``,
+       ``skaqpll:spec:tdc_*``

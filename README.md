@@ -8,64 +8,94 @@ FCW = 32..40 times it. The requirements are the specification; its corners and r
 in `signoff/skaqpll.limits.toml`.
 
 ```
- REF ─┬─ replica tcq ─► residue ──TIN──► ta ──CMP──┐        (TIN = (CKR xor REFd) and REFd)
-      │                   ▲               ▲ pre     │
-      └──► counter ──CKR──┴───────────────┘         │  (CMP retimed by two CKC stages: CKT)
-            ▲   │ cnt_r, cnt_t (Gray, frozen), ovf in output registers; CKR = logic clock
-           CKC  ▼
+ REF ─┬─ replica of REF's retimer paths ─► residue ──TIN, PED──► ta ──CMP──┐
+      │                                        ▲                 ▲ pre     │
+      └──► counter ──CKR───────────────────────┴─────────────────┘         │
+            ▲   │ cnt_r, cnt_t (Gray), ovf in output registers; CKR = logic clock; rstn clears
+           CKC  ▼                                             (CMP retimed by two CKC stages: CKT)
  bias ─► dco ─► div ─┬─ I ─► c2c ─► CKC
-  ▲      ▲ band[4:0] └─ Q ─► c2c (dummy, equal load)
-  │      │ dac[9:0]
-  └──── logic (SystemVerilog on CKR): phase detector, PI filter ──► trim[15:0] to ta
+  (PTAT   ▲ band[4:0] └─ Q ─► c2c (dummy, equal load)
+ in dco)  │ dac[9:0]
+          └── logic (SystemVerilog on CKR): sequencer, band search, TA trim, PI filter,
+              lock and loss of lock, watchdogs, registers ──► trim[15:0] to ta
 ```
 
 ## Results
 
-Figures from `signoff run signoff/skaqpll.toml` in CI (all schematic: hand-written transistor
-netlists with estimated wire loads; nothing is drawn, so nothing is extracted; no figure here is
-from the model, which is not built yet). Limits are the specification's binding rows.
+Figures from the CI run of this step (`.ci/run` in a clean clone, `signoff run
+signoff/skaqpll.toml`) unless a cell says "outside signoff" (the same bench run by hand, named in
+the failure note cited in `signoff/pending`). "Schematic" is a hand-written transistor netlist
+with estimated wire loads; nothing is drawn yet, so nothing is extracted. "Model" is the
+phase-domain model fitted at the same corner to the model bench's block runs (schematic). Limits
+are the specification's binding rows and the project's own rows (marked *).
 
-| row | figure | limit | tt | slow | fast | run | state |
+| row | figure | limit | tt | slow | fast | run, from | state |
 |---|---|---|---|---|---|---|---|
-| dco_fmin | dco.fmin_mhz | <= 3200 | 2373 | 1719 | 3248 | dco bench | misses at fast |
-| dco_fmax | dco.fmax_mhz | >= 4000 | 5664 | 4115 | 7692 | dco bench | met |
-| dco_band_overlap | dco.overlap_min_pct | >= 20 | 57.6 | 66.1 | -136 | dco bench | misses at fast (top bands above ~6 GHz) |
-| iq_spacing | div.iq_err_deg | <= 4 | 0.0011 | 0.0013 | 0.0010 | div bench, 4.0 GHz in | met |
-| iq_duty | div.duty_err_pct | <= 3 | 0.0001 | 0.0001 | 0.00004 | div bench | met |
+| dco_fmin | dco.fmin_mhz | <= 3200 | 2159 | 1743 | 2722 | dco bench, schematic | met |
+| dco_fmax | dco.fmax_mhz | >= 4000 | 5766 | 4574 | 7275 | dco bench, schematic | met |
+| dco_band_overlap | dco.overlap_min_pct | >= 20 | 59.5 | 59.9 | 63.4 | dco bench, schematic | met |
+| dco_vce * | dco.vce_margin_v | >= 0 | 0.254 | 0.184 | 0.308 | dco bench, schematic (rating 1.6 V) | met |
+| iq_spacing | div.iq_err_deg | <= 4 | 0.0011 | 0.0013 | 0.0010 | div bench, 4.0 GHz in, schematic | met |
+| iq_duty | div.duty_err_pct | <= 3 | 0.00012 | 0.00007 | 0.00004 | div bench, schematic | met |
 | iq_spacing_mismatch | div.iq_err_deg | <= 4 | worst of 10: 0.47 | | | div bench, 10 samples at tt | met |
 | iq_duty_mismatch | div.duty_err_pct | <= 3 | worst of 10: 0.082 | | | div bench, 10 samples at tt | met |
-| tdc_fullscale, tdc_inl (and mismatch) | tdc.* | <= 1, <= 0.75 LSB | 2000 MHz: trim 12 predicted (G 8.97 at trim 16), the code falls near the seam, so no full scale or INL; 1600 MHz: the counter counts backwards in the walk | see pending | see pending | tdc bench | open |
-| lock_tt, lock | loop.lock_err_ps | <= 150 | 19.3 | 21.7 | (62.0) | loop bench, settling run | met at tt and slow; at fast the bench stops in its transistor run, so signoff takes no value there (62.0 read from the settling run's waveforms outside signoff) |
-| lock_pull_in | loop.pull_in_mhz | >= 2 | 9.4 | 4.0 | (6.5) | loop bench, settling run | met at tt and slow; fast as for lock |
-| ref_spur | loop.ref_spur_dbc | <= -35 | not measured in lock | | | loop bench, transistor run | open (the run does not start in lock) |
-| power | loop.power_mw | <= 70 | not measured in lock (17.7 mW with the loop not in lock, figure tr_power_not_in_lock_mw) | | | loop bench, transistor run | open |
-| model_agreement, dj, rj, cold_start | model.* | | not built | | | | open |
-| lane_*, logic_bench, flow_* | | | not built | | | | open |
+| counter_count * | counter.count_err_max | <= 0 | 0 (2.0 GHz) | 0 (2.2 GHz) | 0 (3.0 GHz) | counter bench from the start state that ran backwards, schematic | met; ten mismatch samples 0 outside signoff |
+| counter_clear * | counter.clear_high_bits | <= 0 | 0 | 0 | 0 | counter bench, schematic | met |
+| tdc_fullscale, tdc_inl | tdc.fullscale_err_lsb, tdc.inl_lsb | <= 1, <= 0.75 | 2000 MHz: 0.45, 0.16; 1600 MHz: a code falls at the seam | 1600 MHz: 1.06, 0.71 | not run to the end | tdc bench outside signoff, schematic | open: the bench is out of CI for its cost |
+| tdc_*_mismatch | as above | as above | not run to the end | | | tdc bench | open |
+| tdc_timeout_margin * | tdc.timeout_margin_counts | >= 1 | -1.71 | -0.62 | -1.34 | tdc bench's trim-16 transient, 1600 MHz (a partial CI run), schematic | open |
+| lock_tt, lock | loop.lock_err_ps | <= 150 | 23.7 | 42.0 | 62.3 | loop bench, settling run (see below), schematic | met |
+| lock_pull_in | loop.pull_in_mhz | >= 2 | 4.48 | 2.06 | 8.80 | loop bench, settling run | met (slow by 0.06 MHz) |
+| lock_transistors_count | loop.tr_count_err_max | <= 1 | 0 | 1 | 0 | loop bench, transistor run (every block as transistors) | met (read from the cycle the logic primes on; from the configuration on: 0 / 1 / 0) |
+| lock_transistors_correction | loop.tr_correction_ok | >= 1 | 1 | 1 | 0 | loop bench, transistor run | open at fast: the error fell 11.9 -> 2.9 MHz, but the code ended past the bench's estimate of the locked code (failure note "the transistor run at fast reads no correction although its frequency error falls") |
+| ref_spur | loop.ref_spur_dbc | <= -35 | -61.3 | -47.8 | -59.1 | loop bench, transistor run, schematic TA (not yet the extracted TA) | met on the schematic TA |
+| power | loop.power_mw | <= 70 | 26.2 | | | loop bench, transistor run, both supplies | met |
+| model_agreement | loop.step_err_pct | <= 20 | not printed | | | loop bench | open |
+| dj | model.dj_tie_pp_ps | <= 100 (stretch 70) | 35.2 (FCW 34) | 23.3 (FCW 33) | 40.2 (FCW 35) | model bench: model | met |
+| rj | model.rj_rms_ps | <= 10 (stretch 8) | 7.73 | (6.41) | (8.97) | model bench: model, an estimate | met (stretch met at tt) |
+| cold_start | model.coldstart_us | <= 25 | 5.59 | 7.93 | 5.14 | model bench: model with the logic's bit-exact reference | met |
+| drift_lock_held * | model.drift_lock_held | >= 1 | 1 | 0 | 1 | model bench: model | open at slow |
+| logic_bench | logic.failures | <= 0 | 0 (12 listed misses) | | | logic bench (RTL in Icarus around the model) | met |
+| logic_odd_distance *, logic_even_distance * | REF to CKC edge, FCW 33 and 40 | >= 1.5, >= 2 LSB | 1.51, 3.48 | | | logic bench | met |
+| lane_*, flow_* | | | not built | | | | open |
 
-Other figures of the same runs (schematic): K_D 0.325 / 0.287 / 0.408 MHz a code at tt / slow /
-fast; dco start-up at DAC 0: 3.8 / 4.7 / 3.0 ns; dco + dac power 14.3 / 11.4 / 17.9 mW; divider
-and both c2c 5.7 / 5.7 / 6.3 mW; REF to CKC distance in lock (design review DR4) 2.8 / 2.1 / 3.4 LSB at
-tt / slow / fast (settling run). The DCO tuning curves are in `docs/dco-tuning.png` (written by benches/dco.py at tt,
-schematic) and the typical lock transient in `docs/lock.png` (written by benches/loop.py, its
-settling run at tt, schematic; `make` writes it again).
+Other figures of the same runs (schematic): K_D 0.418 / 0.297 / 0.544 MHz a code (dco bench) at
+tt / slow / fast; dco start-up at DAC 0 2.42 / 3.39 / 1.65 ns; dco + dac power 16.9 / 18.8 /
+16.1 mW; divider and both c2c 5.7 / 5.7 / 6.3 mW; the whole IP in the transistor run 26.2 / 27.6 / 26.3 mW (loop bench, in lock, both supplies); counter 2.5 / 2.4 / 4.2 mW at its bench's
+clock (over the architecture's 2 mW budget: every count flop is now clocked each cycle); the
+DAC span of the channel bands 10.9 / 8.0 / 14.4 % against an estimated need of 9.8 / 11.9 /
+8.5 %; cnt_r setup 4.8 / 4.7 / 4.8 ns and hold 5.2 / 5.3 / 5.1 ns around CKR (DR5 asks 7 ns of
+hold); REF's distance from a CKC edge in lock 2.16 / 1.58 / 2.85 LSB in the settling run and 0.13 / 0.66 / 2.80 LSB in the transistor run (DR4 asks 2). The model's fits (model bench): TA gain at trim 16 8.93 / 10.97 / 8.90, the TDC's share
+of RJ 65 / 71 / 64 %, the ring's HBTs 22 / 23 / 22 %. The RJ figure is an estimate: ngspice has
+no periodic noise analysis and its devices are silent in transient, so the ring's noise comes
+from its ISF (20 charge kicks in one transient) and .noise at one bias point, the reference
+floor is an assumed -150 dBc/Hz, and the jitter of a noiseless run is never given as random
+jitter. The DCO tuning curves are in `doc/dco-tuning.png` (written by benches/dco.py at tt in
+this step's CI run, schematic). `doc/lock.png` is the typical lock transient of the first loop
+(benches/loop.py's settling run at tt before this step's oscillator and TA; `make` writes it
+again).
 
 The loop bench uses the specification's two-run form, because a whole transistor loop takes
-hours a corner here (docs/ci-time.md): the settling run has the oscillator, DAC and dividers
-(div, c2c, and the counter with its residue former) behavioural, fitted to the transistor
-oscillator at the corner, and the time amplifier, bias and logic (through d_cosim, driving kit
-buffers) as they are; the ten-cycle run has every block as transistors. That ten-cycle run does
-not yet start in lock (docs/failures/704-loop-transistor-start.md), so it gives no power or
-spur in lock.
+hours a corner here (the CI-time page, `doc/ci-time.md`): the settling run has the oscillator, DAC and
+dividers (div, c2c, and the counter with the residue former it pairs with) behavioural, fitted
+to the transistor oscillator at the corner, and the time amplifier, bias and logic (through
+d_cosim, driving kit buffers) as transistors; the ten-cycle run has every block as transistors
+and starts in lock: start-up runs of the analog chain warm the HBTs and settle the c2c's
+self-bias, then the whole deck's operating point is solved with the chain's nodes held at their
+values and RSTN low (`option rshunt=1e9` gives the dynamic nodes a path). Its count is read from
+the cycle the logic primes on (the last at the preset before its first correction);
+`tr_count_err_from_config`, printed beside it, reads it from the configuration on, where the
+logic's reset band and code have run for about 10 ns.
 
-Each figure names the run that made it and what it comes from: "schematic" is a transistor
-netlist of hand-written blocks with estimated wire loads (nothing is drawn yet); no figure here
-comes from the model or from an extracted layout. What is not met or not built yet is listed,
-with its reason and best figure, in `signoff/pending`, which CI prints.
+What is not met or not built yet is listed, with its reason and best figure, in
+`signoff/pending`, which CI prints: among them the tdc bench (out of CI for its cost), the
+residue and TA's edge and linearity bounds (R4), the REF-to-CKC distance in the transistor run,
+the drift case at slow, the lanes, the flow, the layout and the datasheet.
 
 ## Set-up: two commands
 
 ```
-make          # the typical closed loop (loop bench, tt): prints its figures, writes docs/lock.png
+make          # the typical closed loop (loop bench, tt): prints its figures, writes doc/lock.png
 make test     # everything CI runs: installs, builds, pytest, the logic's Icarus tests, signoff run
 ```
 
@@ -86,10 +116,10 @@ failed stands in `signoff/pending`, with its reason.
 |---|---|
 | `blocks/` | one hand-written SPICE subcircuit a block: bias, dac, dco, div, c2c, counter, residue, ta, and the top `skaqpll` |
 | `behav/` | behavioural models of the blocks with the same ports (B-sources and XSPICE), for closing the loop before the transistors and for the loop's settling run |
-| `rtl/` | the logic in SystemVerilog (phase detector, PI filter) and its d_cosim wrapper |
-| `benches/` | the benches (`dco`, `div`, `tdc`, `loop`, and decks run outside signoff), `spice.py` runs ngspice, `measure.py` the shared measurements (edges, TIE, phase, spur, duty, I/Q, power) |
-| `model/` | the phase-domain model (being built) |
+| `rtl/` | the logic in SystemVerilog (sequencer, band search, TA trim by the density rule, phase detector, PI filter, lock and loss of lock, watchdogs, registers) and its d_cosim wrapper |
+| `benches/` | the benches (`dco`, `div`, `counter` (counter_check.py), `tdc`, `loop`, `model`, `logic` with its cocotb module, and `ta_pedestal` run outside signoff), `spice.py` runs ngspice, `measure.py` the shared measurements (edges, TIE, phase, spur, duty, I/Q, power) |
+| `model/` | the phase-domain model (NumPy, SciPy): oscillator law, counter and TA TDC, plant, loop driver, DJ, cold start and step figures, linear loop, random-jitter estimate; `controller.py` is the bit-exact Python reference of the logic |
 | `sizing/` | scripts that sweep the kit for the gm/ID and HBT fT and delay tables |
-| `tests/` | pytest tests of the measurement code, Icarus tests of the logic, a d_cosim smoke deck |
+| `tests/` | pytest tests of the measurement code, the model, the counter's states and the benches' own code; Icarus tests of the logic; a d_cosim smoke deck; `faults/` the planted bugs that signoff applies to a copy |
 | `signoff/` | the sign-off configuration, the locked limits (copied from the lock) and the pending list |
-| `docs/` | the review table, CI time, the lock transient and tuning plots, design failure notes |
+| `doc/` | the review table (`design_review.rst`), the CI-time page, the lock transient and tuning plots, design failure notes |

@@ -3,16 +3,34 @@
 ngspice here spends about 8 us on one evaluation of a PSP transistor (the kit's MOS model,
 loaded through OSDI): a ring of 202 inverter devices ran 10 ns in 12 s, 3.2 Newton iterations a
 time point, 92 % of it loading the devices. Bench time therefore goes with the number of MOS
-devices times the simulated time. The figures below were measured in CI's own `signoff run` on this machine (8 cores, all of them
-busy with the run's other jobs), so they are upper figures; "runs" is what `signoff run` starts.
+devices times the simulated time. `signoff run` starts its runs in the order of the rows (the
+specification's first, then the project's), eight at a time on this machine's eight cores, so
+a long bench whose rows come late starts late. The loop bench runs two ngspice processes side
+by side (the settling and transistor runs), so CI's load is about nine on eight cores.
 
-| bench | runs | what one run simulates | devices (MOS + HBT) | measured | minutes a run |
-|---|---|---|---|---|---|
-| dco | 3 (tt, slow, fast) | start-up, then 64 points (32 bands at codes 0 and 1023), 50 steps a DCO cycle, plus K_D and power points | ~260 (bias, dac, dco, div, 2 c2c) | 13.0 s a point (tt), 13.5 s (slow), 16.0 s (fast) | 15 / 15 / 19 |
-| div | 13 (3 corners + 10 mismatch samples) | 18 ns at 4.0 GHz in | ~110 | 39 s (tt), 42 s (slow) | under 1 |
-| tdc | 16 (3 corners x 2 counter clocks + 10 samples) | a short sweep at trim 16, then the sweep at the predicted trim | ~760 (bias, counter 634, residue, ta) | 1087 s for both transients at tt 2000 MHz (3.2 s a simulated ns with the 634-device counter; 5 s with the first counter of 1248); runs that stop at a failed check end sooner | 17..18 when both transients run, 0..6 when a check stops the run |
-| loop | 3 | fit (9 dco points), offset run 0.15 us, then side by side the settling run 0.6 us (~270 PSP: TA, bias, 31 kit buffers) and the transistor run 0.17 us (~1100) | see the runs | settling run: 1715 s (tt), 1727 s (slow); transistor run: 1726 s (tt), 1550 s (slow), side by side; the fit and the offset run about 10 minutes before them | about 40 |
+Figures below are wall-clock seconds measured with the machine fully loaded (CI's own run, or
+block runs made outside signoff while other runs filled the cores); "runs" is what `signoff run`
+starts for the bench's rows.
 
-The whole transistor loop of 0.7 us with the 634-device counter would take about two hours a
-corner, so the loop bench uses the specification's two-run form (benches/loop.py says why and
-how). `.ci/run` prints its own time at the end; the last run took 66 minutes, of which `signoff run` 4003 s (its report).
+| bench | runs | what one run simulates | MOS devices | measured | minutes a run | in CI |
+|---|---|---|---|---|---|---|
+| dco | 3 | start-up, then ~70 points (32 bands at codes 0 and 1023, the channel bands' span, K_D, drift, V_CE), 50 steps a DCO cycle at each corner's own period | ~150 (bias, dac, dco, div, 2 c2c; ~60 HBT) | 17.3 s a point (tt), 22.7 (slow), 19.2 (fast) in CI | 20..27 | yes |
+| div | 13 (3 corners + 10 samples) | 18 ns at 4.0 GHz in | ~110 | about 1 minute | 1..2 | yes |
+| counter | 3 | six reference cycles at the corner's fastest counter clock (tt 2.0, slow 2.2, fast 3.0 GHz) and a clear | 736 | 311 s (tt), 293 (slow), 400 (fast) | 5..7 | yes |
+| counter, ten mismatch samples | 10 | as above at tt | 736 | 270..346 s each | 5..6 | no: 50 CPU-minutes; the nominal runs and the 128-state walk read the same count, though not under mismatch (pending `counter_count_mismatch_ci`) |
+| tdc | 16 (3 corners x 2 counter clocks + 10 samples) | trim-16 transient (9 reference cycles), then the walk at the chosen trim (24.8 cycles) | ~900 (bias, counter 736, residue, ta) | trim-16 transient 516..686 s in CI (a partial run of this step); whole runs 1458..1764 s outside signoff | an estimated 30..40 in CI (the walk simulates 2.75 times the trim-16 transient's cycles) | no: 16 x 30..40 minutes is 480..640 CPU-minutes, over CI's 120-minute limit with the rest (pending `skaqpll:spec:tdc_*`) |
+| loop | 3 | fit (dco points), offset run 0.15 us side by side with the start-up runs of the analog chain (60 ns), then side by side the settling run 0.6 us (behavioural oscillator and dividers, ~270 PSP) and the transistor run 153 ns (~1100 PSP) | see the runs | in CI: fit 221 / 246 / 231 s, offset and start-up 755 / 709 / 777 s, settling run 2323 / 2346 / 2424 s, transistor run 2329 / 2286 / 2674 s (tt / slow / fast) | ~56..62 | yes |
+| model | 3 | 35 oscillator points, the DAC's code table (1024-point DC sweep), the TA alone at two trims, two 71-cycle ISF transients at T/200, .noise, four drift points, then the model (4..7 s) | ~150 + TA | in CI: oscillator 670 / 730 / 740 s, DAC 90 / 35 / 76, TA 82 / 89 / 82, ISF 373 / 375 / 268, .noise 17 / 33 / 14, drift 78 / 96 / 61 (tt / slow / fast) | 18..21 | yes |
+| logic | 1 | 54,600 CKR edges of the RTL in Icarus through cocotb, the reset test | none | 72..92 s | 1..2 | yes |
+| fault logic_trim_step_late | 1 | the logic bench on the patched copy | none | about 90 s | 1..2 | yes |
+
+This step's CI run (`.ci/run` in a clean clone, empty HOME): `signoff run`'s spec group took
+3859 s and its fault check 99 s; the whole `.ci/run` about 68 minutes, with the loop bench the
+longest pole (its runs start early, since the rows ahead of its own use short or absent benches).
+A partial run of the same step with the tdc bench still in the configuration was stopped after
+its trim-16 transients (516..686 s each): at an estimated 30..40 minutes a run its 16 runs would have taken
+the whole run past CI's 120-minute limit, which is why the tdc bench stands out of CI for now.
+Before it can return its run must come down to about a third: the 736-device counter dominates
+it (a lighter count for the tdc bench is not an option: the rows judge the transistor counter),
+so the candidates are fewer simulated cycles (one transient instead of two, the trim predicted
+from the walk itself) and a shorter warm-up.
