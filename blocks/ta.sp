@@ -9,11 +9,12 @@
 * residue (Tc + p = 0.665 ns at 1.6 GHz), so v(C_A) stays >= 0.75 V at slow with trim 16.
 * cmp is high from the crossing until pre rises, low otherwise (gated by the start of I_B).
 * Pedestal cancellation (design review R3): tin is r*Tc + p wide; ped, from the same chain in
-* the residue block, is p wide. During ped a copy of I_A four times over (the same trim units,
-* four of each) discharges C_B = 4 C_A: C_B steps down by I_A p / C_A, the pedestal's own step
-* on C_A, so the crossing comes G r Tc plus the comparator's fixed delay after ckr and the
-* pedestal is not amplified. The copy is the A side's sources, switches and drivers scaled by 4
-* (the ratio of the capacitors), so its charge loans scale with them.
+* the residue block, is p wide. During ped a replica of I_A (see "replica of I_A for the
+* pedestal" below) discharges C_B = 4 C_A by about half the pedestal's own step on C_A, so half
+* the pedestal is amplified with the residue instead of all of it. Cancelling all of it made the
+* comparator fire on its release (failure note "with the pedestal cancelled in full the
+* comparator fired on its release"); the top code's margin to the time-out at trim 16 is still
+* short of the design review's one count (pending list).
 * Ports: tin ped ckr pre tr0..tr15 (thermometer, LSB first) ib (50 uA sourced in by the bias block)
 *        cmp vdd vss
 * Device reasons cite the gm/ID tables of sizing/ (mos_sg13_lv_nmos, mos_sg13_lv_pmos, tt, Vds 0.6 V).
