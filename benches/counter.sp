@@ -9,7 +9,9 @@
 * rstn: high through a kit inverter until trst, then low to the end (the clear).
 * Loads: ckr -> the logic's clock input and the TA's flop clock (kit flop clock pins), the TA's
 * and the residue's ckr gates (kit nor2_1 and nor2_2 inputs), 10 fF of wire; pre -> the TA's
-* inv_4 and 2 fF; cnt_r, cnt_t, ovf, ckt -> 3 fF each (the logic's input bridge and wire).
+* inv_4 and 2 fF; cnt_r, cnt_t, ovf, ckt -> 3 fF each (the logic's input bridge and wire);
+* msb -> the logic's LOCK watchdog clock input (a kit flop's clock pin; the counter carries the
+* 20 fF of wire to it).
 * Only the counter hangs on the measured supply vdd; the sources' inverters and loads use vdrv.
 .include case.spice
 * the corner's model header, then the cells' netlist (paths set by the script)
@@ -48,7 +50,7 @@ vf5 fcw5 0 {vdd*(floor(fcw/32)-2*floor(fcw/64))}
 
 * ---- the block ----
 xcnt ckc ref cmp fcw0 fcw1 fcw2 fcw3 fcw4 fcw5 ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1 t2 t3
-+ t4 t5 rstn vdd 0 counter
++ t4 t5 msb rstn vdd 0 counter
 
 * ---- next stages ----
 xlpre lpre pre vdrv 0 sg13g2_inv_4
@@ -72,12 +74,13 @@ ct4 t4 0 3f
 ct5 t5 0 3f
 covf ovf 0 3f
 cckt ckt 0 3f
+xlmsb lmsbq msb vdrv vdrv vdrv 0 sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
 option method=trap klu
 tran 10p $&tstop 0 $&tmax
-write counter.raw v(xcnt.clk) v(xcnt.clkd) v(ckc) v(ref) v(cmp) v(ckr) v(ckt) v(pre) v(ovf) v(rstn) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(xcnt.g0) v(xcnt.b1) v(xcnt.g1) v(xcnt.g2) v(xcnt.g3) v(xcnt.g4) v(xcnt.g5) i(vdd) v(vdd)
+write counter.raw v(xcnt.clk) v(xcnt.clkd) v(ckc) v(ref) v(cmp) v(ckr) v(ckt) v(pre) v(ovf) v(rstn) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(msb) v(xcnt.g0) v(xcnt.b1) v(xcnt.g1) v(xcnt.g2) v(xcnt.g3) v(xcnt.g4) v(xcnt.g5) i(vdd) v(vdd)
 quit
 .endc
 .end

@@ -15,6 +15,9 @@ Figures (`name = number`, schematic), read as the logic reads them, at the next 
     count_err_max       largest |cnt_r step - fckc/fref mod 64| over cycles 1..5 (steps wrapped
                         to -32..31 first), counts
     count_step          the cnt_r step of the last cycle, counts
+    msb_period_ckc      CKC cycles per period of the msb port (the count's MSB) before the
+                        clear, from its rising edges (its falling edges where the run holds
+                        fewer than two rises, a start state late in the count); 64 by design
     ckr_tcq_ps          CKC edge (port) to CKR rise (port), mean of cycles 2..6
     timeout_count       f = bin(cnt_t) - bin(cnt_r) mod 64 in the cycles without a crossing
     crossing_count      f in the cycles with a crossing
@@ -83,6 +86,34 @@ def word_at(t, data, names, when, level):
 def edges_between(edges, t0, t1):
     """Number of edges in (t0, t1]."""
     return int(np.count_nonzero((edges > t0) & (edges <= t1)))
+
+
+def msb_period_ckc(t, msb, ckc_rises, level, t_end):
+    """CKC cycles per period of msb: over the edges of msb before t_end, of one direction (the
+    rises, or the falls where there are fewer than two rises), (t_last - t_first) / T_ckc
+    rounded to whole cycles, over the periods between them. T_ckc is the mean spacing of the
+    CKC rises between those edges. BenchError on a waveform that is not finite or not on the
+    time axis, on fewer than two edges of either direction, or on edges off the CKC grid by a
+    quarter of a cycle or more."""
+    t, msb = np.asarray(t, float), np.asarray(msb, float)
+    if t.shape != msb.shape or len(t) < 2 or not np.all(np.isfinite(msb)):
+        fail("msb is not a finite waveform on the run's time axis")
+    w = t < t_end
+    tw, vw = t[w], msb[w]
+    edges = crossings(tw, vw, level, True)
+    if len(edges) < 2:
+        edges = crossings(tw, vw, level, False)
+    if len(edges) < 2:
+        fail("msb has fewer than two edges of either direction before the clear")
+    first, last = edges[0], edges[-1]
+    ck = ckc_rises[(ckc_rises >= first) & (ckc_rises <= last)]
+    if len(ck) < 2:
+        fail("fewer than two CKC rises between msb's edges")
+    tc = (ck[-1] - ck[0]) / (len(ck) - 1)
+    cycles = (last - first) / tc
+    if abs(cycles - round(cycles)) >= 0.25:
+        fail(f"msb's edges are {cycles:.2f} CKC cycles apart, off the CKC grid")
+    return round(cycles) / (len(edges) - 1)
 
 
 def count_error(step, n_exp):
@@ -162,7 +193,7 @@ def measure(data, vdd, fckc_hz, fcw, trst_s, out):
     """All figures of one run into the dict `out` (in print order); BenchError on any failed
     check, with the figures measured so far already in `out`."""
     need = (["time", "v(ckc)", "v(xcnt.clk)", "v(ref)", "v(ckr)", "v(cmp)", "v(ckt)", "v(pre)",
-             "v(ovf)", "v(rstn)", "i(vdd)", "v(vdd)"] + [f"v(r{i})" for i in range(6)]
+             "v(ovf)", "v(rstn)", "v(msb)", "i(vdd)", "v(vdd)"] + [f"v(r{i})" for i in range(6)]
             + [f"v(t{i})" for i in range(6)] + [f"v(xcnt.{b})" for b in STATE_BITS])
     missing = [n for n in need if n not in data]
     if missing:
@@ -186,6 +217,7 @@ def measure(data, vdd, fckc_hz, fcw, trst_s, out):
     print(f"cnt_r words {words_r}, steps {steps}, {n_exp} expected", file=sys.stderr)
     out["count_err_max"] = float(max(count_error(s, n_exp) for s in steps))
     out["count_step"] = float(steps[-1])
+    out["msb_period_ckc"] = float(msb_period_ckc(t, data["v(msb)"], ckc, h, trst_s))
 
     # retimer: per cycle, the internal clock edge CKR follows is the last one before CKR's
     # rise; its port edge is the last port edge before that

@@ -170,7 +170,7 @@ def deck_text(trim_n, n_cycles, step_tc, f_mhz, header, netlist, raw_name):
         "xldac ib_dac ib_dac 0 0 sg13_hv_nmos w=10u l=1u ng=2",
         "xldiv ib_div ib_div 0 0 sg13_hv_nmos w=10u l=1u ng=2",
         "xcnt ckc ref cmp " + " ".join("fch" if b else "fcl" for b in bits)
-        + " ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 fch vdd 0 counter",
+        + " ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 msb fch vdd 0 counter",
         "xres ref ckr tin ped vdd 0 residue",
         "xta tin ped ckr pre " + " ".join(trims) + " ib_ta cmp vdd 0 ta",
         "* next stages: the logic's clock pin and input wires",

@@ -34,9 +34,13 @@
 * - output latches (static): cnt_r loads while CKR is low and ckr1 high (from CKR's fall for one
 *   CKC period), cnt_t and ovf from pre's fall for half a period (rl: tor sampled on clkb,
 *   CKC's falling edge).
+* - msb: the count's most significant bit g5 (Gray g5 = binary b5: it toggles every 32 CKC
+*   cycles, period 64), buffered out as the clock of the logic's LOCK watchdog (the
+*   architecture, "Logic"; the design review, DR6).
 * Ports: ckc ref cmp fcw0..fcw5 (FCW 32..40, static; fcw0 sets only FCW's parity, which
 * floor(FCW/2) does not use) ckr ckt pre ovf r0..r5 (cnt_r, Gray) t0..t5 (cnt_t, Gray)
-* rstn (active low, asynchronous clear of the count) vdd vss
+* msb (free-running count MSB, CKC / 64) rstn (active low, asynchronous clear of the count)
+* vdd vss
 * One-cycle paths are a flop output, then one inverter and up to two pass gates (or one kit
 * nor4 into the match flop); kit standard cells (sg13g2_stdcell.spice, which the deck includes)
 * serve on the static FCW decode and on signals steady for a period or more.
@@ -182,7 +186,7 @@ XM11 q qb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 
 * ---------------------------------------------------------------------------------------------
 .subckt counter ckc ref cmp fcw0 fcw1 fcw2 fcw3 fcw4 fcw5 ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1
-+ t2 t3 t4 t5 rstn vdd vss
++ t2 t3 t4 t5 msb rstn vdd vss
 
 * ---- CKC clock tree. Input stage and second stage as before (1, 3 um), so ck2 carries the
 * same gate (11 um of inverters) and 3 fF that the residue block's replica copies. ck2 feeds the
@@ -304,6 +308,16 @@ XIG2 g2 g2n vdd vss counter_inv wn=1u
 XIG3 g3 g3n vdd vss counter_inv wn=1u
 XIG4 g4 g4n vdd vss counter_inv wn=0.5u
 XIG5 g5 g5n vdd vss counter_inv wn=0.5u
+* msb port: g5 through an inverter pair. First stage 0.3/0.6 um: 0.9 um of gate (1.7 fF) on g5,
+* against the 10..15 fF that g5 drives already (five pass gates, g5n's inverter, 2 fF of wire),
+* so the count's timing does not move; it drives the second stage (6 fF) in about 35 ps at
+* typical. Second stage 1/2 um: the logic's input (a kit buffer or flop pin, about 3 fF) and the
+* 20 fF of wire to it (XCW20) in about 40 ps at typical. msb follows g5 by 150 ps at typical,
+* 105..115 ps at fast and 220..240 ps at slow (counter bench, g5's mid-swing to msb's); the
+* watchdog reads only the rising edges, 64 CKC periods apart, so it needs no more speed
+XMB1 g5 msbn vdd vss counter_inv wn=0.3u
+XMB2 msbn msb vdd vss counter_inv wn=1u
+XCW20 msb vss cparasitic c=20f
 * parity p = (g2 ^ g3) ^ (g4 ^ g5): pass-gate XORs, complements 0.5/1 um; pn 1/2 um (three
 * selects and g1's data). Read two or more periods after it changes
 XP1 x23 g3 g3n g2 g2n vdd vss counter_mux

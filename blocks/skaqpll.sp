@@ -19,13 +19,13 @@ Xdiv op on ip in qp qn ib_div vcc vss div
 Xc2c_i ip in ckc vcc vdd vss c2c
 Xc2c_q qp qn ckq vcc vdd vss c2c
 Xwckq ckq vss cparasitic c=10f
-Xcnt ckc ref cmp vdd vss vss vdd vss vdd ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 rstn vdd vss counter
+Xcnt ckc ref cmp vdd vss vss vdd vss vdd ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 msb rstn vdd vss counter
 Xres ref ckr tin ped vdd vss residue
 Xta tin ped ckr pre tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 tr8 tr9 tr10 tr11 tr12 tr13 tr14 tr15 ib_ta cmp vdd vss ta
 * ---- logic: inputs bridged at vdd/2, one input and one output vector (rtl/logic_cosim.sv);
-* REF clocks the REF watchdog; the counter brings no free-running MSB out, so the LOCK
-* watchdog's clock is tied to vss here (that watchdog never fires in this deck)
-Alog_in [ckr rstn r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 ovf ref vss]
+* REF clocks the REF watchdog; the counter's free-running MSB (msb, CKC / 64) clocks the LOCK
+* watchdog, which clears LOCK when CKR stops (the design review, DR6)
+Alog_in [ckr rstn r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 ovf ref msb]
 + [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf d_ref d_msb] logic_adc
 Alogic [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf d_ref d_msb]
 + [d_b0 d_b1 d_b2 d_b3 d_b4 d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_tr0 d_tr1 d_tr2 d_tr3 d_tr4 d_tr5 d_tr6 d_tr7 d_tr8 d_tr9 d_tr10 d_tr11 d_tr12 d_tr13 d_tr14 d_tr15 d_lock] logic_sim

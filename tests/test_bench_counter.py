@@ -1,6 +1,7 @@
 """The counter bench's own measurement code (benches/counter_check.py) on hand-made waveforms
 with known answers: CKC at 2.0 GHz, a 200 ps clock tree, CKR 60 ps after the internal edge,
-cnt_r loaded after CKR's fall, cnt_t and ovf at pre's fall, then the clear."""
+cnt_r loaded after CKR's fall, cnt_t and ovf at pre's fall, msb (the count's MSB) toggling
+every half period of the count, then the clear."""
 import sys
 from pathlib import Path
 
@@ -19,6 +20,7 @@ TREF0 = 2.4e-9
 CKC0 = 0.12e-9         # first CKC rise at the port
 F_CROSS = 9            # the crossing cycles' fine code
 TRST = TREF0 + 51e-9
+MSB_DELAY = 0.15e-9    # internal clk edge to msb (the count flop and the port's two stages)
 
 
 def gray(n):
@@ -37,7 +39,18 @@ def wave(t, changes, init=0):
     return VDD * np.interp(t, xp, fp)
 
 
-def synth(words=None, change_delay_ns=None, stuck_bit=None, drop_ref=False):
+def msb_wave(t, clk_r, period=64, count0=0):
+    """msb of a count that is count0 at the first internal edge and steps one an edge:
+    bit (period / 2) of the count, moving MSB_DELAY after each edge, held low by the clear."""
+    half = period // 2
+    lv = lambda n: ((n + count0) // half) % 2            # noqa: E731
+    ch = [(e + MSB_DELAY, lv(n + 1)) for n, e in enumerate(clk_r)
+          if e + MSB_DELAY < TRST and lv(n + 1) != lv(n)]
+    return wave(t, ch + [(TRST + 0.2e-9, 0)], init=lv(0))
+
+
+def synth(words=None, change_delay_ns=None, stuck_bit=None, drop_ref=False, msb_period=64,
+          msb_count0=0):
     """Waveforms of a right-working counter; words[k] = cnt_r of cycle k (six cycles)."""
     t = np.arange(0, TRST + 3e-9, 2e-12)
     if words is None:
@@ -80,6 +93,7 @@ def synth(words=None, change_delay_ns=None, stuck_bit=None, drop_ref=False):
     d["v(cmp)"] = wave(t, cmp)
     d["v(ovf)"] = wave(t, ovf)
     d["v(rstn)"] = wave(t, [(TRST, 0)], init=1)
+    d["v(msb)"] = msb_wave(t, clk_r, msb_period, msb_count0)
     for b in cc.STATE_BITS:
         hi = [(TREF0 + 1e-9, 1), (TRST + 0.1e-9, 0)] if b != stuck_bit else [(TREF0, 1)]
         d[f"v(xcnt.{b})"] = wave(t, hi)
@@ -100,6 +114,7 @@ def test_a_right_counter_gives_the_known_figures():
     f = run(synth())
     assert f["count_err_max"] == 0
     assert f["count_step"] == 20
+    assert f["msb_period_ckc"] == 64
     assert f["ckr_tcq_ps"] == pytest.approx(260, abs=2)      # tree 200 ps + 60 ps
     assert f["timeout_count"] == 16
     assert f["crossing_count"] == F_CROSS
@@ -226,3 +241,62 @@ def test_case_timing_puts_the_clear_after_the_last_reference_edge():
     assert trst > tref0 + 50e-9 + 0.5e-9
     assert tstop > trst + 2e-9
     assert 3.3e-9 < tcmp < 4.5e-9
+
+
+def test_msb_period_from_its_rises():
+    # count 0 at the first edge: msb rises at counts 32 and 96, high at the clear
+    d = synth()
+    assert len(cc.crossings(d["time"], d["v(msb)"], VDD / 2, True)) == 2
+    assert run(d)["msb_period_ckc"] == 64
+
+
+def test_msb_period_from_its_falls_where_it_rises_once():
+    # count 40 at the first edge: one rise (count 96) and two falls (64, 128) before the clear
+    d = synth(msb_count0=40)
+    assert len(cc.crossings(d["time"], d["v(msb)"], VDD / 2, True)) == 1
+    assert run(d)["msb_period_ckc"] == 64
+
+
+@pytest.mark.parametrize("period", [32, 16])
+def test_msb_period_of_a_faster_bit(period):
+    assert run(synth(msb_period=period))["msb_period_ckc"] == period
+
+
+def test_msb_edges_after_the_end_are_not_read():
+    t = np.arange(0, 60e-9, 2e-12)
+    ckc = CKC0 + TC * np.arange(120)
+    r0 = CKC0 + 2 * TC + 0.3e-9
+    msb = wave(t, [(r0, 1), (r0 + 32 * TC, 0), (r0 + 64 * TC, 1), (r0 + 68 * TC, 0),
+                   (r0 + 70 * TC, 1)])
+    assert cc.msb_period_ckc(t, msb, ckc, VDD / 2, r0 + 66 * TC) == 64
+    assert cc.msb_period_ckc(t, msb, ckc, VDD / 2, t[-1]) == 35
+
+
+def test_msb_with_one_edge_of_each_direction_fails():
+    with pytest.raises(cc.BenchError):
+        run(synth(msb_period=128))
+
+
+@pytest.mark.parametrize("garble", ["missing", "flat", "nan", "short"])
+def test_a_missing_or_garbled_msb_fails(garble):
+    d = synth()
+    if garble == "missing":
+        del d["v(msb)"]
+    elif garble == "flat":
+        d["v(msb)"] = np.full_like(d["time"], VDD / 2)
+    elif garble == "nan":
+        d["v(msb)"][len(d["time"]) // 2] = np.nan
+    else:
+        d["v(msb)"] = d["v(msb)"][:-10]
+    f = {}
+    with pytest.raises(cc.BenchError):
+        cc.measure(d, VDD, FCKC, 40, TRST, f)
+    assert "msb_period_ckc" not in f
+
+
+def test_msb_off_the_ckc_grid_fails():
+    t = np.arange(0, 40e-9, 2e-12)
+    ckc = CKC0 + TC * np.arange(80)
+    msb = wave(t, [(1e-9, 1), (17e-9, 0), (33.25e-9, 1)])     # 64.5 CKC cycles apart
+    with pytest.raises(cc.BenchError):
+        cc.msb_period_ckc(t, msb, ckc, VDD / 2, 39e-9)
