@@ -213,17 +213,17 @@ _HIGH_GAIN = ("at trim 16 a TA gain of 12 or more codes a counter period spans f
               "search about every 100 cycles, and neither TRIM, LOCK nor cal_fail comes (G16 = "
               "11.75 still trims to 3 and locks; 12.0 does not); the logic's sample window and "
               "held-run rule, not the bench")
-_ODD_SEED = ("at odd FCW the seed puts theta at 2 and 6 LSB, but the code edge that the mid-rise "
-             "loop dithers on lies the TDC's end-bin offset c below the residue's own 2 LSB "
-             "(theta = 8 n - (f - f0) counts whole codes from f0, whose edge is c into the "
-             "counter period), so REF sits about 2 - c LSB from a CKC edge less the dither: "
-             "1.37..1.39 LSB at c = 0.5 (FCW 35, 37, 39; 1.51 at FCW 33), 0.97 at c = 0.9 "
-             "(FCW 39); the seed does not take c out (the design review, R7)")
+_ODD_SEED = ("at odd FCW the two locked phases sit on TDC code edges (the mid-rise loop dithers "
+             "about them, about 0.13 LSB), which lie the end-bin offset c from a whole LSB; the "
+             "end-bin walk after trim takes the pair of edges nearest 2 and 6 LSB, but at c = 0.5 "
+             "both pairs lie 1/2 LSB off (1.5 and 2.5 LSB) and the dither takes REF under 1.5: "
+             "1.36..1.37 LSB at FCW 35, 37, 39 (1.51 at FCW 33, where trim ends at G 7.75); no "
+             "seed places a locked phase between two code edges (the design review, R7; the "
+             "failure note on the odd channels' distance)")
 KNOWN_MISSES = {
     "coldstart_fcw35.ref_ckc_distance": _ODD_SEED,
     "coldstart_fcw37.ref_ckc_distance": _ODD_SEED,
     "coldstart_fcw39.ref_ckc_distance": _ODD_SEED,
-    "endbin_9_fcw39.ref_ckc_distance": _ODD_SEED,
     "endbin_9.f0": "with the end bins 0.9 and 0.1 code wide, the last trim step's walk (32 "
                    "samples half a code apart) lands in code 3's 0.1-code bin about once in five "
                    "seam crossings, so f0 = min f reads 4: the phase detector's zero moves by "

@@ -23,6 +23,8 @@ SAR_BAND0 = 7            # the sixth band-search step, at band 0
 I_FRAC = 6               # integrator fractional bits
 I_MAX = 1023 << I_FRAC
 I_MID = 512 << I_FRAC
+WALK_SKIP = 16           # end-bin walk: edges left to settle on its ramp
+WALK_EDGES = 144         # ... and the edge at which it decides (128 samples counted)
 
 DEFAULT_CONFIG = dict(fcw=40, kp=9, ki=4, force_band=0, skip_search=0, force_trim=0,
                       force_dac=0, band_cfg=16, trim_cfg=16, dac_cfg=512, f0_cfg=3)
@@ -72,9 +74,25 @@ def theta_lsb(r, df):
     return (8 * r - df) & 511
 
 
-def seed_lsb(fcw):
-    """Accumulator low bits: 4 LSB at even FCW, 2 at odd (locked phases 2 and 6: R7)."""
-    return 2 if fcw & 1 else 4
+def seed_lsb(fcw, shift=0):
+    """Accumulator low bits: 4 LSB at even FCW; 2 - s at odd (R7), where the end-bin walk's
+    shift s (-1, 0, +1 code) moves the two locked phases, which sit on the code edges of
+    f - f0 = 2 + s and 6 + s, to the pair that lies nearest 2 and 6 LSB of true phase."""
+    return (2 - shift) & 7 if fcw & 1 else 4
+
+
+def walk_shift(n_low, n_high, n_all):
+    """The odd channel's seed shift from the end-bin walk (R7). Over a walk that covers whole
+    counter periods evenly, n_low samples read f - f0 <= 1 and n_high read f - f0 >= 6 of n_all,
+    so the code edges of the locked phases (f - f0 = 2 and 6) lie u_2 = 8 n_low / n_all LSB
+    after one CKC edge and 8 - u_6 = 8 n_high / n_all LSB before the next. A shift of one code
+    moves both by 8/G ~ 1 LSB; it is taken where the two distances differ by more than that:
+        s = +1 if 8 (n_high - n_low) > n_all,  -1 if 8 (n_low - n_high) > n_all,  else 0."""
+    if 8 * (n_high - n_low) > n_all:
+        return 1
+    if 8 * (n_low - n_high) > n_all:
+        return -1
+    return 0
 
 
 def phase_error_half_lsb(ref2, theta):
@@ -156,6 +174,7 @@ class Controller:
         self.lock = self.cal_fail = self.band_err = self.trimmed = 0
         self.lol = 0
         self.hist, self.h_ovf = [0] * 16, 0
+        self.walk, self.w_low, self.w_high, self.w_all, self.shift = 0, 0, 0, 0, 0
         return self.outputs()
 
     def outputs(self):
@@ -169,6 +188,7 @@ class Controller:
         self.state, self.band, self.sar, self.cyc, self.csum = BAND, 16, 4, 0, 0
         self.best_err = 1023
         self.integ, self.dac, self.primed = I_MID, 512, 0
+        self.walk = 0
 
     def step(self, cnt_r_gray, cnt_t_gray, ovf):
         """One rising CKR edge with the previous cycle's counter words; returns outputs().
@@ -185,7 +205,10 @@ class Controller:
         s_ok = step_ok(step, q["fcw"])
         sample_ok = f_ok and s_ok
         theta = theta_lsb(r, df)
-        ref2_next = (q["ref2"] + 8 * q["fcw"] + (1 if q["state"] == TRIM else 0)) & 1023
+        # TRIM ramps the reference 1/2 LSB a cycle; the end-bin walk 5/8 (1/2 LSB more every
+        # fourth cycle), so that its samples fall on an eighth-LSB grid of residues
+        carry = 1 if q["walk"] and q["cyc"] & 3 == 3 else 0
+        ref2_next = (q["ref2"] + 8 * q["fcw"] + (1 if q["state"] == TRIM else 0) + carry) & 1023
         e = phase_error_half_lsb(ref2_next, theta)
         i_new, dac_new, freeze = pi_filter(q["integ"], e, q["kp"], q["ki"])
         used = bool(q["primed"]) and sample_ok
@@ -244,7 +267,7 @@ class Controller:
         elif run:
             if not q["primed"]:
                 if sample_ok:
-                    self.ref2 = ((theta >> 3) << 4) | (seed_lsb(q["fcw"]) << 1)
+                    self.ref2 = ((theta >> 3) << 4) | (seed_lsb(q["fcw"], q["shift"]) << 1)
                     self.primed = 1
                     self.d2_prev = 0
             else:
@@ -279,7 +302,7 @@ class Controller:
                     self.lock = 0
                     if q["state"] == LOCKED:
                         self.state = ACQUIRE
-                self._sequence(q, good, bad, reach_lost, s_ok, ovf, f_raw)
+                self._sequence(q, good, bad, reach_lost, s_ok, ovf, f_raw, used, df)
                 lol_set = lol_set or self._lol_set
         self.r_prev = r
         if lol_set:
@@ -287,7 +310,7 @@ class Controller:
         self.q2, self.q1 = q["q1"], 1
         return self.outputs()
 
-    def _sequence(self, q, good, bad, reach_lost, s_ok, ovf, f_raw):
+    def _sequence(self, q, good, bad, reach_lost, s_ok, ovf, f_raw, used, df):
         """ACQUIRE, TRIM and LOCKED transitions of one edge in the loop."""
         self._lol_set = False
         state = q["state"]
@@ -298,6 +321,18 @@ class Controller:
             self.state, self.lock = LOCKED, 1
         elif state == LOCKED and bad and q["bad_cnt"] == 3:
             self.state, self.lock, self.lock_cnt, self._lol_set = ACQUIRE, 0, 0, True
+        elif state == TRIM and q["walk"]:
+            # the end-bin walk (odd FCW): 16 edges to settle on the faster ramp, then 128
+            # samples (ten counter periods at 5/8 LSB a cycle), decided at the 145th edge
+            if q["cyc"] != WALK_EDGES:
+                self.cyc = q["cyc"] + 1
+                if q["cyc"] >= WALK_SKIP and used:
+                    self.w_all = q["w_all"] + 1
+                    self.w_low = q["w_low"] + (1 if df <= 1 else 0)
+                    self.w_high = q["w_high"] + (1 if df >= 6 else 0)
+            else:
+                self.shift = walk_shift(q["w_low"], q["w_high"], q["w_all"])
+                self.cyc, self.walk, self.state, self.primed, self.lock_cnt = 0, 0, ACQUIRE, 0, 0
         elif state == TRIM:
             if q["cyc"] != 34:
                 self.cyc = q["cyc"] + 1
@@ -315,7 +350,12 @@ class Controller:
                     self.cal_fail = int(q["cal_fail"] or not fits or (trim == 16 and low))
                     if has_code:
                         self.f0 = min_code
-                    self.trimmed, self.state, self.primed, self.lock_cnt = 1, ACQUIRE, 0, 0
+                    self.trimmed = 1
+                    if q["fcw"] & 1:
+                        # odd FCW: the end-bin walk, the ramp running on
+                        self.walk, self.w_low, self.w_high, self.w_all = 1, 0, 0, 0
+                    else:
+                        self.state, self.primed, self.lock_cnt = ACQUIRE, 0, 0
                 else:
                     self.trim = trim - 1
                     self.tr = thermo(self.trim)

@@ -16,6 +16,14 @@
 //               trim 16 down to the first that fits 8 + 1/8 codes; G_est < 8 at trim 16 or
 //               still over at trim 0 sets cal_fail and keeps that trim. f0 := the lowest code
 //               of the last step; the accumulator is seeded again, the integrator kept.
+//               At odd FCW the end-bin walk follows (R7): the ramp goes on at 5/8 LSB a cycle
+//               (1/2 LSB more every fourth edge) for 144 edges; the used samples of the last
+//               128 (ten counter periods, residues on an eighth-LSB grid) are counted where
+//               f - f0 <= 1 (n_low), where f - f0 >= 6 (n_high) and in all (n_all). The
+//               locked phases sit on the code edges of f - f0 = 2 and 6, 8 n_low / n_all LSB
+//               after a CKC edge and 8 n_high / n_all before the next, and a code moves both
+//               by about 1 LSB; so the seed's shift s is +1 where 8 (n_high - n_low) > n_all,
+//               -1 where 8 (n_low - n_high) > n_all, else 0. Then ACQUIRE.
 //   3 ACQUIRE   after trim (or straight after BAND once trimmed, or when trim is forced)
 //   4 LOCKED
 // ACQUIRE -> LOCKED (LOCK set) after 64 used samples in a row with |e| <= 2 LSB (ACQUIRE at
@@ -187,7 +195,10 @@ module skaqpll_logic (
   logic [9:0]    dac_q;
   logic signed [6:0] e_q;
   logic          valid_q;
-  logic [5:0]    cyc;         // edges into the present band or trim step
+  logic [7:0]    cyc;         // edges into the present band or trim step, or the walk
+  logic          walk;        // the end-bin walk after trim (odd FCW)
+  logic [7:0]    w_low, w_high, w_all;   // its counts: f - f0 <= 1, f - f0 >= 6, every one
+  logic signed [1:0] shift;   // the odd channel's seed shift, -1..+1 code (R7)
   logic [2:0]    sar;         // band bit under test, 4..0, or SAR_BAND0
   logic [9:0]    csum;        // count steps summed in this band step
   logic [9:0]    best_err;    // least |sum - 8 FCW| so far and its band
@@ -217,7 +228,10 @@ module skaqpll_logic (
   logic [9:0]    dac_d;
   logic signed [6:0] e_d;
   logic          valid_d;
-  logic [5:0]    cyc_d;
+  logic [7:0]    cyc_d;
+  logic          walk_d;
+  logic [7:0]    w_low_d, w_high_d, w_all_d;
+  logic signed [1:0] shift_d;
   logic [2:0]    sar_d;
   logic [9:0]    csum_d, best_err_d;
   logic [4:0]    best_band_d;
@@ -270,13 +284,18 @@ module skaqpll_logic (
   assign theta = {r, 3'b000} - {{3{df[5]}}, df};
 
   // Reference accumulator, in half LSB: += 4 FCW LSB a cycle (FCW/2 counts of 8 LSB), and
-  // 1/2 LSB more a cycle in TRIM (the ramp). Its low bits are seeded, 4 LSB for even FCW and 2
-  // for odd (then they walk 2, 6, 2, ...), so that in lock REF sits mid-period, away from the
-  // seam where f wraps (DR4, R7).
+  // 1/2 LSB more a cycle in TRIM (the ramp), 1/2 LSB more again every fourth edge of the
+  // end-bin walk. Its low bits are seeded, 4 LSB for even FCW and 2 - s for odd (then they
+  // walk 2 - s, 6 - s, ...), so that in lock REF sits mid-period, away from the seam where f
+  // wraps (DR4, R7); s is the end-bin walk's shift, 0 until a walk has set it.
   logic [2:0] seed;
   logic [9:0] ref2_next, ref2_init, ref2_reseed;
-  assign seed      = fcw_q[0] ? 3'd2 : 3'd4;
-  assign ref2_next = ref2 + {1'b0, fcw_q, 3'b000} + {9'd0, state_q == S_TRIM};
+  logic       carry, fcw_odd;
+  assign fcw_odd   = fcw_q[0];
+  assign seed      = fcw_q[0] ? 3'd2 - {shift[1], shift} : 3'd4;
+  assign carry     = walk && (cyc[1:0] == 2'b11);
+  assign ref2_next = ref2 + {1'b0, fcw_q, 3'b000} + {9'd0, state_q == S_TRIM}
+                     + {9'd0, carry};
   // When the loop (re)starts, the first good sample sets the accumulator to the count part of
   // theta plus the seed, so the loop starts within half a count of the DCO's own phase.
   assign ref2_init = {theta[8:3], seed, 1'b0};
@@ -366,6 +385,15 @@ module skaqpll_logic (
   assign better   = (err_meas < best_err);
   assign b_keep   = too_fast ? band_q & ~(5'd1 << sar) : band_q;
 
+  // ---------------------------------------------------------------- end-bin walk (R7)
+  logic signed [9:0]  w_diff;      // n_high - n_low, |.| <= 128
+  logic signed [12:0] w_d8;        // 8 (n_high - n_low), |.| <= 1024
+  logic signed [1:0]  w_shift;
+  assign w_diff  = $signed({2'b00, w_high}) - $signed({2'b00, w_low});
+  assign w_d8    = {{3{w_diff[9]}}, w_diff} <<< 3;
+  assign w_shift = (w_d8 > $signed({5'd0, w_all}))  ?  2'sd1 :
+                   (-w_d8 > $signed({5'd0, w_all})) ? -2'sd1 : 2'sd0;
+
   // ---------------------------------------------------------------- trim histogram
   logic       has_code, fits, low;
   logic [3:0] min_code;
@@ -385,7 +413,8 @@ module skaqpll_logic (
     state_d = state_q;  band_d = band_q;  trim_d = trim_q;  tr_d = tr_q;
     ref2_d = ref2;  primed_d = primed;  integ_d = integ;  dac_d = dac_q;
     e_d = e_q;  valid_d = 1'b0;
-    cyc_d = cyc;  sar_d = sar;  csum_d = csum;  best_err_d = best_err;  best_band_d = best_band;
+    cyc_d = cyc;  walk_d = walk;  w_low_d = w_low;  w_high_d = w_high;  w_all_d = w_all;
+    shift_d = shift;  sar_d = sar;  csum_d = csum;  best_err_d = best_err;  best_band_d = best_band;
     lock_cnt_d = lock_cnt;  bad_cnt_d = bad_cnt;  held_cnt_d = held_cnt;  rail_cnt_d = rail_cnt;
     d2_prev_d = d2_prev;  slipped_d = slipped;  slip_dir_d = slip_dir;
     lock_d = lock_q;  lol_set = 1'b0;  cal_fail_d = cal_fail_q;  band_err_d = band_err_q;
@@ -409,9 +438,9 @@ module skaqpll_logic (
       end
     end else if (run && state_q == S_BAND) begin
       // ---- band search: dac 512, one band a step
-      if (cyc != 6'd17) begin
-        cyc_d = cyc + 6'd1;
-        if (cyc >= 6'd2) csum_d = csum + {4'd0, step};
+      if (cyc != 8'd17) begin
+        cyc_d = cyc + 8'd1;
+        if (cyc >= 8'd2) csum_d = csum + {4'd0, step};
       end else begin
         cyc_d = '0;  csum_d = '0;
         if (better) begin
@@ -469,7 +498,7 @@ module skaqpll_logic (
         lock_d  = 1'b0;
         state_d = S_BAND;  band_d = 5'd16;  sar_d = 3'd4;  cyc_d = '0;  csum_d = '0;
         best_err_d = 10'd1023;
-        integ_d = I_MID;  dac_d = 10'd512;  primed_d = 1'b0;
+        integ_d = I_MID;  dac_d = 10'd512;  primed_d = 1'b0;  walk_d = 1'b0;
         if (!trimmed && !ftrim_q) begin        // trim unfinished: it starts again at 16
           trim_d = 5'd16;  tr_d = 16'hFFFF;  hist_d = '0;  h_ovf_d = '0;
         end
@@ -496,9 +525,27 @@ module skaqpll_logic (
               state_d = S_ACQUIRE;  lock_d = 1'b0;  lol_set = 1'b1;  lock_cnt_d = '0;
             end
           S_TRIM:
-            if (cyc != 6'd34) begin
-              cyc_d = cyc + 6'd1;
-              if (cyc >= 6'd2 && step_ok) begin
+            if (walk) begin
+              // the end-bin walk: 16 edges to settle on its ramp, 128 samples, decided at
+              // the 145th edge
+              if (cyc != 8'd144) begin
+                cyc_d = cyc + 8'd1;
+                if (cyc >= 8'd16 && used) begin
+                  w_all_d = w_all + 8'd1;
+                  if (df1 <= 6'd2) w_low_d  = w_low + 8'd1;     // f - f0 <= 1
+                  if (df1 >= 6'd7) w_high_d = w_high + 8'd1;    // f - f0 >= 6
+                end
+              end else begin
+                shift_d    = w_shift;
+                cyc_d      = '0;
+                walk_d     = 1'b0;
+                state_d    = S_ACQUIRE;
+                primed_d   = 1'b0;   // the ramp stops; the next good sample seeds ref again
+                lock_cnt_d = '0;
+              end
+            end else if (cyc != 8'd34) begin
+              cyc_d = cyc + 8'd1;
+              if (cyc >= 8'd2 && step_ok) begin
                 if (ovf || f_raw >= 6'd16) h_ovf_d = h_ovf + 6'd1;
                 else hist_d[6*code +: 6] = hist[6*code +: 6] + 6'd1;
               end
@@ -508,9 +555,14 @@ module skaqpll_logic (
                 cal_fail_d = cal_fail_q || !fits || (trim_q == 5'd16 && low);
                 if (has_code) f0_d = {2'b00, min_code};
                 trimmed_d  = 1'b1;
-                state_d    = S_ACQUIRE;
-                primed_d   = 1'b0;   // the ramp stops; the next good sample seeds ref again
-                lock_cnt_d = '0;
+                if (fcw_odd) begin
+                  // odd FCW: the end-bin walk, the ramp running on
+                  walk_d = 1'b1;  w_low_d = '0;  w_high_d = '0;  w_all_d = '0;
+                end else begin
+                  state_d    = S_ACQUIRE;
+                  primed_d   = 1'b0;   // the ramp stops; the next good sample seeds ref again
+                  lock_cnt_d = '0;
+                end
               end else begin
                 trim_d = trim_q - 5'd1;
                 tr_d   = thermo(trim_d);
@@ -540,7 +592,8 @@ module skaqpll_logic (
       state_q <= S_BAND;  band_q <= 5'd16;  trim_q <= 5'd16;  tr_q <= 16'hFFFF;
       r_prev <= '0;  ref2 <= '0;  primed <= 1'b0;  integ <= I_MID;  dac_q <= 10'd512;
       e_q <= '0;  valid_q <= 1'b0;
-      cyc <= '0;  sar <= 3'd4;  csum <= '0;  best_err <= 10'd1023;  best_band <= 5'd16;
+      cyc <= '0;  walk <= 1'b0;  w_low <= '0;  w_high <= '0;  w_all <= '0;  shift <= '0;
+      sar <= 3'd4;  csum <= '0;  best_err <= 10'd1023;  best_band <= 5'd16;
       lock_cnt <= '0;  bad_cnt <= '0;  held_cnt <= '0;  rail_cnt <= '0;
       d2_prev <= '0;  slipped <= 1'b0;  slip_dir <= 1'b0;
       lock_q <= 1'b0;  cal_fail_q <= 1'b0;  band_err_q <= 1'b0;  trimmed <= 1'b0;
@@ -553,7 +606,8 @@ module skaqpll_logic (
       state_q <= state_d;  band_q <= band_d;  trim_q <= trim_d;  tr_q <= tr_d;
       ref2 <= ref2_d;  primed <= primed_d;  integ <= integ_d;  dac_q <= dac_d;
       e_q <= e_d;  valid_q <= valid_d;
-      cyc <= cyc_d;  sar <= sar_d;  csum <= csum_d;  best_err <= best_err_d;
+      cyc <= cyc_d;  walk <= walk_d;  w_low <= w_low_d;  w_high <= w_high_d;
+      w_all <= w_all_d;  shift <= shift_d;  sar <= sar_d;  csum <= csum_d;  best_err <= best_err_d;
       best_band <= best_band_d;
       lock_cnt <= lock_cnt_d;  bad_cnt <= bad_cnt_d;  held_cnt <= held_cnt_d;
       rail_cnt <= rail_cnt_d;

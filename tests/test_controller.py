@@ -17,7 +17,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.controller import (  # noqa: E402
-    Controller, gain_estimate, gray_to_bin, phase_error_half_lsb, pi_filter, reseed_half_lsb)
+    Controller, gain_estimate, gray_to_bin, phase_error_half_lsb, pi_filter, reseed_half_lsb,
+    seed_lsb, walk_shift)
 
 RUN = ROOT / "build" / "logic"
 RTL = [ROOT / "rtl" / n for n in ("skaqpll_logic.sv", "skaqpll_watchdog.sv",
@@ -67,7 +68,7 @@ def replay(records):
         for k in OUT_KEYS:
             if out[k] != rtl[k]:
                 miss.append((edge, k, rtl[k], out[k]))
-        seen.append(rtl)
+        seen.append(dict(rtl, shift=ctrl.shift))    # with the reference's seed shift
         edge += 1
     return edge, miss, seen
 
@@ -100,6 +101,8 @@ def test_every_output_every_edge(trace):
     for k in ("lock", "lol", "cal_fail", "band_err"):
         assert any(o[k] for o in seen), k
     assert {0, 16} <= {o["trim"] for o in seen}
+    # odd channels' end-bin walks end in each seed shift
+    assert {o["shift"] for o in seen} == {-1, 0, 1}
 
 
 def test_a_changed_output_is_found(trace):
@@ -177,3 +180,19 @@ def test_gain_estimate():
     one = [0] * 16
     one[5] = 32
     assert gain_estimate(one, 0) == (True, 5, True, True)
+
+
+def test_walk_shift():
+    # 128 samples: the edge of f - f0 = 2 at 8 n_low / 128 LSB, that of 6 at 8 - 8 n_high / 128
+    assert walk_shift(24, 40, 128) == 0       # 1.5 and 2.5 LSB: one code apart, kept
+    assert walk_shift(23, 40, 128) == 1       # 1.44 and 2.5: the shift moves both by ~1 LSB
+    assert walk_shift(40, 23, 128) == -1
+    assert walk_shift(40, 24, 128) == 0
+    assert walk_shift(12, 20, 64) == 0        # the same over 64 samples
+    assert walk_shift(11, 20, 64) == 1
+    assert walk_shift(32, 32, 128) == 0
+
+
+def test_seed_lsb():
+    assert [seed_lsb(33, s) for s in (-1, 0, 1)] == [3, 2, 1]
+    assert [seed_lsb(40, s) for s in (-1, 0, 1)] == [4, 4, 4]

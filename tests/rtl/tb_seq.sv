@@ -266,13 +266,14 @@ module tb_seq;
     end
     force_band = 1'b0; force_trim = 1'b0;
 
-    // 9. Odd channel (R7): at FCW 33 the accumulator's seeded low bits walk 2, 6 LSB (4 at FCW
-    // 40), checked here. The loop dithers the DCO's phase about a code threshold, which lies
-    // the TDC's end-bin offset past the seed, and at odd FCW the two interleaved phases wander
-    // about +-1/2 LSB: the least distance of REF from a CKC edge is printed for FCW 33 (the
-    // design review's 1.5 LSB is not held at every offset: the failure note "odd channels sit
-    // nearer the seam than 1.5 LSB") and checked >= 2 LSB at FCW 40 (DR4). Cold starts with
-    // end-bin offsets 0.1, 0.5, 0.9.
+    // 9. Odd channel (R7): at FCW 33 the accumulator's seeded low bits walk 2 - s, 6 - s LSB (4
+    // at FCW 40), s the shift that the end-bin walk after trim sets, checked here. The loop
+    // dithers the DCO's phase about a code edge, which lies the TDC's end-bin offset from a whole
+    // LSB; the walk takes the pair of edges nearest 2 and 6 LSB, within 1/2 LSB of them. The
+    // least distance of REF from a CKC edge is checked >= 1.5 LSB at FCW 33 for offsets 0.1 and
+    // 0.9 and printed for 0.5, where the nearest pair lies 1/2 LSB off and the dither takes the
+    // rest (the failure note "odd channels sit nearer the seam than 1.5 LSB"), and checked
+    // >= 2 LSB at FCW 40 (DR4). Cold starts with end-bin offsets 0.1, 0.5, 0.9.
     for (n = 0; n < 6; n++) begin
       force_band = 1'b0; force_trim = 1'b0; force_dac = 1'b0; skip_search = 1'b0;
       p_jit = 0.0; p_off = offs[n % 3];
@@ -282,14 +283,16 @@ module tb_seq;
       for (k = 0; k < 200; k++) begin
         p_cycle();
         d_min = (p_edge_distance_lsb() < d_min) ? p_edge_distance_lsb() : d_min;
-        if (dut.ref2[3:0] == 4'd4)  lo++;    // low bits 2 LSB (half-LSB units)
-        if (dut.ref2[3:0] == 4'd12) hi++;    // 6 LSB
+        if (dut.ref2[3:0] == 4'(2 * (2 - dut.shift)))  lo++;   // low bits 2 - s LSB (half LSB)
+        if (dut.ref2[3:0] == 4'(2 * (6 - dut.shift)))  hi++;   // 6 - s LSB
       end
-      $display("  FCW %0d, end-bin offset %0.1f: least REF distance from a CKC edge over 200 locked cycles %0.3f LSB",
-               n < 3 ? 33 : 40, p_off, d_min);
+      $display("  FCW %0d, end-bin offset %0.1f: seed shift %0d, least REF distance from a CKC edge over 200 locked cycles %0.3f LSB",
+               n < 3 ? 33 : 40, p_off, dut.shift, d_min);
       if (n < 3) begin
         check(waited > 0 && lock && lo > 50 && hi > 50 && lo + hi == 200,
-              $sformatf("FCW 33, offset %0.1f: locks, accumulator low bits 2 and 6 (%0d, %0d)", p_off, lo, hi));
+              $sformatf("FCW 33, offset %0.1f: locks, accumulator low bits 2 - s and 6 - s (%0d, %0d)", p_off, lo, hi));
+        if (n != 1)
+          check(d_min >= 1.5, $sformatf("FCW 33, offset %0.1f: REF %0.2f LSB from a CKC edge, >= 1.5", p_off, d_min));
       end else begin
         check(waited > 0 && lock && dut.ref2[3:0] == 4'd8,
               $sformatf("FCW 40, offset %0.1f: locks, accumulator low bits 4", p_off));

@@ -3,24 +3,67 @@
 **Seen.** `make logic-tb_seq` (tests/rtl/tb_seq.sv, case 9: cold starts on the bench's plant,
 K_D 0.35 MHz a code, Kp 9, Ki 4/16) prints the least distance of REF from a CKC edge over 200
 locked cycles: at FCW 33 1.756, 1.359 and 0.956 LSB for TDC end-bin offsets 0.1, 0.5 and 0.9
-code; at FCW 40 3.763, 3.476 and 3.628 LSB. The design review (R7) holds 1.5 LSB at odd FCW
-and 2 LSB at even FCW; the odd channel misses it at offsets 0.5 and 0.9.
+code; at FCW 40 3.763, 3.476 and 3.628 LSB. The logic bench (`signoff sim signoff/skaqpll.toml
+logic`, offset 0.5 unless named) gave 1.512 (FCW 33), 1.371 (35), 1.389 (37), 1.372 (39) and
+0.971 (39, offset 0.9) LSB. The design review (R7) holds 1.5 LSB at odd FCW and 2 LSB at even
+FCW.
 
-**Cause.** The accumulator's low bits are seeded 2 (walking 2, 6 at odd FCW) as R7 says, but
-the loop dithers theta about a code threshold, and that threshold lies the TDC's end-bin
-offset c past the phase the code stands for: the DCO's phase sits at 2 + c and 6 + c LSB, not
-at 2 and 6. At odd FCW the two interleaved phases also wander together by about +-1/2 LSB (one
-error pattern serves a range of phases), which R7 counted as the dither. So the phase near 6
-moves toward the next edge as c grows: the least distance falls from 1.76 to 0.96 LSB as c goes
-from 0.1 to 0.9 (the trimmed gain, 7.75 or 8, moves the thresholds a little more). Even FCW
-(seed 4) keeps more than 3 LSB either way.
+**Cause.** The accumulator's low bits were seeded 2 (walking 2, 6 at odd FCW) as R7 says, but
+the mid-rise loop dithers the DCO's phase about a code edge, not about a phase: the locked
+phases sit on the edges of f - f0 = 2 and 6, which lie 8 (k - c) / G LSB after a CKC edge, c
+the end-bin offset (phi_0 - f0) and G the trimmed gain. With G = 8 they sit at 2 - c and 6 - c,
+so the phase near 6 moves toward the next edge as c grows. The dither about an edge is about
++-0.13 LSB here (Kp 9).
 
-**Attempts.** Seeding less an offset estimated from the last trim step's lowest bin (off2 =
-round(2 c), c = 1 - h_min M / H), tried in the RTL and its Python reference: the least distance
-over ten cold starts (offsets 0.1..0.9, two start phases, FCW 33) went from 1.03..1.89 LSB to
-1.10..1.89 LSB. One step's bins hold four samples, so c reads to a quarter code and the
-rounding is wrong about half the time; the change was not kept.
+A second limit follows from the same fact: every edge lies at a whole LSB less c, so no seed
+puts a locked phase between two edges. At c = 0.5 the nearest pairs of edges are 1.5 and 5.5
+LSB or 2.5 and 6.5 LSB, each 1.5 LSB from a CKC edge before the dither; R7's "2 and 6 LSB,
+>= 1.5 with the dither" is not reachable there. A seed of a half LSB moves the loop into a
+one-LSB dead zone between two edges instead, which it wanders across.
 
-**Fix.** Open. A correction needs the end-bin offset to better than a quarter code (the sum
-of the lowest bins over every trim step, about 300 samples, or a dedicated walk after trim);
-the loop bench's locked distance at an odd channel (R7's run) is the figure that decides it.
+**Attempts.**
+1. Seeding less an offset estimated from the last trim step's lowest bin (off2 = round(2 c),
+   c = 1 - h_min M / H), in the RTL and its Python reference: the least distance over ten cold
+   starts (offsets 0.1..0.9, two start phases, FCW 33) went from 1.03..1.89 LSB to 1.10..1.89
+   LSB. One step's bins hold four samples, so c reads to a quarter code and the rounding is
+   wrong about half the time; not kept.
+2. Every seed in half LSB, 0..7.5, at FCW 35, offset 0.5 (the reference closed around the logic
+   bench's plant): whole-LSB seeds 1.37..1.38 LSB at best (edges at 1.5 and 5.5 or 2.5 and 6.5
+   LSB, the dither below), half-LSB seeds 1.47..1.49 LSB (the dead zone from 1.49 to 2.51 LSB).
+   Neither reaches 1.5; the dead zone is the one that the architecture's mid-rise detector is
+   there to avoid, so not taken.
+3. An end-bin walk after trim at odd FCW (kept, below), tried with the reference on the bench's
+   plant at FCW 33, 35, 36, 37, 39 and 40 and offsets 0.05..0.95: the error of its estimate of the distance
+   difference (see the fix) over 60 cold starts was 0.19 LSB rms and 0.48 LSB at most with 64
+   samples at 5/8 LSB a cycle, 0.23 rms with 64 at 9/8, 0.27 rms with 64 at 13/8, 0.10 rms and
+   0.22 at most with 128 at 5/8 (kept), 0.08 rms and 0.17 at most with 256 at 5/8 (1.3 us more
+   for little), 0.15..0.24 rms with 128 or 256 at 9/16 LSB a cycle. The estimate from the trim
+   steps' lowest bins summed over every step (about 300 samples) read c within 0.1 where f0 was
+   the same code in every step, but f0 is the last step's lowest code and is not known while
+   the steps run (at offset 0.7 and 0.9 it is a code higher than in earlier steps), so the sum
+   counts the wrong bin; not built.
+
+**Fix.** Partial. After the trim's last step, at odd FCW only, the ramp runs on at 5/8 LSB a
+cycle for 144 edges; of the last 128 used samples (ten counter periods, residues on an
+eighth-LSB grid) the logic counts n_low with f - f0 <= 1 and n_high with f - f0 >= 6. The edges
+of f - f0 = 2 and 6 then lie 8 n_low / n_all LSB after a CKC edge and 8 n_high / n_all LSB
+before the next, and one code moves both by about 1 LSB, so the seed becomes 2 - s with
+s = +1 where 8 (n_high - n_low) > n_all, -1 where 8 (n_low - n_high) > n_all, else 0 (the
+architecture, "Logic"; rtl/skaqpll_logic.sv and model/controller.py, bit-exact). Even channels
+keep the seed 4 and run no walk; with the trim forced there is no TRIM and no walk, and odd
+channels keep the seed 2. The walk costs 1.45 us of cold start at odd FCW.
+
+Runs: `make logic-tb_seq` case 9 now gives 1.756, 1.372 and 1.755 LSB at FCW 33 for offsets
+0.1, 0.5 and 0.9 (shift 0, 0, +1) and the same 3.763, 3.476, 3.628 LSB at FCW 40. The logic
+bench gives 1.512 (FCW 33), 1.373 (35), 1.362 (37), 1.357 (39), 1.776 (39, offset 0.9; was
+0.971) and the even channels unchanged (3.367 at FCW 32, 3.355 at 36, 3.475 at 40, least
+3.314); failures 0. The reference on the bench's plant over offsets 0.05..0.95 (FCW 33, 35,
+37, 39) gives 1.51..1.86 LSB for offsets up to 0.35 and from 0.75 (before: down to 1.03 LSB at
+0.95), and 1.33..1.56 LSB from 0.45 to 0.65.
+
+**Open.** Offsets near half a code (about 0.4..0.6) stay under 1.5 LSB at odd FCW: 1.36..1.37
+LSB at 0.5 on the logic bench (FCW 35, 37, 39, listed as known misses), because no code edge
+lies nearer 2 LSB than half an LSB there. Holding 1.5 LSB there needs the design review's R7
+weighed again: a TDC edge that can be placed (an offset of the comparator's delay by half a
+code at odd FCW), less dither in lock, or a bound of 1.5 LSB less the dither; the retimer's
+metastability window (R7: under 0.5 LSB at slow) is what the bound protects.
