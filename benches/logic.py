@@ -45,7 +45,14 @@ A check that passes while listed as a known miss is a failure too (the list must
 A crash, a missing tool or file, a case that gives no result or a line of the reset test that
 cannot be read exits non-zero with no `failures` line.
 
-Usage: python3 benches/logic.py [--cases NAME,NAME] (run folder build/logic-bench/).
+With --offset-sweep the RTL is not run: the reference alone is closed around each odd
+channel's cold-start plant (FCW 33, 35, 37, 39) with the TDC's end-bin offset at 0.05..0.95 code,
+and the least distance of REF from a CKC edge in lock is printed for each, as
+`sweep_fcw<F>_offset<O>_ref_ckc_distance_lsb` (O in hundredths), then the least of them
+(the design review R7; the failure note on the odd channels' distance).
+
+Usage: python3 benches/logic.py [--cases NAME,NAME | --offset-sweep] (run folder
+build/logic-bench/).
 """
 import argparse
 import json
@@ -206,35 +213,16 @@ def _cases():
 CASES = _cases()
 
 # Checks that fail and stay in, each with its reason: "<case>.<check>": reason.
-_HIGH_GAIN = ("at trim 16 a TA gain of 12 or more codes a counter period spans f - f0 = 0..12, "
-              "and ACQUIRE at full gain is drawn to where theta = 8 n - (f - f0) sits at the seeded "
-              "4 LSB on the far side of the seam, f - f0 = 12, at the edge of the sample window "
-              "(f0 - 1..f0 + 9): the samples above it are held, 16 held in a row rerun band "
-              "search about every 100 cycles, and neither TRIM, LOCK nor cal_fail comes (G16 = "
-              "11.75 still trims to 3 and locks; 12.0 does not); the logic's sample window and "
-              "held-run rule, not the bench")
 _ODD_SEED = ("at odd FCW the two locked phases sit on TDC code edges (the mid-rise loop dithers "
              "about them, about 0.13 LSB), which lie the end-bin offset c from a whole LSB; the "
              "end-bin walk after trim takes the pair of edges nearest 2 and 6 LSB, but at c = 0.5 "
              "both pairs lie 1/2 LSB off (1.5 and 2.5 LSB) and the dither takes REF under 1.5: "
-             "1.36..1.37 LSB at FCW 35, 37, 39 (1.51 at FCW 33, where trim ends at G 7.75); no "
-             "seed places a locked phase between two code edges (the design review, R7; the "
-             "failure note on the odd channels' distance)")
+             "1.36..1.37 LSB at FCW 35 and 39 (1.50 at FCW 37 and 1.51 at 33, where trim ends "
+             "at G 7.75 and the edges stretch); no seed places a locked phase between two code "
+             "edges (the design review, R7; the failure note on the odd channels' distance)")
 KNOWN_MISSES = {
     "coldstart_fcw35.ref_ckc_distance": _ODD_SEED,
-    "coldstart_fcw37.ref_ckc_distance": _ODD_SEED,
     "coldstart_fcw39.ref_ckc_distance": _ODD_SEED,
-    "endbin_9.f0": "with the end bins 0.9 and 0.1 code wide, the last trim step's walk (32 "
-                   "samples half a code apart) lands in code 3's 0.1-code bin about once in five "
-                   "seam crossings, so f0 = min f reads 4: the phase detector's zero moves by "
-                   "one LSB (lock and trim are not affected)",
-    "calfail_high.locks": _HIGH_GAIN,
-    "calfail_high.cal_fail": _HIGH_GAIN,
-    "calfail_high.nearest_kept": _HIGH_GAIN,
-    "calfail_high.runs_on": _HIGH_GAIN,
-    "trim_from_gain12.locks": _HIGH_GAIN,
-    "trim_from_gain12.lock_held": _HIGH_GAIN,
-    "trim_from_gain12.fullscale": _HIGH_GAIN,
 }
 
 
@@ -572,10 +560,59 @@ def _number(v):
     return f"{v:.6g}"
 
 
+SWEEP_FCWS = (33, 35, 37, 39)
+SWEEP_OFFSETS = tuple(round(0.05 + 0.1 * i, 2) for i in range(10))
+
+
+def reference_distance_lsb(case, end_bin):
+    """The reference (model.controller.Controller, no RTL) closed around the case's plant with
+    the TDC's end-bin offset `end_bin`: the least distance of REF from a CKC edge over the
+    cycles with LOCK set from the first lock on, in LSB (ref_ckc_distance_lsb); None where LOCK
+    is never set."""
+    from model.controller import Controller
+    from model.loop import run_loop
+    from model.plant import Plant
+    tc_s = 2.0 / (case.fcw * F_REF_HZ)
+    plant = Plant(case.make_law(), case.fcw, case.gain16,
+                  crossing_offset_s(case.fcw, end_bin, tc_s), latency_s=LATENCY_S,
+                  ckr_delay_s=CKR_DELAY_S)
+    trace = run_loop(Controller(case.logic_config()), plant, case.cycles, dropped=case.dropped,
+                     sample_errors=case.sample_errors, dco_steps_hz=case.dco_steps_hz)
+    lock = np.asarray(trace.out["lock"])
+    k = first_lock(lock)
+    if k is None:
+        return None
+    use = np.zeros(lock.size, dtype=bool)
+    use[k:] = lock[k:].astype(bool)
+    return ref_ckc_distance_lsb(trace.residue_tc, use)
+
+
+def offset_sweep():
+    """Prints the reference's distance at each odd channel and end-bin offset; a run that never
+    locks is a BenchError."""
+    least = math.inf
+    for fcw in SWEEP_FCWS:
+        for off in SWEEP_OFFSETS:
+            d = reference_distance_lsb(CASES[f"coldstart_fcw{fcw}"], off)
+            if d is None:
+                raise BenchError(f"FCW {fcw}, end-bin offset {off}: LOCK never set")
+            print(f"sweep_fcw{fcw}_offset{int(round(off * 100)):02d}_ref_ckc_distance_lsb = "
+                  f"{_number(d)}")
+            least = min(least, d)
+    print(f"sweep_ref_ckc_distance_min_lsb = {_number(least)}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cases", help="comma-separated case names (default: every case)")
+    ap.add_argument("--offset-sweep", action="store_true",
+                    help="the reference alone at the odd channels over end-bin offsets")
     args = ap.parse_args(argv)
+    if args.offset_sweep:
+        if args.cases:
+            raise BenchError("--offset-sweep runs no case: give one or the other")
+        offset_sweep()
+        return 0
     names = list(CASES) if not args.cases else args.cases.split(",")
     unknown = [n for n in names if n not in CASES]
     if unknown:

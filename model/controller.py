@@ -54,9 +54,11 @@ def fine_code(r, t, ovf, f0):
     return (f0 + 8) & 63 if ovf else (t - r) & 63
 
 
-def fine_ok(f, f0):
-    """The fine-code window: f in [f0 - 1, f0 + 9], (f - f0 + 1) mod 64 <= 10."""
-    return ((f - f0 + 1) & 63) <= 10
+def fine_ok(f, f0, untrimmed=False):
+    """The fine-code window: f in [f0 - 1, f0 + 9], (f - f0 + 1) mod 64 <= 10, once trimmed or
+    with the trim forced; before trim, at trim 16, whose gain may reach 13.3 codes where trim
+    can still bring it to 8 (0.6 G16 <= 8), f in [f0 - 1, f0 + 13]."""
+    return ((f - f0 + 1) & 63) <= (14 if untrimmed else 10)
 
 
 def step_ok(step, fcw):
@@ -200,7 +202,7 @@ class Controller:
         f_raw = (t - r) & 63
         f = fine_code(r, t, ovf, q["f0"])
         df = signed(f - q["f0"], 6)
-        f_ok = fine_ok(f, q["f0"])
+        f_ok = fine_ok(f, q["f0"], not (q["trimmed"] or q["ftrim"]))
         step = (r - q["r_prev"]) & 63
         s_ok = step_ok(step, q["fcw"])
         sample_ok = f_ok and s_ok

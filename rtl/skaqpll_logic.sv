@@ -261,10 +261,16 @@ module skaqpll_logic (
   assign f_raw = t - r;
   assign code  = f_raw[3:0];
   assign f     = ovf ? f0_q + 6'd8 : f_raw;
-  assign df    = f - f0_q;                // f - f0, mod 64; in-window samples read -1..9
-  // Window on the fine code: f in [f0 - 1, f0 + 9], i.e. (f - f0 + 1) mod 64 in 0..10.
+  assign df    = f - f0_q;                // f - f0, mod 64; in-window samples read -1..13
+  // Window on the fine code: f in [f0 - 1, f0 + 9], i.e. (f - f0 + 1) mod 64 in 0..10, once
+  // trimmed or with the trim forced. Before trim the TA runs at trim 16, whose gain may be up
+  // to 13.3 codes a counter period where trim can still bring it to 8 (G(0) = 0.6 G16 <= 8),
+  // so the window is [f0 - 1, f0 + 13] there: the loop at full gain settles where theta sits
+  // at the seed, which can be f - f0 = 12 (a gain of 12 or more), and must not hold it.
+  logic       untrimmed;
+  assign untrimmed = !trimmed && !ftrim_q;
   assign df1   = df + 6'd1;
-  assign f_ok  = (df1 <= 6'd10);
+  assign f_ok  = (df1 <= (untrimmed ? 6'd14 : 6'd10));
 
   // Count step from the previous cycle: FCW/2 counts a reference cycle, held outside
   // FCW/2 +- 2 (compared in half counts, 2 step against FCW +- 4, so odd FCW works too). A step

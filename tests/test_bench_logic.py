@@ -1,5 +1,5 @@
 """Tests of the logic bench's own measurements and judging (benches/logic.py), with known
-answers: no simulation. Tolerances catch a factor of 2, a swapped edge or a sign; where a worst
+answers: no RTL simulation (the offset sweep's reference runs in the phase-domain model). Tolerances catch a factor of 2, a swapped edge or a sign; where a worst
 is picked, unequal values come in both orders; a missing or garbled input must fail.
 """
 import sys
@@ -257,3 +257,20 @@ def test_every_case_has_a_kind_with_checks():
     assert {c.kind for c in logic.CASES.values()} <= kinds
     for key in logic.KNOWN_MISSES:
         assert key.split(".")[0] in logic.CASES
+
+
+# ---------------------------------------------------------------- the offset sweep
+def test_reference_distance_odd_channel_end_bins():
+    # FCW 39 with the end bins 0.15 and 0.85 code wide: the end-bin walk shifts the seed by a
+    # code so the locked phases sit near 2 and 6 LSB (1.63 LSB; 1.13 without the walk, 0.12
+    # with the shift's sign swapped); a small offset needs no shift
+    case = logic.CASES["coldstart_fcw39"]
+    assert 1.5 <= logic.reference_distance_lsb(case, 0.85) <= 2.1
+    assert 1.5 <= logic.reference_distance_lsb(case, 0.05) <= 2.1
+
+
+def test_offset_sweep_input_checked():
+    with pytest.raises(BenchError):
+        logic.reference_distance_lsb(logic.CASES["coldstart_fcw39"], 1.0)
+    with pytest.raises(BenchError):
+        logic.main(["--offset-sweep", "--cases", "coldstart_fcw39"])

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model.controller import (  # noqa: E402
     Controller, gain_estimate, gray_to_bin, phase_error_half_lsb, pi_filter, reseed_half_lsb,
-    seed_lsb, walk_shift)
+    fine_ok, seed_lsb, walk_shift)
 
 RUN = ROOT / "build" / "logic"
 RTL = [ROOT / "rtl" / n for n in ("skaqpll_logic.sv", "skaqpll_watchdog.sv",
@@ -196,3 +196,10 @@ def test_walk_shift():
 def test_seed_lsb():
     assert [seed_lsb(33, s) for s in (-1, 0, 1)] == [3, 2, 1]
     assert [seed_lsb(40, s) for s in (-1, 0, 1)] == [4, 4, 4]
+
+
+def test_fine_ok_window():
+    # trimmed (or trim forced): f0 - 1..f0 + 9; before trim: f0 - 1..f0 + 13
+    assert [fine_ok(f, 3) for f in (1, 2, 12, 13)] == [False, True, True, False]
+    assert [fine_ok(f, 3, True) for f in (1, 2, 16, 17)] == [False, True, True, False]
+    assert fine_ok(63, 0) and not fine_ok(62, 0)           # f0 - 1 across the wrap

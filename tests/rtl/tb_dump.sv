@@ -10,7 +10,7 @@
 //       one CKR edge: RSTN and the counter's words (Gray) at the edge, the outputs 1 ns after
 //   END edges     the last line
 // Stimuli: random words under random configurations (every force bit both ways, FCW 32..40);
-// cold starts on the counting plant of plant.svh at FCW 40, 37, 33 and 35 (the odd channels'
+// cold starts on the counting plant of plant.svh at FCW 40, 37, 33, 39 and 35 (the odd channels'
 // end-bin walk ending in each seed shift), with too little and too much TA gain (cal_fail),
 // and a locked stretch with dropped REF pulses, held samples, a run of held samples, sample
 // errors and a phase step. Seeded; prints "N passed, M failed" (the file written, every edge
@@ -117,9 +117,9 @@ module tb_dump;
     start(40); run(1200);
     p_off = 0.1; start(37); run(1200);
     p_off = 0.9; start(33); run(1200);
-    // odd channels' end-bin walk ending in each seed shift (R7): +1 (G 8, offset 0.6), -1
-    // (G 7 at trim 16, offset 0.9, f0 found a code high), no jitter
-    p_jit = 0.0; p_off = 0.6; start(35); run(1000);
+    // odd channels' end-bin walk ending in each seed shift (R7), no jitter: +1 (FCW 39, offset
+    // 0.7), -1 (FCW 35, G 7 at trim 16, offset 0.9, f0 found a code high)
+    p_jit = 0.0; p_off = 0.7; start(39); run(1000);
     p_gscale = 0.7; p_off = 0.9; start(35); run(1000);
     p_jit = 0.3;
     p_gscale = 0.7; p_off = 0.5; start(40); run(1000);

@@ -53,17 +53,22 @@ architecture, "Logic"; rtl/skaqpll_logic.sv and model/controller.py, bit-exact).
 keep the seed 4 and run no walk; with the trim forced there is no TRIM and no walk, and odd
 channels keep the seed 2. The walk costs 1.45 us of cold start at odd FCW.
 
-Runs: `make logic-tb_seq` case 9 now gives 1.756, 1.372 and 1.755 LSB at FCW 33 for offsets
-0.1, 0.5 and 0.9 (shift 0, 0, +1) and the same 3.763, 3.476, 3.628 LSB at FCW 40. The logic
-bench gives 1.512 (FCW 33), 1.373 (35), 1.362 (37), 1.357 (39), 1.776 (39, offset 0.9; was
-0.971) and the even channels unchanged (3.367 at FCW 32, 3.355 at 36, 3.475 at 40, least
-3.314); failures 0. The reference on the bench's plant over offsets 0.05..0.95 (FCW 33, 35,
-37, 39) gives 1.51..1.86 LSB for offsets up to 0.35 and from 0.75 (before: down to 1.03 LSB at
-0.95), and 1.33..1.56 LSB from 0.45 to 0.65.
+Runs: `make logic-tb_seq` case 9 now gives 1.756, 1.356 and 1.755 LSB at FCW 33 for offsets
+0.1, 0.5 and 0.9 (shift 0, 0, +1) and 3.763, 3.476, 3.628 LSB at FCW 40 as before. The logic
+bench (`signoff sim signoff/skaqpll.toml logic`, with the sample window of the failure note on
+the untrimmed TA gain as well) gives 1.512 (FCW 33), 1.373 (35), 1.503 (37), 1.364 (39) and
+1.781 (39, offset 0.9; was 0.971) LSB, the even channels 3.367 (FCW 32), 3.357 (36), 3.362
+(40) and 2.954 at FCW 40, offset 0.9, where f0 now reads 3 (was 3.775 with f0 read a code
+high), all >= 2; failures 0, known misses 2 (FCW 35 and 39). `python3 benches/logic.py
+--offset-sweep` (the reference alone on the odd channels' plants, offsets 0.05..0.95) gives
+1.51..1.86 LSB for offsets up to 0.35 and from 0.75, and 1.32..1.56 LSB from 0.45 to 0.65; the
+same sweep with the reference before the walk (model/controller.py of commit 75c64a7) gave
+1.03..1.87 LSB, under 1.5 at 0.75..0.95 on FCW 37 and 39 and at 0.85 on FCW 33.
 
 **Open.** Offsets near half a code (about 0.4..0.6) stay under 1.5 LSB at odd FCW: 1.36..1.37
-LSB at 0.5 on the logic bench (FCW 35, 37, 39, listed as known misses), because no code edge
-lies nearer 2 LSB than half an LSB there. Holding 1.5 LSB there needs the design review's R7
+LSB at 0.5 on the logic bench at FCW 35 and 39 (listed as known misses; FCW 33 and 37 pass at
+1.51 and 1.50 only because trim ends at G 7.75 there), because no code edge lies nearer 2 LSB
+than half an LSB there. Holding 1.5 LSB there needs the design review's R7
 weighed again: a TDC edge that can be placed (an offset of the comparator's delay by half a
 code at odd FCW), less dither in lock, or a bound of 1.5 LSB less the dither; the retimer's
 metastability window (R7: under 0.5 LSB at slow) is what the bound protects.
