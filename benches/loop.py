@@ -49,9 +49,19 @@ Figures (name = number; all from the schematic, no block is drawn yet):
   power_mw               transistor, when it counts right: both supplies over those cycles
   tr_ref_ckc_distance_lsb  transistor, when it counts right: least distance of REF from a CKC
                          edge over those cycles, TDC LSB
-  tr_count_step_min/max, tr_count_cycles, tr_dac_preset/end, tr_code_locked,
+  tr_count_step_min/max, tr_count_cycles, tr_dac_preset/end, tr_code_locked (the run's own
+                         line of error against code), tr_kd_run_mhz_per_lsb (its slope),
+                         tr_code_locked_startup (by the start-up runs' warm slope, for
+                         comparison),
   tr_freq_err_first/end_mhz, tr_cycles_corrected  transistor: the count steps and the
                          correction's parts
+  step_err_pct           settle and model: the model (model/) run from the settling run's own
+                         start, the largest difference of the two phase-error responses as a
+                         share of the run's largest (`model_agreement`); with it
+                         model_logic_dac_mismatch (edges where the logic's bit-exact reference,
+                         stepped on the run's words, drives another code than the run's logic),
+                         model_step_lsb, model_settled_offset_lsb, model_gain_trim and
+                         model_tx_ps (the TA alone at the run's trim, the model bench's deck)
 and the set-up figures (band, code, K_D, f0, the start-up's codes and frequencies) and the
 seconds of each part (wall clock: fit_s; offset_s, the offset run and the start-up runs side
 by side; startup_s, the start-up runs; ngspice's analysis time: startup_sim_s, settle_sim_s,
@@ -71,10 +81,17 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))      # first: the model package, not benches/model.py
 import spice  # noqa: E402
 import measure  # noqa: E402
+from logic import CKR_DELAY_S, LATENCY_S  # noqa: E402
+from model.controller import Controller  # noqa: E402
+from model.dco import dco_law_fit  # noqa: E402
+from model.figures import phase_error_lsb, step_err_pct  # noqa: E402
+from model.loop import run_loop as model_run_loop  # noqa: E402
+from model.plant import Plant, Words  # noqa: E402
+from model.tdc import TRIM_BASE_UNITS, TRIM_UNITS  # noqa: E402
 
 FCW = 40                 # 4.0 GHz channel, the architecture's top channel
 F_REF_HZ = 100e6
@@ -173,6 +190,23 @@ def package_supplies(vdd, vcc):
                      f"R{n} {n}_l {n}_pin {R_SUPPLY_OHM}" for n, v in (("vcc", vcc), ("vdd", vdd)))
 
 
+def top_netlist(folder):
+    """The top, blocks/skaqpll.sp, for this run's channel. The top ties the counter's static
+    pins fcw0..fcw5 for FCW 40 (the counter reads F = floor(FCW/2) from fcw5..fcw1); at another
+    channel a copy in folder has them set to FCW's bits, vdd for 1 and vss for 0."""
+    top = ROOT / "blocks" / "skaqpll.sp"
+    if FCW == 40:
+        return top
+    pins = " ".join("vdd" if (FCW >> k) & 1 else "vss" for k in range(6))
+    text, n = re.subn(r"(?m)^(Xcnt ckc ref cmp)(?: \S+){6} ", rf"\1 {pins} ", top.read_text())
+    if n != 1:
+        raise spice.SimError(f"the top has {n} counter instances 'Xcnt ckc ref cmp ...', 1 "
+                             f"expected")
+    out = Path(folder) / "skaqpll_fcw.sp"
+    out.write_text(text)
+    return out
+
+
 def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s, save,
               start=None):
     """The loop deck: the top cell, its supplies, REF and RSTN; `behav` blocks behavioural.
@@ -198,7 +232,7 @@ def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s,
 .include {header}
 {chr(10).join(models)}
 .include {spice.STDCELL}
-.include {ROOT / 'blocks' / 'skaqpll.sp'}
+.include {top_netlist(folder)}
 * the behavioural oscillator's fit at this corner (used only where dco is behavioural)
 {params}
 * supplies through the package: 1 nH + 0.2 ohm each, the IP's own decoupling inside the top
@@ -536,37 +570,47 @@ def first_correction(dac, preset):
     return int(at[0]), (int(moved[0]) if moved.size else None)
 
 
-def correction(dac, f_err_hz, preset, kd_hz, end_cycles=3):
+def correction(dac, f_err_hz, preset, end_cycles=3):
     """Does the loop correct the preset's frequency error with the right sign?
 
     dac[j] is the code the logic drives over reference cycle j, f_err_hz[j] the DCO frequency
     in that cycle less FCW x f_ref. Cycle m is the first whose code differs from the preset
-    (the loop's first correction), m - 1 the last at the preset: its error e0 sets the locked
-    code c_L = preset - e0 / K_D. Over the last end_cycles cycles, the mean code c_end and the
-    mean |error| e_end: ok = 1 when |c_end - c_L| < |preset - c_L| (the code moved toward the
-    locked code) and e_end < |e0| (the error fell), else 0; 0 also when the code never moves
-    or moves fewer than end_cycles cycles before the run ends."""
+    (the loop's first correction), m - 1 the last at the preset, with error e0. The locked
+    code c_L is where the run's own line of error against code crosses zero: the least-squares
+    line f_err = K_run (c - c_L) over cycles m - 1 .. the end (the DCO at the run's own
+    operating point and temperature; a slope taken between the start-up runs carries the HBTs'
+    warming, failure note "the transistor run at fast reads no correction although its
+    frequency error falls"). Over the last end_cycles cycles, the mean code c_end and the mean
+    |error| e_end: ok = 1 when K_run > 0 (the frequency rises with the code), |c_end - c_L| <
+    |preset - c_L| (the code moved toward the locked code) and e_end < |e0| (the error fell),
+    else 0; 0 also when the code never moves, moves fewer than end_cycles cycles before the
+    run ends, or takes a single code after the preset (no line)."""
     dac = np.asarray(dac, dtype=float)
     f_err = np.asarray(f_err_hz, dtype=float)
     if dac.ndim != 1 or f_err.ndim != 1 or dac.size != f_err.size or dac.size < 2:
         raise measure.MeasureError(f"correction: {dac.size} codes against {f_err.size} "
                                    f"cycle frequencies")
-    if not (np.all(np.isfinite(dac)) and np.all(np.isfinite(f_err)) and kd_hz > 0):
-        raise measure.MeasureError("correction: NaN in the codes or frequencies, or K_D <= 0")
+    if not (np.all(np.isfinite(dac)) and np.all(np.isfinite(f_err))):
+        raise measure.MeasureError("correction: NaN in the codes or frequencies")
     at, m = first_correction(dac, preset)
     out = {"tr_dac_preset": float(preset), "tr_freq_err_first_mhz": f_err[at] / 1e6}
-    if m is None or dac.size - m < end_cycles:
+    if m is None or dac.size - m < end_cycles or np.unique(dac[m:]).size < 2:
         out.update(tr_correction_ok=0.0, tr_cycles_corrected=float(dac.size - m
                                                                    if m is not None else 0))
         return out
     e0 = f_err[m - 1]
-    c_lock = preset - e0 / kd_hz
+    k_run, b = np.polyfit(dac[m - 1:], f_err[m - 1:], 1)
     c_end = float(np.mean(dac[-end_cycles:]))
     e_end = float(np.mean(np.abs(f_err[-end_cycles:])))
+    out.update(tr_cycles_corrected=float(dac.size - m), tr_freq_err_first_mhz=e0 / 1e6,
+               tr_freq_err_end_mhz=e_end / 1e6, tr_kd_run_mhz_per_lsb=k_run / 1e6,
+               tr_dac_end=c_end)
+    if not k_run > 0:
+        out["tr_correction_ok"] = 0.0
+        return out
+    c_lock = -b / k_run
     ok = abs(c_end - c_lock) < abs(preset - c_lock) and e_end < abs(e0)
-    out.update(tr_correction_ok=float(ok), tr_cycles_corrected=float(dac.size - m),
-               tr_freq_err_first_mhz=e0 / 1e6, tr_freq_err_end_mhz=e_end / 1e6,
-               tr_code_locked=c_lock, tr_dac_end=c_end)
+    out.update(tr_correction_ok=float(ok), tr_code_locked=float(c_lock))
     return out
 
 
@@ -605,13 +649,16 @@ def transistor_figures(w, vdd, preset, kd_hz):
     ckr, r, _, _, dac = cycle_words(w, vdd, after[1] - 1e-12)
     i_edges = measure.diff_edges(t, w["v(ip)"], w["v(in)"], "rise", min_count=100, name="I")
     f_err = cycle_freq_err_hz(i_edges, ckr)
-    fig = correction(dac[:-1], f_err, preset, kd_hz)
+    fig = correction(dac[:-1], f_err, preset)
+    _, m = first_correction(dac[:-1], preset)
+    if m is not None:
+        # the locked code by the warm slope of the start-up runs, printed for comparison only
+        fig["tr_code_locked_startup"] = preset - f_err[m - 1] / kd_hz
     # in lock from the cycle the logic primes on, the last at the preset before its first
     # correction: the cycles before carry the ring's settling from the logic's reset band and
     # code (band 16, code 512) to the preset; r[j + 1] is the count frozen at the start of
     # cycle j, so the steps of cycles i0.. are those of r[i0 + 1:]; a loop that never acts, or
     # acts too late to leave two steps, is read from the configuration on
-    _, m = first_correction(dac[:-1], preset)
     i0 = m - 1 if m is not None and m + 3 <= r.size else 0
     fig["tr_count_err_max"], steps = count_err_max(r[i0 + 1:])
     fig["tr_count_step_min"], fig["tr_count_step_max"] = float(steps.min()), float(steps.max())
@@ -631,6 +678,156 @@ def transistor_figures(w, vdd, preset, kd_hz):
     else:
         fig["tr_power_not_in_lock_mw"] = measure.average_power_mw(t, supplies, ref, n)
     return fig
+
+
+# ---------------------------------------------------------------- model agreement
+
+MODEL_SETTLED_CYCLES = 8  # a response's settled value: its mean over the run's last 8 cycles
+T_MODEL_LEAD_S = 1e-9     # the model's plant takes over this long before its first REF edge
+
+
+def model_bench():
+    """benches/model.py as a module (its name is the model package's, so it is loaded by
+    path): the TA-alone deck and fit that the model bench uses."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def ta_alone(run, header, netlist, trim):
+    """The TA alone at `trim`, as the model bench measures it (its deck and its least-squares
+    line t_cmp = G r Tc + t_x): returns (G, t_x)."""
+    mb = model_bench()
+    c = spice.corner()
+    folder = run_folder(run, "ta")
+    deck = folder / "ta.sp"
+    deck.write_text(mb.ta_deck(header, netlist, float(c["vdd"]), float(c["vcc"]), trim,
+                               "ta.raw"))
+    spice.run(deck, folder)
+    cyc = mb.ta_cycles(spice.read_raw(folder / "ta.raw"), float(c["vdd"]))
+    return mb.ta_gain_offset(cyc[:, 0], cyc[:, 1])
+
+
+def bin_to_gray(b):
+    """Gray word of a binary count: g = b xor (b >> 1)."""
+    b = int(b)
+    return b ^ (b >> 1)
+
+
+def ckc_phase_cycles(ckc_rises_s, t_s):
+    """CKC phase (cycles) at times t, rising edge j at phase j and straight between edges:
+        phi_c(t) = j + (t - e_j) / (e_(j+1) - e_j)."""
+    e = np.asarray(ckc_rises_s, dtype=float)
+    t = np.asarray(t_s, dtype=float)
+    if e.size < 2 or np.any(np.diff(e) <= 0):
+        raise measure.MeasureError(f"CKC: {e.size} rising edges, not two or more increasing")
+    if np.any(t < e[0]) or np.any(t > e[-1]):
+        raise measure.MeasureError("CKC phase asked outside its edges")
+    return np.interp(t, e, np.arange(e.size, dtype=float))
+
+
+def logic_config(logic):
+    """The bit-exact reference's configuration for a run's logic (build_logic's forcing
+    mode: band, trim, DAC preset and f0 given, no band search, no trim)."""
+    return dict(fcw=FCW, kp=logic.get("kp", KP), ki=logic.get("ki", KI), force_band=1,
+                skip_search=1, force_trim=1, force_dac=1, band_cfg=int(logic["band"]),
+                trim_cfg=int(logic["trim"]), dac_cfg=int(np.clip(logic["preset"], 0, 1023)),
+                f0_cfg=int(logic["f0"]))
+
+
+def replay_logic(cfg, r, tq, ovf):
+    """The bit-exact reference (model.controller) stepped from reset on the words that the
+    logic read at each CKR edge (binary counts r, t and ovf): returns (the reference, its
+    band and its DAC code after each edge)."""
+    ctl = Controller(cfg)
+    out = [ctl.step(bin_to_gray(a), bin_to_gray(b), int(o)) for a, b, o in zip(r, tq, ovf)]
+    return (ctl, np.array([o["band"] for o in out], dtype=int),
+            np.array([o["dac"] for o in out], dtype=int))
+
+
+def responses_lsb(e_model, e_run, settled=MODEL_SETTLED_CYCLES):
+    """Each run's phase error less its own settled value (its mean over the last `settled`
+    cycles): d = e - mean(e[-settled:]), so a static offset of the model's TDC against the
+    transistors' does not count as a difference of response."""
+    m = np.asarray(e_model, dtype=float)
+    r = np.asarray(e_run, dtype=float)
+    if m.size != r.size or m.size <= settled:
+        raise measure.MeasureError(f"responses: {m.size} model against {r.size} run cycles, "
+                                   f"more than {settled} needed")
+    return m - np.mean(m[-settled:]), r - np.mean(r[-settled:])
+
+
+def settle_dco_law(fit):
+    """The model's DCO law at the fitted band: the line that the settling run's behavioural
+    oscillator follows, f = f_fit + K_D (c - c_fit) (behav/dco.sp at its band), through
+    points KD_SPAN codes either side. The run's oscillator is that line, so the comparison
+    judges the model's TDC, logic and timing against the run's transistor TA; how well a line
+    describes the transistor oscillator is the model bench's fit to its points."""
+    b, c, f, kd = fit["band"], fit["code"], fit["f_hz"], fit["kd_hz"]
+    codes = [c - KD_SPAN, c, c + KD_SPAN]
+    return dco_law_fit([b] * 3, codes, [f + kd * (x - c) for x in codes])
+
+
+def model_agreement(w, vdd, law, logic, gain_trim, tx_s):
+    """step_err_pct: the model run from the settling run's own start, against that run.
+
+    1. The bit-exact reference of the logic is stepped from reset on the words the logic read
+       in the run; its DAC code must be the logic's at every edge (model_logic_dac_mismatch
+       counts the edges where it is not), and its band tells when the configuration applies.
+    2. From the first REF edge after band and preset apply (the phase and frequency step the run
+       starts with), the model's plant takes over: the DCO law of the run's oscillator
+       (`settle_dco_law`), the TA's gain and delay at the run's trim measured alone, the run's own REF edges, the
+       reference's state from step 1 and the run's words of the cycle before; the DCO's phase
+       at T_MODEL_LEAD_S before that edge is the run's (twice CKC's, whose whole count is set
+       so that it reads the run's cnt_r at that edge).
+    3. The phase error at each REF edge from there, e_k = 4 (FCW k - phi(t_k)) LSB, for both;
+       each less its settled value (`responses_lsb`); the step is the run's largest |response|;
+       step_err_pct = 100 max |d_model - d_run| / step (model.figures.step_err_pct)."""
+    t = w["time"]
+    ref = measure.edges(t, w["v(ref)"], vdd / 2, "rise", min_count=HOLD_CYCLES + 4, name="REF")
+    ckc = measure.edges(t, w["v(xpll.ckc)"], vdd / 2, "rise", min_count=100, name="CKC")
+    ckr, r, tq, ovf, dac = cycle_words(w, vdd, T_RSTN_S)
+    cfg = logic_config(logic)
+    _, band_ref, dac_ref = replay_logic(cfg, r, tq, ovf)
+    # the configuration applies: band and preset both (the preset may equal the reset code)
+    at = np.flatnonzero((band_ref == cfg["band_cfg"]) & (dac == cfg["dac_cfg"]))
+    if at.size == 0 or at[0] + 3 > r.size:
+        raise measure.MeasureError(f"model agreement: the logic drives band {cfg['band_cfg']} "
+                                   f"and its preset {cfg['dac_cfg']} too late or never")
+    jp = int(at[0])
+    ctl, _, _ = replay_logic(cfg, r[:jp + 1], tq[:jp + 1], ovf[:jp + 1])
+    k1 = int(np.searchsorted(ref, ckr[jp]))
+    refs = ref[k1:]
+    refs = refs[refs < ckc[-1]]
+    if refs.size <= 2 * MODEL_SETTLED_CYCLES:
+        raise measure.MeasureError(f"model agreement: {refs.size} REF edges after the preset")
+    t0 = refs[0] - T_MODEL_LEAD_S
+    phc = ckc_phase_cycles(ckc, np.r_[t0, refs])
+    phc += (int(r[jp + 2]) - int(np.ceil(phc[1]))) % 64
+    first = Words(bin_to_gray(r[jp + 1]), bin_to_gray(tq[jp + 1]), int(ovf[jp + 1]),
+                  int(r[jp + 1]), float("nan"), int((tq[jp + 1] - r[jp + 1]) % 64),
+                  float("nan"), float("nan"))
+    gain16 = gain_trim * (TRIM_BASE_UNITS + TRIM_UNITS) / (TRIM_BASE_UNITS + cfg["trim_cfg"])
+    plant = Plant(law, FCW, gain16, tx_s + CKR_DELAY_S, latency_s=LATENCY_S,
+                  ckr_delay_s=CKR_DELAY_S, band=cfg["band_cfg"], dac=int(dac[jp]),
+                  trim=cfg["trim_cfg"], phase_dco_cycles=2 * phc[0])
+    trace = model_run_loop(ctl, plant, int(refs.size), ref_edges_s=refs - t0, reset=False,
+                           first_words=first)
+    e_model = phase_error_lsb(trace)
+    e_run = 4 * (FCW * np.arange(refs.size) - 2 * phc[1:])
+    d_model, d_run = responses_lsb(e_model, e_run)
+    step = float(np.max(np.abs(d_run)))
+    # edges whose code the run shows (cycle_words reads it 0.3 ns after the edge)
+    n = int(np.sum(ckr + 0.3e-9 <= t[-1]))
+    return {"step_err_pct": step_err_pct(d_model, d_run, step), "model_step_lsb": step,
+            "model_logic_dac_mismatch": float(np.sum(dac[:n] != dac_ref[:n])),
+            "model_logic_edges": float(n),
+            "model_settled_offset_lsb": float(np.mean(e_model[-MODEL_SETTLED_CYCLES:])
+                                              - np.mean(e_run[-MODEL_SETTLED_CYCLES:])),
+            "model_cycles": float(refs.size), "model_gain_trim": gain_trim,
+            "model_tx_ps": tx_s * 1e12}
 
 
 T_RSTN_TR_S = 1e-9       # transistor run: RSTN low from the start (the CMOS blocks start at 0 V)
@@ -665,6 +862,7 @@ def plot_lock(w, vdd, path, title):
 
 
 def main():
+    global FCW
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--behav", default="", help="'all': one loop on behavioural blocks alone "
                     "(development), with the architecture's oscillator values")
@@ -674,15 +872,28 @@ def main():
     ap.add_argument("--transistor-only", action="store_true",
                     help="development: the fit, offset, start-up and transistor runs, no "
                     "settling run")
+    ap.add_argument("--fcw", type=int, default=FCW,
+                    help="the channel (design review R7: one run at FCW 33, outside CI)")
     args = ap.parse_args()
+    FCW = args.fcw
     transistor = args.behav != "all" and not args.skip_transistor
     c = spice.corner()
     vdd = float(c["vdd"])
-    run, header, netlist = spice.setup("loop", spice.BLOCKS if args.behav != "all" else [])
+    run, header, netlist = spice.setup("loop" if FCW == 40 else f"loop_fcw{FCW}",
+                                       spice.BLOCKS if args.behav != "all" else [])
     settle_behav = spice.BLOCKS if args.behav == "all" else SETTLE_BEHAV
     settle_behav = [b for b in settle_behav if b != "bias" or args.behav == "all"]
     t_wall = time.time()
-    fit = dict(ARCH_FIT) if args.behav == "all" else dco_fit(run, header, netlist)
+    ta = None
+    if args.behav == "all":
+        fit = dict(ARCH_FIT)
+    else:
+        # the TA alone at the settling run's trim, for the model's run, beside the fit
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            ta_job = None if args.transistor_only else pool.submit(
+                ta_alone, run, header, netlist, TRIM_NOMINAL)
+            fit = dco_fit(run, header, netlist)
+            ta = ta_job.result() if ta_job else None
     fit_s = time.time() - t_wall
     # the offset run and the transistor run's start-up runs are independent: side by side
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -699,17 +910,16 @@ def main():
     t_settle = T_RSTN_S + (CONFIG_CYCLES + SETTLE_CYCLES + HOLD_CYCLES + 1) * T_REF_S
     code_lock = fit["code"] + int(round((FCW * F_REF_HZ - fit["f_hz"]) / fit["kd_hz"]))
     jobs = {}
+    settle_logic = dict(band=fit["band"], preset=code_lock + DAC_OFFSET, f0=f0, trim=TRIM_NOMINAL)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         if not args.transistor_only:
-            jobs["settle"] = pool.submit(
-                run_loop, run, "settle", header, netlist, settle_behav, fit,
-                dict(band=fit["band"], preset=code_lock + DAC_OFFSET, f0=f0, trim=TRIM_NOMINAL),
-                t_settle, T_RSTN_S, True)
+            jobs["settle"] = pool.submit(run_loop, run, "settle", header, netlist, settle_behav,
+                                         fit, settle_logic, t_settle, T_RSTN_S, True)
         if transistor:
             jobs["transistor"] = pool.submit(transistor_run, run, header, netlist, fit, preset,
                                              f0, start)
     if "settle" in jobs:
-        settle_result(jobs["settle"].result(), vdd, args, c)
+        settle_result(jobs["settle"].result(), vdd, args, c, fit, settle_logic, ta)
     if "transistor" in jobs:
         w, secs = jobs["transistor"].result()
         trf = transistor_figures(w, vdd, preset, kd_warm)
@@ -720,6 +930,7 @@ def main():
                   "tr_ref_ckc_distance_lsb", "tr_power_not_in_lock_mw", "tr_count_step_min",
                   "tr_count_step_max", "tr_dac_preset", "tr_dac_end", "tr_code_locked",
                   "tr_freq_err_first_mhz", "tr_freq_err_end_mhz", "tr_cycles_corrected",
+                  "tr_kd_run_mhz_per_lsb", "tr_code_locked_startup",
                   "tr_count_cycles", "tr_count_err_from_config"):
             if k in trf:
                 spice.figure(k, trf[k])
@@ -734,13 +945,18 @@ def main():
     spice.figure("offset_s", offset_s)
 
 
-def settle_result(result, vdd, args, c):
-    """The settling run's figures (and its plot)."""
+def settle_result(result, vdd, args, c, fit, logic, ta):
+    """The settling run's figures, the model's agreement with it (when the TA was measured
+    alone: not with --behav all) and its plot."""
     w, secs = result
     fig = settle_figures(w, vdd)
     for k in ("lock_err_ps", "pull_in_mhz", "ref_ckc_distance_lsb", "f_locked_mhz",
               "phase_first_to_locked_ps", "dac_settled"):
         spice.figure(k, fig[k])
+    if ta is not None:
+        agree = model_agreement(w, vdd, settle_dco_law(fit), logic, *ta)
+        for k, v in agree.items():
+            spice.figure(k, v)
     spice.figure("settle_sim_s", secs)
     if args.plot:
         what = ("behavioural blocks" if args.behav == "all" else

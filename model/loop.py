@@ -68,7 +68,7 @@ class LoopTrace:
 
 
 def run_loop(controller, plant, cycles, ref_edges_s=None, dropped=(), sample_errors=None,
-             dco_steps_hz=None, reset=True):
+             dco_steps_hz=None, reset=True, first_words=None):
     """Run `controller` around `plant` (model.plant.Plant) for `cycles` reference cycles.
 
     ref_edges_s      REF edge times (default `reference_edges_s(cycles)`, 100 MHz)
@@ -76,7 +76,9 @@ def run_loop(controller, plant, cycles, ref_edges_s=None, dropped=(), sample_err
     sample_errors    {cycle: (d_cnt_r, d_cnt_t)} whole counts added to that cycle's words
     dco_steps_hz     {cycle: offset}: from that cycle's retune on, f = f_dco + offset
     reset            call controller.reset() first (a cold start from reset release)
-    The words before edge 0 are the counter's at t = 0 (the DCO ran before reset release)."""
+    first_words      the words before edge 0 (model.plant.Words), when the run continues
+                     another's; by default the counter's at t = 0 (the DCO ran before reset
+                     release)"""
     t_ref = reference_edges_s(cycles) if ref_edges_s is None else \
         finite_array(ref_edges_s, "ref_edges_s", least=cycles)
     if t_ref.size != cycles:
@@ -93,7 +95,7 @@ def run_loop(controller, plant, cycles, ref_edges_s=None, dropped=(), sample_err
     if reset:
         controller.reset()
 
-    prev = plant.sample(0.0)
+    prev = plant.sample(0.0) if first_words is None else first_words
     offset = 0.0
     rec = {k: [] for k in ("t_ckr", "count", "r", "f", "ovf", "fdco")}
     outs = []

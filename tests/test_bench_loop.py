@@ -325,11 +325,12 @@ def test_correction_of_the_right_sign_both_ways(sign):
     preset = 600
     codes = [preset, preset] + [preset - sign * d for d in (4, 9, 15, 20, 24, 27, 29, 30)]
     dac, f_err = corr_case(preset, sign * 12e6, codes)
-    out = loop.correction(dac, f_err, preset, KD)
+    out = loop.correction(dac, f_err, preset)
     assert out["tr_correction_ok"] == 1
     assert out["tr_cycles_corrected"] == 8
     assert out["tr_freq_err_first_mhz"] == pytest.approx(sign * 12.0)
     assert out["tr_code_locked"] == pytest.approx(preset - sign * 12e6 / KD)
+    assert out["tr_kd_run_mhz_per_lsb"] == pytest.approx(KD / 1e6)
     assert out["tr_dac_end"] == pytest.approx(preset - sign * (27 + 29 + 30) / 3)
     assert out["tr_freq_err_end_mhz"] == pytest.approx((12e6 - (27 + 29 + 30) / 3 * KD) / 1e6)
 
@@ -339,14 +340,14 @@ def test_correction_of_the_wrong_sign_fails(sign):
     preset = 600
     codes = [preset, preset] + [preset + sign * d for d in (4, 9, 15, 20, 24, 27, 29, 30)]
     dac, f_err = corr_case(preset, sign * 12e6, codes)
-    assert loop.correction(dac, f_err, preset, KD)["tr_correction_ok"] == 0
+    assert loop.correction(dac, f_err, preset)["tr_correction_ok"] == 0
 
 
 def test_correction_past_the_locked_code_fails():
     # moves the right way but ends further beyond the locked code than it started
     preset = 600
     dac, f_err = corr_case(preset, 12e6, [preset, preset, 560, 540, 520, 500, 490, 480])
-    assert loop.correction(dac, f_err, preset, KD)["tr_correction_ok"] == 0
+    assert loop.correction(dac, f_err, preset)["tr_correction_ok"] == 0
 
 
 def test_correction_needs_the_error_to_fall_as_well():
@@ -355,7 +356,7 @@ def test_correction_needs_the_error_to_fall_as_well():
     preset = 600
     dac = np.array([preset, preset, 590, 580, 575, 570, 566, 564], dtype=float)
     f_err = np.array([12e6, 12e6, 13e6, 14e6, 15e6, 15e6, 16e6, 16e6])
-    assert loop.correction(dac, f_err, preset, KD)["tr_correction_ok"] == 0
+    assert loop.correction(dac, f_err, preset)["tr_correction_ok"] == 0
 
 
 def test_correction_takes_the_error_of_the_last_cycle_at_the_preset():
@@ -364,7 +365,7 @@ def test_correction_takes_the_error_of_the_last_cycle_at_the_preset():
     preset = 600
     dac = np.array([preset, preset, preset, 590, 585, 580, 578, 576], dtype=float)
     f_err = np.array([30e6, 8e6, 10e6, 7e6, 5e6, 3.5e6, 2.8e6, 2.2e6])
-    out = loop.correction(dac, f_err, preset, KD)
+    out = loop.correction(dac, f_err, preset)
     assert out["tr_freq_err_first_mhz"] == pytest.approx(10.0)
     assert out["tr_correction_ok"] == 1
 
@@ -372,27 +373,55 @@ def test_correction_takes_the_error_of_the_last_cycle_at_the_preset():
 def test_correction_is_zero_when_the_code_never_moves():
     preset = 600
     dac, f_err = corr_case(preset, 12e6, [preset] * 10)
-    out = loop.correction(dac, f_err, preset, KD)
+    out = loop.correction(dac, f_err, preset)
     assert out["tr_correction_ok"] == 0 and out["tr_cycles_corrected"] == 0
     dac, f_err = corr_case(preset, 12e6, [preset] * 8 + [590, 585])    # too late to judge
-    assert loop.correction(dac, f_err, preset, KD)["tr_correction_ok"] == 0
+    assert loop.correction(dac, f_err, preset)["tr_correction_ok"] == 0
 
 
 def test_correction_fails_on_missing_or_garbled_input():
     preset = 600
     dac, f_err = corr_case(preset, 12e6, [preset, 590, 580, 570, 565])
     with pytest.raises(MeasureError):
-        loop.correction(dac, f_err[:-1], preset, KD)
+        loop.correction(dac, f_err[:-1], preset)
     with pytest.raises(MeasureError):
-        loop.correction([], [], preset, KD)
+        loop.correction([], [], preset)
     bad = f_err.copy()
     bad[2] = np.nan
     with pytest.raises(MeasureError, match="NaN"):
-        loop.correction(dac, bad, preset, KD)
+        loop.correction(dac, bad, preset)
     with pytest.raises(MeasureError, match="preset"):
-        loop.correction(dac + 1, f_err, preset, KD)      # the preset never applied
-    with pytest.raises(MeasureError):
-        loop.correction(dac, f_err, preset, 0.0)
+        loop.correction(dac + 1, f_err, preset)      # the preset never applied
+
+
+def test_correction_takes_the_locked_code_from_the_run_not_a_start_up_slope():
+    # the fast corner's case: 0.54 MHz a code in the run, the preset 22 codes above the locked
+    # code; a slope twice that (the start-up runs' warming) would put the locked code 11 codes
+    # off and call a code that ends 1.3 codes past the locked one an overshoot. The run's own
+    # line finds the locked code.
+    kd, preset = 0.54e6, 491
+    dac = np.array([preset, preset, 485, 478, 473, 470, 468, 468, 467], dtype=float)
+    f_err = kd * (dac - 469.0) + np.array([0, 0, 0.3, -0.4, 0.2, -0.2, 0.3, -0.1, 0.2]) * 1e6
+    out = loop.correction(dac, f_err, preset)
+    assert out["tr_correction_ok"] == 1
+    assert out["tr_code_locked"] == pytest.approx(469.0, abs=0.6)
+    assert out["tr_kd_run_mhz_per_lsb"] == pytest.approx(0.54, rel=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_fails_when_the_frequency_falls_with_the_code(sign):
+    # a DCO whose frequency falls as the code rises: the run's line has a negative slope
+    preset = 600
+    dac = np.array([preset, preset, 596, 592, 589, 587, 586], dtype=float)
+    f_err = sign * 1e6 + (-KD) * (dac - preset)
+    assert loop.correction(dac, f_err, preset)["tr_correction_ok"] == 0
+
+
+def test_correction_needs_more_than_one_code_after_the_preset():
+    preset = 600
+    dac, f_err = corr_case(preset, 12e6, [preset, preset, 590, 590, 590, 590])
+    out = loop.correction(dac, f_err, preset)
+    assert out["tr_correction_ok"] == 0 and out["tr_cycles_corrected"] == 4
 
 
 def test_cycle_freq_err_known_answer():
@@ -501,3 +530,145 @@ def test_first_correction_known_answer():
     assert loop.first_correction([512, 600, 600], 600) == (1, None)
     with pytest.raises(MeasureError, match="preset"):
         loop.first_correction([512, 513], 600)
+
+
+# ---------------------------------------------------------------- the model's agreement
+
+def test_ckc_phase_is_the_edge_count_between_edges():
+    e = np.array([1.0e-9, 1.5e-9, 2.0e-9, 2.6e-9])
+    assert loop.ckc_phase_cycles(e, [1.0e-9, 1.25e-9, 2.3e-9, 2.6e-9]) == \
+        pytest.approx([0.0, 0.5, 2.5, 3.0])
+    with pytest.raises(MeasureError):
+        loop.ckc_phase_cycles(e, [0.9e-9])                  # before the first edge
+    with pytest.raises(MeasureError):
+        loop.ckc_phase_cycles(e, [2.7e-9])                  # after the last
+    with pytest.raises(MeasureError):
+        loop.ckc_phase_cycles(e[::-1], [1.2e-9])            # garbled order
+
+
+def test_bin_to_gray_inverts_gray_to_bin():
+    for b in range(64):
+        assert loop.gray_to_bin(np.array([loop.bin_to_gray(b)]))[0] == b
+    assert loop.bin_to_gray(2) == 3 and loop.bin_to_gray(3) == 2
+
+
+def test_responses_take_each_run_s_own_settled_value():
+    run = np.r_[10.0, 6.0, 3.0, 1.0, np.zeros(8)] + 5.0       # settles at 5
+    model = np.r_[11.0, 6.0, 2.0, 1.0, np.zeros(8)] - 2.0     # settles at -2
+    d_model, d_run = loop.responses_lsb(model, run)
+    assert d_run[:4] == pytest.approx([10, 6, 3, 1])
+    assert d_model[:4] == pytest.approx([11, 6, 2, 1])
+    with pytest.raises(MeasureError):
+        loop.responses_lsb(model[:-1], run)
+    with pytest.raises(MeasureError):
+        loop.responses_lsb(model[:8], run[:8])              # no cycle before the settled ones
+
+
+def test_logic_config_is_the_forcing_mode_of_build_logic():
+    cfg = loop.logic_config(dict(band=9, preset=1100, f0=4, trim=8))
+    assert cfg["dac_cfg"] == 1023 and cfg["band_cfg"] == 9 and cfg["trim_cfg"] == 8
+    assert cfg["f0_cfg"] == 4 and cfg["fcw"] == loop.FCW
+    assert (cfg["kp"], cfg["ki"]) == (loop.KP, loop.KI)
+    assert all(cfg[k] == 1 for k in ("force_band", "skip_search", "force_trim", "force_dac"))
+
+
+def test_replay_drives_the_preset_after_reset_release():
+    # words of a DCO exactly on the channel: count FCW/2 a cycle, fine code f0 + 4
+    cfg = loop.logic_config(dict(band=9, preset=600, f0=4, trim=8))
+    n = 12
+    r = (np.arange(n) * (loop.FCW // 2)) % 64
+    tq = (r + 8) % 64
+    _, band, dac = loop.replay_logic(cfg, r, tq, np.zeros(n, dtype=int))
+    assert band[0] == 16 and 9 in band[:4]
+    assert dac[0] == 512                       # the reset code until the release flops count
+    assert 600 in dac[:4]                      # then the preset
+
+
+def model_made_run(law, logic, gain16, tx_s, cycles, dac_gain=1.0):
+    """A settling run made by the model itself, as read_raw would give its waveforms: REF
+    from 23.37 ns (the first edge after the loop deck's reset release), CKC from the exact
+    DCO phase, CKR, the output registers' words and the logic's DAC code. dac_gain scales the
+    DCO's frequency change with the code (a run whose oscillator the law does not describe)."""
+    from model.loop import run_loop
+    from model.plant import Plant
+
+    class Scaled:
+        """The law, its code slope scaled by dac_gain about the preset."""
+        def __init__(self, base, preset, band):
+            self.freq_hz = dict(base.freq_hz)
+            f = base.freq_hz[band]
+            self.freq_hz[band] = f[preset] + dac_gain * (f - f[preset])
+            self.order, self.coef = base.order, base.coef
+
+    plant = Plant(Scaled(law, logic["preset"], logic["band"]), loop.FCW, gain16,
+                  tx_s + loop.CKR_DELAY_S, latency_s=loop.LATENCY_S,
+                  ckr_delay_s=loop.CKR_DELAY_S)
+    t_ref = loop.T_REF0_S + loop.T_REF_S * np.arange(2, cycles + 2)
+    before = plant.sample(t_ref[0] - loop.T_REF_S)
+    ctl = loop.Controller(loop.logic_config(logic))
+    tr = run_loop(ctl, plant, cycles, ref_edges_s=t_ref, first_words=before)
+    t_stop = t_ref[-1] + 0.5e-9
+    t = grid(t_stop, 4e-12, 12e-12)
+    phc_bp = tr.phase_bp_cycles / 2
+    ckc = np.interp(np.arange(np.ceil(phc_bp[0]), np.floor(phc_bp[-1]) + 1), phc_bp, tr.t_bp_s)
+    ckc_t = np.ravel(np.column_stack([ckc, ckc + 0.125e-9]))
+    w = word_waves(t, tr.t_ckr_s, np.r_[before.count, tr.count][:-1] % 64,
+                   np.r_[before.count + before.fine_code, tr.count + tr.fine_code][:-1] % 64,
+                   np.r_[before.ovf, tr.ovf][:-1], tr.out["dac"])
+    # the CKR of word_waves is one a reference period from the first: take the model's own
+    ck_times = np.ravel(np.column_stack([tr.t_ckr_s, tr.t_ckr_s + loop.T_REF_S / 2]))
+    w["v(xpll.ckr)"] = levels(t, ck_times, np.r_[0, np.arange(ck_times.size) % 2 == 0])
+    w["v(xpll.ckc)"] = levels(t, ckc_t, np.r_[0, np.arange(ckc_t.size) % 2 == 0])
+    ref_t = np.ravel(np.column_stack([t_ref, t_ref + loop.T_REF_S / 2]))
+    w["v(ref)"] = levels(t, ref_t, np.r_[0, np.arange(ref_t.size) % 2 == 0])
+    return w
+
+
+def model_case():
+    from model.dco import dco_law_fit
+    kd, c = 0.5e6, 500
+    bands = [9, 9, 9, 16, 16]
+    codes = [c - 64, c, c + 64, 448, 576]
+    f = [4.0e9 - 64 * kd, 4.0e9, 4.0e9 + 64 * kd, 4.6e9 - 64 * kd, 4.6e9 + 64 * kd]
+    law = dco_law_fit(bands, codes, f)
+    logic = dict(band=9, preset=c + 40, f0=4, trim=8)     # 20 MHz above the channel
+    return law, logic
+
+
+def test_model_agrees_with_a_run_it_made_itself():
+    law, logic = model_case()
+    g8, tx = 8.0, 150e-12
+    w = model_made_run(law, logic, g8 * 40 / 32, tx, 40)
+    out = loop.model_agreement(w, VDD, law, logic, g8, tx)
+    assert out["model_logic_dac_mismatch"] == 0
+    assert out["model_step_lsb"] > 2
+    assert out["step_err_pct"] < 3
+
+
+def test_model_agreement_sees_an_oscillator_of_another_gain():
+    law, logic = model_case()
+    g8, tx = 8.0, 150e-12
+    w = model_made_run(law, logic, g8 * 40 / 32, tx, 40, dac_gain=2.0)
+    out = loop.model_agreement(w, VDD, law, logic, g8, tx)
+    assert out["model_logic_dac_mismatch"] == 0        # the logic is the same either way
+    assert out["step_err_pct"] > 20
+
+
+def test_settle_dco_law_is_the_behavioural_oscillator_s_line():
+    from model.dco import dco_frequency_hz
+    fit = dict(band=9, code=480, f_hz=4.01e9, kd_hz=0.4e6, k_band=0.035)
+    law = loop.settle_dco_law(fit)
+    for c in (300, 480, 700):
+        assert dco_frequency_hz(law, 9, c) == pytest.approx(4.01e9 + 0.4e6 * (c - 480))
+
+
+def test_top_netlist_sets_the_counter_s_fcw_pins_to_the_channel(tmp_path, monkeypatch):
+    assert loop.top_netlist(tmp_path) == loop.ROOT / "blocks" / "skaqpll.sp"
+    monkeypatch.setattr(loop, "FCW", 33)
+    text = loop.top_netlist(tmp_path).read_text()
+    line = [ln for ln in text.splitlines() if ln.startswith("Xcnt ")][0]
+    assert line.split()[4:10] == ["vdd", "vss", "vss", "vss", "vss", "vdd"]   # 33 = 100001
+    monkeypatch.setattr(loop, "FCW", 38)
+    line = [ln for ln in loop.top_netlist(tmp_path).read_text().splitlines()
+            if ln.startswith("Xcnt ")][0]
+    assert line.split()[4:10] == ["vss", "vdd", "vdd", "vss", "vss", "vdd"]   # 38 = 100110

@@ -21,9 +21,18 @@ The loop's own gain is set by the logic (Kp 9, Ki 1/4), and the fast corner's K_
 within the half to twice the architecture's 0.35 for which the design keeps >= 60 deg of phase
 margin; the run (ten cycles) is too short to show the settled code.
 
-**Fix.** Open. The locked code's estimate should come from a slope free of the warm-up: the two
-start-up runs at the same length and warm state (both warm, from the first run's end), or the
-frequency error at the end of the run itself (the error fell by a factor of four). This was not
-changed after the run, and the row stands on the pending list with its figure until a bench run
-with the mended estimate is recorded; a change of the estimate is a change of the measurement,
-so it comes with its own test of known answers in tests/test_bench_loop.py.
+**Fix.** The locked code now comes from the run itself: the least-squares line of each cycle's
+frequency error against its code, from the last cycle at the preset to the end of the run,
+crosses zero at the locked code, and its slope must be positive (the frequency rises with the
+code); the start-up runs' estimate is printed beside it for comparison
+(`tr_code_locked_startup`). tests/test_bench_loop.py has known answers for it: the fast
+corner's case (0.54 MHz a code in the run, a preset 22 codes above), a slope of the wrong
+sign, a single code after the preset, and the earlier cases of the right and the wrong sign.
+
+Runs of benches/loop.py with the mended estimate (the same analog decks as CI's; schematic):
+at fast (`signoff sim signoff/skaqpll.toml loop --corner fast`) tr_correction_ok 1: the run's
+own slope 0.581 MHz a code, locked code 470.4, the code from 491 to 467.7 (2.8 codes past it
+against 20.6 from the preset), the error 11.85 -> 2.93 MHz (the start-up runs' slope would put
+the locked code at 479.7); at tt and slow (`python3 benches/loop.py --transistor-only`,
+SKAQPLL_CORNER tt and slow) 1 and 1: slopes 0.386 and 0.321 MHz a code, locked codes 469.2
+and 453.2, codes 502 -> 467.3 and 519 -> 480.7, errors 13.18 -> 2.01 and 18.50 -> 9.27 MHz.
