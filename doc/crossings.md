@@ -1,0 +1,201 @@
+# Crossings
+
+The specification asks, before the corners count as closed, for each block's shortest bench to
+run once, outside CI, at the crossings that its ranges allow (the specification, "The check").
+This page holds those runs. Every figure is from a schematic (hand-written transistor netlists
+with estimated wire loads), outside signoff; none is a sign-off figure and none comes from an
+extracted layout.
+
+## The crossings
+
+The locked corners put process, supplies, temperature and the passives' and HBTs' corners
+together: slow is ss, 125 C, vdd 1.14 V, vcc 2.375 V, res/cap/hbt wcs; fast is ff, -40 C,
+vdd 1.26 V, vcc 2.625 V, res/cap/hbt bcs. The crossings take them apart:
+
+| crossing | MOS | HBT | res, cap | temperature | vdd | vcc |
+|---|---|---|---|---|---|---|
+| 1 slow and cold | ss | wcs | wcs | -40 C | 1.14 V | 2.375 V |
+| 2 fast and hot at low supply | ff | bcs | bcs | 125 C | 1.14 V | 2.375 V |
+| 3 slow transistors, fast passives, cold | ss | wcs | bcs | -40 C | 1.14 V | 2.375 V |
+| 4 fast transistors, slow passives, hot | ff | bcs | wcs | 125 C | 1.26 V | 2.625 V |
+
+## The benches
+
+| blocks | shortest bench | rows that judge it |
+|---|---|---|
+| bias, dac, dco | dco bench (benches/dco.py) | dco_fmin <= 3200 MHz, dco_fmax >= 4000 MHz, dco_band_overlap >= 20 %, dco_vce >= 0 V (project row) |
+| div, c2c | div bench (benches/div.py), 4.0 GHz in | iq_spacing <= 4 deg, iq_duty <= 3 % |
+| counter | counter bench (benches/counter_check.py) | counter_count <= 0 counts, counter_clear <= 0 flops |
+| residue, ta | residue and TA bench (benches/ta_pedestal.py, the design review's R4 run), 1600 MHz, trim 8, half the pedestal's step cancelled | no locked row: judged against the design review's R4 (drop of v(C_A) on its line to 2 %, TIN's edges <= 20 ps, pedestal 80..100 ps) and against the corners' runs (failure note 510) |
+
+The TDC bench (bias, counter, residue and ta; 30..40 minutes a run) was not run at the
+crossings. The bias block has no row of its own; its own deck (benches/bias.sp) was run as well,
+in copies with each crossing's model sections, temperature and supplies, as its header describes
+for other corners, because its output current explains figures below.
+
+## How each run was made
+
+Each crossing ran in its own copy of the tree (`git archive <commit> | tar -x -C
+build/crossings/<crossing>`), so that no two runs share a run folder and no run writes into
+another run's folder under build/. The dco, div and TA runs are of commit 75c64a7; the counter
+runs of commit 00283ce (the counter's msb port). At most two ngspice runs went at once, on a
+machine that other runs shared; seconds are wall-clock under that load.
+
+Where `signoff sim` can set what a crossing needs (`--at` sets temperature, vdd and the vcc
+parameter), it was used; `--samples 0 -j 1` leaves the mismatch rows out:
+
+    # crossing 1
+    signoff sim signoff/skaqpll.toml BENCH --corner slow --at temp=-40 --samples 0 -j 1
+    # crossing 2
+    signoff sim signoff/skaqpll.toml BENCH --corner fast --at temp=125 --at vdd=1.14 \
+        --at vcc=2.375 --samples 0 -j 1
+
+`--at` cannot move the process or the res, cap and HBT corners, so crossings 3 and 4 ran the
+bench script itself, whose corner (outside signoff) is SKAQPLL_CORNER with any SIGNOFF_<KEY>
+in place of the corner's value (benches/spice.py):
+
+    # crossing 3
+    SKAQPLL_CORNER=slow SIGNOFF_TEMP=-40 SIGNOFF_VDD=1.14 SIGNOFF_VCC=2.375 SIGNOFF_RES=bcs \
+        SIGNOFF_CAP=bcs SIGNOFF_HBT=wcs SIGNOFF_PROCESS=ss python3 benches/BENCH.py
+    # crossing 4
+    SKAQPLL_CORNER=fast SIGNOFF_TEMP=125 SIGNOFF_VDD=1.26 SIGNOFF_VCC=2.625 SIGNOFF_RES=wcs \
+        SIGNOFF_CAP=wcs SIGNOFF_HBT=bcs SIGNOFF_PROCESS=ff python3 benches/BENCH.py
+
+The residue and TA bench is not a signoff bench; it ran the same way at every crossing, with
+`--corner slow` (crossings 1 and 3) or `--corner fast` (2 and 4) and the SIGNOFF_ variables of
+that crossing (for crossing 1 only SIGNOFF_TEMP=-40). The bench scripts choose their clock
+and time steps by the corner's name: the counter ran at slow's 2.2 GHz at crossings 1 and 3 and
+at fast's 3.0 GHz at crossings 2 and 4; the dco bench took slow's or fast's rough periods alike.
+Each run's header was read back to check its model sections, temperature and supplies.
+
+The diagnostics named below ran in folders of their own: build/crossings/x1/diag_start (the dco
+bench's start-up deck run to 40 ns), x1b (a tree with the dco bench's start-up run at 20 ns),
+x1/diag_ta and x1c (the residue and TA bench's operating point, and the whole bench with
+`option rshunt=1e12`), x2/diag_ta and x4/diag_ta (the TA's comparator nodes over 45 ns), and
+x1/biasrun (the bias deck's copies).
+
+## Figures
+
+"met" and "missed" hold a figure against the row's limit; "no figure" gives the reason from the
+log. Seconds are the whole run's.
+
+### dco bench (bias, dac, dco)
+
+| figure | limit | 1 slow and cold | 2 fast, hot, low supply | 3 slow MOS, fast passives | 4 fast MOS, slow passives |
+|---|---|---|---|---|---|
+| fmin_mhz | <= 3200 | no figure | 2695.1 met | 2474.4 met | 1871.3 met |
+| fmax_mhz | >= 4000 | no figure | 6707.9 met | 5985.8 met | 5447.5 met |
+| overlap_min_pct | >= 20 | no figure | 65.6 met | 61.8 met | 59.9 met |
+| vce_margin_v | >= 0 | no figure | 0.172 met | 0.330 met | 0.163 met |
+| band_step_max_pct | | | 3.07 | 2.99 | 4.11 |
+| dac_span_margin_est_pct (R5, an estimate) | | | +4.14 | +1.88 | -0.20 |
+| startup_ns | | | 2.72 | 3.60 | 2.02 |
+| power_mw (dco and dac, 4.0 GHz setting) | | | 22.8 | 13.1 | 22.0 |
+| seconds | | 23 (stopped) | 934 | 1066 | 1308 |
+
+Crossing 1: the bench stopped in its start-up run, "only 4 settled crossings, 6 needed": the
+10 ns run holds 19 cycles of ~490 ps, the swing droops for ~8 ns while the bias block's core
+comes on late, and the bench's 1 % settling rule leaves 4 cycles (failure note 901). A copy of
+the tree with the start-up run lengthened to 20 ns (a diagnostic, not the bench) stopped later
+at one point's operating point (band 4, code 0); its other 63 points give band 0 at code 0
+1750 MHz, band 31 at code 1023 4806 MHz, least overlap 19.99 % at bands 30 and 31 (the row's
+limit is 20 %) and a V_CE margin of 0.346 V. The dco rows at this crossing therefore stand
+without a bench figure, and the one diagnostic figure for the overlap sits at the limit.
+
+Crossing 4's largest band step, 4.11 %, is over the design review's DR7 aim of 3.6 %, and its
+estimated DAC span margin is negative (the R5 estimate; failure note 209 at slow). Both are
+figures without a locked row.
+
+### div bench (div, c2c), 4.0 GHz in
+
+| figure | limit | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|---|
+| iq_err_deg | <= 4 | 0.0018 met | 0.00079 met | 0.0030 met | 0.0010 met |
+| duty_err_pct | <= 3 | 0.00013 met | 0.00004 met | 0.00050 met | 0.00009 met |
+| ckc_duty_err_pct (no row) | | 3.30 | 0.10 | 1.43 | 0.11 |
+| swing_mv | | 289 | 489 | 332 | 467 |
+| power_mw (div and both c2c) | | 3.73 | 7.40 | 4.72 | 7.19 |
+| seconds | | 55 | 57 | 59 | 54 |
+
+The divider holds at every crossing. CKC's duty error at crossing 1 is the c2c's known slow,
+cold case (failure note 304); it has no row.
+
+### counter bench
+
+| figure | limit | 1 (2.2 GHz) | 2 (3.0 GHz) | 3 (2.2 GHz) | 4 (3.0 GHz) |
+|---|---|---|---|---|---|
+| count_err_max | <= 0 | 0 met | 0 met | 0 met | 0 met |
+| clear_high_bits | <= 0 | 0 met | 0 met | 0 met | 0 met |
+| release_margin_ns (pre's fall to REF) | | 1.49 | 3.79 | 1.50 | 3.85 |
+| cnt_r_setup_ns | | 4.65 | 4.79 | 4.65 | 4.83 |
+| ckr_tcq_ps (CKC to CKR) | | 471 | 321 | 468 | 278 |
+| power_mw (vdd) | | 2.39 | 3.43 | 2.36 | 4.36 |
+| seconds | | 315 | 429 | 292 | 425 |
+
+The count is exact and the clear holds at every crossing, at slow's 2.2 GHz in the cold and
+at fast's 3.0 GHz at 125 C (vdd 1.14 V at crossing 2), from the start state that once ran the count
+backwards; msb_period_ckc read 64 in every run. The same bench on commit 75c64a7 (before the
+msb port) gave the same counts and clear (0 and 0 at all four crossings) in 264..412 s.
+
+### residue and TA bench (residue, ta), 1600 MHz, trim 8
+
+| figure | aim | 1 slow and cold | 2 fast, hot, low supply | 3 slow MOS, fast passives | 4 fast MOS, slow passives |
+|---|---|---|---|---|---|
+| gain | (8 at trim 8) | no figure | 0.006 broken | 9.01 | 0.005 broken |
+| t0_ps (t_x on the line at rs = 0) | | | 217 | 818 | 262 |
+| x_seam_ps | | | -1 | -213 | 1 |
+| a_lin_pct | <= 2 | | 40.1 missed | 18.0 missed | 54.6 missed |
+| tin_edge_ps | <= 20 | | 36.6 missed | 41.8 missed | 34.2 missed |
+| pedestal_ps | 80..100 | | 98.6 | 94.6 | 110.8 missed |
+| ped_ps | | | 91.1 | 113.2 | 80.6 |
+| dv_ckr_mv | > 0 | | 4.6 | 1.1 | -5.3 missed |
+| seconds | | 14 (stopped) | 379 | 421 | 473 |
+
+The aims are the design review's R4, except dv_ckr > 0 (v(C_B) above v(C_A) at CKR: no crossing
+before CKR), which is the bench's own reading, and the gain of 8 at trim 8, which is the TA's
+design (its header).
+
+Crossing 1: the bench's operating point failed ("Transient op failed, timestep too small", every
+node NaN; failure note 903). A copy with `option rshunt=1e12` added (a diagnostic, not the
+bench) ran: gain 9.24, t0 1038 ps, x_seam -276 ps, line 18.6 %, TIN's edge 44.6 ps, pedestal
+99.5 ps, dv_ckr +0.5 mV, 414 s: the TA works there as at crossing 3.
+
+Crossings 2 and 4: the TA breaks. cmp rises a fixed 216 ps (2) or 263 ps (4) after CKR in
+every cycle, whatever the residue, including cycles with v(C_B) 200 mV above v(C_A): the
+comparator fires on its release, as failure note 509 found at slow, here because the clamp holds
+out at the read-out inverter's threshold with fast transistors at 125 C (failure note 902). The
+bench printed these figures and exited 0.
+
+At crossings 1 (diagnostic) and 3 the TA has its gain, but its line and TIN's edges miss R4's
+aims by more than at the corners (failure note 510: 4.0 % tt, 13.7 % slow, 7.4 % fast; TIN's
+edges 26..57 ps), and the first ~40 ps past the seam read the comparator's start (note 509).
+
+### bias deck (benches/bias.sp, copies at the corners and at each crossing)
+
+| figure | tt | slow | fast | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|---|---|---|
+| ib_dac_ua (each output, design 50) | 50.0 | 55.2 | 49.4 | 37.1 | 71.0 | 49.1 | 55.2 |
+| en_startup_ns | 350 | 333 | 410 | 345 | 381 | 332 | 365 |
+| power_mw | 0.43 | 0.45 | 0.45 | 0.31 | 0.58 | 0.40 | 0.50 |
+
+Each run took about 5 s. The corners hold the output within -1..+10 %: each pairs the beta
+multiplier's temperature with the rppd corner that moves its current the other way (its header).
+Crossings 1 and 2 pair them the same way and move it -26 % and +42 %. Every block fed from it
+sees that: the TA's currents, the divider's tail, the DAC's input.
+
+## What was not run
+
+- The TDC bench at any crossing (30..40 minutes a run).
+- The dco bench as committed gave no figure at crossing 1; the figures there are a diagnostic
+  copy's (note 901).
+- No mismatch samples at any crossing.
+- The loop, model and logic benches: they are not a block's shortest bench.
+
+## What stands open
+
+- dco rows at crossing 1: no figure from the bench (note 901); overlap 19.99 % in the diagnostic.
+- ta at crossings 2 and 4: no time gain, the comparator fires on its release (note 902).
+- Residue and TA bench at crossing 1: no figure from the bench (note 903).
+
+No block or bench was changed for these runs: each mend is a design change for later, named in
+its note. The specification asks that such a case be kept as a row or listed.

@@ -1,0 +1,37 @@
+# 903 residue and TA bench: the operating point fails at slow and cold
+
+## Seen
+Residue and TA bench (benches/ta_pedestal.py, outside signoff, schematic), 1600 MHz, trim 8,
+at the crossing slow and cold (mos_ss, res/cap/hbt wcs, -40 C, vdd 1.14 V, vcc 2.375 V),
+commit 75c64a7, in its own copy of the tree:
+
+    SIGNOFF_TEMP=-40 python3 benches/ta_pedestal.py --corner slow
+
+stopped after 14 s: "Transient op failed, timestep too small; The operating point could not be
+simulated successfully" (dynamic and true gmin stepping and source stepping all failed; every
+node's last voltage NaN). No figure. The same bench converged at the crossing of slow
+transistors and fast passives (the same MOS, temperature and supplies, bcs resistors and
+capacitors), and the counter bench, which presets every flop by .ic, ran at this crossing.
+
+An operating point alone of the same deck (build/crossings/x1/diag_ta) fails the same way; with
+`option rshunt=1e12` (1 pA/V from every node to ground) it converges, with the REF retimer's
+stage-3 node xfr.qb at 0.42 V, between the rails. The whole bench in a copy of the tree with
+only that option added (build/crossings/x1c; not the bench as committed) ran in 414 s:
+crossing gain 9.24, t_x at rs = 0 on the line 1038 ps, the first ~40 ps past the seam 760 ps
+(the comparator's start, x_seam -276 ps), drop of v(C_A) off its line 18.6 %, TIN's slowest
+edge 44.6 ps, pedestal 99.5 ps, PED 118.1 ps, v(C_B) - v(C_A) at CKR +0.5 mV: the TA works
+here as at the crossing of slow transistors and fast passives (gain 9.01, 18.0 %).
+
+## Cause
+Likely the bench's operating point, not the blocks: the retimer's TSPC flops (counter_tspc)
+leave their stage-3 nodes without a DC path at the operating point (the counter bench presets
+them for this reason), and with ss devices at -40 C the leakage that otherwise fixes them is
+too small for the solver. The node that stops it was not isolated; the rshunt run shows that a
+small conductance to ground is enough.
+
+## Fix
+Not made: a mend of the bench is a change for later, and no bench or block was changed here.
+Candidates: preset the retimer's flops by .ic as the counter bench does, or start the run from
+a .nodeset. The TA's own misses at this crossing (the line's 18.6 % against the design review's
+2 %, TIN's edges against its 20 ps, the comparator's start near the seam) are those of failure
+notes 509 and 510, larger here.
