@@ -13,7 +13,7 @@ Measurements:
   .nodeset of every later point (the whole bench's operating point does not converge without);
   then every band at code 0 and 1023 in one ngspice process (alterparam), supplies on, each
   point from its operating point (the ring starts from its wiring's one asymmetry: an .ic
-  kick stopped the operating point at fast, failure note 208); frequency = N_MEAS cycles /
+  kick stopped the operating point at fast, failure note "dco: the kicked points' operating point failed at fast"); frequency = N_MEAS cycles /
   the time between rising zero crossings of v(op) - v(on) N_MEAS cycles apart, at the end of
   the run, once each cycle's amplitude is within 1 % of the one before (settling counted in
   cycles); the same points write the collector and emitter of every npn13G2 of the dac and

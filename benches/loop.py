@@ -116,7 +116,7 @@ START_CYCLES = 4         # start-up run: 40 ns from its operating point; the the
 START_TRIM_CYCLES = 2    # start-up run again from there at the code the warm ring asks
 TR_OFFSET_HZ = 12e6      # transistor run: preset this far above the channel, so that ten
                          # cycles show the correction whatever phase the logic primes at
-                         # (failure note 706)
+                         # (failure note "The fitted code puts the warm ring tens of MHz off the channel")
 TR_START_CYCLES = 4      # transistor run: reset release (two CKR edges), a count step on the
                          # preset band, the priming sample; then TR_CYCLES corrections
 CHAIN = ("xbias", "xdac", "xdco", "xwop", "xwon", "xdiv", "xc2c_i", "xc2c_q", "xwckq")
@@ -219,7 +219,7 @@ def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s,
     clears them; 1 Gohm from every node to ground (option rshunt: 1 nA a volt, a time constant
     of 5 us on a 5 fF node against the run's 0.15 us) gives the dynamic nodes a path at the
     operating point, which without it does not converge (gmin and source stepping fail,
-    failure note 705). A start by uic is no way round: .ic cannot reach the devices' internal
+    failure note "The transistor run's start from a start-up run: what did not work on the way"). A start by uic is no way round: .ic cannot reach the devices' internal
     nodes."""
     models = [f".include {netlist_without(netlist, behav, folder)}"]
     models += [f".include {ROOT / 'behav' / (b + '.sp')}" for b in behav]
@@ -321,7 +321,7 @@ def chain_deck(header, netlist, folder, band, code, t_stop_s, vdd, vcc, warm=Fal
     package as in the loop deck; CKC loaded as the counter loads it (the c2c's dummy load, 16 fF)
     and ib_ta by the TA's bias diode. It starts from an operating point (the dco bench's node
     voltages as guesses), the ring started by 2 fF more wire on op than on on (an .ic kick on
-    the ring stops the operating point at fast, failure note 208), or (warm) from the node
+    the ring stops the operating point at fast, failure note "dco: the kicked points' operating point failed at fast"), or (warm) from the node
     voltages of a start-up run before it (.ic lines in chain_start.ic, held while the
     operating point is solved), and ends by writing every node voltage, the HBTs' thermal
     nodes included (wrnodev writes the nodes of the netlist, not the devices' own internal

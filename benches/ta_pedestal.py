@@ -191,10 +191,19 @@ def main():
               "  t_x {:7.1f} ps".format(row[0] * 1e12, row[1] * 1e12, row[2] * 1e12,
                                          row[3] * 1e12, row[4] * 1e3, row[5] * 1e3,
                                          row[6] * 1e12), file=sys.stderr)
-    for k, v in figures(rows, vdd).items():
+    fig = figures(rows, vdd)
+    for k, v in fig.items():
         spice.figure(k, v)
     spice.figure("run_s", time.time() - t0)
+    check_stretch(fig["gain"])
     return 0
+
+
+def check_stretch(gain):
+    """A TA whose crossing does not stretch the residue (gain <= 1: the comparator fires at a
+    fixed time, e.g. on its release) is a failed run, not a figure."""
+    if not gain > 1:
+        raise spice.SimError(f"crossing gain {gain:.3g}: the TA does not stretch the residue")
 
 
 if __name__ == "__main__":

@@ -93,7 +93,8 @@ Review of the plan (DR1 to DR8)
        of V_T (R5)
      - dco bench ``fmin_mhz``, ``fmax_mhz``, ``overlap_min_pct`` at tt, slow, fast (CI)
      - met (CI): 2159..5766 / 1743..4574 / 2722..7275 MHz, overlap >= 59.5 % (tt / slow /
-       fast); the crossings are not run (pending ``crossings``)
+       fast); at the crossings (outside CI, the crossings page) met at three of four, no figure
+       at slow and cold (pending ``crossings``)
    * - DR8
      - CI time several times the 30-minute aim
      - C

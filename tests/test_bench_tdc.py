@@ -247,7 +247,7 @@ def test_crossing_gain_leaves_out_the_floor_and_ovf():
 
 
 def test_crossing_gain_leaves_out_a_floor_below_the_line():
-    # the trim-16 walk of note 551: at the two lowest residues cmp fired at ~1.26 ns, far
+    # the trim-16 walk of failure note "tdc: the bench took about an hour a corner against a CI budget of 36 cycles": at the two lowest residues cmp fired at ~1.26 ns, far
     # below the line of the rest (8.99); kept, the upper one read 10.8 and trim 6, not 12
     r = np.array([0.384, 0.261, 0.137, 0.01, -0.116, 0.761, 0.636, 0.51])
     t = np.array([4.019, 3.464, 2.884, 1.273, 1.255, 5.701, 5.129, 4.596]) * 1e-9

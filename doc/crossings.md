@@ -26,7 +26,7 @@ vdd 1.26 V, vcc 2.625 V, res/cap/hbt bcs. The crossings take them apart:
 | bias, dac, dco | dco bench (benches/dco.py) | dco_fmin <= 3200 MHz, dco_fmax >= 4000 MHz, dco_band_overlap >= 20 %, dco_vce >= 0 V (project row) |
 | div, c2c | div bench (benches/div.py), 4.0 GHz in | iq_spacing <= 4 deg, iq_duty <= 3 % |
 | counter | counter bench (benches/counter_check.py) | counter_count <= 0 counts, counter_clear <= 0 flops |
-| residue, ta | residue and TA bench (benches/ta_pedestal.py, the design review's R4 run), 1600 MHz, trim 8, half the pedestal's step cancelled | no locked row: judged against the design review's R4 (drop of v(C_A) on its line to 2 %, TIN's edges <= 20 ps, pedestal 80..100 ps) and against the corners' runs (failure note 510) |
+| residue, ta | residue and TA bench (benches/ta_pedestal.py, the design review's R4 run), 1600 MHz, trim 8, half the pedestal's step cancelled | no locked row: judged against the design review's R4 (drop of v(C_A) on its line to 2 %, TIN's edges <= 20 ps, pedestal 80..100 ps) and against the corners' runs (failure note "residue and ta: the R4 run misses TIN's edges, the pedestal's spread and the 2 % line") |
 
 The TDC bench (bias, counter, residue and ta; 30..40 minutes a run) was not run at the
 crossings. The bias block has no row of its own; its own deck (benches/bias.sp) was run as well,
@@ -95,7 +95,7 @@ log. Seconds are the whole run's.
 
 Crossing 1: the bench stopped in its start-up run, "only 4 settled crossings, 6 needed": the
 10 ns run holds 19 cycles of ~490 ps, the swing droops for ~8 ns while the bias block's core
-comes on late, and the bench's 1 % settling rule leaves 4 cycles (failure note 901). A copy of
+comes on late, and the bench's 1 % settling rule leaves 4 cycles (failure note "dco bench: no figure at slow and cold; the top bands' overlap at the limit"). A copy of
 the tree with the start-up run lengthened to 20 ns (a diagnostic, not the bench) stopped later
 at one point's operating point (band 4, code 0); its other 63 points give band 0 at code 0
 1750 MHz, band 31 at code 1023 4806 MHz, least overlap 19.99 % at bands 30 and 31 (the row's
@@ -103,7 +103,7 @@ limit is 20 %) and a V_CE margin of 0.346 V. The dco rows at this crossing there
 without a bench figure, and the one diagnostic figure for the overlap sits at the limit.
 
 Crossing 4's largest band step, 4.11 %, is over the design review's DR7 aim of 3.6 %, and its
-estimated DAC span margin is negative (the R5 estimate; failure note 209 at slow). Both are
+estimated DAC span margin is negative (the R5 estimate; failure note "dco: the DAC span misses the design review's need at slow (estimate)" at slow). Both are
 figures without a locked row.
 
 ### div bench (div, c2c), 4.0 GHz in
@@ -118,7 +118,7 @@ figures without a locked row.
 | seconds | | 55 | 57 | 59 | 54 |
 
 The divider holds at every crossing. CKC's duty error at crossing 1 is the c2c's known slow,
-cold case (failure note 304); it has no row.
+cold case (failure note "div: the c2c runs out of speed at slow transistors and -40 C"); it has no row.
 
 ### counter bench
 
@@ -156,19 +156,20 @@ before CKR), which is the bench's own reading, and the gain of 8 at trim 8, whic
 design (its header).
 
 Crossing 1: the bench's operating point failed ("Transient op failed, timestep too small", every
-node NaN; failure note 903). A copy with `option rshunt=1e12` added (a diagnostic, not the
+node NaN; failure note "residue and TA bench: the operating point fails at slow and cold"). A copy with `option rshunt=1e12` added (a diagnostic, not the
 bench) ran: gain 9.24, t0 1038 ps, x_seam -276 ps, line 18.6 %, TIN's edge 44.6 ps, pedestal
 99.5 ps, dv_ckr +0.5 mV, 414 s: the TA works there as at crossing 3.
 
 Crossings 2 and 4: the TA breaks. cmp rises a fixed 216 ps (2) or 263 ps (4) after CKR in
 every cycle, whatever the residue, including cycles with v(C_B) 200 mV above v(C_A): the
-comparator fires on its release, as failure note 509 found at slow, here because the clamp holds
-out at the read-out inverter's threshold with fast transistors at 125 C (failure note 902). The
-bench printed these figures and exited 0.
+comparator fires on its release, as failure note "ta: with the pedestal cancelled in full the comparator fired on its release" found at slow, here because the clamp holds
+out at the read-out inverter's threshold with fast transistors at 125 C (failure note "ta: the comparator fires on its release at fast transistors and 125 C"). The
+bench printed these figures and exited 0 at the commit run; it now exits non-zero on a
+crossing gain of 1 or less (a TA that does not stretch), after printing its figures.
 
 At crossings 1 (diagnostic) and 3 the TA has its gain, but its line and TIN's edges miss R4's
-aims by more than at the corners (failure note 510: 4.0 % tt, 13.7 % slow, 7.4 % fast; TIN's
-edges 26..57 ps), and the first ~40 ps past the seam read the comparator's start (note 509).
+aims by more than at the corners (failure note "residue and ta: the R4 run misses TIN's edges, the pedestal's spread and the 2 % line": 4.0 % tt, 13.7 % slow, 7.4 % fast; TIN's
+edges 26..57 ps), and the first ~40 ps past the seam read the comparator's start (note "ta: with the pedestal cancelled in full the comparator fired on its release").
 
 ### bias deck (benches/bias.sp, copies at the corners and at each crossing)
 
@@ -187,15 +188,15 @@ sees that: the TA's currents, the divider's tail, the DAC's input.
 
 - The TDC bench at any crossing (30..40 minutes a run).
 - The dco bench as committed gave no figure at crossing 1; the figures there are a diagnostic
-  copy's (note 901).
+  copy's (note "dco bench: no figure at slow and cold; the top bands' overlap at the limit").
 - No mismatch samples at any crossing.
 - The loop, model and logic benches: they are not a block's shortest bench.
 
 ## What stands open
 
-- dco rows at crossing 1: no figure from the bench (note 901); overlap 19.99 % in the diagnostic.
-- ta at crossings 2 and 4: no time gain, the comparator fires on its release (note 902).
-- Residue and TA bench at crossing 1: no figure from the bench (note 903).
+- dco rows at crossing 1: no figure from the bench (note "dco bench: no figure at slow and cold; the top bands' overlap at the limit"); overlap 19.99 % in the diagnostic.
+- ta at crossings 2 and 4: no time gain, the comparator fires on its release (note "ta: the comparator fires on its release at fast transistors and 125 C").
+- Residue and TA bench at crossing 1: no figure from the bench (note "residue and TA bench: the operating point fails at slow and cold").
 
 No block or bench was changed for these runs: each mend is a design change for later, named in
 its note. The specification asks that such a case be kept as a row or listed.

@@ -1,4 +1,4 @@
-# 001 measure: a spur read from a square clock resampled at 4 x its carrier
+# measure: a spur read from a square clock resampled at 4 x its carrier
 
 ## Seen
 `spur_dbc` on a 2.0 GHz square clock with 30 ps edges whose edge times carry a 100 MHz

@@ -1,4 +1,4 @@
-# 002 measure: read_raw lets a garbled or cut-short raw file escape as the wrong error
+# measure: read_raw lets a garbled or cut-short raw file escape as the wrong error
 
 ## Seen
 `python3 -m pytest -q tests/test_spice_io.py`: six cases fail with the error that leaks out

@@ -1,4 +1,4 @@
-# 101 bias sizing: an Nx = 1 buffer stage at 6 mA tail does not switch
+# bias sizing: an Nx = 1 buffer stage at 6 mA tail does not switch
 
 ## Seen
 First run of the HBT sizing script at tt (tail currents 0.25..8 mA for every Nx): the stage

@@ -1,4 +1,4 @@
-# 102 bias sizing: I_C of an Nx = 1 device falls above V_BE = 1.33 V
+# bias sizing: I_C of an Nx = 1 device falls above V_BE = 1.33 V
 
 ## Seen
 HBT sizing script at tt: the DC sweep first ended at V_BE = 1.2 V and missed 10 mA at Nx = 1

@@ -1,4 +1,4 @@
-# 103 bias: the first bias bench printed empty figures and exited 0
+# bias: the first bias bench printed empty figures and exited 0
 
 ## Seen
 First run outside signoff of the bias bench at tt: every figure line read `ib_dac_ua = ` with no number,
@@ -13,4 +13,4 @@ where it did not exist, so no check fired.
 Each figure is echoed in the plot that made it; values needed later (thresholds, the
 operating-point currents, vcc - 1.0 V) are carried in `set` variables; every meas is preset
 to -1 in its own analysis' plot and checked; the first failed check quits with 1. Run: bias
-bench at tt, all figures printed, exit 0; an out-of-range meas (note 104) exits 1.
+bench at tt, all figures printed, exit 0; an out-of-range meas (note "bias: the compliance point at vcc - 1.0 V was outside its own sweep") exits 1.

@@ -1,4 +1,4 @@
-# 104 bias: the compliance point at vcc - 1.0 V was outside its own sweep
+# bias: the compliance point at vcc - 1.0 V was outside its own sweep
 
 ## Seen
 Runs outside signoff of the bias bench at slow, fast and at tt with vcc at 2.375 and 2.625 V: "meas dc

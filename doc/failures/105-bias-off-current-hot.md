@@ -1,4 +1,4 @@
-# 105 bias: off current over the bench's first 1 nA check at 125 C
+# bias: off current over the bench's first 1 nA check at 125 C
 
 ## Seen
 Run outside signoff of the bias bench at slow (ss, 125 C): off_current_na = 2.3 with en low (sum of the

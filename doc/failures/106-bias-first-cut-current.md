@@ -1,4 +1,4 @@
-# 106 bias: first-cut resistor gave 52.6 uA, and a 1/R trim undershot
+# bias: first-cut resistor gave 52.6 uA, and a 1/R trim undershot
 
 ## Seen
 Bias bench at tt with R = rppd 2 um x 46 um: ib_dac_ua = 52.6. Lengthened by the 1/R ratio

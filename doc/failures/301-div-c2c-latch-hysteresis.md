@@ -1,4 +1,4 @@
-# 301 div: the c2c's cross-coupled pair held a partial swing at the slow corner
+# div: the c2c's cross-coupled pair held a partial swing at the slow corner
 
 ## Seen
 Div bench run outside signoff at the three corners (4.0 GHz in, schematic, rppd stand-in for the bias

@@ -1,4 +1,4 @@
-# 302 div: the c2c lost its output above 2.25 GHz at the slow corner
+# div: the c2c lost its output above 2.25 GHz at the slow corner
 
 ## Seen
 Div bench run outside signoff at slow with the input moved to the band-search range (first argument of

@@ -1,4 +1,4 @@
-# 303 div: the bench read a start-up skew of I against Q from self-heating
+# div: the bench read a start-up skew of I against Q from self-heating
 
 ## Seen
 Div bench outside signoff with the clock source as a PULSE starting at a rail: iq_err_deg 0.29..0.45

@@ -1,4 +1,4 @@
-# 304 div: the c2c runs out of speed at slow transistors and -40 C
+# div: the c2c runs out of speed at slow transistors and -40 C
 
 ## Seen
 Div bench run outside signoff at the crossing slow and cold (mos_ss, res_wcs, cap_wcs, hbt_wcs, -40 C,

@@ -9,7 +9,7 @@ counted right.
 **Cause.** Not established. 44 and 48 are -20 and -16 modulo 64: the Gray sequence runs
 backwards, a whole count a CKC period. The suspect is a hold race in the two-flop Johnson pair
 of the low bits (b1 next = g0 on the same edge that moves g0): when b1 catches the new g0 the
-pair walks the 2-bit Gray sequence the other way. Failure notes 454 and 455 saw wrong steps at
+pair walks the 2-bit Gray sequence the other way. Failure notes "Counter: cnt_r one count off in every other cycle at slow, 2.2 GHz" and "Counter: count four ahead a cycle at 3.0 GHz" saw wrong steps at
 slow 2.2 GHz and fast 3.0 GHz on the counter bench too.
 
 **Fix.** Open: clock the upper bits from the count clock with a registered carry enable (one

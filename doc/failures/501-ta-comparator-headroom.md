@@ -1,4 +1,4 @@
-# 501 ta: a mirror-loaded NMOS comparator has no gain at inputs near vdd
+# ta: a mirror-loaded NMOS comparator has no gain at inputs near vdd
 
 ## Seen
 First TA at tt, trim 8, tin pulses 63..806 ps (TA alone with real-edged stand-ins, schematic):

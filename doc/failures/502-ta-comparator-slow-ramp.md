@@ -1,4 +1,4 @@
-# 502 ta: the comparator slews 0.7 ns on the 50 mV/ns crossing ramp
+# ta: the comparator slews 0.7 ns on the 50 mV/ns crossing ramp
 
 ## Seen
 TA at tt, trim 8 (TA alone, sharp tin pulses 20..300 ps, schematic), folded-cascode comparator:

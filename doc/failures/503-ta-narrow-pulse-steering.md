@@ -1,4 +1,4 @@
-# 503 ta: short tin pulses did not steer I_A, or steered it with a long tail
+# ta: short tin pulses did not steer I_A, or steered it with a long tail
 
 ## Seen
 TA at tt, trim 8, tin pulses from two kit inverters (TA alone, schematic):

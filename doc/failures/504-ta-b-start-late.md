@@ -1,4 +1,4 @@
-# 504 ta: I_B started a clock-to-Q after ckr
+# ta: I_B started a clock-to-Q after ckr
 
 ## Seen
 TA at tt, trim 8 (TA alone, schematic): I_B started 150 ps after ckr (the flop's clock-to-Q),

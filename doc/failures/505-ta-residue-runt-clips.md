@@ -1,4 +1,4 @@
-# 505 ta: the smallest residues reach the TA as runts and read the floor code
+# ta: the smallest residues reach the TA as runts and read the floor code
 
 ## Seen
 TA behind the residue block at tt, trim 8, ckr 260..600 ps after ref (development run,
@@ -13,7 +13,7 @@ sharp pulses is ~20 ps.
 
 ## Seen on the counter
 tdc bench, tt, 2.0 GHz, trim 16, 16-cycle sweeps (bias, counter, residue, ta, schematic). With
-the clamp bias of note 502's first fix, the three smallest residues (of 16) read a floor code
+the clamp bias of note "ta: the comparator slews 0.7 ns on the 50 mV/ns crossing ramp"'s first fix, the three smallest residues (of 16) read a floor code
 (crossing ~1.0 ns after the CKC edge; codes 12 12 11 10 10 9 9 8 8 7 6 6 3 3 3 13, peak INL
 1.56 LSB). With the present TA the floor is gone but the crossing moves only 0.17, 0.03 and
 0.04 ns over the three smallest residues against 0.26..0.31 ns elsewhere (codes 14 13 12 12 11

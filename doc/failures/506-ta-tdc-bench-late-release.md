@@ -1,4 +1,4 @@
-# 506 ta: tdc bench at 1.6 GHz, the precharge ran into the next cycle
+# ta: tdc bench at 1.6 GHz, the precharge ran into the next cycle
 
 ## Seen
 tdc bench, tt, 1.6 GHz (FCW 32), trim 16, 16-cycle sweep (schematic; counter as it stood at

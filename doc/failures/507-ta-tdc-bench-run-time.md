@@ -1,4 +1,4 @@
-# 507 ta: a tdc sweep takes 15 to 35 minutes, not 6
+# ta: a tdc sweep takes 15 to 35 minutes, not 6
 
 ## Seen
 tdc bench, tt, 16-cycle sweep (163 ns simulated): 914 s at 1.6 GHz and 1007 s at 2.0 GHz; a

@@ -1,4 +1,4 @@
-# 508 residue: the first replica of REF's data path gave a 300 ps pedestal and a copy 21 ps slow
+# residue: the first replica of REF's data path gave a 300 ps pedestal and a copy 21 ps slow
 
 ## Seen
 Residue and TA bench (benches/ta_pedestal.py, outside signoff, schematic), tt, 1600 MHz,
@@ -18,7 +18,7 @@ own p pair (clock low there) in 39 ps, the counter's flop (clock already high) i
 Stage delays here are ~34 ps at typical (not the 15 ps of the gm/ID estimate), so ten of them
 between refd_b and CKR made 300 ps. The node ratio C_B/C_A is ~3.8, not the capacitors' 4: the
 comparator's input gates and the switches' junctions load both nodes alike. At the seam the
-counter's flop takes a d that comes after its clock (note 555), so its first stage works with
+counter's flop takes a d that comes after its clock (note "tdc: the REF retimer's CKR follows REF for ~75 ps past the seam"), so its first stage works with
 its p pair off.
 
 ## Fix
@@ -26,4 +26,4 @@ refd_b from the copy of the flop's d through three inverters (0.34, 1.5, 6 um); 
 stage's p gate on the clock copy (high before d rises); the x4 copy reduced to 86 + 4n units
 (3.69 at trim 8). Run (tt5, same bench): PED 84.4 ps, TIN at the seam 66.5 ps, v(C_B) 1.7 mV
 above v(C_A) at CKR for the smallest residue. The remaining 18 ps between PED and TIN at the seam
-is the window of note 555 (TIN grows at 0.2..0.3 of the residue there).
+is the window of note "tdc: the REF retimer's CKR follows REF for ~75 ps past the seam" (TIN grows at 0.2..0.3 of the residue there).

@@ -1,10 +1,10 @@
-# 509 ta: with the pedestal cancelled in full the comparator fired on its release
+# ta: with the pedestal cancelled in full the comparator fired on its release
 
 ## Seen
 Residue and TA bench (benches/ta_pedestal.py, outside signoff, schematic), 1600 MHz, trim 8,
 REF walking 15 ps a cycle across the seam; t_x = CKR's rise to cmp's rise; rs = residue past
 the seam.
-- Full cancellation (x4 copy, 86 + 4n units; note 508), tt: v(C_B) 1.7 mV above v(C_A) at CKR
+- Full cancellation (x4 copy, 86 + 4n units; note "residue: the first replica of REF's data path gave a 300 ps pedestal and a copy 21 ps slow"), tt: v(C_B) 1.7 mV above v(C_A) at CKR
   for the smallest residue; t_x 531, 524, 551, 602, 650 ps for rs = 0, 15, 30, 45, 60 ps, then
   the line t_x = 8.57 rs + 196 ps (least squares over rs >= 30 ps). The first ~45 ps past the
   seam read the comparator's start (~0.52 ns), not the line; the linear fit's residue on v(C_A)
@@ -15,7 +15,7 @@ the seam.
   up and the feedback device latched it. Not kept.
 - Half cancellation (x2 copy, 43 + 2n units, 59 at trim 8 against I_A's 32), tt: t_x 844, 944,
   1078, 1165, 1242, 1358, 1505, 1636 ps for rs = 0..105 ps in 15 ps steps: monotonic, ~7.8 ps
-  a ps past the retimer's window (note 555), no floor. Slow: t_x 605..686 ps for rs = 0..105 ps,
+  a ps past the retimer's window (note "tdc: the REF retimer's CKR follows REF for ~75 ps past the seam"), no floor. Slow: t_x 605..686 ps for rs = 0..105 ps,
   722, 782, 883, 1055 ps above: the first ~100 ps past the seam still read the comparator's start.
 
 ## Cause

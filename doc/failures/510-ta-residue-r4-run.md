@@ -1,4 +1,4 @@
-# 510 residue and ta: the R4 run misses TIN's edges, the pedestal's spread and the 2 % line
+# residue and ta: the R4 run misses TIN's edges, the pedestal's spread and the 2 % line
 
 ## Seen
 Residue and TA bench, 1600 MHz, trim 8, half the pedestal's step cancelled (the design as
@@ -30,8 +30,8 @@ slope. Slow: 631, 605, 623, 636, 646, 656, 667, 686, 722, 782, 883 ps: flat for 
   80..100 ps holds at tt only.
 - TIN's edges: TIN ends through the nor's n device as ckr (the counter's port, ~40 ps edges)
   rises, and starts through its series p pair. Two inverters after the nor sharpen the edges
-  but shrink the narrowest pulse to a runt (29 ps, peak 0.08 V at tt; note 508's run).
-- Most of the line's error lies in the retimer's window (note 555), where TIN grows at 0.2..0.3
+  but shrink the narrowest pulse to a runt (29 ps, peak 0.08 V at tt; note "residue: the first replica of REF's data path gave a 300 ps pedestal and a copy 21 ps slow"'s run).
+- Most of the line's error lies in the retimer's window (note "tdc: the REF retimer's CKR follows REF for ~75 ps past the seam"), where TIN grows at 0.2..0.3
   of the residue and its peak rises from 1.08 to 1.24 V (tt); past it the drop is linear to
   1.3..2.7 % at tt and fast, 6.1 % at slow, where the comparator's start also flattens t_x.
 
@@ -40,4 +40,4 @@ Open for TIN's edges (<= 20 ps at slow), the pedestal's spread and the 2 % line.
 alone (series p 4 um, n 1.3 um: 34..39 ps at tt, as committed); the nor followed by two
 inverters (runts, above). Not yet tried: ckr sharpened by an inverter pair inside
 the residue (its copy in ckr_rep alike) so the nor's end edge no longer follows ckr's slope, and
-a retimer without the window (note 555).
+a retimer without the window (note "tdc: the REF retimer's CKR follows REF for ~75 ps past the seam").

@@ -1,7 +1,7 @@
-# 551 tdc: the bench took about an hour a corner against a CI budget of 36 cycles
+# tdc: the bench took about an hour a corner against a CI budget of 36 cycles
 
 ## Seen
-tdc bench as it stood (note 507): a trim-16 walk of 16 cycles, then a 32-cycle walk at the
+tdc bench as it stood (note "ta: a tdc sweep takes 15 to 35 minutes, not 6"): a trim-16 walk of 16 cycles, then a 32-cycle walk at the
 predicted step and often a second step, each with a warm-up cycle: 51 to 85 reference cycles a
 corner and fcnt, ~1000 s for each 16-cycle walk at ~5 s a simulated ns; CI runs the bench 16
 times in about an hour on 8 shared cores, which leaves at most ~36 cycles a run.

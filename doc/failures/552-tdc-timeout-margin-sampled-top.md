@@ -1,4 +1,4 @@
-# 552 tdc: the time-out margin was read at the largest sampled residue, not at the top
+# tdc: the time-out margin was read at the largest sampled residue, not at the top
 
 ## Seen
 The trim-16 walk of 16 cycles at tt, 2.0 GHz (schematic; counter and ta as they stood at
@@ -16,4 +16,4 @@ optimistic by up to G s counts, more so on a shorter walk.
 top_crossing_s moves the latest sampled crossing along the measured crossing gain to
 r_top = min(r) + 1, a bound on every residue; the margin is taken on it. The same raw file
 reads 0.32 count (tests: test_top_crossing_moves_the_latest_to_the_top_of_the_range). The
-figure of the present bench's run is in note 551.
+figure of the present bench's run is in note "tdc: the bench took about an hour a corner against a CI budget of 36 cycles".

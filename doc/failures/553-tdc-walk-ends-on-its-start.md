@@ -1,4 +1,4 @@
-# 553 tdc: a 24-point walk over two periods read only 23 residues
+# tdc: a 24-point walk over two periods read only 23 residues
 
 ## Seen
 First plan of the chosen-trim walk: 24 cycles, residue step s = 25 Tc/288, meant to read 24

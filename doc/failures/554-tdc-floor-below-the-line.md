@@ -1,4 +1,4 @@
-# 554 tdc: a crossing below the line moved the predicted trim from 12 to 6
+# tdc: a crossing below the line moved the predicted trim from 12 to 6
 
 ## Seen
 Lean tdc bench, tt, 2.0 GHz, first try (schematic; counter as it stood at 09:29 UTC, ta of
@@ -18,5 +18,5 @@ edge), below the line, so the one-sided test kept it.
 crossing_gain leaves out leading points (by residue) whose slope to the next point is off the
 median slope by over 35 % either way. The same eight cycles now read 8.99 and trim 12
 (test_crossing_gain_leaves_out_a_floor_below_the_line). The bench's run on the present
-counter is in note 551. The early crossing itself (codes 5 and 6 never read at the bottom of
+counter is in note "tdc: the bench took about an hour a corner against a CI budget of 36 cycles". The early crossing itself (codes 5 and 6 never read at the bottom of
 the range) belongs to the residue and ta blocks.

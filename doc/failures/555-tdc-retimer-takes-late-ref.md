@@ -1,4 +1,4 @@
-# 555 tdc: the REF retimer's CKR follows REF for ~75 ps past the seam
+# tdc: the REF retimer's CKR follows REF for ~75 ps past the seam
 
 ## Seen
 Residue and TA bench (benches/ta_pedestal.py, outside signoff, schematic), tt, 1600 MHz, the
@@ -20,12 +20,12 @@ discharge through XM5 and XM6, and a d that pulls n1 down before that is still t
 comes from d (d, n1, nn1, third stage, output inverter, XKB1, XKB3), not from the clock. TIN
 ends at CKR, so across that window TIN grows 0.2 ps a ps instead of 1: about 75 ps of residue
 (~1 LSB at 1600 MHz, Tc/8 = 78 ps) read one code, and the crossing measured from the CKC edge
-moves backwards there (the falling code near the seam of note 551).
+moves backwards there (the falling code near the seam of note "tdc: the bench took about an hour a corner against a CI budget of 36 cycles").
 
 ## Fix
 Not in the residue or the TA: the retimer decides it (the counter's flop, which the counter
 keeps). The residue block copies REF's data path and the flop's first and third stages as they
 stand in that window (clock already high), so its PED pulse equals TIN's width there and the
-cancellation holds across it (note 508). A retimer whose output follows only its clock once it
+cancellation holds across it (note "residue: the first replica of REF's data path gave a 300 ps pedestal and a copy 21 ps slow"). A retimer whose output follows only its clock once it
 has decided (a sense-amplifier flop, or a latch pair) would remove the window; that is for the
 counter. Open.

@@ -1,12 +1,12 @@
-# 556 tdc: at trim 16 the top code cannot clear the time-out by one count at FCW 32
+# tdc: at trim 16 the top code cannot clear the time-out by one count at FCW 32
 
 ## Seen
 By the bench's own arithmetic (no new run at 1600 MHz on the counter): the margin is
 (FCW/2 - 4) - 2 - t_top/Tc with t_top the top code's crossing after the CKC edge that made
 CKR, t_top = D + G Tc + t_x0 (D: CKC edge to CKR, 0.36 ns at typical in the residue and TA bench; t_x0: CKR to cmp at the
 seam's end of the line). At FCW 32 that is 10 - G - (D + t_x0)/Tc counts. The crossing gain at
-trim 16 read 8.97 at tt, 2.0 GHz (note 551). With half the pedestal cancelled the residue and TA
-bench read t_x0 = 0.84 ns at tt (note 509), so with G16 = 9 the margin is about -0.9 count;
+trim 16 read 8.97 at tt, 2.0 GHz (note "tdc: the bench took about an hour a corner against a CI budget of 36 cycles"). With half the pedestal cancelled the residue and TA
+bench read t_x0 = 0.84 ns at tt (note "ta: with the pedestal cancelled in full the comparator fired on its release"), so with G16 = 9 the margin is about -0.9 count;
 one count needs G16 <= 9 - (D + t_x0)/Tc, about 7.1.
 
 ## Cause

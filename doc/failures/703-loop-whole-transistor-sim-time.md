@@ -14,4 +14,4 @@ hours, against the specification's 30 minutes a corner.
 oscillator, DAC and dividers (div, c2c, and the counter with its residue former) behavioural
 and fitted at the corner, the TA and bias on transistors, 0.6 us in 24 to 26 minutes at tt
 (settling run of the loop bench, lock_err_ps 19.3 ps); and a ten-cycle run on transistors
-alone, side by side with it. The counter was redrawn with half the devices (failure note 451).
+alone, side by side with it. The counter was redrawn with half the devices (failure note "Counter: too slow to simulate in the TDC and loop benches").

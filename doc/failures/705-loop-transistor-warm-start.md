@@ -33,7 +33,7 @@ in the devices' internal nodes; the transistor run adds `option rshunt=1e9` (1 n
 every node to ground, 5 us on a 5 fF node) so the dynamic nodes have a path at the operating
 point; RSTN is low at the start, so the counter and the logic leave it cleared; the first
 start-up run starts its ring from 2 fF more wire on op than on on instead of an .ic kick
-(failure note 208). Run: the whole transistor deck at tt from the start-up run's lines found
+(failure note "dco: the kicked points' operating point failed at fast"). Run: the whole transistor deck at tt from the start-up run's lines found
 its operating point in 30 s (`option rshunt=1e9`, the deck of item 4 otherwise unchanged);
 the ten-cycle run at tt (counter of the commit "Counter with half the devices", outside
 signoff, 153 ns in 1947 s with the machine fully loaded) counted 20 every cycle after the

@@ -1,4 +1,4 @@
-# 801 model bench: the ISF's phase shifts were read against a period 12 % short
+# model bench: the ISF's phase shifts were read against a period 12 % short
 
 ## Seen
 A development run of the model bench's ISF part at tt (band 18, code 512, outside signoff, run

@@ -1,4 +1,4 @@
-# 802 model: LOCK does not hold the drift between temperature and supply ends at slow
+# model: LOCK does not hold the drift between temperature and supply ends at slow
 
 ## Seen
 `signoff sim signoff/skaqpll.toml model --corner slow` (schematic): drift_lock_held = 0 against

@@ -1,4 +1,4 @@
-# 901 dco bench: no figure at slow and cold; the top bands' overlap at the limit
+# dco bench: no figure at slow and cold; the top bands' overlap at the limit
 
 ## Seen
 The dco bench at the crossing slow and cold (mos_ss, res/cap/hbt wcs, -40 C, vdd 1.14 V,
@@ -36,14 +36,14 @@ figures, not the bench's.
   faster ring with bcs passives) the same run settles from cycle 16 of 25 and passes with 9
   settled crossings; at fast and hot at low supply from cycle 10 of 28.
 - The failed operating point of one point is the bench's known weak spot (the whole bench's
-  operating point converges only from the start-up run's .nodeset; failure note 208).
+  operating point converges only from the start-up run's .nodeset; failure note "dco: the kicked points' operating point failed at fast").
 - The top bands' overlap: at -40 C with wcs passives and HBTs the top bands run where the
-  latch's share of a stage's delay is least (failure note 206): band 30's DAC span is 4.6 %
+  latch's share of a stage's delay is least (failure note "dco: at fast the lowest band starts above 3.2 GHz and the top bands lose their DAC span"): band 30's DAC span is 4.6 %
   against a 3.7 % step to band 31, band 31's span 4.1 %.
 
 ## Fix
 Not made: a mend is a design change for later, and no block or bench was changed here.
 Candidates: the start-up run's length as a number of the corner's cycles (30 cycles would
 hold 14 settled ones here), or the points started from a settled .nodeset at every corner;
-for the overlap, the top bands' latch current or bank step (failure note 206). Until then the
+for the overlap, the top bands' latch current or bank step (failure note "dco: at fast the lowest band starts above 3.2 GHz and the top bands lose their DAC span"). Until then the
 dco rows at this crossing stand without a figure from the bench as committed.

@@ -1,4 +1,4 @@
-# 902 ta: the comparator fires on its release at fast transistors and 125 C
+# ta: the comparator fires on its release at fast transistors and 125 C
 
 ## Seen
 Residue and TA bench (benches/ta_pedestal.py, outside signoff, schematic), 1600 MHz, trim 8,
@@ -12,10 +12,10 @@ tree:
 (fast and hot at low supply; fast transistors against slow passives, hot). In both, cmp rises
 a fixed time after CKR whatever the residue: t_x 215.5..216.3 ps for rs = 0..165 ps (first
 crossing), 262.3..264.0 ps (second); crossing gain 0.006 and 0.005 (7.60 at the fast corner,
-failure note 510); peak error of the drop of v(C_A) off its line 40 % and 55 %. The
+failure note "residue and ta: the R4 run misses TIN's edges, the pedestal's spread and the 2 % line"); peak error of the drop of v(C_A) off its line 40 % and 55 %. The
 cycles before the seam, with v(C_B) 190..204 mV above v(C_A) at CKR, fire too (t_x 304, 375,
-438 ps, first crossing). The bench printed its figures and exited 0: nothing in it fails on a
-gain of zero.
+438 ps, first crossing). The bench printed its figures and exited 0: nothing in it failed on a
+gain of zero (it now exits non-zero on a crossing gain of 1 or less, after its figures).
 
 A 45 ns copy of the first crossing's deck that also writes the comparator's nodes
 (build/crossings/x2/diag_ta) shows, in a cycle before the seam (v(C_B) - v(C_A) = 200..270 mV,
@@ -31,7 +31,7 @@ with this crossing's models, temperature and supplies) gives 71.0 uA at each out
 its 50 uA; at the second crossing 55.2 uA.
 
 ## Cause
-The same start as failure note 509 (there at the slow corner), here from the other side: with
+The same start as failure note "ta: with the pedestal cancelled in full the comparator fired on its release" (there at the slow corner), here from the other side: with
 fast MOS at 125 C the clamp follower (XNCL) lets out rise to 0.47..0.54 V on the release, at or
 above the read-out inverter's threshold (skewed low: ~0.55 V at typical by the block's header,
 ~0.48 V and ~0.53 V here, read where outb passes mid-swing), and out already sits at
@@ -45,7 +45,7 @@ Not made: a mend is a design change for later, and no block was changed here. Th
 sit under the read-out threshold by a margin at every corner and crossing, fast and hot
 included: a clamp level that tracks the read-out inverter's threshold (vc from a diode of the
 read-out inverter's NMOS type and size ratio) rather than a fixed follower, a reset device that
-overcomes the clamp's current, and a bias current that spreads less at the crossings. Note 509's
+overcomes the clamp's current, and a bias current that spreads less at the crossings. Note "ta: with the pedestal cancelled in full the comparator fired on its release"'s
 open item at slow is the other side of the same margin. The residue and TA bench would also
 need a check that fails on a gain near zero, so a comparator that fires on its release cannot
 pass as a figure.

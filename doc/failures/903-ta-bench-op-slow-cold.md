@@ -1,4 +1,4 @@
-# 903 residue and TA bench: the operating point fails at slow and cold
+# residue and TA bench: the operating point fails at slow and cold
 
 ## Seen
 Residue and TA bench (benches/ta_pedestal.py, outside signoff, schematic), 1600 MHz, trim 8,
@@ -34,4 +34,4 @@ Not made: a mend of the bench is a change for later, and no bench or block was c
 Candidates: preset the retimer's flops by .ic as the counter bench does, or start the run from
 a .nodeset. The TA's own misses at this crossing (the line's 18.6 % against the design review's
 2 %, TIN's edges against its 20 ps, the comparator's start near the seam) are those of failure
-notes 509 and 510, larger here.
+notes "ta: with the pedestal cancelled in full the comparator fired on its release" and "residue and ta: the R4 run misses TIN's edges, the pedestal's spread and the 2 % line", larger here.
