@@ -2,34 +2,42 @@
 model's figures (specification, "The check": the model takes its parameters from block
 simulations made at the same corner; architecture, "Model" and "Verification", row model).
 
-Block runs, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic), one ngspice at a time:
-  dco     the dco bench's circuit and functions (benches/dco.py: startup_ns, sweep,
-          nearest_setting): the start-up run; code 512 at COARSE_BANDS; codes 0 and 1023 of the
-          bands nearest 3.2..4.0 GHz at code 512 and one band either side; then the band and code
-          nearest each channel FCW 32..40 (nearest_setting on that table), one point each;
-  dac     the DAC alone (its own transistors, the bias block's current into its ib pin) into the
-          oscillator's own tail input device (its line read from the dco subcircuit), the
-          output current at every code 0..1023 in one DC sweep of the code;
-  ta      the TA alone, trims static, ib_ta from the bias block, TIN, PED, CKR and PRE each from
-          a source through two kit inverters: TA_RESIDUES_S residues at trim 16 and at trim 8;
-          the crossing time of CMP after CKR against the residue r Tc = TIN width - PED width
-          gives the crossing gain (slope) and the comparator's delay (intercept): G16, t_x;
-  isf     the oscillator at the FCW 40 setting, ISF_KICKS charge kicks of ISF_Q_C into the
-          collector node x1.xp of its first stage (a PWL current), ISF_SPACING + 1/ISF_KICKS
-          cycles apart so their phases cover the cycle; each kick's phase shift is the step of
-          the output edges against a kick-free run of the same deck (`kick_phase_shifts`);
-  noise   .noise at the same setting's operating point (the ring's balanced point, where the
-          stages cross), default solver, the output at the kicked node and a current source
-          into it as the input: each device's noise as a current at that node, by source;
-  drift   the FCW 40 setting at the ends of temperature (DRIFT_TEMPS_C) and of supply (vcc
-          +-5 %) at this corner: two short runs each (dco.sweep with `option temp` and
-          `alter`).
-Fits: the DCO law of every measured band is model.dco.dco_law_from_code_table on the DAC's
-table (quadratic in the tail current where a band has three codes); a band not measured gets
-the nearest measured band's law scaled by the coarse run's frequency at code 512, interpolated
-as a period linear in band (only band search visits those bands: an estimate). TDC: G16 and
-t_x + CKR's delay as the comparator's delay after the CKC edge (model.plant); the logic's f0
-pin is the lowest fine code that this delay gives at the channel (`f0_config`).
+Block runs, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic), two ngspice
+processes side by side (one thread each), in three steps:
+  1. dco   the dco bench's circuit and functions (benches/dco.py: startup_ns, sweep): the
+           start-up run; one operating point whose node voltages become the later runs'
+           .nodeset (`op_nodeset`); code 512 at the bank's ends (COARSE_BANDS)
+     | dac the DAC alone (its own transistors, the bias block's current into its ib pin) into
+           the oscillator's own tail input device (its line read from the dco subcircuit), the
+           output current at every code 0..1023 in one DC sweep of the code;
+       ta  the TA alone, trims static, ib_ta from the bias block, TIN, PED, CKR and PRE each
+           from a source through two kit inverters: TA_RESIDUES_S residues at trim 16; the
+           crossing time of CMP after CKR against the residue r Tc = TIN width - PED width
+           gives the crossing gain (slope) and the comparator's delay (intercept): G16, t_x;
+     then the two reference bands, those nearest FCW 32 and FCW 40 at code 512, at
+           SHAPE_CODES, one band a process;
+  2. dco   the band and code expected nearest each channel FCW 32..38 (`channel_setting` on
+           `predicted_hz`), one point each
+     | drift the FCW 40 setting at the ends of temperature (DRIFT_TEMPS_C) and of supply (vcc
+           +-5 %) at this corner: one short run each (dco.sweep with `option temp`, `alter`);
+       noise .noise at the same setting's operating point (the ring's balanced point, where
+           the stages cross), default solver, the output at the kicked node and a current
+           source into it as the input: each device's noise as a current at that node;
+       dco the settings of FCW 39 and 40;
+  3. isf   the oscillator at the FCW 40 setting, ISF_KICKS charge kicks of ISF_Q_C into the
+           collector node x1.xp of its first stage (a PWL current), ISF_SPACING + 1/ISF_KICKS
+           cycles apart so their phases cover the cycle | the same deck without kicks; each
+           kick's phase shift is the step of the output edges against the kick-free run's
+           (`kick_phase_shifts`).
+Fits: the tuning of a reference band about its code 512 is a quadratic in the DAC's output
+current (model.dco.dco_law_from_code_table on the DAC's table, `tuning_shapes_hz`); another
+band's is straight in band through the two (`band_shape_hz`). A measured band's law is that
+tuning plus the least-squares offset on its points, a band not measured gets f(b, 512) from the
+measured bands with the period straight in band (`dco_law`: an estimate; band search visits
+those bands, and a channel's loop may lock in one beside its measured setting, which
+locked_in_unmeasured_band counts). TDC: G16 and t_x + CKR's delay as the comparator's delay after the CKC
+edge (model.plant); the logic's f0 pin is the lowest fine code that this delay gives at the
+channel (`f0_config`); the other trims' gains are model.tdc.ta_gain's from G16.
 Model: model.controller.Controller (bit-exact RTL) around model.plant.Plant, cold start from
 reset at each channel for COLD_CYCLES reference cycles.
 
@@ -42,23 +50,33 @@ Figures (name = number; from the model fitted to schematic block runs):
                         one bias point taken over the whole cycle, an assumed reference floor);
                         rj_share_<source>_pct each source's share of the variance
   isf_rms_rad_per_fc    the ISF's rms over the cycle as phase a differential fC
-  kd_mhz_per_lsb        the law's K_D at FCW 40's locked code (kd_min/max over the channels)
-  gain16, gain_trim8, ta_offset_ps, band_step_max_pct (measured bands at code 512)
+  kd_mhz_per_lsb        the law's K_D at FCW 40's locked code over +-KD_SPAN_CODES (kd_min/max
+                        over the channels); the random jitter's loop takes it
+  gain16, ta_offset_ps, band_step_max_pct (the channels' bands at code 512, from the law)
   drift_mhz             |f(T_hot) - f(T_cold)| + |f(vcc + 5 %) - f(vcc - 5 %)| at the FCW 40
                         setting, an estimate (the ends are the specification's ranges)
   drift_lock_held       1 when LOCK stays set at every channel while the DCO drifts by
                         +-drift (scaled to the channel) after lock, else 0
-and the seconds of each part (dco_s, dac_s, ta_s, isf_s, noise_s, drift_s, model_s) and the
-start-up time startup_ns. Any failed step exits non-zero.
+  setting_miss_max_mhz  the largest |f - FCW x 100 MHz| of the measured channel settings
+  locked_in_unmeasured_band  channels whose model locks in a band with no measured point (its
+                        law is the interpolated one)
+and the seconds of each part (dco_s, dac_s, ta_s, isf_s, noise_s, drift_s, model_s: parts
+that ran side by side overlap) and of the whole (wall_s), and the start-up time startup_ns.
+Any failed step exits non-zero.
 Runs outside signoff at slow or fast: SKAQPLL_CORNER=slow python3 benches/model.py.
 
-Run time at tt on this machine (loaded, one thread): about 20 minutes; the oscillator's 35
-points about 10 (17 s a point), the DAC's 1024-point sweep 1.5, the TA 1.8, the ISF's two
-transients of 71 cycles at T/200 5, .noise 0.3, the drift's four points 1, the model 0.1.
+Run time on this machine, other runs on its cores (load 2..9 on 8, one thread a process):
+6.2..7.4 minutes at tt, 7.3..8.3 at slow, 6.9..8.4 at fast (wall; 11..16 CPU-minutes). The parts: the
+oscillator's start-up, operating point and 17 points (12..18 s a point) in both lanes, 4.1..6.4
+CPU-minutes; the DAC's 1024-point sweep 0.6 (slow) to 1.7 (tt, fast); the TA 0.7..1; the drift's
+four points 0.9..1.5; .noise 0.2..0.5; the ISF's two transients of 71 cycles at T/200, side by
+side, 1.8..2.6; the model 0.1. Before the two lanes, the reference bands' shape and the TA at
+trim 16 alone (35 oscillator points, one process), a run took 16.5 minutes at tt, 18..21 in CI.
 """
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -83,7 +101,12 @@ from model.tdc import tdc_offset_counts  # noqa: E402
 CELLS = ["bias", "dac", "dco", "div", "c2c", "ta"]
 FCWS = tuple(range(32, 41))
 F_REF_HZ = 100e6
-COARSE_BANDS = (0, 10, 21, 31)   # code 512: where the channels' bands lie, and the band law
+COARSE_BANDS = (0, BANDS - 1)    # code 512: the bank's ends, where the channels' bands lie
+SHAPE_CODES = (0, 512, CODES - 1)   # the two reference bands' codes: the tuning's shape
+KD_SPAN_CODES = 64               # K_D from codes c - 64 and c + 64, as the dco bench reads it:
+                                 # the loop's mean gain about its code, not one DAC step's
+CHAN_SPLIT = 7                   # the first 7 channels' settings beside the drift and .noise,
+                                 # the last two after them (the two lanes' times alike)
 COLD_CYCLES = 4000               # 40 us: lock (<= 25 us) and 20 us of lock after it
 DRIFT_START = 2500               # drift case: the ramp starts here (after every lock)
 DRIFT_RAMP = 1000                # ... and lasts this many cycles, a step each DRIFT_EVERY
@@ -93,7 +116,8 @@ DRIFT_TEMPS_C = (-40.0, 125.0)   # the specification's temperature range (archit
 DRIFT_VCC_PCT = 5.0              # the specification's supplies, +-5 %
 # TA: residues r Tc (s) read at each trim (the first cycle reads as a later one: no warm-up)
 TA_RESIDUES_S = (50e-12, 150e-12, 250e-12, 350e-12)
-TA_TRIMS = (16, 8)
+TA_TRIM = 16                     # the logic's trim starts at full gain (model.tdc.ta_gain
+                                 # scales G16 to the other trims)
 TA_CYCLE_S = 11e-9               # pre high 2 ns, REFd at 3 ns; the crossing comes ~2.2 ns +
                                  # G r Tc after CKR (tt): by ~10 ns at G 10
 TA_PRE_S = 2e-9
@@ -104,7 +128,8 @@ TA_EDGE_S = 40e-12
 TA_STEP_S = 5e-12
 # ISF: kicks into the first stage's collector node
 ISF_NODE = ("xdco.x1.xp", "xdco.x1.xn")
-ISF_KICKS = 20
+ISF_KICKS = 20                   # harmonics to 9; with 12 (harmonics to 5) |c0| read 40 %
+                                 # smaller at tt, c1 and c3 within 4 %
 ISF_SPACING = 3                  # whole cycles between kicks (the swing settles in ~1.5)
 ISF_SETTLE = 8                   # cycles from the operating point before the first kick
 ISF_Q_C = 0.5e-15                # each kick: a 10 ps triangle of 0.5 fC
@@ -123,11 +148,11 @@ REF_FLOOR_DBC_HZ = -150.0        # the reference's floor at 100 MHz: assumed, th
 # ---------------------------------------------------------------- oscillator
 
 def band_frequencies_hz(coarse_hz):
-    """f(b, 512) of every band 0..31 from the coarse bands {band: f}: the period taken as a
+    """f(b, 512) of every band 0..31 from the measured bands {band: f}: the period taken as a
     straight line in band between the measured bands (the bank adds capacitance linearly)."""
     b = np.array(sorted(coarse_hz), dtype=float)
     if b.size < 2:
-        raise spice.SimError("fewer than two coarse bands measured")
+        raise spice.SimError("fewer than two bands measured at code 512")
     period = 1.0 / np.array([coarse_hz[int(k)] for k in b])
     if np.any(np.diff(period) >= 0):
         raise spice.SimError("the frequency at code 512 does not rise with band")
@@ -139,32 +164,95 @@ def band_frequencies_hz(coarse_hz):
     return 1.0 / p
 
 
-def channel_bands(f512_hz, fcws=FCWS, margin=1):
-    """Bands nearest each channel FCW x 100 MHz at code 512, and `margin` either side."""
-    near = [int(np.argmin(np.abs(f512_hz - n * F_REF_HZ))) for n in fcws]
-    return list(range(max(0, min(near) - margin), min(BANDS - 1, max(near) + margin) + 1))
+def reference_bands(f512_hz, fcws=FCWS):
+    """The bands nearest the lowest and the highest channel (FCW x 100 MHz) at code 512: the
+    two bands whose tuning is measured at SHAPE_CODES (two distinct bands, low first)."""
+    lo, hi = (int(np.argmin(np.abs(f512_hz - n * F_REF_HZ))) for n in (min(fcws), max(fcws)))
+    if hi == lo:
+        hi = lo + 1 if lo < BANDS - 1 else lo - 1
+    return tuple(sorted((lo, hi)))
 
 
-def dco_law(code_table, points, f512_hz):
-    """The DCO law of every band: measured bands fitted to their points in the DAC's table
-    (quadratic where three codes); others scaled from the nearest measured band by f512."""
-    meas = sorted({b for b, _ in points})
+def tuning_shapes_hz(code_table, points):
+    """The tuning of each reference band about its code 512, from its points {(band, code): f}
+    at SHAPE_CODES: a quadratic in the DAC's output (model.dco.dco_law_from_code_table),
+
+        D_b(c) = f_b(c) - f_b(512),   b a reference band;   returns {b: D_b of every code}."""
+    bands = sorted({b for b, _ in points})
+    if len(bands) != 2:
+        raise spice.SimError(f"tuning shape: points of {len(bands)} bands, 2 expected")
+    keys = list(points)
+    law = dco_law_from_code_table(code_table, [b for b, _ in keys], [c for _, c in keys],
+                                  [points[k] for k in keys], order=2)
+    for b in bands:
+        if law.order[b] != 2:
+            raise spice.SimError(f"tuning shape: band {b} has {law.order[b] + 1} codes, "
+                                 f"{len(SHAPE_CODES)} needed")
+    return {b: law.freq_hz[b] - law.freq_hz[b][512] for b in bands}
+
+
+def band_shape_hz(shapes, band):
+    """D_b(c) of any band: straight in band through the two reference bands' D (the bank
+    loads the same ring: a band's span in Hz moves slowly and steadily with band)."""
+    (b1, d1), (b2, d2) = sorted(shapes.items())
+    return d1 + (band - b1) / (b2 - b1) * (d2 - d1)
+
+
+def predicted_hz(f512_hz, shapes):
+    """Expected f(b, c) of every band and code, f(b, 512) + D_b(c): array (BANDS, CODES)."""
+    return np.array([f512_hz[b] + band_shape_hz(shapes, b) for b in range(BANDS)])
+
+
+def channel_setting(pred_hz, target_hz):
+    """(band, code) to measure for a channel: the band whose expected range holds the target
+    nearest its middle (dco.nearest_setting's rule), the code whose expected f is nearest."""
+    lo, hi = pred_hz.min(axis=1), pred_hz.max(axis=1)
+    miss = np.where((lo <= target_hz) & (target_hz <= hi), 0.0,
+                    np.minimum(np.abs(lo - target_hz), np.abs(hi - target_hz)))
+    mid = np.abs(lo + hi - 2 * target_hz)
+    band = min(range(BANDS), key=lambda b: (miss[b], mid[b]))
+    return band, int(np.argmin(np.abs(pred_hz[band] - target_hz)))
+
+
+def dco_law(code_table, points, shapes):
+    """The DCO law of every band, f(b, c) = a_b + D_b(c) (`band_shape_hz`): a_b the least-
+    squares offset on a band's measured points {(band, code): f}, a_b = mean(f - D_b(c));
+    a band not measured gets a_b = f(b, 512) from the measured bands' a_b with the period
+    straight in band between them (`band_frequencies_hz`). Each band is handed to model.dco.dco_law_from_code_table as its codes 0, 512 and
+    1023: a quadratic in the DAC's output, as D_b is."""
+    a = {}
+    for b in sorted({b for b, _ in points}):
+        d = band_shape_hz(shapes, b)
+        a[b] = float(np.mean([f - d[c] for (bb, c), f in points.items() if bb == b]))
+    f512 = band_frequencies_hz(a)
     band, code, f = [], [], []
-    for (b, c), fb in points.items():
-        band.append(b)
-        code.append(c)
-        f.append(fb)
-    law = dco_law_from_code_table(code_table, band, code, f, order=2)
     for b in range(BANDS):
-        if b in meas:
-            continue
-        bn = min(meas, key=lambda m: abs(m - b))
-        scale = f512_hz[b] / f512_hz[bn]
+        d = band_shape_hz(shapes, b)
         for c in (0, 512, CODES - 1):
             band.append(b)
             code.append(c)
-            f.append(scale * dco_frequency_hz(law, bn, c))
+            f.append(a.get(b, f512[b]) + d[c])
     return dco_law_from_code_table(code_table, band, code, f, order=2)
+
+
+def op_nodeset(run, header, netlist, band, code):
+    """Put the operating point of (band, code) in place of the start-up run's node voltages
+    (dco.NODESET, a running ring's) as every later run's .nodeset: from it an operating point
+    solves in about a second, from the running ring's in six to nine (gmin stepping, tt). A
+    .nodeset only guides the solve; the points start from their own operating point."""
+    deck = Path(run) / "model_op.sp"
+    deck.write_text(dco.bench_text(header, netlist, kick=True) + "\n".join([
+        ".control", "set num_threads=1", f"alterparam band={band}", f"alterparam code={code}",
+        "reset", "op", "wrnodev model_op.tmp", "quit", ".endc", ".end", ""]))
+    spice.run(deck, run)
+    tmp = Path(run) / "model_op.tmp"
+    if not tmp.exists():
+        raise spice.SimError("the operating point run wrote no node voltages")
+    ns = [ln.replace(".ic ", ".nodeset ", 1) for ln in tmp.read_text().splitlines()
+          if ln.startswith(".ic ") and "xdco.a1p)" not in ln and "xdco.a1n)" not in ln]
+    if len(ns) < 50:
+        raise spice.SimError("the operating point run wrote no node voltages")
+    (Path(run) / dco.NODESET).write_text("\n".join(ns) + "\n")
 
 
 def drift_hz(run, header, netlist, band, code):
@@ -535,98 +623,148 @@ def worst_channel(figs):
 
 # ---------------------------------------------------------------- main
 
-def main():
-    c = spice.corner()
-    vdd, vcc = float(c["vdd"]), float(c["vcc"])
-    run, header, netlist = spice.setup("model", CELLS)
-    net_text = Path(netlist).read_text()
-    secs = {}
-
-    # oscillator: start-up, coarse bands, the channels' bands at codes 0 and 1023, channels
+def timed(secs, name, fn, *args):
+    """fn(*args), its wall-clock seconds kept as secs[name]."""
     t0 = time.time()
-    (Path(run) / dco.NODESET).unlink(missing_ok=True)
-    startup_ns = dco.startup_ns(run, header, netlist)
-    coarse = dco.sweep(run, header, netlist, [(b, 512) for b in COARSE_BANDS], tag="coarse")
-    f512 = band_frequencies_hz({b: coarse[(b, 512)][0] * 1e6 for b in COARSE_BANDS})
-    bands = channel_bands(f512)
-    table = dco.sweep(run, header, netlist, [(b, k) for b in bands for k in (0, CODES - 1)],
-                      tag="ends")
-    setting = {n: dco.nearest_setting(run, header, netlist, n * F_REF_HZ / 1e6, table)
-               for n in FCWS}
-    chan = dco.sweep(run, header, netlist, list(setting.values()), tag="chan")
-    secs["dco_s"] = time.time() - t0
-    print(f"model: bands {bands}, settings {setting}", file=sys.stderr)
+    out = fn(*args)
+    secs[name] = time.time() - t0
+    return out
 
-    # DAC code table
-    t0 = time.time()
+
+def side_by_side(*jobs):
+    """Run the jobs (callables, each one ngspice process at a time) at once, two ngspice
+    processes side by side; returns their results in order, the first failure raised."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(j) for j in jobs]
+        return [f.result() for f in futures]
+
+
+def dac_table(run, header, netlist, vdd, vcc):
+    """The DAC's output current of every code (`dac_deck`, `read_dac_table`)."""
     deck = Path(run) / "model_dac.sp"
     deck.write_text(dac_deck(header, netlist, vdd, vcc))
     (Path(run) / "dac_table.txt").unlink(missing_ok=True)
     spice.run(deck, run)
-    i_tail = read_dac_table(Path(run) / "dac_table.txt")
-    secs["dac_s"] = time.time() - t0
+    return read_dac_table(Path(run) / "dac_table.txt")
 
-    # TA crossing gain and delay at two trims
-    t0 = time.time()
-    ta = {}
-    for trim in TA_TRIMS:
-        raw = f"model_ta_{trim}.raw"
-        deck = Path(run) / f"model_ta_{trim}.sp"
-        deck.write_text(ta_deck(header, netlist, vdd, vcc, trim, raw))
-        spice.run(deck, run)
-        cyc = ta_cycles(spice.read_raw(Path(run) / raw), vdd)
-        ta[trim] = ta_gain_offset(cyc[:, 0], cyc[:, 1])
-    gain16, tx16 = ta[16]
-    secs["ta_s"] = time.time() - t0
 
-    # the law
-    points = {k: v[0] * 1e6 for k, v in {**table, **chan}.items()}
-    law = dco_law(i_tail, points, f512)
+def ta_fit(run, header, netlist, vdd, vcc, trim):
+    """The TA's crossing gain and delay at one trim (`ta_deck`, `ta_gain_offset`)."""
+    raw = f"model_ta_{trim}.raw"
+    deck = Path(run) / f"model_ta_{trim}.sp"
+    deck.write_text(ta_deck(header, netlist, vdd, vcc, trim, raw))
+    spice.run(deck, run)
+    cyc = ta_cycles(spice.read_raw(Path(run) / raw), vdd)
+    return ta_gain_offset(cyc[:, 0], cyc[:, 1])
+
+
+def isf_wave(run, header, netlist, band, code, period_s, kicks):
+    """One ISF run (`isf_deck`), kicked or kick-free: its waves."""
+    raw = f"model_isf_{int(kicks)}.raw"
+    deck = Path(run) / f"model_isf_{int(kicks)}.sp"
+    deck.write_text(isf_deck(header, netlist, band, code, period_s, kicks, raw))
+    spice.run(deck, run)
+    return spice.read_raw(Path(run) / raw)
+
+
+def noise_sources(run, header, netlist, band, code, f_dco_hz):
+    """Device noise at the setting's operating point, by source (`noise_deck`)."""
+    deck = Path(run) / "model_noise.sp"
+    deck.write_text(noise_deck(header, netlist, band, code, "model_noise.raw"))
+    spice.run(deck, run)
+    return noise_by_source(spice.read_raw(Path(run) / "model_noise.raw"),
+                           ring_stages(Path(netlist).read_text()), WHITE_FROM_F_DCO * f_dco_hz)
+
+
+def oscillator_start(run, header, netlist):
+    """Start-up, the operating point's .nodeset and code 512 at the bank's ends: returns
+    (startup_ns, {(band, code): f in Hz}, the two reference bands)."""
+    (Path(run) / dco.NODESET).unlink(missing_ok=True)
+    startup_ns = dco.startup_ns(run, header, netlist)
+    op_nodeset(run, header, netlist, BANDS // 2, 512)
+    coarse = {k: v[0] * 1e6 for k, v in dco.sweep(run, header, netlist,
+                                                 [(b, 512) for b in COARSE_BANDS],
+                                                 tag="coarse").items()}
+    ref = reference_bands(band_frequencies_hz({b: coarse[(b, 512)] for b in COARSE_BANDS}))
+    return startup_ns, coarse, ref
+
+
+def band_points(run, header, netlist, points, tag):
+    """dco.sweep of points: {(band, code): f in Hz} ({} for no points)."""
+    if not points:
+        return {}
+    return {k: v[0] * 1e6 for k, v in dco.sweep(run, header, netlist, points, tag).items()}
+
+
+def main():
+    c = spice.corner()
+    vdd, vcc = float(c["vdd"]), float(c["vcc"])
+    run, header, netlist = spice.setup("model", CELLS)
+    secs = {}
+    t_all = time.time()
+
+    # 1. side by side: the oscillator's start-up, its operating point and the bank's ends | the
+    #    DAC's code table, then the TA at trim 16; then the two reference bands side by side
+    def lane_b():
+        table = timed(secs, "dac_s", dac_table, run, header, netlist, vdd, vcc)
+        return table, timed(secs, "ta_s", ta_fit, run, header, netlist, vdd, vcc, TA_TRIM)
+    (startup_ns, coarse, ref), (i_tail, (gain16, tx16)) = side_by_side(
+        lambda: timed(secs, "start_s", oscillator_start, run, header, netlist), lane_b)
+    shape_a, shape_b = side_by_side(*(
+        lambda b=b, t=t: timed(secs, t + "_s", band_points, run, header, netlist,
+                               [(b, c) for c in SHAPE_CODES], t)
+        for b, t in zip(ref, ("shape", "shapeb"))))
+    shape = {**shape_a, **shape_b}
+    shapes = tuning_shapes_hz(i_tail, shape)
+    f512 = band_frequencies_hz({b: f for (b, c), f in {**coarse, **shape}.items() if c == 512})
+    pred = predicted_hz(f512, shapes)
+    setting = {n: channel_setting(pred, n * F_REF_HZ) for n in FCWS}
     b40, c40 = setting[40]
-    f40 = chan[(b40, c40)][0] * 1e6
+    print(f"model: reference bands {sorted(shapes)}, settings {setting}", file=sys.stderr)
 
-    # ISF at FCW 40's setting: kicked and kick-free runs
+    # 2. side by side: the channels' settings FCW 32..38 | the drift's four runs at FCW 40's
+    #    setting, .noise there, then the settings of FCW 39 and 40
+    todo = list(dict.fromkeys(setting.values()))
+
+    def lane_b2():
+        d = timed(secs, "drift_s", drift_hz, run, header, netlist, b40, c40)
+        n = timed(secs, "noise_s", noise_sources, run, header, netlist, b40, c40,
+                  pred[b40, c40])
+        return d, n, timed(secs, "chanb_s", band_points, run, header, netlist,
+                           todo[CHAN_SPLIT:], "chanb")
+    chan_a, ((d_temp, d_vcc), sources, chan_b) = side_by_side(
+        lambda: timed(secs, "chan_s", band_points, run, header, netlist, todo[:CHAN_SPLIT],
+                      "chan"), lane_b2)
+    chan = {**chan_a, **chan_b}
+    secs["dco_s"] = sum(secs.pop(k) for k in ("start_s", "shape_s", "shapeb_s", "chan_s",
+                                              "chanb_s"))
+    drift = d_temp + d_vcc
+    points = {**coarse, **shape, **chan}
+    law = dco_law(i_tail, points, shapes)
+    f40 = chan[(b40, c40)]
+    miss = max(abs(chan[setting[n]] - n * F_REF_HZ) for n in FCWS)
+
+    # 3. side by side: the ISF's kick-free and kicked runs at FCW 40's setting
     t0 = time.time()
-    waves = {}
-    for kicks in (False, True):
-        raw = f"model_isf_{int(kicks)}.raw"
-        deck = Path(run) / f"model_isf_{int(kicks)}.sp"
-        deck.write_text(isf_deck(header, netlist, b40, c40, 1 / f40, kicks, raw))
-        spice.run(deck, run)
-        waves[kicks] = spice.read_raw(Path(run) / raw)
-    edges = {k: measure.diff_edges(w["time"], w["v(op)"], w["v(on)"], "rise", min_count=20,
-                                   name="op - on") for k, w in waves.items()}
+    w0, w1 = side_by_side(*(lambda k=k: isf_wave(run, header, netlist, b40, c40, 1 / f40, k)
+                            for k in (False, True)))
+    edges = [measure.diff_edges(w["time"], w["v(op)"], w["v(on)"], "rise", min_count=20,
+                                name="op - on") for w in (w0, w1)]
     # the kick-free run's settled period: its first edges are the start from the balanced
     # operating point's small swing (crossings tens of ps apart)
-    period = measure.period_s(edges[False], ISF_PERIOD_CYCLES)
+    period = measure.period_s(edges[0], ISF_PERIOD_CYCLES)
     kt = kick_times_s(1 / f40)
-    dphi = kick_phase_shifts(edges[False], edges[True], kt, period)
-    w0 = waves[False]
+    dphi = kick_phase_shifts(edges[0], edges[1], kt, period)
     node_rises = measure.diff_edges(w0["time"], w0[f"v({ISF_NODE[0]})"],
                                     w0[f"v({ISF_NODE[1]})"], "rise", min_count=20, name="x1")
     x = kick_phases_rad(kt, node_rises)
     isf = noise.isf_fourier(x / (2 * np.pi) * period, dphi, ISF_Q_C, Q_MAX_C, period)
     secs["isf_s"] = time.time() - t0
 
-    # device noise at the operating point, by source
-    t0 = time.time()
-    deck = Path(run) / "model_noise.sp"
-    deck.write_text(noise_deck(header, netlist, b40, c40, "model_noise.raw"))
-    spice.run(deck, run)
-    sources = noise_by_source(spice.read_raw(Path(run) / "model_noise.raw"),
-                              ring_stages(net_text), WHITE_FROM_F_DCO * f40)
-    secs["noise_s"] = time.time() - t0
-
-    # drift between the ends of temperature and supply at FCW 40's setting
-    t0 = time.time()
-    d_temp, d_vcc = drift_hz(run, header, netlist, b40, c40)
-    drift = d_temp + d_vcc
-    secs["drift_s"] = time.time() - t0
-
     # the model: cold start, DJ, drift case at each channel
     t0 = time.time()
     offset_s = tx16 + CKR_DELAY_S
-    dj, cold, kd, held = {}, {}, {}, {}
+    dj, cold, kd, held, locked = {}, {}, {}, {}, {}
     for n in FCWS:
         tr = cold_start(law, n, gain16, offset_s)
         t_lock = figures.lock_start_s(tr)
@@ -634,7 +772,8 @@ def main():
         cold[n] = figures.coldstart_us(tr, startup_s=startup_ns * 1e-9)
         k_lock = int(np.searchsorted(tr.t_ckr_s, t_lock))
         code = int(tr.out["dac"][-1])
-        kd[n] = kd_hz_per_lsb(law, int(tr.out["band"][-1]), code)
+        kd[n] = kd_hz_per_lsb(law, int(tr.out["band"][-1]), code, KD_SPAN_CODES)
+        locked[n] = (int(tr.out["band"][-1]), code)
         if k_lock >= DRIFT_START:
             raise ModelError(f"FCW {n}: lock at cycle {k_lock}, after the drift's start")
         rel = drift / f40
@@ -644,6 +783,8 @@ def main():
         spice.figure(f"dj_fcw{n}_ps", dj[n])
         spice.figure(f"coldstart_fcw{n}_us", cold[n])
     secs["model_s"] = time.time() - t0
+    print(f"model: locked (band, code) {locked}", file=sys.stderr)
+    measured = {b for b, _ in points}
 
     # random jitter at 4.0 GHz
     f = noise.offset_grid_hz()
@@ -668,7 +809,7 @@ def main():
     spice.figure("kd_max_mhz_per_lsb", max(kd.values()) / 1e6)
     spice.figure("gain16", gain16)
     spice.figure("ta_offset_ps", tx16 * 1e12)
-    spice.figure("gain_trim8", ta[8][0])
+    bands = range(min(b for b, _ in setting.values()), max(b for b, _ in setting.values()) + 1)
     f_b = np.array([dco_frequency_hz(law, b, 512) for b in bands])
     spice.figure("band_step_max_pct", 100 * np.max(f_b[1:] / f_b[:-1] - 1))
     spice.figure("dac_tail_code0_ua", abs(i_tail[0]) * 1e6)
@@ -676,7 +817,10 @@ def main():
     spice.figure("drift_temp_mhz", d_temp / 1e6)
     spice.figure("drift_vcc_mhz", d_vcc / 1e6)
     spice.figure("drift_lock_held", min(held.values()))
+    spice.figure("setting_miss_max_mhz", miss / 1e6)
+    spice.figure("locked_in_unmeasured_band", sum(b not in measured for b, _ in locked.values()))
     spice.figure("startup_ns", startup_ns)
+    secs["wall_s"] = time.time() - t_all
     for k, v in secs.items():
         spice.figure(k, v)
 

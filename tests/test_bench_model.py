@@ -1,7 +1,7 @@
 """Tests of the model bench's own measurement code (benches/model.py) on signals with known
 answers: the kicks' phase shifts and phases on a synthetic kicked clock, the DAC's table reader,
-the TA's crossing gain and delay, the noise grouping, the band law, the worst channel in both
-orders; garbled inputs fail."""
+the TA's crossing gain and delay, the noise grouping, the band law and the tuning's shape, the
+channels' settings, the worst channel in both orders; garbled inputs fail."""
 import importlib.util
 import sys
 from pathlib import Path
@@ -150,18 +150,97 @@ def test_worst_channel_in_both_orders():
         mb.worst_channel({32: np.nan, 40: 10.0})
 
 
-def test_band_law_and_channel_bands():
+def test_band_frequencies_from_measured_bands():
     # period linear in band: 400 ps at band 0 down 8 ps a band
-    coarse = {b: 1 / (400e-12 - 8e-12 * b) for b in (0, 10, 21, 31)}
+    coarse = {b: 1 / (400e-12 - 8e-12 * b) for b in (0, 13, 21, 31)}
     f = mb.band_frequencies_hz(coarse)
     assert f[15] == pytest.approx(1 / 280e-12, rel=1e-12)
-    bands = mb.channel_bands(f)
-    near = [int(np.argmin(np.abs(1 / f - 1 / (n * 100e6)))) for n in (32, 40)]
-    assert bands[0] == near[0] - 1 and bands[-1] == near[1] + 1
     with pytest.raises(spice.SimError):
         mb.band_frequencies_hz({0: 3e9, 10: 2.9e9})                 # falls with band
     with pytest.raises(spice.SimError):
         mb.band_frequencies_hz({0: 3e9})
+
+
+def test_reference_bands():
+    f = 1 / (400e-12 - 8e-12 * np.arange(32))
+    want = [int(np.argmin(np.abs(1 / f - 1 / (n * 100e6)))) for n in (32, 40)]
+    assert mb.reference_bands(f) == tuple(want)
+    assert want[1] - want[0] > 3
+    fast = 4.5e9 + np.arange(32) * 1e8                             # every channel nearest band 0
+    assert mb.reference_bands(fast) == (0, 1)
+
+
+# a DAC whose output falls 96 nA a code, and a bank whose band b runs at 3.2 GHz + 100 MHz b at
+# code 512 with a span of 400 MHz + 2 MHz b, bent by a quadratic of 30 MHz
+I_TAIL = (1023 - np.arange(1024)) * 96e-9
+U = 2 * np.arange(1024) / 1023 - 1                                  # the code on -1..1
+
+
+def true_shape_hz(b):
+    return (200e6 + 1e6 * b) * U - 30e6 * (U ** 2 - U[512] ** 2) - (200e6 + 1e6 * b) * U[512]
+
+
+def true_f_hz(b, c):
+    return 3.2e9 + 100e6 * b + true_shape_hz(b)[c]
+
+
+def test_tuning_shapes_from_two_reference_bands():
+    pts = {(b, c): true_f_hz(b, c) for b in (13, 21) for c in mb.SHAPE_CODES}
+    shapes = mb.tuning_shapes_hz(I_TAIL, pts)
+    assert sorted(shapes) == [13, 21]
+    for b in (13, 21):
+        assert shapes[b] == pytest.approx(true_shape_hz(b), abs=1.0)
+        assert shapes[b][512] == 0
+    # a band between and a band beyond the two: straight in band
+    assert mb.band_shape_hz(shapes, 17) == pytest.approx(true_shape_hz(17), abs=1.0)
+    assert mb.band_shape_hz(shapes, 25) == pytest.approx(true_shape_hz(25), abs=1.0)
+    with pytest.raises(spice.SimError):                              # one band
+        mb.tuning_shapes_hz(I_TAIL, {k: v for k, v in pts.items() if k[0] == 13})
+    with pytest.raises(spice.SimError):                              # two codes on a band
+        mb.tuning_shapes_hz(I_TAIL, {k: v for k, v in pts.items() if k != (21, 512)})
+
+
+def test_channel_setting_picks_the_band_nearest_its_middle():
+    shapes = {b: true_shape_hz(b) for b in (13, 21)}
+    f512 = 3.2e9 + 100e6 * np.arange(32)
+    pred = mb.predicted_hz(f512, shapes)
+    assert pred[17, 300] == pytest.approx(true_f_hz(17, 300), abs=1.0)
+    # a band's middle is f(b, 512) - 30 MHz: 3.69 GHz is +20 MHz from band 5's, -80 from 6's
+    band, code = mb.channel_setting(pred, 3.69e9)
+    assert band == 5
+    assert abs(pred[5, code] - 3.69e9) <= abs(np.diff(pred[5])).max()
+    # 3.75 GHz: band 6 is now the nearer middle (-20 MHz against band 5's +80)
+    assert mb.channel_setting(pred, 3.75e9)[0] == 6
+    # beyond every band's range: the nearest end
+    assert mb.channel_setting(pred, 1e9) == (0, int(np.argmin(pred[0])))
+
+
+def test_dco_law_through_the_measured_points():
+    shapes = {b: true_shape_hz(b) for b in (13, 21)}
+    pts = {(b, c): true_f_hz(b, c) for b, c in ((0, 512), (31, 512), (15, 200), (16, 700),
+                                                 (16, 900), (13, 0), (13, 512), (13, 1023))}
+    pts[(15, 200)] += 5e6                                            # the measured point rules
+    law = mb.dco_law(I_TAIL, pts, shapes)
+    assert mb.dco_frequency_hz(law, 15, 200) == pytest.approx(pts[(15, 200)], abs=10.0)
+    assert mb.dco_frequency_hz(law, 15, 800) == pytest.approx(true_f_hz(15, 800) + 5e6, abs=10.0)
+    assert mb.dco_frequency_hz(law, 16, 700) == pytest.approx(true_f_hz(16, 700), abs=10.0)
+    assert mb.dco_frequency_hz(law, 13, 300) == pytest.approx(true_f_hz(13, 300), abs=10.0)
+    # a band not measured: f(b, 512) from its measured neighbours' periods
+    f512 = mb.band_frequencies_hz({0: pts[(0, 512)], 13: true_f_hz(13, 512),
+                                   15: true_f_hz(15, 512) + 5e6, 16: true_f_hz(16, 512),
+                                   31: pts[(31, 512)]})
+    assert mb.dco_frequency_hz(law, 20, 512) == pytest.approx(f512[20], rel=1e-9)
+    assert mb.dco_frequency_hz(law, 20, 0) - mb.dco_frequency_hz(law, 20, 512) == \
+        pytest.approx(true_shape_hz(20)[0], abs=10.0)
+
+
+def test_side_by_side_keeps_order_and_raises():
+    assert mb.side_by_side(lambda: 1, lambda: 2) == [1, 2]
+
+    def bad():
+        raise spice.SimError("no run")
+    with pytest.raises(spice.SimError):
+        mb.side_by_side(lambda: 1, bad)
 
 
 def test_noise_grouping():
