@@ -234,7 +234,9 @@ Review of the first loop (R1 to R9)
      - FCW 33 met (1.51 LSB, model), FCW 37 1.50, FCW 39 at a 0.9-code end bin 1.78 (was 0.97);
        FCW 35 and 39 at a half-code end bin miss (1.37, 1.36): the locked phases sit on code
        edges at whole LSB less the offset, so 1.5 / 2.5 LSB is the best pair there; listed
-       misses, pending ``logic_known_misses``
+       misses, pending ``logic_known_misses``; the loop run at FCW 33 (settling run at tt,
+       forced trim, no walk; outside CI) holds REF 1.19 LSB from a CKC edge: pending
+       ``r7_loop_fcw33``
    * - R8
      - a dropped REF pulse leaves the accumulator 160 LSB off and throws lock away
      - A
