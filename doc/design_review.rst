@@ -222,8 +222,11 @@ Review of the first loop (R1 to R9)
        of this step outside signoff: 13.2 -> 2.0, 18.5 -> 9.3, 11.9 -> 2.9 MHz at tt / slow /
        fast; failure note "the transistor run at fast reads no correction although its
        frequency error falls"); the model from the settling run's start, ``step_err_pct``
-       11.5 % at fast (row model_agreement; the logic's bit-exact reference, stepped on the
-       run's words, drives the run's code at all 58 edges)
+       18.3 / 127.4 / 11.5 % at tt / slow / fast (CI; row model_agreement; the logic's
+       bit-exact reference, stepped on the run's words, drives the run's code at all 58
+       edges); open at slow, where the start sits at a seam (failure note "the model's
+       agreement with the settling run misses at slow: the start sits at the seam"): pending
+       ``skaqpll:spec:model_agreement``
    * - R7
      - at odd FCW the four locked phases cannot all sit >= 2 LSB from an edge
      - B

@@ -19,15 +19,19 @@ starts for the bench's rows.
 | counter | 3 | six reference cycles at the corner's fastest counter clock (tt 2.0, slow 2.2, fast 3.0 GHz) and a clear | 736 | 311 s (tt), 293 (slow), 400 (fast) | 5..7 | yes |
 | counter, ten mismatch samples | 10 | as above at tt | 736 | 270..346 s each | 5..6 | no: 50 CPU-minutes; the nominal runs and the 128-state walk read the same count, though not under mismatch (pending `counter_count_mismatch_ci`) |
 | tdc | 16 (3 corners x 2 counter clocks + 10 samples) | trim-16 transient (9 reference cycles), then the walk at the chosen trim (24.8 cycles) | ~900 (bias, counter 736, residue, ta) | trim-16 transient 516..686 s in CI (a partial run of this step); whole runs 1458..1764 s outside signoff | an estimated 30..40 in CI (the walk simulates 2.75 times the trim-16 transient's cycles) | no: 16 x 30..40 minutes is 480..640 CPU-minutes, over CI's 120-minute limit with the rest (pending `skaqpll:spec:tdc_*`) |
-| loop | 3 | fit (dco points) side by side with the TA alone at trim 8 (the model's run), offset run 0.15 us side by side with the start-up runs of the analog chain (60 ns), then side by side the settling run 0.6 us (behavioural oscillator and dividers, ~270 PSP) and the transistor run 153 ns (~1100 PSP); the model from the settling run's start (seconds) | see the runs | in CI: fit 221 / 246 / 231 s, offset and start-up 755 / 709 / 777 s, settling run 2323 / 2346 / 2424 s, transistor run 2329 / 2286 / 2674 s (tt / slow / fast) | ~56..62 | yes |
-| model | 3 | 17 oscillator points (two reference bands at codes 0, 512, 1023, bands 0 and 31, the band and code expected nearest each channel), the DAC's code table (1024-point DC sweep), the TA alone at trim 16, two 71-cycle ISF transients at T/200, .noise, four drift points, then the model; two ngspice processes side by side | ~150 + TA | outside signoff with other runs on the cores: 372..503 s a corner (oscillator 248..260 CPU-seconds, DAC 81..93, TA 51..63, ISF 122..147, .noise 14..16, drift 52, model 4..5) | 6..8.5 | yes |
+| loop | 3 | fit (dco points) side by side with the TA alone at trim 8 (the model's run), offset run 0.15 us side by side with the start-up runs of the analog chain (60 ns), then side by side the settling run 0.6 us (behavioural oscillator and dividers, ~270 PSP) and the transistor run 153 ns (~1100 PSP); the model from the settling run's start (seconds) | see the runs | in CI: fit and TA alone 302 / 333 / 306 s, offset and start-up 813 / 782 / 837 s, settling run 2121 / 2141 / 2147 s and transistor run 2121 / 2095 / 2379 s of ngspice analysis (tt / slow / fast) | ~58..62 | yes |
+| model | 3 | 17 oscillator points (two reference bands at codes 0, 512, 1023, bands 0 and 31, the band and code expected nearest each channel), the DAC's code table (1024-point DC sweep), the TA alone at trim 16, two 71-cycle ISF transients at T/200, .noise, four drift points, then the model; two ngspice processes side by side | ~150 + TA | in CI (wall seconds of each part, tt / slow / fast): oscillator 413 / 489 / 326, DAC 119 / 48 / 94, TA 57 / 55 / 49, ISF 203 / 232 / 176, .noise 29 / 33 / 17, drift 101 / 104 / 79, model 7 / 5 / 4; the three runs ended 14..22 minutes into the spec group | 15..16 in CI (6..8.5 with the cores less loaded) | yes |
 | logic | 1 | 54,600 CKR edges of the RTL in Icarus through cocotb, the reset test | none | 72..92 s | 1..2 | yes |
 | fault logic_trim_step_late | 1 | the logic bench on the patched copy | none | about 90 s | 1..2 | yes |
 | fault dac_bit6_half_weight | 3 | the model bench on the patched copy, at every corner after the spec group | ~150 + TA | 372..420 s a corner outside signoff | about 7 (three corners side by side, six processes) | yes |
 
 This step's CI run (`.ci/run` in a clean clone, empty HOME): `signoff run`'s spec group took
-3859 s and its fault check 99 s; the whole `.ci/run` about 68 minutes, with the loop bench the
-longest pole (its runs start early, since the rows ahead of its own use short or absent benches).
+3715 s and its fault check 450 s (the circuit fault's three model runs side by side, about 7
+minutes; the logic fault's patch did not apply to the logic as changed in this step and was
+made again after the run, its logic bench on the patched copy taking 85 s); the whole
+`.ci/run` 70.4 minutes, with the loop bench the longest pole (its runs start early, since the
+rows ahead of its own use short or absent benches). The run before it (the previous step):
+spec group 3859 s, fault check 99 s, about 68 minutes.
 A partial run of the same step with the tdc bench still in the configuration was stopped after
 its trim-16 transients (516..686 s each): at an estimated 30..40 minutes a run its 16 runs would have taken
 the whole run past CI's 120-minute limit, which is why the tdc bench stands out of CI for now.
