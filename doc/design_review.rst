@@ -253,7 +253,9 @@ Review of the first loop (R1 to R9)
      - a written budget a bench; faults aimed at short benches; the model bench measuring only
        what it fits
      - the CI-time page
-     - open: with the new counter a tdc run takes an estimated 30..40 minutes under CI's load and its rows
-       need 16 runs, which would take CI past its 120-minute limit; the tdc bench and the
-       counter's mismatch row run outside signoff for now; pending ``ci_time``,
+     - open: CI took 70.4 minutes in this step (spec group 62 minutes, the two faults 7.5;
+       the model bench cut to 15..16 minutes a corner in CI, the circuit fault aimed at it);
+       with the new counter a tdc run takes an estimated 30..40 minutes under CI's load and
+       its rows need 16 runs, which would take CI past its 120-minute limit; the tdc bench and
+       the counter's mismatch row run outside signoff for now; pending ``ci_time``,
        ``skaqpll:spec:tdc_*``
