@@ -253,7 +253,8 @@ Review of the first loop (R1 to R9)
      - a written budget a bench; faults aimed at short benches; the model bench measuring only
        what it fits
      - the CI-time page
-     - open: CI took 70.4 minutes in this step (spec group 62 minutes, the two faults 7.5;
+     - open: CI took 70.4 and 60.7 minutes in this step (spec group 62 and 54.5 minutes, the
+       two faults 7.5 and 5.5;
        the model bench cut to 15..16 minutes a corner in CI, the circuit fault aimed at it);
        with the new counter a tdc run takes an estimated 30..40 minutes under CI's load and
        its rows need 16 runs, which would take CI past its 120-minute limit; the tdc bench and

@@ -30,7 +30,10 @@ This step's CI run (`.ci/run` in a clean clone, empty HOME): `signoff run`'s spe
 minutes; the logic fault's patch did not apply to the logic as changed in this step and was
 made again after the run, its logic bench on the patched copy taking 85 s); the whole
 `.ci/run` 70.4 minutes, with the loop bench the longest pole (its runs start early, since the
-rows ahead of its own use short or absent benches). The run before it (the previous step):
+rows ahead of its own use short or absent benches). The run again with the patch made anew and
+the pending list as it stands (a clean clone, empty HOME, the machine otherwise idle): spec
+group 3270 s, fault check 328 s (both faults caught), the whole `.ci/run` 60.7 minutes, SIGNOFF
+OPEN. The run before it (the previous step):
 spec group 3859 s, fault check 99 s, about 68 minutes.
 A partial run of the same step with the tdc bench still in the configuration was stopped after
 its trim-16 transients (516..686 s each): at an estimated 30..40 minutes a run its 16 runs would have taken
