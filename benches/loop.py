@@ -91,7 +91,7 @@ from model.dco import dco_law_fit  # noqa: E402
 from model.figures import phase_error_lsb, step_err_pct  # noqa: E402
 from model.loop import run_loop as model_run_loop  # noqa: E402
 from model.plant import Plant, Words  # noqa: E402
-from model.tdc import TRIM_BASE_UNITS, TRIM_UNITS  # noqa: E402
+from model.tdc import TRIM_BASE_UNITS, TRIM_UNITS, gray  # noqa: E402
 
 FCW = 40                 # 4.0 GHz channel, the architecture's top channel
 F_REF_HZ = 100e6
@@ -710,12 +710,6 @@ def ta_alone(run, header, netlist, trim):
     return mb.ta_gain_offset(cyc[:, 0], cyc[:, 1])
 
 
-def bin_to_gray(b):
-    """Gray word of a binary count: g = b xor (b >> 1)."""
-    b = int(b)
-    return b ^ (b >> 1)
-
-
 def ckc_phase_cycles(ckc_rises_s, t_s):
     """CKC phase (cycles) at times t, rising edge j at phase j and straight between edges:
         phi_c(t) = j + (t - e_j) / (e_(j+1) - e_j)."""
@@ -742,7 +736,7 @@ def replay_logic(cfg, r, tq, ovf):
     logic read at each CKR edge (binary counts r, t and ovf): returns (the reference, its
     band and its DAC code after each edge)."""
     ctl = Controller(cfg)
-    out = [ctl.step(bin_to_gray(a), bin_to_gray(b), int(o)) for a, b, o in zip(r, tq, ovf)]
+    out = [ctl.step(gray(int(a)), gray(int(b)), int(o)) for a, b, o in zip(r, tq, ovf)]
     return (ctl, np.array([o["band"] for o in out], dtype=int),
             np.array([o["dac"] for o in out], dtype=int))
 
@@ -806,7 +800,7 @@ def model_agreement(w, vdd, law, logic, gain_trim, tx_s):
     t0 = refs[0] - T_MODEL_LEAD_S
     phc = ckc_phase_cycles(ckc, np.r_[t0, refs])
     phc += (int(r[jp + 2]) - int(np.ceil(phc[1]))) % 64
-    first = Words(bin_to_gray(r[jp + 1]), bin_to_gray(tq[jp + 1]), int(ovf[jp + 1]),
+    first = Words(gray(int(r[jp + 1])), gray(int(tq[jp + 1])), int(ovf[jp + 1]),
                   int(r[jp + 1]), float("nan"), int((tq[jp + 1] - r[jp + 1]) % 64),
                   float("nan"), float("nan"))
     gain16 = gain_trim * (TRIM_BASE_UNITS + TRIM_UNITS) / (TRIM_BASE_UNITS + cfg["trim_cfg"])

@@ -546,10 +546,10 @@ def test_ckc_phase_is_the_edge_count_between_edges():
         loop.ckc_phase_cycles(e[::-1], [1.2e-9])            # garbled order
 
 
-def test_bin_to_gray_inverts_gray_to_bin():
+def test_the_replay_s_gray_words_invert_gray_to_bin():
     for b in range(64):
-        assert loop.gray_to_bin(np.array([loop.bin_to_gray(b)]))[0] == b
-    assert loop.bin_to_gray(2) == 3 and loop.bin_to_gray(3) == 2
+        assert loop.gray_to_bin(np.array([loop.gray(b)]))[0] == b
+    assert loop.gray(2) == 3 and loop.gray(3) == 2
 
 
 def test_responses_take_each_run_s_own_settled_value():
