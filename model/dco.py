@@ -20,7 +20,9 @@ from model.inputs import ModelError, finite_array, same_length, whole_numbers
 
 CODES = 1024          # dac[9:0]
 BANDS = 32            # band[4:0]
-KD_SPAN_CODES = 8     # K_D from codes c - 8 and c + 8 (the law is smooth; the table is not)
+KD_SPAN_CODES = 64    # K_D from codes c - 64 and c + 64: the loop's mean gain about its code;
+                      # a law in the DAC's table follows its steps, and over a few codes a
+                      # non-monotonic step would read a K_D of the wrong sign
 
 
 @dataclass

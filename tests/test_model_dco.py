@@ -105,3 +105,15 @@ def test_unfitted_band_and_short_code_table_fail():
         dco_law_from_code_table(np.arange(1000.0), [3, 3], [0, 1], [3e9, 3.1e9])
     with pytest.raises(ModelError):
         dco_law_from_code_table(np.ones(1024), [3, 3], [0, 1], [3e9, 3.1e9])
+
+
+def test_default_kd_is_the_mean_gain_across_a_non_monotonic_dac_step():
+    # bit 6 weighing 32 units, not 64: the table falls by 32 units where code 63 carries into 64
+    codes = np.arange(1024)
+    table = codes - 32.0 * ((codes >> 6) & 1)
+    c = np.array([0, 256, 512, 768, 1023])
+    law = dco_law_from_code_table(table, [4] * 5, c, 3.8e9 + KD * table[c])
+    assert kd_hz_per_lsb(law, 4, 64, span_codes=8) < 0                 # one step's slope
+    assert kd_hz_per_lsb(law, 4, 64) == pytest.approx(KD * (table[128] - table[0]) / 128,
+                                                      rel=1e-6)
+    assert kd_hz_per_lsb(law, 4, 64) > 0.5 * KD

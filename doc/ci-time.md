@@ -41,4 +41,9 @@ the whole run past CI's 120-minute limit, which is why the tdc bench stands out 
 Before it can return its run must come down to about a third: the 736-device counter dominates
 it (a lighter count for the tdc bench is not an option: the rows judge the transistor counter),
 so the candidates are fewer simulated cycles (one transient instead of two, the trim predicted
-from the walk itself) and a shorter warm-up.
+from the walk itself) and a shorter warm-up. The solver's tolerances are no lever: three reference cycles of
+the tdc bench's trim-16 deck at tt (2000 MHz, 43 ns, the machine loaded) ran 302 s as the bench
+has it, 291 s with reltol 3e-3 and 299 s with trtol 21 (3287, 3176 and 3176 time points):
+the steps are set by the edges of a counter clocked at 2 GHz, not by the truncation error; the
+counter bench, whose steps are capped at a fiftieth of the CKC period, ran 315, 323 and 318 s
+with the same three settings.
