@@ -18,8 +18,8 @@ processes side by side (one thread each), in three steps:
            SHAPE_CODES, one band a process;
   2. dco   the band and code expected nearest each channel FCW 32..38 (`channel_setting` on
            `predicted_hz`), one point each
-     | drift the FCW 40 setting at the ends of temperature (DRIFT_TEMPS_C) and of supply (vcc
-           +-5 %) at this corner: one short run each (dco.sweep with `option temp`, `alter`);
+     | drift the FCW 40 setting at the four ends of temperature (DRIFT_TEMPS_C) and supply
+           (vcc 2.5 V +-5 %) together: one short run each (dco.sweep with `option temp`, `alter`);
        noise .noise at the same setting's operating point (the ring's balanced point, where
            the stages cross), default solver, the output at the kicked node and a current
            source into it as the input: each device's noise as a current at that node;
@@ -53,10 +53,15 @@ Figures (name = number; from the model fitted to schematic block runs):
   kd_mhz_per_lsb        the law's K_D at FCW 40's locked code over +-KD_SPAN_CODES (kd_min/max
                         over the channels); the random jitter's loop takes it
   gain16, ta_offset_ps, band_step_max_pct (the channels' bands at code 512, from the law)
-  drift_mhz             |f(T_hot) - f(T_cold)| + |f(vcc + 5 %) - f(vcc - 5 %)| at the FCW 40
-                        setting, an estimate (the ends are the specification's ranges)
-  drift_lock_held       1 when LOCK stays set at every channel while the DCO drifts by
-                        +-drift (scaled to the channel) after lock, else 0
+  drift_mhz             the largest |f(B) - f(A)| of the drift cases at the FCW 40 setting,
+                        A an end of temperature and supply and B the opposite one (both
+                        moved); drift_temp_mhz and drift_vcc_mhz its two parts, each averaged
+                        over the other's ends; drift_end_<T>_<lo|hi>_pct each end's offset from
+                        the corner's own frequency there
+  drift_lock_held       1 when, at every channel and in every drift case, the model locks at
+                        the end A (its DCO law moved by A's offset from reset, so the band
+                        search runs there) and LOCK stays set while the DCO drifts to B (the
+                        offsets scaled to the channel), else 0
   setting_miss_max_mhz  the largest |f - FCW x 100 MHz| of the measured channel settings
   locked_in_unmeasured_band  channels whose model locks in a band with no measured point (its
                         law is the interpolated one)
@@ -92,7 +97,7 @@ from logic import CKR_DELAY_S, LATENCY_S  # noqa: E402
 from model import figures, noise  # noqa: E402
 from model.controller import DEFAULT_CONFIG, Controller  # noqa: E402
 from model.dco import BANDS, CODES, dco_frequency_hz, dco_law_from_code_table, \
-    kd_hz_per_lsb  # noqa: E402
+    kd_hz_per_lsb, KD_SPAN_CODES  # noqa: E402
 from model.inputs import ModelError  # noqa: E402
 from model.loop import run_loop  # noqa: E402
 from model.plant import Plant  # noqa: E402
@@ -103,8 +108,6 @@ FCWS = tuple(range(32, 41))
 F_REF_HZ = 100e6
 COARSE_BANDS = (0, BANDS - 1)    # code 512: the bank's ends, where the channels' bands lie
 SHAPE_CODES = (0, 512, CODES - 1)   # the two reference bands' codes: the tuning's shape
-KD_SPAN_CODES = 64               # K_D from codes c - 64 and c + 64, as the dco bench reads it:
-                                 # the loop's mean gain about its code, not one DAC step's
 CHAN_SPLIT = 7                   # the first 7 channels' settings beside the drift and .noise,
                                  # the last two after them (the two lanes' times alike)
 COLD_CYCLES = 4000               # 40 us: lock (<= 25 us) and 20 us of lock after it
@@ -113,7 +116,8 @@ DRIFT_RAMP = 1000                # ... and lasts this many cycles, a step each D
 DRIFT_EVERY = 10
 DRIFT_CYCLES = 4000
 DRIFT_TEMPS_C = (-40.0, 125.0)   # the specification's temperature range (architecture, DCO)
-DRIFT_VCC_PCT = 5.0              # the specification's supplies, +-5 %
+DRIFT_VCC_V = {-1: 2.375, 1: 2.625}   # the specification's vcc, 2.5 V +-5 % (not the corner's
+                                 # own vcc +-5 %: at slow and fast that is one end already)
 # TA: residues r Tc (s) read at each trim (the first cycle reads as a later one: no warm-up)
 TA_RESIDUES_S = (50e-12, 150e-12, 250e-12, 350e-12)
 TA_TRIM = 16                     # the logic's trim starts at full gain (model.tdc.ta_gain
@@ -255,20 +259,35 @@ def op_nodeset(run, header, netlist, band, code):
     (Path(run) / dco.NODESET).write_text("\n".join(ns) + "\n")
 
 
-def drift_hz(run, header, netlist, band, code):
-    """Frequency change at (band, code) between the ends of temperature and of supply:
-    |f(T_hot) - f(T_cold)| and |f(vcc + 5 %) - f(vcc - 5 %)| (Hz), each end one short run."""
-    c = spice.corner()
+def drift_ends_hz(run, header, netlist, band, code):
+    """f at (band, code) at the four ends of temperature and supply, each one short run:
+    {(T, s): f} for T in DRIFT_TEMPS_C and s = -1, +1 (vcc DRIFT_VCC_V[s]), Hz; the rest of
+    the corner (process, passives, vdd) as it is."""
     f = {}
     for t in DRIFT_TEMPS_C:
-        f[t] = dco.sweep(run, header, netlist, [(band, code)], tag=f"t{t:+.0f}",
-                         after=(f"option temp={t:.2f}",))[(band, code)][0] * 1e6
-    for s in (-1, 1):
-        v = float(c["vcc"]) * (1 + s * DRIFT_VCC_PCT / 100)
-        f[s] = dco.sweep(run, header, netlist, [(band, code)], tag=f"v{s:+d}",
-                         after=(f"alter vccd dc={v:.4f}", f"alter vcco dc={v:.4f}"))[
-                             (band, code)][0] * 1e6
-    return abs(f[DRIFT_TEMPS_C[1]] - f[DRIFT_TEMPS_C[0]]), abs(f[1] - f[-1])
+        for s in (-1, 1):
+            v = DRIFT_VCC_V[s]
+            f[t, s] = dco.sweep(run, header, netlist, [(band, code)], tag=f"t{t:+.0f}v{s:+d}",
+                                after=(f"option temp={t:.2f}", f"alter vccd dc={v:.4f}",
+                                       f"alter vcco dc={v:.4f}"))[(band, code)][0] * 1e6
+    return f
+
+
+def drift_parts_hz(ends_hz):
+    """The temperature's and the supply's parts of the drift, each averaged over the other's
+    two ends (a 2 x 2 factorial):
+        d_T = |sum_s f(T_hot, s) - f(T_cold, s)| / 2,  d_V = |sum_T f(T, +1) - f(T, -1)| / 2"""
+    cold, hot = DRIFT_TEMPS_C
+    d_t = abs(sum(ends_hz[hot, s] - ends_hz[cold, s] for s in (-1, 1))) / 2
+    d_v = abs(sum(ends_hz[t, 1] - ends_hz[t, -1] for t in DRIFT_TEMPS_C)) / 2
+    return d_t, d_v
+
+
+def drift_cases(ends_hz):
+    """The drift case of the design review's plan: lock at one end of temperature and supply,
+    drift to the other (both moved): [(f_A, f_B)] for each end A and its opposite B, Hz."""
+    return [(ends_hz[t, s], ends_hz[DRIFT_TEMPS_C[1 - i], -s])
+            for i, t in enumerate(DRIFT_TEMPS_C) for s in (-1, 1)]
 
 
 # ---------------------------------------------------------------- DAC
@@ -603,17 +622,45 @@ def cold_start(law, fcw, gain16, offset_s, cycles=COLD_CYCLES, dco_steps_hz=None
     return run_loop(ctl, plant, cycles, dco_steps_hz=dco_steps_hz)
 
 
-def drift_steps_hz(delta_hz, start=DRIFT_START, ramp=DRIFT_RAMP, every=DRIFT_EVERY):
-    """A DCO frequency ramp from 0 to delta over `ramp` cycles from `start`, a step each
-    `every` cycles: {cycle: offset}."""
+def drift_steps_hz(from_hz, to_hz, start=DRIFT_START, ramp=DRIFT_RAMP, every=DRIFT_EVERY):
+    """The DCO's offset from the law: from_hz from the first cycle (the lock's end), then a
+    ramp to to_hz over `ramp` cycles from `start`, a step each `every` cycles: {cycle: offset}."""
     n = ramp // every
-    return {start + k * every: delta_hz * (k + 1) / n for k in range(n)}
+    steps = {0: from_hz}
+    steps.update({start + k * every: from_hz + (to_hz - from_hz) * (k + 1) / n
+                  for k in range(n)})
+    return steps
+
+
+def lock_before(trace, start=DRIFT_START):
+    """First cycle from which LOCK stays set up to `start` (the drift's start); None when
+    LOCK is not set just before it."""
+    lock = np.asarray(trace.out["lock"]).astype(int)[:start]
+    if lock.size == 0 or not lock[-1]:
+        return None
+    off = np.flatnonzero(lock == 0)
+    return 0 if off.size == 0 else int(off[-1]) + 1
 
 
 def lock_held_from(trace, first):
     """1 when LOCK is set at `first` and every cycle after it, else 0."""
     lock = np.asarray(trace.out["lock"]).astype(int)
     return int(lock[first:].all())
+
+
+def drift_case_held(law, fcw, gain16, offset_s, from_rel, to_rel):
+    """One drift case at channel fcw: the DCO off its law by from_rel (of its frequency) from
+    reset, so the logic searches its band and locks at that end; then the ramp to to_rel.
+    1 when LOCK is set before the drift and stays set to the end, else 0."""
+    f_ch = fcw * F_REF_HZ
+    trace = cold_start(law, fcw, gain16, offset_s, DRIFT_CYCLES,
+                       drift_steps_hz(from_rel * f_ch, to_rel * f_ch))
+    k = lock_before(trace)
+    if k is None:
+        print(f"model: FCW {fcw}: no lock at the drift's first end ({from_rel:+.4f})",
+              file=sys.stderr)
+        return 0
+    return lock_held_from(trace, k)
 
 
 def worst_channel(figs):
@@ -727,18 +774,20 @@ def main():
     todo = list(dict.fromkeys(setting.values()))
 
     def lane_b2():
-        d = timed(secs, "drift_s", drift_hz, run, header, netlist, b40, c40)
+        d = timed(secs, "drift_s", drift_ends_hz, run, header, netlist, b40, c40)
         n = timed(secs, "noise_s", noise_sources, run, header, netlist, b40, c40,
                   pred[b40, c40])
         return d, n, timed(secs, "chanb_s", band_points, run, header, netlist,
                            todo[CHAN_SPLIT:], "chanb")
-    chan_a, ((d_temp, d_vcc), sources, chan_b) = side_by_side(
+    chan_a, (ends, sources, chan_b) = side_by_side(
         lambda: timed(secs, "chan_s", band_points, run, header, netlist, todo[:CHAN_SPLIT],
                       "chan"), lane_b2)
     chan = {**chan_a, **chan_b}
     secs["dco_s"] = sum(secs.pop(k) for k in ("start_s", "shape_s", "shapeb_s", "chan_s",
                                               "chanb_s"))
-    drift = d_temp + d_vcc
+    d_temp, d_vcc = drift_parts_hz(ends)
+    cases = drift_cases(ends)
+    drift = max(abs(b - a) for a, b in cases)
     points = {**coarse, **shape, **chan}
     law = dco_law(i_tail, points, shapes)
     f40 = chan[(b40, c40)]
@@ -764,7 +813,7 @@ def main():
     # the model: cold start, DJ, drift case at each channel
     t0 = time.time()
     offset_s = tx16 + CKR_DELAY_S
-    dj, cold, kd, held, locked = {}, {}, {}, {}, {}
+    dj, cold, kd, held, locked, case_held = {}, {}, {}, {}, {}, {}
     for n in FCWS:
         tr = cold_start(law, n, gain16, offset_s)
         t_lock = figures.lock_start_s(tr)
@@ -776,14 +825,18 @@ def main():
         locked[n] = (int(tr.out["band"][-1]), code)
         if k_lock >= DRIFT_START:
             raise ModelError(f"FCW {n}: lock at cycle {k_lock}, after the drift's start")
-        rel = drift / f40
-        held[n] = min(lock_held_from(cold_start(law, n, gain16, offset_s, DRIFT_CYCLES,
-                                                drift_steps_hz(s * rel * n * F_REF_HZ)),
-                                     k_lock) for s in (-1, 1))
+        held_cases = [drift_case_held(law, n, gain16, offset_s, (a - f40) / f40,
+                                      (b - f40) / f40) for a, b in cases]
+        held[n] = min(held_cases)
+        case_held[n] = held_cases
         spice.figure(f"dj_fcw{n}_ps", dj[n])
         spice.figure(f"coldstart_fcw{n}_us", cold[n])
     secs["model_s"] = time.time() - t0
     print(f"model: locked (band, code) {locked}", file=sys.stderr)
+    print("model: drift cases (end -> opposite end, % of f): "
+          + ", ".join(f"{100 * (a - f40) / f40:+.2f} -> {100 * (b - f40) / f40:+.2f}"
+                      for a, b in cases) + f"; LOCK held by channel {case_held}",
+          file=sys.stderr)
     measured = {b for b, _ in points}
 
     # random jitter at 4.0 GHz
@@ -814,6 +867,9 @@ def main():
     spice.figure("band_step_max_pct", 100 * np.max(f_b[1:] / f_b[:-1] - 1))
     spice.figure("dac_tail_code0_ua", abs(i_tail[0]) * 1e6)
     spice.figure("drift_mhz", drift / 1e6)
+    for (t, v), f in ends.items():
+        spice.figure(f"drift_end_{'cold' if t < 0 else 'hot'}_{'hi' if v > 0 else 'lo'}_pct",
+                     100 * (f - f40) / f40)
     spice.figure("drift_temp_mhz", d_temp / 1e6)
     spice.figure("drift_vcc_mhz", d_vcc / 1e6)
     spice.figure("drift_lock_held", min(held.values()))

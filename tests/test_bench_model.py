@@ -300,15 +300,36 @@ X2 a1p a1n op on nt itail vcc vss dco_stage
 
 
 def test_drift_ramp_and_lock_held():
-    steps = mb.drift_steps_hz(-30e6, start=100, ramp=50, every=10)
-    assert sorted(steps) == [100, 110, 120, 130, 140]
-    assert steps[140] == pytest.approx(-30e6) and steps[100] == pytest.approx(-6e6)
+    steps = mb.drift_steps_hz(10e6, -20e6, start=100, ramp=50, every=10)
+    assert sorted(steps) == [0, 100, 110, 120, 130, 140]
+    assert steps[0] == pytest.approx(10e6)              # the lock's end, from reset
+    assert steps[100] == pytest.approx(4e6) and steps[140] == pytest.approx(-20e6)
 
     class Trace:
         out = {"lock": np.array([0, 0, 1, 1, 1, 1])}
     assert mb.lock_held_from(Trace, 2) == 1
+    assert mb.lock_before(Trace, start=4) == 2
     Trace.out = {"lock": np.array([0, 0, 1, 1, 0, 1])}
     assert mb.lock_held_from(Trace, 2) == 0
+    assert mb.lock_before(Trace, start=4) == 2
+    assert mb.lock_before(Trace, start=5) is None       # not locked just before the drift
+    Trace.out = {"lock": np.array([1, 0, 0, 1, 1, 1])}
+    assert mb.lock_before(Trace, start=6) == 3
+
+
+def test_drift_ends_cases_and_parts():
+    cold, hot = mb.DRIFT_TEMPS_C
+    # hot slows the ring by 100 MHz, vcc + 5 % speeds it by 40 MHz (unequal, so a swap shows)
+    ends = {(t, s): 4e9 - (100e6 if t == hot else 0) + (40e6 if s > 0 else 0)
+            for t in (cold, hot) for s in (-1, 1)}
+    d_t, d_v = mb.drift_parts_hz(ends)
+    assert d_t == pytest.approx(100e6) and d_v == pytest.approx(40e6)
+    cases = mb.drift_cases(ends)
+    assert len(cases) == 4
+    # each case moves both temperature and supply: (cold, hi) -> (hot, lo) is the widest
+    moves = sorted(b - a for a, b in cases)
+    assert moves == pytest.approx([-140e6, -60e6, 60e6, 140e6])
+    assert (ends[cold, 1], ends[hot, -1]) in cases and (ends[hot, -1], ends[cold, 1]) in cases
 
 
 def test_f0_config():
