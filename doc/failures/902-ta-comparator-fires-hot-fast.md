@@ -49,3 +49,70 @@ overcomes the clamp's current, and a bias current that spreads less at the cross
 open item at slow is the other side of the same margin. The residue and TA bench would also
 need a check that fails on a gain near zero, so a comparator that fires on its release cannot
 pass as a figure.
+
+## Seen again: the comparator alone, at DC
+The comparator of this block with v(C_A) and v(C_B) brought out and held by sources (v(C_A) =
+vdd - 50 mV, v(C_B) swept 30 mV either side, I_B started, the feedback PMOS left out so that no
+latch hides the transfer), at tt, slow, fast and the two crossings above: with a "not crossed"
+input of 20..30 mV, out sat at 0.51 V (slow), 0.60 V (fast and hot at low supply) and 0.58 V
+(fast transistors, slow passives, hot), above the read-out inverter's threshold (0.48, 0.45 and
+0.49 V, that inverter's input tied to its output): cmp high whatever the input. The preamp's
+gain was 3.1 (tt), 3.9 (fast), 1.0 (slow) and 0.24 at both hot crossings: its 8 kohm loads
+dropped 0.4..0.5 V, p1 and p2 sat at 0.62..0.80 V while its tail sat at 0.57..0.71 V, and the
+pair ran in triode with its drains 40..140 mV over its source.
+
+## Cause (added)
+Two parts. The clamp's level is a follower's Vgs under a bias diode's, neither tied to the
+read-out inverter's threshold, so the clamp crossed the threshold with fast devices at 125 C.
+And the preamp's load drop (8 kohm at 50..71 uA a side) left the input pair no headroom for an
+input near vdd at 125 C, so the comparator lost its gain where the clamp lost its margin.
+
+## Fix
+- Out stage: the clamp follower XNCL (W 2 um) takes its gate from the read-out inverter's own
+  output outb, so out rests where outb = out + Vgs(XNCL), a few tens of mV under that
+  inverter's threshold whatever the corner; a fixed sink of 2 units (2.5 uA) keeps XNCL on at
+  a balanced input. The bias of the old clamp (XPVC, XNV1, XCVC) is gone.
+- Reset: a sink of 24 units (30 uA) through a switch on bonb replaces the switch to vss, so out
+  is held on the same clamp until I_B starts and the release moves it by a few mV only.
+- Feedback: the PMOS that latches out high takes its gate from cmp through a kit inverter, not
+  from outb, so it is off until cmp has fired and cannot latch a release.
+- Preamp loads 8 to 5 kohm (rppd w 1 um, l 29 to 18 um): gain 1.8..3.2 at every corner above.
+The same DC runs (first cut of this fix in failure note "ta: the tracking clamp's first cut
+needed 10..23 mV of crossed input to trip"): at 2 mV "not crossed" outb sits at 0.94 (tt), 0.85
+(slow), 0.98 (fast), 0.74 and 0.80 V (the two hot crossings) against the cmp gate's threshold of
+0.60, 0.57, 0.64, 0.57 and 0.63 V; cmp trips at 2.0, 0.5, 3.0, 2.5 and 5.0 mV crossed.
+
+Residue and TA bench, 1600 MHz, trim 8, half the pedestal's step cancelled, each run in its own
+copy of the tree (build/before/ at commit 50a50e0, build/after/ with this fix):
+
+    python3 benches/ta_pedestal.py --corner tt|slow|fast
+    SIGNOFF_TEMP=125 SIGNOFF_VDD=1.14 SIGNOFF_VCC=2.375 python3 benches/ta_pedestal.py --corner fast
+    SIGNOFF_TEMP=125 SIGNOFF_VDD=1.26 SIGNOFF_VCC=2.625 SIGNOFF_RES=wcs SIGNOFF_CAP=wcs \
+        python3 benches/ta_pedestal.py --corner fast
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after | hot, low supply, before | after | fast MOS, slow passives, hot, before | after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain | 7.82 | 8.19 | 1.28 | 6.77 | 7.59 | 8.01 | -0.006 | 6.74 | 0.005 | 7.19 |
+| t0_ps | 802 | 827 | 569 | 1077 | 745 | 682 | 217 | 647 | 262 | 720 |
+| x_seam_ps | 45.5 | 28.1 | 61.2 | 178.4 | 126.9 | 148.1 | -1.1 | 517.1 | 0.8 | 703.2 |
+| t_x off the TA's own line at the seam, largest over rs 0..45 ps (ps) | 13 | 17 | 60 | 6 | 17 | 9 | no line | 13 | no line | 16 |
+| a_lin_pct | 4.47 | 4.75 | 14.3 | 14.4 | 7.48 | 7.77 | 40.1 | 39.9 | 54.6 | 53.8 |
+| pedestal_ps | 77.0 | 77.0 | 113.8 | 113.8 | 59.2 | 59.2 | 98.6 | 98.6 | 110.8 | 110.8 |
+| dv_ckr_mv | 2.24 | 1.66 | 2.43 | 1.86 | 2.95 | 2.37 | 4.60 | 2.27 | -5.33 | -8.68 |
+| flat zone past the seam | none | none | 0..120 ps (t_x 605..718 ps) | none | none | none | all (t_x 216 ps) | none | all (t_x 263 ps) | none |
+| seconds | 366 | 353 | 352 | 388 | 348 | 383 | 317 | 422 | 362 | 351 |
+
+"The TA's own line" is t_x against the drop of v(C_A) in the same cycle, fitted over rs 30..150
+ps: it takes the residue block's share (TIN's growth in the retimer's window, a_lin_pct) out
+of the crossing, so what is left is the comparator's. The rows x_seam_ps and t0_ps are against
+the line in rs and carry TIN's share: at both hot crossings the cycle at rs = 0 has a TIN 20..30
+ps wider than the next (pedestal_ps), a residue matter (failure note "residue and ta: the R4 run
+misses TIN's edges, the pedestal's spread and the 2 % line"). The bench now exits 0 at both hot
+crossings. The gain at trim 8 rose 3..5 % at tt and fast: the input pair no longer runs in
+triode at an input near vdd, so its gate loads C_A and C_B less (the drop of v(C_A) per ps of
+residue rose from 0.31 to 0.36 mV at tt). The TA's average vdd current over a 5 ns cycle (the
+TA alone with its 50 uA bias, one crossing) went from 619 to 581 uA at tt, 646 to 613 uA at
+slow, 863 to 809 uA fast and hot at low supply: the old clamp's 20 uA bias is gone and the reset
+sink's 30 uA flows only between pre and the start of I_B.
+The slow and cold crossing's operating point fails in this bench (failure note "residue and TA
+bench: the operating point fails at slow and cold"): not run.
