@@ -221,22 +221,25 @@ XN2 out d1 vss vss sg13_lv_nmos w=1.8u l=0.26u as=0.612p ad=0.612p ps=4.28u pd=4
 * 2 mV "not crossed", against 0.57..0.64 V, over tt, slow, fast and the two hot crossings: DC
 * runs of the comparator), and the comparator must first source 2.5 uA (an input of 0.5..5 mV, a
 * fixed part of t_cmp of <= 0.1 ns on the 50 mV/ns ramp) before out leaves the clamp.
-* XNCL W 2 um: ~0.8 V of Vgs at the 130 uA the mirror sinks at a large "not crossed" input, so
-* out stays >= 0.25 V there (the mirror and cascode stay saturated), small for out's capacitance.
+* XNCL W 2 um: out stays at 0.39..0.44 V at the largest "not crossed" input of a cycle (the TA
+* alone at tt, slow, and fast and hot at low supply), so the mirror and cascode stay saturated;
+* small for out's capacitance.
 XNCL vdd outb out vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMK out ib sk vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
 XMKS sk vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
 * Reset: while I_B is off (bonb high) a further 24 units (30 uA) sink from out through a switch
 * at out (W 1 um, so out carries one small drain; its gate's fall at the release kicks out down,
-* the safe way). The clamp holds out through the reset as well (outb ~1.05 V), so the release at
-* the start of I_B moves outb down by ~0.1 V and out by a few mV: no edge into the read-out at
-* the release, whatever the input then. 30 uA pulls out from vdd back to the clamp in ~0.6 ns
-* once pre has balanced the inputs, inside the >= 1.3 ns from pre's rise to the next tin.
+* the safe way). The clamp holds out through the reset as well (outb ~1.07 V at tt), so the
+* release at the start of I_B moves outb down by ~0.1 V and out up by ~30 mV (the TA alone, tt):
+* no edge into the read-out at the release, whatever the input then. 30 uA pulls out from vdd
+* back to the clamp in ~0.6 ns (an estimate, 25 fF) once pre has balanced the inputs, inside the
+* >= 1.3 ns from pre's rise to the next tin.
 XMRTW out bonb drt vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRT drt ib srt vss sg13_lv_nmos w=14.4u l=2u ng=24 as=2.55p ad=2.55p ps=23.5u pd=23.5u
 XMRTS srt vdd vss vss sg13_lv_nmos w=12u l=0.13u ng=24 as=2.12p ad=2.12p ps=21u pd=21u
 * Read-out inverter skewed low (threshold 0.45..0.53 V over the corners: NMOS 2 um against
-* PMOS 0.5 um, minimum L): out need not swing far from the comparator's low rail.
+* PMOS 0.5 um, minimum L; the inverter's input tied to its output, DC runs): its NMOS is the
+* clamp's reference, so a skew moves the clamp with it.
 XNI outb out vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPI outb out vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * cmp = crossed and started: NOR of outb and bonb; nor2_2 drives the counter's input.
