@@ -8,12 +8,17 @@ vdd sources, so their power is measured alone.
 
 Measurements:
   first the start-up run: band 0, code 0 (most latch current: the slowest start), both
-  supplies ramped from 0 in T_RAMP_NS, no kick; start-up time = ramp start to the first
+  supplies ramped from 0 in T_RAMP_NS, no kick, START_CYCLES rough periods of band 0 long
+  (a count of the corner's cycles, not a fixed time); start-up time = ramp start to the first
   cycle at 90 % of the settled differential amplitude; its last node voltages become the
   .nodeset of every later point (the whole bench's operating point does not converge without);
   then every band at code 0 and 1023 in one ngspice process (alterparam), supplies on, each
   point from its operating point (the ring starts from its wiring's one asymmetry: an .ic
-  kick stopped the operating point at fast, failure note "dco: the kicked points' operating point failed at fast"); frequency = N_MEAS cycles /
+  kick stopped the operating point at fast, failure note "dco: the kicked points' operating point failed at fast";
+  a point whose operating point still fails is run again in a process of its own with every
+  node held at the last voltage of the run of the nearest complete point at the same code (of
+  the same run where there is one) while its operating point is solved (.ic), and is counted
+  in ic_start_points); frequency = N_MEAS cycles /
   the time between rising zero crossings of v(op) - v(on) N_MEAS cycles apart, at the end of
   the run, once each cycle's amplitude is within 1 % of the one before (settling counted in
   cycles); the same points write the collector and emitter of every npn13G2 of the dac and
@@ -30,7 +35,8 @@ dac_span_min_pct (all bands), dac_span_channel_min_pct (the bands around 3.2..4.
 drift_est_pct, dac_span_need_est_pct and dac_span_margin_est_pct (the DAC span the design
 review's R5 asks of a band: one band step + 2 x (drift + 12.5 MHz + half a band step), an
 estimate: the drift's excursions are assumed), kd_mhz_per_lsb, vce_max_v, vce_margin_v,
-startup_ns, power_mw (dco and dac), point_s (seconds a point). Any failed step exits
+startup_ns, power_mw (dco and dac), point_s (seconds a point), ic_start_points (points run
+from a neighbour's end state, each named on stderr). Any failed step exits
 non-zero. Writes build/dco/tuning.png (tuning_<corner>.png away from tt).
 
 The loop bench imports dco_frequency_mhz() and nearest_setting().
@@ -66,7 +72,11 @@ GUESS_MARGIN = 1.2              # the time step allows a period 20 % under the g
                                 # DAC span is up to 18 %, and the guess is its code-0 end)
 STOP_MARGIN = 1.1               # the point's length allows a period 10 % over the guess
 T_RAMP_NS = 0.5                 # supply ramp of the start-up run
-T_START_NS = 10.0               # start-up run length
+START_CYCLES = 36               # start-up run length in cycles of band 0's rough period at the
+                                # corner (20 ns at slow): at slow and -40 C the bias block's core
+                                # starts ~7 ns late and the swing settles only after it; 10 ns
+                                # left 4 settled cycles there, 20 ns passed (failure note on the
+                                # dco bench at slow and cold)
 NODESET = "dco_nodes.ic"        # the start-up run's last node voltages: OP guesses of the points
 KD_SPAN_CODES = 64              # K_D from codes c - 64 and c + 64
 BAND_RANGE_MHZ = (3200.0, 4000.0)   # the channels: band steps are judged where they fall
@@ -95,16 +105,23 @@ def guess_period_ps(band):
     return p0 + (p31 - p0) * band / (BANDS - 1)
 
 
+def start_ns(band=0):
+    """Start-up run length: START_CYCLES rough periods of the band at this corner."""
+    return START_CYCLES * guess_period_ps(band) / 1e3
+
+
 def stop_ns(band):
     """Point length: SETTLE_CYCLES + N_MEAS + 2 cycles of a period STOP_MARGIN longer."""
     return (SETTLE_CYCLES + N_MEAS + 2) * guess_period_ps(band) * STOP_MARGIN / 1e3
 
 
-def bench_text(header, netlist, kick):
+def bench_text(header, netlist, kick, init=NODESET):
     """The bench circuit (no .control): supplies, bit drivers, the five cells and the loads.
 
-    kick: True puts .ic on the ring's stage 1 outputs and holds the supplies at their value;
-    False ramps both supplies from 0 in T_RAMP_NS and lets the ring start by itself."""
+    kick: True holds the supplies at their value and includes init (NODESET: the operating
+    point's guesses; a point's end state, state_name(): every node held at that point's last
+    voltage while the operating point is solved); False ramps both supplies from 0 in
+    T_RAMP_NS and lets the ring start by itself."""
     c = spice.corner()
     vcc, vdd = float(c["vcc"]), float(c["vdd"])
     if kick:
@@ -136,7 +153,7 @@ def bench_text(header, netlist, kick):
         "* the ta's bias diode",
         "XMta ib_ta ib_ta 0 0 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"]
     if kick:
-        lines.append(f".include {NODESET}")
+        lines.append(f".include {init}")
     return "\n".join(lines) + "\n"
 
 
@@ -243,21 +260,26 @@ def raw_name(band, code, tag="pt"):
     return f"dco_{tag}_b{band:02d}_c{code:04d}.raw"
 
 
-def write_deck(run, header, netlist, points, tag="pt", name="dco_points", extra=(), after=()):
+def write_deck(run, header, netlist, points, tag="pt", name="dco_points", extra=(), after=(),
+               init=NODESET):
     """Write a deck that loops over (band, code) points in one ngspice process, each from an
     operating point guessed by the start-up run's node voltages (.nodeset); the ring starts
-    from the one known asymmetry of its wiring. extra: more vectors to write; after: control
-    lines run after each reset (a supply or temperature change)."""
+    from the one known asymmetry of its wiring. With init a point's end state (state_name)
+    the operating point holds every node at that point's last voltage (.ic) and the ring
+    starts from that running state when they are let go. Each point's own end state is
+    written after its run. extra: more vectors to write; after: control lines run after each
+    reset (a supply or temperature change)."""
     ctl = [".control", "set num_threads=1", "option method=trap"]
     vecs = " ".join(["v(op) v(on) i(vccd) i(vddd)", *extra])
     for band, code in points:
         h = step_ps(band)
         ctl += [f"alterparam band={band}", f"alterparam code={code}", "reset", *after,
                 f"tran {h:.3f}p {stop_ns(band):.3f}n 0 {h:.3f}p",
-                f"write {raw_name(band, code, tag)} {vecs}"]
+                f"write {raw_name(band, code, tag)} {vecs}",
+                f"wrnodev {state_name(band, code, tag)}"]
     ctl += ["quit", ".endc", ".end"]
     deck = Path(run) / f"{name}.sp"
-    deck.write_text(bench_text(header, netlist, kick=True) + "\n".join(ctl) + "\n")
+    deck.write_text(bench_text(header, netlist, kick=True, init=init) + "\n".join(ctl) + "\n")
     return deck
 
 
@@ -314,6 +336,48 @@ def power_from_wave_mw(d, t0, t1):
     return p_mw
 
 
+IC_STARTS = []                  # (tag, band, code, from tag, band, code) of the points run from
+                                # a neighbour's end state in this process
+
+
+def state_name(band, code, tag="pt"):
+    """Node voltages at the end of one point's run (.ic lines): the start of a point whose
+    operating point failed."""
+    return f"dco_{tag}_b{band:02d}_c{code:04d}.ic"
+
+
+def neighbour(point, tag, done):
+    """Of done [(tag, band, code)], the one nearest point (band, code) at the same code: a run
+    of the same tag first, then the nearest band (the lower on a tie). Only the same code
+    serves: from another code the DAC's output settles far slower than a point lasts (band 2
+    at code 1023 from band 3 at code 0 read 2027 MHz where its neighbours give ~2140, slow
+    and -40 C); from the band above or below, a point agrees within 0.3 % (band 4 at code 0
+    there: 1913.9 and 1919.2 MHz)."""
+    b, c = point
+    same = [d for d in done if d[2] == c]
+    if not same:
+        raise spice.SimError(f"no complete point at code {c} to start band {b} from")
+    return min(same, key=lambda d: (d[0] != tag, abs(d[1] - b), d[1]))
+
+
+DONE = []                       # (tag, band, code) of the complete points in this process, whose
+                                # end states (state_name) a failed point may start from
+
+
+def run_complete(wave, point):
+    """True when a point's waveform (a raw file's path, or its read data) reaches the point's
+    stop time within a step; a missing or unreadable file is not complete."""
+    if not isinstance(wave, dict):
+        try:
+            wave = spice.read_raw(wave)
+        except spice.SimError:
+            return False
+    t = wave.get("time")
+    if t is None or len(t) < 2:
+        return False
+    return t[-1] >= stop_ns(point[0]) * 1e-9 - 1.5 * step_ps(point[0]) * 1e-12
+
+
 def sweep(run, header, netlist, points, tag="pt", vce=None, after=()):
     """Frequency (MHz) and power (mW) of each (band, code) point, one ngspice process.
 
@@ -327,18 +391,42 @@ def sweep(run, header, netlist, points, tag="pt", vce=None, after=()):
     if not (Path(run) / NODESET).exists():
         startup_ns(run, header, netlist)
     pairs = hbt_terminals(Path(netlist).read_text()) if vce is not None else []
+    for b, c in points:
+        (Path(run) / raw_name(b, c, tag)).unlink(missing_ok=True)
     deck = write_deck(run, header, netlist, points, tag=tag, name=f"dco_{tag}",
                       extra=hbt_vectors(pairs), after=after)
-    spice.run(deck, run)
+    try:
+        spice.run(deck, run)
+    except spice.SimError as exc:
+        failed = [p for p in points if not run_complete(Path(run) / raw_name(*p, tag), p)]
+        if not failed:
+            raise
+        print(f"dco: operating point failed at (band, code) {failed} ({exc})", file=sys.stderr)
+        bad = {(tag, b, c) for b, c in failed}
+        ok = [d for d in DONE if d not in bad] + [(tag, b, c) for b, c in points
+                                                  if (b, c) not in failed]
+        for b, c in failed:
+            nb = neighbour((b, c), tag, ok)
+            print(f"dco: band {b} code {c} again from the end state of {nb[0]} band {nb[1]} "
+                  f"code {nb[2]} (.ic)", file=sys.stderr)
+            IC_STARTS.append((tag, b, c) + nb)
+            deck = write_deck(run, header, netlist, [(b, c)], tag=tag,
+                              name=f"dco_{tag}_b{b:02d}_c{c:04d}_ic", extra=hbt_vectors(pairs),
+                              after=after, init=state_name(nb[1], nb[2], nb[0]))
+            spice.run(deck, run)
+            ok.append((tag, b, c))
     out = {}
     for b, c in points:
         d = spice.read_raw(Path(run) / raw_name(b, c, tag))
+        if not run_complete(d, (b, c)):
+            raise spice.SimError(f"the run of band {b} code {c} stopped before its end")
         v = d["v(op)"] - d["v(on)"]
         f = frequency_from_wave_mhz(d["time"], v)
         tc = rising_crossings_s(d["time"], v)
         out[(b, c)] = (f, power_from_wave_mw(d, tc[-1 - N_MEAS], tc[-1]))
         if vce is not None:
             vce[(b, c)] = vce_max_v(d, pairs, tc[-1 - N_MEAS], tc[-1])
+    DONE.extend((tag, b, c) for b, c in points)
     return out
 
 
@@ -458,9 +546,10 @@ def startup_ns(run, header, netlist, band=0, code=0):
     deck = Path(run) / "dco_start.sp"
     ctl = [".control", "set num_threads=1", "option method=trap",
            f"alterparam band={band}", f"alterparam code={code}", "reset",
-           f"tran {step_ps(band):.3f}p {T_START_NS}n 0 {step_ps(band):.3f}p",
+           f"tran {step_ps(band):.3f}p {start_ns(band):.3f}n 0 {step_ps(band):.3f}p",
            f"write {raw_name(band, code, 'start')} v(op) v(on) i(vccd) i(vddd)",
            "wrnodev dco_nodes.tmp", "quit", ".endc", ".end"]
+    (Path(run) / NODESET).unlink(missing_ok=True)
     deck.write_text(bench_text(header, netlist, kick=False) + "\n".join(ctl) + "\n")
     spice.run(deck, run)
     d = spice.read_raw(Path(run) / raw_name(band, code, "start"))
@@ -538,6 +627,10 @@ def main():
     spice.figure("startup_ns", t_start)
     spice.figure("power_mw", near[(band, code)][1])
     spice.figure("point_s", per_point_s)
+    for tag, b, c, ntag, nb, nc in IC_STARTS:
+        print(f"run from a neighbour's end state: {tag} band {b} code {c} (from {ntag} band "
+              f"{nb} code {nc})", file=sys.stderr)
+    spice.figure("ic_start_points", len(IC_STARTS))
     out = spice.ROOT / "build" / "dco" / ("tuning.png" if corner == "tt"
                                           else f"tuning_{corner}.png")
     plot_tuning(out, lo, hi)

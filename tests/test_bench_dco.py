@@ -484,3 +484,172 @@ def test_drift_excursions_go_into_the_range():
     assert dco.inward(2.5, 0.125, 2.375, 2.625) == pytest.approx(2.625)   # the range's end
     assert dco.inward(2.625, 0.125, 2.375, 2.625) == pytest.approx(2.5)
     assert dco.inward(2.375, 0.125, 2.375, 2.625) == pytest.approx(2.5)
+
+
+# ---------------------------------------------------------------- start-up run length
+
+@pytest.mark.parametrize("name,p0_ps", [("tt", 457.0), ("slow", 565.0), ("fast", 372.0)])
+def test_start_up_run_is_a_count_of_the_corners_band_0_cycles(monkeypatch, name, p0_ps):
+    monkeypatch.setenv("SKAQPLL_CORNER", name)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert dco.start_ns() == pytest.approx(dco.START_CYCLES * p0_ps / 1e3, rel=1e-9)
+    # a higher band's rough period is shorter, so its run is shorter
+    assert dco.start_ns(31) < dco.start_ns(0)
+
+
+def test_start_up_run_at_slow_outlasts_the_late_bias_start(monkeypatch):
+    # at slow and -40 C the swing settles ~7 ns late: 10 ns left 4 settled cycles, 20 ns passed
+    monkeypatch.setenv("SKAQPLL_CORNER", "slow")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert dco.start_ns() >= 20.0
+    # the slow corner's run is the longest (its cycles are the longest)
+    lengths = {}
+    for name in ("tt", "fast", "slow"):
+        monkeypatch.setenv("SKAQPLL_CORNER", name)
+        lengths[name] = dco.start_ns()
+    assert lengths["fast"] < lengths["tt"] < lengths["slow"]
+
+
+# ---------------------------------------------------------------- a point's run and its .ic start
+
+def test_run_complete_needs_the_stop_time(tt):
+    stop = dco.stop_ns(5) * 1e-9
+    assert dco.run_complete({"time": np.array([0.0, stop])}, (5, 0))
+    # one step short is within the tolerance, half the run is not
+    assert dco.run_complete({"time": np.array([0.0, stop - dco.step_ps(5) * 1e-12])}, (5, 0))
+    assert not dco.run_complete({"time": np.array([0.0, stop / 2])}, (5, 0))
+    # the stop time is the point's band's: band 0's run is longer than band 31's
+    assert not dco.run_complete({"time": np.array([0.0, dco.stop_ns(31) * 1e-9])}, (0, 0))
+    assert not dco.run_complete({"time": np.array([0.0])}, (5, 0))
+    assert not dco.run_complete({}, (5, 0))
+
+
+def test_run_complete_of_a_missing_or_garbled_file(tmp_path, tt):
+    assert not dco.run_complete(tmp_path / "none.raw", (0, 0))
+    bad = tmp_path / "bad.raw"
+    bad.write_text("Title: x\nNo. Variables: two\n")
+    assert not dco.run_complete(bad, (0, 0))
+
+
+def fake_sweep_env(monkeypatch, tmp_path, fail_first, fail_second=()):
+    """spice.run writes a settled 4 GHz ring and an end state for each point of a deck,
+    except the points in fail_first (first deck) or fail_second (later decks), and raises as
+    ngspice's failed operating point does when any is left out; returns the decks run."""
+    decks = []
+    t = grid(dco.stop_ns(0) * 1e-9)
+
+    def run(deck, folder):
+        text = Path(deck).read_text()
+        decks.append(text)
+        left = fail_first if len(decks) == 1 else fail_second
+        for ln in text.splitlines():
+            if ln.startswith(("write ", "wrnodev ")):
+                name = ln.split()[1]
+                b, c = int(name.split("_b")[1][:2]), int(name.split("_c")[1][:4])
+                if (b, c) not in left:
+                    (Path(folder) / name).write_text("ok")
+        if left:
+            raise SimError("Error: Transient op failed, timestep too small")
+
+    def read_raw(path):
+        if not Path(path).exists():
+            raise SimError(f"no waveform file {path}")
+        b = int(Path(path).name.split("_b")[1][:2])
+        tb = np.append(t[t < dco.stop_ns(b) * 1e-9], dco.stop_ns(b) * 1e-9)
+        v = ring_wave(tb)
+        return {"time": tb, "v(op)": v / 2, "v(on)": -v / 2,
+                "i(vccd)": np.full(tb.size, -4e-3), "i(vddd)": np.zeros(tb.size)}
+
+    monkeypatch.setattr(dco.spice, "run", run)
+    monkeypatch.setattr(dco.spice, "read_raw", read_raw)
+    monkeypatch.setattr(dco, "IC_STARTS", [])
+    monkeypatch.setattr(dco, "DONE", [])
+    (tmp_path / dco.NODESET).write_text(".nodeset v(op) = 1.4\n")
+    (tmp_path / "h.spice").write_text("")
+    (tmp_path / "n.spice").write_text("")
+    return decks
+
+
+def sweep(tmp_path, points, tag="pt"):
+    return dco.sweep(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", points, tag=tag)
+
+
+def test_a_failed_point_starts_from_its_nearest_neighbours_end_state(monkeypatch, tmp_path, tt):
+    decks = fake_sweep_env(monkeypatch, tmp_path, fail_first={(4, 0)})
+    out = sweep(tmp_path, [(2, 0), (4, 0), (5, 1023), (7, 0)])
+    assert len(decks) == 2
+    assert f".include {dco.NODESET}" in decks[0]
+    # the same code, then the nearest band: band 2 (two away), not band 5 (code 1023)
+    assert f".include {dco.state_name(2, 0)}" in decks[1]
+    # the second deck runs the failed point alone
+    assert decks[1].count("alterparam band=") == 1 and "alterparam band=4" in decks[1]
+    assert "write dco_pt_b04_c0000.raw" in decks[1]
+    assert dco.IC_STARTS == [("pt", 4, 0, "pt", 2, 0)]
+    assert set(out) == {(2, 0), (4, 0), (5, 1023), (7, 0)}
+    assert all(abs(f - F_RING / 1e6) < 1.0 for f, _ in out.values())
+
+
+@pytest.mark.parametrize("below,above", [(3, 6), (2, 5)])
+def test_neighbour_is_the_nearer_band_in_either_order(below, above):
+    done = [("pt", above, 0), ("pt", below, 0)]
+    want = below if 4 - below < above - 4 else above
+    assert dco.neighbour((4, 0), "pt", done)[1] == want
+    assert dco.neighbour((4, 0), "pt", done[::-1])[1] == want
+
+
+def test_neighbour_is_at_the_same_code_and_prefers_its_own_tag():
+    done = [("kd", 28, 414), ("pt", 27, 0), ("pt", 28, 1023), ("near", 29, 0)]
+    # band 28 at code 1023 is the nearer band but another code: not a start
+    assert dco.neighbour((28, 0), "pt", done) == ("pt", 27, 0)
+    assert dco.neighbour((28, 0), "near", done) == ("near", 29, 0)
+    # a one-point run (the drift's) starts from the same setting of another run
+    assert dco.neighbour((28, 414), "vcc", done) == ("kd", 28, 414)
+    with pytest.raises(SimError):
+        dco.neighbour((28, 415), "vcc", done)
+    with pytest.raises(SimError):
+        dco.neighbour((28, 414), "vcc", [])
+
+
+def test_a_later_sweep_starts_from_an_earlier_ones_point(monkeypatch, tmp_path, tt):
+    decks = fake_sweep_env(monkeypatch, tmp_path, fail_first=set())
+    sweep(tmp_path, [(28, 414)], tag="kd")
+    fail_sweep = fake_sweep_env(monkeypatch, tmp_path, fail_first={(28, 414)})
+    monkeypatch.setattr(dco, "DONE", [("kd", 28, 414)])
+    sweep(tmp_path, [(28, 414)], tag="vcc")
+    assert f".include {dco.state_name(28, 414, 'kd')}" in fail_sweep[1]
+    assert len(decks) == 1
+
+
+def test_a_failed_point_with_no_complete_point_fails(monkeypatch, tmp_path, tt):
+    fake_sweep_env(monkeypatch, tmp_path, fail_first={(4, 0)})
+    with pytest.raises(SimError):
+        sweep(tmp_path, [(4, 0)])
+
+
+def test_a_point_failing_from_its_neighbour_too_fails(monkeypatch, tmp_path, tt):
+    fake_sweep_env(monkeypatch, tmp_path, fail_first={(4, 0)}, fail_second={(4, 0)})
+    with pytest.raises(SimError):
+        sweep(tmp_path, [(3, 0), (4, 0)])
+
+
+def test_an_error_with_every_point_complete_is_not_retried(monkeypatch, tmp_path, tt):
+    decks = fake_sweep_env(monkeypatch, tmp_path, fail_first=set())
+
+    def run(deck, folder):
+        decks.append(Path(deck).read_text())
+        for ln in decks[-1].splitlines():
+            if ln.startswith("write "):
+                (Path(folder) / ln.split()[1]).write_text("ok")
+        raise SimError("Error: singular matrix")
+    monkeypatch.setattr(dco.spice, "run", run)
+    with pytest.raises(SimError, match="singular"):
+        sweep(tmp_path, [(3, 0)])
+    assert len(decks) == 1
+
+
+def test_a_stale_waveform_does_not_stand_for_a_failed_point(monkeypatch, tmp_path, tt):
+    # a file left by an earlier run is removed before the deck runs, so it cannot pass
+    fake_sweep_env(monkeypatch, tmp_path, fail_first={(4, 0)}, fail_second={(4, 0)})
+    (tmp_path / dco.raw_name(4, 0)).write_text("old")
+    with pytest.raises(SimError):
+        sweep(tmp_path, [(3, 0), (4, 0)])

@@ -20,3 +20,20 @@ and a lock at the corner's own temperature and supply is driven the whole drift 
 Not fixed in the model bench: the oscillator's and DAC's design set the span and the drift
 (blocks dco and dac). The row stands at slow as a miss until they change; the bench prints
 drift_temp_mhz, drift_vcc_mhz and the K_D range to judge a change by.
+
+## Third attempt (oscillator and DAC), not committed
+The failure note on the DAC span at slow has the runs: each variant's drift pair at this
+setting (band 28, code 414 at slow), made with the dco bench's functions and this bench's
+drift runs (supply +-5 %, -40 and 125 C). The block as it stands reads 89.3 + 136.1 MHz, the
+figures above. The levers found:
+- supply: about 57 MHz is the main tail's current following its V_DS, which follows vcc
+  (ideal tail: 31.8 MHz). Shared drains on the tail: 67.6 MHz, but the ring runs 6 % slower.
+  Reference mirror L x 3: 79.9 MHz.
+- temperature: a reference R with 47 % of its conductance in rhigh: 96.8 MHz (supply 97.3 MHz,
+  power +5.6 % at slow).
+The best combination is about 170 MHz. The reach here is about 116 MHz (codes 352..645 at
+0.33 MHz a code). drift_lock_held would stay 0 at slow, so neither block was changed and this
+row stands as a miss. That note lists what the architecture would need: a DAC span about
+2.3 x today's, or a tail that does not follow vcc (more compliance under the pair) together
+with temperature compensation, or LOCK kept across a band step while locked. The model
+bench was not rerun: its inputs (the blocks) are unchanged.
