@@ -91,3 +91,8 @@ What the architecture would need (any one of):
   about 25 + 97 MHz, near the reach.
 - Or the logic keeping LOCK across a band step while locked (re-centring the code by one band
   step when the code nears a rail), or 64 bands (a sixth band bit: changes the band port).
+
+**At slow and -40 C** the bench now gives figures. See the failure note on the dco bench at
+slow and cold: at the 4.0 GHz setting (band 26, code 504) the drift estimate is 4.85 % (vcc
++ 5 %: -1.9 %; -40 -> -15 C: -3.0 %), and the span margin estimate is -9.5 % (least channel
+span 8.82 %, step 4.00 %).

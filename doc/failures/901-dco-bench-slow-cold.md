@@ -47,3 +47,49 @@ Candidates: the start-up run's length as a number of the corner's cycles (30 cyc
 hold 14 settled ones here), or the points started from a settled .nodeset at every corner;
 for the overlap, the top bands' latch current or bank step (failure note "dco: at fast the lowest band starts above 3.2 GHz and the top bands lose their DAC span"). Until then the
 dco rows at this crossing stand without a figure from the bench as committed.
+
+## Fix (the bench)
+- The start-up run now lasts START_CYCLES = 36 rough periods of band 0 at the corner (20.3 ns
+  at slow, 16.5 ns at tt, 13.4 ns at fast), a count of cycles, not a fixed time.
+- Three points' operating points still fail at this crossing, from the start-up run's
+  .nodeset: band 2 at code 1023, and band 4 and band 15 at code 0 ("Transient op failed,
+  timestep too small"; gmin and source stepping failed). Now each point's run writes its end
+  state. A point whose operating point fails is run again in its own process, started from
+  the end state of the nearest complete point at the same code, with every node held there
+  while its operating point is solved (.ic). The figure ic_start_points counts these points,
+  and stderr names each with the point it started from.
+  - Only the same code serves. In a trial, band 2 at code 1023 started from band 3 at code 0
+    read 2026.7 MHz where its neighbours give ~2140 MHz: the DAC's output settles far slower
+    than a point lasts, yet passed the 1 % rule.
+  - Started from the band below and from the band above, band 4 at code 0 reads 1913.9 and
+    1919.2 MHz (0.3 %, the bench's settling accuracy).
+  - The start-up run's own end state does not serve either: at this crossing its amplitude
+    is still falling, and points started from it read a code-1023-like frequency at code 0.
+
+Run at commit d148767 (the blocks as before):
+
+    signoff sim signoff/skaqpll.toml dco --corner slow --at temp=-40 --samples 0 -j 1
+
+33 minutes (point_s 27.1). Every row met:
+- dco_fmin 1750.2 MHz, dco_fmax 4966.7 MHz, dco_band_overlap 53.53 %, dco_vce 0.346 V
+  (largest V_CE 1.254 V, xdco.x2.xqfn).
+- band step <= 4.00 %, least DAC span 7.58 % (channels 8.82 %), K_D 0.311 MHz a code at the
+  4.0 GHz setting (band 26, code 504, 3988.2 MHz), start-up 3.46 ns, power 10.84 mW.
+- ic_start_points 3: band 2 code 1023 from band 1 (2137.9 MHz), band 4 code 0 from band 3
+  (1913.9 MHz), band 15 code 0 from band 14 (2586.2 MHz).
+
+The diagnostic run's overlap of 19.99 % above is not reproduced: the least overlap here is
+53.5 %. Bands 30 and 31 read 4453.5..4807.8 and 4616.5..4966.7 MHz (spans 7.96 and 7.59 %).
+Their code-0 ends agree with the diagnostic's within 0.3 MHz, but their code-1023 ends are
+150..160 MHz higher. The diagnostic's tree is not at hand, so the difference is not explained.
+The blocks are those of commit 75c64a7.
+
+The drift estimate at this crossing is large: 4.85 %.
+- Supply: vcc + 5 % moves the 4.0 GHz setting -1.9 % (3915.0 MHz), the other way from slow's
+  +0.9 %.
+- Temperature: -40 -> -15 C moves it -3.0 % (3867.8 MHz). The same run with the header at
+  -15 C gives the same 3867.8 MHz, so `option temp` is not the cause. At band 28, code 414,
+  the same step moves only -0.13 % (4126.1 -> 4120.6 MHz).
+- So the DAC span margin estimate is -9.5 % here (failure note on the DAC span at slow). Not
+  looked into further: at -40 C the ring slows as its current rises (tail V_DS 0.42 V at the
+  end of the nominal run). An observation, not a cause found.
