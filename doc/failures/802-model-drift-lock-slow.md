@@ -36,4 +36,9 @@ The best combination is about 170 MHz. The reach here is about 116 MHz (codes 35
 row stands as a miss. That note lists what the architecture would need: a DAC span about
 2.3 x today's, or a tail that does not follow vcc (more compliance under the pair) together
 with temperature compensation, or LOCK kept across a band step while locked. The model
-bench was not rerun: its inputs (the blocks) are unchanged.
+bench was rerun at commit 274e70d, with the blocks unchanged and the dco bench's start-up run
+in cycles (`signoff sim signoff/skaqpll.toml model --corner slow`, 6.2 minutes wall):
+- drift_lock_held 0; drift 226.4 MHz (137.5 by temperature, 88.9 by supply) at FCW 40's
+  setting (band 28, code 512);
+- channels locked at codes 367..670, K_D 0.324..0.351 MHz a code;
+- its other slow rows met (dj 24.3 ps, rj 6.35 ps, cold start 9.32 us).
