@@ -187,16 +187,41 @@ sees that: the TA's currents, the divider's tail, the DAC's input.
 ## What was not run
 
 - The TDC bench at any crossing (30..40 minutes a run).
-- The dco bench as committed gave no figure at crossing 1; the figures there are a diagnostic
-  copy's (note "dco bench: no figure at slow and cold; the top bands' overlap at the limit").
+- At the first runs the dco bench gave no figure at crossing 1; the figures there are a
+  diagnostic copy's (note "dco bench: no figure at slow and cold; the top bands' overlap at the
+  limit"); the bench's own figures since are in the next section.
 - No mismatch samples at any crossing.
 - The loop, model and logic benches: they are not a block's shortest bench.
 
+## Runs after the first mends
+
+Two of the breaks above were mended after these runs, and the benches ran again at the same
+crossings (schematic, outside signoff):
+
+- dco bench at crossing 1 (`signoff sim signoff/skaqpll.toml dco --corner slow --at temp=-40
+  --samples 0 -j 1`, 33 minutes), with the bench's start-up run now 36 of the corner's band-0
+  cycles instead of 10 ns, and a point whose operating point fails started from its nearest
+  same-code neighbour's end state (three points: band 2 at code 1023, bands 4 and 15 at code 0;
+  figure `ic_start_points`): fmin 1750.2 MHz, fmax 4966.7 MHz, least overlap 53.53 %, K_D
+  0.311 MHz a code; every dco row met. The DAC span's drift estimate there is 4.85 % (margin
+  -9.5 %, an estimate; failure note "the DAC span misses the design review's need at slow").
+  The diagnostic copy's 19.99 % overlap above did not come back (the top bands' code-1023 ends
+  read 150..160 MHz higher on the same blocks; that copy's tree was not kept, so the
+  difference is not explained).
+- residue and TA bench at crossings 2 and 4, with the TA's comparator start remade (its clamp
+  on the read-out inverter's own curve, held there through the reset, the feedback device
+  gated from cmp; failure note "ta: the comparator fires on its release at fast transistors
+  and 125 C"): gain 6.74 (crossing 2) and 7.19 (crossing 4), no flat zone past the seam, t_x
+  off the TA's own line at the seam 13 and 16 ps; the line's drop is still 39.9 % and 53.8 %
+  against R4's 2 % (failure note "residue and ta: the R4 run misses TIN's edges, the pedestal's
+  spread and the 2 % line"). At the corners the same change gives gain 8.19 / 6.77 / 8.01 (tt /
+  slow / fast; slow 1.28 before, where the first 120 ps past the seam read the comparator's
+  start).
+
 ## What stands open
 
-- dco rows at crossing 1: no figure from the bench (note "dco bench: no figure at slow and cold; the top bands' overlap at the limit"); overlap 19.99 % in the diagnostic.
-- ta at crossings 2 and 4: no time gain, the comparator fires on its release (note "ta: the comparator fires on its release at fast transistors and 125 C").
+- The residue and TA bench's line at every crossing (R4's 2 %), as at the corners.
 - Residue and TA bench at crossing 1: no figure from the bench (note "residue and TA bench: the operating point fails at slow and cold").
 
-No block or bench was changed for these runs: each mend is a design change for later, named in
-its note. The specification asks that such a case be kept as a row or listed.
+No block or bench was changed for the first runs; the mends are those of the section above,
+each named in its note. The specification asks that such a case be kept as a row or listed.
