@@ -116,3 +116,20 @@ slow, 863 to 809 uA fast and hot at low supply: the old clamp's 20 uA bias is go
 sink's 30 uA flows only between pre and the start of I_B.
 The slow and cold crossing's operating point fails in this bench (failure note "residue and TA
 bench: the operating point fails at slow and cold"): not run.
+
+Model bench at tt (`signoff sim signoff/skaqpll.toml model --corner tt`, 413 s wall, the TA's
+part 45 s), on this fix: gain16 9.35 and ta_offset_ps 1762 (the TA alone at trim 16, half the
+pedestal cancelled), against 8.93 and 1699 before it (the same bench at tt on the previous TA);
+the model's rows at tt all met (dj_tie_pp_ps 28.5, rj_rms_ps 7.70, coldstart_us 7.43 against
+32.6, 7.70 and 6.67 before). The gain at full trim is 5 % higher (the input pair's smaller load
+on C_A, above), so the top code at trim 16 and 1.6 GHz comes ~0.33 ns later (G16 Tc +
+ta_offset 7.61 ns against 7.28 ns): the time-out margin at full trim that the design review's
+R3 asks for is shorter still; the logic's trim reads those codes as too much gain and steps down.
+
+Loop bench at slow (`signoff sim signoff/skaqpll.toml loop --corner slow`, schematic, 57.5
+minutes wall: fit 336 s, offset 563 s, settle 2545 s and the transistor run 2417 s side by
+side), on this fix, against the same bench before it: lock_err_ps 43.9 (42.0; at most 150),
+pull_in_mhz 2.09 (2.06; at least 2), tr_count_err_max 1 (1; at most 1), tr_correction_ok 1 (1;
+at least 1), ref_spur_dbc -54.2 (-47.8; at most -35), power_mw 27.6 (26.2), step_err_pct 55.8
+(127.4; at most 20, on the pending list); model_gain_trim 7.88, model_tx_ps 1926. Every row met
+before is met.
