@@ -95,6 +95,12 @@ def deck_text(vdd, vcc, trim_n, cancel, header, netlist, raw):
     ]
     if not cancel:
         lines.append("xwped ped 0 cparasitic c=8f")
+    # operating point: pre is low at the start, so the TA's C_A and C_B nodes (va, vb) have no
+    # DC path, nor have the single-phase clock flops' stage-3 nodes while their clock is low.
+    # Preset them (C_A and C_B precharged to vdd; CKR low, the flops' qb high, as the counter
+    # bench does): without va and vb the operating point fails at slow and cold
+    lines.append(f".ic v(xta.va)={vdd} v(xta.vb)={vdd} v(ckrq)=0 v(xfr.qb)={vdd} "
+                 f"v(xf1.qb)={vdd} v(xlcmp.qb)={vdd}")
     save = "v(ckc) v(ref) v(ckr) v(tin) v(ped) v(cmp) v(pre) v(xta.va) v(xta.vb)"
     lines += [".control", "set num_threads=1", "option method=trap",
               f"tran 5p {stop:.6e}", f"write {raw} {save}", "quit", ".endc", ".end"]

@@ -3,8 +3,10 @@
 * while tin is high; C_B by I_B = I_A/2 from the rise of ckr until pre (a flop inside the TA holds
 * the start after ckr falls, so the clock's duty is not in the gain); a comparator fires cmp when
 * v(C_B) falls below v(C_A). Gain G = (C_B/C_A)(I_A/I_B) = 4 x 2 = 8; trim tr0..tr15 adds unit currents to I_A:
-* n ones give I_A = (24 + n) units, I_B = 16 units, G = 6 + n/4 (the paper "A 7.6-GHz fractional-N
-* counter-assisted digital PLL with a time-amplifier-based TDC", sections II.2 and II.5).
+* n ones give I_A = (24 + n) units, I_B = 16 units, G = 6 + n/4 by design (the paper "A 7.6-GHz
+* fractional-N counter-assisted digital PLL with a time-amplifier-based TDC", sections II.2 and
+* II.5); measured, about 5 % above it: crossing gain 8.19 at trim 8 (residue and TA bench, tt,
+* 1600 MHz) and 9.35 at trim 16 (the TA alone, model bench, tt), schematic.
 * Unit current 1.25 uA = ib/40: I_A = 40 uA at n = 8, a 0.27 V drop on C_A for the longest
 * residue (Tc + p = 0.665 ns at 1.6 GHz), so v(C_A) stays >= 0.75 V at slow with trim 16.
 * cmp is high from the crossing until pre rises, low otherwise (gated by the start of I_B).

@@ -221,7 +221,11 @@ crossings (schematic, outside signoff):
 ## What stands open
 
 - The residue and TA bench's line at every crossing (R4's 2 %), as at the corners.
-- Residue and TA bench at crossing 1: no figure from the bench (note "residue and TA bench: the operating point fails at slow and cold").
+- Residue and TA bench at crossing 1: its operating point now converges (C_A and C_B preset by
+  .ic; note "residue and TA bench: the operating point fails at slow and cold"), but the bench
+  stops on its second cycle: a residue near the top of the range crosses after the bench's pre
+  (6.8 ns after REF), so there is still no figure; the top crossing against the time-out is the
+  design review's R3.
 
 No block or bench was changed for the first runs; the mends are those of the section above,
 each named in its note. The specification asks that such a case be kept as a row or listed.

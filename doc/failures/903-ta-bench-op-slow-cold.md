@@ -35,3 +35,18 @@ Candidates: preset the retimer's flops by .ic as the counter bench does, or star
 a .nodeset. The TA's own misses at this crossing (the line's 18.6 % against the design review's
 2 %, TIN's edges against its 20 ps, the comparator's start near the seam) are those of failure
 notes "ta: with the pedestal cancelled in full the comparator fired on its release" and "residue and ta: the R4 run misses TIN's edges, the pedestal's spread and the 2 % line", larger here.
+
+## Cause found and fix
+The node that stops the solver is the TA's: pre is low at the start of the run, so C_A and C_B
+(xta.va, xta.vb) have no DC path. The bench now presets them by .ic at vdd (precharged), with
+CKR low and the single-phase flops' qb high as the counter bench does (benches/ta_pedestal.py);
+no rshunt.
+Run with the preset and the TA's comparator start of this step (`SKAQPLL_CORNER=slow
+SIGNOFF_TEMP=-40 python3 benches/ta_pedestal.py --corner slow`, schematic): the operating point
+converges and the transient runs to its end; the bench then stops on its second cycle (REF at
+18.5 ns, a residue near the top of the range, just before the seam): cmp did not rise before
+pre (6.8 ns after REF), so the TA's crossing for the top residues comes later than the bench's
+pre at this crossing. At tt the preset changes no figure (gain 8.19, t0 827 ps, x_seam 28.2 ps,
+as without it). Open: the TA's top crossing at slow and cold against the time-out (the design
+review's R3; failure note "at trim 16 the top code cannot clear the time-out by one count at
+FCW 32").
