@@ -3,20 +3,18 @@
 * while tin is high; C_B by I_B = I_A/2 from the rise of ckr until pre (a flop inside the TA holds
 * the start after ckr falls, so the clock's duty is not in the gain); a comparator fires cmp when
 * v(C_B) falls below v(C_A). Gain G = (C_B/C_A)(I_A/I_B) = 4 x 2 = 8; trim tr0..tr15 adds unit currents to I_A:
-* n ones give I_A = (24 + n) units, I_B = 16 units, G = 6 + n/4 by design (the paper "A 7.6-GHz
-* fractional-N counter-assisted digital PLL with a time-amplifier-based TDC", sections II.2 and
-* II.5); measured, about 5 % above it: crossing gain 8.19 at trim 8 (residue and TA bench, tt,
-* 1600 MHz) and 9.35 at trim 16 (the TA alone, model bench, tt), schematic.
+* n ones give I_A = (24 + n) units, I_B = 16 units, G = 6 + n/4 (the paper "A 7.6-GHz fractional-N
+* counter-assisted digital PLL with a time-amplifier-based TDC", sections II.2 and II.5).
 * Unit current 1.25 uA = ib/40: I_A = 40 uA at n = 8, a 0.27 V drop on C_A for the longest
 * residue (Tc + p = 0.665 ns at 1.6 GHz), so v(C_A) stays >= 0.75 V at slow with trim 16.
 * cmp is high from the crossing until pre rises, low otherwise (gated by the start of I_B).
 * Pedestal cancellation (design review R3): tin is r*Tc + p wide; ped, from the same chain in
 * the residue block, is p wide. During ped a replica of I_A (see "replica of I_A for the
 * pedestal" below) discharges C_B = 4 C_A by about half the pedestal's own step on C_A, so half
-* the pedestal is amplified with the residue instead of all of it. Cancelling all of it put the
-* crossings of the first 60..90 ps past the seam off their line (failure note "ta: with the
-* pedestal cancelled in full the comparator fired on its release"); the top code's margin to the
-* time-out at trim 16 is still short of the design review's one count (pending list).
+* the pedestal is amplified with the residue instead of all of it. Cancelling all of it made the
+* comparator fire on its release (failure note "with the pedestal cancelled in full the
+* comparator fired on its release"); the top code's margin to the time-out at trim 16 is still
+* short of the design review's one count (pending list).
 * Ports: tin ped ckr pre tr0..tr15 (thermometer, LSB first) ib (50 uA sourced in by the bias block)
 *        cmp vdd vss
 * Device reasons cite the gm/ID tables of sizing/ (mos_sg13_lv_nmos, mos_sg13_lv_pmos, tt, Vds 0.6 V).
@@ -82,13 +80,11 @@ XMTS15 st15 tr15 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 
 * ---- replica of I_A for the pedestal: 43 fixed units and 16 trim units of two each, the same
 * unit device and source switch as I_A's, into node xr: 59 units at trim 8 against I_A's 32, half
-* the whole node ratio C_B/C_A (~3.7; the comparator's input gates and the switches' junctions load
-* both nodes alike), so half the pedestal's step is cancelled. The other half keeps the crossing
-* of the smallest residue after the start of I_B at every corner. A copy four times over (86 + 4n
-* units) cancels more than TIN's own step at the seam (PED is 10 ps wider than TIN's pedestal at
-* tt and slow, and TIN's slow edges lose more in the input stage), so the smallest residues
-* crossed at the start of I_B and read the comparator's delay from its release instead of
-* their line (60..90 ps past the seam at tt, slow and 125 C with fast devices) ----
+* the whole node ratio C_B/C_A (~3.8; the comparator's input gates and the switches' junctions load
+* both nodes alike), so half the pedestal's step is cancelled. The other half leaves v(C_B)
+* ~15..20 mV above v(C_A) when I_B starts for the smallest residue: with the pedestal cancelled in
+* full, the comparator, released from vss as I_B starts, fired ~0.5 ns after ckr for residues up
+* to ~40 ps (typical) and ~165 ps (slow) past the seam ----
 XMR xr ib sr vss sg13_lv_nmos w=25.8u l=2u ng=43 as=4.6p ad=4.6p ps=42u pd=42u
 XMRS sr vdd vss vss sg13_lv_nmos w=21.5u l=0.13u ng=43 as=3.8p ad=3.8p ps=37u pd=37u
 XMR0 xr ib sr0 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
@@ -170,27 +166,22 @@ XIB bon bonb vdd vss sg13g2_inv_2
 * ---- comparator: its inputs sit at 0.75..1.2 V, close to vdd: a resistor-loaded NMOS preamp,
 * then a folded cascode (NMOS pair whose drains f1, f2 near 1.0 V fold into PMOS cascodes, NMOS
 * mirror at the bottom); out rises when vb < va. The ramp at the crossing is only
-* I_B/C_B = 50 mV/ns, so the delay is set by gm/C at out: out rests on a clamp that tracks the
-* read-out inverter's threshold a few tens of mV under it (see "Out stage"), and is held there,
-* not at vss, until I_B starts (no memory of the last cycle, and no step at out on the release,
-* so the smallest residue sees the same comparator as the largest).
-* Preamp: NMOS pair with rppd loads (5 kohm: 18 squares of 260 ohm at w 1 um), gain ~3 (DC runs:
-* 1.8..3.2 over tt, slow, fast and the hot crossings). The load's drop must stay under the
-* pair's Vgs less its Vds for saturation: 8 kohm dropped 0.4 V at tt and 0.5 V at 125 C with
-* fast devices (42 % more bias), where the pair went into triode at an input near vdd and the
-* preamp's gain fell to 0.24 (failure note "ta: the comparator fires on its release at fast
-* transistors and 125 C"). p1, p2 sit at 0.82..1.03 V.
+* I_B/C_B = 50 mV/ns, so the delay is set by gm/C at out (about 0.6 ns at tt): out is kept small,
+* clamped just under the read-out threshold, and held low until I_B starts (no memory of the last
+* cycle, so the smallest residue sees the same comparator as the largest).
+* Preamp: NMOS pair with rppd loads (8 kohm: 30 squares of 260 ohm at w 1 um), gain ~6 with a
+* 80 ps pole; its outputs p1, p2 sit near 0.8 V, where the second stage's NMOS pair works.
 * Pair: gm/ID ~ 15 (weak inversion, ID/W 4.8 uA/um at L = 0.26 um): W 12 um at 50 uA a side;
 * L = 0.26 um for offset. It is also the only load on C_A and C_B: its gate capacitance is in
 * both, and the B input stays on until the crossing.
 XM1 p1 va tail vss sg13_lv_nmos w=12u l=0.26u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
 XM2 p2 vb tail vss sg13_lv_nmos w=12u l=0.26u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
-XRL1 vdd p1 vss rppd w=1u l=18u
-XRL2 vdd p2 vss rppd w=1u l=18u
+XRL1 vdd p1 vss rppd w=1u l=29u
+XRL2 vdd p2 vss rppd w=1u l=29u
 * Tail: 80 units (100 uA); Vdsat ~ 0.2 V keeps it saturated down to an input of 0.72 V.
 XMC tail ib sc vss sg13_lv_nmos w=48u l=2u ng=80 as=8.26p ad=8.26p ps=76.1u pd=76.1u
 XMCS sc vdd vss vss sg13_lv_nmos w=40u l=0.13u ng=80 as=6.89p ad=6.89p ps=68u pd=68u
-* Second stage pair (inputs p2, p1 near 0.9 V): gm/ID ~ 14 at L = 0.13 um (ID/W 8 uA/um):
+* Second stage pair (inputs p2, p1 near 0.8 V): gm/ID ~ 14 at L = 0.13 um (ID/W 8 uA/um):
 * W 6 um at 50 uA a side, small to keep the preamp's pole fast.
 XM3 f1 p2 tail2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
 XM4 f2 p1 tail2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
@@ -214,43 +205,24 @@ XMCBS scb vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=16 as=1.45p ad=1.45p ps=14.3u
 * Bottom mirror: gm/ID ~ 6 at L = 0.26 um (ID/W 39 uA/um at 70 uA): W 1.8 um, small for out.
 XN1 d1 d1 vss vss sg13_lv_nmos w=1.8u l=0.26u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XN2 out d1 vss vss sg13_lv_nmos w=1.8u l=0.26u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-* Out stage. The clamp is a follower from vdd (XNCL) whose gate is the read-out inverter's own
-* output outb: out rises until outb, falling, holds XNCL's source at the current it must source,
-* so out settles on the inverter's own transfer curve, where outb = out + Vgs(XNCL), a few tens
-* of mV under the inverter's threshold at every corner (it tracks the threshold by construction;
-* no bias sets it). A fixed sink of 2 units (2.5 uA) keeps XNCL on at a balanced input, so the
-* resting outb stays >= 0.15 V above the cmp gate's threshold (outb 0.74..0.98 V at an input of
-* 2 mV "not crossed", against 0.57..0.64 V, over tt, slow, fast and the two hot crossings: DC
-* runs of the comparator), and the comparator must first source 2.5 uA (an input of 0.5..5 mV, a
-* fixed part of t_cmp of <= 0.1 ns on the 50 mV/ns ramp) before out leaves the clamp.
-* XNCL W 2 um: out stays at 0.39..0.44 V at the largest "not crossed" input of a cycle (the TA
-* alone at tt, slow, and fast and hot at low supply), so the mirror and cascode stay saturated;
-* small for out's capacitance.
-XNCL vdd outb out vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMK out ib sk vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMKS sk vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-* Reset: while I_B is off (bonb high) a further 24 units (30 uA) sink from out through a switch
-* at out (W 1 um, so out carries one small drain; its gate's fall at the release kicks out down,
-* the safe way). The clamp holds out through the reset as well (outb ~1.07 V at tt), so the
-* release at the start of I_B moves outb down by ~0.1 V and out up by ~30 mV (the TA alone, tt):
-* no edge into the read-out at the release, whatever the input then. 30 uA pulls out from vdd
-* back to the clamp in ~0.6 ns (an estimate, 25 fF) once pre has balanced the inputs, inside the
-* >= 1.3 ns from pre's rise to the next tin.
-XMRTW out bonb drt vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRT drt ib srt vss sg13_lv_nmos w=14.4u l=2u ng=24 as=2.55p ad=2.55p ps=23.5u pd=23.5u
-XMRTS srt vdd vss vss sg13_lv_nmos w=12u l=0.13u ng=24 as=2.12p ad=2.12p ps=21u pd=21u
-* Read-out inverter skewed low (threshold 0.45..0.53 V over the corners: NMOS 2 um against
-* PMOS 0.5 um, minimum L; the inverter's input tied to its output, DC runs): its NMOS is the
-* clamp's reference, so a skew moves the clamp with it.
+* Reset: out held at vss while I_B is off (bonb high), released when I_B starts.
+XNR out bonb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Clamp: an NMOS follower from vdd holds out at ~0.29 V (0.39 V slow) while vb > va (the mirror
+* would pull it to vss), so at the crossing out rises only ~0.25 V to the read-out threshold. Its gate vc (0.82 V)
+* is a long narrow NMOS diode (W 0.8 um, L 2 um: strong inversion) at 20 uA from a PMOS of a third
+* of the fold-source diode; W 0.5 um put the clamp above the read-out threshold at slow, where cmp
+* then fired at once. A 4 x 4 um cap_cmim (25 fF) holds vc against the clamp's gate kicks.
+XNCL vdd vc out vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPVC vc pbias vdd vdd sg13_lv_pmos w=4.7u l=0.52u as=1.6p ad=1.6p ps=10.1u pd=10.1u
+XNV1 vc vc vss vss sg13_lv_nmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XCVC vc vss cap_cmim w=4u l=4u
+* Positive feedback: once outb starts to fall, a PMOS (W 0.5 um) from vdd pushes out on up.
+XPFB out outb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Read-out inverter skewed low (threshold ~0.55 V: NMOS 2 um against PMOS 0.5 um, minimum L).
 XNI outb out vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPI outb out vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * cmp = crossed and started: NOR of outb and bonb; nor2_2 drives the counter's input.
 XNC cmp outb bonb vdd vss sg13g2_nor2_2
-* Positive feedback from cmp itself (inverted by a kit inv_1, 2.5 fF more on cmp): once cmp has
-* fired, a PMOS (W 0.5 um) from vdd pushes out on up and holds it; before the start of I_B, cmp
-* is low and the device is off, so it cannot latch a release.
-XIFB cmpb cmp vdd vss sg13g2_inv_1
-XPFB out cmpb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- estimated wire loads (A and B in the ratio of their capacitors)
 XWA va vss cparasitic c=2f

@@ -140,8 +140,14 @@ The second review of the plan (cases 1 to 3)
      - DAC span >= one band step + 2 x (drift from any lock + 12.5 MHz + band search error)
      - dco bench ``dac_span_channel_min_pct`` and its estimate of the need (CI); model bench's
        drift case, project row drift_lock_held (CI)
-     - open at slow: span short of the need by 3.9 % (estimate), drift_lock_held 0 (model);
-       met at tt; pending ``skaqpll:spec:drift_lock_held``
+     - open at slow: span short of the need by 3.9 % (estimate), drift_lock_held 0 (model:
+       locked at the hot and low-supply end, the ring speeds up 5.75 % to the cold and
+       high-supply end, about 700 codes against a span of about 8 %); met at tt; three
+       attempts recorded (DAC full scale, bank bits, and the supply and temperature drift in
+       the oscillator's tail and reference: the best about 170 MHz against about 116 MHz that
+       the lock can take; failure notes "the DAC span misses the design review's need at slow",
+       "LOCK does not hold the drift between temperature and supply ends at slow"), with what
+       the architecture would need; pending ``skaqpll:spec:drift_lock_held``
 
 Review of the first loop (R1 to R9)
 -----------------------------------
@@ -180,13 +186,22 @@ Review of the first loop (R1 to R9)
      - A
      - a PED pulse of the pedestal's width discharges C_B by a copy of I_A; half the
        pedestal's step is cancelled (all of it made the comparator fire on its release: failure
-       note "with the pedestal cancelled in full the comparator fired on its release")
+       note "with the pedestal cancelled in full the comparator fired on its release"); a
+       comparator start that cannot fire on its release was tried (its clamp on the read-out
+       inverter's own curve, held there through the reset, the feedback device gated from cmp:
+       failure note "ta: the comparator fires on its release at fast transistors and 125 C"),
+       with full cancellation on it (the smallest residues then crossed as I_B started); not
+       kept: it lengthened the comparator's delay at slow by ~1 ns and the model's cold start
+       at FCW 33 at slow then never locked
      - tdc bench, project row tdc_timeout_margin at trim 16, 1600 MHz (outside signoff, and
        the trim-16 transients of a partial CI run); residue and TA
        bench benches/ta_pedestal.py (outside signoff)
-     - open: -1.71 (tt), -0.62 (slow), -1.34 (fast) counts at trim 16; with G16 ~ 9 the margin cannot
-       reach 1 at full trim, while the architecture budgets it at G = 8; pending
-       ``skaqpll:spec:tdc_*``
+     - open: -1.71 (tt), -0.62 (slow), -1.34 (fast) counts at trim 16; with the comparator
+       start tried and not kept, -1.73 at slow, 1600 MHz (tdc bench outside signoff), where
+       full scale and INL read 0.97 and 0.33 LSB (1.06 and 0.71 with the comparator as
+       committed); with
+       G16 ~ 9 the margin cannot reach 1 at full trim, while the architecture budgets it at
+       G = 8; pending ``skaqpll:spec:tdc_*``
    * - R4
      - TIN is a runt for the smallest residues; REF's own data path is not replicated
      - A
@@ -196,7 +211,11 @@ Review of the first loop (R1 to R9)
        each seam (outside signoff)
      - open: TIN edges 57 ps at slow (limit 20), pedestal 129 ps at slow and 70 ps at fast
        (80..100), C_A charge linear to 13.7 % at slow (2 %); every walk reached within 0.04 Tc
-       of each seam; pending ``r4_residue_ta``
+       of each seam; a sense-amplifier REF retimer (no late-data window past ~15 ps at tt)
+       with its copy in the residue former was tried outside signoff and not kept: a 218 ps
+       late decision at the seam at fast, a pedestal that spreads 0.61..2.1x over the corners
+       (failure note "tdc: the REF retimer's CKR follows REF for ~75 ps past the seam");
+       pending ``r4_residue_ta``
    * - R5
      - the oscillator's corner spread ~1.9x; band 0 above 3.2 GHz at fast; the DAC span
        collapses at fast

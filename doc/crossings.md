@@ -195,8 +195,8 @@ sees that: the TA's currents, the divider's tail, the DAC's input.
 
 ## Runs after the first mends
 
-Two of the breaks above were mended after these runs, and the benches ran again at the same
-crossings (schematic, outside signoff):
+Two of the breaks above were taken up after these runs, and the benches ran again at the same
+crossings (schematic, outside signoff): the dco bench's is mended; the TA's mend was not kept.
 
 - dco bench at crossing 1 (`signoff sim signoff/skaqpll.toml dco --corner slow --at temp=-40
   --samples 0 -j 1`, 33 minutes), with the bench's start-up run now 36 of the corner's band-0
@@ -211,15 +211,16 @@ crossings (schematic, outside signoff):
 - residue and TA bench at crossings 2 and 4, with the TA's comparator start remade (its clamp
   on the read-out inverter's own curve, held there through the reset, the feedback device
   gated from cmp; failure note "ta: the comparator fires on its release at fast transistors
-  and 125 C"): gain 6.74 (crossing 2) and 7.19 (crossing 4), no flat zone past the seam, t_x
-  off the TA's own line at the seam 13 and 16 ps; the line's drop is still 39.9 % and 53.8 %
-  against R4's 2 % (failure note "residue and ta: the R4 run misses TIN's edges, the pedestal's
-  spread and the 2 % line"). At the corners the same change gives gain 8.19 / 6.77 / 8.01 (tt /
-  slow / fast; slow 1.28 before, where the first 120 ps past the seam read the comparator's
-  start).
+  and 125 C"): gain 6.74 (crossing 2) and 7.19 (crossing 4), no flat zone past the seam; the
+  line's drop still 39.9 % and 53.8 % against R4's 2 %. This comparator was not kept in the
+  block: it lengthened the comparator's delay at slow by about 1 ns, and the model's cold start
+  at FCW 33 at slow then never locked (same note). With the block as committed, crossings 2
+  and 4 still break as above.
+
 
 ## What stands open
 
+- ta at crossings 2 and 4: no time gain with the comparator as committed (note "ta: the comparator fires on its release at fast transistors and 125 C"; a mend tried and not kept).
 - The residue and TA bench's line at every crossing (R4's 2 %), as at the corners.
 - Residue and TA bench at crossing 1: its operating point now converges (C_A and C_B preset by
   .ic; note "residue and TA bench: the operating point fails at slow and cold"), but the bench

@@ -81,3 +81,8 @@ cycle at rs = 0 has a wider TIN, 114 ps against 111 at rs = 15, and a larger dro
 Cancelling in full needs PED's step on C_B to match TIN's effective step at the seam to ~10 ps
 at every corner (the residue block's copy of the pedestal, R4), or a copy ratio below four;
 open, with the top code's margin to the time-out that it would buy (R3).
+
+Not kept: the comparator start of failure note "ta: the comparator fires on its release at fast
+transistors and 125 C" lengthened the comparator's delay at slow by about 1 ns, and the model's
+cold start at FCW 33 at slow then never locked (that note has the runs); the block keeps the
+former start and half the pedestal cancelled.

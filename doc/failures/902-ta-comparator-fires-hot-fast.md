@@ -133,3 +133,18 @@ pull_in_mhz 2.09 (2.06; at least 2), tr_count_err_max 1 (1; at most 1), tr_corre
 at least 1), ref_spur_dbc -54.2 (-47.8; at most -35), power_mw 27.6 (26.2), step_err_pct 55.8
 (127.4; at most 20, on the pending list); model_gain_trim 7.88, model_tx_ps 1926. Every row met
 before is met.
+
+## Not kept in the block as committed
+The change above ran through CI's configuration once (a `.ci/run` stopped after the model bench
+failed): with it the TA alone at trim 16 (the model bench's deck) crosses about 1 ns later at
+slow, t_cmp 2973, 4044, 4996 and 5947 ps for residues of 80, 182, 282 and 382 ps (gain 9.81,
+intercept 2.22 ns) against 1902, 3363, 4342 and 5255 ps before (10.97, 1.17 ns); at tt the
+intercept is 1.76 ns (1.70 before) and at fast 1.28 ns. At slow the model's cold start at
+FCW 33 then never locks: with the fixed part ~6 counts (Tc 0.61 ns) the top codes after trim
+reach the time-out at floor(FCW/2) - 4 = 12 counts (the design review's R3), every such sample
+is held, and the model bench stopped ("the run ends out of lock"), so rows dj, rj and
+cold_start got no figure at slow. The same CI run's data with the former TA's fit (gain 10.97,
+1.17 ns) locks every channel (dj 24.3 ps, cold start 9.32 us, rj 6.35 ps). The block was put
+back to the former comparator; the new start stays a design to take up again together with a
+shorter comparator delay at slow (the preamp's gain there and the read-out's level against
+the clamp), so that the time-out budget holds.

@@ -41,12 +41,13 @@ The node that stops the solver is the TA's: pre is low at the start of the run, 
 (xta.va, xta.vb) have no DC path. The bench now presets them by .ic at vdd (precharged), with
 CKR low and the single-phase flops' qb high as the counter bench does (benches/ta_pedestal.py);
 no rshunt.
-Run with the preset and the TA's comparator start of this step (`SKAQPLL_CORNER=slow
+Run with the preset and the comparator start that was tried and not kept (failure note "ta: the
+comparator fires on its release at fast transistors and 125 C"; `SKAQPLL_CORNER=slow
 SIGNOFF_TEMP=-40 python3 benches/ta_pedestal.py --corner slow`, schematic): the operating point
 converges and the transient runs to its end; the bench then stops on its second cycle (REF at
 18.5 ns, a residue near the top of the range, just before the seam): cmp did not rise before
 pre (6.8 ns after REF), so the TA's crossing for the top residues comes later than the bench's
-pre at this crossing. At tt the preset changes no figure (gain 8.19, t0 827 ps, x_seam 28.2 ps,
-as without it). Open: the TA's top crossing at slow and cold against the time-out (the design
+pre at this crossing. At tt the preset changes no figure (with that comparator: gain 8.19, t0 827 ps, x_seam 28.2 ps,
+as without the preset). Open: the TA's top crossing at slow and cold against the time-out (the design
 review's R3; failure note "at trim 16 the top code cannot clear the time-out by one count at
 FCW 32").
