@@ -195,8 +195,8 @@ sees that: the TA's currents, the divider's tail, the DAC's input.
 
 ## Runs after the first mends
 
-Two of the breaks above were taken up after these runs, and the benches ran again at the same
-crossings (schematic, outside signoff): the dco bench's is mended; the TA's mend was not kept.
+The three breaks above were taken up after these runs, and the benches ran again at the same
+crossings (schematic, outside signoff): the dco bench's and the residue and TA bench's operating points are mended; the TA's comparator mend was not kept.
 
 - dco bench at crossing 1 (`signoff sim signoff/skaqpll.toml dco --corner slow --at temp=-40
   --samples 0 -j 1`, 33 minutes), with the bench's start-up run now 36 of the corner's band-0
@@ -216,17 +216,19 @@ crossings (schematic, outside signoff): the dco bench's is mended; the TA's mend
   block: it lengthened the comparator's delay at slow by about 1 ns, and the model's cold start
   at FCW 33 at slow then never locked (same note). With the block as committed, crossings 2
   and 4 still break as above.
+- residue and TA bench at crossing 1 (`SKAQPLL_CORNER=slow SIGNOFF_TEMP=-40 python3
+  benches/ta_pedestal.py --corner slow`, 950 s), with C_A and C_B preset by .ic (the node with
+  no DC path at the operating point: failure note "residue and TA bench: the operating point
+  fails at slow and cold"): the bench gives its figures, as the rshunt diagnostic did: gain
+  9.28, t0 1029 ps, x_seam -268 ps, drop off its line 18.7 % (R4: 2 %), TIN's edge 44.6 ps
+  (20), pedestal 99.6 ps, PED 118.1 ps, dv_ckr +0.49 mV. With the comparator start that was
+  not kept the same run stopped on a top residue crossing after the bench's pre.
 
 
 ## What stands open
 
 - ta at crossings 2 and 4: no time gain with the comparator as committed (note "ta: the comparator fires on its release at fast transistors and 125 C"; a mend tried and not kept).
 - The residue and TA bench's line at every crossing (R4's 2 %), as at the corners.
-- Residue and TA bench at crossing 1: its operating point now converges (C_A and C_B preset by
-  .ic; note "residue and TA bench: the operating point fails at slow and cold"), but the bench
-  stops on its second cycle: a residue near the top of the range crosses after the bench's pre
-  (6.8 ns after REF), so there is still no figure; the top crossing against the time-out is the
-  design review's R3.
 
 No block or bench was changed for the first runs; the mends are those of the section above,
 each named in its note. The specification asks that such a case be kept as a row or listed.

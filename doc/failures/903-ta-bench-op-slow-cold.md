@@ -51,3 +51,9 @@ pre at this crossing. At tt the preset changes no figure (with that comparator: 
 as without the preset). Open: the TA's top crossing at slow and cold against the time-out (the design
 review's R3; failure note "at trim 16 the top code cannot clear the time-out by one count at
 FCW 32").
+With the block as committed (the former comparator start), the same command: the bench runs
+to its end and prints its figures (950 s, the machine loaded): gain 9.28, t0 1029 ps, x_seam
+-268 ps (the first ~40 ps past the seam read the comparator's start, failure note "ta: with the
+pedestal cancelled in full the comparator fired on its release"), drop of v(C_A) off its line
+18.7 %, TIN's slowest edge 44.6 ps, pedestal 99.6 ps, PED 118.1 ps, v(C_B) - v(C_A) at CKR
++0.49 mV: the rshunt diagnostic's figures above within 1 %.
