@@ -241,10 +241,12 @@ Review of the first loop (R1 to R9)
        of this step outside signoff: 13.2 -> 2.0, 18.5 -> 9.3, 11.9 -> 2.9 MHz at tt / slow /
        fast; failure note "the transistor run at fast reads no correction although its
        frequency error falls"); the model from the settling run's start, ``step_err_pct``
-       18.3 / 127.4 / 11.5 % at tt / slow / fast (CI; row model_agreement; the logic's
+       19.9 / 127.0 / 12.6 % at tt / slow / fast (CI; row model_agreement; the logic's
        bit-exact reference, stepped on the run's words, drives the run's code at all 58
        edges); open at slow, where the start sits at a seam (failure note "the model's
-       agreement with the settling run misses at slow: the start sits at the seam"): pending
+       agreement with the settling run misses at slow: the start sits at the seam"; with the
+       settling run's own code edges in the model's TDC the difference falls to 5.3 %, so the
+       TDC's transfer near the seam is the whole of it): pending
        ``skaqpll:spec:model_agreement``
    * - R7
      - at odd FCW the four locked phases cannot all sit >= 2 LSB from an edge
@@ -272,8 +274,10 @@ Review of the first loop (R1 to R9)
      - a written budget a bench; faults aimed at short benches; the model bench measuring only
        what it fits
      - the CI-time page
-     - open: CI took 70.4 and 60.7 minutes in this step (spec group 62 and 54.5 minutes, the
-       two faults 7.5 and 5.5;
+     - open: CI took 70.4 and 60.7 minutes in one step (spec group 62 and 54.5 minutes, the
+       two faults 7.5 and 5.5) and 97 minutes in the next (the loop's decks about 40 % longer
+       with an ngspice run outside CI sharing the machine, and its fit twice as long with the
+       dco bench's longer start-up run: the CI-time page;
        the model bench cut to 15..16 minutes a corner in CI, the circuit fault aimed at it);
        with the new counter a tdc run takes an estimated 30..40 minutes under CI's load and
        its rows need 16 runs, which would take CI past its 120-minute limit; the tdc bench and

@@ -33,7 +33,7 @@ are the specification's binding rows and the project's own rows (marked *).
 |---|---|---|---|---|---|---|---|
 | dco_fmin | dco.fmin_mhz | <= 3200 | 2159 | 1743 | 2722 | dco bench, schematic | met |
 | dco_fmax | dco.fmax_mhz | >= 4000 | 5766 | 4574 | 7275 | dco bench, schematic | met |
-| dco_band_overlap | dco.overlap_min_pct | >= 20 | 59.5 | 59.9 | 63.4 | dco bench, schematic | met |
+| dco_band_overlap | dco.overlap_min_pct | >= 20 | 60.0 | 59.9 | 63.3 | dco bench, schematic | met |
 | dco_vce * | dco.vce_margin_v | >= 0 | 0.254 | 0.184 | 0.308 | dco bench, schematic (rating 1.6 V) | met |
 | iq_spacing | div.iq_err_deg | <= 4 | 0.0011 | 0.0013 | 0.0010 | div bench, 4.0 GHz in, schematic | met |
 | iq_duty | div.duty_err_pct | <= 3 | 0.00012 | 0.00007 | 0.00004 | div bench, schematic | met |
@@ -44,28 +44,28 @@ are the specification's binding rows and the project's own rows (marked *).
 | tdc_fullscale, tdc_inl | tdc.fullscale_err_lsb, tdc.inl_lsb | <= 1, <= 0.75 | 2000 MHz: 0.45, 0.16; 1600 MHz: a code falls at the seam | 1600 MHz: 1.06, 0.71 | not run to the end | tdc bench outside signoff, schematic | open: the bench is out of CI for its cost |
 | tdc_*_mismatch | as above | as above | not run to the end | | | tdc bench | open |
 | tdc_timeout_margin * | tdc.timeout_margin_counts | >= 1 | -1.71 | -0.62 | -1.34 | tdc bench's trim-16 transient, 1600 MHz (a partial CI run), schematic | open |
-| lock_tt, lock | loop.lock_err_ps | <= 150 | 23.7 | 42.0 | 64.6 | loop bench, settling run (see below), schematic | met |
-| lock_pull_in | loop.pull_in_mhz | >= 2 | 4.48 | 2.06 | 8.80 | loop bench, settling run | met (slow by 0.06 MHz) |
+| lock_tt, lock | loop.lock_err_ps | <= 150 | 19.6 | 42.0 | 73.3 | loop bench, settling run (see below), schematic | met |
+| lock_pull_in | loop.pull_in_mhz | >= 2 | 4.84 | 2.06 | 10.85 | loop bench, settling run | met (slow by 0.06 MHz) |
 | lock_transistors_count | loop.tr_count_err_max | <= 1 | 0 | 1 | 0 | loop bench, transistor run (every block as transistors) | met (read from the cycle the logic primes on; from the configuration on: 0 / 1 / 0) |
-| lock_transistors_correction | loop.tr_correction_ok | >= 1 | 1 | 1 | 1 | loop bench, transistor run; the locked code from the run's own line of error against code (13.2 -> 2.0, 18.5 -> 9.3, 11.9 -> 2.9 MHz) | met |
-| ref_spur | loop.ref_spur_dbc | <= -35 | -61.3 | -47.8 | -59.1 | loop bench, transistor run, schematic TA (not yet the extracted TA) | met on the schematic TA |
+| lock_transistors_correction | loop.tr_correction_ok | >= 1 | 1 | 1 | 1 | loop bench, transistor run; the locked code from the run's own line of error against code (13.2 -> 2.7, 18.5 -> 9.3, 11.8 -> 3.4 MHz) | met |
+| ref_spur | loop.ref_spur_dbc | <= -35 | -59.8 | -47.7 | -46.3 | loop bench, transistor run, schematic TA (not yet the extracted TA) | met on the schematic TA |
 | power | loop.power_mw | <= 70 | 26.2 | | | loop bench, transistor run, both supplies | met |
-| model_agreement | loop.step_err_pct | <= 20 | 18.3 | 127.4 | 11.5 | loop bench: the model from the settling run's start against that run (model against schematic TA, fitted behavioural oscillator) | open at slow: the start sits at a seam where the transistor TDC reads its floor code (failure note "the model's agreement with the settling run misses at slow: the start sits at the seam") |
-| dj | model.dj_tie_pp_ps | <= 100 (stretch 70) | 32.6 (FCW 35) | 24.9 (FCW 33) | 36.3 (FCW 32) | model bench: model | met |
+| model_agreement | loop.step_err_pct | <= 20 | 19.9 | 127.0 | 12.6 | loop bench: the model from the settling run's start against that run (model against schematic TA, fitted behavioural oscillator) | open at slow: the start sits at a seam where the transistor TDC reads its floor code (failure note "the model's agreement with the settling run misses at slow: the start sits at the seam") |
+| dj | model.dj_tie_pp_ps | <= 100 (stretch 70) | 38.2 (FCW 35) | 24.3 (FCW 32) | 36.3 (FCW 32) | model bench: model | met |
 | rj | model.rj_rms_ps | <= 10 (stretch 8) | 7.70 | (6.35) | (8.99) | model bench: model, an estimate | met (stretch met at tt) |
-| cold_start | model.coldstart_us | <= 25 | 6.67 | 9.12 | 6.47 | model bench: model with the logic's bit-exact reference | met |
-| drift_lock_held * | model.drift_lock_held | >= 1 | 1 | 0 | 1 | model bench: model | open at slow |
+| cold_start | model.coldstart_us | <= 25 | 6.90 | 9.32 | 6.47 | model bench: model with the logic's bit-exact reference | met |
+| drift_lock_held * | model.drift_lock_held | >= 1 | 1 | 0 | 1 | model bench: model; locked at each end of -40..125 C and vcc 2.5 V +-5 %, drifted to the opposite end | open at slow (5.75 % one way against a DAC span of ~8 %; three attempts recorded) |
 | logic_bench | logic.failures | <= 0 | 0 (2 listed misses) | | | logic bench (RTL in Icarus around the model) | met |
 | logic_odd_distance *, logic_even_distance * | REF to CKC edge, FCW 33 and 40 | >= 1.5, >= 2 LSB | 1.51, 3.36 | | | logic bench | met |
 | lane_*, flow_* | | | not built | | | | open |
 
-Other figures of the same runs (schematic): K_D 0.418 / 0.297 / 0.544 MHz a code (dco bench) at
+Other figures of the same runs (schematic): K_D 0.413 / 0.297 / 0.542 MHz a code (dco bench) at
 tt / slow / fast; dco start-up at DAC 0 2.42 / 3.39 / 1.65 ns; dco + dac power 16.9 / 18.8 /
 16.1 mW; divider and both c2c 5.7 / 5.7 / 6.3 mW; the whole IP in the transistor run 26.2 / 27.6 / 26.3 mW (loop bench, in lock, both supplies); counter 2.5 / 2.4 / 4.2 mW at its bench's
 clock (over the architecture's 2 mW budget: every count flop is now clocked each cycle); the
 DAC span of the channel bands 10.9 / 8.0 / 14.4 % against an estimated need of 9.8 / 11.9 /
 8.5 %; cnt_r setup 4.8 / 4.7 / 4.8 ns and hold 5.2 / 5.3 / 5.1 ns around CKR (DR5 asks 7 ns of
-hold); REF's distance from a CKC edge in lock 2.16 / 1.58 / 2.83 LSB in the settling run and 0.13 / 0.66 / 2.80 LSB in the transistor run (DR4 asks 2). The model's fits (model bench): TA gain at trim 16 8.93 / 10.97 / 8.90, the TDC's share
+hold); REF's distance from a CKC edge in lock 3.29 / 1.58 / 2.75 LSB in the settling run and 1.13 / 0.66 / 2.18 LSB over the transistor run's last cycles (DR4 asks 2). The model's fits (model bench): TA gain at trim 16 8.93 / 10.97 / 8.90, drift between the temperature and supply ends 158.8 / 230.6 / 120.5 MHz, the TDC's share
 of RJ 65 / 70 / 63 %, the ring's HBTs 23 / 23 / 22 %. Counter's MSB period 64 CKC cycles at every corner (counter bench). The crossings (outside CI) are on the crossings page, `doc/crossings.md`. The RJ figure is an estimate: ngspice has
 no periodic noise analysis and its devices are silent in transient, so the ring's noise comes
 from its ISF (20 charge kicks in one transient) and .noise at one bias point, the reference
@@ -90,8 +90,10 @@ logic's reset band and code have run for about 10 ns.
 What is not met or not built yet is listed, with its reason and best figure, in
 `signoff/pending`, which CI prints: among them the tdc bench (out of CI for its cost), the
 residue and TA's edge and linearity bounds (R4), the REF-to-CKC distance in the transistor run,
-the model's agreement at slow, the drift case at slow, the three breaks at the crossings, the
-lanes, the flow, the layout and the datasheet.
+the model's agreement at slow, the drift case at slow (three attempts recorded), the TA's
+comparator at the two hot crossings with fast transistors (a mend tried and not kept: it
+lengthened the comparator's delay at slow by ~1 ns), the lanes, the flow, the layout and the
+datasheet.
 
 ## Set-up: two commands
 

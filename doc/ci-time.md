@@ -47,3 +47,16 @@ has it, 291 s with reltol 3e-3 and 299 s with trtol 21 (3287, 3176 and 3176 time
 the steps are set by the edges of a counter clocked at 2 GHz, not by the truncation error; the
 counter bench, whose steps are capped at a fiftieth of the CKC period, ran 315, 323 and 318 s
 with the same three settings.
+
+The next step's CI run (`.ci/run` in a clean clone of e9f6547, empty HOME): SIGNOFF OPEN, both
+faults caught (fault check 483 s), the whole `.ci/run` 97 minutes (5841 s), over the 75-minute
+aim of R9 and under the 120-minute limit. The same loop decks ran about 40 % longer than in the
+run before (tt / slow / fast: settling run 3032 / 3116 / 3170 s against 2121 / 2141 / 2147,
+transistor run 2843 / 2830 / 3223 s against 2121 / 2095 / 2379, offset and start-up 1062 / 1031
+/ 1071 s against 813 / 782 / 837), and the loop's fit about twice as long (618 / 676 / 561 s
+against 302 / 333 / 306: the dco bench's start-up run is now 36 of the corner's band-0 cycles,
+16.5..20 ns, where it was 10 ns). One ngspice run outside CI (a TA design run, one process)
+shared the machine for most of this CI run, and a second (the residue and TA bench at slow and
+cold, 950 s) at its start; how much of the 40 % they account for was not measured. The model
+bench took 961 / 911 / 660 s wall (tt / slow / fast).
+

@@ -35,3 +35,18 @@ needs the transistor TDC's transfer near the seam (gain and fixed part fitted to
 offset run's walk, with its floor code, or the tdc bench's measured INL through
 model.tdc.fine_code's inl_counts), and the R4 repairs that shrink the floor would shrink the
 difference too.
+
+**Read since (CI's slow waveforms of the step before, outside signoff).** The cause is the
+TDC's transfer near the seam alone: with the model's TDC given the code edges that the offset
+and settling runs themselves read (code 4 from r = 0.134 Tc, 5 from 0.207, 8 from 0.457, 9
+from 0.575, 10 from 0.72, 11 from 0.81; a line of 9.1 codes a Tc through them, each edge's
+shift in model.tdc.fine_code's table), step_err_pct is 5.3 % at slow. That uses the run being
+judged, so it is a diagnosis, not a fit. The TA alone's measured crossing curve (four
+residues, piecewise linear) in place of its line gives 124 %: the in-loop TDC reads code 3
+up to r = 0.123 Tc where the TA alone reads 4 from r = 0.003, which puts the difference in
+what the TA alone does not see (the retimer's late-data window, about 0.15 Tc at slow, and
+the residue former's runts). With a comparator start tried in the step after (failure note
+"ta: the comparator fires on its release at fast transistors and 125 C"; not kept) a settling
+run at slow started 0.97 LSB from its lock and read 55.8 %: a step that small makes the share
+large whatever the model, while the architecture asks the start for at least 2 LSB of error,
+which the bench does not yet set. CI of this step: 19.9 / 127.0 / 12.6 % (tt / slow / fast).

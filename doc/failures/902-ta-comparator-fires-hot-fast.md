@@ -148,3 +148,14 @@ cold_start got no figure at slow. The same CI run's data with the former TA's fi
 back to the former comparator; the new start stays a design to take up again together with a
 shorter comparator delay at slow (the preamp's gain there and the read-out's level against
 the clamp), so that the time-out budget holds.
+Read again afterwards, with the comparator's nodes written (the TA alone at trim 16, the model
+bench's deck, outside signoff): the former comparator's 1.17 ns intercept at slow is no delay a
+comparator that does not fire on its release can match: its first cycle fired 191 ps before
+v(C_B) crossed v(C_A), and its delay grew with the residue (278..408 ps), which lifted its
+fitted gain to 10.97. In that deck the crossing itself lies at 1.46 ns at slow, because its PED
+(80 ps, 40 ps edges) peaks at 0.78 V there and hardly passes the TA's ped input stage: the
+replica takes 1.2 mV off v(C_B) at slow against 18..40 mV at the other corners, so the deck
+cancels no pedestal at slow while the residue block's PED (about 128 ps there) does. A bias
+change (the cascodes' diode 0.5/0.52 um) took 0.14..0.20 ns off the new comparator's intercept
+at every corner (slow 2.015 ns, tt 1.596, fast 1.139), with the cycle nearest the "not crossed"
+side firing 47..88 ps under the line; not in the block as committed.
