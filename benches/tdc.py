@@ -1,110 +1,116 @@
 """tdc bench: the TDC of the architecture ("One reference cycle of the TDC"; design review DR1,
-DR2, DR8; R3, R4) on transistors: bias, counter, residue and ta (the residue's ped pulse into
-the ta's pedestal cancellation), trimmed by the logic's rule predicted
-from a measured gain, then a 23-point residue walk across two counter seams at that trim.
+DR2, DR8, R3, R4, R10, R11, R12, R16) on transistors: bias, counter, residue and ta (the
+residue's ped pulse into the ta's pedestal cancellation), trimmed where the logic's own rule
+stops, its code edges located from each cycle's crossing time.
 
-Set-up. CKC is a pulse source with 40 ps edges through two kit inverters (the c2c block's kind
-of edge and drive) at fcnt_mhz (env SIGNOFF_FCNT_MHZ, 1600 or 2000; 2000 outside signoff).
-REF is a 100 MHz pulse with 100 ps edges through two kit inverters; its period is 10 ns plus a
-step s (a whole number of Tc plus s), so its edge walks s later against CKC every cycle and the
-residue falls by s a cycle, wrapping at each counter seam. FCW = 2 fcnt_mhz / 100 (static pins),
-ib_ta from the bias block (its other two outputs into diodes like their consumers'), trim pins
-static. Next stages: ckr into a kit flop's clock pin and 10 fF (the logic), cnt_r, cnt_t, ovf
-and ckt 3 fF each. The first REF edge is placed so that the first measured cycle's residue is
-near half a period, away from a seam.
+Set-up. CKC: a 1.2 V sine at fcnt_mhz (env SIGNOFF_FCNT_MHZ: 1600, 1650 or 2000; 2000 outside
+signoff) squared by two kit inverters (the c2c block's kind of edge and drive; a sine source
+sets no breakpoints, so the solver's steps follow the circuit's own edges). REF: a pulse with
+100 ps edges through two kit inverters. FCW = 2 fcnt_mhz / 100 (static pins), ib_ta from the
+bias block (its other two outputs into diodes like their consumers'), trim pins static. Next
+stages: ckr into a kit flop's clock pin and 10 fF (the logic), cnt_r, cnt_t, ovf and ckt 3 fF
+each.
 
-Each transient is one warm-up cycle and the measured cycles. Each cycle k gives the residue
-r_k (REF to the CKC edge that made CKR, in Tc), the fine code f_k = bin(cnt_t) - bin(cnt_r)
-mod 64 and ovf from the output registers (read just before the next CKR rise, as the logic
-reads them), and the crossing time t_cmp of cmp after that CKC edge.
+Decks. A lead-in deck starts from the operating point (C_A and C_B held at vdd there by .ic, as
+the precharge leaves them; the counter's timer runs free there) with one REF edge whose CKR
+loads the timer; it ends on a whole CKC period after the timer has released the precharge and
+writes every node's voltage. Each residue then has a deck of its own that starts from those
+voltages (held by .ic while its operating point is taken), places one REF edge r Tc before a
+CKC edge (10 ns or more after the lead-in's, as the reference's period), and stops once CKT has
+risen; the decks run three side by side. Each gives the residue r (REF to the CKC edge E0 that
+made CKR, in Tc, port to port, read from the waveform), the crossing time t (cmp's rise after
+E0), CKR's delay after E0, and the fine code f = bin(cnt_t) - bin(cnt_r) mod 64 from the
+counter's sample latches (frozen by CKR and by CKT; its output registers copy them at the
+release); ovf when no crossing came before CKT (the time-out forced it).
 
-Two transients a run, 33.8 reference cycles simulated in all (the CI budget is 36):
- 1. trim 16, 8 cycles, s = Tc/8 (one counter period): the TA's gain G16 = d t_cmp / d(r Tc),
-    a least-squares slope of the crossing times, which are not quantized, so 8 points give it
-    to a few hundredths (the crossing times scatter by ~20 ps against 0.6 ns a point).
-    G is proportional to I_A = (24 + n) units (ta block), so G(n) = G16 (24 + n)/40 predicts
-    the step n* of the logic's rule (DR2): stepping down from 16, the first step with
-    G_est <= 8 + 1/8 (half a step of 1/4). G_est = N / h_interior is the density of the
-    interior codes, the same slope, so it is predicted by the crossing gain, not by the span.
-    The same walk gives the top code's margin to the time-out at full trim (R3): the latest
-    crossing of the cycles without ovf, moved along G16 to the top of the residue range.
- 2. trim n*, 23 cycles, s = 2 Tc/23: the walk spans 22 s = 1.91 Tc from a residue near half a
-    period, so it crosses two seams, as the logic's walk does. Folded onto one period, the
-    second pass falls halfway between the first one's residues (23 is odd), so the walk reads
-    23 different residues Tc/23 apart, 2.9 a code at G = 8 (a walk of 24 over two periods
-    would end on its first residue again). From them: G_est by the DR2 histogram (ovf counted
-    as beyond max), whether the rule holds at n* (trim_rule_ok), the codes per period and INL
-    from the code transitions, the time-out margin at n* and f0. Its residues fill one period
-    to within Tc/23 of each seam on both sides (R4 asks for 0.05 Tc): the lowest and the highest
-    lie within 1 - (max - min) of the seam, which the bench checks.
-Point counts: a transition is placed between two neighbouring residues, so it is off by at
-most half their spacing, Tc/46 = 0.17 LSB at G = 8; read on the 23 residues, an ideal
-quantizer of G 7.5..8.5 (any offset) shows an INL of up to 0.32 LSB against the 0.75 LSB
-limit, codes per period off by -0.36..+0.49 and G_est off by -0.33..+0.44 (the rule's margin
-is 1/8: G_est is read on 23 points as the logic reads it on its own 32; the crossing gain at
-n* says where the step truly lies). The former walk of 32 cycles over two periods read 16
-residues twice: INL up to 0.46 LSB, codes per period and G_est off by up to 0.56 and 0.5.
-Read the same way, 19 residues give INL up to 0.38 LSB and G_est off by up to 0.52, 21 give
-0.35 and 0.42 (codes per period: +-0.33 and +-0.23; that error aliases with the point count and
-is not least at 23); 25 would fill the budget to 35.8 cycles.
-If G_est at n* fails the rule, or the step above is predicted to pass it, trim_rule_ok = 0 is
-printed and the figures stay those of n* (no further run).
+The quantizer. CMP is retimed on CKC, so a crossing at t reads f = floor(t/Tc - beta): the codes
+step at t = (beta + j) Tc. Each cycle without ovf bounds beta: f_k <= t_k/Tc - beta < f_k + 1;
+together they give beta in (max(t_k/Tc - f_k) - 1, min(t_k/Tc - f_k)], and the midpoint is
+taken. An empty interval is a code that disagrees with its crossing: the run fails.
 
-Prints (name = number): fullscale_err_lsb (|codes per period - 8|), inl_lsb, trim_code,
-gain_est (G_est at the chosen trim), gain16_crossing, gain_crossing (crossing-time gain at
-trim 16 and at the chosen trim), trim_rule_ok, timeout_margin_counts (R3: at trim 16, the
-latest crossing moved to the top of the residue range; printed right after the first walk),
-timeout_margin_trim_counts (the same at the chosen trim), seam_gap_tc (the bound on the
-distance from each seam to the nearest walked residue), f0, fcnt_mhz, tdc_runs, sim_ref_cycles (simulated
-time of all transients over 10 ns), run_s. Diagnostics go to stderr. Exits non-zero on any
-failed step: a cycle without a crossing, pre not released 0.8 ns before the next CKR, a cnt_r
-step other than FCW/2 +- 1, a code that falls as the residue grows, a residue walk that leaves
-a seam more than 0.05 Tc from its nearest residue or does not cross two seams, no gain at trim 16 (crossing gain outside
-4..16), ovf at the chosen trim.
+The crossing curve. Within one counter period the residues lie in [s, s + 1), s the seam (the
+least residue the retimer takes). The measured crossings, sorted by residue, joined by straight
+lines and carried past the end points on the end segments' slopes, give t(r) over the period;
+the code edge j is where t(r) = (beta + j) Tc. From the edges: codes per period = (t(s + 1) -
+t(s)) / Tc (the full scale, 8 at G = 8; fullscale_err_lsb = |that - 8|), and INL, the edges
+against the straight line through the first and the last (peak, in LSB of that line). t(r)
+must rise with r: a crossing that falls is a code that falls, and the run fails. Through the
+seam: the codes read on the two residues nearest it (the top one and the bottom one) must not
+differ by more than 8 (theta = 8 cnt_r - f falls at the seam otherwise); more than 8 code edges
+in a period fails the same way.
 
-Run time: 1764 s at tt, 1600 MHz (566 s and 1198 s; counter of 0a984d5, residue and ta with the
-pedestal copy, ~8 % more devices than before, on a machine shared with other runs): over the
-17..20 minutes of the former counter; the simulated time (33.8 cycles) is unchanged.
-Runs so far (schematic): tt, 1600 MHz: crossing gain 9.02 at trim 16, time-out margin at trim 16
--1.70 counts (failure note "at trim 16 the top code cannot clear the time-out by one count"),
-step 12, crossing gain 8.17, G_est 8.76 (trim_rule_ok 0), f0 3, seam gap 0.040 Tc, margin at
-step 12 0.10 count; the bench then stopped on a code that falls at the seam (residue -0.092 Tc
-reads 5, -0.050 Tc reads 3: failure note "a late CKR at the edge of the retimer's window is
-amplified by G + 1"). tt, 2000 MHz (1711 s): crossing gain 8.94 at trim 16, margin at trim 16
-1.92 counts, step 12, crossing gain 8.18, G_est 8.47 (trim_rule_ok 0), f0 3, seam gap 0.042 Tc,
-margin at step 12 3.45 counts, fullscale_err_lsb 0.45, inl_lsb 0.16. slow, 1600 MHz, trim 16
-walk (434 s): crossing gain 9.17, margin at trim 16 -0.62 count, step 11 predicted; its two top
-residues (0.749 and 0.873 Tc) crossed only 48 ps apart (5.866 and 5.914 ns), where the line
-gives ~0.7 ns: not yet explained (v(C_A) near the comparator's lowest input there is a
-candidate). Its walk at step 11 (1458 s in all): crossing gain 8.15, G_est 9.86 (trim_rule_ok 0),
-f0 3, seam gap 0.041 Tc, margin 0.44 count, fullscale_err_lsb 1.06, inl_lsb 0.71: residues
--0.107..0.113 Tc all read code 3 (t_cmp 1.16..1.34 ns), the comparator's start at slow (failure
-note "with the pedestal cancelled in full the comparator fired on its release"). Fast and the
-mismatch samples have not been run with this bench.
+Residues: trim 16: four, at 0.1, 0.3, 0.5 and 0.7 Tc (the top residues may read ovf at full
+trim), giving the crossing gain G16 = dt/d(r Tc) (least squares) and the trim n_x that G16
+predicts: G(n) = G16 (24 + n)/40 (I_A is 24 + n units), the highest n with G(n) <= 8 + 1/8.
+Trim n_x: eight, five at the seam (-0.1, -0.05, 0, 0.05, 0.1 Tc from the CKC edge at the ports,
+so wherever within 0.1 Tc of the ports' edge the retimer decides, the residues nearest the seam
+lie within 0.05 Tc of it on both sides; the top code's residue, just under the seam, is one of
+them) and three inside (0.25, 0.5, 0.75 Tc).
+
+The logic's rule (R12). The trim walk of the logic (model.controller): 32 counted cycles a step,
+the reference ramping half an LSB (Tc/16) a cycle, the histogram of codes (ovf a bin beyond the
+top) into model.controller.gain_estimate, stepping down from trim 16 until it fits (or G_est < 8
+at 16, or trim 0). The bench replays it on its own crossing curves: trim n_x as measured; a trim
+m between n_x and 16 on t_m(r) = t_nx(r) + (m - n_x)/(16 - n_x) (t16(r) - t_nx(r)), where
+t16(r) = u + v t_nx(r) is fitted at the four trim-16 residues (G is proportional to I_A, so the
+curve moves linearly with the trim). ovf where t/Tc + N_RETIME > FCW/2 - 4 (the time-out).
+The walk is replayed from eight start phases, Tc/128 apart (its 16 phases a period read G_est
+to about half a code, so the stop moves with the phase: rule_stop_min and rule_stop_max). The
+most common stop (the lower of a tie) is the trim the logic leaves; if it is not n_x, that trim
+is simulated (eight residues, once) and the rule replayed again on it. The rows are judged at
+that trim. trim_rule_ok = 1 when it lies within one trim step of the trim that the crossing
+gain at the judged trim predicts.
+
+Time-out margin (R10): counts from the top code's CKT to the time-out,
+(FCW/2 - 4) - t_top/Tc - N_RETIME, t_top = t(s + 1), the crossing at the top of the residue
+range: timeout_margin_counts at the judged trim (the row), timeout_margin_trim16_counts at
+trim 16 (on the trim-16 line; a figure only: the architecture lets top codes read ovf there).
+
+Prints (name = number): fullscale_err_lsb, inl_lsb, timeout_margin_counts, trim_rule_ok,
+trim_code, trim_crossing_code (the trim n_x), rule_stop_min, rule_stop_max, gain16_crossing,
+gain_crossing (at the judged trim), gain_est (the rule's G_est at the judged trim, first phase),
+timeout_margin_trim16_counts, codes_per_period, seam_gap_tc, beta_width_counts (the width of the
+quantizer's interval, in counts), ckr_delay_ps (E0 to CKR, mean), f0, fcnt_mhz, tdc_decks,
+sim_ref_cycles (simulated time of all decks over 10 ns), run_s. Diagnostics go to stderr. Exits
+non-zero on any failed step: a deck that does not simulate, a lead-in deck whose timer does not
+release the precharge before its end, a deck without one CKR and a CKT after it, a bit of a
+code between levels, a code that disagrees with its crossing, a crossing or code that falls,
+residues that leave the seam more than 0.05 Tc away on either side, no gain at trim 16
+(crossing gain outside 4..16), ovf in a cycle of the judged trim.
 """
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(ROOT))
 import spice  # noqa: E402
+from model import controller  # noqa: E402
 
-N_WARM = 1
-N_SHORT = 8                      # trim-16 transient: one counter period at Tc/8 a cycle
-STEP_SHORT_TC = 1 / 8
-N_SWEEP = 23                     # chosen-trim transient: two seams, 23 residues
-STEP_SWEEP_TC = 2 / 23           # 23 steps = 2 Tc; folded, the second pass halves the first's gaps
-R_SPACING_TC = 1 / 23            # folded spacing of the 23 residues
-R_FIRST_TC = 0.5                 # residue aimed at for the first measured cycle
+T16_RESIDUES_TC = (0.1, 0.3, 0.5, 0.7)
+SEAM_RESIDUES_TC = (-0.1, -0.05, 0.0, 0.05, 0.1)
+MID_RESIDUES_TC = (0.25, 0.5, 0.75)
+SIDE_BY_SIDE = 3                 # ngspice processes at once
 G_TARGET = 8.0
 G_STEP = 0.25                    # gain per trim unit (architecture: trim range 6..10 in 16 units)
+RULE_LIMIT = G_TARGET + G_STEP / 2
 UNITS_FIXED = 24                 # I_A = (24 + n) units (ta block)
 N_TRIM = 16
+N_RETIME = 2                     # CKT comes two CKC edges after the edge that takes CMP
 T_REF0_NS = 10.0
-SEAM_GAP_TC = 0.05               # walked residues within 0.05 Tc of each seam (design review R4)
+T_LEAD_S = 0.2e-9                # the lead-in REF edge (lead-in deck)
+T_FIRST_MIN_S = 0.3e-9           # a measured deck's first REF edge at least this far in
+SEAM_GAP_TC = 0.05               # residues within 0.05 Tc of the seam on both sides (R4)
+RULE_CYCLES = 32                 # counted cycles of a trim step (model.controller: cyc 2..33)
+RULE_RAMP_TC = 1 / 16            # half an LSB a cycle
+RULE_PHASES = 8
+REF_EDGE_S = 100e-12
+SLOW_EDGE_S = 300e-12            # SKAQPLL_REF_SLOW=1: an off-chip reference through a pad (R17)
 
 
 class BenchError(RuntimeError):
@@ -125,43 +131,102 @@ def fcw_of(f_mhz):
     return int(round(2 * f_mhz / 100))
 
 
-def ref_timing_s(n_cycles, step_tc, f_mhz):
-    """(first REF edge, REF period, transient stop) in s. Period T = 10 ns + s Tc; the first edge
-    t0 = 0.1 ns + 4 Tc - (R_FIRST + N_WARM s) Tc puts the first measured cycle's REF about
-    R_FIRST Tc before a CKC edge; the stop is 1 ns past the REF after the last cycle, so its CKR
-    (which the last cycle's words are read before) is in the run."""
+def timeout_count(f_mhz):
+    """The time-out, FCW/2 - 4 counts after CKR (floor(FCW/2) at odd FCW, as the counter's timer)."""
+    return fcw_of(f_mhz) // 2 - 4
+
+
+def lead_end_s(f_mhz):
+    """End of the lead-in deck: the last whole CKC period (so the sine's phase carries on) before
+    T_LEAD_S + 9.9 ns, after the lead-in's precharge is released ((FCW/2 - 3) counts after its
+    CKR) and before the next REF could come."""
     tc = 1e-6 / f_mhz
-    tref = T_REF0_NS * 1e-9 + step_tc * tc
-    t0 = 0.1e-9 + 4 * tc - (R_FIRST_TC + N_WARM * step_tc) * tc
-    return t0, tref, t0 + (N_WARM + n_cycles) * tref + 1e-9
+    return np.floor((T_LEAD_S + T_REF0_NS * 1e-9 - 0.1e-9) / tc) * tc
 
 
-def deck_text(trim_n, n_cycles, step_tc, f_mhz, header, netlist, raw_name):
-    """The transient deck of one walk: stimulus, the four cells, their next stages."""
+def ref_edge_s(residue, f_mhz):
+    """Rising-edge time of a measured deck's REF source, from the lead-in deck's start: r Tc
+    before a CKC source edge (the sine rises through mid-level at Tc/4 + i Tc), at least 10 ns
+    after the lead-in edge (a period never shorter than the reference's, so the precharge has
+    its time) and T_FIRST_MIN_S after the lead-in deck's end. CKC's source and REF's pass
+    through two kit inverters each, so the residue at the ports is about r."""
+    tc = 1e-6 / f_mhz
+    earliest = max(T_LEAD_S + T_REF0_NS * 1e-9, lead_end_s(f_mhz) + T_FIRST_MIN_S)
+    i = int(np.ceil((earliest - tc / 4 + residue * tc) / tc - 1e-9))
+    return tc / 4 + i * tc - residue * tc
+
+
+def stop_s(edge, f_mhz):
+    """Longest a measured deck runs (from the lead-in deck's start): past the time-out, which
+    forces CKT (FCW/2 - 4) counts after CKR, CKR up to a count and D after REF: (FCW/2 - 2) Tc
+    + 1 ns after the REF edge. A deck stops earlier, once CKT has risen (stop when)."""
+    return edge + (fcw_of(f_mhz) // 2 - 2) * 1e-6 / f_mhz + 1.0e-9
+
+
+def slow_ref():
+    """True when SKAQPLL_REF_SLOW=1 (outside signoff): REF from a source with SLOW_EDGE_S edges
+    through 50 ohm and a pad's 0.4 pF, not through two kit inverters."""
+    return os.environ.get("SKAQPLL_REF_SLOW", "0") == "1"
+
+
+def ref_pwl(edges, vdd, t_shift=0.0, edge_s=REF_EDGE_S):
+    """PWL of REF's source, its time moved back by t_shift: each rising edge edge_s wide (0 to
+    100 %), high for 5 ns."""
+    pts = [(0.0, 0.0)]
+    for t in np.asarray(edges) - t_shift:
+        pts += [(t - edge_s / 2, 0.0), (t + edge_s / 2, vdd),
+                (t + 5e-9 - edge_s / 2, vdd), (t + 5e-9 + edge_s / 2, 0.0)]
+    if pts[1][0] <= 0:
+        raise BenchError("a REF edge before the deck's start")
+    return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
+
+
+def deck_text(trim_n, residue, f_mhz, header, netlist, raw_name, start_ic=""):
+    """One transient deck at trim n: stimulus, the four cells, their next stages. With no
+    residue (None) it is the lead-in deck: the operating point (C_A and C_B held at vdd there by
+    .ic, as the precharge leaves them), one REF edge at T_LEAD_S whose CKR loads the counter's
+    timer, until lead_end_s, where it writes every node's voltage (wrnodev). With a residue it
+    starts where the lead-in deck ended (start_ic: its node voltages, held by .ic while the
+    operating point is taken), places one REF edge, and stops once CKT has risen (seen through
+    a 300 ps RC on the observation side, by when the sample latches are frozen) or at stop_s."""
     c = spice.corner()
     vdd, vcc = float(c["vdd"]), float(c["vcc"])
-    tc = 1e-6 / f_mhz
-    t0, tref, stop = ref_timing_s(n_cycles, step_tc, f_mhz)
+    if residue is None:
+        t_shift, edges, stop = 0.0, [T_LEAD_S], lead_end_s(f_mhz)
+    else:
+        if not start_ic:
+            raise BenchError("a measured deck needs the lead-in deck's node voltages")
+        edge = ref_edge_s(residue, f_mhz)
+        t_shift, edges, stop = lead_end_s(f_mhz), [edge], stop_s(edge, f_mhz) - lead_end_s(f_mhz)
     fcw = fcw_of(f_mhz)
     bits = [(fcw >> i) & 1 for i in range(6)]
     trims = ["trh" if i < trim_n else "trl" for i in range(N_TRIM)]
     lines = [
         f"* tdc bench: bias, counter, residue, ta; fcnt {f_mhz:g} MHz, FCW {fcw}, trim {trim_n}, "
-        f"{n_cycles} cycles, residue step {step_tc:.5f} Tc",
+        + ("lead-in" if residue is None else f"residue {residue:g} Tc"),
         f".include {header}",
         f".include {spice.STDCELL}",
         f".include {netlist}",
         f"vdd vdd 0 {vdd}",
         f"vdrv vdrv 0 {vdd}",
         f"vcc vcc 0 {vcc}",
-        "* CKC: 40 ps edges through two kit inverters",
-        f"vck ck0 0 pulse(0 {vdd} 0.1n 40p 40p {tc / 2 - 40e-12:.6e} {tc:.6e})",
+        "* CKC: a sine squared by two kit inverters (the lead-in deck ends on a whole period)",
+        f"vck ck0 0 sin({vdd / 2:g} {vdd / 2:g} {f_mhz * 1e6:.6e} 0 0 -90)",
         "xck1 ck1 ck0 vdrv 0 sg13g2_inv_1",
         "xck2 ckc ck1 vdrv 0 sg13g2_inv_2",
-        "* REF: period 10 ns + s Tc, 100 ps edges through two kit inverters",
-        f"vrf rf0 0 pulse(0 {vdd} {t0:.6e} 100p 100p {tref / 2 - 100e-12:.6e} {tref:.6e})",
-        "xrf1 rf1 rf0 vdrv 0 sg13g2_inv_1",
-        "xrf2 ref rf1 vdrv 0 sg13g2_inv_1",
+    ]
+    if slow_ref():
+        # the source's edge 50 ps later, about the inverter pair's delay, so the port's edge
+        # lands near the aimed residue (the residue itself is read from the port)
+        lines += ["* REF: one rising edge of 300 ps through 50 ohm into a pad's 0.4 pF",
+                  f"vrf rf0 0 pwl({ref_pwl(np.asarray(edges) + 50e-12, vdd, t_shift, SLOW_EDGE_S)})",
+                  "rrf rf0 ref 50", "crf ref 0 0.4p"]
+    else:
+        lines += ["* REF: one rising edge, 100 ps, through two kit inverters",
+                  f"vrf rf0 0 pwl({ref_pwl(edges, vdd, t_shift)})",
+                  "xrf1 rf1 rf0 vdrv 0 sg13g2_inv_1",
+                  "xrf2 ref rf1 vdrv 0 sg13g2_inv_1"]
+    lines += [
         "* FCW and trim pins: static levels",
         f"vfh fch 0 {vdd}", "vfl fcl 0 0",
         f"vth trh 0 {vdd}", "vtl trl 0 0",
@@ -179,11 +244,31 @@ def deck_text(trim_n, n_cycles, step_tc, f_mhz, header, netlist, raw_name):
     ]
     for n in ["r0", "r1", "r2", "r3", "r4", "r5", "t0", "t1", "t2", "t3", "t4", "t5", "ovf", "ckt"]:
         lines.append(f"xw{n} {n} 0 cparasitic c=3f")
-    save = ("v(ckc) v(ref) v(ckr) v(cmp) v(ckt) v(pre) v(ovf) v(tin) "
-            + " ".join(f"v(r{i}) v(t{i})" for i in range(6)) + " i(vdd)")
-    lines += [".control", "set num_threads=1", "option method=trap",
-              f"tran 20p {stop:.6e}", f"write {raw_name} {save}", "quit", ".endc", ".end"]
+    save = "v(ckc) v(ref) v(ckr) v(cmp) v(ckt) v(pre)"
+    ctl = [".control", "set num_threads=1", "option method=trap"]
+    if residue is None:
+        lines.append(f".ic v(xta.va)={vdd} v(xta.vb)={vdd}")
+        ctl += [f"tran 20p {stop:.6e}", f"write {raw_name} {save}",
+                f"wrnodev {Path(raw_name).stem}.ic"]
+    else:
+        lines += ["* observation: CKT through 10 kohm into 30 fF (the stop condition)",
+                  "rckd ckt cktd 10k", "cckd cktd 0 30f", start_ic]
+        save += " " + " ".join(f"v(xcnt.sr{i}) v(xcnt.st{i})" for i in range(6))
+        ctl += [f"stop when v(cktd) > {vdd / 2:g}", f"tran 20p {stop:.6e}",
+                f"write {raw_name} {save}"]
+    lines += ctl + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def start_ic_from(text, trim_nets=("xta.st", "xta.sr")):
+    """.ic lines of the lead-in deck's last node voltages (wrnodev's file), less the nodes that
+    the trim sets (the trim units' source switches: a deck at another trim solves them itself);
+    BenchError when the file holds too few."""
+    out = [ln for ln in text.splitlines() if ln.startswith(".ic v(")
+           and not any(ln.startswith(f".ic v({p}") for p in trim_nets)]
+    if len(out) < 100:
+        raise BenchError(f"the lead-in deck wrote {len(out)} node voltages")
+    return "\n".join(out)
 
 
 def crossings(t, v, level, rising=True):
@@ -213,9 +298,13 @@ def sample_word(t, wave, names, at, vdd):
     return w
 
 
-def decode_cycles(wave, n_cycles, f_mhz, vdd):
-    """Per measured cycle: residue r (Tc), fine code f, ovf, cmp delay after CKR's CKC edge (s),
-    bin(cnt_r)."""
+def decode_cycle(wave, f_mhz, vdd):
+    """One measured deck's cycle: (residue r in Tc, fine code f, ovf, crossing time t_cmp after E0
+    in s (NaN without one), CKR's delay after E0 in s). E0 is the last CKC edge before CKR, r the
+    time from REF to E0. f = bin(cnt_t) - bin(cnt_r) mod 64 from the sample latches (the output
+    registers copy them), cnt_r's 1 ns after CKR (frozen from CKR's rise until its fall), cnt_t's
+    at the deck's end, which comes after CKT has risen (frozen by CKT). ovf = 1 when no crossing came before CKT (the time-out
+    forced it)."""
     t = wave["time"]
     tc = 1e-6 / f_mhz
     half = vdd / 2
@@ -223,133 +312,32 @@ def decode_cycles(wave, n_cycles, f_mhz, vdd):
     ckc = crossings(t, wave["v(ckc)"], half)
     ref = crossings(t, wave["v(ref)"], half)
     cmp_r = crossings(t, wave["v(cmp)"], half)
-    pre_f = crossings(t, wave["v(pre)"], half, rising=False)
-    if len(ckr) < N_WARM + n_cycles + 1:
-        raise BenchError(f"only {len(ckr)} CKR edges")
-    rows = []
-    for k in range(N_WARM, N_WARM + n_cycles):
-        t_ckr, t_next = ckr[k], ckr[k + 1]
-        edge = ckc[ckc < t_ckr]
-        rf = ref[(ref < t_ckr) & (ref > t_ckr - 3 * tc)]
-        if not len(edge) or len(rf) != 1:
-            raise BenchError(f"cycle {k}: no CKC edge or REF edge before CKR")
-        t_edge = edge[-1]
-        r = (t_edge - rf[0]) / tc
-        at = t_next - 0.3e-9
-        g_r = sample_word(t, wave, [f"v(r{i})" for i in range(6)], at, vdd)
-        g_t = sample_word(t, wave, [f"v(t{i})" for i in range(6)], at, vdd)
-        ovf = sample_word(t, wave, ["v(ovf)"], at, vdd)
-        f = (gray_to_bin(g_t) - gray_to_bin(g_r)) % 64
-        if not np.any((pre_f > t_ckr) & (pre_f < t_next - 0.8e-9)):
-            raise BenchError(f"cycle {k}: pre not released 0.8 ns before the next CKR")
-        c = cmp_r[(cmp_r > t_ckr) & (cmp_r < t_next)]
-        t_cmp = c[0] - t_edge if len(c) else np.nan
-        rows.append((r, f, ovf, t_cmp, gray_to_bin(g_r)))
-    rows = np.array(rows, dtype=float)
-    step = np.diff(rows[:, 4]) % 64
-    f_half = fcw_of(f_mhz) // 2
-    if np.any(np.abs(step - f_half) > 1):
-        raise BenchError(f"cnt_r steps {step.astype(int).tolist()}, not FCW/2 = {f_half} +- 1")
-    return rows
-
-
-def _codes(f, ovf=None):
-    """Codes (and ovf flags) as int arrays; BenchError on NaN, a fraction, unequal lengths or an
-    ovf flag other than 0/1."""
-    f = np.asarray(f, dtype=float)
-    if f.ndim != 1 or not np.all(np.isfinite(f)) or np.any(f != np.round(f)):
-        raise BenchError(f"codes are not whole numbers: {f.tolist()}")
-    if ovf is None:
-        return f.astype(int)
-    o = np.asarray(ovf, dtype=float)
-    if o.shape != f.shape or not np.all(np.isin(o, (0, 1))):
-        raise BenchError(f"ovf flags {o.tolist()} do not match {len(f)} codes")
-    return f.astype(int), o.astype(int)
-
-
-def gain_estimate(codes, ovf):
-    """G_est = (max - min - 1) + (h_min + h_max) / h_interior (DR2), h_interior the mean count of
-    the bins between min and max; ovf counts as max + 1."""
-    c, o = _codes(codes, ovf)
-    good = c[o == 0]
-    if not len(good):
-        raise BenchError("every sample read ovf")
-    c = np.where(o == 1, good.max() + 1, c)
-    lo, hi = c.min(), c.max()
-    if hi - lo < 2:
-        raise BenchError(f"codes span {lo}..{hi}: no interior bin")
-    h = np.array([(c == v).sum() for v in range(lo, hi + 1)])
-    interior = h[1:-1].mean()
-    if interior <= 0:
-        raise BenchError("empty interior bins")
-    return (hi - lo - 1) + (h[0] + h[-1]) / interior
-
-
-def code_by_residue(r, f, step=R_SPACING_TC):
-    """Samples merged by residue position: sorted residues and the mean code at each, positions
-    closer than step/2 merged (a residue read twice, two periods apart)."""
-    r = np.asarray(r, dtype=float)
-    f = _codes(f)
-    if r.shape != f.shape or len(r) < 2 or not np.all(np.isfinite(r)):
-        raise BenchError(f"residues {r.tolist()} do not match {len(f)} codes")
-    order = np.lexsort((f, r))
-    rs, fs = r[order], f[order]
-    pos, code = [], []
-    for x, c in zip(rs, fs):
-        if pos and x - pos[-1][-1] < step / 2:
-            pos[-1].append(x)
-            code[-1].append(c)
-        else:
-            pos.append([x])
-            code.append([c])
-    return np.array([np.mean(p) for p in pos]), np.array([np.mean(c) for c in code])
-
-
-def transitions(r, f, step=R_SPACING_TC):
-    """Residue (Tc) of each code transition j: where the mean code against residue, joined by
-    straight lines, crosses j - 1/2 (the midpoint between neighbours of a whole-code step)."""
-    rs, fs = code_by_residue(r, f, step)
-    if np.any(np.diff(fs) < 0):
-        i = int(np.argmax(np.diff(fs) < 0))
-        raise BenchError(f"code falls from {fs[i]:.1f} to {fs[i + 1]:.1f} near residue {rs[i]:.3f} Tc")
-    out = {}
-    for i in range(len(rs) - 1):
-        for j in range(int(np.floor(fs[i] + 0.5)) + 1, int(np.floor(fs[i + 1] + 0.5)) + 1):
-            level = j - 0.5
-            out[j] = rs[i] + (level - fs[i]) * (rs[i + 1] - rs[i]) / (fs[i + 1] - fs[i])
-    return out
-
-
-def codes_per_period(r, f, step=R_SPACING_TC):
-    """Codes per counter period: slope of a least-squares line of code index j against its
-    transition residue T_j (Tc), so an ideal quantizer of gain G reads G."""
-    tr = transitions(r, f, step)
-    if len(tr) < 3:
-        raise BenchError(f"only {len(tr)} code transitions in one counter period")
-    j = np.array(sorted(tr))
-    return np.polyfit(np.array([tr[k] for k in j]), j, 1)[0]
-
-
-def inl_peak(r, f, step=R_SPACING_TC):
-    """Peak |INL| in LSB over one counter period: transitions T_j against the line through the
-    first and last one, LSB = (T_last - T_first) / (j_last - j_first). Resolution: half the
-    residue spacing (0.17 LSB at G = 8 on the 23-point walk)."""
-    tr = transitions(r, f, step)
-    if len(tr) < 3:
-        raise BenchError(f"only {len(tr)} code transitions in one counter period")
-    j = np.array(sorted(tr))
-    tj = np.array([tr[k] for k in j])
-    lsb = (tj[-1] - tj[0]) / (j[-1] - j[0])
-    inl = (tj - (tj[0] + (j - j[0]) * lsb)) / lsb
-    return np.abs(inl).max()
+    ckt = crossings(t, wave["v(ckt)"], half)
+    if len(ckr) != 1 or len(ref) != 1:
+        raise BenchError(f"{len(ckr)} CKR edges and {len(ref)} REF edges in a deck of one cycle")
+    t_ckr = ckr[0]
+    edge = ckc[ckc < t_ckr]
+    if not len(edge) or not ref[0] < t_ckr < ref[0] + 3 * tc:
+        raise BenchError("no CKC edge, or no REF edge within three periods, before CKR")
+    t_edge = edge[-1]
+    ckt = ckt[ckt > t_ckr]
+    if not len(ckt) or t[-1] < ckt[0] + 0.15e-9:
+        raise BenchError("CKT did not rise after CKR before the deck's end")
+    at_r = t_ckr + 1e-9
+    if at_r > t[-1] or np.interp(at_r, t, wave["v(ckr)"]) < half:
+        raise BenchError("CKR fell within 1 ns of its rise, or the deck ended there")
+    g_r = sample_word(t, wave, [f"v(xcnt.sr{i})" for i in range(6)], at_r, vdd) ^ 63
+    g_t = sample_word(t, wave, [f"v(xcnt.st{i})" for i in range(6)], t[-1], vdd) ^ 63
+    f = (gray_to_bin(g_t) - gray_to_bin(g_r)) % 64
+    c = cmp_r[(cmp_r > t_ckr) & (cmp_r < ckt[0])]
+    ovf = 0 if len(c) else 1
+    t_cmp = c[0] - t_edge if len(c) else np.nan
+    return ((t_edge - ref[0]) / tc, f, ovf, t_cmp, t_ckr - t_edge)
 
 
 def crossing_gain(r, t_cmp_s, ovf, f_mhz):
     """TA gain from the crossing times: G = d t_cmp / d(r Tc), the least-squares slope over the
-    cycles that read no ovf, leaving out the floor: the lowest residues, where TIN has vanished
-    (r Tc + p <= 0) and t_cmp leaves the line (it stops falling, or drops to the TA's start-up
-    crossing), i.e. leading points (by residue) whose slope to the next point is off the median
-    slope between neighbours by over 35 % either way. Needs 4 points over >= half a period."""
+    cycles without ovf; needs three crossings over at least 0.3 Tc."""
     r = np.asarray(r, dtype=float)
     t = np.asarray(t_cmp_s, dtype=float)
     o = np.asarray(ovf, dtype=float)
@@ -357,204 +345,359 @@ def crossing_gain(r, t_cmp_s, ovf, f_mhz):
         raise BenchError("residues, crossing times and ovf flags do not match")
     keep = o == 0
     if np.any(np.isnan(t[keep])):
-        raise BenchError("a cycle without ovf had no crossing before the next CKR")
-    tc = 1e-6 / f_mhz
-    order = np.argsort(r[keep])
-    x, y = r[keep][order], t[keep][order] / tc
-    if len(x) < 4:
-        raise BenchError(f"only {len(x)} crossings without ovf")
-    local = np.diff(y) / np.maximum(np.diff(x), 1e-9)
-    first = 0
-    while first < len(local) and abs(local[first] / np.median(local) - 1) > 0.35:
-        first += 1
-    x, y = x[first:], y[first:]
-    if len(x) < 4 or np.ptp(x) < 0.5:
-        raise BenchError(f"crossings above the floor span {np.ptp(x) if len(x) else 0:.2f} Tc "
-                         f"in {len(x)} points")
-    return np.polyfit(x, y, 1)[0]
+        raise BenchError("a cycle without ovf had no crossing")
+    if keep.sum() < 3 or np.ptp(r[keep]) < 0.3:
+        raise BenchError(f"{int(keep.sum())} crossings without ovf over "
+                         f"{np.ptp(r[keep]) if keep.any() else 0:.2f} Tc")
+    return np.polyfit(r[keep] * 1e-6 / f_mhz, t[keep], 1)[0]
 
 
-def top_crossing_s(r, t_cmp_s, gain, f_mhz):
-    """Latest crossing over the whole residue range: the residues fill [a, a + 1) Tc with the
-    lowest sampled one at or above a, so r_top = min(r) + 1 bounds them; the latest sampled
-    crossing is moved along the gain to it: t_top = t_cmp(i) + G (r_top - r_i) Tc."""
-    r = np.asarray(r, dtype=float)
-    t = np.asarray(t_cmp_s, dtype=float)
-    if r.shape != t.shape or not len(r) or np.any(~np.isfinite(r)) or np.any(np.isnan(t)):
-        raise BenchError("a cycle had no crossing before the next CKR")
-    if not 0 < gain < 64:
-        raise BenchError(f"gain {gain} cannot place the top crossing")
-    i = int(np.argmax(t))
-    return t[i] + gain * (r.min() + 1 - r[i]) * 1e-6 / f_mhz
+def predicted_gain(g, n, n_from=N_TRIM):
+    """G(n) = G(n_from) (24 + n) / (24 + n_from): the gain is proportional to I_A's units."""
+    return g * (UNITS_FIXED + n) / (UNITS_FIXED + n_from)
 
 
-def timeout_margin(t_cmp_s, f_mhz):
-    """Counts between CKT of the latest crossing and the time-out (DR1):
-    (FCW/2 - 4) - t_cmp/Tc - 2, with t_cmp from the CKC edge that made CKR to cmp (two CKC
-    stages retime cmp; at most one count below the slack that the edges give)."""
-    t = np.asarray(t_cmp_s, dtype=float)
-    if not t.size or np.any(np.isnan(t)):
-        raise BenchError("a cycle had no crossing before the next CKR")
-    tc = 1e-6 / f_mhz
-    return (fcw_of(f_mhz) // 2 - 4) - np.max(t) / tc - 2
-
-
-def seam_gap_tc(r):
-    """Bound on the distance from each counter seam to the nearest walked residue, in Tc: the
-    residues fill [a, a + 1) with a unknown, so a lies in (max(r) - 1, min(r)] and both the
-    lowest residue (just past the seam) and the highest (just before it) are within
-    1 - (max(r) - min(r)) of it."""
-    r = np.asarray(r, dtype=float)
-    if len(r) < 2 or not np.all(np.isfinite(r)):
-        raise BenchError("no residue walk")
-    gap = 1 - np.ptp(r)
-    if gap < 0:
-        raise BenchError(f"residues span {np.ptp(r):.3f} Tc, more than one counter period")
-    return gap
-
-
-def timeout_margin_at_top(r, t_cmp_s, ovf, gain, f_mhz):
-    """Time-out margin (counts) of the top code: the crossings of the cycles without ovf, the
-    latest moved along the gain to the top of the residue range (top_crossing_s); residues
-    that read ovf lie beyond the time-out, so with any ovf the margin is that of the top bound
-    and comes out at or below zero. Needs one crossing without ovf."""
-    r = np.asarray(r, dtype=float)
-    t = np.asarray(t_cmp_s, dtype=float)
-    o = np.asarray(ovf, dtype=float)
-    if not (r.shape == t.shape == o.shape):
-        raise BenchError("residues, crossing times and ovf flags do not match")
-    keep = o == 0
-    if not keep.any():
-        raise BenchError("every cycle read ovf: no crossing to place the top code")
-    if np.any(~np.isfinite(r)) or np.any(np.isnan(t[keep])):
-        raise BenchError("a cycle without ovf had no crossing before the next CKR")
-    if not 0 < gain < 64:
-        raise BenchError(f"gain {gain} cannot place the top crossing")
-    i = int(np.argmax(np.where(keep, t, -np.inf)))
-    top = t[i] + gain * (r.min() + 1 - r[i]) * 1e-6 / f_mhz
-    return timeout_margin(np.append(t[keep], top), f_mhz)
-
-
-def predicted_gain(g16, n):
-    """G(n) = G16 (24 + n) / (24 + 16): the gain is proportional to I_A = (24 + n) units."""
-    return g16 * (UNITS_FIXED + n) / (UNITS_FIXED + N_TRIM)
-
-
-def predict_trim(g16, limit=G_TARGET + G_STEP / 2):
-    """The logic's rule (DR2) on predicted gains: stepping down from 16, the first trim n with
-    G(n) <= limit, i.e. the highest such n; 0 when even G(0) is over it (the logic's cal_fail,
-    nearest code kept)."""
-    if not np.isfinite(g16) or g16 <= 0:
-        raise BenchError(f"gain {g16} at trim 16 predicts no trim")
-    ok = [n for n in range(N_TRIM + 1) if predicted_gain(g16, n) <= limit]
+def predict_trim(g, n_from=N_TRIM, limit=RULE_LIMIT):
+    """The trim whose predicted gain first fits stepping down from 16: the highest n with
+    G(n) <= limit; 0 when none does (the logic's cal_fail keeps the nearest)."""
+    if not np.isfinite(g) or g <= 0:
+        raise BenchError(f"gain {g} predicts no trim")
+    ok = [n for n in range(N_TRIM + 1) if predicted_gain(g, n, n_from) <= limit]
     return max(ok) if ok else 0
 
 
-def trim_rule_ok(g_est, g_cross, n, limit=G_TARGET + G_STEP / 2):
-    """1 when the chosen step n is where the logic stops: its G_est passes (<= limit) and the
-    step above (none at 16) is predicted to fail, G_cross (25 + n)/(24 + n) > limit; else 0."""
-    if not (np.isfinite(g_est) and np.isfinite(g_cross)):
-        raise BenchError("no gain to judge the trim rule on")
-    above = n >= N_TRIM or g_cross * (UNITS_FIXED + n + 1) / (UNITS_FIXED + n) > limit
-    return int(g_est <= limit and above)
+def quantizer_beta(t_cmp_s, codes, ovf, f_mhz):
+    """(beta, width): the codes read f = floor(t/Tc - beta); each cycle without ovf bounds beta to
+    (t/Tc - f - 1, t/Tc - f], their intersection is (max(x) - 1, min(x)] with x = t/Tc - f;
+    beta its midpoint, width its length in counts. BenchError when it is empty (a code that
+    disagrees with its crossing) or no cycle is usable."""
+    t = np.asarray(t_cmp_s, dtype=float)
+    f = np.asarray(codes, dtype=float)
+    o = np.asarray(ovf, dtype=float)
+    if not (t.shape == f.shape == o.shape):
+        raise BenchError("crossing times, codes and ovf flags do not match")
+    keep = o == 0
+    if not keep.any() or np.any(np.isnan(t[keep])) or np.any(f[keep] != np.round(f[keep])):
+        raise BenchError("no cycle with a crossing and a whole code")
+    x = t[keep] * f_mhz * 1e6 - f[keep]
+    width = 1 - np.ptp(x)
+    if width <= 0:
+        i, j = int(np.argmin(x)), int(np.argmax(x))
+        raise BenchError(f"codes disagree with their crossings: x = t/Tc - f spans "
+                         f"{x[i]:.3f}..{x[j]:.3f} counts, over one count")
+    return (x.max() - 1 + x.min()) / 2, width
 
 
-def seams_crossed(r):
-    """Counter seams the walk crosses: cycles where the residue jumps up by over half a period
-    (it falls by s a cycle between seams)."""
+def seam_tc(r):
+    """(seam, gap): the residues lie in [s, s + 1) with s in (max(r) - 1, min(r)]; s is taken at
+    the midpoint and gap = 1 - (max(r) - min(r)) bounds the distance from the seam to the
+    nearest residue on either side."""
     r = np.asarray(r, dtype=float)
     if len(r) < 2 or not np.all(np.isfinite(r)):
-        raise BenchError("no residue walk")
-    return int(np.sum(np.diff(r) > 0.5))
+        raise BenchError("no residues")
+    gap = 1 - np.ptp(r)
+    if gap <= 0:
+        raise BenchError(f"residues span {np.ptp(r):.3f} Tc, more than one counter period")
+    return (r.max() - 1 + r.min()) / 2, gap
 
 
-class Walks:
-    """Transients of this bench, one a walk, kept by (trim code, cycles, step)."""
+class Curve:
+    """Crossing time against residue over one counter period [s, s + 1): the measured points
+    sorted by residue, joined by straight lines, carried past the end points on the end
+    segments' slopes. BenchError when the crossing falls as the residue grows."""
+
+    def __init__(self, r, t_s, seam):
+        order = np.argsort(r)
+        self.r = np.asarray(r, dtype=float)[order]
+        self.t = np.asarray(t_s, dtype=float)[order]
+        self.seam = seam
+        if len(self.r) < 3 or np.any(~np.isfinite(self.t)):
+            raise BenchError("a crossing curve needs three crossings")
+        if np.any(np.diff(self.r) <= 0):
+            raise BenchError("two crossings at one residue")
+        d = np.diff(self.t)
+        if np.any(d <= 0):
+            i = int(np.argmax(d <= 0))
+            raise BenchError(f"the crossing falls from {self.t[i] * 1e9:.3f} ns at residue "
+                             f"{self.r[i]:.3f} Tc to {self.t[i + 1] * 1e9:.3f} ns at "
+                             f"{self.r[i + 1]:.3f} Tc: a code that falls")
+
+    def at(self, r):
+        """t(r), linear between points and on the end slopes beyond them."""
+        r = np.asarray(r, dtype=float)
+        lo = self.t[0] + (r - self.r[0]) * (self.t[1] - self.t[0]) / (self.r[1] - self.r[0])
+        hi = self.t[-1] + (r - self.r[-1]) * (self.t[-1] - self.t[-2]) / (self.r[-1] - self.r[-2])
+        mid = np.interp(r, self.r, self.t)
+        return np.where(r < self.r[0], lo, np.where(r > self.r[-1], hi, mid))
+
+    def residue_at(self, t):
+        """The residue whose crossing is at t (the inverse of at, on the same lines)."""
+        tt = np.concatenate(([self.at(self.seam - 1)], self.t, [self.at(self.seam + 2)]))
+        rr = np.concatenate(([self.seam - 1], self.r, [self.seam + 2]))
+        return np.interp(t, tt, rr)
+
+    def scaled(self, u, v, w):
+        """The curve t + w ((u + v t) - t) at the same residues: w = 0 this curve, w = 1 the
+        curve u + v t."""
+        c = Curve.__new__(Curve)
+        c.r, c.seam = self.r, self.seam
+        c.t = self.t + w * (u + (v - 1) * self.t)
+        return c
+
+
+def code_edges(curve, beta, f_mhz):
+    """{j: residue} of every code edge inside the period: t(r) = (beta + j) Tc for
+    t(s) < (beta + j) Tc < t(s + 1)."""
+    tc = 1e-6 / f_mhz
+    t_lo, t_hi = curve.at(curve.seam), curve.at(curve.seam + 1)
+    j = np.arange(int(np.floor(t_lo / tc - beta)) + 1, int(np.ceil(t_hi / tc - beta)))
+    j = j[((beta + j) * tc > t_lo) & ((beta + j) * tc < t_hi)]
+    return {int(k): float(curve.residue_at((beta + k) * tc)) for k in j}
+
+
+def codes_per_period(curve, f_mhz):
+    """Full scale in codes: (t(s + 1) - t(s)) / Tc."""
+    return float((curve.at(curve.seam + 1) - curve.at(curve.seam)) * f_mhz * 1e6)
+
+
+def inl_peak(edges):
+    """Peak |INL| in LSB: the code edges against the straight line through the first and the
+    last, LSB = their distance over their code difference."""
+    if len(edges) < 3:
+        raise BenchError(f"only {len(edges)} code edges in one counter period")
+    j = np.array(sorted(edges))
+    tj = np.array([edges[k] for k in j])
+    lsb = (tj[-1] - tj[0]) / (j[-1] - j[0])
+    return float(np.abs((tj - (tj[0] + (j - j[0]) * lsb)) / lsb).max())
+
+
+def timeout_margin(t_top_s, f_mhz):
+    """Counts from the top code's CKT to the time-out: (FCW/2 - 4) - t_top/Tc - N_RETIME."""
+    if not np.isfinite(t_top_s):
+        raise BenchError("no top crossing")
+    return timeout_count(f_mhz) - t_top_s * f_mhz * 1e6 - N_RETIME
+
+
+def rule_codes(curve, beta, f_mhz, r_start):
+    """The codes of the logic's trim walk on this curve: 32 residues r_start + k Tc/16 folded
+    into [s, s + 1), f = floor(t/Tc - beta), ovf where t/Tc + N_RETIME > the time-out.
+    Returns (16-bin histogram, ovf count)."""
+    tc = 1e-6 / f_mhz
+    r = curve.seam + np.mod(r_start + RULE_RAMP_TC * np.arange(RULE_CYCLES) - curve.seam, 1.0)
+    t = curve.at(r)
+    ovf = t / tc + N_RETIME > timeout_count(f_mhz)
+    f = np.floor(t / tc - beta).astype(int)
+    hist = [0] * 16
+    h_ovf = int(ovf.sum())
+    for code in f[~ovf]:
+        if not 0 <= code < 16:
+            h_ovf += 1
+        else:
+            hist[code] += 1
+    return hist, h_ovf
+
+
+def rule_stop(curve_of_trim, beta, f_mhz, r_start):
+    """Where the logic's trim rule stops (model.controller.gain_estimate on each step's
+    histogram, from trim 16 down): (trim, G_est's fit flags of that step)."""
+    for m in range(N_TRIM, -1, -1):
+        hist, h_ovf = rule_codes(curve_of_trim(m), beta, f_mhz, r_start)
+        _has, _lo, fits, low = controller.gain_estimate(hist, h_ovf)
+        if (m == N_TRIM and low) or fits or m == 0:
+            return m
+    return 0
+
+
+def most_common(stops):
+    """The most common trim of a list of stops (the lower one of a tie)."""
+    vals, counts = np.unique(np.asarray(stops, dtype=int), return_counts=True)
+    return int(vals[np.argmax(counts)])
+
+
+def gain_est(hist, h_ovf):
+    """G_est = M N / H of the logic's histogram (its gain_estimate compares 8 M N with 65 H)."""
+    codes = [i for i in range(16) if hist[i]]
+    if not codes:
+        raise BenchError("an empty histogram")
+    lo, hi = codes[0], codes[-1]
+    n_all = sum(hist) + h_ovf
+    m, h_top = (hi - lo, h_ovf) if h_ovf else (hi - lo - 1, hist[hi])
+    h_int = n_all - hist[lo] - h_top
+    return m * n_all / h_int if h_int > 0 else np.inf
+
+
+class Decks:
+    """The bench's transients: the lead-in deck, then one deck a residue, SIDE_BY_SIDE at a
+    time, each started where the lead-in deck ended."""
 
     def __init__(self, f_mhz):
         self.f_mhz = f_mhz
         self.run_dir, self.header, self.netlist = spice.setup("tdc", ["bias", "counter", "residue", "ta"])
         self.vdd = float(spice.corner()["vdd"])
-        self.done = {}
+        self.start_ic = ""
         self.sim_s = 0.0
+        self.n = 0
 
-    def walk(self, n, n_cycles, step_tc):
-        """Decoded cycles of a walk of n_cycles at trim n, residue step step_tc (simulated once)."""
-        key = (n, n_cycles, step_tc)
-        if key not in self.done:
-            name = f"tdc_trim{n:02d}_{n_cycles}"
-            deck = self.run_dir / f"{name}.sp"
-            deck.write_text(deck_text(n, n_cycles, step_tc, self.f_mhz, self.header,
-                                      self.netlist, f"{name}.raw"))
-            t0 = time.time()
-            spice.run(deck, self.run_dir)
-            self.sim_s += ref_timing_s(n_cycles, step_tc, self.f_mhz)[2]
-            wave = spice.read_raw(self.run_dir / f"{name}.raw")
-            rows = decode_cycles(wave, n_cycles, self.f_mhz, self.vdd)
-            print(f"trim {n}, {n_cycles} cycles: residues {np.round(rows[:, 0], 3).tolist()}, "
-                  f"codes {rows[:, 1].astype(int).tolist()}, ovf {int(rows[:, 2].sum())}, "
-                  f"t_cmp ns {np.round(rows[:, 3] * 1e9, 3).tolist()}, {time.time() - t0:.0f} s",
-                  file=sys.stderr)
-            self.done[key] = rows
-        return self.done[key]
+    def lead_in(self, trim_n):
+        """The lead-in deck: its REF edge's CKR loads the counter's timer, whose release must come
+        0.1 ns before the deck's end, with pre and CKR low there; its last node voltages start
+        every later deck."""
+        name = "tdc_00_lead"
+        deck = self.run_dir / f"{name}.sp"
+        deck.write_text(deck_text(trim_n, None, self.f_mhz, self.header, self.netlist, f"{name}.raw"))
+        t0 = time.time()
+        spice.run(deck, self.run_dir)
+        wave = spice.read_raw(self.run_dir / f"{name}.raw")
+        t, half = wave["time"], self.vdd / 2
+        ckr = crossings(t, wave["v(ckr)"], half)
+        pre_f = crossings(t, wave["v(pre)"], half, rising=False)
+        end = lead_end_s(self.f_mhz)
+        if not len(ckr) or not np.any((pre_f > ckr[0]) & (pre_f < end - 0.1e-9)) \
+                or wave["v(pre)"][-1] > half or wave["v(ckr)"][-1] > half:
+            raise BenchError("the lead-in deck's timer did not release the precharge before its end")
+        ic = self.run_dir / f"{name}.ic"
+        if not ic.exists():
+            raise BenchError("the lead-in deck wrote no node voltages")
+        self.start_ic = start_ic_from(ic.read_text())
+        self.sim_s += end
+        print(f"{name}: {time.time() - t0:.0f} s", file=sys.stderr)
+
+    def _one(self, name, trim_n, residue):
+        deck = self.run_dir / f"{name}.sp"
+        deck.write_text(deck_text(trim_n, residue, self.f_mhz, self.header, self.netlist,
+                                  f"{name}.raw", self.start_ic))
+        t0 = time.time()
+        spice.run(deck, self.run_dir)
+        wave = spice.read_raw(self.run_dir / f"{name}.raw")
+        row = decode_cycle(wave, self.f_mhz, self.vdd)
+        print(f"{name}: residue {row[0]:.3f} Tc, code {row[1]}, ovf {row[2]}, t_cmp "
+              f"{row[3] * 1e9:.3f} ns, CKR {row[4] * 1e12:.1f} ps, {wave['time'][-1] * 1e9:.2f} ns "
+              f"simulated, {time.time() - t0:.0f} s", file=sys.stderr)
+        return row, wave["time"][-1]
+
+    def run(self, trim_n, residues):
+        """Rows (r, f, ovf, t_cmp, CKR delay) of the residues at trim n, one deck each."""
+        if not self.start_ic:
+            self.lead_in(trim_n)
+        names = []
+        for _ in residues:
+            self.n += 1
+            names.append(f"tdc_{self.n:02d}_trim{trim_n:02d}")
+        with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
+            out = list(pool.map(lambda a: self._one(a[0], trim_n, a[1]), zip(names, residues)))
+        self.sim_s += sum(o[1] for o in out)
+        return np.array([o[0] for o in out], dtype=float)
+
+
+def trim_figures(rows, f_mhz):
+    """(curve, beta, width, seam gap) of the rows of one trim, the curve on the cycles without
+    ovf (the caller fails the run on ovf at the judged trim, after its figures); the run fails
+    here on a code that disagrees with its crossing, a crossing that falls, residues that leave
+    the seam."""
+    r, f, ovf, t = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
+    seam, gap = seam_tc(r)
+    if gap > SEAM_GAP_TC:
+        raise BenchError(f"residues span {r.min():.3f}..{r.max():.3f} Tc: the seam is not "
+                         f"walked within {SEAM_GAP_TC} Tc on both sides")
+    beta, width = quantizer_beta(t, f, ovf, f_mhz)
+    keep = ovf == 0
+    return Curve(r[keep], t[keep], seam), beta, width, gap
+
+
+def seam_step(rows):
+    """Codes read on the residue just under the seam (the top) less the one just over it (the
+    bottom), of the cycles without ovf: theta = 8 cnt_r - f does not fall through the seam while
+    it is at most 8."""
+    keep = rows[:, 2] == 0
+    r, f = rows[keep, 0], rows[keep, 1]
+    return int(f[np.argmax(r)] - f[np.argmin(r)])
 
 
 def main():
     t_start = time.time()
     f_mhz = fcnt_mhz()
-    w = Walks(f_mhz)
-    limit = G_TARGET + G_STEP / 2
+    decks = Decks(f_mhz)
 
-    # 1. trim 16, one counter period: the gain that predicts the step
-    rows = w.walk(N_TRIM, N_SHORT, STEP_SHORT_TC)
-    g16 = crossing_gain(rows[:, 0], rows[:, 3], rows[:, 2], f_mhz)
+    # 1. trim 16: the crossing gain and the trim it predicts
+    rows16 = decks.run(N_TRIM, T16_RESIDUES_TC)
+    g16 = crossing_gain(rows16[:, 0], rows16[:, 3], rows16[:, 2], f_mhz)
     if not 4 < g16 < 16:
         raise BenchError(f"crossing gain {g16:.2f} at trim 16: no gain to trim")
-    no_ovf = rows[:, 2] == 0
-    transitions(rows[no_ovf, 0], rows[no_ovf, 1], STEP_SHORT_TC)   # fails on a falling code
-    # the top code's margin to the time-out at full trim (design review R3)
-    spice.figure("timeout_margin_counts",
-                 timeout_margin_at_top(rows[:, 0], rows[:, 3], rows[:, 2], g16, f_mhz))
-    n = predict_trim(g16, limit)
-    print(f"trim 16: crossing gain {g16:.3f}, G_est of 8 points "
-          f"{gain_estimate(rows[:, 1], rows[:, 2]):.2f}; predicted step {n}: "
-          f"G {predicted_gain(g16, n):.3f}", file=sys.stderr)
+    n_x = predict_trim(g16)
+    keep16 = rows16[:, 2] == 0
+    line16 = np.polyfit(rows16[keep16, 0], rows16[keep16, 3], 1)
+    print(f"trim 16: crossing gain {g16:.3f}; trim {n_x} predicted (G {predicted_gain(g16, n_x):.3f})",
+          file=sys.stderr)
 
-    # 2. the predicted step, 23 residues over two seams: the figures
-    rows = w.walk(n, N_SWEEP, STEP_SWEEP_TC)
-    r, f, ovf, t_cmp = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
-    if r.min() < -0.5 or r.max() > 1.5 or seam_gap_tc(r) > SEAM_GAP_TC:
-        raise BenchError(f"residues span {r.min():.3f}..{r.max():.3f} Tc: the seam is not "
-                         f"walked within {SEAM_GAP_TC} Tc on both sides")
-    if seams_crossed(r) != 2:
-        raise BenchError(f"the residue walk crossed {seams_crossed(r)} seams, not 2")
-    g_est = gain_estimate(f, ovf)
-    g_cross = crossing_gain(r, t_cmp, ovf, f_mhz)
-    rule = trim_rule_ok(g_est, g_cross, n, limit)
-    if not rule:
-        print(f"trim rule not met at the predicted step {n}: G_est {g_est:.3f}, crossing gain "
-              f"{g_cross:.3f}, limit {limit}", file=sys.stderr)
-    # figures that need no code transitions first, so a falling code still leaves them printed
+    # 2. the predicted trim at the seam and inside; the logic's rule replayed on it
+    residues = SEAM_RESIDUES_TC + MID_RESIDUES_TC
+    judged = {}
+    n = n_x
+    for _attempt in range(2):
+        rows = decks.run(n, residues)
+        curve, beta, width, gap = trim_figures(rows, f_mhz)
+        judged[n] = (rows, curve, beta, width, gap)
+        if n < N_TRIM:
+            t16_at = curve.at(rows16[keep16, 0])
+            v, u = np.polyfit(t16_at, rows16[keep16, 3], 1)
+        else:
+            u, v = 0.0, 1.0
+
+        def curve_of_trim(m, curve=curve, n=n, u=u, v=v):
+            if m == n or n == N_TRIM:
+                return curve
+            return curve.scaled(u, v, (m - n) / (N_TRIM - n))
+        phases = curve.seam + np.arange(RULE_PHASES) * RULE_RAMP_TC / RULE_PHASES
+        stops = [rule_stop(curve_of_trim, beta, f_mhz, p) for p in phases]
+        n_rule = most_common(stops)
+        print(f"trim {n}: the logic's rule stops at {stops} (start phases Tc/128 apart)",
+              file=sys.stderr)
+        if n_rule == n or n_rule in judged:
+            break
+        n = n_rule
+    rows, curve, beta, width, gap = judged[n]
+    g_n = crossing_gain(rows[:, 0], rows[:, 3], rows[:, 2], f_mhz)
+    n_cross = predict_trim(g_n, n)
+    rule_ok = int(abs(n_rule - n_cross) <= 1)
+    hist, h_ovf = rule_codes(curve, beta, f_mhz, phases[0])
+    edges = code_edges(curve, beta, f_mhz)
+    cpp = codes_per_period(curve, f_mhz)
+    step = seam_step(rows)
+    margin16 = timeout_margin(np.polyval(line16, curve.seam + 1), f_mhz)
+
     spice.figure("trim_code", n)
-    spice.figure("gain_est", g_est)
-    spice.figure("gain16_crossing", g16)
-    spice.figure("gain_crossing", g_cross)
-    spice.figure("trim_rule_ok", rule)
-    spice.figure("f0", f.min())
-    spice.figure("seam_gap_tc", seam_gap_tc(r))
+    spice.figure("trim_crossing_code", n_x)
+    spice.figure("rule_stop_min", min(stops))
+    spice.figure("rule_stop_max", max(stops))
+    spice.figure("trim_rule_ok", rule_ok)
+    spice.figure("gain16_crossing", g16 * 1.0)
+    spice.figure("gain_crossing", g_n)
+    spice.figure("gain_est", gain_est(hist, h_ovf))
+    spice.figure("timeout_margin_trim16_counts", margin16)
+    spice.figure("timeout_margin_counts", timeout_margin(curve.at(curve.seam + 1), f_mhz))
+    spice.figure("codes_per_period", cpp)
+    spice.figure("fullscale_err_lsb", abs(cpp - G_TARGET))
+    spice.figure("inl_lsb", inl_peak(edges))
+    spice.figure("seam_gap_tc", gap)
+    spice.figure("beta_width_counts", width)
+    spice.figure("ckr_delay_ps", float(np.mean(rows[:, 4])) * 1e12)
+    spice.figure("f0", rows[rows[:, 2] == 0, 1].min())
     spice.figure("fcnt_mhz", f_mhz)
-    spice.figure("tdc_runs", len(w.done))
-    spice.figure("sim_ref_cycles", w.sim_s / (T_REF0_NS * 1e-9))
+    spice.figure("tdc_decks", decks.n)
+    spice.figure("sim_ref_cycles", decks.sim_s / (T_REF0_NS * 1e-9))
     spice.figure("run_s", time.time() - t_start)
-    if ovf.any():
-        print(f"ovf read in {int(ovf.sum())} of {len(ovf)} cycles at the chosen trim: no "
-              f"time-out margin", file=sys.stderr)
-        return 1
-    spice.figure("timeout_margin_trim_counts",
-                 timeout_margin(np.append(t_cmp, top_crossing_s(r, t_cmp, g_cross, f_mhz)), f_mhz))
-    spice.figure("fullscale_err_lsb", abs(codes_per_period(r, f) - G_TARGET))
-    spice.figure("inl_lsb", inl_peak(r, f))
-    return 0
+    print(f"code edges (Tc): {({k: round(v, 4) for k, v in edges.items()})}; seam {curve.seam:.4f} Tc; "
+          f"codes across the seam: top - bottom = {step}", file=sys.stderr)
+    failed = 0
+    if step > G_TARGET or len(edges) > G_TARGET:
+        print(f"the TDC falls through the seam: {len(edges)} code edges in a period, top code "
+              f"less bottom code {step}", file=sys.stderr)
+        failed = 1
+    if rows[:, 2].any():
+        print(f"ovf read in {int(rows[:, 2].sum())} of {len(rows)} cycles at the judged trim",
+              file=sys.stderr)
+        failed = 1
+    return failed
 
 
 if __name__ == "__main__":

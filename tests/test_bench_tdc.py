@@ -1,11 +1,10 @@
-"""Tests of the tdc bench's own measurements on synthetic code staircases with known answers.
+"""Tests of the tdc bench's own measurements on synthetic crossings and codes with known answers.
 
-No ngspice: the functions are fed hand-made residue walks, codes of an ideal quantizer
-code = floor(G r + phi) (or one with chosen transitions), crossing times t_cmp = G (r Tc + p) + d
-with a floor where the residue pulse vanishes, and for the decoder hand-made waveforms of the
-counter's pins. Tolerances catch a factor of 2, a swapped edge or a sign; where a worst is
-picked, unequal values are given in both orders; a garbled input (a falling code, too few
-points, NaN) must fail.
+No ngspice: the functions are fed hand-made residues, crossing times t = D + G (r Tc + p) of a
+linear TA, the codes an ideal quantizer reads from them, f = floor(t/Tc - beta), and for the
+decoder hand-made waveforms of the counter's pins. Tolerances catch a factor of 2, a swapped edge
+or a sign; where a worst is picked, unequal values are given in both orders; garbled input (a
+code that disagrees with its crossing, a falling crossing, too few points, NaN) must fail.
 """
 import sys
 from pathlib import Path
@@ -18,447 +17,282 @@ sys.path.insert(0, str(ROOT / "benches"))
 import tdc  # noqa: E402
 from tdc import BenchError  # noqa: E402
 
-LIMIT = 8.125                     # DR2: 8 + half a step of 1/4
+F = 1600.0
+TC = 1e-6 / F
 
 
-def quantize(r, g, phi=0.0, c0=3):
-    """Ideal TDC code of residue r (Tc): floor(G r + phi) + c0."""
-    return np.floor(g * np.asarray(r) + phi).astype(int) + c0
+def crossing_s(r, g=8.0, d=0.35e-9, p=0.1e-9):
+    """Crossing time after E0 of a linear TA of gain g: D + G (r Tc + p)."""
+    return d + g * (np.asarray(r, dtype=float) * TC + p)
 
 
-def walk(n, step_tc, r_first=0.5):
-    """Residues of a walk that falls by step_tc a cycle, folded into [0, 1) at each seam."""
-    return np.mod(r_first - step_tc * np.arange(n), 1.0)
+def codes_of(t, beta):
+    """Codes an ideal retimed quantizer reads: floor(t/Tc - beta)."""
+    return np.floor(np.asarray(t) / TC - beta).astype(int)
 
 
-def staircase(r, thresholds, c0=3):
-    """Code of residue r: c0 plus the number of transition residues at or below it."""
-    return c0 + np.searchsorted(np.sort(thresholds), np.asarray(r), side="right")
+RES = np.array([-0.1, -0.05, 0.0, 0.05, 0.1, 0.25, 0.5, 0.75])
 
 
-# ---------------------------------------------------------------- G_est (DR2)
+# ---------------------------------------------------------------- placing the residues
 
-def test_gain_estimate_whole_bins_reads_eight():
-    r = (np.arange(24) + 0.5) / 24                       # three points a code at G = 8
-    assert tdc.gain_estimate(quantize(r, 8), np.zeros(24)) == pytest.approx(8.0, abs=1e-12)
-
-
-def test_gain_estimate_partial_end_bins_reads_eight():
-    # offset 1/3 code: end bins hold 2 and 1 points, seven interior bins hold 3
-    r = (np.arange(24) + 0.5) / 24
-    c = quantize(r, 8, phi=1 / 3)
-    assert np.bincount(c - c.min()).tolist() == [2, 3, 3, 3, 3, 3, 3, 3, 1]
-    assert tdc.gain_estimate(c, np.zeros(24)) == pytest.approx(8.0, abs=1e-12)
+@pytest.mark.parametrize("r", [-0.1, 0.0, 0.5, 0.75])
+def test_ref_edge_keeps_a_full_reference_period_and_aims_at_the_residue(r):
+    e = tdc.ref_edge_s(r, F)
+    assert e >= tdc.T_LEAD_S + 10e-9 - 1e-15
+    assert tdc.lead_end_s(F) + tdc.T_FIRST_MIN_S <= e < tdc.lead_end_s(F) + tdc.T_FIRST_MIN_S + TC
+    # r Tc before a CKC source edge (mid-level at Tc/4 + i Tc)
+    phase = np.mod((e - TC / 4) / TC + r, 1.0)
+    assert min(phase, 1 - phase) == pytest.approx(0, abs=1e-6)
 
 
-@pytest.mark.parametrize("g", [6.0, 7.25, 8.0, 10.0])
-@pytest.mark.parametrize("phi", [0.1, 0.5, 0.9])
-def test_gain_estimate_dense_walk_reads_the_gain(g, phi):
-    # DR2's test: end-bin offsets of 0.1, 0.5 and 0.9 code
-    r = (np.arange(960) + 0.5) / 960
-    assert tdc.gain_estimate(quantize(r, g, phi), np.zeros(960)) == pytest.approx(g, abs=0.03)
+@pytest.mark.parametrize("f", [1600.0, 1650.0, 2000.0])
+def test_lead_in_ends_on_a_whole_ckc_period_after_its_release(f):
+    tc = 1e-6 / f
+    end = tdc.lead_end_s(f)
+    assert (end / tc) == pytest.approx(round(end / tc), abs=1e-9)
+    release = tdc.T_LEAD_S + tc + 0.5e-9 + (tdc.fcw_of(f) // 2 - 3) * tc   # CKR late by a count
+    assert release < end <= tdc.T_LEAD_S + 10e-9
 
 
-def test_gain_estimate_counts_ovf_as_beyond_max():
-    r = (np.arange(24) + 0.5) / 24
-    c = quantize(r, 9)                                   # codes 3..11 (9 bins), 24 points
-    ovf = (c == c.max()).astype(int)                     # the top code reads ovf instead
-    clipped = np.where(ovf == 1, 0, c)                   # ovf cycles carry any code
-    assert tdc.gain_estimate(clipped, ovf) == pytest.approx(tdc.gain_estimate(c, np.zeros(24)))
-    # the same clipped codes without their ovf flags read a different gain
-    with pytest.raises(AssertionError):
-        assert tdc.gain_estimate(clipped, np.zeros(24)) == pytest.approx(
-            tdc.gain_estimate(c, np.zeros(24)), abs=0.1)
-
-
-def test_gain_estimate_is_the_interior_density_not_the_span():
-    # a floor (lowest codes stuck for 0.15 Tc) inflates the bottom bin, not the estimate
-    r = (np.arange(960) + 0.5) / 960
-    c = np.maximum(quantize(r, 8, 0.3), quantize(0.15, 8, 0.3))
-    assert tdc.gain_estimate(c, np.zeros(960)) == pytest.approx(8.0, abs=0.05)
-
-
-@pytest.mark.parametrize("codes, ovf", [
-    ([3, 4, np.nan, 6], [0, 0, 0, 0]),                   # NaN code
-    ([3, 4, 5.5, 6], [0, 0, 0, 0]),                      # a fraction
-    ([3, 4, 5, 6], [0, 0, 0]),                           # lengths differ
-    ([3, 4, 5, 6], [0, 0, 2, 0]),                        # ovf not 0/1
-    ([3, 4, 4, 3], [0, 0, 0, 0]),                        # no interior bin
-    ([3, 4, 5, 6], [1, 1, 1, 1]),                        # every sample ovf
-    ([], []),
-])
-def test_gain_estimate_fails_on_garbled_codes(codes, ovf):
+def test_ref_pwl_moves_the_edges_and_fails_before_the_start():
+    pwl = tdc.ref_pwl([12e-9], 1.2, t_shift=10e-9).split()
+    assert float(pwl[2]) == pytest.approx(2e-9 - tdc.REF_EDGE_S / 2)
     with pytest.raises(BenchError):
-        tdc.gain_estimate(codes, ovf)
+        tdc.ref_pwl([0.02e-9], 1.2)
 
 
-# ---------------------------------------------------------------- code against residue
-
-def test_code_by_residue_sorts_and_merges_a_residue_read_twice():
-    r = [0.30, 0.10, 0.10 + 1e-4, 0.70]
-    f = [5, 2, 3, 9]
-    pos, code = tdc.code_by_residue(r, f, step=1 / 24)
-    assert pos == pytest.approx([0.10005, 0.30, 0.70])
-    assert code == pytest.approx([2.5, 5, 9])
+def test_stop_is_past_the_time_out_of_a_late_ckr():
+    e = tdc.ref_edge_s(0.9, F)
+    assert tdc.stop_s(e, F) - e > 0.9 * TC + 0.5e-9 + (16 - 4) * TC + 0.45e-9
 
 
-def test_code_by_residue_keeps_the_walks_interleaved_residues_apart():
-    r = walk(tdc.N_SWEEP, tdc.STEP_SWEEP_TC)
-    pos, code = tdc.code_by_residue(r, quantize(r, 8))
-    assert len(pos) == 23
-    assert np.diff(pos) == pytest.approx(np.full(22, 1 / 23), abs=1e-9)
-
-
-@pytest.mark.parametrize("r, f", [
-    ([0.1, np.nan, 0.5], [3, 4, 5]),
-    ([0.1, 0.3, 0.5], [3, 4, np.nan]),
-    ([0.1, 0.3], [3, 4, 5]),
-    ([0.1], [3]),
-])
-def test_code_by_residue_fails_on_garbled_input(r, f):
+def test_start_ic_leaves_out_the_trim_units_and_fails_on_too_few():
+    text = "\n".join([f".ic v(xcnt.n{i}) = 1.2" for i in range(120)]
+                     + [".ic v(xta.st3) = 0.1", ".ic v(xta.sr0) = 0.1", "* comment"])
+    ic = tdc.start_ic_from(text)
+    assert "xta.st3" not in ic and "xta.sr0" not in ic and ic.count(".ic") == 120
     with pytest.raises(BenchError):
-        tdc.code_by_residue(r, f)
+        tdc.start_ic_from("\n".join([".ic v(a) = 1"] * 10))
 
 
-def test_transitions_at_known_residues():
-    thr = np.array([0.07, 0.21, 0.33, 0.46, 0.58, 0.71, 0.83, 0.96])
-    r = (np.arange(1000) + 0.5) / 1000
-    tr = tdc.transitions(r, staircase(r, thr), step=1 / 1000)
-    assert sorted(tr) == list(range(4, 12))              # code 3 + k after threshold k
-    assert np.array([tr[j] for j in range(4, 12)]) == pytest.approx(thr, abs=0.6e-3)
+# ---------------------------------------------------------------- gain and trim
 
-
-def test_transitions_do_not_depend_on_the_order_of_the_walk():
-    r = walk(tdc.N_SWEEP, tdc.STEP_SWEEP_TC)
-    f = quantize(r, 8, 0.4)
-    fwd = tdc.transitions(r, f)
-    rev = tdc.transitions(r[::-1], f[::-1])
-    assert fwd == pytest.approx(rev)
-    # each transition lies between the two residues on either side of the true one
-    for j, t in fwd.items():
-        true = (j - 3 - 0.4) / 8
-        assert abs(t - true) <= 1 / 23 / 2 + 1e-12
-
-
-def test_transitions_fail_on_a_falling_code():
-    r = [0.1, 0.2, 0.3, 0.4, 0.5]
-    with pytest.raises(BenchError, match="code falls"):
-        tdc.transitions(r, [3, 4, 5, 4, 6])
-
-
-def test_transitions_fail_on_a_code_that_falls_with_residue_in_walk_order():
-    # the walk's codes fall cycle by cycle as the residue falls: right; rising instead: wrong
-    r = walk(8, 1 / 8, 0.95)
-    tdc.transitions(r, quantize(r, 8), step=1 / 8)
-    with pytest.raises(BenchError, match="code falls"):
-        tdc.transitions(r, quantize(r, 8)[::-1], step=1 / 8)
-
-
-# ---------------------------------------------------------------- codes per period and INL
-
-@pytest.mark.parametrize("g", [7.0, 8.0, 9.5])
-def test_codes_per_period_reads_the_gain(g):
-    r = (np.arange(960) + 0.5) / 960
-    assert tdc.codes_per_period(r, quantize(r, g, 0.37), step=1 / 960) == pytest.approx(g, abs=0.02)
-
-
-def test_codes_per_period_on_the_benchs_walk():
-    # the docstring's resolution on the 23 residues: -0.36..+0.49 codes for G 7.5..8.5
-    r = walk(tdc.N_SWEEP, tdc.STEP_SWEEP_TC)
-    err = [tdc.codes_per_period(r, quantize(r, g, phi)) - g
-           for g in (7.5, 7.75, 8.0, 8.25, 8.5) for phi in np.linspace(0, 1, 50, endpoint=False)]
-    assert -0.4 < min(err) < -0.2 and 0.3 < max(err) < 0.5
-
-
-def test_gain_estimate_on_the_benchs_walk():
-    # the docstring's resolution on the 23 residues: -0.33..+0.44 for G 7.5..8.5
-    r = walk(tdc.N_SWEEP, tdc.STEP_SWEEP_TC)
-    err = [tdc.gain_estimate(quantize(r, g, phi), np.zeros(r.size)) - g
-           for g in (7.5, 7.75, 8.0, 8.25, 8.5) for phi in np.linspace(0, 1, 50, endpoint=False)]
-    assert -0.4 < min(err) < -0.2 and 0.3 < max(err) < 0.5
-
-
-def test_codes_per_period_fails_on_too_few_transitions():
-    r = (np.arange(24) + 0.5) / 24
-    with pytest.raises(BenchError, match="transitions"):
-        tdc.codes_per_period(r, quantize(r, 2.0))
-
-
-def test_inl_of_an_ideal_quantizer_is_small():
-    r = (np.arange(960) + 0.5) / 960
-    assert tdc.inl_peak(r, quantize(r, 8, 0.2), step=1 / 960) < 0.01
-
-
-@pytest.mark.parametrize("d3, d5, want", [(0.3, -0.5, 0.5), (-0.5, 0.3, 0.5),
-                                           (0.6, -0.2, 0.6), (-0.2, 0.6, 0.6)])
-def test_inl_peak_is_the_worst_displaced_transition_either_order(d3, d5, want):
-    lsb = 1 / 8
-    thr = (np.arange(1, 8) - 0.5) * lsb                  # seven transitions, ends undisplaced
-    thr[2] += d3 * lsb
-    thr[4] += d5 * lsb
-    r = (np.arange(2000) + 0.5) / 2000
-    assert tdc.inl_peak(r, staircase(r, thr), step=1 / 2000) == pytest.approx(want, abs=0.01)
-
-
-def test_inl_on_the_benchs_walk_resolves_a_third_of_an_lsb():
-    # the docstring's resolution: an ideal quantizer reads under 1/3 LSB on the 23 residues
-    r = walk(tdc.N_SWEEP, tdc.STEP_SWEEP_TC)
-    for g in (7.75, 8.0, 8.25):
-        for phi in np.linspace(0, 0.95, 20):
-            assert tdc.inl_peak(r, quantize(r, g, phi)) < 1 / 3
-    # and a transition displaced by 0.75 LSB reads over half an LSB
-    thr = (np.arange(1, 8) - 0.5) / 8
-    thr[3] += 0.75 / 8
-    assert tdc.inl_peak(r, staircase(r, thr)) > 0.5
-
-
-def test_inl_fails_on_a_falling_code():
-    with pytest.raises(BenchError):
-        tdc.inl_peak([0.1, 0.2, 0.3, 0.4, 0.5], [3, 4, 6, 5, 7], step=0.1)
-
-
-# ---------------------------------------------------------------- crossing gain and time-out
-
-TC = 0.5e-9                       # 2000 MHz
-P_S = 40e-12
-
-
-def crossing_times(r, g, tc=TC, p=P_S, d=0.3e-9):
-    """t_cmp = G max(r Tc + p, 0) + d: the crossing delay, flat where the residue pulse vanishes."""
-    return g * np.maximum(np.asarray(r) * tc + p, 0.0) + d
-
-
-@pytest.mark.parametrize("g", [6.5, 8.93, 10.0])
+@pytest.mark.parametrize("g", [6.5, 9.0, 12.0])
 def test_crossing_gain_known_answer(g):
-    r = walk(8, 1 / 8, 0.95)
-    assert tdc.crossing_gain(r, crossing_times(r, g), np.zeros(8), 2000) == pytest.approx(g, rel=1e-9)
+    r = np.array([0.1, 0.3, 0.5, 0.7])
+    assert tdc.crossing_gain(r, crossing_s(r, g), np.zeros(4), F) == pytest.approx(g, rel=1e-6)
 
 
-def test_crossing_gain_leaves_out_the_floor_and_ovf():
-    r = np.mod(0.5 - np.arange(16) / 16, 1.0) - 0.25      # residues -0.25..0.69: 3 on the floor
-    t = crossing_times(r, 9.0)
-    assert np.sum(r * TC + P_S <= 0) == 3
-    # all points in one line would read well under the gain
-    assert np.polyfit(r * TC, t, 1)[0] < 8.5
-    ovf = np.zeros(16)
-    ovf[np.argmax(r)] = 1
-    t[np.argmax(r)] = np.nan                               # a cycle that read ovf: no crossing
-    assert tdc.crossing_gain(r, t, ovf, 2000) == pytest.approx(9.0, abs=0.05)
-
-
-def test_crossing_gain_leaves_out_a_floor_below_the_line():
-    # the trim-16 walk of failure note "tdc: the bench took about an hour a corner against a CI budget of 36 cycles": at the two lowest residues cmp fired at ~1.26 ns, far
-    # below the line of the rest (8.99); kept, the upper one read 10.8 and trim 6, not 12
-    r = np.array([0.384, 0.261, 0.137, 0.01, -0.116, 0.761, 0.636, 0.51])
-    t = np.array([4.019, 3.464, 2.884, 1.273, 1.255, 5.701, 5.129, 4.596]) * 1e-9
-    g = tdc.crossing_gain(r, t, np.zeros(8), 2000)
-    assert g == pytest.approx(np.polyfit(r[r > 0.1] * TC, t[r > 0.1], 1)[0], rel=1e-9)
-    assert g == pytest.approx(8.99, abs=0.01)
-    assert tdc.predict_trim(g) == 12
-
-
-def test_crossing_gain_point_on_the_knee_costs_under_a_percent():
-    # a floor point right at the knee (its slope to the next over 0.7 of the gain) is kept
-    r = np.mod(0.5 - np.arange(16) / 16, 1.0) - 0.15
-    t = crossing_times(r, 9.0)
-    assert tdc.crossing_gain(r, t, np.zeros(16), 2000) == pytest.approx(9.0, rel=0.01)
-
-
-def test_crossing_gain_with_scattered_crossings():
-    rng = np.random.default_rng(5)
-    r = walk(tdc.N_SWEEP, tdc.STEP_SWEEP_TC) - 0.1
-    t = crossing_times(r, 8.0) + rng.normal(0, 20e-12, r.size)
-    assert tdc.crossing_gain(r, t, np.zeros(r.size), 2000) == pytest.approx(8.0, abs=0.15)
-
-
-def test_crossing_gain_is_in_the_runs_own_period():
-    # crossings made at Tc = 0.5 ns and read as a 1600 MHz run (Tc = 0.625 ns): 8 x 0.5/0.625
-    r = walk(8, 1 / 8)
-    t = crossing_times(r, 8.0)
-    assert tdc.crossing_gain(r, t, np.zeros(8), 2000) == pytest.approx(8.0)
-    assert tdc.crossing_gain(r, t, np.zeros(8), 1600) == pytest.approx(6.4)
-
-
-@pytest.mark.parametrize("r, t, ovf", [
-    ([0.1, 0.3, 0.5, 0.7], [1e-9, np.nan, 2e-9, 2.5e-9], [0, 0, 0, 0]),    # no crossing, no ovf
-    ([0.1, 0.3, np.nan, 0.7], [1e-9, 1.5e-9, 2e-9, 2.5e-9], [0, 0, 0, 0]),
-    ([0.1, 0.3, 0.5], [1e-9, 1.5e-9, 2e-9], [0, 0, 0]),                    # too few points
-    ([0.1, 0.2, 0.3, 0.4, 0.5], [1e-9] * 5, [0, 0, 1, 1, 1]),               # too few without ovf
-    ([0.1, 0.15, 0.2, 0.25], [1e-9, 1.1e-9, 1.2e-9, 1.3e-9], [0, 0, 0, 0]),  # a quarter period
-    ([0.1, 0.3, 0.5, 0.7], [1e-9, 1.5e-9, 2e-9], [0, 0, 0, 0]),            # lengths differ
-])
-def test_crossing_gain_fails_on_garbled_input(r, t, ovf):
+def test_crossing_gain_leaves_out_ovf_and_fails_on_too_few():
+    r = np.array([0.1, 0.3, 0.5, 0.7])
+    t = crossing_s(r, 9.0)
+    t[3] = np.nan
+    assert tdc.crossing_gain(r, t, [0, 0, 0, 1], F) == pytest.approx(9.0)
     with pytest.raises(BenchError):
-        tdc.crossing_gain(r, t, ovf, 2000)
-
-
-def test_top_crossing_moves_the_latest_to_the_top_of_the_range():
-    r = walk(tdc.N_SWEEP, tdc.STEP_SWEEP_TC) + 0.05
-    t = crossing_times(r, 8.0)
-    top = tdc.top_crossing_s(r, t, 8.0, 2000)
-    assert top == pytest.approx(crossing_times(r.min() + 1, 8.0), rel=1e-12)
-    assert top > t.max()
-    # the order of the cycles does not matter
-    assert tdc.top_crossing_s(r[::-1], t[::-1], 8.0, 2000) == pytest.approx(top)
-
-
-def test_top_crossing_fails_on_a_missing_crossing_or_no_gain():
-    r, t = [0.1, 0.5, 0.9], [1e-9, np.nan, 3e-9]
+        tdc.crossing_gain(r, t, [0, 0, 1, 1], F)
     with pytest.raises(BenchError):
-        tdc.top_crossing_s(r, t, 8.0, 2000)
-    with pytest.raises(BenchError):
-        tdc.top_crossing_s([0.1, 0.5], [1e-9, 2e-9], np.nan, 2000)
-    with pytest.raises(BenchError):
-        tdc.top_crossing_s([0.1, 0.5], [1e-9, 2e-9], -8.0, 2000)
+        tdc.crossing_gain(r, t, [0, 0, 0, 0], F)
 
 
-@pytest.mark.parametrize("t_ns", [[3.0, 5.0], [5.0, 3.0]])
-def test_timeout_margin_known_answer_at_2000_either_order(t_ns):
-    # FCW 40: time-out at 16 counts; latest crossing 10 Tc; CKT 2 counts later: 4 counts left
-    assert tdc.timeout_margin(np.array(t_ns) * 1e-9, 2000) == pytest.approx(4.0)
-
-
-@pytest.mark.parametrize("t_ns", [[2.5, 6.25], [6.25, 2.5]])
-def test_timeout_margin_known_answer_at_1600_either_order(t_ns):
-    # FCW 32: time-out at 12 counts; latest crossing 10 Tc of 0.625 ns: 0 counts left
-    assert tdc.timeout_margin(np.array(t_ns) * 1e-9, 1600) == pytest.approx(0.0, abs=1e-9)
-
-
-def test_timeout_margin_late_crossing_is_negative():
-    assert tdc.timeout_margin([7.5e-9], 2000) == pytest.approx(-1.0)
-
-
-@pytest.mark.parametrize("t", [[1e-9, np.nan], []])
-def test_timeout_margin_fails_on_a_missing_crossing(t):
-    with pytest.raises(BenchError):
-        tdc.timeout_margin(t, 2000)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_timeout_margin_at_top_known_answer_at_1600(order):
-    # cancelled pedestal: t_cmp = G r Tc + d; residues 0.02..0.895 Tc, top bound 1.02 Tc
-    tc = 1e-6 / 1600
-    r = walk(8, 1 / 8, 0.895)
-    t = 9.0 * r * tc + 0.4e-9
-    top = 9.0 * (r.min() + 1) * tc + 0.4e-9
-    want = 12 - top / tc - 2
-    m = tdc.timeout_margin_at_top(r[::order], t[::order], np.zeros(8)[::order], 9.0, 1600)
-    assert m == pytest.approx(want, abs=1e-9)
-    assert m == pytest.approx(10 - 9.0 * 1.02 - 0.64, abs=1e-9)
-
-
-def test_timeout_margin_at_top_leaves_out_ovf_and_reads_the_same_bound():
-    tc = 1e-6 / 1600
-    r = walk(8, 1 / 8, 0.895)
-    t = 10.0 * r * tc + 0.5e-9
-    ovf = (r > 0.8).astype(int)
-    t_ovf = np.where(ovf == 1, np.nan, t)                # no crossing in the ovf cycle
-    m_all = tdc.timeout_margin_at_top(r, t, np.zeros(8), 10.0, 1600)
-    m_ovf = tdc.timeout_margin_at_top(r, t_ovf, ovf, 10.0, 1600)
-    assert m_ovf == pytest.approx(m_all, abs=1e-9)
-    assert m_ovf < 0                                      # G = 10 at trim 16 reaches the time-out
-
-
-@pytest.mark.parametrize("r, t, ovf, g", [
-    ([0.1, 0.5, 0.9], [1e-9, np.nan, 3e-9], [0, 0, 0], 8.0),     # no crossing, no ovf
-    ([0.1, 0.5, 0.9], [1e-9, 2e-9, 3e-9], [1, 1, 1], 8.0),       # every cycle ovf
-    ([0.1, 0.5, 0.9], [1e-9, 2e-9, 3e-9], [0, 0], 8.0),          # lengths differ
-    ([0.1, 0.5, 0.9], [1e-9, 2e-9, 3e-9], [0, 0, 0], np.nan),    # no gain
-])
-def test_timeout_margin_at_top_fails_on_garbled_input(r, t, ovf, g):
-    with pytest.raises(BenchError):
-        tdc.timeout_margin_at_top(r, t, ovf, g, 1600)
-
-
-def test_seam_gap_of_the_walks():
-    # the 23-point walk over two seams leaves the seam within Tc/23 on both sides (R4: 0.05 Tc)
-    r = walk(tdc.N_SWEEP, tdc.STEP_SWEEP_TC, tdc.R_FIRST_TC)
-    assert tdc.seam_gap_tc(r) == pytest.approx(1 / 23, abs=1e-9)
-    assert tdc.seam_gap_tc(r) <= tdc.SEAM_GAP_TC
-    assert tdc.seam_gap_tc(walk(8, 1 / 8, 0.95)) == pytest.approx(1 / 8)
-    # a walk that misses the top of the range by 0.1 Tc reads 0.1 plus its spacing
-    assert tdc.seam_gap_tc(np.linspace(0.0, 0.9, 10)) == pytest.approx(0.1)
-
-
-@pytest.mark.parametrize("r", [[0.5], [0.1, np.nan, 0.5], [-0.1, 0.5, 1.05]])
-def test_seam_gap_fails_on_garbled_walks(r):
-    with pytest.raises(BenchError):
-        tdc.seam_gap_tc(r)
-
-
-# ---------------------------------------------------------------- trim prediction and rule
-
-@pytest.mark.parametrize("g16, n", [(10.0, 8), (9.6, 9), (12.0, 3), (8.93, 12), (8.0, 16),
-                                     (8.125, 16), (13.5, 0), (14.0, 0), (20.0, 0), (5.0, 16)])
+@pytest.mark.parametrize("g16, n", [(9.0, 12), (8.12, 16), (10.0, 8), (13.6, 0), (8.8, 12)])
 def test_predict_trim_known_steps(g16, n):
     assert tdc.predict_trim(g16) == n
 
 
-def test_predict_trim_is_the_first_passing_step_from_the_top():
-    for g16 in np.linspace(8.2, 13.5, 200):
-        n = tdc.predict_trim(g16)
-        assert tdc.predicted_gain(g16, n) <= LIMIT
-        assert n == 16 or tdc.predicted_gain(g16, n + 1) > LIMIT
+def test_predict_trim_from_another_trim():
+    # 8.5 at trim 12 is 8.5 * 35/36 = 8.26 at 11 and 8.03 at 10
+    assert tdc.predict_trim(8.5, 12) == 10
 
 
-def test_predicted_gain_is_proportional_to_the_units_of_i_a():
-    assert tdc.predicted_gain(10.0, 16) == pytest.approx(10.0)
-    assert tdc.predicted_gain(10.0, 8) == pytest.approx(8.0)
-    assert tdc.predicted_gain(10.0, 0) == pytest.approx(6.0)
-
-
-@pytest.mark.parametrize("g16", [np.nan, 0.0, -10.0])
-def test_predict_trim_fails_on_no_gain(g16):
+@pytest.mark.parametrize("g", [0.0, -3.0, np.nan])
+def test_predict_trim_fails_on_no_gain(g):
     with pytest.raises(BenchError):
-        tdc.predict_trim(g16)
+        tdc.predict_trim(g)
 
 
-@pytest.mark.parametrize("g_est, g_cross, n, ok", [
-    (8.0, 8.0, 8, 1),          # passes, the step above (8.25) fails: the logic stops here
-    (8.2, 8.0, 8, 0),          # G_est over the limit: the logic steps further down
-    (8.0, 7.8, 8, 0),          # the step above (8.04) would pass too: the logic stops there
-    (7.5, 7.5, 16, 1),         # top step: nothing above
-    (8.125, 8.0, 8, 1),        # on the limit passes
-])
-def test_trim_rule_ok(g_est, g_cross, n, ok):
-    assert tdc.trim_rule_ok(g_est, g_cross, n) == ok
+# ---------------------------------------------------------------- the quantizer
+
+@pytest.mark.parametrize("beta", [-1.7, -1.2, 0.3])
+def test_quantizer_beta_brackets_the_true_phase(beta):
+    r = np.linspace(0.0, 0.95, 12)
+    t = crossing_s(r)
+    b, width = tdc.quantizer_beta(t, codes_of(t, beta), np.zeros(len(r)), F)
+    assert abs(b - beta) <= width / 2 + 1e-9
+    assert 0 < width < 0.2
 
 
-def test_trim_rule_fails_on_nan():
+def test_quantizer_beta_fails_on_a_code_that_disagrees_with_its_crossing():
+    r = np.linspace(0.0, 0.95, 12)
+    t = crossing_s(r)
+    f = codes_of(t, -1.5)
+    f[5] += 1
+    with pytest.raises(BenchError, match="disagree"):
+        tdc.quantizer_beta(t, f, np.zeros(len(r)), F)
+
+
+def test_quantizer_beta_leaves_out_ovf_and_fails_on_none():
+    r = np.linspace(0.0, 0.95, 6)
+    t = crossing_s(r)
+    f = codes_of(t, -1.5)
+    f[-1] = 0
+    b, _ = tdc.quantizer_beta(t, f, [0, 0, 0, 0, 0, 1], F)
+    assert b == pytest.approx(-1.5, abs=0.2)
     with pytest.raises(BenchError):
-        tdc.trim_rule_ok(np.nan, 8.0, 8)
+        tdc.quantizer_beta(t, f, np.ones(6), F)
 
 
-# ---------------------------------------------------------------- the walk
+# ---------------------------------------------------------------- seam and curve
 
-def test_sweep_walk_spans_two_periods_and_crosses_two_seams():
-    assert tdc.N_SWEEP * tdc.STEP_SWEEP_TC == pytest.approx(2.0)
-    r = walk(tdc.N_SWEEP, tdc.STEP_SWEEP_TC, tdc.R_FIRST_TC)
-    assert tdc.seams_crossed(r) == 2
-    assert tdc.seams_crossed(walk(8, 1 / 8, 0.95)) == 0
+@pytest.mark.parametrize("seam", [-0.12, 0.0, 0.07])
+def test_seam_from_residues_on_both_sides(seam):
+    r = np.array([seam + 0.02, seam + 0.5, seam + 0.97])
+    s, gap = tdc.seam_tc(r)
+    assert gap == pytest.approx(0.05)
+    assert abs(s - seam) <= gap / 2 + 1e-12
+
+
+def test_seam_fails_on_residues_over_a_period():
     with pytest.raises(BenchError):
-        tdc.seams_crossed([0.5])
+        tdc.seam_tc([0.0, 1.01])
+
+
+def test_curve_interpolates_and_carries_the_end_slopes():
+    r = np.array([0.1, 0.4, 0.8])
+    c = tdc.Curve(r[::-1], crossing_s(r[::-1]), seam=0.0)
+    for x in (0.0, 0.25, 0.6, 1.0):
+        assert c.at(x) == pytest.approx(crossing_s(x), rel=1e-9)
+    assert c.residue_at(crossing_s(0.33)) == pytest.approx(0.33)
+
+
+def test_curve_fails_on_a_crossing_that_falls():
+    r = np.array([0.1, 0.4, 0.8])
+    t = crossing_s(r)
+    t[1] = t[0] - 1e-12
+    with pytest.raises(BenchError, match="falls"):
+        tdc.Curve(r, t, seam=0.0)
+
+
+def test_scaled_curve_moves_linearly_with_the_trim():
+    r = np.array([0.1, 0.4, 0.8])
+    c = tdc.Curve(r, crossing_s(r, 8.0), seam=0.0)
+    # the trim-16 curve u + v t: gain 10 for the same D, p
+    v = 10.0 / 8.0
+    u = 0.35e-9 * (1 - v)
+    assert c.scaled(u, v, 1.0).at(0.5) == pytest.approx(crossing_s(0.5, 10.0), rel=1e-9)
+    assert c.scaled(u, v, 0.5).at(0.5) == pytest.approx(crossing_s(0.5, 9.0), rel=1e-9)
+
+
+# ---------------------------------------------------------------- full scale and INL
+
+@pytest.mark.parametrize("g", [7.6, 8.0, 8.4])
+def test_codes_per_period_reads_the_gain(g):
+    c = tdc.Curve(RES, crossing_s(RES, g), seam=-0.12)
+    assert tdc.codes_per_period(c, F) == pytest.approx(g, rel=1e-9)
+
+
+def test_code_edges_of_an_ideal_quantizer_are_an_lsb_apart_and_inl_is_zero():
+    c = tdc.Curve(RES, crossing_s(RES, 8.0), seam=-0.12)
+    edges = tdc.code_edges(c, -1.37, F)
+    assert len(edges) == 8
+    assert np.diff([edges[k] for k in sorted(edges)]) == pytest.approx(1 / 8, abs=1e-9)
+    assert tdc.inl_peak(edges) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("d3, d5, want", [(0.3, -0.1, 0.3), (-0.1, 0.3, 0.3), (0.0, -0.45, 0.45)])
+def test_inl_peak_is_the_worst_displaced_edge_either_order(d3, d5, want):
+    edges = {j: 0.05 + j / 8 for j in range(8)}
+    edges[3] += d3 / 8
+    edges[5] += d5 / 8
+    assert tdc.inl_peak(edges) == pytest.approx(want, abs=1e-9)
+
+
+def test_inl_fails_on_too_few_edges():
     with pytest.raises(BenchError):
-        tdc.seams_crossed([0.5, np.nan, 0.3])
+        tdc.inl_peak({1: 0.1, 2: 0.2})
 
 
-def test_runs_stay_within_the_ci_budget_of_36_reference_cycles():
-    for f_mhz in (1600, 2000):
-        s = (tdc.ref_timing_s(tdc.N_SHORT, tdc.STEP_SHORT_TC, f_mhz)[2]
-             + tdc.ref_timing_s(tdc.N_SWEEP, tdc.STEP_SWEEP_TC, f_mhz)[2])
-        assert s / 10e-9 <= 36
+def test_code_edges_follow_a_bent_curve():
+    # gain 8 up to 0.5 Tc, 9 above: the edges above 0.5 Tc close up by 8/9
+    r = np.array([0.0, 0.25, 0.5, 0.75, 0.95])
+    t = np.where(r <= 0.5, crossing_s(r, 8.0), crossing_s(0.5, 8.0) + 9.0 * (r - 0.5) * TC)
+    c = tdc.Curve(r, t, seam=-0.02)
+    edges = tdc.code_edges(c, -1.0, F)
+    e = np.array([edges[k] for k in sorted(edges)])
+    gaps = np.diff(e)
+    assert gaps[0] == pytest.approx(1 / 8, abs=1e-6)
+    assert gaps[-1] == pytest.approx(1 / 9, abs=1e-6)
+    assert tdc.inl_peak(edges) > 0.1
 
 
-def test_first_ref_edge_puts_the_first_measured_residue_mid_period():
-    for f_mhz in (1600, 2000):
-        tc = 1e-6 / f_mhz
-        for n, step in ((tdc.N_SHORT, tdc.STEP_SHORT_TC), (tdc.N_SWEEP, tdc.STEP_SWEEP_TC)):
-            t0, tref, stop = tdc.ref_timing_s(n, step, f_mhz)
-            t_ref = t0 + tdc.N_WARM * tref
-            edge = 0.1e-9 + np.ceil((t_ref - 0.1e-9) / tc) * tc
-            assert (edge - t_ref) / tc == pytest.approx(tdc.R_FIRST_TC, abs=1e-6)
-            assert tref == pytest.approx(10e-9 + step * tc)
-            assert stop > t0 + (tdc.N_WARM + n) * tref
+# ---------------------------------------------------------------- time-out
+
+@pytest.mark.parametrize("t_ns, want", [(5.0, 12 - 8 - 2), (6.25, 12 - 10 - 2)])
+def test_timeout_margin_known_answer_at_1600(t_ns, want):
+    assert tdc.timeout_margin(t_ns * 1e-9, F) == pytest.approx(want)
+
+
+def test_timeout_margin_at_1650_uses_floor_of_half_fcw():
+    tc = 1e-6 / 1650
+    assert tdc.timeout_count(1650) == 12
+    assert tdc.timeout_margin(8 * tc, 1650) == pytest.approx(12 - 8 - 2)
+
+
+def test_timeout_margin_fails_on_no_crossing():
+    with pytest.raises(BenchError):
+        tdc.timeout_margin(np.nan, F)
+
+
+# ---------------------------------------------------------------- the logic's rule
+
+def line_curve(g, seam=-0.05):
+    return tdc.Curve(RES, crossing_s(RES, g), seam=seam)
+
+
+def test_rule_codes_cover_two_periods_and_count_ovf():
+    hist, h_ovf = tdc.rule_codes(line_curve(8.0), -1.5, F, -0.05)
+    assert sum(hist) + h_ovf == tdc.RULE_CYCLES
+    assert h_ovf == 0
+    # a late curve reads ovf at the top: t/Tc + 2 > 12 for t > 6.25 ns
+    late = tdc.Curve(RES, crossing_s(RES, 8.0, d=1.5e-9), seam=-0.05)
+    _, h_ovf = tdc.rule_codes(late, -1.5, F, -0.05)
+    assert h_ovf > 0
+
+
+@pytest.mark.parametrize("g_at_n, n", [(8.0, 12), (7.6, 12), (8.6, 12), (9.4, 16)])
+def test_rule_stop_on_linear_trims(g_at_n, n):
+    """G(m) = g_at_n (24 + m)/(24 + n): the walk's 16 phases a period read G_est to about half a
+    code, so the stop moves with the start phase; its most common value lies within one step of
+    the crossing-gain trim, and every stop within two."""
+    def curve_of_trim(m):
+        return line_curve(g_at_n * (24 + m) / (24 + n))
+    want = tdc.predict_trim(g_at_n, n)
+    stops = [tdc.rule_stop(curve_of_trim, -1.5, F, -0.05 + k / 128) for k in range(8)]
+    assert abs(tdc.most_common(stops) - want) <= 1
+    assert all(abs(s - want) <= 2 for s in stops)
+
+
+def test_most_common_takes_the_lower_of_a_tie_in_either_order():
+    assert tdc.most_common([12, 13, 13, 12, 14]) == 12
+    assert tdc.most_common([14, 13, 12, 13, 12]) == 12
+    assert tdc.most_common([11, 12, 12, 12]) == 12
+
+
+def test_rule_stop_at_sixteen_when_the_gain_is_low():
+    assert tdc.rule_stop(lambda m: line_curve(6.0 * (24 + m) / 40), -1.5, F, -0.05) == 16
+
+
+def test_gain_est_known_answers():
+    assert tdc.gain_est([0, 0, 0, 2, 4, 4, 4, 4, 4, 4, 4, 2] + [0] * 4, 0) == pytest.approx(8.0)
+    assert tdc.gain_est([0, 0, 0, 2, 4, 4, 4, 4, 4, 4, 4, 4, 2, 0, 0, 0], 0) == pytest.approx(9.0)
+    with pytest.raises(BenchError):
+        tdc.gain_est([0] * 16, 0)
+
+
+def test_seam_step_reads_top_less_bottom():
+    rows = np.array([[0.02, 4, 0, 1e-9, 0, 0], [0.97, 11, 0, 6e-9, 0, 0], [0.5, 8, 0, 4e-9, 0, 0]])
+    assert tdc.seam_step(rows) == 7
+    assert tdc.seam_step(rows[::-1]) == 7
 
 
 # ---------------------------------------------------------------- the decoder
@@ -471,21 +305,16 @@ def test_gray_to_bin_inverts_every_word():
     assert [tdc.gray_to_bin(gray(b)) for b in range(64)] == list(range(64))
 
 
-def pins(f_mhz=2000, codes=(12, 11, 10, 9), ovfs=(0, 0, 0, 1), step_tc=1 / 8, r_first=0.6,
-         pre_late=False, count_step=None, dt=5e-12):
-    """Hand-made counter pins for a walk: CKC from 0.1 ns, REF edges walking step_tc later a
-    cycle, CKR 50 ps after the first CKC edge after REF, cmp t_cmp after that edge, pre falling
-    at CKR + (F - 3) counts, output words loaded 1 ns after each CKR (Gray, with levels)."""
-    tc, vdd = 1e-6 / f_mhz, 1.2
-    n = len(codes) + tdc.N_WARM + 1
-    t0 = 0.1e-9 + 4 * tc - r_first * tc
-    ref = t0 + np.arange(n) * (10e-9 + step_tc * tc)
-    edge = 0.1e-9 + np.ceil((ref - 0.1e-9) / tc) * tc
-    ckr = edge + 50e-12
-    t_cmp = 0.3e-9 + np.arange(n) * 0.1e-9
-    f_half = 2 * f_mhz // 100 // 2
-    pre_fall = ckr + (f_half - 3) * tc + (1.0e-9 if pre_late else 0.0)
-    t = np.arange(0, ref[-1] + 2e-9, dt)
+def pins(code=7, cnt_r=21, res=0.3, t_cmp=3e-9, crossing=True, ckt_at=None, dt=5e-12):
+    """Hand-made pins of one measured deck: CKC from 0, REF r Tc before a CKC edge, CKR 50 ps
+    after that edge (E0), cmp t_cmp after E0 (or none), CKT two counts after it (or at
+    ckt_at), the sample latches (inverted Gray) frozen by then, the run ending 0.3 ns after CKT."""
+    vdd = 1.2
+    e0 = 4 * TC
+    ref = e0 - res * TC
+    ckr = e0 + 50e-12
+    ckt = ckt_at if ckt_at is not None else e0 + t_cmp + 2 * TC
+    t = np.arange(0, ckt + 0.3e-9, dt)
 
     def level(rises, falls):
         v = np.zeros_like(t)
@@ -493,78 +322,51 @@ def pins(f_mhz=2000, codes=(12, 11, 10, 9), ovfs=(0, 0, 0, 1), step_tc=1 / 8, r_
             v[(t >= a) & (t < b)] = vdd
         return v
 
-    def pulses(rises, width):
-        return level(rises, np.asarray(rises) + width)
-
+    n_ck = int(t[-1] / TC) + 1
     wave = {"time": t,
-            "v(ckc)": pulses(0.1e-9 + np.arange(int(t[-1] / tc)) * tc - dt / 2, tc / 2),
-            "v(ref)": pulses(ref - dt / 2, 5e-9),
-            "v(ckr)": pulses(ckr - dt / 2, 5e-9),
-            "v(cmp)": level(edge + t_cmp - dt / 2, edge + t_cmp + 1e-9),
-            "v(pre)": level(edge + t_cmp + 1e-9, pre_fall + dt / 2)}
-    step = f_half if count_step is None else count_step
-    cnt_r = [(5 + step * k) % 64 for k in range(n)]
-    words = {f"v(r{i})": [] for i in range(6)}
-    words.update({f"v(t{i})": [] for i in range(6)})
-    words["v(ovf)"] = []
-    all_codes = [0] * tdc.N_WARM + list(codes) + [0]
-    all_ovf = [0] * tdc.N_WARM + list(ovfs) + [0]
-    for k in range(n):
-        gr, gt = gray(cnt_r[k]), gray((cnt_r[k] + all_codes[k]) % 64)
-        for i in range(6):
-            words[f"v(r{i})"].append((gr >> i) & 1)
-            words[f"v(t{i})"].append((gt >> i) & 1)
-        words["v(ovf)"].append(all_ovf[k])
-    loads = ckr + 1e-9
-    for name, bits in words.items():
-        v = np.zeros_like(t)
-        for k in range(n):
-            v[t >= loads[k]] = bits[k] * vdd
-        wave[name] = v
-    r = (edge - ref) / tc
-    return wave, r, t_cmp, cnt_r
+            "v(ckc)": level(np.arange(n_ck) * TC - dt / 2, np.arange(n_ck) * TC + TC / 2),
+            "v(ref)": level([ref - dt / 2], [ref + 5e-9]),
+            "v(ckr)": level([ckr - dt / 2], [ckr + 5e-9]),
+            "v(cmp)": level([e0 + t_cmp - dt / 2] if crossing else [], [e0 + t_cmp + 1e-9]),
+            "v(ckt)": level([ckt - dt / 2], [ckt + 5e-9]),
+            "v(pre)": level([ckt - dt / 2], [ckt + 5e-9])}
+    for i in range(6):
+        wave[f"v(xcnt.sr{i})"] = np.full_like(t, vdd * (1 - ((gray(cnt_r) >> i) & 1)))
+        wave[f"v(xcnt.st{i})"] = np.full_like(t, vdd * (1 - ((gray((cnt_r + code) % 64) >> i) & 1)))
+    return wave
 
 
-def test_decode_cycles_known_answer():
-    codes, ovfs = (12, 11, 10, 9), (0, 0, 0, 1)
-    wave, r, t_cmp, cnt_r = pins(codes=codes, ovfs=ovfs)
-    rows = tdc.decode_cycles(wave, len(codes), 2000, 1.2)
-    k = slice(tdc.N_WARM, tdc.N_WARM + len(codes))
-    assert rows[:, 0] == pytest.approx(r[k], abs=0.02)       # residues fall by 1/8 a cycle
-    assert np.diff(rows[:, 0]) == pytest.approx(-1 / 8, abs=0.03)
-    assert rows[:, 1].tolist() == list(codes)
-    assert rows[:, 2].tolist() == list(ovfs)
-    assert rows[:, 3] == pytest.approx(t_cmp[k], abs=10e-12)
-    assert rows[:, 4].tolist() == cnt_r[k]
+@pytest.mark.parametrize("code, cnt_r", [(7, 21), (11, 60), (3, 63)])
+def test_decode_cycle_known_answer(code, cnt_r):
+    r, f, ovf, t_cmp, d = tdc.decode_cycle(pins(code=code, cnt_r=cnt_r), F, 1.2)
+    assert r == pytest.approx(0.3, abs=0.02)
+    assert (f, ovf) == (code, 0)
+    assert t_cmp == pytest.approx(3e-9, abs=10e-12)
+    assert d == pytest.approx(50e-12, abs=10e-12)
 
 
-def test_decode_cycles_fails_on_a_late_release():
-    wave, *_ = pins(pre_late=True)
-    with pytest.raises(BenchError, match="pre not released"):
-        tdc.decode_cycles(wave, 4, 2000, 1.2)
+def test_decode_cycle_reads_ovf_when_no_crossing_came_before_ckt():
+    r, f, ovf, t_cmp, _ = tdc.decode_cycle(pins(crossing=False, ckt_at=4 * TC + 12 * TC), F, 1.2)
+    assert ovf == 1 and np.isnan(t_cmp)
 
 
-@pytest.mark.parametrize("step", [13, 18, 22])
-def test_decode_cycles_fails_on_a_count_step_off_by_more_than_one(step):
-    wave, *_ = pins(count_step=step)
-    with pytest.raises(BenchError, match="cnt_r steps"):
-        tdc.decode_cycles(wave, 4, 2000, 1.2)
+def test_decode_cycle_fails_when_ckt_never_rose():
+    wave = pins()
+    wave["v(ckt)"] = np.zeros_like(wave["time"])
+    with pytest.raises(BenchError, match="CKT"):
+        tdc.decode_cycle(wave, F, 1.2)
 
 
-@pytest.mark.parametrize("step", [19, 21])
-def test_decode_cycles_takes_a_count_step_off_by_one(step):
-    wave, *_ = pins(count_step=step)
-    assert len(tdc.decode_cycles(wave, 4, 2000, 1.2)) == 4
-
-
-def test_decode_cycles_fails_on_a_bit_between_levels():
-    wave, *_ = pins()
-    wave["v(t3)"] = np.full_like(wave["time"], 0.6)
+def test_decode_cycle_fails_on_a_bit_between_levels():
+    wave = pins()
+    wave["v(xcnt.st3)"] = np.full_like(wave["time"], 0.6)
     with pytest.raises(BenchError, match="between levels"):
-        tdc.decode_cycles(wave, 4, 2000, 1.2)
+        tdc.decode_cycle(wave, F, 1.2)
 
 
-def test_decode_cycles_fails_on_too_few_cycles():
-    wave, *_ = pins()
+def test_decode_cycle_fails_on_a_second_ckr():
+    wave = pins()
+    t = wave["time"]
+    wave["v(ckr)"] = np.where((t > 5e-9) & (t < 5.2e-9), 0.0, wave["v(ckr)"])
     with pytest.raises(BenchError, match="CKR edges"):
-        tdc.decode_cycles(wave, 8, 2000, 1.2)
+        tdc.decode_cycle(wave, F, 1.2)
