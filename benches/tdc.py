@@ -31,15 +31,18 @@ taken. An empty interval is a code that disagrees with its crossing: the run fai
 The crossing curve. Within one counter period the residues lie in [s, s + 1), s the seam (the
 least residue the retimer takes). The measured crossings, sorted by residue, joined by straight
 lines and carried past the end points on the end segments' slopes, give t(r) over the period;
-the code edge j is where t(r) = (beta + j) Tc. From the edges: codes per period = (t(s + 1) -
+the code edge j is where t(r) = (beta + j) Tc, read on the running maximum of t (on a floor,
+where the smallest residues cross at the comparator's start, t may wiggle by up to 0.02 Tc
+and holds no edge). From the edges: codes per period = (t(s + 1) -
 t(s)) / Tc (the full scale, 8 at G = 8; fullscale_err_lsb = |that - 8|), and INL, the edges
-against the straight line through the first and the last (peak, in LSB of that line). t(r)
-must rise with r: a crossing that falls is a code that falls, and the run fails. Through the
+against the straight line through the first and the last (peak, in LSB of that line). A
+crossing that falls by more than 0.02 Tc as r grows is a code that falls, and the run fails. Through the
 seam: the codes read on the two residues nearest it (the top one and the bottom one) must not
 differ by more than 8 (theta = 8 cnt_r - f falls at the seam otherwise); more than 8 code edges
 in a period fails the same way.
 
-Residues: trim 16: four, at 0.1, 0.3, 0.5 and 0.7 Tc (the top residues may read ovf at full
+Residues: trim 16: four, at 0.3, 0.45, 0.6 and 0.75 Tc (above the floor where the smallest
+residues cross at the comparator's start, below the top residues that may read ovf at full
 trim), giving the crossing gain G16 = dt/d(r Tc) (least squares) and the trim n_x that G16
 predicts: G(n) = G16 (24 + n)/40 (I_A is 24 + n units), the highest n with G(n) <= 8 + 1/8.
 Trim n_x: eight, five at the seam (-0.1, -0.05, 0, 0.05, 0.1 Tc from the CKC edge at the ports,
@@ -92,7 +95,7 @@ sys.path.insert(0, str(ROOT))
 import spice  # noqa: E402
 from model import controller  # noqa: E402
 
-T16_RESIDUES_TC = (0.1, 0.3, 0.5, 0.7)
+T16_RESIDUES_TC = (0.3, 0.45, 0.6, 0.75)
 SEAM_RESIDUES_TC = (-0.1, -0.05, 0.0, 0.05, 0.1)
 MID_RESIDUES_TC = (0.25, 0.5, 0.75)
 SIDE_BY_SIDE = 3                 # ngspice processes at once
@@ -106,6 +109,7 @@ T_REF0_NS = 10.0
 T_LEAD_S = 0.2e-9                # the lead-in REF edge (lead-in deck)
 T_FIRST_MIN_S = 0.3e-9           # a measured deck's first REF edge at least this far in
 SEAM_GAP_TC = 0.05               # residues within 0.05 Tc of the seam on both sides (R4)
+FLAT_TC = 0.02                   # a floor's crossings may wiggle by 0.02 Tc (0.02 count)
 RULE_CYCLES = 32                 # counted cycles of a trim step (model.controller: cyc 2..33)
 RULE_RAMP_TC = 1 / 16            # half an LSB a cycle
 RULE_PHASES = 8
@@ -404,9 +408,11 @@ def seam_tc(r):
 class Curve:
     """Crossing time against residue over one counter period [s, s + 1): the measured points
     sorted by residue, joined by straight lines, carried past the end points on the end
-    segments' slopes. BenchError when the crossing falls as the residue grows."""
+    segments' slopes. A floor (crossings at the comparator's start, flat within FLAT_TC of a
+    period) may wiggle; a crossing that falls by more than that as the residue grows is a code
+    that falls: BenchError. Residues are found on the running maximum of the crossings."""
 
-    def __init__(self, r, t_s, seam):
+    def __init__(self, r, t_s, seam, tc_s=None):
         order = np.argsort(r)
         self.r = np.asarray(r, dtype=float)[order]
         self.t = np.asarray(t_s, dtype=float)[order]
@@ -415,9 +421,10 @@ class Curve:
             raise BenchError("a crossing curve needs three crossings")
         if np.any(np.diff(self.r) <= 0):
             raise BenchError("two crossings at one residue")
+        flat = FLAT_TC * (tc_s if tc_s is not None else np.ptp(self.t) / 8)
         d = np.diff(self.t)
-        if np.any(d <= 0):
-            i = int(np.argmax(d <= 0))
+        if np.any(d < -flat):
+            i = int(np.argmax(d < -flat))
             raise BenchError(f"the crossing falls from {self.t[i] * 1e9:.3f} ns at residue "
                              f"{self.r[i]:.3f} Tc to {self.t[i + 1] * 1e9:.3f} ns at "
                              f"{self.r[i + 1]:.3f} Tc: a code that falls")
@@ -431,10 +438,14 @@ class Curve:
         return np.where(r < self.r[0], lo, np.where(r > self.r[-1], hi, mid))
 
     def residue_at(self, t):
-        """The residue whose crossing is at t (the inverse of at, on the same lines)."""
-        tt = np.concatenate(([self.at(self.seam - 1)], self.t, [self.at(self.seam + 2)]))
+        """The residue whose crossing reaches t: the inverse of at on the running maximum of the
+        crossings, a flat run (a floor's wiggle) ending at its last point."""
+        lo = min(self.t[0], float(self.at(self.seam - 1)))
+        hi = max(self.t[-1], float(self.at(self.seam + 2)))
+        tt = np.maximum.accumulate(np.concatenate(([lo], self.t, [hi])))
         rr = np.concatenate(([self.seam - 1], self.r, [self.seam + 2]))
-        return np.interp(t, tt, rr)
+        keep = np.append(np.diff(tt) > 0, True)       # the last point of each flat run
+        return np.interp(t, tt[keep], rr[keep])
 
     def scaled(self, u, v, w):
         """The curve t + w ((u + v t) - t) at the same residues: w = 0 this curve, w = 1 the
@@ -601,7 +612,7 @@ def trim_figures(rows, f_mhz):
                          f"walked within {SEAM_GAP_TC} Tc on both sides")
     beta, width = quantizer_beta(t, f, ovf, f_mhz)
     keep = ovf == 0
-    return Curve(r[keep], t[keep], seam), beta, width, gap
+    return Curve(r[keep], t[keep], seam, 1e-6 / f_mhz), beta, width, gap
 
 
 def seam_step(rows):

@@ -168,9 +168,22 @@ def test_curve_interpolates_and_carries_the_end_slopes():
 def test_curve_fails_on_a_crossing_that_falls():
     r = np.array([0.1, 0.4, 0.8])
     t = crossing_s(r)
-    t[1] = t[0] - 1e-12
+    t[1] = t[0] - 0.03 * TC
     with pytest.raises(BenchError, match="falls"):
-        tdc.Curve(r, t, seam=0.0)
+        tdc.Curve(r, t, seam=0.0, tc_s=TC)
+
+
+def test_curve_takes_a_floor_that_wiggles_and_places_no_edge_on_it():
+    """Residues under 0.1 Tc cross at the comparator's start (1.15 ns, +-5 ps); the edges lie
+    on the line above it."""
+    r = np.array([-0.05, 0.0, 0.05, 0.1, 0.3, 0.5, 0.75])
+    line = crossing_s(r, 8.0, d=0.35e-9, p=0.0)
+    t = np.maximum(line, 1.15e-9 + np.array([5, -4, 3, -2, 0, 0, 0]) * 1e-12)
+    c = tdc.Curve(r, t, seam=-0.07, tc_s=TC)
+    edges = tdc.code_edges(c, -1.0, F)
+    assert min(edges.values()) > 0.1
+    e = np.array([edges[k] for k in sorted(edges)])
+    assert np.diff(e[1:]) == pytest.approx(1 / 8, abs=0.02)
 
 
 def test_scaled_curve_moves_linearly_with_the_trim():
