@@ -45,9 +45,9 @@ Residues: trim 16: four, at 0.3, 0.45, 0.6 and 0.75 Tc (above the floor where th
 residues cross at the comparator's start, below the top residues that may read ovf at full
 trim), giving the crossing gain G16 = dt/d(r Tc) (least squares) and the trim n_x that G16
 predicts: G(n) = G16 (24 + n)/40 (I_A is 24 + n units), the highest n with G(n) <= 8 + 1/8.
-Trim n_x: eight, five at the seam (-0.1, -0.05, 0, 0.05, 0.1 Tc from the CKC edge at the ports,
-so wherever within 0.1 Tc of the ports' edge the retimer decides, the residues nearest the seam
-lie within 0.05 Tc of it on both sides; the top code's residue, just under the seam, is one of
+Trim n_x: eight, five at the seam (-0.09, -0.045, 0, 0.045, 0.09 Tc from the CKC edge at the
+ports, so wherever within 0.09 Tc of the ports' edge the retimer decides, the residues nearest
+the seam lie within 0.05 Tc of it on both sides, with 0.005 Tc for the residues' placement; the top code's residue, just under the seam, is one of
 them) and three inside (0.25, 0.5, 0.75 Tc).
 
 The logic's rule (R12). The trim walk of the logic (model.controller): 32 counted cycles a step,
@@ -96,7 +96,7 @@ import spice  # noqa: E402
 from model import controller  # noqa: E402
 
 T16_RESIDUES_TC = (0.3, 0.45, 0.6, 0.75)
-SEAM_RESIDUES_TC = (-0.1, -0.05, 0.0, 0.05, 0.1)
+SEAM_RESIDUES_TC = (-0.09, -0.045, 0.0, 0.045, 0.09)
 MID_RESIDUES_TC = (0.25, 0.5, 0.75)
 SIDE_BY_SIDE = 3                 # ngspice processes at once
 G_TARGET = 8.0
