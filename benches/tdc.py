@@ -251,8 +251,10 @@ def deck_text(trim_n, residue, f_mhz, header, netlist, raw_name, start_ic=""):
     save = "v(ckc) v(ref) v(ckr) v(cmp) v(ckt) v(pre)"
     ctl = [".control", "set num_threads=1", "option method=trap"]
     if residue is None:
+        # the operating point: gmin stepping fails on the counter's dynamic nodes and source
+        # stepping then converges (probe at tt: 44 s spent before it), so go to source stepping
         lines.append(f".ic v(xta.va)={vdd} v(xta.vb)={vdd}")
-        ctl += [f"tran 20p {stop:.6e}", f"write {raw_name} {save}",
+        ctl += ["option gminsteps=0", f"tran 20p {stop:.6e}", f"write {raw_name} {save}",
                 f"wrnodev {Path(raw_name).stem}.ic"]
     else:
         lines += ["* observation: CKT through 10 kohm into 30 fF (the stop condition)",

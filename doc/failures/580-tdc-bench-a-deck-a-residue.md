@@ -30,7 +30,10 @@ benches/tdc.py: one lead-in deck (the operating point, one REF edge whose CKR lo
 to a whole CKC period after the release) writes every node's voltage; each residue then has a
 deck of its own that starts from them (.ic while its operating point is taken), places one REF
 edge, and stops when CKT has risen (`stop when` on CKT through a 300 ps observation RC); three
-decks side by side; cnt_r read from its sample latches 1 ns after CKR, cnt_t after CKT. Code
+decks side by side; cnt_r read from its sample latches 1 ns after CKR, cnt_t after CKT. The
+lead-in deck's operating point goes straight to source stepping (`option gminsteps=0`): the
+default dynamic and true gmin stepping both failed there before source stepping converged; the
+same end state to 1e-13 V, the lead-in deck in 42 s against 83 s (tt, loaded). Code
 edges come from the crossing times against the quantizer the codes imply (the
 bench's docstring says how). Runs outside signoff, schematic, counter, residue and TA as committed,
 the machine loaded with five to seven other ngspice processes:
