@@ -59,7 +59,8 @@ t16(r) = u + v t_nx(r) is fitted at the four trim-16 residues (G is proportional
 curve moves linearly with the trim). ovf where t/Tc + N_RETIME > FCW/2 - 4 (the time-out).
 The walk is replayed from eight start phases, Tc/128 apart (its 16 phases a period read G_est
 to about half a code, so the stop moves with the phase: rule_stop_min and rule_stop_max). The
-most common stop (the lower of a tie) is the trim the logic leaves; if it is not n_x, that trim
+most common stop (of a tie, the simulated trim if it is one, else the lower) is the trim the
+logic leaves; if it is not n_x, that trim
 is simulated (eight residues, once) and the rule replayed again on it. The rows are judged at
 that trim. trim_rule_ok = 1 when it lies within one trim step of the trim that the crossing
 gain at the judged trim predicts.
@@ -521,10 +522,12 @@ def rule_stop(curve_of_trim, beta, f_mhz, r_start):
     return 0
 
 
-def most_common(stops):
-    """The most common trim of a list of stops (the lower one of a tie)."""
+def most_common(stops, prefer=None):
+    """The most common trim of a list of stops; of a tie, prefer if it is one of them, else
+    the lower."""
     vals, counts = np.unique(np.asarray(stops, dtype=int), return_counts=True)
-    return int(vals[np.argmax(counts)])
+    tied = vals[counts == counts.max()]
+    return int(prefer) if prefer in tied else int(tied.min())
 
 
 def gain_est(hist, h_ovf):
@@ -662,7 +665,7 @@ def main():
             return curve.scaled(u, v, (m - n) / (N_TRIM - n))
         phases = curve.seam + np.arange(RULE_PHASES) * RULE_RAMP_TC / RULE_PHASES
         stops = [rule_stop(curve_of_trim, beta, f_mhz, p) for p in phases]
-        n_rule = most_common(stops)
+        n_rule = most_common(stops, prefer=n)
         print(f"trim {n}: the logic's rule stops at {stops} (start phases Tc/128 apart)",
               file=sys.stderr)
         if n_rule == n or n_rule in judged:

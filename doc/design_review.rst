@@ -283,3 +283,82 @@ Review of the first loop (R1 to R9)
        its rows need 16 runs, which would take CI past its 120-minute limit; the tdc bench and
        the counter's mismatch row run outside signoff for now; pending ``ci_time``,
        ``skaqpll:spec:tdc_*``
+
+Review of the logic, model and corners (R10 to R17)
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 4 24 22 20
+
+   * - finding
+     - failing case
+     - sev.
+     - fix
+     - covered by
+     - state
+   * - R10
+     - after trim the top code clears the time-out by 0.10 count (tt) and 0.44 (slow) at FCW
+       32 against one; FCW 33 is not run; the row was judged at trim 16, where the plan lets
+       top codes read ovf
+     - B
+     - the row tdc_timeout_margin judged at the trim the logic's rule leaves, at 1600 and 1650
+       MHz (the trim-16 margin printed as ``timeout_margin_trim16_counts``); CMP retimed on a
+       falling then a rising CKC edge (t_retime 1.5 Tc)
+     - tdc bench, rows tdc_timeout_margin (1600, 1650 MHz) at every corner (CI); the CMP
+       retimer bench (outside signoff)
+     - STATE_R10
+   * - R11
+     - tt, 1600 MHz: REF up to ~75 ps after its CKC edge is still taken and CKR decides late, so
+       a code falls at the seam; slow: the bottom code 1.8 LSB wide
+     - A
+     - STATE_R11_FIX
+     - residue and TA bench walking REF through the seam in 3 ps steps at tt, slow, fast
+       (outside signoff); tdc bench's seam residues (0.045 Tc apart, both sides), which fail the
+       run on a code that falls (CI)
+     - STATE_R11
+   * - R12
+     - the tdc bench judged its rows at a trim the logic's own rule would not stop at
+       (trim_rule_ok 0 in every run)
+     - B
+     - the bench replays the logic's rule (model.controller's gain estimate on the walk's
+       codes, 32 cycles of Tc/16, eight start phases) on its crossing curves from trim 16 down,
+       simulates the trim where it stops and judges the rows there; project row trim_rule_ok
+     - tdc bench, row trim_rule_ok at 1600, 1650 and 2000 MHz (CI); tests/test_bench_tdc.py
+       (the rule on linear curves of known gain, CI)
+     - STATE_R12
+   * - R13
+     - spur and power of the transistor run taken while it still pulls in
+     - A
+     - the next step (the loop's figures in lock)
+     - loop bench
+     - open: pending ``r13_transistor_run_in_lock``
+   * - R14
+     - the settling run's counter and residue former are tt-only stand-ins
+     - B
+     - the next step
+     - loop bench
+     - open: pending ``r14_settling_run_blocks``
+   * - R15
+     - the model's TDC is fitted to the TA alone, not the transistor TDC
+     - B
+     - the next step
+     - model bench
+     - open: pending ``r15_model_tdc``
+   * - R16
+     - the tdc bench out of CI (16 runs of 30..40 minutes); CI at 97 minutes without it
+     - C
+     - each residue its own short deck from a lead-in deck's end state, stopped when CKT
+       rises; code edges from the crossing times against the quantizer the codes imply (the
+       codes stay the cross-check); the trim-16 slope from four residues; the bench back in
+       signoff run (failure note "tdc: a walk of reference cycles costs 43 s a cycle; one
+       deck a residue, stopped at CKT")
+     - the CI-time page; tdc bench in CI (19 runs)
+     - STATE_R16
+   * - R17
+     - a slow reference edge moves the crossing near the seam further off the line
+     - B
+     - STATE_R17_FIX
+     - residue and TA bench with a 300 ps edge through a source impedance, its duty at 45 and
+       55 %; tdc bench with ``SKAQPLL_REF_SLOW=1`` (outside signoff)
+     - STATE_R17

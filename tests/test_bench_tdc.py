@@ -291,6 +291,12 @@ def test_most_common_takes_the_lower_of_a_tie_in_either_order():
     assert tdc.most_common([11, 12, 12, 12]) == 12
 
 
+def test_most_common_prefers_the_simulated_trim_of_a_tie_only():
+    assert tdc.most_common([12, 13, 13, 12, 14], prefer=13) == 13
+    assert tdc.most_common([12, 13, 13, 12, 14], prefer=14) == 12
+    assert tdc.most_common([11, 12, 12, 12], prefer=11) == 12
+
+
 def test_rule_stop_at_sixteen_when_the_gain_is_low():
     assert tdc.rule_stop(lambda m: line_curve(6.0 * (24 + m) / 40), -1.5, F, -0.05) == 16
 
