@@ -651,6 +651,12 @@ def main():
     n = n_x
     for _attempt in range(2):
         rows = decks.run(n, residues)
+        top = rows[rows[:, 2] == 0][np.argsort(rows[rows[:, 2] == 0, 0])][-2:]
+        if len(top) == 2:
+            seam, _ = seam_tc(rows[:, 0])
+            t_top = top[1, 3] + (seam + 1 - top[1, 0]) * (top[1, 3] - top[0, 3]) / (top[1, 0] - top[0, 0])
+            print(f"trim {n}: time-out margin from the two top residues {timeout_margin(t_top, f_mhz):.3f} "
+                  f"counts (before the seam's checks)", file=sys.stderr)
         curve, beta, width, gap = trim_figures(rows, f_mhz)
         judged[n] = (rows, curve, beta, width, gap)
         if n < N_TRIM:
