@@ -21,7 +21,9 @@ Figures (`name = number`, schematic), read as the logic reads them, at the next 
     ckr_tcq_ps          CKC edge (port) to CKR rise (port), mean of cycles 2..6
     timeout_count       f = bin(cnt_t) - bin(cnt_r) mod 64 in the cycles without a crossing
     crossing_count      f in the cycles with a crossing
-    cmp_to_ckt_edges    CKC edges (at the flops) from CMP's rise to CKT's rise (two by design)
+    cmp_to_ckt_edges    CKC rising edges (at the flops) from CMP's rise to CKT's rise: two with
+                        CMP 0.8 Tc after a rising edge (the falling edge after CMP takes it,
+                        the rising edge after that sets CKT)
     release_count       CKC edges (at the flops) from CKR's edge to pre's fall (F - 3)
     release_margin_ns   pre's fall to the next REF rise, least
     cnt_r_setup_ns      last cnt_r change before a CKR rise, to that rise, least
@@ -179,8 +181,9 @@ def case_timing(fckc_hz):
 
     REF reaches the port 0.3 Tc before the sixth CKC edge (pulse delay 0.1 ns plus about
     0.07 ns of the source's inverters; REF's inverters about 0.13 ns). CMP about 3.3 ns after
-    REF, 0.8 Tc after a CKC edge at the flops (tree about 0.2 ns), so the two-edge count of its
-    retimer is not decided by the flop's aperture. The clear starts 1 ns after the last REF
+    REF, 0.8 Tc after a CKC edge at the flops (tree about 0.2 ns), 0.3..0.55 Tc after the clkb
+    edge that the retimer's first stage samples on (clkb leads clk by the tree's skew), so the edge count of its retimer is not
+    decided by the flop's aperture. The clear starts 1 ns after the last REF
     rise (after the last CKR rise the figures read) and lasts 3 ns."""
     tc = 1 / fckc_hz
     tref0 = 0.1e-9 + 0.07e-9 + 5.7 * tc - 0.13e-9

@@ -14,9 +14,14 @@
 * - clear: rstn low (asynchronous) holds every count flop's output at 0 (count 0, on the cycle);
 * - REF retimer: REF sampled on CKC gives CKR (one flop; the residue block replicates its
 *   clock-to-Q); CKR is also the logic's clock;
-* - CMP retimer: two CKC stages (q1, then the ckt flop), so CKT rises two CKC edges after CMP;
-*   the crossing is q1's rise (q1 and not q2), so a cmp still high after the release does not
-*   set CKT again (failure note: CKT set again after the release at 3.0 GHz);
+* - CMP retimer: CMP taken on CKC's falling edge (q1, on clkb), then on the next rising edge
+*   (the ckt flop), so CKT rises 0.5..1.5 CKC periods after CMP plus a fixed delay (t_retime
+*   1.5 Tc in the architecture's budget, where two rising edges gave 2 Tc); q1 has from its
+*   clkb edge to the next clk edge to resolve, half a period and the clock tree's skew (at
+*   least half a period of each corner's fastest clock); the crossing is q1's rise (q1 and
+*   not q2, q2 = q1 taken on clk), so a cmp still high after the release does not set CKT
+*   again (failure note: CKT set again after the release at 3.0 GHz); CKT is still set on a clk
+*   edge, so cnt_t freezes as before, one count of the CKT edge's predecessor;
 * - Gray-tracking sample latches: cnt_r's transparent while CKR and its copy one edge later
 *   (ckr1) are low, cnt_t's while ckt is low. They freeze two gates after CKR (CKT) rises, so
 *   they hold the count of the edge before the CKR (CKT) edge, as a flop on that edge would; the
@@ -26,7 +31,8 @@
 *   second edge after CKR (ld = start one edge later, start = CKR and not ckr1) with the state
 *   that reaches the 4-zero window (unique in a period) F - 8 edges later, i.e. F - 6 edges
 *   after CKR (F = floor(FCW/2) = fcw5..fcw1, static); that match,
-*   registered (mto), forces CKT and captures ovf at CKR + (F - 4); tor, mto one edge later,
+*   registered (mto), forces CKT and captures ovf at CKR + (F - 4) (a crossing taken by the
+*   falling edge before is no overflow); tor, mto one edge later,
 *   releases at CKR + (F - 3). Period 31 > 30 counts (3.0 GHz), so it fires once a cycle. A
 *   match left over from a cycle that the next CKR cut short (band search) forces CKT but never
 *   releases (tor gated by start): pre then stays high;
@@ -191,8 +197,8 @@ XM11 q qb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd
 * ---- CKC clock tree. Input stage and second stage as before (1, 3 um), so ck2 carries the
 * same gate (11 um of inverters) and 3 fF that the residue block's replica copies. ck2 feeds the
 * logic tree (6 um, then 12 um: 11 flops x 8 fF plus 40 fF of wire, about 130 fF, fanout 3),
-* clkb (4 um, one inversion: rises at CKC's fall; it clocks one flop, rl, and makes up ck2's
-* load) and the retimer branch ----
+* clkb (4 um, one inversion: rises at CKC's fall; it clocks two flops, rl and the CMP retimer's
+* first stage q1, 17 fF of gate and 3 fF of wire, and makes up ck2's load) and the retimer branch ----
 XC1 ckc ck1 vdd vss counter_inv wn=1u
 XC2 ck1 ck2 vdd vss counter_inv wn=3u
 XC3 ck2 ck3 vdd vss counter_inv wn=6u
@@ -430,25 +436,44 @@ XDTR dtor mton start vdd vss sg13g2_nor2_1
 XTR dtor clk tor vdd vss counter_tspcp
 XITR tor torn vdd vss counter_inv wn=1u
 
-* ---- CMP retimer and CKT ----
-XQ1 cmp clk q1 vdd vss counter_tspcp
+* ---- CMP retimer and CKT: cmp taken on CKC's fall (q1, on clkb), then on the next rise (the
+* ckt flop, on clk), so CKT rises at the first clk edge after the clkb edge that takes CMP:
+* 0.5..1.5 CKC periods after CMP, plus the flops' clock-to-Q (the architecture's t_retime of
+* 1.5 Tc; two clk edges, 1..2 Tc, before). q1's resolution window is its clkb edge to the next
+* clk edge: half a period and the clock tree's skew (clkb is one inversion after ck2, clk two
+* and the heavier load), never shorter than half a period ----
+* q1: glitch-free flop on clkb (its reader samples on the other edge, half a period later, so
+* the plain flop's output pulse would reach the ckt flop's d); it drives two pass gates and
+* q2's input (about 6 fF)
+XQ1 cmp clkb q1 vdd vss counter_tspc
+* q2 = q1 taken on clk by the edge that also reads q1 into the ckt flop, so q1 and not q2 is
+* seen by exactly one clk edge after q1 rises; plain flop (its reader, the ckt flop through sel,
+* is on the same clock)
 XQ2 q1 clk q2 vdd vss counter_tspcp
-XIQ2 q2 q2n vdd vss counter_inv wn=0.5u
-* ckt next = ckq ? not tor : (mto or (q1 and not q2)): set by the crossing (q1's rise, so CKT
-* comes two CKC edges after CMP) or by the time-out (mto), held, cleared at the release count
-* (tor). Pass gates: cx = q2 ? 0 : q1, cm = mto ? 1 : cx, dckt = ckq ? torn : cm
-XCX cx q1 vss q2 q2n vdd vss counter_mux
-XCM1 cm cx vdd mto mton vdd vss counter_mux
-XCM2 dckt cm torn ckq ckqn vdd vss counter_mux
+* ckt next = ckq ? not tor : (mto or (q1 and not q2)): set by the crossing or by the time-out
+* (mto), held, cleared at the release count (tor), as ckt next = sel ? q1 : s with
+* sel = not (ckq or mto or q2) and s = ckq ? torn : mto. sel and s are clk flop outputs through
+* one gate, early in the period (mto's rise turns sel off through the nor's parallel
+* pull-down), so q1, the one signal with only half a period, reaches the flop's d through one
+* pass gate (three before). sel: kit nor3_1 (two selects, 2.7 um of gate); seln 0.5/1 um
+XSL sel ckq mto q2 vdd vss sg13g2_nor3_1
+XISL sel seln vdd vss counter_inv wn=0.5u
+XCS s mto torn ckq ckqn vdd vss counter_mux
+XCD dckt s q1 sel seln vdd vss counter_mux
 XCK dckt clk ckq vdd vss counter_tspc
-* ovf: at the time-out edge (mto high) load ovb = ckq or q1 (low: no CKT yet, an overflow);
+* ovf: at the time-out edge (mto high) load ovb = ckq or q1 (low: no CKT yet, an overflow; q1
+* high there is a crossing taken by the falling edge before, whose CKT comes at this same edge);
 * hold otherwise, so it is steady when pre's fall loads it (inverted) into the ovf latch.
+* ovo = ckq ? 1 : q1 (a pass gate in place of the kit or2_1, so q1, which has half a period,
+* reaches the flop's d through two pass gates); mto stays the last select, the timer's path as
+* before (a select decoded from mto through a kit gate came 80 ps before the edge at slow,
+* 2.2 GHz, and ovf read 0 at a time-out: failure note on the falling-edge CMP retimer's ovf).
 * Glitch-free flop: the ovf latch is open right after a clk edge
-XOV1 ovo ckq q1 vdd vss sg13g2_or2_1
+XOV1 ovo q1 vdd ckq ckqn vdd vss counter_mux
 XOVM dov ovb ovo mto mton vdd vss counter_mux
 XOV dov clk ovb vdd vss counter_tspc
 
-* ---- CKT flop ckq and its buffers: ckqn (1/2 um) drives a select, two gates and the port
+* ---- CKT flop ckq and its buffers: ckqn (1/2 um) drives two selects (s, ovo) and the port
 * stages; pre drives the TA's precharge inverter (kit inv_4, 10 fF) and wire, taken as 20 fF:
 * 2/4 um, 15 ps; ckt is an observation port: 1/2 um ----
 XICK ckq ckqn vdd vss counter_inv wn=1u
