@@ -23,4 +23,14 @@ mto itself as the select.
 ovo = ckq ? 1 : q1 (a pass gate in place of the kit or2_1) and dov = mto ? ovo : ovb as before:
 mto is again the last select, and q1 reaches the flop's d through two pass gates. The same
 17 ns run (build/dbg_ovf, rerun on the mended block) holds ovb at 0 from the first time-out and
-reads ovf 1 at the second.
+reads ovf 1 at the second. The reruns on the mended block: the retimer bench at slow (build/cmp_retime/slow_1600
+and slow_2200) read ovf 1 at the time-out and met every check, codes stepping once a CKC period
+of cmp delay (a complete code 8 steps of Tc/8 wide), CKT 1.22..2.10 Tc after cmp (mean 1.68) at
+1600 MHz and 1.47..2.32 Tc (mean 1.87) at 2200 MHz, clkb to the next clk edge at least 416 and
+330 ps; the counter bench (`SKAQPLL_CORNER=slow|fast|tt python3 benches/counter_check.py`,
+build/counter/<corner>) read count_err_max 0 and clear_high_bits 0 at all three corners, with
+timeout_count 16, release_count 17 and cmp_to_ckt_edges 2 everywhere and release_margin_ns 1.44
+(slow), 3.87 (fast), 0.859 (tt), against 1.47 at slow in the note "timer loaded one edge
+late at slow, 2.2 GHz" and 0.863..0.878 at tt in the mismatch runs of the note on the redundant
+state bit: the release now reaches the ckt flop's d through two pass gates (torn, then s), where
+it passed one.
