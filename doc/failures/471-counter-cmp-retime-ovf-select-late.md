@@ -33,4 +33,8 @@ timeout_count 16, release_count 17 and cmp_to_ckt_edges 2 everywhere and release
 (slow), 3.87 (fast), 0.859 (tt), against 1.47 at slow in the note "timer loaded one edge
 late at slow, 2.2 GHz" and 0.863..0.878 at tt in the mismatch runs of the note on the redundant
 state bit: the release now reaches the ckt flop's d through two pass gates (torn, then s), where
-it passed one.
+it passed one. The retimer bench at tt (1600 and 2000 MHz) and fast (1600 and
+3000 MHz) on the mended block also read ovf 1 at the time-out and met every check: CKT
+0.95..1.82 Tc (mean 1.40) and 1.12..1.99 Tc (mean 1.57) after cmp at tt, 0.89..1.76 Tc (mean
+1.37) and 1.09..1.96 Tc (mean 1.51) at fast; clkb to the next clk edge at least 382, 320, 365
+and 219 ps; q1's rise at least 94 ps before the clk edge that reads it (fast, 3000 MHz).
