@@ -105,7 +105,7 @@ G_STEP = 0.25                    # gain per trim unit (architecture: trim range 
 RULE_LIMIT = G_TARGET + G_STEP / 2
 UNITS_FIXED = 24                 # I_A = (24 + n) units (ta block)
 N_TRIM = 16
-N_RETIME = 2                     # CKT comes two CKC edges after the edge that takes CMP
+N_RETIME = 1.5                   # CKT: the rising CKC edge after the falling edge that takes CMP (t_retime 1.5 Tc)
 T_REF0_NS = 10.0
 T_LEAD_S = 0.2e-9                # the lead-in REF edge (lead-in deck)
 T_FIRST_MIN_S = 0.3e-9           # a measured deck's first REF edge at least this far in

@@ -240,7 +240,11 @@ def test_code_edges_follow_a_bent_curve():
 
 # ---------------------------------------------------------------- time-out
 
-@pytest.mark.parametrize("t_ns, want", [(5.0, 12 - 8 - 2), (6.25, 12 - 10 - 2)])
+def test_retime_is_the_counters_one_and_a_half_periods():
+    assert tdc.N_RETIME == 1.5
+
+
+@pytest.mark.parametrize("t_ns, want", [(5.0, 12 - 8 - 1.5), (6.25, 12 - 10 - 1.5)])
 def test_timeout_margin_known_answer_at_1600(t_ns, want):
     assert tdc.timeout_margin(t_ns * 1e-9, F) == pytest.approx(want)
 
@@ -248,7 +252,7 @@ def test_timeout_margin_known_answer_at_1600(t_ns, want):
 def test_timeout_margin_at_1650_uses_floor_of_half_fcw():
     tc = 1e-6 / 1650
     assert tdc.timeout_count(1650) == 12
-    assert tdc.timeout_margin(8 * tc, 1650) == pytest.approx(12 - 8 - 2)
+    assert tdc.timeout_margin(8 * tc, 1650) == pytest.approx(12 - 8 - 1.5)
 
 
 def test_timeout_margin_fails_on_no_crossing():
@@ -266,7 +270,7 @@ def test_rule_codes_cover_two_periods_and_count_ovf():
     hist, h_ovf = tdc.rule_codes(line_curve(8.0), -1.5, F, -0.05)
     assert sum(hist) + h_ovf == tdc.RULE_CYCLES
     assert h_ovf == 0
-    # a late curve reads ovf at the top: t/Tc + 2 > 12 for t > 6.25 ns
+    # a late curve reads ovf at the top: t/Tc + 1.5 > 12 for t > 6.56 ns
     late = tdc.Curve(RES, crossing_s(RES, 8.0, d=1.5e-9), seam=-0.05)
     _, h_ovf = tdc.rule_codes(late, -1.5, F, -0.05)
     assert h_ovf > 0
