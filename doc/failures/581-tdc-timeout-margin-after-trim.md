@@ -1,0 +1,35 @@
+# tdc: after trim the top code cleared the time-out by 0.1..0.4 count; CMP retimed in 1.5 periods
+
+## Seen
+The design review's R10: at the trim the logic's rule leaves (G ~ 8), FCW 32, the top code's
+CKT came 0.10 count (tt) and 0.44 count (slow) before the time-out, against one count; the row
+was judged at trim 16, where the plan lets top codes read ovf. The tdc bench of this step
+(one deck a residue, counter with two rising-edge CMP stages) read, outside signoff, schematic:
+tt 1600 MHz trim 11: 0.29 count at the top of the residue range (the margin
+(FCW/2 - 4) - t_top/Tc - 2, t_top on the crossing curve at the seam), and -0.83 at trim 16.
+
+## Cause
+The budget D + G (Tc + p_left) + t_cmp + t_retime + 1 count <= (FCW/2 - 4) Tc: at FCW 32 the
+time-out is 12 counts; G Tc is 8 of them, the fixed part D + G p_left + t_cmp (CKC edge to
+CKR 0.35..0.50 ns, the uncancelled half pedestal, the comparator's delay) about 1.5..2, and
+t_retime 2 from the two rising-edge stages that retime CMP, which leaves 0..0.5 count.
+
+## Fix
+The counter's CMP retimer takes CMP on CKC's falling edge and then on the next rising edge
+(failure notes "counter: the CMP retimer bench's first run" and "counter: the falling-edge
+CMP retimer's ovf select", blocks/counter.sp): t_retime 1.5 Tc in the budget (CKT 0.27..0.42
+Tc earlier on average at the corners' clocks, the CMP retimer bench). The tdc bench's margin
+uses N_RETIME = 1.5. Runs outside signoff, schematic, the retimer as committed (its late-data
+window still open, R11): the margin read on the two top residues, extrapolated to the seam,
+before the bench's seam checks stopped the run:
+
+| corner | fcnt | judged trim | margin (counts) |
+|---|---|---|---|
+| tt | 1600 MHz | 12 | 1.215 |
+| tt | 1650 MHz | 12 | 1.174 |
+| slow | 1600 MHz | 11 | 1.505 |
+| fast | 2000 MHz | 13 | 4.29 (a whole run) |
+
+The row tdc_timeout_margin is judged at the trim the logic's rule leaves, at 1600 and 1650 MHz;
+the margin at trim 16 is printed as timeout_margin_trim16_counts. At tt and slow the bench's
+runs still stop at the seam (R11), so signoff gets no figure there yet.
