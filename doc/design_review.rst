@@ -2,7 +2,8 @@ skaqpll design review: findings, fixes and the runs that show them
 ===================================================================
 
 This is the project's one review table. It holds the findings of the review of the plan (DR1 to
-DR8), the second review of the plan (cases 1 to 3) and the review of the first loop (R1 to R9):
+DR8), the second review of the plan (cases 1 to 3), the review of the first loop (R1 to R9) and
+the review of the logic, model and corners (R10 to R17):
 for each, the failing case, its severity, the fix (or the reason for none), the test or run that
 covers it, and its state. Every figure is from a schematic (hand-written transistor netlists
 with estimated wire loads) unless it says "model"; nothing is drawn yet. "CI" is ``.ci/run``
@@ -307,16 +308,27 @@ Review of the logic, model and corners (R10 to R17)
        falling then a rising CKC edge (t_retime 1.5 Tc)
      - tdc bench, rows tdc_timeout_margin (1600, 1650 MHz) at every corner (CI); the CMP
        retimer bench (outside signoff)
-     - STATE_R10
+     - the margin at the judged trim read 1.22 (tt), 1.51 (slow) at 1600 MHz and 1.17 (tt) at 1650
+       MHz on the two top residues, 4.29 at fast 2000 MHz in a whole run (outside signoff;
+       failure note "tdc: after trim the top code cleared the time-out by 0.1..0.4 count; CMP
+       retimed in 1.5 periods"); at tt and slow the runs stop at the seam (R11), so the row
+       has no CI figure there: pending ``skaqpll:spec:tdc_*``
    * - R11
      - tt, 1600 MHz: REF up to ~75 ps after its CKC edge is still taken and CKR decides late, so
        a code falls at the seam; slow: the bottom code 1.8 LSB wide
      - A
-     - STATE_R11_FIX
+     - a REF retimer whose output follows its clock once it has decided: a sense-amplifier flop and
+       its copy in the residue block, three recorded attempts (failure notes "counter: the
+       sense-amplifier REF retimer still takes a late REF for ~60 ps, and CKR drifts",
+       "residue: the first copies of the sense-amplifier retimer gave a 9 ps PED and a 25 ps
+       pedestal"), the best not kept
      - residue and TA bench walking REF through the seam in 3 ps steps at tt, slow, fast
        (outside signoff); tdc bench's seam residues (0.045 Tc apart, both sides), which fail the
        run on a code that falls (CI)
-     - STATE_R11
+     - open: the best sense-amplifier flop's band 33..63 ps (tt), 75 (slow), 33 (fast) against 15
+       ps, and the tdc bench on it still read a code that falls at tt and slow; the blocks
+       keep the single-phase clock flop, whose runs stop at the seam at tt and slow (fast
+       met): pending ``r11_seam_band``, ``skaqpll:spec:tdc_*``
    * - R12
      - the tdc bench judged its rows at a trim the logic's own rule would not stop at
        (trim_rule_ok 0 in every run)
@@ -326,7 +338,9 @@ Review of the logic, model and corners (R10 to R17)
        simulates the trim where it stops and judges the rows there; project row trim_rule_ok
      - tdc bench, row trim_rule_ok at 1600, 1650 and 2000 MHz (CI); tests/test_bench_tdc.py
        (the rule on linear curves of known gain, CI)
-     - STATE_R12
+     - met at fast (2000 MHz: the rule leaves trim 13, the crossing gain predicts 12; outside
+       signoff); at tt and slow the runs stop at the seam first: pending
+       ``skaqpll:spec:trim_rule_ok``
    * - R13
      - spur and power of the transistor run taken while it still pulls in
      - A
@@ -354,11 +368,18 @@ Review of the logic, model and corners (R10 to R17)
        signoff run (failure note "tdc: a walk of reference cycles costs 43 s a cycle; one
        deck a residue, stopped at CKT")
      - the CI-time page; tdc bench in CI (19 runs)
-     - STATE_R16
+     - the bench in CI, 19 runs of 4..4.5 minutes wall each on a loaded machine (6..7 CPU-minutes);
+       CI over 75 minutes: pending ``ci_time`` (the CI-time page)
    * - R17
      - a slow reference edge moves the crossing near the seam further off the line
      - B
-     - STATE_R17_FIX
+     - the seam and the copy measured with the slow edge; no squaring buffer: with the sense-
+       amplifier attempt the copy followed the slow edge (PED 83.1 against p 85.0 ps at tt)
+       and the duty changed nothing, the seam's fault is the retimer's band (failure note
+       "residue and TA: with a slow reference edge the seam is still the retimer's band")
      - residue and TA bench with a 300 ps edge through a source impedance, its duty at 45 and
        55 %; tdc bench with ``SKAQPLL_REF_SLOW=1`` (outside signoff)
-     - STATE_R17
+     - open with R11 at tt (the slow edge adds ~18 points of C_A's line error near the seam there);
+       on the committed retimer at fast, 2000 MHz, the tdc bench read no code that falls with
+       the slow edge; not run at slow; the datasheet (not written yet) is to state the
+       reference edge and duty: pending ``r11_seam_band``, ``datasheet``
