@@ -12,7 +12,7 @@ in `signoff/skaqpll.limits.toml`.
       │                                        ▲                 ▲ pre     │
       └──► counter ──CKR───────────────────────┴─────────────────┘         │
             ▲   │ cnt_r, cnt_t (Gray), ovf in output registers; CKR = logic clock; rstn clears
-           CKC  ▼                                             (CMP retimed by two CKC stages: CKT)
+           CKC  ▼                                             (CMP retimed on a falling, then a rising CKC edge: CKT)
  bias ─► dco ─► div ─┬─ I ─► c2c ─► CKC
   (PTAT   ▲ band[4:0] └─ Q ─► c2c (dummy, equal load)
  in dco)  │ dac[9:0]
@@ -41,9 +41,10 @@ are the specification's binding rows and the project's own rows (marked *).
 | iq_duty_mismatch | div.duty_err_pct | <= 3 | worst of 10: 0.082 | | | div bench, 10 samples at tt | met |
 | counter_count * | counter.count_err_max | <= 0 | 0 (2.0 GHz) | 0 (2.2 GHz) | 0 (3.0 GHz) | counter bench from the start state that ran backwards, schematic | met; ten mismatch samples 0 outside signoff |
 | counter_clear * | counter.clear_high_bits | <= 0 | 0 | 0 | 0 | counter bench, schematic | met |
-| tdc_fullscale, tdc_inl | tdc.fullscale_err_lsb, tdc.inl_lsb | <= 1, <= 0.75 | 2000 MHz: 0.45, 0.16; 1600 MHz: a code falls at the seam | 1600 MHz: 1.06, 0.71 | not run to the end | tdc bench outside signoff, schematic | open: the bench is out of CI for its cost |
-| tdc_*_mismatch | as above | as above | not run to the end | | | tdc bench | open |
-| tdc_timeout_margin * | tdc.timeout_margin_counts | >= 1 | -1.71 | -0.62 | -1.34 | tdc bench's trim-16 transient, 1600 MHz (a partial CI run), schematic | open |
+| tdc_fullscale, tdc_inl | tdc.fullscale_err_lsb, tdc.inl_lsb | <= 1, <= 0.75 | run stops: a code falls at the seam | run stops at the seam | 2000 MHz: 0.21, 0.11 | tdc bench, 1600 and 2000 MHz, schematic | open at tt and slow (R11; figures outside signoff, before this step's CI run) |
+| tdc_*_mismatch | as above | as above | runs stop at the seam | | | tdc bench, 10 samples at tt, 1600 MHz | runs stop at the seam_STATE |
+| tdc_timeout_margin * | tdc.timeout_margin_counts | >= 1 | 1.22 (1600), 1.17 (1650) on the top residues | 1.51 (1600) on the top residues | 4.29 (2000) | tdc bench, 1600 and 1650 MHz, at the trim the logic's rule leaves, schematic | no signoff figure at tt and slow: the runs stop at the seam (figures outside signoff) |
+| trim_rule_ok * | tdc.trim_rule_ok | >= 1 | run stops at the seam | run stops at the seam | 1 (2000) | tdc bench, 1600, 1650 and 2000 MHz | open at tt and slow (R11) |
 | lock_tt, lock | loop.lock_err_ps | <= 150 | 19.6 | 42.0 | 73.3 | loop bench, settling run (see below), schematic | met |
 | lock_pull_in | loop.pull_in_mhz | >= 2 | 4.84 | 2.06 | 10.85 | loop bench, settling run | met (slow by 0.06 MHz) |
 | lock_transistors_count | loop.tr_count_err_max | <= 1 | 0 | 1 | 0 | loop bench, transistor run (every block as transistors) | met (read from the cycle the logic primes on; from the configuration on: 0 / 1 / 0) |
@@ -88,7 +89,7 @@ the cycle the logic primes on (the last at the preset before its first correctio
 logic's reset band and code have run for about 10 ns.
 
 What is not met or not built yet is listed, with its reason and best figure, in
-`signoff/pending`, which CI prints: among them the tdc bench (out of CI for its cost), the
+`signoff/pending`, which CI prints: among them the TDC's seam at tt and slow (R11), the
 residue and TA's edge and linearity bounds (R4), the REF-to-CKC distance in the transistor run,
 the model's agreement at slow, the drift case at slow (three attempts recorded), the TA's
 comparator at the two hot crossings with fast transistors (a mend tried and not kept: it
