@@ -6,17 +6,18 @@ stops, its code edges located from each cycle's crossing time.
 Set-up. CKC: a 1.2 V sine at fcnt_mhz (env SIGNOFF_FCNT_MHZ: 1600, 1650 or 2000; 2000 outside
 signoff) squared by two kit inverters (the c2c block's kind of edge and drive; a sine source
 sets no breakpoints, so the solver's steps follow the circuit's own edges). REF: a pulse with
-100 ps edges through two kit inverters. FCW = 2 fcnt_mhz / 100 (static pins), ib_ta from the
-bias block (its other two outputs into diodes like their consumers'), trim pins static. Next
-stages: ckr into a kit flop's clock pin and 10 fF (the logic), cnt_r, cnt_t, ovf and ckt 3 fF
-each.
+100 ps edges through two kit inverters (outside signoff, with SKAQPLL_REF_SLOW=1, an off-chip
+reference instead: 300 ps edges through 50 ohm into a pad's 0.4 pF, design review R17). FCW = 2
+fcnt_mhz / 100 (static pins), ib_ta from the bias block (its other two outputs into diodes like
+their consumers'), trim pins static. Next stages: ckr into a kit flop's clock pin and 10 fF (the
+logic), cnt_r, cnt_t, ovf and ckt 3 fF each.
 
 Decks. A lead-in deck starts from the operating point (C_A and C_B held at vdd there by .ic, as
 the precharge leaves them; the counter's timer runs free there) with one REF edge whose CKR
 loads the timer; it ends on a whole CKC period after the timer has released the precharge and
 writes every node's voltage. Each residue then has a deck of its own that starts from those
-voltages (held by .ic while its operating point is taken), places one REF edge r Tc before a
-CKC edge (10 ns or more after the lead-in's, as the reference's period), and stops once CKT has
+voltages (held by .ic while its operating point is taken), places one REF edge r Tc before a CKC
+edge (10 ns or more after the lead-in's, as the reference's period), and stops once CKT has
 risen; the decks run three side by side. Each gives the residue r (REF to the CKC edge E0 that
 made CKR, in Tc, port to port, read from the waveform), the crossing time t (cmp's rise after
 E0), CKR's delay after E0, and the fine code f = bin(cnt_t) - bin(cnt_r) mod 64 from the
@@ -32,43 +33,41 @@ The crossing curve. Within one counter period the residues lie in [s, s + 1), s 
 least residue the retimer takes). The measured crossings, sorted by residue, joined by straight
 lines and carried past the end points on the end segments' slopes, give t(r) over the period;
 the code edge j is where t(r) = (beta + j) Tc, read on the running maximum of t (on a floor,
-where the smallest residues cross at the comparator's start, t may wiggle by up to 0.02 Tc
-and holds no edge). From the edges: codes per period = (t(s + 1) -
-t(s)) / Tc (the full scale, 8 at G = 8; fullscale_err_lsb = |that - 8|), and INL, the edges
-against the straight line through the first and the last (peak, in LSB of that line). A
-crossing that falls by more than 0.02 Tc as r grows is a code that falls, and the run fails. Through the
-seam: the codes read on the two residues nearest it (the top one and the bottom one) must not
-differ by more than 8 (theta = 8 cnt_r - f falls at the seam otherwise); more than 8 code edges
-in a period fails the same way.
+where the smallest residues cross at the comparator's start, t may wiggle by up to 0.02 Tc and
+holds no edge). From the edges: codes per period = (t(s + 1) - t(s)) / Tc (the full scale, 8 at
+G = 8; fullscale_err_lsb = |that - 8|), and INL, the edges against the straight line through the
+first and the last (peak, in LSB of that line). A crossing that falls by more than 0.02 Tc as r
+grows is a code that falls, and the run fails. Through the seam: the codes read on the two
+residues nearest it (the top one and the bottom one) must not differ by more than 8 (theta = 8
+cnt_r - f falls at the seam otherwise); more than 8 code edges in a period fails the same way.
 
 Residues: trim 16: four, at 0.3, 0.45, 0.6 and 0.75 Tc (above the floor where the smallest
 residues cross at the comparator's start, below the top residues that may read ovf at full
 trim), giving the crossing gain G16 = dt/d(r Tc) (least squares) and the trim n_x that G16
-predicts: G(n) = G16 (24 + n)/40 (I_A is 24 + n units), the highest n with G(n) <= 8 + 1/8.
-Trim n_x: eight, five at the seam (-0.09, -0.045, 0, 0.045, 0.09 Tc from the CKC edge at the
-ports, so wherever within 0.09 Tc of the ports' edge the retimer decides, the residues nearest
-the seam lie within 0.05 Tc of it on both sides, with 0.005 Tc for the residues' placement; the top code's residue, just under the seam, is one of
-them) and three inside (0.25, 0.5, 0.75 Tc).
+predicts: G(n) = G16 (24 + n)/40 (I_A is 24 + n units), the highest n with G(n) <= 8 + 1/8. Trim
+n_x: eight, five at the seam (-0.09, -0.045, 0, 0.045, 0.09 Tc from the CKC edge at the ports,
+so wherever within 0.09 Tc of the ports' edge the retimer decides, the residues nearest the seam
+lie within 0.05 Tc of it on both sides, with 0.005 Tc for the residues' placement; the top
+code's residue, just under the seam, is one of them) and three inside (0.25, 0.5, 0.75 Tc).
 
 The logic's rule (R12). The trim walk of the logic (model.controller): 32 counted cycles a step,
 the reference ramping half an LSB (Tc/16) a cycle, the histogram of codes (ovf a bin beyond the
 top) into model.controller.gain_estimate, stepping down from trim 16 until it fits (or G_est < 8
 at 16, or trim 0). The bench replays it on its own crossing curves: trim n_x as measured; a trim
-m between n_x and 16 on t_m(r) = t_nx(r) + (m - n_x)/(16 - n_x) (t16(r) - t_nx(r)), where
-t16(r) = u + v t_nx(r) is fitted at the four trim-16 residues (G is proportional to I_A, so the
-curve moves linearly with the trim). ovf where t/Tc + N_RETIME > FCW/2 - 4 (the time-out).
-The walk is replayed from eight start phases, Tc/128 apart (its 16 phases a period read G_est
-to about half a code, so the stop moves with the phase: rule_stop_min and rule_stop_max). The
-most common stop (of a tie, the simulated trim if it is one, else the lower) is the trim the
-logic leaves; if it is not n_x, that trim
-is simulated (eight residues, once) and the rule replayed again on it. The rows are judged at
-that trim. trim_rule_ok = 1 when it lies within one trim step of the trim that the crossing
-gain at the judged trim predicts.
+m between n_x and 16 on t_m(r) = t_nx(r) + (m - n_x)/(16 - n_x) (t16(r) - t_nx(r)), where t16(r)
+= u + v t_nx(r) is fitted at the four trim-16 residues (G is proportional to I_A, so the curve
+moves linearly with the trim). ovf where t/Tc + N_RETIME > FCW/2 - 4 (the time-out). The walk is
+replayed from eight start phases, Tc/128 apart (its 16 phases a period read G_est to about half
+a code, so the stop moves with the phase: rule_stop_min and rule_stop_max). The most common stop
+(of a tie, the simulated trim if it is one, else the lower) is the trim the logic leaves; if it
+is not n_x, that trim is simulated (eight residues, once) and the rule replayed again on it. The
+rows are judged at that trim. trim_rule_ok = 1 when it lies within one trim step of the trim
+that the crossing gain at the judged trim predicts.
 
-Time-out margin (R10): counts from the top code's CKT to the time-out,
-(FCW/2 - 4) - t_top/Tc - N_RETIME, t_top = t(s + 1), the crossing at the top of the residue
-range: timeout_margin_counts at the judged trim (the row), timeout_margin_trim16_counts at
-trim 16 (on the trim-16 line; a figure only: the architecture lets top codes read ovf there).
+Time-out margin (R10): counts from the top code's CKT to the time-out, (FCW/2 - 4) - t_top/Tc -
+N_RETIME, t_top = t(s + 1), the crossing at the top of the residue range: timeout_margin_counts
+at the judged trim (the row), timeout_margin_trim16_counts at trim 16 (on the trim-16 line; a
+figure only: the architecture lets top codes read ovf there).
 
 Prints (name = number): fullscale_err_lsb, inl_lsb, timeout_margin_counts, trim_rule_ok,
 trim_code, trim_crossing_code (the trim n_x), rule_stop_min, rule_stop_max, gain16_crossing,
@@ -81,6 +80,7 @@ release the precharge before its end, a deck without one CKR and a CKT after it,
 code between levels, a code that disagrees with its crossing, a crossing or code that falls,
 residues that leave the seam more than 0.05 Tc away on either side, no gain at trim 16
 (crossing gain outside 4..16), ovf in a cycle of the judged trim.
+
 """
 import os
 import sys
