@@ -252,10 +252,14 @@ def deck_text(trim_n, residue, f_mhz, header, netlist, raw_name, start_ic=""):
     save = "v(ckc) v(ref) v(ckr) v(cmp) v(ckt) v(pre)"
     ctl = [".control", "set num_threads=1", "option method=trap"]
     if residue is None:
-        # the operating point: gmin stepping fails on the counter's dynamic nodes and source
-        # stepping then converges (probe at tt: 44 s spent before it), so go to source stepping
+        # the operating point: the counter's dynamic nodes have no path at DC; gmin stepping
+        # failed on them (44 s of it at tt) before source stepping converged, and in one
+        # mismatch sample at tt source stepping failed too. 1 Gohm from every node (rshunt;
+        # 5 us on a 5 fF node against the deck's 10 ns) gives them a path, and the operating
+        # point is taken by source stepping at once; where that fails, the lead-in runs again
+        # with the default stepping (gmin first)
         lines.append(f".ic v(xta.va)={vdd} v(xta.vb)={vdd}")
-        ctl += ["option gminsteps=0", f"tran 20p {stop:.6e}", f"write {raw_name} {save}",
+        ctl += ["option rshunt=1e9 gminsteps=0", f"tran 20p {stop:.6e}", f"write {raw_name} {save}",
                 f"wrnodev {Path(raw_name).stem}.ic"]
     else:
         lines += ["* observation: CKT through 10 kohm into 30 fF (the stop condition)",
@@ -560,9 +564,15 @@ class Decks:
         every later deck."""
         name = "tdc_00_lead"
         deck = self.run_dir / f"{name}.sp"
-        deck.write_text(deck_text(trim_n, None, self.f_mhz, self.header, self.netlist, f"{name}.raw"))
+        text = deck_text(trim_n, None, self.f_mhz, self.header, self.netlist, f"{name}.raw")
+        deck.write_text(text)
         t0 = time.time()
-        spice.run(deck, self.run_dir)
+        try:
+            spice.run(deck, self.run_dir)
+        except spice.SimError as exc:
+            print(f"{name}: {exc}; again with the default stepping", file=sys.stderr)
+            deck.write_text(text.replace("option rshunt=1e9 gminsteps=0\n", "option rshunt=1e9\n"))
+            spice.run(deck, self.run_dir)
         wave = spice.read_raw(self.run_dir / f"{name}.raw")
         t, half = wave["time"], self.vdd / 2
         ckr = crossings(t, wave["v(ckr)"], half)

@@ -393,3 +393,22 @@ def test_decode_cycle_fails_on_a_second_ckr():
     wave["v(ckr)"] = np.where((t > 5e-9) & (t < 5.2e-9), 0.0, wave["v(ckr)"])
     with pytest.raises(BenchError, match="CKR edges"):
         tdc.decode_cycle(wave, F, 1.2)
+
+
+# ---------------------------------------------------------------- the decks' control lines
+
+def test_lead_in_deck_gives_the_dynamic_nodes_a_path_and_writes_its_end_state(monkeypatch):
+    monkeypatch.setenv("SKAQPLL_CORNER", "tt")
+    text = tdc.deck_text(16, None, F, "H", "N", "tdc_00_lead.raw")
+    assert "option rshunt=1e9 gminsteps=0" in text
+    assert "wrnodev tdc_00_lead.ic" in text and "stop when" not in text
+
+
+def test_measured_deck_starts_from_the_lead_in_and_stops_on_ckt(monkeypatch):
+    monkeypatch.setenv("SKAQPLL_CORNER", "tt")
+    ic = "\n".join(f".ic v(n{i}) = 0.1" for i in range(120))
+    text = tdc.deck_text(12, 0.25, F, "H", "N", "d.raw", ic)
+    assert ".ic v(n119) = 0.1" in text and "stop when v(cktd) > 0.6" in text
+    assert "rshunt" not in text
+    with pytest.raises(BenchError):
+        tdc.deck_text(12, 0.25, F, "H", "N", "d.raw", "")

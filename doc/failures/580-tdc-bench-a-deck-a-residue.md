@@ -33,7 +33,12 @@ edge, and stops when CKT has risen (`stop when` on CKT through a 300 ps observat
 decks side by side; cnt_r read from its sample latches 1 ns after CKR, cnt_t after CKT. The
 lead-in deck's operating point goes straight to source stepping (`option gminsteps=0`): the
 default dynamic and true gmin stepping both failed there before source stepping converged; the
-same end state to 1e-13 V, the lead-in deck in 42 s against 83 s (tt, loaded). Code
+same end state to 1e-13 V, the lead-in deck in 42 s against 83 s (tt, loaded). In the CI run of
+this step mismatch sample 6 at tt then failed its operating point: dynamic gmin, true gmin and
+source stepping all failed on the counter's dynamic nodes, which have no path at DC. With 1 Gohm
+from every node (`option rshunt=1e9`, as the loop bench's transistor run) it converged by
+source stepping alone in 32 s (by the default stepping also in 32 s); the lead-in deck now runs
+with both options and falls back to the default stepping once. Code
 edges come from the crossing times against the quantizer the codes imply (the
 bench's docstring says how). Runs outside signoff, schematic, counter, residue and TA as committed,
 the machine loaded with five to seven other ngspice processes:
