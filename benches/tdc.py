@@ -559,9 +559,10 @@ class Decks:
         self.n = 0
 
     def lead_in(self, trim_n):
-        """The lead-in deck: its REF edge's CKR loads the counter's timer, whose release must come
-        0.1 ns before the deck's end, with pre and CKR low there; its last node voltages start
-        every later deck."""
+        """The lead-in deck: its REF edge's CKR loads the counter's timer (or, where the operating
+        point left CKR high, the timer runs out by itself); the precharge's last release must
+        come 0.1 ns before the deck's end, with pre and CKR low there; its last node voltages
+        start every later deck."""
         name = "tdc_00_lead"
         deck = self.run_dir / f"{name}.sp"
         text = deck_text(trim_n, None, self.f_mhz, self.header, self.netlist, f"{name}.raw")
@@ -575,10 +576,10 @@ class Decks:
             spice.run(deck, self.run_dir)
         wave = spice.read_raw(self.run_dir / f"{name}.raw")
         t, half = wave["time"], self.vdd / 2
-        ckr = crossings(t, wave["v(ckr)"], half)
         pre_f = crossings(t, wave["v(pre)"], half, rising=False)
         end = lead_end_s(self.f_mhz)
-        if not len(ckr) or not np.any((pre_f > ckr[0]) & (pre_f < end - 0.1e-9)) \
+        pre_r = crossings(t, wave["v(pre)"], half)
+        if not np.any(pre_f < end - 0.1e-9) or np.any(pre_r > pre_f.max(initial=0.0)) \
                 or wave["v(pre)"][-1] > half or wave["v(ckr)"][-1] > half:
             raise BenchError("the lead-in deck's timer did not release the precharge before its end")
         ic = self.run_dir / f"{name}.ic"

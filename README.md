@@ -76,6 +76,20 @@ this step's CI run, schematic). `doc/lock.png` is the typical lock transient of 
 (benches/loop.py's settling run at tt before this step's oscillator and TA; `make` writes it
 again).
 
+The tdc bench (back in `signoff run` in this step) takes each residue in a short deck of its
+own, started from a lead-in deck's end state and stopped when CKT rises, and locates every code
+edge from the cycles' crossing times against the CKC edges that quantize them; it replays the
+logic's own trim rule on those curves and judges the rows at the trim where the rule stops
+(trim_rule_ok). At tt and slow its runs stop at the seam: the REF retimer still takes REF up to
+~0.1 Tc after its CKC edge and decides late (R11; three attempts at a sense-amplifier retimer
+recorded, the best band 33..75 ps against 15 ps, not kept). The CMP retimer now takes CMP on a
+falling and then a rising CKC edge (1.5 periods in the time-out budget, R10). Reference input:
+REF is a 1.2 V CMOS input; the benches drive it through two kit inverters (about 60 ps edges).
+A 300 ps edge through 50 ohm and a pad's 0.4 pF (R17) moved the seam by about 0.05 Tc in the
+tdc bench at fast and nothing else it reads; with the sense-amplifier attempt the duty (45 %,
+55 %) changed nothing in the residue and TA bench. The datasheet (not written yet) is to state
+the edge and duty allowed.
+
 The loop bench uses the specification's two-run form, because a whole transistor loop takes
 hours a corner here (the CI-time page, `doc/ci-time.md`): the settling run has the oscillator, DAC and
 dividers (div, c2c, and the counter with the residue former it pairs with) behavioural, fitted

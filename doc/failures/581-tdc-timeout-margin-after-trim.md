@@ -29,7 +29,20 @@ before the bench's seam checks stopped the run:
 | tt | 1650 MHz | 12 | 1.174 |
 | slow | 1600 MHz | 11 | 1.505 |
 | fast | 2000 MHz | 13 | 4.29 (a whole run) |
+| fast | 1600 MHz | 12 | 0.82 (a whole run, this step's CI run) |
+| fast | 1650 MHz | 12 | 0.79 (a whole run, this step's CI run) |
 
 The row tdc_timeout_margin is judged at the trim the logic's rule leaves, at 1600 and 1650 MHz;
 the margin at trim 16 is printed as timeout_margin_trim16_counts. At tt and slow the bench's
 runs still stop at the seam (R11), so signoff gets no figure there yet.
+
+Still open at fast, and the tt and slow figures are flattered by R11: the top of the residue
+range is the seam, s + 1, and the retimer's late-data window puts the seam ~0.12 Tc below the
+CKC edge at tt and slow (REF taken up to ~75 ps late) against ~0.07 Tc at fast, so the top
+residue, and with it t_top, is about 0.05 Tc x G = 0.4 count earlier there. A retimer with the
+15 ps band of R11 would leave tt and slow near fast's 0.8 count. The count left to win (about
+0.2..0.3) is in the fixed part: CKC to CKR (270..480 ps), the half pedestal left uncancelled,
+the comparator's delay. Two attempts so far: the comparator start that cannot fire on its
+release, with the whole pedestal cancelled (not kept: the comparator's delay grew by ~1 ns at
+slow; failure note "ta: the comparator fires on its release at fast transistors and 125 C"),
+and this CMP retimer (kept).
