@@ -42,7 +42,19 @@ CKC edge at tt and slow (REF taken up to ~75 ps late) against ~0.07 Tc at fast, 
 residue, and with it t_top, is about 0.05 Tc x G = 0.4 count earlier there. A retimer with the
 15 ps band of R11 would leave tt and slow near fast's 0.8 count. The count left to win (about
 0.2..0.3) is in the fixed part: CKC to CKR (270..480 ps), the half pedestal left uncancelled,
-the comparator's delay. Two attempts so far: the comparator start that cannot fire on its
-release, with the whole pedestal cancelled (not kept: the comparator's delay grew by ~1 ns at
-slow; failure note "ta: the comparator fires on its release at fast transistors and 125 C"),
-and this CMP retimer (kept).
+the comparator's delay. Three attempts recorded:
+1. the comparator start that cannot fire on its release, with the whole pedestal cancelled
+   (not kept: the comparator's delay grew by ~1 ns at slow; failure note "ta: the comparator
+   fires on its release at fast transistors and 125 C");
+2. this CMP retimer (kept): fast 0.82 / 0.79 count at 1600 / 1650 MHz;
+3. three quarters of the pedestal cancelled: the TA's replica of I_A half as large again (65
+   fixed units and trim units of three, its switch pair 12 um), the comparator as it stands.
+   tdc bench outside signoff, schematic, with the CMP retimer of attempt 2: fast 1600 MHz a
+   whole run, trim 12, margin 1.20 counts, full scale 0.20, INL 0.08 LSB, trim_rule_ok 1, the
+   smallest residues on the line (-0.040 Tc crossed at 0.988 ns, code 2: no firing on the
+   release); tt 1600 MHz trim 12, margin 1.73 on the two top residues, slow 1600 MHz trim 11,
+   2.31 (both runs then stopped at the seam, R11; at slow the smallest residues at the
+   comparator's floor, 1.10..1.13 ns, as before). Not carried into blocks/ta.sp in this step:
+   the TA also runs in the loop bench's transistor run and, alone with a PED of its own, in the
+   model bench, whose figures (and the DAC fault's catch on dj) this change would move, and
+   no CI run was left in this step to show them.
