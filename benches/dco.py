@@ -10,21 +10,14 @@ Measurements:
   first the start-up run: band 0, code 0 (most latch current: the slowest start), both
   supplies ramped from 0 in T_RAMP_NS, no kick, START_CYCLES rough periods of band 0 long
   (a count of the corner's cycles, not a fixed time); start-up time = ramp start to the first
-  cycle at 90 % of the settled differential amplitude; its last node voltages are the
-  .nodeset of one operating point at each DAC code a run needs, solved at nominal supplies
-  and temperature at the band of the code's first point, all such codes in one ngspice
-  process (the whole bench's operating point does not converge without a guess, and from a
-  running ring's state only by gmin stepping); that operating point's node voltages are the
-  .nodeset of every point at its code, whose own operating point then needs no stepping (the
-  band and the drift's supply and temperature move it little, the code moves the whole
-  ring's bias); a code whose operating point fails keeps the start-up run's guess;
-  then every band at code 0 and 1023, one ngspice process a code (alterparam), supplies on,
-  each point from its operating point (the ring starts from its wiring's one asymmetry: an
-  .ic kick stopped the operating point at fast, failure note "dco: the kicked points'
-  operating point failed at fast"; a point whose operating point still fails is run again
-  in a process of its own with every node held at the last voltage of the run of the
-  nearest complete point at the same code (of the same run where there is one) while its
-  operating point is solved (.ic), and is counted
+  cycle at 90 % of the settled differential amplitude; its last node voltages become the
+  .nodeset of every later point (the whole bench's operating point does not converge without);
+  then every band at code 0 and 1023 in one ngspice process (alterparam), supplies on, each
+  point from its operating point (the ring starts from its wiring's one asymmetry: an .ic
+  kick stopped the operating point at fast, failure note "dco: the kicked points' operating point failed at fast";
+  a point whose operating point still fails is run again in a process of its own with every
+  node held at the last voltage of the run of the nearest complete point at the same code (of
+  the same run where there is one) while its operating point is solved (.ic), and is counted
   in ic_start_points); frequency = N_MEAS cycles /
   the time between rising zero crossings of v(op) - v(on) N_MEAS cycles apart, at the end of
   the run, once each cycle's amplitude is within 1 % of the one before (settling counted in
@@ -42,12 +35,11 @@ dac_span_min_pct (all bands), dac_span_channel_min_pct (the bands around 3.2..4.
 drift_est_pct, dac_span_need_est_pct and dac_span_margin_est_pct (the DAC span the design
 review's R5 asks of a band: one band step + 2 x (drift + 12.5 MHz + half a band step), an
 estimate: the drift's excursions are assumed), kd_mhz_per_lsb, vce_max_v, vce_margin_v,
-startup_ns, power_mw (dco and dac), point_s (seconds a point of the band sweep, its
-operating points' run included), ic_start_points (points run
+startup_ns, power_mw (dco and dac), point_s (seconds a point), ic_start_points (points run
 from a neighbour's end state, each named on stderr). Any failed step exits
 non-zero. Writes build/dco/tuning.png (tuning_<corner>.png away from tt).
 
-The loop bench imports nearest_setting() and sweep().
+The loop bench imports dco_frequency_mhz() and nearest_setting().
 Runs outside signoff at slow or fast: SKAQPLL_CORNER=slow (or fast) python3 benches/dco.py; spice.setup
 writes that corner's header.
 """
@@ -86,9 +78,6 @@ START_CYCLES = 36               # start-up run length in cycles of band 0's roug
                                 # left 4 settled cycles there, 20 ns passed (failure note on the
                                 # dco bench at slow and cold)
 NODESET = "dco_nodes.ic"        # the start-up run's last node voltages: OP guesses of the points
-OP_NODESET = "dco_op_c{code:04d}.ic"    # an operating point's node voltages at one code: OP
-                                # guesses of the points at that code (the band moves a point's
-                                # operating point little; the code moves the whole ring's bias)
 KD_SPAN_CODES = 64              # K_D from codes c - 64 and c + 64
 BAND_RANGE_MHZ = (3200.0, 4000.0)   # the channels: band steps are judged where they fall
 HBT_CELLS = ("dco", "dac")      # blocks whose npn13G2 V_CE the bench watches
@@ -274,8 +263,7 @@ def raw_name(band, code, tag="pt"):
 def write_deck(run, header, netlist, points, tag="pt", name="dco_points", extra=(), after=(),
                init=NODESET):
     """Write a deck that loops over (band, code) points in one ngspice process, each from an
-    operating point guessed by the node voltages of init (.nodeset: the start-up run's,
-    NODESET, or an operating point's, op_nodeset_name()); the ring starts
+    operating point guessed by the start-up run's node voltages (.nodeset); the ring starts
     from the one known asymmetry of its wiring. With init a point's end state (state_name)
     the operating point holds every node at that point's last voltage (.ic) and the ring
     starts from that running state when they are let go. Each point's own end state is
@@ -391,9 +379,7 @@ def run_complete(wave, point):
 
 
 def sweep(run, header, netlist, points, tag="pt", vce=None, after=()):
-    """Frequency (MHz) and power (mW) of each (band, code) point: one ngspice process for the
-    operating points of the codes that have none yet (op_nodesets), then one a code, each
-    point from its code's operating point (point_inits).
+    """Frequency (MHz) and power (mW) of each (band, code) point, one ngspice process.
 
     Returns {(band, code): (f_mhz, p_mw)}. With a dict vce, also fills it with
     {(band, code): (largest V_CE of the dac's and dco's npn13G2 over the measured cycles,
@@ -407,21 +393,15 @@ def sweep(run, header, netlist, points, tag="pt", vce=None, after=()):
     pairs = hbt_terminals(Path(netlist).read_text()) if vce is not None else []
     for b, c in points:
         (Path(run) / raw_name(b, c, tag)).unlink(missing_ok=True)
-    solved = op_nodesets(run, header, netlist, points, tag)
-    failed = []
-    for init, group in point_inits(points, solved).items():
-        name = f"dco_{tag}" if init == NODESET else f"dco_{tag}_c{group[0][1]:04d}"
-        deck = write_deck(run, header, netlist, group, tag=tag, name=name,
-                          extra=hbt_vectors(pairs), after=after, init=init)
-        try:
-            spice.run(deck, run)
-        except spice.SimError as exc:
-            bad = [p for p in group if not run_complete(Path(run) / raw_name(*p, tag), p)]
-            if not bad:
-                raise
-            print(f"dco: operating point failed at (band, code) {bad} ({exc})", file=sys.stderr)
-            failed += bad
-    if failed:
+    deck = write_deck(run, header, netlist, points, tag=tag, name=f"dco_{tag}",
+                      extra=hbt_vectors(pairs), after=after)
+    try:
+        spice.run(deck, run)
+    except spice.SimError as exc:
+        failed = [p for p in points if not run_complete(Path(run) / raw_name(*p, tag), p)]
+        if not failed:
+            raise
+        print(f"dco: operating point failed at (band, code) {failed} ({exc})", file=sys.stderr)
         bad = {(tag, b, c) for b, c in failed}
         ok = [d for d in DONE if d not in bad] + [(tag, b, c) for b, c in points
                                                   if (b, c) not in failed]
@@ -448,67 +428,6 @@ def sweep(run, header, netlist, points, tag="pt", vce=None, after=()):
             vce[(b, c)] = vce_max_v(d, pairs, tc[-1 - N_MEAS], tc[-1])
     DONE.extend((tag, b, c) for b, c in points)
     return out
-
-
-def op_nodeset_name(code):
-    """File of the .nodeset lines of the operating point at one DAC code (op_nodesets)."""
-    return OP_NODESET.format(code=code)
-
-
-def nodeset_lines(text):
-    """The .ic lines of a wrnodev file as .nodeset lines, stage 1's outputs (xdco.a1p, a1n)
-    left out as in the start-up run's; fewer than 50 nodes raises."""
-    ns = [ln.replace(".ic ", ".nodeset ", 1) for ln in text.splitlines()
-          if ln.startswith(".ic ") and "xdco.a1p)" not in ln and "xdco.a1n)" not in ln]
-    if len(ns) < 50:
-        raise spice.SimError(f"{len(ns)} node voltages written: too few for a .nodeset")
-    return ns
-
-
-def point_inits(points, solved):
-    """{.nodeset file: [points]} in the order of points: a point at a code in solved starts
-    from that code's operating point (op_nodeset_name), any other from the start-up run's
-    node voltages (NODESET)."""
-    out = {}
-    for b, c in points:
-        out.setdefault(op_nodeset_name(c) if c in solved else NODESET, []).append((b, c))
-    return out
-
-
-def op_nodesets(run, header, netlist, points, tag="pt"):
-    """The codes of points that have an operating point's .nodeset in run (op_nodeset_name).
-
-    A code with none yet gets its operating point solved at nominal supplies and
-    temperature, at the band of its first point, from the start-up run's node voltages
-    (NODESET; gmin stepping), every such code in one ngspice process; each is written as
-    .nodeset lines. When that process fails, its codes get no file: their points start from
-    NODESET."""
-    run = Path(run)
-    codes = [c for c in dict.fromkeys(c for _, c in points)
-             if not (run / op_nodeset_name(c)).exists()]
-    if codes:
-        first = {c: next(b for b, cc in points if cc == c) for c in codes}
-        tmp = {c: f"dco_{tag}_op_c{c:04d}.tmp" for c in codes}
-        ctl = [".control", "set num_threads=1"]
-        for c in codes:
-            (run / tmp[c]).unlink(missing_ok=True)
-            ctl += [f"alterparam band={first[c]}", f"alterparam code={c}", "reset", "op",
-                    f"wrnodev {tmp[c]}"]
-        ctl += ["quit", ".endc", ".end"]
-        deck = run / f"dco_{tag}_op.sp"
-        deck.write_text(bench_text(header, netlist, kick=True) + "\n".join(ctl) + "\n")
-        try:
-            spice.run(deck, run)
-            for c in codes:
-                part = run / (op_nodeset_name(c) + f".{tag}")
-                part.write_text("\n".join(nodeset_lines((run / tmp[c]).read_text())) + "\n")
-                part.replace(run / op_nodeset_name(c))
-        except (spice.SimError, OSError) as exc:
-            print(f"dco: operating point at codes {codes} failed ({exc}): those points start "
-                  f"from the start-up run's node voltages", file=sys.stderr)
-            for c in codes:
-                (run / op_nodeset_name(c)).unlink(missing_ok=True)
-    return {c for _, c in points if (run / op_nodeset_name(c)).exists()}
 
 
 def inward(x, dx, lo, hi):
@@ -622,9 +541,8 @@ def tuning_figures(table):
 def startup_ns(run, header, netlist, band=0, code=0):
     """Ramp start to the first rising crossing of a cycle at >= 90 % of the settled swing.
 
-    Also writes the last node voltages as .nodeset lines (NODESET), the guess of the
-    operating points (op_nodesets): without a guess the operating point of the whole bench
-    does not converge. The operating points' files of an earlier start-up are removed."""
+    Also writes the last node voltages as .nodeset lines (NODESET) for the kicked points:
+    without that guess the operating point of the whole bench does not converge."""
     deck = Path(run) / "dco_start.sp"
     ctl = [".control", "set num_threads=1", "option method=trap",
            f"alterparam band={band}", f"alterparam code={code}", "reset",
@@ -632,17 +550,16 @@ def startup_ns(run, header, netlist, band=0, code=0):
            f"write {raw_name(band, code, 'start')} v(op) v(on) i(vccd) i(vddd)",
            "wrnodev dco_nodes.tmp", "quit", ".endc", ".end"]
     (Path(run) / NODESET).unlink(missing_ok=True)
-    for old in Path(run).glob(OP_NODESET.split("{")[0] + "*.ic"):
-        old.unlink()
     deck.write_text(bench_text(header, netlist, kick=False) + "\n".join(ctl) + "\n")
     spice.run(deck, run)
     d = spice.read_raw(Path(run) / raw_name(band, code, "start"))
     t, v = d["time"], d["v(op)"] - d["v(on)"]
     frequency_from_wave_mhz(t, v)          # fails unless the ring settled to a full swing
-    try:
-        ns = nodeset_lines((Path(run) / "dco_nodes.tmp").read_text())
-    except spice.SimError as exc:
-        raise spice.SimError(f"the start-up run's node voltages: {exc}") from None
+    ns = [ln.replace(".ic ", ".nodeset ", 1) for ln in
+          (Path(run) / "dco_nodes.tmp").read_text().splitlines()
+          if ln.startswith(".ic ") and "xdco.a1p)" not in ln and "xdco.a1n)" not in ln]
+    if len(ns) < 50:
+        raise spice.SimError("the start-up run wrote no node voltages")
     (Path(run) / NODESET).write_text("\n".join(ns) + "\n")
     tc = rising_crossings_s(t, v)
     amp = cycle_amplitudes_v(t, v, tc)

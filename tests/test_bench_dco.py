@@ -5,7 +5,6 @@ grid, as ngspice's adaptive steps give) and hand-made tuning tables {(band, code
 Tolerances catch a factor of 2, a swapped edge or a sign; where a worst is picked, unequal
 values are given in both orders; a missing or garbled input must fail.
 """
-import re
 import sys
 from pathlib import Path
 
@@ -532,40 +531,24 @@ def test_run_complete_of_a_missing_or_garbled_file(tmp_path, tt):
     assert not dco.run_complete(bad, (0, 0))
 
 
-OP_STATE = "".join(f".ic v(n{k}) = 0.{k}\n" for k in range(60))
-
-
-def fake_sweep_env(monkeypatch, tmp_path, fail_first, fail_second=(), op_decks=None):
+def fake_sweep_env(monkeypatch, tmp_path, fail_first, fail_second=()):
     """spice.run writes a settled 4 GHz ring and an end state for each point of a deck,
-    except the points in fail_first (decks from an operating point's guess) or fail_second
-    (decks from a neighbour's end state, .ic), and raises as ngspice's failed operating point
-    does when any is left out; an operating point deck (op_nodesets) writes 60 node voltages
-    a code and is kept in op_decks. Returns the points' decks run."""
+    except the points in fail_first (first deck) or fail_second (later decks), and raises as
+    ngspice's failed operating point does when any is left out; returns the decks run."""
     decks = []
     t = grid(dco.stop_ns(0) * 1e-9)
 
     def run(deck, folder):
         text = Path(deck).read_text()
-        if "\nop\n" in text:
-            if op_decks is not None:
-                op_decks.append(text)
-            for ln in text.splitlines():
-                if ln.startswith("wrnodev "):
-                    (Path(folder) / ln.split()[1]).write_text(OP_STATE)
-            return
         decks.append(text)
-        from_state = re.search(r"^\.include dco_\w+_b\d\d_c\d{4}\.ic$", text, re.M)
-        left = fail_second if from_state else fail_first
-        missed = False
+        left = fail_first if len(decks) == 1 else fail_second
         for ln in text.splitlines():
             if ln.startswith(("write ", "wrnodev ")):
                 name = ln.split()[1]
                 b, c = int(name.split("_b")[1][:2]), int(name.split("_c")[1][:4])
-                if (b, c) in left:
-                    missed = True
-                else:
+                if (b, c) not in left:
                     (Path(folder) / name).write_text("ok")
-        if missed:
+        if left:
             raise SimError("Error: Transient op failed, timestep too small")
 
     def read_raw(path):
@@ -594,15 +577,13 @@ def sweep(tmp_path, points, tag="pt"):
 def test_a_failed_point_starts_from_its_nearest_neighbours_end_state(monkeypatch, tmp_path, tt):
     decks = fake_sweep_env(monkeypatch, tmp_path, fail_first={(4, 0)})
     out = sweep(tmp_path, [(2, 0), (4, 0), (5, 1023), (7, 0)])
-    # one deck a code, each from its code's operating point, then the failed point's
-    assert len(decks) == 3
-    assert f".include {dco.op_nodeset_name(0)}" in decks[0]
-    assert f".include {dco.op_nodeset_name(1023)}" in decks[1]
+    assert len(decks) == 2
+    assert f".include {dco.NODESET}" in decks[0]
     # the same code, then the nearest band: band 2 (two away), not band 5 (code 1023)
-    assert f".include {dco.state_name(2, 0)}" in decks[2]
-    # the last deck runs the failed point alone
-    assert decks[2].count("alterparam band=") == 1 and "alterparam band=4" in decks[2]
-    assert "write dco_pt_b04_c0000.raw" in decks[2]
+    assert f".include {dco.state_name(2, 0)}" in decks[1]
+    # the second deck runs the failed point alone
+    assert decks[1].count("alterparam band=") == 1 and "alterparam band=4" in decks[1]
+    assert "write dco_pt_b04_c0000.raw" in decks[1]
     assert dco.IC_STARTS == [("pt", 4, 0, "pt", 2, 0)]
     assert set(out) == {(2, 0), (4, 0), (5, 1023), (7, 0)}
     assert all(abs(f - F_RING / 1e6) < 1.0 for f, _ in out.values())
@@ -663,8 +644,7 @@ def test_an_error_with_every_point_complete_is_not_retried(monkeypatch, tmp_path
     monkeypatch.setattr(dco.spice, "run", run)
     with pytest.raises(SimError, match="singular"):
         sweep(tmp_path, [(3, 0)])
-    # the operating point's deck failed too (its point starts from the start-up's guess)
-    assert sum("\nop\n" not in d for d in decks) == 1
+    assert len(decks) == 1
 
 
 def test_a_stale_waveform_does_not_stand_for_a_failed_point(monkeypatch, tmp_path, tt):
@@ -673,58 +653,3 @@ def test_a_stale_waveform_does_not_stand_for_a_failed_point(monkeypatch, tmp_pat
     (tmp_path / dco.raw_name(4, 0)).write_text("old")
     with pytest.raises(SimError):
         sweep(tmp_path, [(3, 0), (4, 0)])
-
-
-# ---------------------------------------------------------------- operating points' guesses
-
-def test_nodeset_lines_turn_ic_into_nodeset_without_stage_one_outputs():
-    text = ("* Intermediate Transient Solution\n" + OP_STATE
-            + ".ic v(xdco.a1p) = 1.9\n.ic v(xdco.a1n) = 1.1\n.ic v(xdco.a1pp) = 1.5\n")
-    ns = dco.nodeset_lines(text)
-    assert len(ns) == 61 and all(ln.startswith(".nodeset v(") for ln in ns)
-    assert ".nodeset v(n7) = 0.7" in ns and ".nodeset v(xdco.a1pp) = 1.5" in ns
-    assert not any("a1p)" in ln or "a1n)" in ln for ln in ns)
-    with pytest.raises(SimError):
-        dco.nodeset_lines(OP_STATE[:OP_STATE.index(".ic v(n49)")])
-
-
-def test_point_inits_group_points_by_code_in_order():
-    pts = [(0, 0), (0, 1023), (1, 0), (1, 1023), (5, 414)]
-    got = dco.point_inits(pts, {0, 1023})
-    assert list(got) == [dco.op_nodeset_name(0), dco.op_nodeset_name(1023), dco.NODESET]
-    assert got[dco.op_nodeset_name(0)] == [(0, 0), (1, 0)]
-    assert got[dco.op_nodeset_name(1023)] == [(0, 1023), (1, 1023)]
-    assert got[dco.NODESET] == [(5, 414)]
-    assert dco.op_nodeset_name(7) != dco.op_nodeset_name(70)
-
-
-def test_op_nodesets_solve_each_new_code_once_at_its_first_band(monkeypatch, tmp_path, tt):
-    ops = []
-    fake_sweep_env(monkeypatch, tmp_path, fail_first=set(), op_decks=ops)
-    got = dco.op_nodesets(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice",
-                          [(9, 1023), (3, 0), (4, 1023)])
-    assert got == {0, 1023} and len(ops) == 1
-    assert f".include {dco.NODESET}" in ops[0]
-    assert "alterparam band=9\nalterparam code=1023\nreset\nop" in ops[0]
-    assert "alterparam band=3\nalterparam code=0\nreset\nop" in ops[0]
-    assert ops[0].count("\nop\n") == 2 and "\ntran" not in ops[0]
-    text = (tmp_path / dco.op_nodeset_name(0)).read_text()
-    assert text.startswith(".nodeset v(n0) = 0.0\n") and ".ic" not in text
-    # a later sweep solves only the code it has not seen
-    dco.op_nodesets(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", [(5, 0), (5, 414)])
-    assert len(ops) == 2 and "code=414" in ops[1] and "alterparam code=0\n" not in ops[1]
-
-
-def test_a_failed_op_run_leaves_its_codes_on_the_start_up_guess(monkeypatch, tmp_path, tt):
-    decks = fake_sweep_env(monkeypatch, tmp_path, fail_first=set())
-    fake = dco.spice.run
-
-    def run(deck, folder):
-        if "\nop\n" in Path(deck).read_text():
-            raise SimError("Error: no convergence in the operating point")
-        return fake(deck, folder)
-    monkeypatch.setattr(dco.spice, "run", run)
-    out = sweep(tmp_path, [(2, 0), (3, 0)])
-    assert len(decks) == 1 and f".include {dco.NODESET}" in decks[0]
-    assert not (tmp_path / dco.op_nodeset_name(0)).exists()
-    assert set(out) == {(2, 0), (3, 0)}
