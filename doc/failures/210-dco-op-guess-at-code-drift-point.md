@@ -8,7 +8,7 @@ the gmin stepping (6..9 s of a point's ~17 s). Outside signoff, schematic: the d
 0.03 % at most, V_CE 0.8 mV), and every dco row met at slow and fast. In the CI run of this step
 the loop bench's fit took 226 s at tt (618 s in the CI run before), but:
 - the DAC fault's copy (bit 6 at half weight) ran the model bench at tt into a drift point it
-  could not start: band 21, code 447, -40 C and vcc - 5 %: "Transient op failed, timestep too
+  could not start: band 21, code 447, -40 C and the supply's low end: "Transient op failed, timestep too
   small", and no complete point at code 447 to start from; the bench exited 1, row dj gave no
   value at tt, and signoff counted the fault as not caught (slow and fast read dj 126 and
   188 ps, over the row);
@@ -16,7 +16,7 @@ the loop bench's fit took 226 s at tt (618 s in the CI run before), but:
 
 ## Cause
 The guess at nominal supply and temperature is farther from a drift point's operating point
-(25 K and 5 % of supply away) than the start-up run's end state was for the code the fault's
+(67 K and 5 % of supply away) than the start-up run's end state was for the code the fault's
 table moved the channel to; the fallback takes a neighbour at the same code, and there was none.
 
 ## Fix
