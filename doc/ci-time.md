@@ -14,7 +14,7 @@ starts for the bench's rows.
 
 | bench | runs | what one run simulates | MOS devices | measured | minutes a run | in CI |
 |---|---|---|---|---|---|---|
-| dco | 3 | start-up, then ~70 points (32 bands at codes 0 and 1023, the channel bands' span, K_D, drift, V_CE), 50 steps a DCO cycle at each corner's own period, each point from an operating point solved once at its code | ~150 (bias, dac, dco, div, 2 c2c; ~60 HBT) | 17.3 s a point (tt), 22.7 (slow), 19.2 (fast) in CI before the points started from an operating point at their code; since then, outside signoff with five to six other ngspice processes: 11.2 s a point (tt; 17.2 before in the same conditions), 16.2 (slow), 10.8 (fast) | 13..19 | yes |
+| dco | 3 | start-up, then ~70 points (32 bands at codes 0 and 1023, the channel bands' span, K_D, drift, V_CE), 50 steps a DCO cycle at each corner's own period | ~150 (bias, dac, dco, div, 2 c2c; ~60 HBT) | 17.3 s a point (tt), 22.7 (slow), 19.2 (fast) in CI | 20..27 | yes |
 | div | 13 (3 corners + 10 samples) | 18 ns at 4.0 GHz in | ~110 | about 1 minute | 1..2 | yes |
 | counter | 3 | six reference cycles at the corner's fastest counter clock (tt 2.0, slow 2.2, fast 3.0 GHz) and a clear | 736 | 311 s (tt), 293 (slow), 400 (fast) | 5..7 | yes |
 | counter, ten mismatch samples | 10 | as above at tt | 736 | 270..346 s each | 5..6 | no: 50 CPU-minutes; the nominal runs and the 128-state walk read the same count, though not under mismatch (pending `counter_count_mismatch_ci`) |
@@ -71,6 +71,12 @@ at 1650 MHz after the locked rows) and the div bench's 13 ahead of the loop benc
 `signoff run`'s order, so the loop bench, the longest pole, starts later than before: a
 schedule of the measured CPU minutes (eight threads, eight cores shared; it reads the step
 before's CI as 100 minutes against the 97 measured) put this step's CI at 98..114 minutes for a
-loop chain of 65..81 minutes, over R9's 75; the dco bench's points from an operating point at
-their code take about 35 % off its points (the loop bench's fit and the model bench go through
-the same sweep; their seconds were not measured outside CI).
+loop chain of 65..81 minutes, over R9's 75.
+
+The first CI run of this step (`.ci/run` in a clean clone of 5a62a9b, empty HOME; runs outside
+CI shared the machine for about 20 of its minutes, up to six ngspice processes): 80 minutes (4806 s), spec group 4244 s, fault check 524 s, SIGNOFF FAIL on the
+DAC fault (failure note "dco: points started from an operating point at their code; a drift
+point's failed in the DAC fault's copy": that change is reverted). Its tdc runs took 150..295 s
+each under CI's load (the lead-in deck 27..79 s; one mismatch sample's lead-in failed its
+operating point in 39 s, mended since), and the loop bench's three runs started 16 minutes in,
+behind the tdc and div runs, with its fit at 226 s (tt) where the CI run before read 618 s.
