@@ -22,8 +22,10 @@ in `signoff/skaqpll.limits.toml`.
 
 ## Results
 
-Figures from the CI run of this step (`.ci/run` in a clean clone, `signoff run
-signoff/skaqpll.toml`) unless a cell says "outside signoff" (the same bench run by hand, named in
+Figures from CI runs (`.ci/run` in a clean clone, `signoff run signoff/skaqpll.toml`): the tdc
+and trim rows from the first CI run of this step (the CI-time page), the others from the CI run
+of the step before (this step changed the counter's CMP retimer, which the loop bench's
+transistor run holds, and no other block those rows judge), unless a cell says "outside signoff" (the same bench run by hand, named in
 the failure note cited in `signoff/pending`). "Schematic" is a hand-written transistor netlist
 with estimated wire loads; nothing is drawn yet, so nothing is extracted. "Model" is the
 phase-domain model fitted at the same corner to the model bench's block runs (schematic). Limits
@@ -41,10 +43,10 @@ are the specification's binding rows and the project's own rows (marked *).
 | iq_duty_mismatch | div.duty_err_pct | <= 3 | worst of 10: 0.082 | | | div bench, 10 samples at tt | met |
 | counter_count * | counter.count_err_max | <= 0 | 0 (2.0 GHz) | 0 (2.2 GHz) | 0 (3.0 GHz) | counter bench from the start state that ran backwards, schematic | met; ten mismatch samples 0 outside signoff |
 | counter_clear * | counter.clear_high_bits | <= 0 | 0 | 0 | 0 | counter bench, schematic | met |
-| tdc_fullscale, tdc_inl | tdc.fullscale_err_lsb, tdc.inl_lsb | <= 1, <= 0.75 | run stops: a code falls at the seam | run stops at the seam | 2000 MHz: 0.21, 0.11 | tdc bench, 1600 and 2000 MHz, schematic | open at tt and slow (R11; figures outside signoff, before this step's CI run) |
-| tdc_*_mismatch | as above | as above | runs stop at the seam | | | tdc bench, 10 samples at tt, 1600 MHz | runs stop at the seam_STATE |
-| tdc_timeout_margin * | tdc.timeout_margin_counts | >= 1 | 1.22 (1600), 1.17 (1650) on the top residues | 1.51 (1600) on the top residues | 4.29 (2000) | tdc bench, 1600 and 1650 MHz, at the trim the logic's rule leaves, schematic | no signoff figure at tt and slow: the runs stop at the seam (figures outside signoff) |
-| trim_rule_ok * | tdc.trim_rule_ok | >= 1 | run stops at the seam | run stops at the seam | 1 (2000) | tdc bench, 1600, 1650 and 2000 MHz | open at tt and slow (R11) |
+| tdc_fullscale, tdc_inl | tdc.fullscale_err_lsb, tdc.inl_lsb | <= 1, <= 0.75 | runs stop at the seam | runs stop at the seam | 1600 MHz: 0.16, 0.04; 2000 MHz: 0.21, 0.11 | tdc bench, 1600 and 2000 MHz, schematic | met at fast; open at tt and slow (R11) |
+| tdc_*_mismatch | as above | as above | sample 8: 0.23, 0.11; nine samples stop (eight at the seam, one at its operating point, mended since) | | | tdc bench, 10 samples at tt, 1600 MHz | open (R11) |
+| tdc_timeout_margin * | tdc.timeout_margin_counts | >= 1 | runs stop at the seam (1.22 at 1600, 1.17 at 1650 MHz on the top residues, outside signoff) | runs stop at the seam (1.51 at 1600 MHz, outside signoff) | 0.82 (1600), 0.79 (1650) | tdc bench at the trim the logic's rule leaves, schematic | open (three attempts recorded; the third, not carried, read 1.20 at fast 1600 MHz) |
+| trim_rule_ok * | tdc.trim_rule_ok | >= 1 | runs stop at the seam | runs stop at the seam | 1 (1600, 1650, 2000 MHz) | tdc bench | met at fast; open at tt and slow (R11) |
 | lock_tt, lock | loop.lock_err_ps | <= 150 | 19.6 | 42.0 | 73.3 | loop bench, settling run (see below), schematic | met |
 | lock_pull_in | loop.pull_in_mhz | >= 2 | 4.84 | 2.06 | 10.85 | loop bench, settling run | met (slow by 0.06 MHz) |
 | lock_transistors_count | loop.tr_count_err_max | <= 1 | 0 | 1 | 0 | loop bench, transistor run (every block as transistors) | met (read from the cycle the logic primes on; from the configuration on: 0 / 1 / 0) |
