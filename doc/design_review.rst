@@ -308,11 +308,13 @@ Review of the logic, model and corners (R10 to R17)
        falling then a rising CKC edge (t_retime 1.5 Tc)
      - tdc bench, rows tdc_timeout_margin (1600, 1650 MHz) at every corner (CI); the CMP
        retimer bench (outside signoff)
-     - the margin at the judged trim read 1.22 (tt), 1.51 (slow) at 1600 MHz and 1.17 (tt) at 1650
-       MHz on the two top residues, 4.29 at fast 2000 MHz in a whole run (outside signoff;
-       failure note "tdc: after trim the top code cleared the time-out by 0.1..0.4 count; CMP
-       retimed in 1.5 periods"); at tt and slow the runs stop at the seam (R11), so the row
-       has no CI figure there: pending ``skaqpll:spec:tdc_*``
+     - open: fast 0.82 (1600 MHz) and 0.79 (1650 MHz) count in this step's first CI run; tt and slow
+       stop at the seam (R11), with 1.22 / 1.17 (tt, 1600 / 1650) and 1.51 (slow, 1600) on
+       the top residues outside signoff, flattered by the seam's window; three attempts
+       recorded, the third (three quarters of the pedestal cancelled) read 1.20 at fast 1600
+       MHz and is not carried yet (failure note "tdc: after trim the top code cleared the
+       time-out by 0.1..0.4 count; CMP retimed in 1.5 periods"); pending
+       ``skaqpll:spec:tdc_*``
    * - R11
      - tt, 1600 MHz: REF up to ~75 ps after its CKC edge is still taken and CKR decides late, so
        a code falls at the seam; slow: the bottom code 1.8 LSB wide
@@ -338,9 +340,9 @@ Review of the logic, model and corners (R10 to R17)
        simulates the trim where it stops and judges the rows there; project row trim_rule_ok
      - tdc bench, row trim_rule_ok at 1600, 1650 and 2000 MHz (CI); tests/test_bench_tdc.py
        (the rule on linear curves of known gain, CI)
-     - met at fast (2000 MHz: the rule leaves trim 13, the crossing gain predicts 12; outside
-       signoff); at tt and slow the runs stop at the seam first: pending
-       ``skaqpll:spec:trim_rule_ok``
+     - met at fast in this step's first CI run (trim_rule_ok 1 at 1600, 1650 and 2000 MHz: the rule
+       leaves 12, 12 and 13, the crossing gain predicts 12); at tt and slow the runs stop at
+       the seam first: pending ``skaqpll:spec:trim_rule_ok``
    * - R13
      - spur and power of the transistor run taken while it still pulls in
      - A
@@ -368,8 +370,9 @@ Review of the logic, model and corners (R10 to R17)
        signoff run (failure note "tdc: a walk of reference cycles costs 43 s a cycle; one
        deck a residue, stopped at CKT")
      - the CI-time page; tdc bench in CI (19 runs)
-     - the bench in CI, 19 runs of 4..4.5 minutes wall each on a loaded machine (6..7 CPU-minutes);
-       CI over 75 minutes: pending ``ci_time`` (the CI-time page)
+     - the bench in CI: 19 runs of 150..295 s each under CI's load; this step's first CI run took 80
+       minutes, over R9's 75 (the loop bench's chain, behind the tdc and div runs in
+       signoff's order); pending ``ci_time`` (the CI-time page)
    * - R17
      - a slow reference edge moves the crossing near the seam further off the line
      - B
