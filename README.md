@@ -137,7 +137,7 @@ failed stands in `signoff/pending`, with its reason.
 | `blocks/` | one hand-written SPICE subcircuit a block: bias, dac, dco, div, c2c, counter, residue, ta, and the top `skaqpll` |
 | `behav/` | behavioural models of the blocks with the same ports (B-sources and XSPICE), for closing the loop before the transistors and for the loop's settling run |
 | `rtl/` | the logic in SystemVerilog (sequencer, band search, TA trim by the density rule, phase detector, PI filter, lock and loss of lock, watchdogs, registers) and its d_cosim wrapper |
-| `benches/` | the benches (`dco`, `div`, `counter` (counter_check.py), `tdc`, `loop`, `model`, `logic` with its cocotb module, and `ta_pedestal` run outside signoff), `spice.py` runs ngspice, `measure.py` the shared measurements (edges, TIE, phase, spur, duty, I/Q, power) |
+| `benches/` | the benches (`dco`, `div`, `counter` (counter_check.py), `tdc`, `loop`, `model`, `logic` with its cocotb module, and `ta_pedestal` and `cmp_retime` (the CMP retimer stepped across a CKC period) run outside signoff), `spice.py` runs ngspice, `measure.py` the shared measurements (edges, TIE, phase, spur, duty, I/Q, power) |
 | `model/` | the phase-domain model (NumPy, SciPy): oscillator law, counter and TA TDC, plant, loop driver, DJ, cold start and step figures, linear loop, random-jitter estimate; `controller.py` is the bit-exact Python reference of the logic |
 | `sizing/` | scripts that sweep the kit for the gm/ID and HBT fT and delay tables |
 | `tests/` | pytest tests of the measurement code, the model, the counter's states and the benches' own code; Icarus tests of the logic; a d_cosim smoke deck; `faults/` the planted bugs that signoff applies to a copy |
