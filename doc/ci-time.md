@@ -80,3 +80,8 @@ point's failed in the DAC fault's copy": that change is reverted). Its tdc runs 
 each under CI's load (the lead-in deck 27..79 s; one mismatch sample's lead-in failed its
 operating point in 39 s, mended since), and the loop bench's three runs started 16 minutes in,
 behind the tdc and div runs, with its fit at 226 s (tt) where the CI run before read 618 s.
+
+The second CI run of this step (`.ci/run` in a clean clone of 592190e, empty HOME, the machine
+otherwise idle; the dco bench's change reverted, the tdc bench's lead-in deck with rshunt): 81
+minutes (4874 s), spec group 4409 s, fault check 403 s (both faults caught), SIGNOFF OPEN; over
+R9's 75 minutes by 6, the loop bench's chain the longest pole.
