@@ -83,6 +83,7 @@ residues that leave the seam more than 0.05 Tc away on either side, no gain at t
 
 """
 import os
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -550,9 +551,16 @@ class Decks:
     """The bench's transients: the lead-in deck, then one deck a residue, SIDE_BY_SIDE at a
     time, each started where the lead-in deck ended."""
 
-    def __init__(self, f_mhz):
+    def __init__(self, f_mhz, run_dir=None, header=None, netlist=None, side_by_side=SIDE_BY_SIDE):
         self.f_mhz = f_mhz
-        self.run_dir, self.header, self.netlist = spice.setup("tdc", ["bias", "counter", "residue", "ta"])
+        if run_dir is None:
+            self.run_dir, self.header, self.netlist = spice.setup("tdc", ["bias", "counter", "residue", "ta"])
+        else:
+            # another bench's fit: a folder of its run, its own header and netlist
+            self.run_dir, self.header, self.netlist = Path(run_dir), header, netlist
+            self.run_dir.mkdir(parents=True, exist_ok=True)
+            shutil.copy(spice.KIT / "libs.tech" / "ngspice" / ".spiceinit", self.run_dir / ".spiceinit")
+        self.side_by_side = side_by_side
         self.vdd = float(spice.corner()["vdd"])
         self.start_ic = ""
         self.sim_s = 0.0
@@ -610,7 +618,7 @@ class Decks:
         for _ in residues:
             self.n += 1
             names.append(f"tdc_{self.n:02d}_trim{trim_n:02d}")
-        with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
+        with ThreadPoolExecutor(self.side_by_side) as pool:
             out = list(pool.map(lambda a: self._one(a[0], trim_n, a[1]), zip(names, residues)))
         self.sim_s += sum(o[1] for o in out)
         return np.array([o[0] for o in out], dtype=float)
@@ -638,6 +646,58 @@ def seam_step(rows):
     keep = rows[:, 2] == 0
     r, f = rows[keep, 0], rows[keep, 1]
     return int(f[np.argmax(r)] - f[np.argmin(r)])
+
+
+def seam_residues(r, n=3):
+    """Residues placed between the seam's bounds (max(r) - 1, min(r)] when the measured ones leave
+    it more than SEAM_GAP_TC away: n of them at equal steps (each is taken either by the CKC edge
+    after it, its residue just over the seam, or by the one before, just under it); () when the
+    residues already bracket it."""
+    r = np.asarray(r, dtype=float)
+    _seam, gap = seam_tc(r)
+    if gap <= SEAM_GAP_TC:
+        return ()
+    lo, hi = r.max() - 1, r.min()
+    return tuple(float(lo + (hi - lo) * k / (n + 1)) for k in range(1, n + 1))
+
+
+def measure_tdc(f_mhz, trim=None, run_dir=None, header=None, netlist=None,
+                side_by_side=SIDE_BY_SIDE):
+    """The short method as another bench's fit of the transistor TDC (the phase-domain model's
+    code edges, seam and CKR delay; the loop bench's behavioural counter): the same decks, in
+    run_dir with that bench's header and netlist (bias, counter, residue and ta in it).
+
+    trim None: trim 16 at T16_RESIDUES_TC and the trim its crossing gain predicts (n_x) at the
+    seam and inside, as the bench measures them (the logic's rule is not replayed: the model's
+    logic walks the trim on the curves itself); trim n: trim n alone at those residues. Where
+    the residues leave the seam more than SEAM_GAP_TC away (REF after a CKC edge still taken by
+    it, CKR late), one more batch between its bounds (`seam_residues`). A fit describes the
+    TDC as it is: a crossing or code that falls at the seam is part of it, not a failure; a
+    deck that does not run or decode, or codes that disagree with their crossings, fail.
+
+    Returns {f_mhz, trim, rows (r Tc, f, ovf, t_cmp s, CKR delay s; one a deck), rows16 (or
+    None), beta, beta_width, seam (Tc), seam_gap, f0 (lowest code read), ckr_delay_s (mean over
+    the residues at least 0.2 Tc above the seam), decks, sim_s}."""
+    decks = Decks(f_mhz, run_dir, header, netlist, side_by_side)
+    rows16 = None
+    if trim is None:
+        rows16 = decks.run(N_TRIM, T16_RESIDUES_TC)
+        g16 = crossing_gain(rows16[:, 0], rows16[:, 3], rows16[:, 2], f_mhz)
+        if not 4 < g16 < 16:
+            raise BenchError(f"crossing gain {g16:.2f} at trim 16: no gain to trim")
+        trim = predict_trim(g16)
+    rows = decks.run(trim, SEAM_RESIDUES_TC + MID_RESIDUES_TC)
+    extra = seam_residues(rows[:, 0])
+    if extra:
+        rows = np.vstack([rows, decks.run(trim, extra)])
+    seam, gap = seam_tc(rows[:, 0])
+    beta, width = quantizer_beta(rows[:, 3], rows[:, 1], rows[:, 2], f_mhz)
+    keep = rows[:, 2] == 0
+    inner = rows[:, 0] >= seam + 0.2
+    return {"f_mhz": f_mhz, "trim": int(trim), "rows": rows, "rows16": rows16, "beta": beta,
+            "beta_width": width, "seam": seam, "seam_gap": gap,
+            "f0": int(rows[keep, 1].min()), "ckr_delay_s": float(np.mean(rows[inner, 4])),
+            "decks": decks.n, "sim_s": decks.sim_s}
 
 
 def main():

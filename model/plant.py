@@ -49,11 +49,15 @@ class Plant:
     phase_dco_cycles DCO phase at t = 0
     inl_counts       {code: shift of its lower edge in counts}, the measured transfer's
                      departure from the ideal quantizer (model.tdc.fine_code); None: ideal
+    tdc              a model.tdc.MeasuredTdc (the transistor TDC's crossings, seam and CKR
+                     delay, as the tdc bench's short method measured them): with it, the count,
+                     residue, fine code, ovf and CKR's instant are its, and gain16,
+                     crossing_offset_s, ckr_delay_s and inl_counts are not used
     """
 
     def __init__(self, law, fcw, gain16, crossing_offset_s, latency_s=0.0, ckr_delay_s=0.0,
                  band=RESET_BAND, dac=RESET_DAC, trim=RESET_TRIM, phase_dco_cycles=0.0,
-                 inl_counts=None):
+                 inl_counts=None, tdc=None):
         if not (isinstance(fcw, int) and 32 <= fcw <= 40):
             raise ModelError(f"FCW {fcw!r}: a whole number 32..40 expected")
         self.law = law
@@ -66,6 +70,7 @@ class Plant:
         self.ckr_delay_s = float(ckr_delay_s)
         self.timeout = timeout_counts(fcw)
         self.inl_counts = code_edge_shifts(inl_counts)
+        self.tdc = tdc
         self.band, self.dac, self.trim = band, dac, trim
         self.gain = ta_gain(self.gain16, trim)
         self.offset_hz = 0.0
@@ -88,9 +93,15 @@ class Plant:
         to a word (a late freeze costs one count, design review DR4)."""
         phi = self.phase_at(t_ref_s)
         phi_c = phi / 2.0
+        tc_s = 2.0 / self.f_hz
+        if self.tdc is not None:
+            n, r = self.tdc.count_residue(phi_c, tc_s)
+            f, ovf = self.tdc.code(r, tc_s, self.trim, self.timeout)
+            t_ckr = t_ref_s + r * tc_s + self.tdc.ckr_delay_s(r, tc_s)
+            return Words(gray(n + cnt_r_error), gray(n + f + cnt_t_error), ovf, n, r, f, phi,
+                         t_ckr)
         n = ckr_count(phi_c)
         r = residue_tc(phi_c)
-        tc_s = 2.0 / self.f_hz
         f, ovf = fine_code(r, self.gain, tdc_offset_counts(self.crossing_offset_s, tc_s),
                            self.timeout, self.inl_counts)
         t_ckr = t_ref_s + r * tc_s + self.ckr_delay_s

@@ -111,3 +111,131 @@ def gray_to_bin(g):
     for s in (1, 2, 4):
         b ^= b >> s
     return b
+
+
+# ---------------------------------------------------------------- the measured transistor TDC
+
+RETIME_MEASURED = 1.5    # the transistor counter takes CMP on a falling, then a rising CKC edge
+
+
+class MeasuredTdc:
+    """The transistor TDC as the tdc bench's short method measures it at one counter clock
+    (benches/tdc.py, measure_tdc): each deck's residue r_k (Tc), crossing time t_k after the
+    CKC edge E0 that made CKR, and CKR's delay after E0; the quantizer beta; the seam s (the
+    least residue the retimer takes; residues lie in [s, s + 1)).
+
+    The TA stretches a time, so the curve is kept against the residue as a time, tau = r Tc:
+        count and residue    n = ceil(phi_c + s_t / Tc),  r = n - phi_c,  s_t = s Tc_meas
+        crossing             t(tau): straight between the measured points (sorted by tau),
+                             on the end segments' slopes beyond them; where the transistors'
+                             crossing falls (at the seam) so does t
+        another trim m       t_m = t_n + w ((u + v t_n) - t_n),  w = (m - n) / (16 - n),
+                             with t16 = u + v t_n fitted at the trim-16 residues (G is
+                             proportional to I_A = 24 + m units, so the curve moves linearly
+                             with the trim; the tdc bench's rule replay does the same)
+        fine code, ovf       ovf = (t / Tc + 1.5 > time-out): f = time-out, else
+                             f = floor(t / Tc - beta)
+        CKR                  E0 + d(tau), d interpolated on the measured delays (CKR comes late
+                             where REF sits at the seam)
+    """
+
+    def __init__(self, fit):
+        try:
+            self.f_mhz = float(fit["f_mhz"])
+            self.trim = int(fit["trim"])
+            rows = [tuple(float(x) for x in row[:5]) for row in fit["rows"]]
+            self.beta = float(fit["beta"])
+            seam = float(fit["seam"])
+        except (KeyError, TypeError, ValueError) as exc:
+            raise ModelError(f"measured TDC: a fit of the tdc bench's short method expected "
+                             f"({exc})") from exc
+        self.tc_meas_s = 1e-6 / self.f_mhz
+        if not 0 <= self.trim <= TRIM_UNITS:
+            raise ModelError(f"measured TDC: trim {self.trim} outside 0..{TRIM_UNITS}")
+        rows.sort()
+        self.tau_all = [r * self.tc_meas_s for r, *_ in rows]
+        self.ckr_all = [row[4] for row in rows]
+        cross = [(r * self.tc_meas_s, t) for r, _f, ovf, t, _d in rows if not ovf]
+        if len(cross) < 3 or any(not math.isfinite(t) for _, t in cross):
+            raise ModelError("measured TDC: three crossings without ovf needed")
+        self.tau = [a for a, _ in cross]
+        self.t = [b for _, b in cross]
+        if any(b <= a for a, b in zip(self.tau, self.tau[1:])):
+            raise ModelError("measured TDC: two crossings at one residue")
+        self.seam_s = seam * self.tc_meas_s
+        self.u, self.v = 0.0, 1.0
+        rows16 = fit.get("rows16")
+        self.has16 = rows16 is not None and self.trim != TRIM_UNITS
+        if self.has16:
+            pts = [(float(r) * self.tc_meas_s, float(t)) for r, _f, ovf, t, *_ in rows16
+                   if not ovf and math.isfinite(float(t))]
+            if len(pts) < 2:
+                raise ModelError("measured TDC: two trim-16 crossings needed")
+            x = [self._line(a) for a, _ in pts]
+            y = [b for _, b in pts]
+            mx, my = sum(x) / len(x), sum(y) / len(y)
+            sxx = sum((a - mx) ** 2 for a in x)
+            if sxx <= 0:
+                raise ModelError("measured TDC: the trim-16 crossings do not spread")
+            self.v = sum((a - mx) * (b - my) for a, b in zip(x, y)) / sxx
+            self.u = my - self.v * mx
+
+    @staticmethod
+    def _interp(x, xs, ys):
+        """ys at x, straight between the points and on the end segments' slopes beyond."""
+        if x <= xs[0]:
+            i = 0
+        elif x >= xs[-1]:
+            i = len(xs) - 2
+        else:
+            i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
+        return ys[i] + (x - xs[i]) * (ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i])
+
+    def _line(self, tau_s):
+        return self._interp(tau_s, self.tau, self.t)
+
+    def crossing_s(self, tau_s, trim):
+        """Crossing time after E0 of a residue of tau_s seconds at trim (0..16)."""
+        t = self._line(tau_s)
+        if trim == self.trim:
+            return t
+        if not self.has16:
+            raise ModelError(f"measured TDC: trim {trim} asked of a fit at trim {self.trim} alone")
+        w = (trim - self.trim) / (TRIM_UNITS - self.trim)
+        return t + w * (self.u + (self.v - 1) * t)
+
+    def count_residue(self, phase_ckc_cycles, tc_s):
+        """(n, r): the count of the CKC edge that makes CKR and the residue, r in [s, s + 1)."""
+        n = math.ceil(phase_ckc_cycles + self.seam_s / tc_s)
+        return n, n - phase_ckc_cycles
+
+    def code(self, residue, tc_s, trim, timeout):
+        """(f, ovf) of a residue (in Tc at this Tc)."""
+        t = self.crossing_s(residue * tc_s, trim)
+        if t / tc_s + RETIME_MEASURED > timeout:
+            return timeout, 1
+        return math.floor(t / tc_s - self.beta), 0
+
+    def ckr_delay_s(self, residue, tc_s):
+        """CKR's delay after its CKC edge at a residue (in Tc at this Tc)."""
+        if len(self.tau_all) < 2:
+            return self.ckr_all[0]
+        x = residue * tc_s
+        return self._interp(min(max(x, self.tau_all[0]), self.tau_all[-1]), self.tau_all,
+                            self.ckr_all)
+
+    def gain(self, trim):
+        """Crossing gain dt/dtau at trim: the least-squares slope of the crossings above the
+        seam's floor (residues 0.2 Tc or more above the seam)."""
+        pts = [(a, self.crossing_s(a, trim)) for a in self.tau
+               if a >= self.seam_s + 0.2 * self.tc_meas_s]
+        if len(pts) < 2:
+            raise ModelError("measured TDC: two crossings above the seam's floor needed")
+        mx = sum(a for a, _ in pts) / len(pts)
+        my = sum(b for _, b in pts) / len(pts)
+        return (sum((a - mx) * (b - my) for a, b in pts)
+                / sum((a - mx) ** 2 for a, _ in pts))
+
+    def lsb_s(self, trim, tc_s):
+        """A code's width as a residue time at trim and Tc: Tc / G."""
+        return tc_s / self.gain(trim)

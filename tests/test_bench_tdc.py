@@ -412,3 +412,16 @@ def test_measured_deck_starts_from_the_lead_in_and_stops_on_ckt(monkeypatch):
     assert "rshunt" not in text
     with pytest.raises(BenchError):
         tdc.deck_text(12, 0.25, F, "H", "N", "d.raw", "")
+
+
+def test_seam_residues_between_the_bounds():
+    r = [-0.088, -0.044, 0.001, 0.048, 0.094, 0.253, 0.501, 0.751]
+    extra = tdc.seam_residues(r)
+    assert len(extra) == 3
+    lo, hi = max(r) - 1, min(r)
+    assert all(lo < x < hi for x in extra)
+    assert extra == tuple(sorted(extra))
+
+
+def test_seam_residues_none_when_bracketed():
+    assert tdc.seam_residues([-0.04, 0.0, 0.04, 0.25, 0.5, 0.75, 0.93]) == ()
