@@ -1,10 +1,15 @@
 // counter (behavioural, for the first loop closure): the counter block's timing as the
 // architecture states it, with a 60 ps clock-to-Q on every register. One input vector and one
-// output vector, as d_cosim wants them.
+// output vector, as d_cosim wants them. CMP is taken on CKC's falling edge, then on the next
+// rising edge (t_retime 1.5 Tc, as the transistor counter). The CKR register samples REF
+// REF_TAKE ps after the CKC edge (REF_TAKE >= 0 here), and the ckr output moves CKR_OUT ps after
+// the edge (at least REF_TAKE + 60); behav/counter_gen.py writes the gate-level copy with the
+// same two parameters, which the loop bench fits at each corner.
 //   in  = {rstn, fcw[5:0], cmp, ref, ckc}   (rstn low: asynchronous clear of the count)
 //   out = {cnt_t[5:0], cnt_r[5:0], ovf, pre, ckt, ckr}   (cnt_* in Gray code)
 `timescale 1ps/1ps
-module counter_behav(input [9:0] in, output [15:0] out);
+module counter_behav #(parameter REF_TAKE = 0, parameter CKR_OUT = 60)
+  (input [9:0] in, output [15:0] out);
   wire ckc = in[0];
   wire ref_in = in[1];
   wire cmp = in[2];
@@ -12,7 +17,9 @@ module counter_behav(input [9:0] in, output [15:0] out);
   wire rstn = in[9];
   reg [5:0] cnt = 0;            // binary count of CKC edges
   reg ckr = 0;                  // REF retimed on CKC
-  reg c1 = 0, c2 = 0;           // two-stage CMP retimer
+  reg c1 = 0, c2 = 0;           // CMP retimer: c1 on CKC's fall, c2 = c1 on its rise
+  wire #(REF_TAKE) ckc_r = ckc; // the CKR register's clock
+  wire #(CKR_OUT - REF_TAKE - 60) ckr_pin = ckr;
   reg ckt = 0, ovf_run = 0;     // CKT (crossing or time-out) and its time-out flag
   reg [5:0] timer = 0;          // CKC edges since CKR's rise
   reg [5:0] sr = 0, st = 0;     // Gray-tracking sample registers
@@ -24,9 +31,9 @@ module counter_behav(input [9:0] in, output [15:0] out);
   always @(posedge ckc or negedge rstn)
     if (!rstn) cnt <= #1 6'd0;
     else cnt <= #60 cnt + 6'd1;
+  always @(posedge ckc_r) ckr <= #60 ref_in;
+  always @(negedge ckc) c1 <= #60 cmp;
   always @(posedge ckc) begin
-    ckr <= #60 ref_in;
-    c1 <= #60 cmp;
     c2 <= #60 c1;
     if (!ckr) sr <= #60 gray;                 // frozen while CKR is high
     if (!ckt) st <= #60 gray;                 // frozen at CKT
@@ -40,5 +47,5 @@ module counter_behav(input [9:0] in, output [15:0] out);
     end
     if (!ref_in && ckr) cnt_r <= #60 sr;      // loads at CKR's fall
   end
-  assign out = {cnt_t, cnt_r, ovf, ckt, ckt, ckr};  // pre is high from CKT to the release
+  assign out = {cnt_t, cnt_r, ovf, ckt, ckt, ckr_pin};  // pre is high from CKT to the release
 endmodule

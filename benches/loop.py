@@ -4,33 +4,58 @@ A whole transistor loop of 0.7 us takes hours in ngspice here (about 1700 PSP de
 evaluation, 5 ps steps), over the specification's 30 minutes a corner, so two runs serve in its
 place (specification, "The check"), each figure naming its run:
 
-  fit       the band and DAC code nearest FCW x 100 MHz from the transistor dco (the dco
-            bench's own functions), its gain K_D from codes either side, and the gain of a
-            band: the behavioural oscillator is fitted to these at this corner;
-  offset    the TDC's lowest fine code f0 at the nominal trim, open loop (Kp = Ki = 0), the
-            oscillator 25 MHz above the channel so the residue walks an eighth of a counter
-            period a cycle, on the same circuit as the settling run;
-  settle    the settling run: behavioural oscillator, DAC and dividers (div, c2c, and the
-            counter with the residue former it pairs with, which divides CKC), fitted as above;
-            the time amplifier and bias as transistors; the logic through d_cosim driving kit
-            buffers; supplies through 1 nH + 0.2 ohm with the IP's decoupling. FCW 40, started
-            DAC_OFFSET codes (>= 2 MHz) above the fitted code, the reference accumulator seeded
-            at reset release (several LSB of phase error); settles, then holds HOLD_CYCLES;
-  start-up  the analog chain alone (bias, dac, dco, div, both c2c, with the top's wires,
-            decoupling, band and dac buffers and loads) at the fitted band and the code the fit
-            puts TR_OFFSET_HZ above the channel, START_CYCLES from its operating point, so the
-            HBTs' thermal nodes and the c2c's self-bias settle; the dco bench's points are read
-            a few ns after their operating point, before the HBTs warm, so the code then moves
-            by the warm ring's error and the chain runs START_TRIM_CYCLES more: that code is the
-            preset; side by side with the offset run;
-  transistor  every block as transistors (bias, dac, dco, div, both c2c, counter, residue, ta)
-            with the logic, started from the start-up run's last node voltages (thermal nodes
-            included, mapped into the top's hierarchy and held while the operating point is
-            solved), RSTN low for T_RSTN_TR_S so the CMOS blocks start cleared; the logic
-            drives its reset band and code until the configuration applies two CKR edges
-            after the release, then the preset; TR_START_CYCLES + TR_CYCLES reference cycles:
-            the count step each cycle, a correction of the right sign, and in lock the
-            transistor figures (power, reference spur, REF to CKC distance).
+  fit       side by side: the band and DAC code nearest FCW x 100 MHz from the transistor dco
+            (the dco bench's functions), its gain K_D from codes either side, the gain of a
+            band and the frequency at the logic's reset band and code (16, 512); and the
+            transistor TDC (bias, counter, residue, ta) at the nominal trim and this channel's
+            counter clock by the tdc bench's short method (benches/tdc.py, measure_tdc, two
+            decks at a time): its crossings against the residue, the seam (the least residue
+            the retimer takes), CKR's delay after its CKC edge and the lowest fine code f0. f0
+            configures the logic of both runs; the seam and CKR's delay fit the behavioural
+            counter; the whole fit is the model's TDC (model.tdc.MeasuredTdc);
+  settle    the settling run, started as soon as the fit ends: behavioural oscillator, DAC and
+            dividers (div, c2c, and the counter, which divides CKC), the oscillator fitted to
+            the dco points and the counter to the TDC fit (behav/counter_gen.py writes a copy
+            into the run folder: its bridges at the corner's vdd/2, its CKR register taking REF
+            as late after a CKC edge as the transistor retimer does and its CKR at the port the
+            measured delay after that edge, its CMP retimer on a falling then a rising edge);
+            the residue former, the time amplifier and bias as transistors; the logic through
+            d_cosim driving kit buffers; supplies through 1 nH + 0.2 ohm with the IP's
+            decoupling. FCW 40, started DAC_OFFSET codes (>= 2 MHz) above the fitted code, the
+            reference accumulator seeded at reset release; settles, then holds HOLD_CYCLES;
+  start-up  side by side with the settling run: the analog chain alone (bias, dac, dco, div,
+            both c2c, with the top's wires, decoupling, band and dac buffers and loads) at the
+            fitted band and the code the fit puts on the channel, START_CYCLES from its
+            operating point, so the HBTs' thermal nodes and the c2c's self-bias settle; the dco
+            bench's points are read a few ns after their operating point, before the HBTs warm,
+            so the code then moves by the warm ring's error and the chain runs
+            START_TRIM_CYCLES more: the code the warm slope between the two runs puts on the
+            channel is the preset (the run's own warm locked code);
+  transistor  after the start-up runs: every block as transistors (bias, dac, dco, div, both
+            c2c, counter, residue, ta) with the logic, started from the start-up run's last
+            node voltages (thermal nodes included, mapped into the top's hierarchy and held
+            while the operating point is solved), RSTN low for T_RSTN_TR_S so the CMOS blocks
+            start cleared; the logic drives its reset band and code until the configuration
+            applies two CKR edges after the release, then the preset; TR_START_CYCLES +
+            TR_CYCLES reference cycles. Its first REF edge is placed for a phase error of
+            2..3 LSB at the logic's first sample (`choose_t_ref0`): the CKC phase from the
+            start-up run's last CKC edges, at the reset band's frequency (the fit's point
+            scaled by the warm ring's error) until the configuration applies and on the channel
+            after it, the TDC fit's count and code at each REF edge, and the logic's bit-exact
+            reference stepped on those words, which seeds its accumulator at theta's count part
+            + 4 LSB, so that the error is set by where REF falls in its counter period.
+
+The transistor run's figures. The words the logic reads at each CKR and the code it drives
+are read from the waveform; the logic's bit-exact reference (model.controller), stepped on
+those words, gives the loop's own phase error e at each REF edge (LSB = Tc/8, e = ref - theta
+> 0: the DCO lags). The count is checked exactly: each cycle's cnt_r step against the CKC
+rising edges counted in the waveform between the CKC edges that make successive CKRs (the
+edge nearest CKR less the fit's CKR delay). A reference cycle is in lock when |e| <= 2 LSB at
+both its REF edges; spur, power and REF's distance from CKC edges are taken over the run's last
+contiguous cycles in lock (whole reference cycles), and only when there are at least
+TR_LOCK_MIN of them. The correction of the right sign is one of a phase error: at the logic's
+first used sample, with error e0, the code moves in e0's sign (e0 > 0, the DCO lags, the code
+rises), and the mean |e| over the run's last three known edges is below |e0|.
 
 Figures (name = number; all from the schematic, no block is drawn yet):
   lock_err_ps            settle: peak-to-peak over the last 32 reference cycles of the time
@@ -38,36 +63,34 @@ Figures (name = number; all from the schematic, no block is drawn yet):
   pull_in_mhz            settle: |DCO frequency in the first reference cycle once the logic
                          drives its band and preset - locked frequency|
   ref_ckc_distance_lsb   settle: least distance of REF from a CKC edge over the hold, TDC LSB
-  tr_count_err_max       transistor: largest |cnt_r step - FCW/2| over the cycles in lock,
-                         from the one the logic primes on (the last at the preset before its
-                         first correction), counts (a magnitude; a step wrapped to -32..31);
-                         tr_count_err_from_config the same from the configuration on
-  tr_correction_ok       transistor: 1 when the DAC code moves toward the locked code and the
-                         frequency error falls over the run, else 0 (`correction`)
-  ref_spur_dbc           transistor, when it counts right: larger spur at +-100 MHz from the I
-                         carrier, FFT of ip - in over the run's last whole reference cycles
-  power_mw               transistor, when it counts right: both supplies over those cycles
-  tr_ref_ckc_distance_lsb  transistor, when it counts right: least distance of REF from a CKC
-                         edge over those cycles, TDC LSB
-  tr_count_step_min/max, tr_count_cycles, tr_dac_preset/end, tr_code_locked (the run's own
-                         line of error against code), tr_kd_run_mhz_per_lsb (its slope),
-                         tr_code_locked_startup (by the start-up runs' warm slope, for
-                         comparison),
-  tr_freq_err_first/end_mhz, tr_cycles_corrected  transistor: the count steps and the
-                         correction's parts
+  tr_count_err_max       transistor: largest |cnt_r step - CKC edges counted| over every cycle
+                         whose two CKRs the run holds (0 expected); tr_count_cycles how many
+  tr_correction_ok       transistor: 1 for a correction of the right sign of a phase error (the
+                         rule above), else 0; with tr_e_first_lsb (the error the logic saw at
+                         its first used sample), tr_e_end_lsb (the mean |e| over the last
+                         three), tr_code_step_first (the code's move there), tr_e_predicted_lsb
+                         (what the choice of T_REF0 predicted), tr_t_ref0_ns
+  tr_lock_cycles         transistor: reference cycles in the window of lock
+  ref_spur_dbc           transistor, over that window: larger spur at +-100 MHz from the I
+                         carrier, FFT of ip - in; ref_spur_resolution_mhz = 100 MHz / cycles
+  power_mw               transistor, over that window: both supplies
+  tr_ref_ckc_distance_lsb  transistor, over that window: least distance of REF from a CKC edge
+  tr_dac_preset, tr_dac_end, tr_logic_dac_mismatch (edges where the logic's bit-exact reference
+                         drives another code than the run's logic)
   step_err_pct           settle and model: the model (model/) run from the settling run's own
                          start, the largest difference of the two phase-error responses as a
-                         share of the run's largest (`model_agreement`); with it
-                         model_logic_dac_mismatch (edges where the logic's bit-exact reference,
-                         stepped on the run's words, drives another code than the run's logic),
-                         model_step_lsb, model_settled_offset_lsb, model_gain_trim and
-                         model_tx_ps (the TA alone at the run's trim, the model bench's deck)
-and the set-up figures (band, code, K_D, f0, the start-up's codes and frequencies) and the
-seconds of each part (wall clock: fit_s; offset_s, the offset run and the start-up runs side
-by side; startup_s, the start-up runs; ngspice's analysis time: startup_sim_s, settle_sim_s,
-transistor_sim_s).  `--behav all` runs one loop on behavioural blocks
-alone (development: the first closure of the loop); --transistor-only leaves out the settling
-run.  Any failed step exits non-zero.
+                         share of the run's largest (`model_agreement`), the model's TDC the
+                         fit's, its loop latency the run's own (CKR's rise to the DAC bits'
+                         change); with it model_logic_dac_mismatch, model_step_lsb,
+                         model_settled_offset_lsb, model_latency_ns, model_start_residue_tc
+and the set-up figures (band, code, K_D, f0, the seam and CKR delay, the start-up's codes and
+frequencies) and the seconds of each part (wall clock: fit_s, the fit stage; settle_s,
+startup_s and transistor_s, each run's own; ngspice's analysis time: tdc_sim_s, startup_sim_s,
+settle_sim_s, transistor_sim_s).  `--behav all` runs one loop on behavioural blocks alone
+(development: the first closure of the loop; its f0 from an open-loop offset run);
+--transistor-only leaves out the settling run, --skip-transistor the start-up and transistor
+runs.  Any failed step exits non-zero, and so does a transistor run with fewer than
+TR_LOCK_MIN cycles in lock or a count that misses.
 """
 import argparse
 import concurrent.futures
@@ -85,24 +108,29 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))      # first: the model package, not benches/model.py
 import spice  # noqa: E402
 import measure  # noqa: E402
-from logic import CKR_DELAY_S, LATENCY_S  # noqa: E402
+from logic import LATENCY_S  # noqa: E402
 from model.controller import Controller  # noqa: E402
 from model.dco import dco_law_fit  # noqa: E402
 from model.figures import phase_error_lsb, step_err_pct  # noqa: E402
 from model.loop import run_loop as model_run_loop  # noqa: E402
 from model.plant import Plant, Words  # noqa: E402
-from model.tdc import TRIM_BASE_UNITS, TRIM_UNITS, gray  # noqa: E402
+from model.tdc import MeasuredTdc, gray  # noqa: E402
 
 FCW = 40                 # 4.0 GHz channel, the architecture's top channel
 F_REF_HZ = 100e6
 T_REF_S = 1 / F_REF_HZ
-T_REF0_S = 3.37e-9       # first REF edge: an arbitrary phase against the ring
+T_REF0_S = 3.37e-9       # settling and offset runs: first REF edge, an arbitrary phase
 T_RSTN_S = 20e-9         # settling and offset runs: reset release (behavioural ring: no start-up)
 CONFIG_CYCLES = 3        # reset releases through two flops on CKR, then band and preset apply
 SETTLE_CYCLES = 22       # reference cycles to settle after the configuration applies
 HOLD_CYCLES = 32         # locked hold measured by the rows
 DAC_OFFSET = 12          # settle preset above the fitted code: >= 2 MHz at ~0.35 MHz a code
-TR_CYCLES = 10           # transistor run: reference cycles of correction (the specification's ten)
+TR_CYCLES = 10           # transistor run: reference cycles after the priming (the specification's ten)
+TR_LOCK_MIN = 4          # transistor run: least cycles in lock for spur, power and distance
+TR_LOCK_LSB = 2.0        # a cycle in lock: |e| <= 2 LSB at both its REF edges (DR4's bound)
+TR_E_FIRST_LSB = (2.0, 3.0)   # the phase error sought at the logic's first sample (|e|)
+T_REF0_RANGE_S = (2.0e-9, 3.0e-9)  # transistor run: where its first REF edge may lie (two Tc)
+T_REF0_STEP_S = 2e-12
 KP, KI = 9, 4            # architecture "Loop and budgets": Kp ~ 9, Ki ~ 1/4 (4/16)
 TRIM_NOMINAL = 8         # 8 ones: G = 8
 OFFSET_DF_HZ = 25e6      # offset run: residue walks 25 MHz x 10 ns = 1/4 DCO cycle a cycle
@@ -114,13 +142,11 @@ START_CYCLES = 4         # start-up run: 40 ns from its operating point; the the
                          # settle with ~10 ns here (tt: the ring's HBT 4.8, 5.3, 5.6 K up at
                          # 16, 24, 36 ns), the c2c's self-bias with ~4 ns
 START_TRIM_CYCLES = 2    # start-up run again from there at the code the warm ring asks
-TR_OFFSET_HZ = 12e6      # transistor run: preset this far above the channel, so that ten
-                         # cycles show the correction whatever phase the logic primes at
-                         # (failure note "The fitted code puts the warm ring tens of MHz off the channel")
 TR_START_CYCLES = 4      # transistor run: reset release (two CKR edges), a count step on the
                          # preset band, the priming sample; then TR_CYCLES corrections
 CHAIN = ("xbias", "xdac", "xdco", "xwop", "xwon", "xdiv", "xc2c_i", "xc2c_q", "xwckq")
-SETTLE_BEHAV = ["c2c", "counter", "dac", "dco", "div", "residue"]
+SETTLE_BEHAV = ["c2c", "counter", "dac", "dco", "div"]
+RESET_BAND, RESET_DAC = 16, 512   # the logic's outputs until the configuration applies
 # architecture values for the behavioural oscillator when nothing is fitted (--behav all)
 ARCH_FIT = {"band": 9, "code": 512, "f_hz": 4.0e9, "kd_hz": 0.35e6, "k_band": 0.035}
 
@@ -208,8 +234,10 @@ def top_netlist(folder):
 
 
 def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s, save,
-              start=None):
-    """The loop deck: the top cell, its supplies, REF and RSTN; `behav` blocks behavioural.
+              start=None, t_ref0_s=T_REF0_S):
+    """The loop deck: the top cell, its supplies, REF (first edge at t_ref0_s) and RSTN;
+    `behav` blocks behavioural, each from behav/<name>.sp unless folder holds its fitted copy
+    (<name>_fit.sp: the counter, written by `counter_copy`).
 
     start: None starts from the operating point; or a file of .ic lines (a start-up run's
     node voltages): the whole transistor deck finds no operating point of its own (the ring's
@@ -222,9 +250,11 @@ def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s,
     failure note "The transistor run's start from a start-up run: what did not work on the way"). A start by uic is no way round: .ic cannot reach the devices' internal
     nodes."""
     models = [f".include {netlist_without(netlist, behav, folder)}"]
-    models += [f".include {ROOT / 'behav' / (b + '.sp')}" for b in behav]
+    for b in behav:
+        fitted = Path(folder) / f"{b}_fit.sp"
+        models.append(f".include {fitted if fitted.exists() else ROOT / 'behav' / (b + '.sp')}")
     t_step = 1 / (FCW * F_REF_HZ) / STEPS_PER_DCO_CYCLE
-    t_ref0 = T_REF0_S
+    t_ref0 = t_ref0_s
     params = (f".param dco_f_hz={fit['f_hz']:.6e} dco_code_ref={fit['code']} "
               f"dco_kd_hz={fit['kd_hz']:.6e} dco_band_ref={fit['band']} "
               f"dco_k_band={fit['k_band']:.5f}")
@@ -270,11 +300,14 @@ SAVE_WORDS = " ".join(f"v(xpll.r{k}) v(xpll.t{k})" for k in range(6)) + " v(xpll
 
 
 def run_loop(run, name, header, netlist, behav, fit, logic, t_stop_s, t_rstn_s, words=False,
-             start=None):
+             start=None, t_ref0_s=T_REF0_S, counter=None):
     """One loop run in its own folder; returns its waveforms and simulation seconds.
-    start: the .ic lines of a start-up run, or None (see loop_deck)."""
+    start: the .ic lines of a start-up run, or None (see loop_deck); counter: the text of a
+    fitted behavioural counter, written into the folder as counter_fit.sp."""
     c = spice.corner()
     folder = run_folder(run, name)
+    if counter is not None:
+        (folder / "counter_fit.sp").write_text(counter)
     build_logic(folder, **logic)
     deck = folder / "loop.sp"
     if start:
@@ -282,7 +315,8 @@ def run_loop(run, name, header, netlist, behav, fit, logic, t_stop_s, t_rstn_s, 
         start = folder / "start.ic"
     deck.write_text(loop_deck(header, netlist, behav, folder, fit, t_stop_s, float(c["vdd"]),
                               float(c["vcc"]), t_rstn_s,
-                              SAVE_BASE + (" " + SAVE_WORDS if words else ""), start))
+                              SAVE_BASE + (" " + SAVE_WORDS if words else ""), start,
+                              t_ref0_s))
     log = spice.run(deck, folder)
     secs = [float(ln.split("=")[1]) for ln in log.splitlines()
             if ln.strip().startswith("Total analysis time")]
@@ -454,27 +488,122 @@ def startup_run(run, header, netlist, band, code, cycles, warm=None, name="start
 
 def warm_start(run, header, netlist, fit):
     """The transistor run's start: the analog chain at the fitted band and at the code c1 the
-    fit puts TR_OFFSET_HZ above the channel, START_CYCLES from its operating point, giving f1;
-    the dco bench reads each point a few ns after its operating point, before the HBTs warm, so
-    f1 misses the target; the code c2 = c1 - (f1 - f_target) / K_D (the fit's), and the chain
-    runs START_TRIM_CYCLES more from there, giving f2; the warm gain K_w = (f1 - f2) / (c1 - c2)
+    fit puts on the channel, START_CYCLES from its operating point, giving f1; the dco bench
+    reads each point a few ns after its operating point, before the HBTs warm, so f1 misses
+    the channel; the code c2 = c1 - (f1 - f_channel) / K_D (the fit's), and the chain runs
+    START_TRIM_CYCLES more from there, giving f2; the warm gain K_w = (f1 - f2) / (c1 - c2)
     (the fit's K_D when c1 = c2 or the slope is not positive) then sets the preset
-    c2 - (f2 - f_target) / K_w, within a few codes of c2, where the chain was left. Returns
-    (.ic lines for the top, preset code, warm gain in Hz a code, figures)."""
-    f_target = FCW * F_REF_HZ + TR_OFFSET_HZ
+    c2 - (f2 - f_channel) / K_w, within a few codes of c2, where the chain was left. Returns a
+    dict: ic (.ic lines for the top), preset, kd_warm_hz, warm_ratio (f1 over the fit's line at
+    c1: the warm ring's error), ckc_end_s (the warm run's CKC rising edges less its end time:
+    the transistor run's t = 0), figures."""
+    f_target = FCW * F_REF_HZ
     kd = fit["kd_hz"]
     c1 = int(np.clip(fit["code"] + round((f_target - fit["f_hz"]) / kd), 0, 1023))
     ic, f1, _, s_a = startup_run(run, header, netlist, fit["band"], c1, START_CYCLES)
     c2 = int(np.clip(c1 - round((f1 - f_target) / kd), 0, 1023))
-    ic, f2, _, s_b = startup_run(run, header, netlist, fit["band"], c2, START_TRIM_CYCLES,
+    ic, f2, w, s_b = startup_run(run, header, netlist, fit["band"], c2, START_TRIM_CYCLES,
                                  warm=ic, name="startup_warm")
     kw = (f1 - f2) / (c1 - c2) if c1 != c2 else kd
     kw = kw if kw > 0 else kd
     preset = int(np.clip(c2 - round((f2 - f_target) / kw), 0, 1023))
-    return ic, preset, kw, {"tr_start_code_f_mhz": f1 / 1e6, "tr_start_code": c1,
-                            "tr_warm_code": c2, "tr_warm_code_f_mhz": f2 / 1e6,
-                            "tr_kd_warm_mhz_per_lsb": kw / 1e6, "tr_preset": preset,
-                            "startup_sim_s": s_a + s_b}
+    t = w["time"]
+    ckc = measure.edges(t, w["v(xpll.ckc)"], float(spice.corner()["vdd"]) / 2, "rise",
+                        min_count=20, name="CKC (start-up)")
+    return {"ic": ic, "preset": preset, "kd_warm_hz": kw,
+            "warm_ratio": f1 / (fit["f_hz"] + kd * (c1 - fit["code"])),
+            "ckc_end_s": ckc[ckc >= t[-1] - T_REF_S] - t[-1],
+            "fig": {"tr_start_code_f_mhz": f1 / 1e6, "tr_start_code": c1, "tr_warm_code": c2,
+                    "tr_warm_code_f_mhz": f2 / 1e6, "tr_kd_warm_mhz_per_lsb": kw / 1e6,
+                    "tr_preset": preset, "startup_sim_s": s_a + s_b}}
+
+
+class CkcPhase:
+    """A CKC phase in cycles, rising edge n at phase n, piecewise linear in time: phi0 at
+    t = 0, f_a (Hz) up to t_switch, f_b after it."""
+
+    def __init__(self, phi0, f_a_hz, f_b_hz, t_switch_s=float("inf")):
+        self.phi0, self.f_a, self.f_b, self.t_sw = float(phi0), float(f_a_hz), float(f_b_hz), \
+            float(t_switch_s)
+
+    def at(self, t_s):
+        return self.phi0 + self.f_a * min(t_s, self.t_sw) + self.f_b * max(t_s - self.t_sw, 0.0)
+
+    def time_of(self, phi):
+        """The instant at which the phase reaches phi."""
+        phi_sw = self.at(self.t_sw) if np.isfinite(self.t_sw) else float("inf")
+        if phi <= phi_sw:
+            return (phi - self.phi0) / self.f_a
+        return self.t_sw + (phi - phi_sw) / self.f_b
+
+
+def tdc_words(ph, t_ref_s, mtdc, trim=TRIM_NOMINAL):
+    """The counter and TDC at a REF edge from a CKC phase (CkcPhase) and the TDC fit
+    (model.tdc.MeasuredTdc): (n, f, ovf, r, CKR's instant). n and the residue r (Tc) as the fit
+    takes them, n = ceil(phi_c + seam); the crossing t(r Tc) after the edge E0 that makes CKR;
+    the fine code counts the CKC phase from E0 to the crossing, f = floor(dphi - beta), ovf when
+    dphi + 1.5 passes the time-out (the clock may change within the cycle)."""
+    phi = ph.at(t_ref_s)
+    tc = 1.0 / (ph.f_a if t_ref_s < ph.t_sw else ph.f_b)
+    n, r = mtdc.count_residue(phi, tc)
+    e0 = ph.time_of(n)
+    dphi = ph.at(e0 + mtdc.crossing_s(r * tc, trim)) - n
+    timeout = FCW // 2 - 4
+    if dphi + 1.5 > timeout:
+        f, ovf = timeout, 1
+    else:
+        f, ovf = int(np.floor(dphi - mtdc.beta)), 0
+    return n, f, ovf, r, e0 + mtdc.ckr_delay_s(r, tc)
+
+
+def predict_first_error(t_ref0_s, phi0, f_reset_ckc_hz, f_lock_ckc_hz, mtdc, cfg,
+                        latency_s=LATENCY_S, cycles=8):
+    """The phase error (LSB) that the logic sees at its first used sample when the first REF
+    edge comes at t_ref0_s: the CKC phase phi0 at t = 0, at f_reset_ckc_hz (the logic's reset
+    band and code) until the configuration applies (CKR 1, the second after RSTN's release,
+    plus the latency), at f_lock_ckc_hz after; the counter's words at each REF edge
+    (`tdc_words`); the logic's bit-exact reference stepped on them (at CKR j the words of REF
+    j - 1, the cleared registers at CKR 0). Returns (e in LSB, the REF edge it primed on), or
+    (nan, -1) when it does not sample within `cycles`."""
+    ph = CkcPhase(phi0, f_reset_ckc_hz, f_lock_ckc_hz)
+    t_ref = t_ref0_s + T_REF_S * np.arange(cycles)
+    ckr1 = tdc_words(ph, t_ref[1], mtdc, cfg["trim_cfg"])[4]
+    ph = CkcPhase(phi0, f_reset_ckc_hz, f_lock_ckc_hz, ckr1 + latency_s)
+    words = [(0, 0, 0)] + [tdc_words(ph, t, mtdc, cfg["trim_cfg"])[:3] for t in t_ref]
+    ctl = Controller(cfg)
+    primed_at = -1
+    for j, (n, f, ovf) in enumerate(words):
+        primed = ctl.primed
+        out = ctl.step(gray(n), gray(n + f), ovf)
+        if not primed and ctl.primed:
+            primed_at = j - 1
+        if primed and out["valid"]:
+            return out["e"] / 2.0, primed_at
+    return float("nan"), -1
+
+
+def choose_t_ref0(predict, lo_s=T_REF0_RANGE_S[0], hi_s=T_REF0_RANGE_S[1],
+                  step_s=T_REF0_STEP_S, band=TR_E_FIRST_LSB):
+    """The first REF edge: predict(t) -> (e, priming edge); of the instants on a grid over
+    [lo, hi] whose |e| lies in band, the middle of the longest run of neighbours (the one
+    furthest from an instant that misses, where the prediction's own error matters least).
+    Returns (t, e, the run's width in s); raises when no instant gives such an error."""
+    ts = np.arange(lo_s, hi_s + step_s / 2, step_s)
+    e = np.array([predict(t)[0] for t in ts])
+    ok = np.isfinite(e) & (np.abs(e) >= band[0]) & (np.abs(e) <= band[1])
+    if not ok.any():
+        raise spice.SimError(f"no first REF edge in {lo_s * 1e9:.2f}..{hi_s * 1e9:.2f} ns gives "
+                             f"|e| of {band[0]}..{band[1]} LSB at the logic's first sample")
+    best, run_start, best_len = 0, None, 0
+    for i, v in enumerate(np.r_[ok, False]):
+        if v and run_start is None:
+            run_start = i
+        elif not v and run_start is not None:
+            if i - run_start > best_len:
+                best, best_len = run_start, i - run_start
+            run_start = None
+    k = best + (best_len - 1) // 2
+    return float(ts[k]), float(e[k]), best_len * step_s
 
 
 def cycle_words(w, vdd, t_from_s):
@@ -491,24 +620,45 @@ def cycle_words(w, vdd, t_from_s):
 
 
 def dco_fit(run, header, netlist):
-    """Band, code, frequency, K_D and band gain of the transistor dco near FCW x 100 MHz."""
+    """Band, code, frequency, K_D and band gain of the transistor dco near FCW x 100 MHz, and
+    its frequency at the logic's reset band and code (f_reset_hz)."""
     import dco
     band, code = dco.nearest_setting(run, header, netlist, FCW * 100.0)
     code = int(np.clip(code, KD_SPAN, 1023 - KD_SPAN))
     nb = band - 1 if band > 0 else band + 1
-    pts = [(band, code - KD_SPAN), (band, code), (band, code + KD_SPAN), (nb, code)]
+    pts = [(band, code - KD_SPAN), (band, code), (band, code + KD_SPAN), (nb, code),
+           (RESET_BAND, RESET_DAC)]
     tab = dco.sweep(run, header, netlist, pts, tag="fit")
-    f_lo, f_c, f_hi, f_nb = (tab[p][0] * 1e6 for p in pts)
+    f_lo, f_c, f_hi, f_nb, f_reset = (tab[p][0] * 1e6 for p in pts)
     kd = (f_hi - f_lo) / (2 * KD_SPAN)
     if not kd > 0:
         raise spice.SimError(f"dco gain {kd:.4g} Hz a code is not positive at band {band}")
     return {"band": band, "code": code, "f_hz": f_c, "kd_hz": kd,
-            "k_band": (f_c / f_nb - 1) / (band - nb)}
+            "k_band": (f_c / f_nb - 1) / (band - nb), "f_reset_hz": f_reset}
+
+
+def tdc_fit(run, header, netlist):
+    """The transistor TDC at the nominal trim and this channel's counter clock, by the tdc
+    bench's short method (benches/tdc.py, measure_tdc), two decks at a time, in <run>/tdc."""
+    import tdc
+    return tdc.measure_tdc(FCW * F_REF_HZ / 2 / 1e6, trim=TRIM_NOMINAL,
+                           run_dir=Path(run) / "tdc", header=header, netlist=netlist,
+                           side_by_side=2)
+
+
+def counter_copy(tfit, vdd):
+    """The behavioural counter fitted to the TDC fit (behav/counter_gen.py): bridges at vdd/2,
+    REF taken up to -seam x Tc after a CKC edge, CKR at the port the fit's delay after it."""
+    sys.path.insert(0, str(ROOT / "behav"))
+    import counter_gen
+    tc = 1e-6 / float(tfit["f_mhz"])
+    return counter_gen.counter_text(vdd, float(tfit["ckr_delay_s"]), -float(tfit["seam"]) * tc)
 
 
 def tdc_f0(run, header, netlist, behav, fit, vdd):
-    """Lowest fine code at the nominal trim: the oscillator OFFSET_DF_HZ above the channel,
-    the loop open (Kp = Ki = 0), the fine code f = cnt_t - cnt_r over OFFSET_CYCLES cycles."""
+    """Lowest fine code at the nominal trim, for `--behav all` (no transistor TDC to fit): the
+    oscillator OFFSET_DF_HZ above the channel, the loop open (Kp = Ki = 0), the fine code
+    f = cnt_t - cnt_r over OFFSET_CYCLES cycles."""
     code = fit["code"] + int(round((FCW * F_REF_HZ + OFFSET_DF_HZ - fit["f_hz"]) / fit["kd_hz"]))
     t_stop = T_RSTN_S + (CONFIG_CYCLES + OFFSET_CYCLES + 1) * T_REF_S
     w, _ = run_loop(run, "offset", header, netlist, behav, fit,
@@ -547,70 +697,98 @@ def settle_figures(w, vdd):
     return fig
 
 
-def count_err_max(cnt_r):
-    """Largest |cnt_r step - FCW/2| over successive words, each step taken mod 64 and the
-    difference wrapped to -32..31 (a count that runs backwards, 44 a cycle mod 64, is 24 off,
-    not 24 ahead); returns (that magnitude, the steps mod 64)."""
+def making_edges(ckc_rises_s, ckr_rises_s, ckr_delay_s):
+    """Index of the CKC rising edge that makes each CKR: the edge nearest CKR less CKR's
+    delay (the TDC fit's); raises when a CKR lies outside CKC's edges."""
+    c = np.asarray(ckc_rises_s, dtype=float)
+    k = np.asarray(ckr_rises_s, dtype=float) - ckr_delay_s
+    if c.size < 2 or np.any(np.diff(c) <= 0):
+        raise measure.MeasureError(f"CKC: {c.size} rising edges, not two or more increasing")
+    half = 0.5 * float(np.median(np.diff(c)))
+    if np.any(k < c[0] - half) or np.any(k > c[-1] + half):
+        raise measure.MeasureError("CKR: an edge outside CKC's edges")
+    i = np.clip(np.searchsorted(c, k), 1, c.size - 1)
+    return np.where(np.abs(c[i - 1] - k) <= np.abs(c[i] - k), i - 1, i)
+
+
+def count_check(ckc_rises_s, ckr_rises_s, cnt_r, ckr_delay_s):
+    """The count checked exactly. cnt_r[j] is the word the logic reads at CKR j, the count
+    frozen at CKR j - 1's edge, so the step cnt_r[j + 1] - cnt_r[j] (mod 64), j >= 1, must equal
+    the CKC rising edges counted in the waveform from the edge that makes CKR j - 1 to the one
+    that makes CKR j (`making_edges`). Returns (differences wrapped to -32..31, steps, edges
+    counted), one a step."""
     r = np.asarray(cnt_r, dtype=int)
-    if r.ndim != 1 or r.size < 3:
-        raise measure.MeasureError(f"cnt_r: {r.size} words, at least 3 needed for two steps")
-    steps = np.diff(r) % 64
-    err = (steps - FCW // 2 + 32) % 64 - 32
-    return int(np.abs(err).max()), steps
+    ckr = np.asarray(ckr_rises_s, dtype=float)
+    if r.ndim != 1 or r.size != ckr.size or r.size < 3:
+        raise measure.MeasureError(f"count check: {r.size} words for {ckr.size} CKR edges, "
+                                   f"at least 3 of each needed")
+    idx = making_edges(ckc_rises_s, ckr, ckr_delay_s)
+    steps = np.diff(r[1:]) % 64
+    counted = np.diff(idx[:-1])
+    return (steps - counted % 64 + 32) % 64 - 32, steps, counted
 
 
-def first_correction(dac, preset):
-    """(a, m): a the first cycle whose code is the preset, m the first after it whose code
-    differs (the loop's first correction; None when the code never moves)."""
-    dac = np.asarray(dac)
-    at = np.flatnonzero(dac == preset)
-    if at.size == 0:
-        raise measure.MeasureError(f"correction: the DAC never reads its preset {preset}")
-    moved = np.flatnonzero((np.arange(dac.size) > at[0]) & (dac != preset))
-    return int(at[0]), (int(moved[0]) if moved.size else None)
+def lock_window(e_lsb, bound=TR_LOCK_LSB):
+    """The run's last contiguous reference cycles in lock: e_lsb[k] the phase error at REF
+    edge k (nan where the logic has none); cycle k (REF k to REF k + 1) is in lock when
+    |e| <= bound at both its edges. Returns (first cycle, number of cycles); (0, 0) when none."""
+    e = np.asarray(e_lsb, dtype=float)
+    good = np.isfinite(e) & (np.abs(np.nan_to_num(e, nan=np.inf)) <= bound)
+    cyc = good[:-1] & good[1:]
+    on = np.flatnonzero(cyc)
+    if on.size == 0:
+        return 0, 0
+    last = int(on[-1])
+    first = last
+    while first > 0 and cyc[first - 1]:
+        first -= 1
+    return first, last - first + 1
 
 
-def correction(dac, f_err_hz, preset, end_cycles=3):
-    """Does the loop correct the preset's frequency error with the right sign?
+def replay_outputs(cfg, r, tq, ovf):
+    """The bit-exact reference stepped from reset on the run's words (as `replay_logic`), with
+    its phase error at each CKR edge: (e in LSB, nan until the accumulator is primed; used, 1
+    where the logic used its sample; band; dac)."""
+    ctl = Controller(cfg)
+    e, used, band, dac = [], [], [], []
+    for a, b, o in zip(r, tq, ovf):
+        primed = ctl.primed
+        out = ctl.step(gray(int(a)), gray(int(b)), int(o))
+        e.append(out["e"] / 2.0 if primed else np.nan)
+        used.append(int(bool(primed and out["valid"])))
+        band.append(out["band"])
+        dac.append(out["dac"])
+    return np.array(e), np.array(used), np.array(band), np.array(dac)
 
-    dac[j] is the code the logic drives over reference cycle j, f_err_hz[j] the DCO frequency
-    in that cycle less FCW x f_ref. Cycle m is the first whose code differs from the preset
-    (the loop's first correction), m - 1 the last at the preset, with error e0. The locked
-    code c_L is where the run's own line of error against code crosses zero: the least-squares
-    line f_err = K_run (c - c_L) over cycles m - 1 .. the end (the DCO at the run's own
-    operating point and temperature; a slope taken between the start-up runs carries the HBTs'
-    warming, failure note "the transistor run at fast reads no correction although its
-    frequency error falls"). Over the last end_cycles cycles, the mean code c_end and the mean
-    |error| e_end: ok = 1 when K_run > 0 (the frequency rises with the code), |c_end - c_L| <
-    |preset - c_L| (the code moved toward the locked code) and e_end < |e0| (the error fell),
-    else 0; 0 also when the code never moves, moves fewer than end_cycles cycles before the
-    run ends, or takes a single code after the preset (no line)."""
-    dac = np.asarray(dac, dtype=float)
-    f_err = np.asarray(f_err_hz, dtype=float)
-    if dac.ndim != 1 or f_err.ndim != 1 or dac.size != f_err.size or dac.size < 2:
-        raise measure.MeasureError(f"correction: {dac.size} codes against {f_err.size} "
-                                   f"cycle frequencies")
-    if not (np.all(np.isfinite(dac)) and np.all(np.isfinite(f_err))):
-        raise measure.MeasureError("correction: NaN in the codes or frequencies")
-    at, m = first_correction(dac, preset)
-    out = {"tr_dac_preset": float(preset), "tr_freq_err_first_mhz": f_err[at] / 1e6}
-    if m is None or dac.size - m < end_cycles or np.unique(dac[m:]).size < 2:
-        out.update(tr_correction_ok=0.0, tr_cycles_corrected=float(dac.size - m
-                                                                   if m is not None else 0))
-        return out
-    e0 = f_err[m - 1]
-    k_run, b = np.polyfit(dac[m - 1:], f_err[m - 1:], 1)
-    c_end = float(np.mean(dac[-end_cycles:]))
-    e_end = float(np.mean(np.abs(f_err[-end_cycles:])))
-    out.update(tr_cycles_corrected=float(dac.size - m), tr_freq_err_first_mhz=e0 / 1e6,
-               tr_freq_err_end_mhz=e_end / 1e6, tr_kd_run_mhz_per_lsb=k_run / 1e6,
-               tr_dac_end=c_end)
-    if not k_run > 0:
+
+def phase_correction(e_lsb, used, dac, end_edges=3):
+    """A correction of the right sign of a phase error. At the logic's first used sample j0,
+    with error e0, the code moves by dac[j0] - dac[j0 - 1]; ok = 1 when it moves in e0's sign
+    (e0 > 0: the DCO lags, so the code rises and the frequency with it) and the mean |e| over
+    the last end_edges edges with an error is below |e0|; else 0 (also when e0 = 0 or no sample
+    is used, or fewer than end_edges edges follow j0)."""
+    e = np.asarray(e_lsb, dtype=float)
+    u = np.asarray(used, dtype=int)
+    d = np.asarray(dac, dtype=float)
+    if not (e.size == u.size == d.size):
+        raise measure.MeasureError(f"correction: {e.size} errors, {u.size} flags, {d.size} codes")
+    at = np.flatnonzero(u == 1)
+    if at.size == 0 or at[0] == 0:
+        return {"tr_correction_ok": 0.0}
+    j0 = int(at[0])
+    e0 = e[j0]
+    step = d[j0] - d[j0 - 1]
+    known = np.flatnonzero(np.isfinite(e))
+    known = known[known > j0]
+    out = {"tr_e_first_lsb": e0, "tr_code_step_first": step, "tr_dac_preset": d[j0 - 1],
+           "tr_dac_end": d[-1]}
+    if known.size < end_edges:
         out["tr_correction_ok"] = 0.0
         return out
-    c_lock = -b / k_run
-    ok = abs(c_end - c_lock) < abs(preset - c_lock) and e_end < abs(e0)
-    out.update(tr_correction_ok=float(ok), tr_code_locked=float(c_lock))
+    e_end = float(np.mean(np.abs(e[known[-end_edges:]])))
+    out["tr_e_end_lsb"] = e_end
+    out["tr_correction_ok"] = float(e0 != 0 and np.sign(step) == np.sign(e0)
+                                    and e_end < abs(e0))
     return out
 
 
@@ -624,59 +802,58 @@ def cycle_freq_err_hz(edges_s, bounds_s):
     return np.array(out)
 
 
-def transistor_run(run, header, netlist, fit, preset, f0, start):
-    """The transistor run: every block as transistors, from the start-up run's node voltages;
-    RSTN low for T_RSTN_TR_S, then TR_START_CYCLES + TR_CYCLES reference cycles."""
-    t_stop = T_REF0_S + (TR_START_CYCLES + TR_CYCLES + 1) * T_REF_S
+def transistor_run(run, header, netlist, fit, start, f0, t_ref0_s):
+    """The transistor run: every block as transistors, from the start-up run's node voltages
+    (start["ic"]); RSTN low for T_RSTN_TR_S, the first REF edge at t_ref0_s, then
+    TR_START_CYCLES + TR_CYCLES reference cycles and 1 ns, so the last REF edge's CKR and the
+    words the logic reads there are in the run."""
+    t_stop = t_ref0_s + (TR_START_CYCLES + TR_CYCLES + 1) * T_REF_S + 1e-9
     return run_loop(run, "transistor", header, netlist, [], fit,
-                    dict(band=fit["band"], preset=preset, f0=f0, trim=TRIM_NOMINAL),
-                    t_stop, T_RSTN_TR_S, True, start)
+                    transistor_logic(fit, start, f0), t_stop, T_RSTN_TR_S, True,
+                    start["ic"], t_ref0_s)
 
 
-def transistor_figures(w, vdd, preset, kd_hz):
-    """The transistor run's count check and correction; in lock also power, spur and the
-    distance of REF from CKC edges, over its last whole reference cycles.
+def transistor_logic(fit, start, f0):
+    """The transistor run's logic: the fitted band, the warm locked code as preset, f0."""
+    return dict(band=fit["band"], preset=start["preset"], f0=f0, trim=TRIM_NOMINAL)
 
-    The configuration (band, preset) applies at the second CKR rise after RSTN's release. The
-    words the logic reads at each later CKR (frozen at the one before) give the count steps;
-    the code it drives from each CKR on and the DCO frequency up to the next give the
-    correction. A wrong count or no correction is a figure; a missing waveform raises."""
+
+def transistor_figures(w, vdd, logic, ckr_delay_s):
+    """The transistor run's count check, phase errors and correction, and over its last
+    contiguous cycles in lock (at least TR_LOCK_MIN) power, spur and REF's distance from CKC
+    edges (see the module docstring). A count off or too few cycles in lock is a figure (and
+    the bench then fails); a missing waveform raises."""
     t = w["time"]
-    ckr_all = measure.edges(t, w["v(xpll.ckr)"], vdd / 2, "rise", min_count=3, name="CKR")
-    after = ckr_all[ckr_all > T_RSTN_TR_S]
-    if after.size < 5:
-        raise measure.MeasureError(f"CKR: {after.size} edges after reset release, 5 needed")
-    ckr, r, _, _, dac = cycle_words(w, vdd, after[1] - 1e-12)
+    ckr, r, tq, ovf, dac = cycle_words(w, vdd, T_RSTN_TR_S)
+    ckc = measure.edges(t, w["v(xpll.ckc)"], vdd / 2, "rise", min_count=100, name="CKC")
+    err, steps, counted = count_check(ckc, ckr, r, ckr_delay_s)
+    fig = {"tr_count_err_max": float(np.abs(err).max()), "tr_count_cycles": float(err.size),
+           "tr_count_step_min": float(steps.min()), "tr_count_step_max": float(steps.max())}
+    e, used, _, dac_ref = replay_outputs(logic_config(logic), r, tq, ovf)
+    fig.update(phase_correction(e, used, dac))
+    fig["tr_logic_dac_mismatch"] = float(np.sum(dac != dac_ref))
     i_edges = measure.diff_edges(t, w["v(ip)"], w["v(in)"], "rise", min_count=100, name="I")
     f_err = cycle_freq_err_hz(i_edges, ckr)
-    fig = correction(dac[:-1], f_err, preset)
-    _, m = first_correction(dac[:-1], preset)
-    if m is not None:
-        # the locked code by the warm slope of the start-up runs, printed for comparison only
-        fig["tr_code_locked_startup"] = preset - f_err[m - 1] / kd_hz
-    # in lock from the cycle the logic primes on, the last at the preset before its first
-    # correction: the cycles before carry the ring's settling from the logic's reset band and
-    # code (band 16, code 512) to the preset; r[j + 1] is the count frozen at the start of
-    # cycle j, so the steps of cycles i0.. are those of r[i0 + 1:]; a loop that never acts, or
-    # acts too late to leave two steps, is read from the configuration on
-    i0 = m - 1 if m is not None and m + 3 <= r.size else 0
-    fig["tr_count_err_max"], steps = count_err_max(r[i0 + 1:])
-    fig["tr_count_step_min"], fig["tr_count_step_max"] = float(steps.min()), float(steps.max())
-    fig["tr_count_cycles"] = float(steps.size)
-    fig["tr_count_err_from_config"] = float(count_err_max(r[1:])[0])
-    # the rows ask for power and spur in lock: only a run that counts right gives them
+    fig["tr_freq_err_end_mhz"] = float(np.mean(np.abs(f_err[-3:]))) / 1e6
     ref = measure.edges(t, w["v(ref)"], vdd / 2, "rise", min_count=TR_CYCLES, name="REF")
-    n = min(8, ref[ref > after[1]].size - 1)
-    t0, t1 = measure.cycles_window_s(ref, n)
+    ref = ref[ref > T_RSTN_TR_S]
+    # REF k makes CKR k; the logic's error at CKR k + 1 is REF k's
+    e_ref = np.full(ref.size, np.nan)
+    m = min(ref.size, e.size - 1)
+    e_ref[:m] = e[1:m + 1]
+    k0, n = lock_window(e_ref)
+    fig["tr_lock_cycles"] = float(n)
+    fig["tr_e_lsb"] = e_ref
+    if n < TR_LOCK_MIN or fig["tr_count_err_max"] > 1:
+        return fig
+    win = ref[k0:k0 + n + 1]
     supplies = {"vcc": (w["v(vcc_pin)"], w["i(vvcc)"]), "vdd": (w["v(vdd_pin)"], w["i(vvdd)"])}
-    if fig["tr_count_err_max"] <= 1:
-        fig["ref_spur_dbc"] = measure.spur_dbc(t, w["v(ip)"] - w["v(in)"],
-                                               FCW * F_REF_HZ / 2, F_REF_HZ, t0, t1, name="I")
-        fig["power_mw"] = measure.average_power_mw(t, supplies, ref, n)
-        ckc = measure.edges(t, w["v(xpll.ckc)"], vdd / 2, "rise", min_count=100, name="CKC")
-        fig["tr_ref_ckc_distance_lsb"] = measure.ref_distance_to_edges_lsb(ref, ckc, n)
-    else:
-        fig["tr_power_not_in_lock_mw"] = measure.average_power_mw(t, supplies, ref, n)
+    fig["ref_spur_dbc"] = measure.spur_dbc(t, w["v(ip)"] - w["v(in)"], FCW * F_REF_HZ / 2,
+                                           F_REF_HZ, win[0], win[-1], name="I",
+                                           min_periods=TR_LOCK_MIN)
+    fig["ref_spur_resolution_mhz"] = F_REF_HZ / n / 1e6
+    fig["power_mw"] = measure.average_power_mw(t, supplies, win)
+    fig["tr_ref_ckc_distance_lsb"] = measure.ref_distance_to_edges_lsb(win, ckc)
     return fig
 
 
@@ -684,30 +861,7 @@ def transistor_figures(w, vdd, preset, kd_hz):
 
 MODEL_SETTLED_CYCLES = 8  # a response's settled value: its mean over the run's last 8 cycles
 T_MODEL_LEAD_S = 1e-9     # the model's plant takes over this long before its first REF edge
-
-
-def model_bench():
-    """benches/model.py as a module (its name is the model package's, so it is loaded by
-    path): the TA-alone deck and fit that the model bench uses."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-def ta_alone(run, header, netlist, trim):
-    """The TA alone at `trim`, as the model bench measures it (its deck and its least-squares
-    line t_cmp = G r Tc + t_x): returns (G, t_x)."""
-    mb = model_bench()
-    c = spice.corner()
-    folder = run_folder(run, "ta")
-    deck = folder / "ta.sp"
-    deck.write_text(mb.ta_deck(header, netlist, float(c["vdd"]), float(c["vcc"]), trim,
-                               "ta.raw"))
-    spice.run(deck, folder)
-    cyc = mb.ta_cycles(spice.read_raw(folder / "ta.raw"), float(c["vdd"]))
-    return mb.ta_gain_offset(cyc[:, 0], cyc[:, 1])
+SEAM_CLEAR_TC = 0.25      # the model's start: a residue 2 LSB or more from the seam
 
 
 def ckc_phase_cycles(ckc_rises_s, t_s):
@@ -764,18 +918,60 @@ def settle_dco_law(fit):
     return dco_law_fit([b] * 3, codes, [f + kd * (x - c) for x in codes])
 
 
-def model_agreement(w, vdd, law, logic, gain_trim, tx_s):
+def loop_latency_s(ckr_rises_s, bit_changes_s, window_s=5e-9):
+    """The loop's latency in a run: for each CKR rise after which a DAC bit changes within
+    window_s, the delay to the first such change (the logic's clock-to-out, its bridges and
+    the kit buffers); their median. bit_changes_s: every instant where a DAC bit crosses
+    vdd/2. Raises when no CKR is followed by a change."""
+    ch = np.sort(np.asarray(bit_changes_s, dtype=float))
+    d = []
+    for c in np.asarray(ckr_rises_s, dtype=float):
+        k = np.searchsorted(ch, c, side="right")
+        if k < ch.size and ch[k] - c <= window_s:
+            d.append(ch[k] - c)
+    if not d:
+        raise measure.MeasureError("latency: no DAC bit changes after a CKR edge")
+    return float(np.median(d))
+
+
+def dac_bit_changes_s(w, vdd):
+    """Every instant at which one of the DAC bits v(xpll.c0..9) crosses vdd/2."""
+    t = w["time"]
+    out = []
+    for k in range(10):
+        v = measure.waveform(w, f"v(xpll.c{k})")[1] - vdd / 2
+        i = np.flatnonzero(np.sign(v[:-1]) * np.sign(v[1:]) < 0)
+        out.extend(t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+    return np.array(out)
+
+
+def seam_start(residues_tc, seam_tc, least_tc=SEAM_CLEAR_TC):
+    """The first REF edge whose residue (in [seam, seam + 1)) lies at least least_tc from the
+    seam on either side: min(r - seam, seam + 1 - r) >= least_tc. Raises when none does."""
+    r = np.asarray(residues_tc, dtype=float)
+    d = np.minimum(r - seam_tc, seam_tc + 1 - r)
+    ok = np.flatnonzero(d >= least_tc)
+    if ok.size == 0:
+        raise measure.MeasureError(f"no residue {least_tc} Tc or more from the seam "
+                                   f"{seam_tc:.3f} Tc among {r.size}")
+    return int(ok[0])
+
+
+def model_agreement(w, vdd, law, logic, mtdc, latency_s):
     """step_err_pct: the model run from the settling run's own start, against that run.
 
     1. The bit-exact reference of the logic is stepped from reset on the words the logic read
        in the run; its DAC code must be the logic's at every edge (model_logic_dac_mismatch
        counts the edges where it is not), and its band tells when the configuration applies.
-    2. From the first REF edge after band and preset apply (the phase and frequency step the run
-       starts with), the model's plant takes over: the DCO law of the run's oscillator
-       (`settle_dco_law`), the TA's gain and delay at the run's trim measured alone, the run's own REF edges, the
-       reference's state from step 1 and the run's words of the cycle before; the DCO's phase
-       at T_MODEL_LEAD_S before that edge is the run's (twice CKC's, whose whole count is set
-       so that it reads the run's cnt_r at that edge).
+    2. Of the REF edges after band and preset apply, the first whose residue (the run's CKC
+       phase at the edge and the TDC fit's seam, `seam_start`) lies at least SEAM_CLEAR_TC (2
+       LSB) from the seam starts the model: a start at the seam lets one code move the
+       logic's seed by a counter period. From it the model's plant takes over: the DCO law of
+       the run's oscillator (`settle_dco_law`), the TDC fit (mtdc: the transistor TDC's
+       crossings, seam and CKR delay), the loop latency latency_s (the run's own), the run's
+       own REF edges, the reference's state from step 1 and the run's words of the cycle
+       before; the DCO's phase at T_MODEL_LEAD_S before that edge is the run's (twice CKC's,
+       whose whole count is set so that it reads the run's cnt_r at that edge).
     3. The phase error at each REF edge from there, e_k = 4 (FCW k - phi(t_k)) LSB, for both;
        each less its settled value (`responses_lsb`); the step is the run's largest |response|;
        step_err_pct = 100 max |d_model - d_run| / step (model.figures.step_err_pct)."""
@@ -791,22 +987,29 @@ def model_agreement(w, vdd, law, logic, gain_trim, tx_s):
         raise measure.MeasureError(f"model agreement: the logic drives band {cfg['band_cfg']} "
                                    f"and its preset {cfg['dac_cfg']} too late or never")
     jp = int(at[0])
-    ctl, _, _ = replay_logic(cfg, r[:jp + 1], tq[:jp + 1], ovf[:jp + 1])
+    # REF edge of each CKR from jp + 1 on, and its residue from the run's CKC phase
     k1 = int(np.searchsorted(ref, ckr[jp]))
-    refs = ref[k1:]
-    refs = refs[refs < ckc[-1]]
-    if refs.size <= 2 * MODEL_SETTLED_CYCLES:
-        raise measure.MeasureError(f"model agreement: {refs.size} REF edges after the preset")
+    refs_all = ref[k1:]
+    refs_all = refs_all[(refs_all < ckc[-1]) & (refs_all > ckc[0])]
+    tc_s = float(np.median(np.diff(ckc)))
+    phc_all = ckc_phase_cycles(ckc, refs_all)
+    res = np.array([mtdc.count_residue(p, tc_s)[1] for p in phc_all])
+    ks = seam_start(res[:max(refs_all.size - 2 * MODEL_SETTLED_CYCLES, 1)],
+                    mtdc.seam_s / mtdc.tc_meas_s)
+    js = jp + 1 + ks                     # the CKR that the start's REF edge makes
+    ctl, _, _ = replay_logic(cfg, r[:js], tq[:js], ovf[:js])
+    refs = refs_all[ks:]
+    if refs.size <= 2 * MODEL_SETTLED_CYCLES or js + 1 >= r.size:
+        raise measure.MeasureError(f"model agreement: {refs.size} REF edges after the start")
     t0 = refs[0] - T_MODEL_LEAD_S
     phc = ckc_phase_cycles(ckc, np.r_[t0, refs])
-    phc += (int(r[jp + 2]) - int(np.ceil(phc[1]))) % 64
-    first = Words(gray(int(r[jp + 1])), gray(int(tq[jp + 1])), int(ovf[jp + 1]),
-                  int(r[jp + 1]), float("nan"), int((tq[jp + 1] - r[jp + 1]) % 64),
-                  float("nan"), float("nan"))
-    gain16 = gain_trim * (TRIM_BASE_UNITS + TRIM_UNITS) / (TRIM_BASE_UNITS + cfg["trim_cfg"])
-    plant = Plant(law, FCW, gain16, tx_s + CKR_DELAY_S, latency_s=LATENCY_S,
-                  ckr_delay_s=CKR_DELAY_S, band=cfg["band_cfg"], dac=int(dac[jp]),
-                  trim=cfg["trim_cfg"], phase_dco_cycles=2 * phc[0])
+    n1 = mtdc.count_residue(phc[1], tc_s)[0]
+    phc += (int(r[js + 1]) - n1) % 64
+    first = Words(gray(int(r[js])), gray(int(tq[js])), int(ovf[js]), int(r[js]),
+                  float("nan"), int((tq[js] - r[js]) % 64), float("nan"), float("nan"))
+    plant = Plant(law, FCW, 1.0, 0.0, latency_s=latency_s, band=cfg["band_cfg"],
+                  dac=int(dac[js - 1]), trim=cfg["trim_cfg"], phase_dco_cycles=2 * phc[0],
+                  tdc=mtdc)
     trace = model_run_loop(ctl, plant, int(refs.size), ref_edges_s=refs - t0, reset=False,
                            first_words=first)
     e_model = phase_error_lsb(trace)
@@ -820,8 +1023,8 @@ def model_agreement(w, vdd, law, logic, gain_trim, tx_s):
             "model_logic_edges": float(n),
             "model_settled_offset_lsb": float(np.mean(e_model[-MODEL_SETTLED_CYCLES:])
                                               - np.mean(e_run[-MODEL_SETTLED_CYCLES:])),
-            "model_cycles": float(refs.size), "model_gain_trim": gain_trim,
-            "model_tx_ps": tx_s * 1e12}
+            "model_cycles": float(refs.size), "model_start_edge": float(ks),
+            "model_start_residue_tc": float(res[ks]), "model_latency_ns": latency_s * 1e9}
 
 
 T_RSTN_TR_S = 1e-9       # transistor run: RSTN low from the start (the CMOS blocks start at 0 V)
@@ -862,99 +1065,157 @@ def main():
                     "(development), with the architecture's oscillator values")
     ap.add_argument("--plot", help="write the settling run's lock transient plot here")
     ap.add_argument("--skip-transistor", action="store_true",
-                    help="development: stop after the settling run")
+                    help="development: the fit and the settling run, no start-up and "
+                    "transistor runs")
     ap.add_argument("--transistor-only", action="store_true",
-                    help="development: the fit, offset, start-up and transistor runs, no "
-                    "settling run")
+                    help="development: the fit, start-up and transistor runs, no settling run")
     ap.add_argument("--fcw", type=int, default=FCW,
                     help="the channel (design review R7: one run at FCW 33, outside CI)")
     args = ap.parse_args()
     FCW = args.fcw
     transistor = args.behav != "all" and not args.skip_transistor
+    settle = not args.transistor_only
     c = spice.corner()
     vdd = float(c["vdd"])
     run, header, netlist = spice.setup("loop" if FCW == 40 else f"loop_fcw{FCW}",
                                        spice.BLOCKS if args.behav != "all" else [])
-    settle_behav = spice.BLOCKS if args.behav == "all" else SETTLE_BEHAV
-    settle_behav = [b for b in settle_behav if b != "bias" or args.behav == "all"]
     t_wall = time.time()
-    ta = None
     if args.behav == "all":
-        fit = dict(ARCH_FIT)
+        fit, tfit, mtdc, counter = dict(ARCH_FIT), None, None, None
+        f0, _ = tdc_f0(run, header, netlist, spice.BLOCKS, fit, vdd)
+        settle_behav = spice.BLOCKS
     else:
-        # the TA alone at the settling run's trim, for the model's run, beside the fit
+        # the transistor TDC (two decks at a time) beside the dco fit: three ngspice at most
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            ta_job = None if args.transistor_only else pool.submit(
-                ta_alone, run, header, netlist, TRIM_NOMINAL)
+            tdc_job = pool.submit(tdc_fit, run, header, netlist)
             fit = dco_fit(run, header, netlist)
-            ta = ta_job.result() if ta_job else None
+            tfit = tdc_job.result()
+        mtdc = MeasuredTdc(tfit)
+        f0 = int(tfit["f0"])
+        counter = counter_copy(tfit, vdd)
+        (Path(run) / "counter_fit.sp").write_text(counter)
+        save_json(Path(run) / "fit.json", {"dco": fit, "tdc": tfit})
+        settle_behav = SETTLE_BEHAV
+        print(f"loop: TDC fit at trim {tfit['trim']}: f0 {f0}, seam {tfit['seam']:.3f} Tc "
+              f"(gap {tfit['seam_gap']:.3f}), CKR delay {tfit['ckr_delay_s'] * 1e12:.1f} ps, "
+              f"beta {tfit['beta']:.3f}, {tfit['decks']} decks", file=sys.stderr)
     fit_s = time.time() - t_wall
-    # the offset run and the transistor run's start-up runs are independent: side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        t_wall = time.time()
-        f0_job = pool.submit(tdc_f0, run, header, netlist, settle_behav, fit, vdd)
-        if transistor:
-            start_job = pool.submit(warm_start, run, header, netlist, fit)
-            start, preset, kd_warm, start_fig = start_job.result()
-            start_fig["startup_s"] = time.time() - t_wall
-        f0, codes = f0_job.result()
-        offset_s = time.time() - t_wall
-    print(f"loop: fit {fit}, f0 {f0} from codes {list(codes)}", file=sys.stderr)
-    # the settling run and the transistor run are independent: run them side by side
-    t_settle = T_RSTN_S + (CONFIG_CYCLES + SETTLE_CYCLES + HOLD_CYCLES + 1) * T_REF_S
+    print(f"loop: fit {fit}, f0 {f0}", file=sys.stderr)
     code_lock = fit["code"] + int(round((FCW * F_REF_HZ - fit["f_hz"]) / fit["kd_hz"]))
-    jobs = {}
     settle_logic = dict(band=fit["band"], preset=code_lock + DAC_OFFSET, f0=f0, trim=TRIM_NOMINAL)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        if not args.transistor_only:
-            jobs["settle"] = pool.submit(run_loop, run, "settle", header, netlist, settle_behav,
-                                         fit, settle_logic, t_settle, T_RSTN_S, True)
+    t_settle = T_RSTN_S + (CONFIG_CYCLES + SETTLE_CYCLES + HOLD_CYCLES + 1) * T_REF_S
+    secs = {"fit_s": fit_s}
+    failed = []
+    # the settling run from the fit's end; beside it the start-up runs, then the transistor run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        t_settle0 = time.time()
+        settle_job = pool.submit(run_loop, run, "settle", header, netlist, settle_behav, fit,
+                                 settle_logic, t_settle, T_RSTN_S, True, None, T_REF0_S,
+                                 counter) if settle else None
+        trf = {}
         if transistor:
-            jobs["transistor"] = pool.submit(transistor_run, run, header, netlist, fit, preset,
-                                             f0, start)
-    if "settle" in jobs:
-        settle_result(jobs["settle"].result(), vdd, args, c, fit, settle_logic, ta)
-    if "transistor" in jobs:
-        w, secs = jobs["transistor"].result()
-        trf = transistor_figures(w, vdd, preset, kd_warm)
-        if trf["tr_count_err_max"] > 1:
-            print("loop: the transistor run does not count FCW/2 each cycle, so it gives no "
-                  "power or spur in lock", file=sys.stderr)
-        for k in ("tr_count_err_max", "tr_correction_ok", "ref_spur_dbc", "power_mw",
-                  "tr_ref_ckc_distance_lsb", "tr_power_not_in_lock_mw", "tr_count_step_min",
-                  "tr_count_step_max", "tr_dac_preset", "tr_dac_end", "tr_code_locked",
-                  "tr_freq_err_first_mhz", "tr_freq_err_end_mhz", "tr_cycles_corrected",
-                  "tr_kd_run_mhz_per_lsb", "tr_code_locked_startup",
-                  "tr_count_cycles", "tr_count_err_from_config"):
-            if k in trf:
-                spice.figure(k, trf[k])
-        for k, v in start_fig.items():
-            spice.figure(k, v)
-        spice.figure("transistor_sim_s", secs)
+            try:
+                trf = transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs)
+            except (spice.SimError, measure.MeasureError, subprocess.CalledProcessError) as exc:
+                failed.append(str(exc))
+        if trf:
+            for k, v in trf.items():
+                if k != "tr_e_lsb":
+                    spice.figure(k, v)
+            print("loop: transistor run, phase error at each REF edge (LSB): "
+                  + " ".join(f"{x:+.1f}" for x in trf["tr_e_lsb"]), file=sys.stderr)
+            if trf["tr_count_err_max"] > 0:
+                failed.append(f"the count misses the CKC edges by up to "
+                              f"{trf['tr_count_err_max']:.0f}")
+            if trf["tr_lock_cycles"] < TR_LOCK_MIN:
+                failed.append(f"{trf['tr_lock_cycles']:.0f} cycles in lock (|e| <= "
+                              f"{TR_LOCK_LSB} LSB), {TR_LOCK_MIN} needed: no spur, power or "
+                              f"distance")
+        if settle_job is not None:
+            w, settle_sim = settle_job.result()
+            secs["settle_s"] = time.time() - t_settle0
+            settle_result(w, settle_sim, vdd, args, c, fit, settle_logic, mtdc)
     spice.figure("fit_band", fit["band"])
     spice.figure("fit_code_locked", code_lock)
     spice.figure("fit_kd_mhz_per_lsb", fit["kd_hz"] / 1e6)
     spice.figure("f0", f0)
-    spice.figure("fit_s", fit_s)
-    spice.figure("offset_s", offset_s)
+    if tfit is not None:
+        spice.figure("tdc_seam_tc", tfit["seam"])
+        spice.figure("tdc_ckr_delay_ps", tfit["ckr_delay_s"] * 1e12)
+        spice.figure("tdc_sim_s", tfit["sim_s"])
+        spice.figure("fit_f_reset_mhz", fit["f_reset_hz"] / 1e6)
+    for k, v in secs.items():
+        spice.figure(k, v)
+    if failed:
+        raise spice.SimError("transistor run: " + "; ".join(failed))
 
 
-def settle_result(result, vdd, args, c, fit, logic, ta):
-    """The settling run's figures, the model's agreement with it (when the TA was measured
-    alone: not with --behav all) and its plot."""
-    w, secs = result
+def save_json(path, data):
+    """A record of a run's set-up (the fits, the transistor run's start) beside its waveforms,
+    so that its figures can be taken again from the run folder."""
+    import json
+
+    def plain(x):
+        if isinstance(x, dict):
+            return {k: plain(v) for k, v in x.items()}
+        if isinstance(x, (list, tuple, np.ndarray)):
+            return [plain(v) for v in x]
+        if isinstance(x, np.generic):
+            return x.item()
+        return x
+    Path(path).write_text(json.dumps(plain(data), indent=1))
+
+
+def transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs):
+    """The start-up runs, the choice of the first REF edge, the transistor run and its
+    figures (with the start-up's and the choice's)."""
+    t_wall = time.time()
+    start = warm_start(run, header, netlist, fit)
+    secs["startup_s"] = time.time() - t_wall
+    ckc_end = start["ckc_end_s"]
+    tc_w = float(np.mean(np.diff(ckc_end)))
+    phi0 = -ckc_end[-1] / tc_w           # CKC phase at the transistor run's t = 0
+    f_reset = fit["f_reset_hz"] * start["warm_ratio"] / 2
+    f_lock = FCW * F_REF_HZ / 2
+    logic = transistor_logic(fit, start, f0)
+    cfg = logic_config(logic)
+    t_ref0, e_pred, width = choose_t_ref0(
+        lambda t: predict_first_error(t, phi0, f_reset, f_lock, mtdc, cfg))
+    print(f"loop: transistor run: first REF edge at {t_ref0 * 1e9:.3f} ns, predicted error "
+          f"{e_pred:+.1f} LSB at the logic's first sample (over {width * 1e12:.0f} ps of "
+          f"first edges)", file=sys.stderr)
+    save_json(Path(run) / "transistor_start.json",
+              {"t_ref0_s": t_ref0, "e_predicted_lsb": e_pred, "phi0": phi0,
+               "f_reset_ckc_hz": f_reset, "logic": logic,
+               **{k: v for k, v in start.items() if k != "ic"}})
+    t_wall = time.time()
+    w, sim_s = transistor_run(run, header, netlist, fit, start, f0, t_ref0)
+    secs["transistor_s"] = time.time() - t_wall
+    fig = transistor_figures(w, vdd, logic, tfit["ckr_delay_s"])
+    fig.update(start["fig"])
+    fig.update(tr_t_ref0_ns=t_ref0 * 1e9, tr_e_predicted_lsb=e_pred,
+               tr_t_ref0_width_ps=width * 1e12, transistor_sim_s=sim_s)
+    return fig
+
+
+def settle_result(w, secs, vdd, args, c, fit, logic, mtdc):
+    """The settling run's figures, the model's agreement with it (with the TDC fit: not with
+    --behav all) and its plot."""
     fig = settle_figures(w, vdd)
     for k in ("lock_err_ps", "pull_in_mhz", "ref_ckc_distance_lsb", "f_locked_mhz",
               "phase_first_to_locked_ps", "dac_settled"):
         spice.figure(k, fig[k])
-    if ta is not None:
-        agree = model_agreement(w, vdd, settle_dco_law(fit), logic, *ta)
+    if mtdc is not None:
+        ckr = measure.edges(w["time"], w["v(xpll.ckr)"], vdd / 2, "rise", min_count=3,
+                            name="CKR")
+        latency = loop_latency_s(ckr, dac_bit_changes_s(w, vdd))
+        agree = model_agreement(w, vdd, settle_dco_law(fit), logic, mtdc, latency)
         for k, v in agree.items():
             spice.figure(k, v)
     spice.figure("settle_sim_s", secs)
     if args.plot:
         what = ("behavioural blocks" if args.behav == "all" else
-                "transistor TA, fitted behavioural oscillator and dividers")
+                "transistor residue former and TA, fitted behavioural oscillator and dividers")
         plot_lock(w, vdd, args.plot, f"skaqpll lock, FCW {FCW}, {c['corner']}: settling run, "
                   f"schematic\n({what})")
 

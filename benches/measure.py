@@ -350,15 +350,15 @@ def _window(t, t_start_s, t_stop_s, name):
     return t0, t1
 
 
-def _whole_periods(span_s, freq_hz, name):
-    """Number of whole periods of freq_hz in span_s; raises unless it is whole and >= 8."""
+def _whole_periods(span_s, freq_hz, name, least=SPUR_MIN_PERIODS):
+    """Number of whole periods of freq_hz in span_s; raises unless it is whole and >= least."""
     n = span_s * freq_hz
     if abs(n - round(n)) > WHOLE_PERIOD_TOL:
         raise MeasureError(f"{name}: the record holds {n:.4f} periods of {freq_hz:.6g} Hz, not a "
                            f"whole number (take it between reference edges)")
-    if round(n) < SPUR_MIN_PERIODS:
+    if round(n) < least:
         raise MeasureError(f"{name}: the record holds {round(n)} periods of {freq_hz:.6g} Hz, "
-                           f"at least {SPUR_MIN_PERIODS} needed")
+                           f"at least {least} needed")
     return int(round(n))
 
 
@@ -392,10 +392,11 @@ def _tone_power(spec, k_nominal, name, what):
 
 
 def spur_dbc(t, v, carrier_hz, offset_hz, t_start_s=None, t_stop_s=None,
-             harmonics=SPUR_HARMONICS, name="waveform"):
+             harmonics=SPUR_HARMONICS, name="waveform", min_periods=SPUR_MIN_PERIODS):
     """Larger of the two spurs at carrier +- offset, relative to the carrier (dBc), by FFT.
 
-    The record [t_start, t_stop] must hold a whole number (>= 8) of offset periods; for the
+    The record [t_start, t_stop] must hold a whole number (>= min_periods, 8 unless a bench
+    states fewer and prints the resolution, offset / periods) of offset periods; for the
     reference spur the offset is the reference frequency, so take the record between two
     reference edges (`cycles_window_s`).  v is resampled on a uniform grid at
     fs >= SPUR_OVERSAMPLE x harmonics x carrier (4 x 5 x 2.0 GHz = 40 GHz for I), by slot means
@@ -411,7 +412,7 @@ def spur_dbc(t, v, carrier_hz, offset_hz, t_start_s=None, t_stop_s=None,
                            f"({carrier_hz!r} Hz)")
     t0, t1 = _window(t, t_start_s, t_stop_s, name)
     span = t1 - t0
-    _whole_periods(span, offset_hz, name)
+    _whole_periods(span, offset_hz, name, min_periods)
     n = int(math.ceil(span * SPUR_OVERSAMPLE * harmonics * carrier_hz))
     y = resample_uniform(t, v, t0, t1, n)
     y = y - y.mean()
