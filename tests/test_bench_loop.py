@@ -282,146 +282,114 @@ def test_f0_fails_when_the_codes_do_not_span_a_counter_period(monkeypatch, f_lis
 
 # ---------------------------------------------------------------- the transistor run's count
 
-def test_count_err_max_known_answer():
-    r = [10, 30, 50, 6, 27, 47, 2]           # steps 20, 20, 20, 21, 20, 19 (mod 64)
-    err, steps = loop.count_err_max(r)
-    assert err == 1
-    assert list(steps) == [20, 20, 20, 21, 20, 19]
-    err, _ = loop.count_err_max([0, 20, 43, 63])           # one step of 23
-    assert err == 3
+def count_case(steps, ckr_delay=0.42e-9, tc=0.5e-9, slip=None):
+    """CKC edges every tc from 1 ns, CKR ckr_delay after its making edge, the making edges
+    steps[j] edges apart; cnt_r read at CKR j is the count at CKR j - 1's making edge (0 at
+    the first). slip = (j, d): the word read at CKR j off by d counts."""
+    ckc = 1e-9 + tc * np.arange(400)
+    idx = np.r_[3, 3 + np.cumsum(steps)]
+    ckr = ckc[idx] + ckr_delay
+    r = np.r_[0, idx[:-1]] % 64
+    if slip:
+        r[slip[0]] = (r[slip[0]] + slip[1]) % 64
+    return ckc, ckr, r
 
 
-def test_count_err_max_reads_a_backward_count_as_wrong():
-    # a count running backwards, 44 a cycle mod 64 (-20): 24 from FCW/2, the worst of both
-    # orders of unequal steps
-    assert loop.count_err_max([0, 44, 24, 4])[0] == 24
-    assert loop.count_err_max([0, 52, 40, 28])[0] == 32   # 52 mod 64: -12, 32 off
-    for r in ([0, 20, 62, 18], [0, 42, 62, 18]):          # steps 20, 42, 20 in both orders
-        assert loop.count_err_max(r)[0] == 22
+def test_count_check_is_zero_for_a_count_that_follows_the_edges():
+    steps = [20, 20, 18, 22, 20, 21, 20]       # any count the edges give, the reset band's too
+    ckc, ckr, r = count_case(steps)
+    err, st, counted = loop.count_check(ckc, ckr, r, 0.42e-9)
+    assert list(err) == [0] * (len(steps) - 1)
+    assert list(counted) == steps[:-1] and list(st) == steps[:-1]
 
 
-def test_count_err_max_fails_on_too_few_words():
-    with pytest.raises(MeasureError, match="cnt_r"):
-        loop.count_err_max([5, 25])
+def test_count_check_sees_a_count_off_by_one_and_its_sign():
+    ckc, ckr, r = count_case([20] * 8, slip=(4, 1))
+    err, _, _ = loop.count_check(ckc, ckr, r, 0.42e-9)
+    assert list(err) == [0, 0, 1, -1, 0, 0, 0]    # the word read at CKR 4 one count late
+    ckc, ckr, r = count_case([20] * 8, slip=(4, -30))
+    assert np.abs(loop.count_check(ckc, ckr, r, 0.42e-9)[0]).max() == 30
+
+
+def test_count_check_takes_the_making_edge_with_the_fitted_delay():
+    # a CKR delay near a whole period (slow): the edge just before CKR is not the making one
+    ckc, ckr, r = count_case([20, 21, 20, 19, 20], ckr_delay=0.48e-9)
+    assert list(loop.making_edges(ckc, ckr, 0.48e-9)) == [3, 23, 44, 64, 83, 103]
+    assert not np.any(loop.count_check(ckc, ckr, r, 0.48e-9)[0])
+
+
+def test_count_check_fails_on_too_few_or_unmatched_words():
+    ckc, ckr, r = count_case([20, 20, 20])
     with pytest.raises(MeasureError):
-        loop.count_err_max([])
+        loop.count_check(ckc, ckr[:2], r[:2], 0.42e-9)
+    with pytest.raises(MeasureError):
+        loop.count_check(ckc, ckr, r[:-1], 0.42e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        loop.count_check(ckc, ckr + 1e-6, r, 0.42e-9)
 
 
-# ---------------------------------------------------------------- the transistor run's correction
+# ---------------------------------------------------------------- the window of locked cycles
 
-KD = 0.32e6
+def test_lock_window_is_the_last_contiguous_cycles_in_lock():
+    nan = np.nan
+    e = [nan, nan, -2.5, 3.5, 1.5, 0.5, -0.5, 2.5, 0.5, -1.0, 0.5, 1.5, 0.5, nan]
+    # cycles 4..6 in lock, 7 and 8 not (2.5 at edge 7), 8..11 in lock, 12 has no error at 13
+    assert loop.lock_window(e) == (8, 4)
+    assert loop.lock_window(e[:8]) == (4, 2)
 
 
-def corr_case(preset, first_err_hz, codes):
-    """Codes over the cycles and each cycle's frequency error from a linear DCO: the cycles at
-    the preset carry first_err_hz, the others first_err_hz + K_D (code - preset)."""
-    dac = np.array(codes, dtype=float)
-    return dac, first_err_hz + KD * (dac - preset)
+def test_lock_window_bound_is_inclusive_and_none_gives_zero():
+    assert loop.lock_window([2.0, -2.0, 2.0]) == (0, 2)
+    assert loop.lock_window([2.5, 0.5, 2.5, 0.5]) == (0, 0)
+    assert loop.lock_window([np.nan, np.nan]) == (0, 0)
 
+
+# ---------------------------------------------------------------- the correction of a phase error
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_correction_of_the_right_sign_both_ways(sign):
-    # preset 37 codes off the locked code (12 MHz); the loop walks it back over 8 cycles
-    preset = 600
-    codes = [preset, preset] + [preset - sign * d for d in (4, 9, 15, 20, 24, 27, 29, 30)]
-    dac, f_err = corr_case(preset, sign * 12e6, codes)
-    out = loop.correction(dac, f_err, preset)
+def test_phase_correction_of_the_right_sign_both_ways(sign):
+    nan = np.nan
+    e = [nan, nan, nan, sign * 2.5, sign * 1.5, sign * 0.5, -sign * 0.5, sign * 0.5, 0.5]
+    used = [0, 0, 0, 1, 1, 1, 1, 1, 1]
+    dac = [512, 600, 600, 600 + sign * 11, 600 + sign * 8, 600 + sign * 5, 600, 601, 601]
+    out = loop.phase_correction(e, used, dac)
     assert out["tr_correction_ok"] == 1
-    assert out["tr_cycles_corrected"] == 8
-    assert out["tr_freq_err_first_mhz"] == pytest.approx(sign * 12.0)
-    assert out["tr_code_locked"] == pytest.approx(preset - sign * 12e6 / KD)
-    assert out["tr_kd_run_mhz_per_lsb"] == pytest.approx(KD / 1e6)
-    assert out["tr_dac_end"] == pytest.approx(preset - sign * (27 + 29 + 30) / 3)
-    assert out["tr_freq_err_end_mhz"] == pytest.approx((12e6 - (27 + 29 + 30) / 3 * KD) / 1e6)
+    assert out["tr_e_first_lsb"] == sign * 2.5 and out["tr_code_step_first"] == sign * 11
+    assert out["tr_e_end_lsb"] == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_correction_of_the_wrong_sign_fails(sign):
-    preset = 600
-    codes = [preset, preset] + [preset + sign * d for d in (4, 9, 15, 20, 24, 27, 29, 30)]
-    dac, f_err = corr_case(preset, sign * 12e6, codes)
-    assert loop.correction(dac, f_err, preset)["tr_correction_ok"] == 0
+def test_phase_correction_of_the_wrong_sign_or_no_fall_fails():
+    nan = np.nan
+    e = [nan, nan, 2.5, 1.5, 0.5, 0.5, 0.5]
+    used = [0, 0, 1, 1, 1, 1, 1]
+    assert loop.phase_correction(e, used, [512, 600, 589, 590, 592, 595, 597])[
+        "tr_correction_ok"] == 0                              # the code falls for a lag
+    e_grow = [nan, nan, 2.5, 3.0, 3.5, 3.0, 2.5]
+    assert loop.phase_correction(e_grow, used, [512, 600, 611, 620, 630, 640, 650])[
+        "tr_correction_ok"] == 0                              # |e| does not fall
 
 
-def test_correction_past_the_locked_code_fails():
-    # moves the right way but ends further beyond the locked code than it started
-    preset = 600
-    dac, f_err = corr_case(preset, 12e6, [preset, preset, 560, 540, 520, 500, 490, 480])
-    assert loop.correction(dac, f_err, preset)["tr_correction_ok"] == 0
-
-
-def test_correction_needs_the_error_to_fall_as_well():
-    # the code moves toward the locked code but the measured error grows (a DCO that does not
-    # follow its code): no correction
-    preset = 600
-    dac = np.array([preset, preset, 590, 580, 575, 570, 566, 564], dtype=float)
-    f_err = np.array([12e6, 12e6, 13e6, 14e6, 15e6, 15e6, 16e6, 16e6])
-    assert loop.correction(dac, f_err, preset)["tr_correction_ok"] == 0
-
-
-def test_correction_takes_the_error_of_the_last_cycle_at_the_preset():
-    # a first cycle at the preset with another error (the band settling) is not the reference:
-    # the last cycle before the code moves is
-    preset = 600
-    dac = np.array([preset, preset, preset, 590, 585, 580, 578, 576], dtype=float)
-    f_err = np.array([30e6, 8e6, 10e6, 7e6, 5e6, 3.5e6, 2.8e6, 2.2e6])
-    out = loop.correction(dac, f_err, preset)
-    assert out["tr_freq_err_first_mhz"] == pytest.approx(10.0)
-    assert out["tr_correction_ok"] == 1
-
-
-def test_correction_is_zero_when_the_code_never_moves():
-    preset = 600
-    dac, f_err = corr_case(preset, 12e6, [preset] * 10)
-    out = loop.correction(dac, f_err, preset)
-    assert out["tr_correction_ok"] == 0 and out["tr_cycles_corrected"] == 0
-    dac, f_err = corr_case(preset, 12e6, [preset] * 8 + [590, 585])    # too late to judge
-    assert loop.correction(dac, f_err, preset)["tr_correction_ok"] == 0
-
-
-def test_correction_fails_on_missing_or_garbled_input():
-    preset = 600
-    dac, f_err = corr_case(preset, 12e6, [preset, 590, 580, 570, 565])
+def test_phase_correction_zero_without_a_used_sample_or_error():
+    assert loop.phase_correction([np.nan] * 4, [0] * 4, [512, 600, 600, 600])[
+        "tr_correction_ok"] == 0
+    e = [np.nan, 0.0, 0.5, 0.5, 0.5]
+    assert loop.phase_correction(e, [0, 1, 1, 1, 1], [512, 600, 600, 604, 604])[
+        "tr_correction_ok"] == 0                              # e0 = 0: no sign to show
     with pytest.raises(MeasureError):
-        loop.correction(dac, f_err[:-1], preset)
-    with pytest.raises(MeasureError):
-        loop.correction([], [], preset)
-    bad = f_err.copy()
-    bad[2] = np.nan
-    with pytest.raises(MeasureError, match="NaN"):
-        loop.correction(dac, bad, preset)
-    with pytest.raises(MeasureError, match="preset"):
-        loop.correction(dac + 1, f_err, preset)      # the preset never applied
+        loop.phase_correction([0.5, 0.5], [1, 1], [600])
 
 
-def test_correction_takes_the_locked_code_from_the_run_not_a_start_up_slope():
-    # the fast corner's case: 0.54 MHz a code in the run, the preset 22 codes above the locked
-    # code; a slope twice that (the start-up runs' warming) would put the locked code 11 codes
-    # off and call a code that ends 1.3 codes past the locked one an overshoot. The run's own
-    # line finds the locked code.
-    kd, preset = 0.54e6, 491
-    dac = np.array([preset, preset, 485, 478, 473, 470, 468, 468, 467], dtype=float)
-    f_err = kd * (dac - 469.0) + np.array([0, 0, 0.3, -0.4, 0.2, -0.2, 0.3, -0.1, 0.2]) * 1e6
-    out = loop.correction(dac, f_err, preset)
-    assert out["tr_correction_ok"] == 1
-    assert out["tr_code_locked"] == pytest.approx(469.0, abs=0.6)
-    assert out["tr_kd_run_mhz_per_lsb"] == pytest.approx(0.54, rel=0.05)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_correction_fails_when_the_frequency_falls_with_the_code(sign):
-    # a DCO whose frequency falls as the code rises: the run's line has a negative slope
-    preset = 600
-    dac = np.array([preset, preset, 596, 592, 589, 587, 586], dtype=float)
-    f_err = sign * 1e6 + (-KD) * (dac - preset)
-    assert loop.correction(dac, f_err, preset)["tr_correction_ok"] == 0
-
-
-def test_correction_needs_more_than_one_code_after_the_preset():
-    preset = 600
-    dac, f_err = corr_case(preset, 12e6, [preset, preset, 590, 590, 590, 590])
-    out = loop.correction(dac, f_err, preset)
-    assert out["tr_correction_ok"] == 0 and out["tr_cycles_corrected"] == 4
+def test_replay_outputs_give_the_error_once_primed():
+    # DCO on the channel, residue such that the fine code reads f0 + 2: theta's low bits 6,
+    # the seed 4: e = 4 - 6 + 1/2 = -1.5 LSB at every edge after the priming one
+    cfg = loop.logic_config(dict(band=9, preset=600, f0=4, trim=8))
+    n = 8
+    r = (np.arange(n) * (loop.FCW // 2)) % 64
+    tq = (r + 6) % 64
+    e, used, band, dac = loop.replay_outputs(cfg, r, tq, np.zeros(n, dtype=int))
+    assert np.all(np.isnan(e[:3])) and used[:3].sum() == 0
+    assert list(e[3:]) == [-1.5] * (n - 3) and used[3:].sum() == n - 3
+    assert band[2] == 9 and dac[2] == 600
 
 
 def test_cycle_freq_err_known_answer():
@@ -524,14 +492,6 @@ def test_chain_nodeset_maps_the_dco_bench_names_into_the_top(tmp_path):
         loop.chain_nodeset(f, nets)
 
 
-def test_first_correction_known_answer():
-    assert loop.first_correction([512, 600, 600, 610, 600], 600) == (1, 3)
-    assert loop.first_correction([600, 590], 600) == (0, 1)
-    assert loop.first_correction([512, 600, 600], 600) == (1, None)
-    with pytest.raises(MeasureError, match="preset"):
-        loop.first_correction([512, 513], 600)
-
-
 # ---------------------------------------------------------------- the model's agreement
 
 def test_ckc_phase_is_the_edge_count_between_edges():
@@ -584,7 +544,22 @@ def test_replay_drives_the_preset_after_reset_release():
     assert 600 in dac[:4]                      # then the preset
 
 
-def model_made_run(law, logic, gain16, tx_s, cycles, dac_gain=1.0):
+def fake_tdc(seam=-0.1, beta=-0.6, gain=8.0, t0=1.2e-9, ckr=0.42e-9, tc=0.5e-9):
+    """A TDC fit as measure_tdc returns it: crossings on a line of `gain` from the seam."""
+    from model.tdc import MeasuredTdc
+    rs = np.array([-0.09, -0.045, 0.0, 0.045, 0.09, 0.25, 0.5, 0.75]) + (seam + 0.1)
+    t = gain * (rs - seam) * tc + t0
+    rows = np.column_stack([rs, np.floor(t / tc - beta), np.zeros(rs.size), t,
+                            np.full(rs.size, ckr)])
+    t16 = gain * 40 / 32 * (rs - seam) * tc + t0          # trim 16: I_A 40 units against 32
+    rows16 = np.column_stack([rs, np.floor(t16 / tc - beta), np.zeros(rs.size), t16,
+                              np.full(rs.size, ckr)])
+    return MeasuredTdc(dict(f_mhz=1e-6 / tc, trim=8, rows=rows, rows16=rows16, beta=beta,
+                            seam=seam, seam_gap=0.01, f0=int(rows[:, 1].min()),
+                            ckr_delay_s=ckr))
+
+
+def model_made_run(law, logic, mtdc, cycles, dac_gain=1.0):
     """A settling run made by the model itself, as read_raw would give its waveforms: REF
     from 23.37 ns (the first edge after the loop deck's reset release), CKC from the exact
     DCO phase, CKR, the output registers' words and the logic's DAC code. dac_gain scales the
@@ -600,9 +575,8 @@ def model_made_run(law, logic, gain16, tx_s, cycles, dac_gain=1.0):
             self.freq_hz[band] = f[preset] + dac_gain * (f - f[preset])
             self.order, self.coef = base.order, base.coef
 
-    plant = Plant(Scaled(law, logic["preset"], logic["band"]), loop.FCW, gain16,
-                  tx_s + loop.CKR_DELAY_S, latency_s=loop.LATENCY_S,
-                  ckr_delay_s=loop.CKR_DELAY_S)
+    plant = Plant(Scaled(law, logic["preset"], logic["band"]), loop.FCW, 1.0, 0.0,
+                  latency_s=loop.LATENCY_S, trim=logic["trim"], tdc=mtdc)
     t_ref = loop.T_REF0_S + loop.T_REF_S * np.arange(2, cycles + 2)
     before = plant.sample(t_ref[0] - loop.T_REF_S)
     ctl = loop.Controller(loop.logic_config(logic))
@@ -637,19 +611,19 @@ def model_case():
 
 def test_model_agrees_with_a_run_it_made_itself():
     law, logic = model_case()
-    g8, tx = 8.0, 150e-12
-    w = model_made_run(law, logic, g8 * 40 / 32, tx, 40)
-    out = loop.model_agreement(w, VDD, law, logic, g8, tx)
+    mtdc = fake_tdc()
+    w = model_made_run(law, logic, mtdc, 40)
+    out = loop.model_agreement(w, VDD, law, logic, mtdc, loop.LATENCY_S)
     assert out["model_logic_dac_mismatch"] == 0
-    assert out["model_step_lsb"] > 2
+    assert out["model_step_lsb"] > 1
     assert out["step_err_pct"] < 3
 
 
 def test_model_agreement_sees_an_oscillator_of_another_gain():
     law, logic = model_case()
-    g8, tx = 8.0, 150e-12
-    w = model_made_run(law, logic, g8 * 40 / 32, tx, 40, dac_gain=2.0)
-    out = loop.model_agreement(w, VDD, law, logic, g8, tx)
+    mtdc = fake_tdc()
+    w = model_made_run(law, logic, mtdc, 40, dac_gain=2.0)
+    out = loop.model_agreement(w, VDD, law, logic, mtdc, loop.LATENCY_S)
     assert out["model_logic_dac_mismatch"] == 0        # the logic is the same either way
     assert out["step_err_pct"] > 20
 
@@ -672,3 +646,111 @@ def test_top_netlist_sets_the_counter_s_fcw_pins_to_the_channel(tmp_path, monkey
     line = [ln for ln in loop.top_netlist(tmp_path).read_text().splitlines()
             if ln.startswith("Xcnt ")][0]
     assert line.split()[4:10] == ["vss", "vdd", "vdd", "vss", "vss", "vdd"]   # 38 = 100110
+
+
+# ---------------------------------------------------------------- the first REF edge
+
+def test_tdc_words_at_a_steady_clock_are_the_fit_s_code():
+    mtdc = fake_tdc()
+    ph = loop.CkcPhase(0.3, 2e9, 2e9)
+    for t in (2.0e-9, 2.13e-9, 2.27e-9, 2.41e-9):
+        n, f, ovf, r, t_ckr = loop.tdc_words(ph, t, mtdc, 8)
+        assert (n, r) == pytest.approx(mtdc.count_residue(ph.at(t), 0.5e-9))
+        assert (f, ovf) == mtdc.code(r, 0.5e-9, 8, loop.FCW // 2 - 4)
+        assert t_ckr == pytest.approx(ph.time_of(n) + 0.42e-9)
+
+
+def test_ckc_phase_switches_frequency_and_inverts():
+    ph = loop.CkcPhase(0.25, 1.8e9, 2e9, 10e-9)
+    assert ph.at(10e-9) == pytest.approx(0.25 + 18)
+    assert ph.at(11e-9) == pytest.approx(0.25 + 18 + 2)
+    for phi in (3.0, 18.25, 19.0, 30.5):
+        assert ph.at(ph.time_of(phi)) == pytest.approx(phi)
+
+
+def test_first_error_on_the_channel_is_the_seed_less_theta_s_low_bits():
+    # a DCO on the channel from t = 0: the logic primes on a sample whose fine code reads
+    # f0 + df and sees e = 4 - ((-df) mod 8) + 1/2 LSB at the next edge
+    mtdc = fake_tdc()
+    cfg = loop.logic_config(dict(band=20, preset=500, f0=3, trim=8))
+    for t0 in np.arange(2.0e-9, 2.5e-9, 0.037e-9):
+        e, primed = loop.predict_first_error(t0, 0.3, 2e9, 2e9, mtdc, cfg)
+        ph = loop.CkcPhase(0.3, 2e9, 2e9)
+        _, f, _, _, _ = loop.tdc_words(ph, t0 + primed * loop.T_REF_S, mtdc, 8)
+        df = f - cfg["f0_cfg"]
+        assert primed >= 1
+        assert e == 4 - ((-df) % 8) + 0.5
+
+
+def test_choose_t_ref0_takes_the_middle_of_the_widest_run():
+    def predict(t):                       # e falls 1 LSB each 62.5 ps, 8 LSB a Tc
+        return 4.5 - ((t - 2e-9) / 62.5e-12) % 8, 1
+    t, e, width = loop.choose_t_ref0(predict, 2.0e-9, 2.5e-9, 1e-12)
+    assert 2.0 <= abs(e) <= 3.0
+    # |e| in 2..3 on e in [2, 3] (t 2.094..2.156 ns) and [-3, -2] (2.406..2.469): equal runs,
+    # the first is kept; its middle
+    assert t == pytest.approx(2.125e-9, abs=2e-12)
+    assert width == pytest.approx(62e-12, abs=3e-12)
+
+
+def test_choose_t_ref0_fails_when_no_instant_gives_the_error():
+    with pytest.raises(spice.SimError, match="first REF edge"):
+        loop.choose_t_ref0(lambda t: (0.5, 1), 2e-9, 2.1e-9, 10e-12)
+    with pytest.raises(spice.SimError):
+        loop.choose_t_ref0(lambda t: (np.nan, -1), 2e-9, 2.1e-9, 10e-12)
+
+
+# ---------------------------------------------------------------- the model's start and latency
+
+def test_seam_start_is_the_first_residue_clear_of_the_seam_on_both_sides():
+    seam = -0.1
+    # 0.1 above, 0.95 (0.05 below the next seam at 0.9), 0.2 above: 0.25 is the first clear
+    assert loop.seam_start([-0.0, 0.86, 0.1, 0.15, 0.6], seam) == 3
+    assert loop.seam_start([0.65, 0.1], seam) == 0        # 0.25 under the seam at 0.9
+    with pytest.raises(MeasureError, match="seam"):
+        loop.seam_start([-0.05, 0.85, 0.0], seam)
+
+
+def test_loop_latency_is_the_median_delay_to_the_first_bit_change():
+    ckr = 1e-9 + 10e-9 * np.arange(6)
+    changes = np.r_[ckr[[0, 1, 3, 4]] + [0.31e-9, 0.29e-9, 0.30e-9, 0.33e-9],
+                    ckr[[0, 3]] + 0.5e-9,                  # later bits of the same edges
+                    ckr[5] + 7e-9]                         # outside the window: not this edge's
+    assert loop.loop_latency_s(ckr, changes) == pytest.approx(0.305e-9)
+    with pytest.raises(MeasureError):
+        loop.loop_latency_s(ckr, [])
+
+
+# ---------------------------------------------------------------- the fitted behavioural counter
+
+def gen():
+    sys.path.insert(0, str(ROOT / "behav"))
+    import counter_gen
+    return counter_gen
+
+
+def test_counter_gen_default_is_the_committed_counter():
+    assert gen().counter_text() == (ROOT / "behav" / "counter.sp").read_text()
+
+
+def test_counter_gen_sets_bridges_take_and_ckr_delay():
+    g = gen()
+    text = g.counter_text(1.08, 471e-12, 50e-12)
+    assert "in_low=0.5400 in_high=0.5400" in text
+    assert ".model gtake d_buffer(rise_delay=5.0000e-11" in text
+    # the port: 50 ps later clock, 60 ps register, 5 ps half the output edge: 356 ps more
+    assert ".model gout d_buffer(rise_delay=3.5600e-10" in text
+    assert "Akr k kr gtake" in text and "Arq re req gnull" in text
+    late = g.counter_text(1.2, 400e-12, -20e-12)
+    assert "Akr k kr gnull" in late and "Arq re req grlag" in late
+    assert ".model grlag d_buffer(rise_delay=2.0000e-11" in late
+    # the CMP retimer: its first register on CKC's falling edge
+    assert "Akf k kf ginv" in text and "Ac1q ce kf NULL NULL c1 NULL dff" in text
+
+
+def test_counter_gen_refuses_a_delay_it_cannot_give():
+    g = gen()
+    with pytest.raises(ValueError):
+        g.counter_text(1.2, 100e-12, 50e-12)             # under 50 + 60 + 5 ps
+    with pytest.raises(ValueError):
+        g.counter_text(1.2, 400e-12, 300e-12)            # REF taken near the next edge
