@@ -17,11 +17,15 @@ module counter_behav #(parameter REF_TAKE = 0, parameter CKR_OUT = 60)
   wire rstn = in[9];
   reg [5:0] cnt = 0;            // binary count of CKC edges
   reg ckr = 0;                  // REF retimed on CKC
+  reg ckr_d = 0;                // CKR one edge later
   reg c1 = 0, c2 = 0;           // CMP retimer: c1 on CKC's fall, c2 = c1 on its rise
   wire #(REF_TAKE) ckc_r = ckc; // the CKR register's clock
   wire #(CKR_OUT - REF_TAKE - 60) ckr_pin = ckr;
   reg ckt = 0, ovf_run = 0;     // CKT (crossing or time-out) and its time-out flag
   reg [5:0] timer = 0;          // CKC edges since CKR's rise
+  // the timer's value at an edge: 1 at the first edge after CKR's rise (CKR high, its copy
+  // low), from CKR and its copy, so a REF edge taken after the CKC edge restarts it too
+  wire [5:0] te = (ckr && !ckr_d) ? 6'd1 : timer;
   reg [5:0] sr = 0, st = 0;     // Gray-tracking sample registers
   reg [5:0] cnt_r = 0, cnt_t = 0;
   reg ovf = 0;
@@ -34,18 +38,18 @@ module counter_behav #(parameter REF_TAKE = 0, parameter CKR_OUT = 60)
   always @(posedge ckc_r) ckr <= #60 ref_in;
   always @(negedge ckc) c1 <= #60 cmp;
   always @(posedge ckc) begin
+    ckr_d <= #60 ckr;
     c2 <= #60 c1;
     if (!ckr) sr <= #60 gray;                 // frozen while CKR is high
     if (!ckt) st <= #60 gray;                 // frozen at CKT
-    if (ref_in && !ckr) timer <= #60 6'd1;    // restarts at every CKR rise
-    else timer <= #60 timer + 6'd1;
+    timer <= #60 te + 6'd1;
     if (!ckt && (c1 && !c2)) ckt <= #60 1'b1;                       // crossing retimed
-    else if (!ckt && timer == t_out) begin ckt <= #60 1'b1; ovf_run <= #60 1'b1; end
-    else if (timer == t_rel) begin                                  // release count
+    else if (!ckt && te == t_out) begin ckt <= #60 1'b1; ovf_run <= #60 1'b1; end
+    else if (te == t_rel) begin                                     // release count
       ckt <= #60 1'b0; ovf_run <= #60 1'b0;
       cnt_t <= #60 st; ovf <= #60 ovf_run;
     end
-    if (!ref_in && ckr) cnt_r <= #60 sr;      // loads at CKR's fall
+    if (!ckr && ckr_d) cnt_r <= #60 sr;       // loads at the edge after CKR's fall
   end
   assign out = {cnt_t, cnt_r, ovf, ckt, ckt, ckr_pin};  // pre is high from CKT to the release
 endmodule

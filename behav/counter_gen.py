@@ -63,7 +63,8 @@ def counter_text(vdd=DEFAULT["vdd"], ckr_delay_s=DEFAULT["ckr_delay_s"],
 *   ckr    REF retimed on CKC (also the logic's clock); ckt CMP retimed on a falling then a
 *          rising CKC edge, or forced at the time-out; pre = ckt (high from CKT to the release count); ovf the
 *          time-out flag, loaded at the release count
-*   r0..r5 cnt_r (loads at CKR's fall), t0..t5 cnt_t (loads at the release), Gray, LSB first
+*   r0..r5 cnt_r (loads at the edge after CKR's fall), t0..t5 cnt_t (loads at the release),
+*          Gray, LSB first
 *   msb    the count's MSB q5 (= Gray g5): period 64 CKC, the clock of the logic's LOCK watchdog
 *   rstn   active low, asynchronous clear of the count (q5..q0 to 0, so the Gray word to 0)
 * Timing: every register is clocked four 1 ps buffers after the CKC bridge, and every path from
@@ -84,7 +85,14 @@ def counter_text(vdd=DEFAULT["vdd"], ckr_delay_s=DEFAULT["ckr_delay_s"],
 * comparison. msb (the count register q5 itself) was added here after it; the Verilog model has
 * no msb output. Since then the CMP retimer takes CMP on CKC's falling edge, then on the next
 * rising edge (t_retime 1.5 Tc, as blocks/counter.sp), and the CKR register's timing is set by
-* the generator's parameters. This copy: vdd {vdd:.3f} V (the input bridges switch at
+* the generator's parameters, and cnt_r loads at the edge after CKR's fall (from CKR and its
+* copy, no longer from REF); counter_behav.v has the same changes and parameters (REF_TAKE,
+* CKR_OUT). Checked again then, against counter_behav.v through d_cosim and Icarus (a separate
+* run, REF taken 66 ps after the edge, CKR 363 ps after it at the port): 25 REF cycles of
+* 10.013 ns at CKC 2.0 GHz, REF walking 13 ps a cycle through the 66 ps after an edge and past
+* it, CMP walking 37 ps a cycle across both CKC edges, and the same without CMP (ovf): every
+* edge of ckr, ckt, ovf, cnt_r and cnt_t in both (278 and 281 edges), at most 1 ps apart, and
+* cnt_r steps 20 every cycle but the one where REF passes the take (21). This copy: vdd {vdd:.3f} V (the input bridges switch at
 * {vdd / 2:.3f} V); CKR at the port {ckr_delay_s * 1e12:.1f} ps after its CKC edge; REF taken up to
 * {ref_take_s * 1e12:.1f} ps after the edge.
 .subckt counter ckc ref cmp fcw0 fcw1 fcw2 fcw3 fcw4 fcw5 ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 msb rstn vdd vss
@@ -107,15 +115,14 @@ def counter_text(vdd=DEFAULT["vdd"], ckr_delay_s=DEFAULT["ckr_delay_s"],
     a(f"Arq re req grlag" if ref > 0 else "Arq re req gnull")
     a("Ackr req kr NULL NULL ckq ckn dff")
     a("Ackp ckq ckp gout")
-    a("Ackd ckq k NULL NULL NULL ckdn dff")
+    a("Ackd ckq k NULL NULL ckd ckdn dff")
     a("Ajr [ckq ckdn] jr gand")
     a("Ajn jr jrn ginv")
-    a("* ld / ldn: REF low while CKR high at this edge, so cnt_r loads (CKR falls). Two gates from")
-    a("* ref, then two in the load mux: four, as the clock.")
-    a("Ald1 ra rn ginv")
-    a("Ald2 [rn ckq] ld gand")
-    a("Aln1 [ra ckn] ln0 gor")
-    a("Aln2 ln0 ldn gbuf")
+    a("* ld / ldn: CKR low and its copy one edge later high (the period after CKR's fall), so")
+    a("* cnt_r loads at the edge after CKR falls, as the transistor counter's output latch; from")
+    a("* registers alone, so a REF edge near a CKC edge cannot skip the load")
+    a("Ald [ckn ckd] ld gand")
+    a("Aln ld ldn ginv")
     a()
     a("* --- CMP retimer: c1 takes CMP on CKC's falling edge (kf), c2 = c1 on the next rising edge,")
     a("* and the crossing cx = c1 and not c2 (no CKT yet) sets CKT on that rising edge: 0.5..1.5 Tc")
@@ -208,7 +215,7 @@ def counter_text(vdd=DEFAULT["vdd"], ckr_delay_s=DEFAULT["ckr_delay_s"],
     a("Aoh [orq rln] orh gand")
     a("Aod [to orh] ord gor")
     a()
-    a("* --- output registers: cnt_t and ovf load at the release (rl), cnt_r at CKR's fall (ld)")
+    a("* --- output registers: cnt_t and ovf load at the release (rl), cnt_r after CKR's fall (ld)")
     for i in range(6):
         a(f"Art{i} rtd{i} k NULL NULL rt{i} NULL dff")
         mux(f"mrt{i}", f"st{i}", "rl", f"rt{i}", "rln", f"rtd{i}")

@@ -93,16 +93,21 @@ tdc bench at fast and nothing else it reads; with the sense-amplifier attempt th
 the edge and duty allowed.
 
 The loop bench uses the specification's two-run form, because a whole transistor loop takes
-hours a corner here (the CI-time page, `doc/ci-time.md`): the settling run has the oscillator, DAC and
-dividers (div, c2c, and the counter with the residue former it pairs with) behavioural, fitted
-to the transistor oscillator at the corner, and the time amplifier, bias and logic (through
-d_cosim, driving kit buffers) as transistors; the ten-cycle run has every block as transistors
-and starts in lock: start-up runs of the analog chain warm the HBTs and settle the c2c's
-self-bias, then the whole deck's operating point is solved with the chain's nodes held at their
-values and RSTN low (`option rshunt=1e9` gives the dynamic nodes a path). Its count is read from
-the cycle the logic primes on (the last at the preset before its first correction);
-`tr_count_err_from_config`, printed beside it, reads it from the configuration on, where the
-logic's reset band and code have run for about 10 ns.
+hours a corner here (the CI-time page, `doc/ci-time.md`). Its fit stage measures the transistor
+oscillator (the dco bench's functions) and, beside it, the transistor TDC by the tdc bench's
+short method at the nominal trim (`measure_tdc`): its lowest code f0 configures the logic of
+both runs, its seam and CKR delay fit the behavioural counter, and the whole fit is the model's
+TDC. The settling run has the oscillator, DAC and dividers (div, c2c, and the counter, a copy
+fitted at the corner that behav/counter_gen.py writes into the run folder) behavioural, and the
+residue former, time amplifier, bias and logic (through d_cosim, driving kit buffers) as
+transistors; the ten-cycle run has every block as transistors and starts in lock at its own
+warm locked code: start-up runs of the analog chain warm the HBTs and settle the c2c's
+self-bias and find that code, then the whole deck's operating point is solved with the chain's
+nodes held at their values and RSTN low (`option rshunt=1e9` gives the dynamic nodes a path).
+Its first REF edge is placed so that the logic's first sample sees a phase error of 2..3 LSB;
+its count is checked exactly against the CKC edges in the waveform, and spur, power and REF's
+distance from CKC edges are taken over its last contiguous cycles whose phase error (the
+logic's bit-exact reference replayed on the run's words) is within 2 LSB.
 
 What is not met or not built yet is listed, with its reason and best figure, in
 `signoff/pending`, which CI prints: among them the TDC's seam at tt and slow (R11), the
