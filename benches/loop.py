@@ -38,12 +38,18 @@ place (specification, "The check"), each figure naming its run:
             start cleared; the logic drives its reset band and code until the configuration
             applies two CKR edges after the release, then the preset; TR_START_CYCLES +
             TR_CYCLES reference cycles. Its first REF edge is placed for a phase error of
-            2..3 LSB at the logic's first sample (`choose_t_ref0`): the CKC phase from the
-            start-up run's last CKC edges, at the reset band's frequency (the fit's point
-            scaled by the warm ring's error) until the configuration applies and on the channel
-            after it, the TDC fit's count and code at each REF edge, and the logic's bit-exact
-            reference stepped on those words, which seeds its accumulator at theta's count part
-            + 4 LSB, so that the error is set by where REF falls in its counter period.
+            2..3 LSB at the logic's first sample (`choose_t_ref0`), by a prediction: the CKC
+            phase in three straight parts (the reset band and code until the configuration
+            applies at CKR 1, plus the switch's latency; the preset after), the TDC fit's count
+            and code at each REF edge, and the logic's bit-exact reference stepped on those
+            words, which seeds its accumulator at theta's count part + 4 LSB, so that the error
+            is set by where REF falls in its counter period. The phase needs better than a
+            tenth of a CKC cycle over the ~13 ns at the reset band, so the prediction is
+            calibrated on a pilot: the same deck from the same start to PILOT_AFTER_S after its
+            second REF edge, with REF placed by the start-up runs alone (their last CKC edges,
+            the fit's frequency at the reset band scaled by the warm ring's error, the logic
+            bench's latency); its CKC edges give the three parts (`pilot_phase`), and the
+            transistor run then starts again from the start-up run at the REF edge they place.
 
 The transistor run's figures. The words the logic reads at each CKR and the code it drives
 are read from the waveform; the logic's bit-exact reference (model.controller), stepped on
@@ -84,9 +90,9 @@ Figures (name = number; all from the schematic, no block is drawn yet):
                          change); with it model_logic_dac_mismatch, model_step_lsb,
                          model_settled_offset_lsb, model_latency_ns, model_start_residue_tc
 and the set-up figures (band, code, K_D, f0, the seam and CKR delay, the start-up's codes and
-frequencies) and the seconds of each part (wall clock: fit_s, the fit stage; settle_s,
-startup_s and transistor_s, each run's own; ngspice's analysis time: tdc_sim_s, startup_sim_s,
-settle_sim_s, transistor_sim_s).  `--behav all` runs one loop on behavioural blocks alone
+frequencies) and the seconds of each part (wall clock: fit_s, the fit stage, and tdc_fit_s, its
+TDC part; settle_s, startup_s, pilot_s and transistor_s, each run's own; ngspice's analysis
+time: startup_sim_s, settle_sim_s, tr_pilot_sim_s, transistor_sim_s).  `--behav all` runs one loop on behavioural blocks alone
 (development: the first closure of the loop; its f0 from an open-loop offset run);
 --transistor-only leaves out the settling run, --skip-transistor the start-up and transistor
 runs.  Any failed step exits non-zero, and so does a transistor run with fewer than
@@ -131,6 +137,9 @@ TR_LOCK_LSB = 2.0        # a cycle in lock: |e| <= 2 LSB at both its REF edges (
 TR_E_FIRST_LSB = (2.0, 3.0)   # the phase error sought at the logic's first sample (|e|)
 T_REF0_RANGE_S = (2.0e-9, 3.0e-9)  # transistor run: where its first REF edge may lie (two Tc)
 T_REF0_STEP_S = 2e-12
+PILOT_AFTER_S = 8e-9     # transistor run's pilot: from its first REF edge to REF 1 + this
+PILOT_FIT_S = 6e-9       # pilot: the reset band's line over the CKC edges this long before CKR 1
+PILOT_SETTLE_S = 1.5e-9  # pilot: the preset's line from this long after the switch
 KP, KI = 9, 4            # architecture "Loop and budgets": Kp ~ 9, Ki ~ 1/4 (4/16)
 TRIM_NOMINAL = 8         # 8 ones: G = 8
 OFFSET_DF_HZ = 25e6      # offset run: residue walks 25 MHz x 10 ns = 1/4 DCO cycle a cycle
@@ -582,6 +591,32 @@ def predict_first_error(t_ref0_s, phi0, f_reset_ckc_hz, f_lock_ckc_hz, mtdc, cfg
     return float("nan"), -1
 
 
+def pilot_phase(ckc_rises_s, ckr1_s, t_end_s, fit_s=PILOT_FIT_S, settle_s=PILOT_SETTLE_S):
+    """The CKC phase of a pilot run as the prediction's three parts: straight lines through
+    its CKC rising edges (edge j at phase j) over fit_s before CKR 1 (the reset band and code)
+    and from settle_s after the switch to the run's end (the preset); the switch is where the
+    two lines meet. Returns (phi0, f_reset, f_lock, latency): the first line's phase at t = 0
+    (the count of its edges is arbitrary, only the fraction matters), the two frequencies
+    (CKC, Hz) and the switch's delay after CKR 1."""
+    e = np.asarray(ckc_rises_s, dtype=float)
+    j = np.arange(e.size, dtype=float)
+    a = (e > ckr1_s - fit_s) & (e < ckr1_s)
+    if a.sum() < 4:
+        raise measure.MeasureError(f"pilot: {a.sum()} CKC edges before CKR 1, 4 needed")
+    f_a, c_a = np.polyfit(e[a], j[a], 1)
+    # the switch lies after CKR 1: the first edge that leaves the reset line by a tenth of
+    # a cycle marks it; the preset's line from settle_s after that
+    late = np.flatnonzero((e > ckr1_s) & (np.abs(j - (c_a + f_a * e)) > 0.1))
+    if late.size == 0:
+        raise measure.MeasureError("pilot: the CKC phase never leaves the reset band's line")
+    b = (e > e[late[0]] + settle_s) & (e <= t_end_s)
+    if b.sum() < 4:
+        raise measure.MeasureError(f"pilot: {b.sum()} CKC edges after the switch, 4 needed")
+    f_b, c_b = np.polyfit(e[b], j[b], 1)
+    t_sw = (c_b - c_a) / (f_a - f_b)
+    return float(c_a), float(f_a), float(f_b), float(t_sw - ckr1_s)
+
+
 def choose_t_ref0(predict, lo_s=T_REF0_RANGE_S[0], hi_s=T_REF0_RANGE_S[1],
                   step_s=T_REF0_STEP_S, band=TR_E_FIRST_LSB):
     """The first REF edge: predict(t) -> (e, priming edge); of the instants on a grid over
@@ -641,9 +676,12 @@ def tdc_fit(run, header, netlist):
     """The transistor TDC at the nominal trim and this channel's counter clock, by the tdc
     bench's short method (benches/tdc.py, measure_tdc), two decks at a time, in <run>/tdc."""
     import tdc
-    return tdc.measure_tdc(FCW * F_REF_HZ / 2 / 1e6, trim=TRIM_NOMINAL,
-                           run_dir=Path(run) / "tdc", header=header, netlist=netlist,
-                           side_by_side=2)
+    t_wall = time.time()
+    out = tdc.measure_tdc(FCW * F_REF_HZ / 2 / 1e6, trim=TRIM_NOMINAL,
+                          run_dir=Path(run) / "tdc", header=header, netlist=netlist,
+                          side_by_side=2)
+    out["wall_s"] = time.time() - t_wall
+    return out
 
 
 def counter_copy(tfit, vdd):
@@ -802,14 +840,18 @@ def cycle_freq_err_hz(edges_s, bounds_s):
     return np.array(out)
 
 
-def transistor_run(run, header, netlist, fit, start, f0, t_ref0_s):
+def transistor_run(run, header, netlist, fit, start, f0, t_ref0_s, pilot=False):
     """The transistor run: every block as transistors, from the start-up run's node voltages
     (start["ic"]); RSTN low for T_RSTN_TR_S, the first REF edge at t_ref0_s, then
     TR_START_CYCLES + TR_CYCLES reference cycles and 1 ns, so the last REF edge's CKR and the
-    words the logic reads there are in the run."""
-    t_stop = t_ref0_s + (TR_START_CYCLES + TR_CYCLES + 1) * T_REF_S + 1e-9
-    return run_loop(run, "transistor", header, netlist, [], fit,
-                    transistor_logic(fit, start, f0), t_stop, T_RSTN_TR_S, True,
+    words the logic reads there are in the run. pilot: the same deck to PILOT_AFTER_S after
+    its second REF edge, in its own folder."""
+    if pilot:
+        t_stop = t_ref0_s + T_REF_S + PILOT_AFTER_S
+    else:
+        t_stop = t_ref0_s + (TR_START_CYCLES + TR_CYCLES + 1) * T_REF_S + 1e-9
+    return run_loop(run, "transistor_pilot" if pilot else "transistor", header, netlist, [],
+                    fit, transistor_logic(fit, start, f0), t_stop, T_RSTN_TR_S, True,
                     start["ic"], t_ref0_s)
 
 
@@ -1144,7 +1186,9 @@ def main():
     if tfit is not None:
         spice.figure("tdc_seam_tc", tfit["seam"])
         spice.figure("tdc_ckr_delay_ps", tfit["ckr_delay_s"] * 1e12)
-        spice.figure("tdc_sim_s", tfit["sim_s"])
+        spice.figure("tdc_fit_s", tfit["wall_s"])
+        spice.figure("tdc_decks", tfit["decks"])
+        spice.figure("tdc_simulated_ns", tfit["sim_s"] * 1e9)
         spice.figure("fit_f_reset_mhz", fit["f_reset_hz"] / 1e6)
     for k, v in secs.items():
         spice.figure(k, v)
@@ -1181,14 +1225,29 @@ def transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs):
     f_lock = FCW * F_REF_HZ / 2
     logic = transistor_logic(fit, start, f0)
     cfg = logic_config(logic)
-    t_ref0, e_pred, width = choose_t_ref0(
+    t_pilot, e_guess, _ = choose_t_ref0(
         lambda t: predict_first_error(t, phi0, f_reset, f_lock, mtdc, cfg))
-    print(f"loop: transistor run: first REF edge at {t_ref0 * 1e9:.3f} ns, predicted error "
-          f"{e_pred:+.1f} LSB at the logic's first sample (over {width * 1e12:.0f} ps of "
-          f"first edges)", file=sys.stderr)
+    # the pilot: the transistor deck over its reset epoch and the switch to the preset; its
+    # CKC edges calibrate the prediction (the start's phase, both frequencies, the switch)
+    t_wall = time.time()
+    wp, pilot_sim = transistor_run(run, header, netlist, fit, start, f0, t_pilot, pilot=True)
+    secs["pilot_s"] = time.time() - t_wall
+    ckc_p = measure.edges(wp["time"], wp["v(xpll.ckc)"], vdd / 2, "rise", min_count=20,
+                          name="CKC (pilot)")
+    ckr_p = measure.edges(wp["time"], wp["v(xpll.ckr)"], vdd / 2, "rise", min_count=2,
+                          name="CKR (pilot)")
+    ckr_p = ckr_p[ckr_p > T_RSTN_TR_S]
+    phi0_p, f_reset_p, f_lock_p, latency_p = pilot_phase(ckc_p, ckr_p[1], wp["time"][-1])
+    t_ref0, e_pred, width = choose_t_ref0(
+        lambda t: predict_first_error(t, phi0_p, f_reset_p, f_lock_p, mtdc, cfg, latency_p))
+    print(f"loop: transistor run: pilot at {t_pilot * 1e9:.3f} ns (the start-up's prediction "
+          f"{e_guess:+.1f} LSB, the pilot's {predict_first_error(t_pilot, phi0_p, f_reset_p, f_lock_p, mtdc, cfg, latency_p)[0]:+.1f}); "
+          f"first REF edge at {t_ref0 * 1e9:.3f} ns, predicted error {e_pred:+.1f} LSB at the "
+          f"logic's first sample (over {width * 1e12:.0f} ps of first edges)", file=sys.stderr)
     save_json(Path(run) / "transistor_start.json",
               {"t_ref0_s": t_ref0, "e_predicted_lsb": e_pred, "phi0": phi0,
-               "f_reset_ckc_hz": f_reset, "logic": logic,
+               "f_reset_ckc_hz": f_reset, "logic": logic, "t_pilot_s": t_pilot,
+               "pilot": [phi0_p, f_reset_p, f_lock_p, latency_p],
                **{k: v for k, v in start.items() if k != "ic"}})
     t_wall = time.time()
     w, sim_s = transistor_run(run, header, netlist, fit, start, f0, t_ref0)
@@ -1196,7 +1255,9 @@ def transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs):
     fig = transistor_figures(w, vdd, logic, tfit["ckr_delay_s"])
     fig.update(start["fig"])
     fig.update(tr_t_ref0_ns=t_ref0 * 1e9, tr_e_predicted_lsb=e_pred,
-               tr_t_ref0_width_ps=width * 1e12, transistor_sim_s=sim_s)
+               tr_t_ref0_width_ps=width * 1e12, transistor_sim_s=sim_s,
+               tr_pilot_sim_s=pilot_sim, tr_switch_latency_ns=latency_p * 1e9,
+               tr_f_reset_mhz=2 * f_reset_p / 1e6, tr_f_reset_startup_mhz=2 * f_reset / 1e6)
     return fig
 
 
