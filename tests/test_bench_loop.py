@@ -754,3 +754,18 @@ def test_counter_gen_refuses_a_delay_it_cannot_give():
         g.counter_text(1.2, 100e-12, 50e-12)             # under 50 + 60 + 5 ps
     with pytest.raises(ValueError):
         g.counter_text(1.2, 400e-12, 300e-12)            # REF taken near the next edge
+
+
+def test_pilot_phase_recovers_the_three_parts():
+    # CKC at 1.72 GHz from phase 0.37 at t = 0, switching to 2.003 GHz 0.3 ns after CKR 1
+    ckr1, lat = 12.9e-9, 0.3e-9
+    ph = loop.CkcPhase(0.37, 1.72e9, 2.003e9, ckr1 + lat)
+    edges = np.array([ph.time_of(n) for n in range(1, 45)])
+    phi0, f_a, f_b, latency = loop.pilot_phase(edges, ckr1, 20e-9)
+    assert f_a == pytest.approx(1.72e9, rel=1e-9) and f_b == pytest.approx(2.003e9, rel=1e-9)
+    assert latency == pytest.approx(lat, abs=1e-13)
+    # its edges counted from 0 at the first: the phase at t = 0 is 0.37 - 1, a whole cycle off
+    assert (phi0 - 0.37) % 1 == pytest.approx(0, abs=1e-9) or \
+        (phi0 - 0.37) % 1 == pytest.approx(1, abs=1e-9)
+    with pytest.raises(MeasureError, match="after the switch"):
+        loop.pilot_phase(edges[edges < 15e-9], ckr1, 15e-9)

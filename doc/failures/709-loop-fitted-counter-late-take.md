@@ -24,6 +24,7 @@ one CKC period (CKR low, its copy one edge later high), its timer starts from CK
 timer restarts from CKR and its copy (the gate-level copy's jr already did), as the transistor
 counter. The same comparison then: every edge of ckr, ckt, ovf, cnt_r and cnt_t in both (278
 edges, and 281 in the same run without CMP), at most 1 ps apart; cnt_r steps 20 each cycle and 21
-where REF passes the take. The loop bench's first whole run at tt (`build/bench/loop/tt`) had
-its settling run on the copy before this fix; its figures are in the failure note of the loop
-bench's transistor run in lock.
+where REF passes the take. The loop bench's first whole run at tt (`build/bench/loop/tt_run1`) had
+its settling run on the copy before this fix, and showed it: REF at 3.37 ns fell within the
+take after its CKC edge, cnt_r's steps read 0 for the six cycles after the configuration
+applied, the logic held those samples and started to act only at its eleventh CKR edge.
