@@ -24,3 +24,12 @@ its CKC edges before CKR 1 and from 1.5 ns after the switch give the phase at t 
 frequencies and the switch's delay (`pilot_phase`), and the same prediction on them places
 the transistor run's first REF edge. On the run above, the pilot's lines predict +1.5 LSB for
 its own REF edge (what the logic saw) and place the edge at 2.286 ns for +2.5 LSB.
+
+**Run that shows it** (`build/bench/loop/tt`, the bench as committed, tt outside signoff): the
+pilot at 2.322 ns read the start-up's -2.5 LSB as +1.5 (0.083 ns from CKR 1 to the switch,
+3445.9 MHz at the reset band against 3446.7 from the start-up runs) and placed the run's first
+REF edge at 2.286 ns for +2.5 LSB; the logic primed on REF edge 2 and saw +2.5, +2.5, +2.5,
++1.5, +1.5, +0.5 (six edges), -0.5; its first correction moved the code by +23 (Kp 9 x 2.5);
+tr_correction_ok 1 (mean |e| over the last three 0.5 LSB), tr_count_err_max 0 over 14 steps
+(17..20 counts: the reset band's cycles count 17), tr_lock_cycles 8, ref_spur_dbc -45.6 dBc at
+12.5 MHz resolution, power_mw 26.18, tr_ref_ckc_distance_lsb 2.55.
