@@ -82,7 +82,10 @@ Figures (name = number; all from the schematic, no block is drawn yet):
   power_mw               transistor, over that window: both supplies
   tr_ref_ckc_distance_lsb  transistor, over that window: least distance of REF from a CKC edge
   tr_dac_preset, tr_dac_end, tr_logic_dac_mismatch (edges where the logic's bit-exact reference
-                         drives another code than the run's logic)
+                         drives another code than the run's logic), tr_count_step_min/max;
+                         the pilot's calibration: tr_switch_latency_ns (CKR 1 to the ring's
+                         new frequency), tr_f_reset_mhz (the ring at the reset band, against
+                         tr_f_reset_startup_mhz from the fit and the start-up runs)
   step_err_pct           settle and model: the model (model/) run from the settling run's own
                          start, the largest difference of the two phase-error responses as a
                          share of the run's largest (`model_agreement`), the model's TDC the
