@@ -117,6 +117,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))      # first: the model package, not benches/model.py
 import spice  # noqa: E402
 import measure  # noqa: E402
+import tdc  # noqa: E402
 from logic import LATENCY_S  # noqa: E402
 from model.controller import Controller  # noqa: E402
 from model.dco import dco_law_fit  # noqa: E402
@@ -678,7 +679,6 @@ def dco_fit(run, header, netlist):
 def tdc_fit(run, header, netlist):
     """The transistor TDC at the nominal trim and this channel's counter clock, by the tdc
     bench's short method (benches/tdc.py, measure_tdc), two decks at a time, in <run>/tdc."""
-    import tdc
     t_wall = time.time()
     out = tdc.measure_tdc(FCW * F_REF_HZ / 2 / 1e6, trim=TRIM_NOMINAL,
                           run_dir=Path(run) / "tdc", header=header, netlist=netlist,
@@ -1289,6 +1289,7 @@ def settle_result(w, secs, vdd, args, c, fit, logic, mtdc):
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, measure.MeasureError, subprocess.CalledProcessError) as exc:
+    except (spice.SimError, measure.MeasureError, subprocess.CalledProcessError,
+            tdc.BenchError) as exc:
         print(f"loop: {exc}", file=sys.stderr)
         sys.exit(1)

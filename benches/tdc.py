@@ -310,9 +310,14 @@ def sample_word(t, wave, names, at, vdd):
     return w
 
 
-def decode_cycle(wave, f_mhz, vdd):
+CKR_MIN_DELAY_S = 0.15e-9   # measure_tdc: E0 to CKR is never shorter (0.345..0.59 ns seen)
+
+
+def decode_cycle(wave, f_mhz, vdd, ckr_min_delay_s=0.0):
     """One measured deck's cycle: (residue r in Tc, fine code f, ovf, crossing time t_cmp after E0
-    in s (NaN without one), CKR's delay after E0 in s). E0 is the last CKC edge before CKR, r the
+    in s (NaN without one), CKR's delay after E0 in s). E0 is the last CKC edge at least
+    ckr_min_delay_s before CKR (measure_tdc: at slow and 2000 MHz CKR comes about a period after
+    its edge, and near the seam after the next edge too), r the
     time from REF to E0. f = bin(cnt_t) - bin(cnt_r) mod 64 from the sample latches (the output
     registers copy them), cnt_r's 1 ns after CKR (frozen from CKR's rise until its fall), cnt_t's
     at the deck's end, which comes after CKT has risen (frozen by CKT). ovf = 1 when no crossing came before CKT (the time-out
@@ -328,7 +333,7 @@ def decode_cycle(wave, f_mhz, vdd):
     if len(ckr) != 1 or len(ref) != 1:
         raise BenchError(f"{len(ckr)} CKR edges and {len(ref)} REF edges in a deck of one cycle")
     t_ckr = ckr[0]
-    edge = ckc[ckc < t_ckr]
+    edge = ckc[ckc < t_ckr - ckr_min_delay_s]
     if not len(edge) or not ref[0] < t_ckr < ref[0] + 3 * tc:
         raise BenchError("no CKC edge, or no REF edge within three periods, before CKR")
     t_edge = edge[-1]
@@ -551,7 +556,8 @@ class Decks:
     """The bench's transients: the lead-in deck, then one deck a residue, SIDE_BY_SIDE at a
     time, each started where the lead-in deck ended."""
 
-    def __init__(self, f_mhz, run_dir=None, header=None, netlist=None, side_by_side=SIDE_BY_SIDE):
+    def __init__(self, f_mhz, run_dir=None, header=None, netlist=None, side_by_side=SIDE_BY_SIDE,
+                 ckr_min_delay_s=0.0):
         self.f_mhz = f_mhz
         if run_dir is None:
             self.run_dir, self.header, self.netlist = spice.setup("tdc", ["bias", "counter", "residue", "ta"])
@@ -561,6 +567,7 @@ class Decks:
             self.run_dir.mkdir(parents=True, exist_ok=True)
             shutil.copy(spice.KIT / "libs.tech" / "ngspice" / ".spiceinit", self.run_dir / ".spiceinit")
         self.side_by_side = side_by_side
+        self.ckr_min_delay_s = ckr_min_delay_s
         self.vdd = float(spice.corner()["vdd"])
         self.start_ic = ""
         self.sim_s = 0.0
@@ -604,7 +611,7 @@ class Decks:
         t0 = time.time()
         spice.run(deck, self.run_dir)
         wave = spice.read_raw(self.run_dir / f"{name}.raw")
-        row = decode_cycle(wave, self.f_mhz, self.vdd)
+        row = decode_cycle(wave, self.f_mhz, self.vdd, self.ckr_min_delay_s)
         print(f"{name}: residue {row[0]:.3f} Tc, code {row[1]}, ovf {row[2]}, t_cmp "
               f"{row[3] * 1e9:.3f} ns, CKR {row[4] * 1e12:.1f} ps, {wave['time'][-1] * 1e9:.2f} ns "
               f"simulated, {time.time() - t0:.0f} s", file=sys.stderr)
@@ -678,7 +685,7 @@ def measure_tdc(f_mhz, trim=None, run_dir=None, header=None, netlist=None,
     Returns {f_mhz, trim, rows (r Tc, f, ovf, t_cmp s, CKR delay s; one a deck), rows16 (or
     None), beta, beta_width, seam (Tc), seam_gap, f0 (lowest code read), ckr_delay_s (mean over
     the residues at least 0.2 Tc above the seam), decks, sim_s}."""
-    decks = Decks(f_mhz, run_dir, header, netlist, side_by_side)
+    decks = Decks(f_mhz, run_dir, header, netlist, side_by_side, CKR_MIN_DELAY_S)
     rows16 = None
     if trim is None:
         rows16 = decks.run(N_TRIM, T16_RESIDUES_TC)

@@ -328,14 +328,15 @@ def test_gray_to_bin_inverts_every_word():
     assert [tdc.gray_to_bin(gray(b)) for b in range(64)] == list(range(64))
 
 
-def pins(code=7, cnt_r=21, res=0.3, t_cmp=3e-9, crossing=True, ckt_at=None, dt=5e-12):
+def pins(code=7, cnt_r=21, res=0.3, t_cmp=3e-9, crossing=True, ckt_at=None, dt=5e-12,
+         ckr_delay=50e-12):
     """Hand-made pins of one measured deck: CKC from 0, REF r Tc before a CKC edge, CKR 50 ps
     after that edge (E0), cmp t_cmp after E0 (or none), CKT two counts after it (or at
     ckt_at), the sample latches (inverted Gray) frozen by then, the run ending 0.3 ns after CKT."""
     vdd = 1.2
     e0 = 4 * TC
     ref = e0 - res * TC
-    ckr = e0 + 50e-12
+    ckr = e0 + ckr_delay
     ckt = ckt_at if ckt_at is not None else e0 + t_cmp + 2 * TC
     t = np.arange(0, ckt + 0.3e-9, dt)
 
@@ -366,6 +367,16 @@ def test_decode_cycle_known_answer(code, cnt_r):
     assert (f, ovf) == (code, 0)
     assert t_cmp == pytest.approx(3e-9, abs=10e-12)
     assert d == pytest.approx(50e-12, abs=10e-12)
+
+
+def test_decode_cycle_takes_e0_a_least_delay_before_ckr():
+    # CKR 1.05 periods after E0 (as at slow and 2000 MHz near the seam): the edge
+    # just before CKR is the next one; with the least delay E0 is the right edge
+    w = pins(res=-0.1, ckr_delay=1.05 * TC)
+    r_plain = tdc.decode_cycle(w, F, 1.2)[0]
+    r, _, _, _, d = tdc.decode_cycle(w, F, 1.2, tdc.CKR_MIN_DELAY_S)
+    assert r_plain == pytest.approx(0.9, abs=0.02)
+    assert r == pytest.approx(-0.1, abs=0.02) and d == pytest.approx(1.05 * TC, abs=10e-12)
 
 
 def test_decode_cycle_reads_ovf_when_no_crossing_came_before_ckt():
