@@ -33,3 +33,12 @@ REF edge at 2.286 ns for +2.5 LSB; the logic primed on REF edge 2 and saw +2.5, 
 tr_correction_ok 1 (mean |e| over the last three 0.5 LSB), tr_count_err_max 0 over 14 steps
 (17..20 counts: the reset band's cycles count 17), tr_lock_cycles 8, ref_spur_dbc -45.6 dBc at
 12.5 MHz resolution, power_mw 26.18, tr_ref_ckc_distance_lsb 2.55.
+
+**Seen again at slow** (`build/bench/loop/slow`): the pilot at 2.218 ns read the start-up's
++2.5 LSB as +0.5 (switch 0.514 ns after CKR 1, reset band 2755.1 MHz against 2761.9) and placed
+the first REF edge at 2.592 ns for +2.5; the logic saw +4.5 (five edges), +2.5, +2.5, +0.5 ...:
+2 LSB past the prediction, so the error is not yet placed within 2..3 LSB at slow. Cause not
+established (the pilot's switch line at slow, where the preset moves the ring by 1.2 GHz, is
+the first suspect). Open. In the same run: tr_count_err_max 0 (steps 14..21), tr_correction_ok
+1 (code +41), tr_lock_cycles 4, ref_spur_dbc -5.6 dBc at 25 MHz resolution (four cycles with
+the ring 8.4 MHz off: not a spur figure), power_mw 27.64, tr_ref_ckc_distance_lsb 2.22.
