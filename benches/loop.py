@@ -39,8 +39,8 @@ place (specification, "The check"), each figure naming its run:
             applies two CKR edges after the release, then the preset; TR_START_CYCLES +
             TR_CYCLES reference cycles. Its first REF edge is placed for a phase error of
             2..3 LSB at the logic's first sample (`choose_t_ref0`), by a prediction: the CKC
-            phase in three straight parts (the reset band and code until the configuration
-            applies at CKR 1, plus the switch's latency; the preset after), the TDC fit's count
+            phase in three parts (the reset band and code until the configuration applies
+            at CKR 1, plus the switch's latency; the preset after), the TDC fit's count
             and code at each REF edge, and the logic's bit-exact reference stepped on those
             words, which seeds its accumulator at theta's count part + 4 LSB, so that the error
             is set by where REF falls in its counter period. The phase needs better than a
@@ -48,8 +48,12 @@ place (specification, "The check"), each figure naming its run:
             calibrated on a pilot: the same deck from the same start to PILOT_AFTER_S after its
             second REF edge, with REF placed by the start-up runs alone (their last CKC edges,
             the fit's frequency at the reset band scaled by the warm ring's error, the logic
-            bench's latency); its CKC edges give the three parts (`pilot_phase`), and the
-            transistor run then starts again from the start-up run at the REF edge they place.
+            bench's latency); its CKC edges give the parts (`pilot_phase`): the reset band's
+            line, the switch, and after it the pilot's own phase, moved with the switch (the
+            ring's settling after the band's step, tens of MHz off for some ns, which no line
+            through the first ns at the preset describes), then the settled preset's frequency
+            over the pilot's last PILOT_TAIL_S; the transistor run then starts again from the
+            start-up run at the REF edge they place. REF's edges count where they cross vdd/2.
 
 The transistor run's figures. The words the logic reads at each CKR and the code it drives
 are read from the waveform; the logic's bit-exact reference (model.controller), stepped on
@@ -85,7 +89,8 @@ Figures (name = number; all from the schematic, no block is drawn yet):
                          drives another code than the run's logic), tr_count_step_min/max;
                          the pilot's calibration: tr_switch_latency_ns (CKR 1 to the ring's
                          new frequency), tr_f_reset_mhz (the ring at the reset band, against
-                         tr_f_reset_startup_mhz from the fit and the start-up runs)
+                         tr_f_reset_startup_mhz from the fit and the start-up runs),
+                         tr_f_preset_pilot_mhz (the settled preset, the pilot's last ns)
   step_err_pct           settle and model: the model (model/) run from the settling run's own
                          start, the largest difference of the two phase-error responses as a
                          share of the run's largest (`model_agreement`), the model's TDC the
@@ -141,9 +146,13 @@ TR_LOCK_LSB = 2.0        # a cycle in lock: |e| <= 2 LSB at both its REF edges (
 TR_E_FIRST_LSB = (2.0, 3.0)   # the phase error sought at the logic's first sample (|e|)
 T_REF0_RANGE_S = (2.0e-9, 3.0e-9)  # transistor run: where its first REF edge may lie (two Tc)
 T_REF0_STEP_S = 2e-12
-PILOT_AFTER_S = 8e-9     # transistor run's pilot: from its first REF edge to REF 1 + this
+PILOT_AFTER_S = 14e-9    # transistor run's pilot: from its first REF edge to REF 1 + this; after
+                         # the band's step the ring settles at the preset within ~10 ns (tt, slow)
 PILOT_FIT_S = 6e-9       # pilot: the reset band's line over the CKC edges this long before CKR 1
-PILOT_SETTLE_S = 1.5e-9  # pilot: the preset's line from this long after the switch
+PILOT_SETTLE_S = 1.5e-9  # pilot: the switch's line from this long after the ring leaves the reset
+PILOT_SWITCH_S = 2e-9    # pilot: the switch's line over this long
+PILOT_TAIL_S = 4e-9      # pilot: the settled preset's frequency over its last this long
+REF_MID_S = 15e-12       # REF crosses vdd/2 this long after its pulse starts (30 ps edges)
 KP, KI = 9, 4            # architecture "Loop and budgets": Kp ~ 9, Ki ~ 1/4 (4/16)
 TRIM_NOMINAL = 8         # 8 ones: G = 8
 OFFSET_DF_HZ = 25e6      # offset run: residue walks 25 MHz x 10 ns = 1/4 DCO cycle a cycle
@@ -532,22 +541,40 @@ def warm_start(run, header, netlist, fit):
 
 
 class CkcPhase:
-    """A CKC phase in cycles, rising edge n at phase n, piecewise linear in time: phi0 at
-    t = 0, f_a (Hz) up to t_switch, f_b after it."""
+    """A CKC phase in cycles, rising edge n at phase n, in parts: phi0 at t = 0 and f_a (Hz)
+    up to t_switch; after it, the phase increments that a pilot measured since its own switch
+    (after = (tau_s, dphi): dphi cycles tau_s after the switch, both increasing from 0), then
+    f_b beyond the last of them. Without `after`, f_b from the switch on (a straight line)."""
 
-    def __init__(self, phi0, f_a_hz, f_b_hz, t_switch_s=float("inf")):
+    def __init__(self, phi0, f_a_hz, f_b_hz, t_switch_s=float("inf"), after=None):
         self.phi0, self.f_a, self.f_b, self.t_sw = float(phi0), float(f_a_hz), float(f_b_hz), \
             float(t_switch_s)
+        tau, dphi = ([0.0], [0.0]) if after is None else after
+        self.tau = np.asarray(tau, dtype=float)
+        self.dphi = np.asarray(dphi, dtype=float)
+        if self.tau.size != self.dphi.size or self.tau[0] != 0 or self.dphi[0] != 0 or \
+                np.any(np.diff(self.tau) <= 0) or np.any(np.diff(self.dphi) <= 0):
+            raise measure.MeasureError("CKC phase: the increments after the switch must start "
+                                       "at 0 and increase")
 
     def at(self, t_s):
-        return self.phi0 + self.f_a * min(t_s, self.t_sw) + self.f_b * max(t_s - self.t_sw, 0.0)
+        if t_s <= self.t_sw:
+            return self.phi0 + self.f_a * t_s
+        x = t_s - self.t_sw
+        base = self.phi0 + self.f_a * self.t_sw
+        if x <= self.tau[-1]:
+            return base + float(np.interp(x, self.tau, self.dphi))
+        return base + self.dphi[-1] + self.f_b * (x - self.tau[-1])
 
     def time_of(self, phi):
         """The instant at which the phase reaches phi."""
         phi_sw = self.at(self.t_sw) if np.isfinite(self.t_sw) else float("inf")
         if phi <= phi_sw:
             return (phi - self.phi0) / self.f_a
-        return self.t_sw + (phi - phi_sw) / self.f_b
+        d = phi - phi_sw
+        if d <= self.dphi[-1]:
+            return self.t_sw + float(np.interp(d, self.dphi, self.tau))
+        return self.t_sw + self.tau[-1] + (d - self.dphi[-1]) / self.f_b
 
 
 def tdc_words(ph, t_ref_s, mtdc, trim=TRIM_NOMINAL):
@@ -570,19 +597,22 @@ def tdc_words(ph, t_ref_s, mtdc, trim=TRIM_NOMINAL):
 
 
 def predict_first_error(t_ref0_s, phi0, f_reset_ckc_hz, f_lock_ckc_hz, mtdc, cfg,
-                        latency_s=LATENCY_S, cycles=8):
+                        latency_s=LATENCY_S, cycles=8, after=None):
     """The phase error (LSB) that the logic sees at its first used sample when the first REF
     edge comes at t_ref0_s: the CKC phase phi0 at t = 0, at f_reset_ckc_hz (the logic's reset
     band and code) until the configuration applies (CKR 1, the second after RSTN's release,
-    plus the latency), at f_lock_ckc_hz after; the counter's words at each REF edge
-    (`tdc_words`); the logic's bit-exact reference stepped on them (at CKR j the words of REF
-    j - 1, the cleared registers at CKR 0). Returns (e in LSB, the REF edge it primed on), or
+    plus the latency), after it the pilot's increments (`after`, see CkcPhase) and
+    f_lock_ckc_hz beyond them; the counter's words at each REF edge (`tdc_words`), taken where
+    REF crosses vdd/2, REF_MID_S after the pulse starts, as the TDC fit reads its residues; the
+    logic's bit-exact reference stepped on them (at CKR j the words of REF j - 1, the cleared
+    registers at CKR 0). Returns (e in LSB, the REF edge it primed on), or
     (nan, -1) when it does not sample within `cycles`."""
     ph = CkcPhase(phi0, f_reset_ckc_hz, f_lock_ckc_hz)
     t_ref = t_ref0_s + T_REF_S * np.arange(cycles)
-    ckr1 = tdc_words(ph, t_ref[1], mtdc, cfg["trim_cfg"])[4]
-    ph = CkcPhase(phi0, f_reset_ckc_hz, f_lock_ckc_hz, ckr1 + latency_s)
-    words = [(0, 0, 0)] + [tdc_words(ph, t, mtdc, cfg["trim_cfg"])[:3] for t in t_ref]
+    ckr1 = tdc_words(ph, t_ref[1] + REF_MID_S, mtdc, cfg["trim_cfg"])[4]
+    ph = CkcPhase(phi0, f_reset_ckc_hz, f_lock_ckc_hz, ckr1 + latency_s, after)
+    words = [(0, 0, 0)] + [tdc_words(ph, t + REF_MID_S, mtdc, cfg["trim_cfg"])[:3]
+                        for t in t_ref]
     ctl = Controller(cfg)
     primed_at = -1
     for j, (n, f, ovf) in enumerate(words):
@@ -595,30 +625,43 @@ def predict_first_error(t_ref0_s, phi0, f_reset_ckc_hz, f_lock_ckc_hz, mtdc, cfg
     return float("nan"), -1
 
 
-def pilot_phase(ckc_rises_s, ckr1_s, t_end_s, fit_s=PILOT_FIT_S, settle_s=PILOT_SETTLE_S):
-    """The CKC phase of a pilot run as the prediction's three parts: straight lines through
-    its CKC rising edges (edge j at phase j) over fit_s before CKR 1 (the reset band and code)
-    and from settle_s after the switch to the run's end (the preset); the switch is where the
-    two lines meet. Returns (phi0, f_reset, f_lock, latency): the first line's phase at t = 0
-    (the count of its edges is arbitrary, only the fraction matters), the two frequencies
-    (CKC, Hz) and the switch's delay after CKR 1."""
+def pilot_phase(ckc_rises_s, ckr1_s, t_end_s, fit_s=PILOT_FIT_S, settle_s=PILOT_SETTLE_S,
+                switch_s=PILOT_SWITCH_S, tail_s=PILOT_TAIL_S):
+    """The CKC phase of a pilot run in the prediction's parts. The reset band and code: a
+    straight line through its CKC rising edges (edge j at phase j) over fit_s before CKR 1.
+    The switch: where that line meets the line through the edges over switch_s from settle_s
+    after the first edge that leaves the reset line by a tenth of a cycle. After the switch:
+    the pilot's own phase increments over the reset line's phase at the switch, at each of its
+    edges (the ring's settling at the preset, which a straight line misses: after the band's
+    step it runs tens of MHz off for some ns), and beyond the pilot's end the frequency of a
+    line through its last tail_s (the settled preset). Returns (phi0, f_reset, f_lock, latency,
+    after): the first line's phase at t = 0 (the count of its edges is arbitrary, only the
+    fraction matters), the two frequencies (CKC, Hz), the switch's delay after CKR 1 and the
+    increments (tau_s, dphi) for CkcPhase."""
     e = np.asarray(ckc_rises_s, dtype=float)
     j = np.arange(e.size, dtype=float)
     a = (e > ckr1_s - fit_s) & (e < ckr1_s)
     if a.sum() < 4:
         raise measure.MeasureError(f"pilot: {a.sum()} CKC edges before CKR 1, 4 needed")
     f_a, c_a = np.polyfit(e[a], j[a], 1)
-    # the switch lies after CKR 1: the first edge that leaves the reset line by a tenth of
-    # a cycle marks it; the preset's line from settle_s after that
     late = np.flatnonzero((e > ckr1_s) & (np.abs(j - (c_a + f_a * e)) > 0.1))
     if late.size == 0:
         raise measure.MeasureError("pilot: the CKC phase never leaves the reset band's line")
-    b = (e > e[late[0]] + settle_s) & (e <= t_end_s)
+    s0 = e[late[0]] + settle_s
+    b = (e > s0) & (e <= min(s0 + switch_s, t_end_s))
     if b.sum() < 4:
         raise measure.MeasureError(f"pilot: {b.sum()} CKC edges after the switch, 4 needed")
-    f_b, c_b = np.polyfit(e[b], j[b], 1)
-    t_sw = (c_b - c_a) / (f_a - f_b)
-    return float(c_a), float(f_a), float(f_b), float(t_sw - ckr1_s)
+    f_s, c_s = np.polyfit(e[b], j[b], 1)
+    t_sw = (c_s - c_a) / (f_a - f_s)
+    tail = (e > t_end_s - tail_s) & (e <= t_end_s) & (e > s0 + switch_s)
+    if tail.sum() < 4:
+        raise measure.MeasureError(f"pilot: {tail.sum()} CKC edges in its last "
+                                   f"{tail_s * 1e9:.1f} ns clear of the switch, 4 needed")
+    f_b = np.polyfit(e[tail], j[tail], 1)[0]
+    k = (e > t_sw) & (e <= t_end_s)
+    tau = np.r_[0.0, e[k] - t_sw]
+    dphi = np.r_[0.0, j[k] - (c_a + f_a * t_sw)]
+    return float(c_a), float(f_a), float(f_b), float(t_sw - ckr1_s), (tau, dphi)
 
 
 def choose_t_ref0(predict, lo_s=T_REF0_RANGE_S[0], hi_s=T_REF0_RANGE_S[1],
@@ -1240,13 +1283,17 @@ def transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs):
     ckr_p = measure.edges(wp["time"], wp["v(xpll.ckr)"], vdd / 2, "rise", min_count=2,
                           name="CKR (pilot)")
     ckr_p = ckr_p[ckr_p > T_RSTN_TR_S]
-    phi0_p, f_reset_p, f_lock_p, latency_p = pilot_phase(ckc_p, ckr_p[1], wp["time"][-1])
-    t_ref0, e_pred, width = choose_t_ref0(
-        lambda t: predict_first_error(t, phi0_p, f_reset_p, f_lock_p, mtdc, cfg, latency_p))
+    phi0_p, f_reset_p, f_lock_p, latency_p, after_p = pilot_phase(ckc_p, ckr_p[1],
+                                                                  wp["time"][-1])
+
+    def predict_p(t):
+        return predict_first_error(t, phi0_p, f_reset_p, f_lock_p, mtdc, cfg, latency_p,
+                                   after=after_p)
+    t_ref0, e_pred, width = choose_t_ref0(predict_p)
     print(f"loop: transistor run: pilot at {t_pilot * 1e9:.3f} ns (the start-up's prediction "
-          f"{e_guess:+.1f} LSB, the pilot's {predict_first_error(t_pilot, phi0_p, f_reset_p, f_lock_p, mtdc, cfg, latency_p)[0]:+.1f}); "
-          f"first REF edge at {t_ref0 * 1e9:.3f} ns, predicted error {e_pred:+.1f} LSB at the "
-          f"logic's first sample (over {width * 1e12:.0f} ps of first edges)", file=sys.stderr)
+          f"{e_guess:+.1f} LSB, the pilot's {predict_p(t_pilot)[0]:+.1f}); first REF edge at "
+          f"{t_ref0 * 1e9:.3f} ns, predicted error {e_pred:+.1f} LSB at the logic's first "
+          f"sample (over {width * 1e12:.0f} ps of first edges)", file=sys.stderr)
     save_json(Path(run) / "transistor_start.json",
               {"t_ref0_s": t_ref0, "e_predicted_lsb": e_pred, "phi0": phi0,
                "f_reset_ckc_hz": f_reset, "logic": logic, "t_pilot_s": t_pilot,
@@ -1260,7 +1307,8 @@ def transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs):
     fig.update(tr_t_ref0_ns=t_ref0 * 1e9, tr_e_predicted_lsb=e_pred,
                tr_t_ref0_width_ps=width * 1e12, transistor_sim_s=sim_s,
                tr_pilot_sim_s=pilot_sim, tr_switch_latency_ns=latency_p * 1e9,
-               tr_f_reset_mhz=2 * f_reset_p / 1e6, tr_f_reset_startup_mhz=2 * f_reset / 1e6)
+               tr_f_reset_mhz=2 * f_reset_p / 1e6, tr_f_reset_startup_mhz=2 * f_reset / 1e6,
+               tr_f_preset_pilot_mhz=2 * f_lock_p / 1e6)
     return fig
 
 

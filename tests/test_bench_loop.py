@@ -676,7 +676,7 @@ def test_first_error_on_the_channel_is_the_seed_less_theta_s_low_bits():
     for t0 in np.arange(2.0e-9, 2.5e-9, 0.037e-9):
         e, primed = loop.predict_first_error(t0, 0.3, 2e9, 2e9, mtdc, cfg)
         ph = loop.CkcPhase(0.3, 2e9, 2e9)
-        _, f, _, _, _ = loop.tdc_words(ph, t0 + primed * loop.T_REF_S, mtdc, 8)
+        _, f, _, _, _ = loop.tdc_words(ph, t0 + primed * loop.T_REF_S + loop.REF_MID_S, mtdc, 8)
         df = f - cfg["f0_cfg"]
         assert primed >= 1
         assert e == 4 - ((-df) % 8) + 0.5
@@ -760,12 +760,55 @@ def test_pilot_phase_recovers_the_three_parts():
     # CKC at 1.72 GHz from phase 0.37 at t = 0, switching to 2.003 GHz 0.3 ns after CKR 1
     ckr1, lat = 12.9e-9, 0.3e-9
     ph = loop.CkcPhase(0.37, 1.72e9, 2.003e9, ckr1 + lat)
-    edges = np.array([ph.time_of(n) for n in range(1, 45)])
-    phi0, f_a, f_b, latency = loop.pilot_phase(edges, ckr1, 20e-9)
+    edges = np.array([ph.time_of(n) for n in range(1, 60)])
+    phi0, f_a, f_b, latency, after = loop.pilot_phase(edges, ckr1, 26e-9)
     assert f_a == pytest.approx(1.72e9, rel=1e-9) and f_b == pytest.approx(2.003e9, rel=1e-9)
     assert latency == pytest.approx(lat, abs=1e-13)
     # its edges counted from 0 at the first: the phase at t = 0 is 0.37 - 1, a whole cycle off
     assert (phi0 - 0.37) % 1 == pytest.approx(0, abs=1e-9) or \
         (phi0 - 0.37) % 1 == pytest.approx(1, abs=1e-9)
+    tau, dphi = after
+    assert dphi == pytest.approx(2.003e9 * tau, abs=1e-9)
     with pytest.raises(MeasureError, match="after the switch"):
         loop.pilot_phase(edges[edges < 15e-9], ckr1, 15e-9)
+    with pytest.raises(MeasureError, match="last"):
+        loop.pilot_phase(edges[edges < 18e-9], ckr1, 18e-9)
+
+
+def settling_ring(t_sw_s, phi0=0.37, f_a=1.38e9, f_b=2.0e9, over_hz=30e6, tau_s=3e-9):
+    """A CKC phase that switches at t_sw_s to f_b plus an overshoot over_hz decaying with tau_s
+    (the ring after the band's step), as increments after the switch for CkcPhase."""
+    x = np.linspace(0, 60e-9, 6001)
+    return loop.CkcPhase(phi0, f_a, f_b, t_sw_s,
+                         (x, f_b * x + over_hz * tau_s * (1 - np.exp(-x / tau_s))))
+
+
+def test_pilot_phase_follows_the_ring_settling_after_the_switch():
+    # the pilot's phase, moved with the switch, predicts a later run's phase where a line
+    # through the pilot's first ns at the preset (the preset's old line) misses by 0.07 cycle
+    ckr1_p, lat = 12.9e-9, 0.5e-9
+    pilot = settling_ring(ckr1_p + lat)
+    t_end = 12.3e-9 + loop.PILOT_AFTER_S
+    edges = np.array([pilot.time_of(n) for n in range(1, 60)])
+    edges = edges[edges <= t_end]
+    phi0, f_a, f_b, latency, after = loop.pilot_phase(edges, ckr1_p, t_end)
+    assert f_b == pytest.approx(2.0e9, abs=1.5e6)          # the preset, 1 MHz from settled
+    ckr1 = ckr1_p + 0.62e-9                                 # a run whose CKR 1 comes later
+    run = settling_ring(ckr1 + lat)
+    model = loop.CkcPhase(phi0, f_a, f_b, ckr1 + latency, after)
+    k0 = round(model.at(5e-9) - run.at(5e-9))               # the pilot's edge count
+    for t in (23e-9, 33e-9):                                # the run's REF 2 and REF 3
+        assert model.at(t) - k0 == pytest.approx(run.at(t), abs=0.01)
+        assert model.time_of(model.at(t)) == pytest.approx(t, abs=1e-15)
+    first = (edges > 15e-9) & (edges < 20.3e-9)              # the old pilot's preset span
+    line = loop.CkcPhase(phi0, f_a, np.polyfit(edges[first], np.flatnonzero(first), 1)[0],
+                         ckr1 + latency)
+    miss = (line.at(33e-9) - line.at(23e-9)) - (run.at(33e-9) - run.at(23e-9))
+    assert miss > 0.05                                      # 0.07 cycle, 0.6 LSB
+
+
+def test_ckc_phase_refuses_increments_that_do_not_rise():
+    with pytest.raises(MeasureError):
+        loop.CkcPhase(0, 1e9, 2e9, 1e-9, ([0, 1e-9, 1e-9], [0, 2, 4]))
+    with pytest.raises(MeasureError):
+        loop.CkcPhase(0, 1e9, 2e9, 1e-9, ([1e-10, 1e-9], [0, 2]))
