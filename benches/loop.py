@@ -23,6 +23,10 @@ place (specification, "The check"), each figure naming its run:
             d_cosim driving kit buffers; supplies through 1 nH + 0.2 ohm with the IP's
             decoupling. FCW 40, started DAC_OFFSET codes (>= 2 MHz) above the fitted code, the
             reference accumulator seeded at reset release; settles, then holds HOLD_CYCLES;
+            its first REF edge placed from the fit (`choose_settle_t_ref0`: the behavioural
+            ring's phase follows its law, so no pilot) so that the first REF edge after band
+            and preset apply lies 2 LSB or more from the seam, where the model's comparison
+            starts, with the logic's first error of 2..4 LSB where the two rules allow it;
   start-up  side by side with the settling run: the analog chain alone (bias, dac, dco, div,
             both c2c, with the top's wires, decoupling, band and dac buffers and loads) at the
             fitted band and the code the fit puts on the channel, START_CYCLES from its
@@ -73,6 +77,9 @@ Figures (name = number; all from the schematic, no block is drawn yet):
   pull_in_mhz            settle: |DCO frequency in the first reference cycle once the logic
                          drives its band and preset - locked frequency|
   ref_ckc_distance_lsb   settle: least distance of REF from a CKC edge over the hold, TDC LSB
+  settle_t_ref0_ns       settle: its first REF edge, with settle_e_predicted_lsb (the logic's
+                         first error predicted there) and settle_seam_distance_tc (the first REF
+                         edge after band and preset apply, from the seam, predicted)
   tr_count_err_max       transistor: largest |cnt_r step - CKC edges counted| over every cycle
                          whose two CKRs the run holds (0 expected); tr_count_cycles how many
   tr_correction_ok       transistor: 1 for a correction of the right sign of a phase error (the
@@ -134,7 +141,8 @@ from model.tdc import MeasuredTdc, gray  # noqa: E402
 FCW = 40                 # 4.0 GHz channel, the architecture's top channel
 F_REF_HZ = 100e6
 T_REF_S = 1 / F_REF_HZ
-T_REF0_S = 3.37e-9       # settling and offset runs: first REF edge, an arbitrary phase
+T_REF0_S = 3.37e-9       # offset run and --behav all: first REF edge, an arbitrary phase; the
+                         # settling run on the fits places its own (`choose_settle_t_ref0`)
 T_RSTN_S = 20e-9         # settling and offset runs: reset release (behavioural ring: no start-up)
 CONFIG_CYCLES = 3        # reset releases through two flops on CKR, then band and preset apply
 SETTLE_CYCLES = 22       # reference cycles to settle after the configuration applies
@@ -153,6 +161,14 @@ PILOT_SETTLE_S = 1.5e-9  # pilot: the switch's line from this long after the rin
 PILOT_SWITCH_S = 2e-9    # pilot: the switch's line over this long
 PILOT_TAIL_S = 4e-9      # pilot: the settled preset's frequency over its last this long
 REF_MID_S = 15e-12       # REF crosses vdd/2 this long after its pulse starts (30 ps edges)
+SETTLE_PHI0_CKC = -0.10  # settling run: CKC's phase at t = 0 on the reset band's line (the ring's
+                         # phase starts at 0; its band and code reach their reset values within
+                         # the first cycle): -0.095 at tt, -0.105 at slow
+SETTLE_SWITCH_S = 80e-12  # settling run: CKR to the ring's new frequency (kit buffers, the DAC's
+                          # 20 ps): the settling runs' lines meet 75 ps (tt), 87 ps (slow) after
+SETTLE_E_FIRST_LSB = (2.0, 4.0)  # settling run: the logic's first error sought (|e|)
+SETTLE_MARGIN_TC = 0.03  # settling run: the prediction's residue error, twice what it was on the
+                         # settling runs at tt and slow (0.013, 0.015 Tc)
 KP, KI = 9, 4            # architecture "Loop and budgets": Kp ~ 9, Ki ~ 1/4 (4/16)
 TRIM_NOMINAL = 8         # 8 ones: G = 8
 OFFSET_DF_HZ = 25e6      # offset run: residue walks 25 MHz x 10 ns = 1/4 DCO cycle a cycle
@@ -597,7 +613,7 @@ def tdc_words(ph, t_ref_s, mtdc, trim=TRIM_NOMINAL):
 
 
 def predict_first_error(t_ref0_s, phi0, f_reset_ckc_hz, f_lock_ckc_hz, mtdc, cfg,
-                        latency_s=LATENCY_S, cycles=8, after=None):
+                        latency_s=LATENCY_S, cycles=8, after=None, residues=None):
     """The phase error (LSB) that the logic sees at its first used sample when the first REF
     edge comes at t_ref0_s: the CKC phase phi0 at t = 0, at f_reset_ckc_hz (the logic's reset
     band and code) until the configuration applies (CKR 1, the second after RSTN's release,
@@ -606,13 +622,16 @@ def predict_first_error(t_ref0_s, phi0, f_reset_ckc_hz, f_lock_ckc_hz, mtdc, cfg
     REF crosses vdd/2, REF_MID_S after the pulse starts, as the TDC fit reads its residues; the
     logic's bit-exact reference stepped on them (at CKR j the words of REF j - 1, the cleared
     registers at CKR 0). Returns (e in LSB, the REF edge it primed on), or
-    (nan, -1) when it does not sample within `cycles`."""
+    (nan, -1) when it does not sample within `cycles`; a list given as `residues` receives the
+    residue (Tc) at each REF edge."""
     ph = CkcPhase(phi0, f_reset_ckc_hz, f_lock_ckc_hz)
     t_ref = t_ref0_s + T_REF_S * np.arange(cycles)
     ckr1 = tdc_words(ph, t_ref[1] + REF_MID_S, mtdc, cfg["trim_cfg"])[4]
     ph = CkcPhase(phi0, f_reset_ckc_hz, f_lock_ckc_hz, ckr1 + latency_s, after)
-    words = [(0, 0, 0)] + [tdc_words(ph, t + REF_MID_S, mtdc, cfg["trim_cfg"])[:3]
-                        for t in t_ref]
+    w = [tdc_words(ph, t + REF_MID_S, mtdc, cfg["trim_cfg"]) for t in t_ref]
+    if residues is not None:
+        residues.extend(x[3] for x in w)
+    words = [(0, 0, 0)] + [x[:3] for x in w]
     ctl = Controller(cfg)
     primed_at = -1
     for j, (n, f, ovf) in enumerate(words):
@@ -686,6 +705,57 @@ def choose_t_ref0(predict, lo_s=T_REF0_RANGE_S[0], hi_s=T_REF0_RANGE_S[1],
             run_start = None
     k = best + (best_len - 1) // 2
     return float(ts[k]), float(e[k]), best_len * step_s
+
+
+def behav_dco_hz(fit, band, code):
+    """The behavioural oscillator's frequency (behav/dco.sp) at a band and code:
+        f = f_fit (1 + K_D / f_fit (code - code_fit)) (1 + k_band (band - band_fit))."""
+    return fit["f_hz"] * (1 + fit["kd_hz"] / fit["f_hz"] * (code - fit["code"])) * \
+        (1 + fit["k_band"] * (band - fit["band"]))
+
+
+def settle_first_edges(t_ref0_s, fit, mtdc, cfg):
+    """The settling run's start predicted from the fit: its behavioural ring needs no pilot.
+    CKC at half the oscillator's frequency at the reset band and code from the phase
+    SETTLE_PHI0_CKC at t = 0, at the preset's after the configuration applies (the second CKR
+    after RSTN's release plus SETTLE_SWITCH_S); the counter and TDC the fit's
+    (`predict_first_error`, from the first REF edge after the release). Returns (e at the
+    logic's first used sample in LSB, the residue's distance from the seam at the first REF
+    edge after band and preset apply, in Tc: min(r - s, s + 1 - r))."""
+    k0 = int(np.ceil((T_RSTN_S - t_ref0_s) / T_REF_S))
+    t_first = t_ref0_s + k0 * T_REF_S
+    res = []
+    e, _ = predict_first_error(t_first, SETTLE_PHI0_CKC,
+                               behav_dco_hz(fit, RESET_BAND, RESET_DAC) / 2,
+                               behav_dco_hz(fit, cfg["band_cfg"], cfg["dac_cfg"]) / 2, mtdc, cfg,
+                               SETTLE_SWITCH_S, residues=res)
+    seam = mtdc.seam_s / mtdc.tc_meas_s
+    r = res[2]                            # REF 2 after the release: the first after CKR 1
+    return e, float(min(r - seam, seam + 1 - r))
+
+
+def choose_settle_t_ref0(fit, mtdc, cfg, lo_s=T_REF0_RANGE_S[0], hi_s=T_REF0_RANGE_S[1],
+                         step_s=T_REF0_STEP_S):
+    """The settling run's first REF edge on `settle_first_edges`: the first REF edge after band
+    and preset apply SEAM_CLEAR_TC (2 LSB) + SETTLE_MARGIN_TC or more from the seam, so that
+    the model's comparison starts there; of those instants, the ones whose |e| at the logic's
+    first used sample lies in SETTLE_E_FIRST_LSB, so that the comparison sees a step of that
+    size; the middle of their longest run (`choose_t_ref0`). The logic seeds its accumulator
+    so that its first error is set by the residue's place in the counter period: |e| of 2 LSB
+    or more needs a residue within about 2 codes of the seam, so the two rules leave a narrow
+    choice, and where none clear of the seam reaches SETTLE_E_FIRST_LSB's least |e| the seam
+    rule comes first (the largest |e| clear of it). Returns (t, e, the run's width in s);
+    raises when no instant is clear of the seam."""
+    ts = np.arange(lo_s, hi_s + step_s / 2, step_s)
+    pred = [settle_first_edges(t, fit, mtdc, cfg) for t in ts]
+    clear = {float(t): e for t, (e, d) in zip(ts, pred)
+             if np.isfinite(e) and d >= SEAM_CLEAR_TC + SETTLE_MARGIN_TC
+             and abs(e) <= SETTLE_E_FIRST_LSB[1]}
+    if not clear:
+        raise spice.SimError("settling run: no first REF edge clear of the seam")
+    top = max(abs(e) for e in clear.values())
+    return choose_t_ref0(lambda t: (clear.get(float(t), float("nan")), 1), lo_s, hi_s, step_s,
+                         band=(min(top, SETTLE_E_FIRST_LSB[0]), SETTLE_E_FIRST_LSB[1]))
 
 
 def cycle_words(w, vdd, t_from_s):
@@ -1192,14 +1262,25 @@ def main():
     code_lock = fit["code"] + int(round((FCW * F_REF_HZ - fit["f_hz"]) / fit["kd_hz"]))
     settle_logic = dict(band=fit["band"], preset=code_lock + DAC_OFFSET, f0=f0, trim=TRIM_NOMINAL)
     t_settle = T_RSTN_S + (CONFIG_CYCLES + SETTLE_CYCLES + HOLD_CYCLES + 1) * T_REF_S
+    t_ref0_settle = T_REF0_S
+    if mtdc is not None and settle:
+        t_ref0_settle, e_settle, w_settle = choose_settle_t_ref0(fit, mtdc,
+                                                                 logic_config(settle_logic))
+        spice.figure("settle_t_ref0_ns", t_ref0_settle * 1e9)
+        spice.figure("settle_e_predicted_lsb", e_settle)
+        spice.figure("settle_seam_distance_tc",
+                     settle_first_edges(t_ref0_settle, fit, mtdc, logic_config(settle_logic))[1])
+        print(f"loop: settling run: first REF edge at {t_ref0_settle * 1e9:.3f} ns, predicted "
+              f"error {e_settle:+.1f} LSB at the logic's first sample (over "
+              f"{w_settle * 1e12:.0f} ps of first edges)", file=sys.stderr)
     secs = {"fit_s": fit_s}
     failed = []
     # the settling run from the fit's end; beside it the start-up runs, then the transistor run
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         t_settle0 = time.time()
         settle_job = pool.submit(run_loop, run, "settle", header, netlist, settle_behav, fit,
-                                 settle_logic, t_settle, T_RSTN_S, True, None, T_REF0_S,
-                                 counter) if settle else None
+                                 settle_logic, t_settle, T_RSTN_S, True, None,
+                                 t_ref0_settle, counter) if settle else None
         trf = {}
         if transistor:
             try:

@@ -812,3 +812,49 @@ def test_ckc_phase_refuses_increments_that_do_not_rise():
         loop.CkcPhase(0, 1e9, 2e9, 1e-9, ([0, 1e-9, 1e-9], [0, 2, 4]))
     with pytest.raises(MeasureError):
         loop.CkcPhase(0, 1e9, 2e9, 1e-9, ([1e-10, 1e-9], [0, 2]))
+
+
+# ---------------------------------------------------------------- the settling run's first REF edge
+
+STEADY_FIT = dict(f_hz=4.0e9, code=512, kd_hz=0.4e6, band=16, k_band=0.035)
+
+
+def test_behav_dco_is_the_behavioural_oscillator_s_law():
+    fit = dict(f_hz=3.9995e9, code=446, kd_hz=0.29e6, band=28, k_band=0.0348)
+    assert loop.behav_dco_hz(fit, 28, 446) == pytest.approx(3.9995e9)
+    assert loop.behav_dco_hz(fit, 28, 456) == pytest.approx(3.9995e9 + 10 * 0.29e6)
+    assert loop.behav_dco_hz(fit, 16, 512) == pytest.approx(
+        (3.9995e9 + 66 * 0.29e6) * (1 - 12 * 0.0348))
+
+
+def test_settle_first_edges_on_a_ring_on_the_channel():
+    # reset band and code on the channel: CKC at 2 GHz from SETTLE_PHI0_CKC at t = 0, so every
+    # REF edge has one residue; the error is the prediction's from the first REF after release
+    mtdc = fake_tdc()
+    cfg = loop.logic_config(dict(band=16, preset=512, f0=3, trim=8))
+    for t0 in (2.0e-9, 2.13e-9, 2.41e-9, 2.77e-9):
+        e, dist = loop.settle_first_edges(t0, STEADY_FIT, mtdc, cfg)
+        t_first = t0 + 2 * loop.T_REF_S                     # 22..23 ns, after release at 20
+        assert e == loop.predict_first_error(t_first, loop.SETTLE_PHI0_CKC, 2e9, 2e9, mtdc, cfg,
+                                             loop.SETTLE_SWITCH_S)[0]
+        phi = loop.SETTLE_PHI0_CKC + 2e9 * (t_first + 2 * loop.T_REF_S + loop.REF_MID_S)
+        r = mtdc.count_residue(phi, 0.5e-9)[1]
+        assert dist == pytest.approx(min(r + 0.1, 0.9 - r))
+
+
+def test_choose_settle_t_ref0_is_clear_of_the_seam_with_the_error_sought(monkeypatch):
+    mtdc = fake_tdc()
+    cfg = loop.logic_config(dict(band=16, preset=512, f0=3, trim=8))
+    t, e, width = loop.choose_settle_t_ref0(STEADY_FIT, mtdc, cfg)
+    e_t, dist = loop.settle_first_edges(t, STEADY_FIT, mtdc, cfg)
+    assert e == e_t and width > 0
+    assert dist >= loop.SEAM_CLEAR_TC + loop.SETTLE_MARGIN_TC
+    assert abs(e) <= loop.SETTLE_E_FIRST_LSB[1]
+    # where |e| of 2 LSB is out of reach clear of the seam, the seam rule comes first
+    clear = [loop.settle_first_edges(x, STEADY_FIT, mtdc, cfg) for x in
+             np.arange(2e-9, 3e-9, 2e-12)]
+    top = max(abs(a) for a, d in clear if d >= loop.SEAM_CLEAR_TC + loop.SETTLE_MARGIN_TC)
+    assert abs(e) >= min(top, loop.SETTLE_E_FIRST_LSB[0])
+    monkeypatch.setattr(loop, "SEAM_CLEAR_TC", 0.6)            # no residue is 0.6 Tc away
+    with pytest.raises(spice.SimError, match="clear of the seam"):
+        loop.choose_settle_t_ref0(STEADY_FIT, mtdc, cfg)
