@@ -23,7 +23,26 @@ fit read, which is a dip at the seam (code 3 at -0.061 Tc between codes 4 at -0.
 Tc): one code lower than the floor elsewhere, so lock sits about one code nearer the seam,
 1.5..2.4 LSB from a CKC edge.
 
-**Fix.** Open. The settling run's first REF edge placed as the transistor run's is (the same
-prediction, on a behavioural ring that needs no pilot), so that its first edges after the preset
-lie clear of the seam with 2..3 LSB of error; not built in this step. Row model_agreement stays
-on the pending list with these figures.
+**Fix.** The settling run's first REF edge placed from the fit (`choose_settle_t_ref0`): its
+behavioural ring follows its law (at the reset band 1687.586 MHz of CKC against the law's
+1687.588 at tt, 1171.15 against 1171.34 at slow; CKC's phase at t = 0 -0.095 and -0.105 cycle;
+the code's switch 75 and 87 ps after CKR), so the prediction of the transistor run serves
+without a pilot. Checked at the fixed 3.37 ns on the two settling runs: residues at the first
+two REF edges after band and preset apply 0.014, -0.011 Tc predicted against 0.001, -0.023 (tt)
+and 0.491, 0.473 against 0.476, 0.460 (slow); the logic's first error -2.5 against -3.5 (tt:
+that edge at the seam's dip, code 3 where the fit's line gives 4) and -0.5 against +0.5 (slow:
+the settling run read codes 8, 7, 7 at 0.476, 0.460, 0.440 Tc where the fit reads 6). The
+logic's first error is set by the residue's place in the counter period, so |e| of 2 LSB or more
+needs that edge within about two codes of the seam: the two rules (2 LSB from the seam, e of
+2..4 LSB) overlap on 4 ps at tt and 48 ps at slow (with the margin too), none at tt once the
+prediction's 0.03 Tc margin is kept; there the seam rule comes first. The choice: 2.594 ns at tt
+(e -1.5 LSB, the edge 0.327 Tc from the seam), 2.096 ns at slow (-2.5 LSB, 0.443 Tc). The
+comparison replayed offline on the settling runs from their present start reads 38.56 % at tt
+(step 1.34 LSB from edge 8) and 86.63 % at slow (step 1.73 LSB, edge 0, residue 0.476 Tc: clear
+of the seam from the start, so the start is not slow's cause). Suspect there, not established:
+the fitted behavioural counter takes the fit's seam and CKR delay, but its CMP retimer (CKC's
+falling edge, then the rising) sets a quantizer's offset of its own, not fitted to the
+transistor counter's beta (-1.30 at tt, -1.14 at slow), and its codes read one or two higher
+than the fit's at slow (model_settled_offset_lsb 0.52 and 1.49). Row model_agreement stays on
+the pending list until the settling runs from the new placement at tt and slow show what it
+reads.
