@@ -2,18 +2,14 @@
 model's figures (specification, "The check": the model takes its parameters from block
 simulations made at the same corner; architecture, "Model" and "Verification", row model).
 
-Block runs, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic), two ngspice
-processes side by side (one thread each), in three steps:
+Block runs, all through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (schematic), in two lanes of one
+ngspice process each, in three steps, and a third lane beside all three:
   1. dco   the dco bench's circuit and functions (benches/dco.py: startup_ns, sweep): the
            start-up run; one operating point whose node voltages become the later runs'
            .nodeset (`op_nodeset`); code 512 at the bank's ends (COARSE_BANDS)
      | dac the DAC alone (its own transistors, the bias block's current into its ib pin) into
            the oscillator's own tail input device (its line read from the dco subcircuit), the
            output current at every code 0..1023 in one DC sweep of the code;
-       ta  the TA alone, trims static, ib_ta from the bias block, TIN, PED, CKR and PRE each
-           from a source through two kit inverters: TA_RESIDUES_S residues at trim 16; the
-           crossing time of CMP after CKR against the residue r Tc = TIN width - PED width
-           gives the crossing gain (slope) and the comparator's delay (intercept): G16, t_x;
      then the two reference bands, those nearest FCW 32 and FCW 40 at code 512, at
            SHAPE_CODES, one band a process;
   2. dco   the band and code expected nearest each channel FCW 32..38 (`channel_setting` on
@@ -29,17 +25,31 @@ processes side by side (one thread each), in three steps:
            cycles apart so their phases cover the cycle | the same deck without kicks; each
            kick's phase shift is the step of the output edges against the kick-free run's
            (`kick_phase_shifts`).
+  tdc (the third lane, from the start, two decks at a time) the corner's transistor TDC: bias,
+           counter, residue and ta by the tdc bench's short method (benches/tdc.py,
+           measure_tdc) at TDC_FCNT_MHZ in the run's folder tdc/: a lead-in deck, then one deck
+           a residue from its end state, each giving the residue r (REF to the CKC edge E0 that
+           made CKR), the fine code, ovf, the crossing time after E0 and CKR's delay after E0:
+           trim 16 at four residues, the trim that its crossing gain predicts at the seam and
+           inside, and a batch between the seam's bounds where the residues leave it. The
+           counter clock is the lowest channel's, where the residues as times span the longest
+           period, so every channel's residues lie inside the measured ones (TDC_FCNT_MHZ).
 Fits: the tuning of a reference band about its code 512 is a quadratic in the DAC's output
 current (model.dco.dco_law_from_code_table on the DAC's table, `tuning_shapes_hz`); another
 band's is straight in band through the two (`band_shape_hz`). A measured band's law is that
 tuning plus the least-squares offset on its points, a band not measured gets f(b, 512) from the
 measured bands with the period straight in band (`dco_law`: an estimate; band search visits
 those bands, and a channel's loop may lock in one beside its measured setting, which
-locked_in_unmeasured_band counts). TDC: G16 and t_x + CKR's delay as the comparator's delay after the CKC
-edge (model.plant); the logic's f0 pin is the lowest fine code that this delay gives at the
-channel (`f0_config`); the other trims' gains are model.tdc.ta_gain's from G16.
-Model: model.controller.Controller (bit-exact RTL) around model.plant.Plant, cold start from
-reset at each channel for COLD_CYCLES reference cycles.
+locked_in_unmeasured_band counts). TDC: model.tdc.MeasuredTdc on the tdc lane's rows: the count
+and residue from the measured seam (as a time), the crossing time against the residue as a time
+(straight between the measured crossings), another trim moved as the tdc bench's rule replay
+moves it (t16 = u + v t_n), the code f = floor(t / Tc - beta) at the channel's own Tc, ovf past
+the time-out, and CKR's instant from the measured delays; the logic's f0 pin is the lowest code
+that it reads at the channel at trim 16 (`f0_config`). The loop's latency from CKR to the DCO's
+new frequency is the design value (`cold_start` says what it is made of: none of it is measured
+here).
+Model: model.controller.Controller (bit-exact RTL) around model.plant.Plant with the measured
+TDC, cold start from reset at each channel for COLD_CYCLES reference cycles.
 
 Figures (name = number; from the model fitted to schematic block runs):
   dj_tie_pp_ps          TIE p-p at I over 20 us from the edge from which LOCK stays set, noise
@@ -47,12 +57,25 @@ Figures (name = number; from the model fitted to schematic block runs):
   coldstart_us          reset release (plus the oscillator's start-up) to LOCK, worst channel
                         (coldstart_fcw<N>_us each)
   rj_rms_ps             10 kHz..50 MHz at 4.0 GHz, an estimate (ISF from kicks, device noise at
-                        one bias point taken over the whole cycle, an assumed reference floor);
-                        rj_share_<source>_pct each source's share of the variance
+                        one bias point taken over the whole cycle, an assumed reference floor,
+                        the TDC's quantization from the measured code width at FCW 40's locked
+                        trim, tdc_lsb40_ps); rj_share_<source>_pct each source's share of the
+                        variance
   isf_rms_rad_per_fc    the ISF's rms over the cycle as phase a differential fC
   kd_mhz_per_lsb        the law's K_D at FCW 40's locked code over +-KD_SPAN_CODES (kd_min/max
                         over the channels); the random jitter's loop takes it
-  gain16, ta_offset_ps, band_step_max_pct (the channels' bands at code 512, from the law)
+  gain16, ta_offset_ps  the least-squares line through the TDC's trim-16 crossings: its slope
+                        (the crossing gain at trim 16) and its value at zero residue less CKR's
+                        delay (the TA's delay from CKR to the crossing) (`trim16_line`)
+  tdc_seam_tc, tdc_seam_gap_tc  the seam (the least residue the retimer takes, Tc at
+                        TDC_FCNT_MHZ) and the residues' distance from it
+  tdc_trim, tdc_gain    the trim of the measured rows and the crossing gain there (residues
+                        0.2 Tc and more above the seam)
+  tdc_ckr_delay_ps      CKR after its CKC edge, mean over residues 0.2 Tc and more above the seam
+  tdc_f0                the lowest fine code read at TDC_FCNT_MHZ, at tdc_trim
+  tdc_lsb40_ps          a code's width as a residue time at FCW 40's locked trim (trim_fcw40)
+  tdc_decks, tdc_sim_ref_cycles  the TDC's decks and their simulated time over 10 ns
+  band_step_max_pct     the channels' bands at code 512, from the law
   drift_mhz             the largest |f(B) - f(A)| of the drift cases at the FCW 40 setting,
                         A an end of temperature and supply and B the opposite one (both
                         moved); drift_temp_mhz and drift_vcc_mhz its two parts, each averaged
@@ -65,18 +88,12 @@ Figures (name = number; from the model fitted to schematic block runs):
   setting_miss_max_mhz  the largest |f - FCW x 100 MHz| of the measured channel settings
   locked_in_unmeasured_band  channels whose model locks in a band with no measured point (its
                         law is the interpolated one)
-and the seconds of each part (dco_s, dac_s, ta_s, isf_s, noise_s, drift_s, model_s: parts
+and the seconds of each part (dco_s, dac_s, tdc_s, isf_s, noise_s, drift_s, model_s: parts
 that ran side by side overlap) and of the whole (wall_s), and the start-up time startup_ns.
-Any failed step exits non-zero.
+Any failed step exits non-zero: a TDC deck that does not run or decode among them (the tdc
+bench's own gates, a code that falls or a seam left, are not this bench's: the model takes the
+TDC as measured).
 Runs outside signoff at slow or fast: SKAQPLL_CORNER=slow python3 benches/model.py.
-
-Run time on this machine, other runs on its cores (load 2..9 on 8, one thread a process):
-6.2..7.4 minutes at tt, 7.3..8.3 at slow, 6.9..8.4 at fast (wall; 11..16 CPU-minutes). The parts: the
-oscillator's start-up, operating point and 17 points (12..18 s a point) in both lanes, 4.1..6.4
-CPU-minutes; the DAC's 1024-point sweep 0.6 (slow) to 1.7 (tt, fast); the TA 0.7..1; the drift's
-four points 0.9..1.5; .noise 0.2..0.5; the ISF's two transients of 71 cycles at T/200, side by
-side, 1.8..2.6; the model 0.1. Before the two lanes, the reference bands' shape and the TA at
-trim 16 alone (35 oscillator points, one process), a run took 16.5 minutes at tt, 18..21 in CI.
 """
 import re
 import sys
@@ -93,7 +110,8 @@ sys.path[:] = [str(ROOT), str(ROOT / "benches")] + [
 import spice  # noqa: E402
 import measure  # noqa: E402
 import dco  # noqa: E402
-from logic import CKR_DELAY_S, LATENCY_S  # noqa: E402
+import tdc  # noqa: E402  (benches/tdc.py: the tdc bench's short method)
+from logic import LATENCY_S  # noqa: E402
 from model import figures, noise  # noqa: E402
 from model.controller import DEFAULT_CONFIG, Controller  # noqa: E402
 from model.dco import BANDS, CODES, dco_frequency_hz, dco_law_from_code_table, \
@@ -101,9 +119,9 @@ from model.dco import BANDS, CODES, dco_frequency_hz, dco_law_from_code_table, \
 from model.inputs import ModelError  # noqa: E402
 from model.loop import run_loop  # noqa: E402
 from model.plant import Plant  # noqa: E402
-from model.tdc import tdc_offset_counts  # noqa: E402
+from model.tdc import MeasuredTdc, timeout_counts  # noqa: E402
 
-CELLS = ["bias", "dac", "dco", "div", "c2c", "ta"]
+CELLS = ["bias", "dac", "dco", "div", "c2c", "counter", "residue", "ta"]
 FCWS = tuple(range(32, 41))
 F_REF_HZ = 100e6
 COARSE_BANDS = (0, BANDS - 1)    # code 512: the bank's ends, where the channels' bands lie
@@ -118,10 +136,21 @@ DRIFT_CYCLES = 4000
 DRIFT_TEMPS_C = (-40.0, 125.0)   # the specification's temperature range (architecture, DCO)
 DRIFT_VCC_V = {-1: 2.375, 1: 2.625}   # the specification's vcc, 2.5 V +-5 % (not the corner's
                                  # own vcc +-5 %: at slow and fast that is one end already)
-# TA: residues r Tc (s) read at each trim (the first cycle reads as a later one: no warm-up)
+# The TDC: bias, counter, residue and ta on transistors, the tdc bench's short method (a lead-in
+# deck, then a deck a residue from its end state). The crossing is a time after the CKC edge
+# that makes CKR, and a residue r Tc is a time too, so one curve t(r Tc) serves every channel
+# whose residues, as times, lie within the measured ones: a channel reads residue times from the
+# seam s Tc_m to s Tc_m + Tc_ch. Measured at the lowest channel's counter clock (FCW 32,
+# 1600 MHz, the longest Tc), every channel FCW 33..40 reads its whole period inside the
+# measured residues (at FCW 40, up to 0.8 Tc_m); measured at a faster clock, FCW 32's top
+# residues would lie up to a quarter of its period past the last measured one, on an
+# extrapolated slope.
+TDC_FCNT_MHZ = 1600.0
+TDC_SIDE_BY_SIDE = 2             # two residue decks at once beside the bench's two lanes
+F0_RESIDUES = 256                # residues over a channel's period for its lowest code
+# The TA alone (`ta_deck`, `ta_cycles`, `ta_gain_offset`): the loop bench's own run of it at its
+# trim; this bench reads the TA inside the transistor TDC instead.
 TA_RESIDUES_S = (50e-12, 150e-12, 250e-12, 350e-12)
-TA_TRIM = 16                     # the logic's trim starts at full gain (model.tdc.ta_gain
-                                 # scales G16 to the other trims)
 TA_CYCLE_S = 11e-9               # pre high 2 ns, REFd at 3 ns; the crossing comes ~2.2 ns +
                                  # G r Tc after CKR (tt): by ~10 ns at G 10
 TA_PRE_S = 2e-9
@@ -608,17 +637,57 @@ def ring_stages(netlist_text):
 
 # ---------------------------------------------------------------- model
 
-def f0_config(offset_s, fcw):
-    """The logic's f0 pin: the lowest fine code at the channel, floor(phi_0) with
-    phi_0 = t_x / Tc + 2 and Tc = 2 / (FCW f_ref) (model.tdc.tdc_offset_counts)."""
-    return int(np.floor(tdc_offset_counts(offset_s, 2.0 / (fcw * F_REF_HZ))))
+def channel_tc_s(fcw):
+    """The counter's period at a channel: Tc = 2 / (FCW f_ref)."""
+    return 2.0 / (fcw * F_REF_HZ)
 
 
-def cold_start(law, fcw, gain16, offset_s, cycles=COLD_CYCLES, dco_steps_hz=None):
+def f0_config(tdc_m, fcw, trim=16, n=F0_RESIDUES):
+    """The logic's f0 pin at a channel: the lowest fine code the measured TDC reads there at
+    trim 16 (the trim from reset until the logic's trim rule sets f0 itself), over n residues
+    spread evenly over the channel's counter period [s, s + 1) (model.tdc.MeasuredTdc.code;
+    min, not the code at the seam: where the transistors' crossing falls at the seam the lowest
+    code may lie inside the period)."""
+    tc = channel_tc_s(fcw)
+    to = timeout_counts(fcw)
+    codes = [f for f, ovf in (tdc_m.code(tdc_m.count_residue(-k / n, tc)[1], tc, trim, to)
+                              for k in range(n)) if not ovf]
+    if not codes:
+        raise ModelError(f"FCW {fcw}: every residue reads ovf at trim {trim}")
+    return int(min(codes))
+
+
+def trim16_line(fit):
+    """(G16, t_x): the least-squares line t_cmp = G16 r Tc + t0 through the fit's trim-16
+    crossings (those without ovf), t_x = t0 less the mean CKR delay of those decks: the crossing
+    gain at trim 16 and the TA's delay from CKR to the crossing at zero residue, as the TA-alone
+    deck's gain16 and ta_offset_ps were, now inside the transistor TDC."""
+    rows16 = fit.get("rows16")
+    if rows16 is None:
+        raise ModelError("the TDC fit has no trim-16 crossings")
+    rows16 = np.asarray(rows16, dtype=float)
+    keep = rows16[:, 2] == 0
+    if keep.sum() < 3:
+        raise ModelError(f"{int(keep.sum())} trim-16 crossings without ovf, 3 needed")
+    tc = 1e-6 / fit["f_mhz"]
+    g, t0 = np.polyfit(rows16[keep, 0] * tc, rows16[keep, 3], 1)
+    return float(g), float(t0 - np.mean(rows16[keep, 4]))
+
+
+def cold_start(law, fcw, tdc_m, cycles=COLD_CYCLES, dco_steps_hz=None):
     """The logic's reference closed around the plant from reset, FCW fcw, its f0 pin set to
-    the measured TA's lowest code (`f0_config`), its other pins the reset configuration."""
-    plant = Plant(law, fcw, gain16, offset_s, latency_s=LATENCY_S, ckr_delay_s=CKR_DELAY_S)
-    ctl = Controller(dict(DEFAULT_CONFIG, fcw=fcw, f0_cfg=f0_config(offset_s, fcw)))
+    the measured TDC's lowest code at the channel (`f0_config`), its other pins the reset
+    configuration. The plant's count, residue, code, ovf and CKR instant are the measured TDC's
+    (model.plant with tdc=); its gain16 (the trim-16 crossing gain) only passes the plant's
+    checks. The logic's outputs move the DCO LATENCY_S after CKR: the RTL's outputs are its
+    registers, which change on CKR's rising edge; from there the latency is the output flops'
+    clock-to-Q, the DAC's switches and current settling into the ring's tail, and the ring's
+    frequency following its tail current. This bench measures none of them (the DAC is swept at
+    DC, the oscillator at static codes), so LATENCY_S is the design value (benches/logic.py,
+    2 ns; architecture, "Loop and budgets"). The one-cycle delay of the words (cycle k's at CKR
+    k + 1) is model.loop's."""
+    plant = Plant(law, fcw, tdc_m.gain(16), 0.0, latency_s=LATENCY_S, tdc=tdc_m)
+    ctl = Controller(dict(DEFAULT_CONFIG, fcw=fcw, f0_cfg=f0_config(tdc_m, fcw)))
     return run_loop(ctl, plant, cycles, dco_steps_hz=dco_steps_hz)
 
 
@@ -648,12 +717,12 @@ def lock_held_from(trace, first):
     return int(lock[first:].all())
 
 
-def drift_case_held(law, fcw, gain16, offset_s, from_rel, to_rel):
+def drift_case_held(law, fcw, tdc_m, from_rel, to_rel):
     """One drift case at channel fcw: the DCO off its law by from_rel (of its frequency) from
     reset, so the logic searches its band and locks at that end; then the ramp to to_rel.
     1 when LOCK is set before the drift and stays set to the end, else 0."""
     f_ch = fcw * F_REF_HZ
-    trace = cold_start(law, fcw, gain16, offset_s, DRIFT_CYCLES,
+    trace = cold_start(law, fcw, tdc_m, DRIFT_CYCLES,
                        drift_steps_hz(from_rel * f_ch, to_rel * f_ch))
     k = lock_before(trace)
     if k is None:
@@ -695,14 +764,13 @@ def dac_table(run, header, netlist, vdd, vcc):
     return read_dac_table(Path(run) / "dac_table.txt")
 
 
-def ta_fit(run, header, netlist, vdd, vcc, trim):
-    """The TA's crossing gain and delay at one trim (`ta_deck`, `ta_gain_offset`)."""
-    raw = f"model_ta_{trim}.raw"
-    deck = Path(run) / f"model_ta_{trim}.sp"
-    deck.write_text(ta_deck(header, netlist, vdd, vcc, trim, raw))
-    spice.run(deck, run)
-    cyc = ta_cycles(spice.read_raw(Path(run) / raw), vdd)
-    return ta_gain_offset(cyc[:, 0], cyc[:, 1])
+def tdc_fit(run, header, netlist):
+    """The corner's transistor TDC (bias, counter, residue, ta from this bench's own header and
+    netlist) by the tdc bench's short method at TDC_FCNT_MHZ, in the run's folder tdc/
+    (benches/tdc.py, measure_tdc: trim 16 at four residues, the trim its crossing gain predicts
+    at the seam and inside, a batch between the seam's bounds where the residues leave it)."""
+    return tdc.measure_tdc(TDC_FCNT_MHZ, trim=None, run_dir=Path(run) / "tdc", header=header,
+                           netlist=netlist, side_by_side=TDC_SIDE_BY_SIDE)
 
 
 def isf_wave(run, header, netlist, band, code, period_s, kicks):
@@ -749,14 +817,22 @@ def main():
     run, header, netlist = spice.setup("model", CELLS)
     secs = {}
     t_all = time.time()
+    # the third lane: the transistor TDC, its decks two at a time beside steps 1 to 3
+    tdc_lane = ThreadPoolExecutor(max_workers=1)
+    tdc_job = tdc_lane.submit(timed, secs, "tdc_s", tdc_fit, run, header, netlist)
+    try:
+        return _main(run, header, netlist, vdd, vcc, secs, t_all, tdc_job)
+    finally:
+        tdc_lane.shutdown(wait=True)
 
+
+def _main(run, header, netlist, vdd, vcc, secs, t_all, tdc_job):
+    """main's steps once the TDC's lane runs: the oscillator and the DAC, the fits, the model."""
     # 1. side by side: the oscillator's start-up, its operating point and the bank's ends | the
-    #    DAC's code table, then the TA at trim 16; then the two reference bands side by side
-    def lane_b():
-        table = timed(secs, "dac_s", dac_table, run, header, netlist, vdd, vcc)
-        return table, timed(secs, "ta_s", ta_fit, run, header, netlist, vdd, vcc, TA_TRIM)
-    (startup_ns, coarse, ref), (i_tail, (gain16, tx16)) = side_by_side(
-        lambda: timed(secs, "start_s", oscillator_start, run, header, netlist), lane_b)
+    #    DAC's code table; then the two reference bands side by side
+    (startup_ns, coarse, ref), i_tail = side_by_side(
+        lambda: timed(secs, "start_s", oscillator_start, run, header, netlist),
+        lambda: timed(secs, "dac_s", dac_table, run, header, netlist, vdd, vcc))
     shape_a, shape_b = side_by_side(*(
         lambda b=b, t=t: timed(secs, t + "_s", band_points, run, header, netlist,
                                [(b, c) for c in SHAPE_CODES], t)
@@ -810,12 +886,21 @@ def main():
     isf = noise.isf_fourier(x / (2 * np.pi) * period, dphi, ISF_Q_C, Q_MAX_C, period)
     secs["isf_s"] = time.time() - t0
 
+    # the transistor TDC's fit (its lane may still run)
+    fit = tdc_job.result()
+    tdc_m = MeasuredTdc(fit)
+    gain16, tx16 = trim16_line(fit)
+    print("model: TDC at %g MHz, trim %d: rows (r Tc, f, ovf, t_cmp ns, CKR ps) %s; seam %.4f Tc"
+          % (fit["f_mhz"], fit["trim"], [(round(r, 3), int(f), int(o), round(t * 1e9, 3),
+                                          round(d * 1e12, 1)) for r, f, o, t, d in fit["rows"]],
+             fit["seam"]), file=sys.stderr)
+
     # the model: cold start, DJ, drift case at each channel
     t0 = time.time()
-    offset_s = tx16 + CKR_DELAY_S
-    dj, cold, kd, held, locked, case_held = {}, {}, {}, {}, {}, {}
+    dj, cold, kd, held, locked, case_held, trims, f0s = {}, {}, {}, {}, {}, {}, {}, {}
     for n in FCWS:
-        tr = cold_start(law, n, gain16, offset_s)
+        f0s[n] = f0_config(tdc_m, n)
+        tr = cold_start(law, n, tdc_m)
         t_lock = figures.lock_start_s(tr)
         dj[n] = figures.dj_tie_pp_ps(tr, t_lock)
         cold[n] = figures.coldstart_us(tr, startup_s=startup_ns * 1e-9)
@@ -823,16 +908,17 @@ def main():
         code = int(tr.out["dac"][-1])
         kd[n] = kd_hz_per_lsb(law, int(tr.out["band"][-1]), code, KD_SPAN_CODES)
         locked[n] = (int(tr.out["band"][-1]), code)
+        trims[n] = int(tr.out["trim"][-1])
         if k_lock >= DRIFT_START:
             raise ModelError(f"FCW {n}: lock at cycle {k_lock}, after the drift's start")
-        held_cases = [drift_case_held(law, n, gain16, offset_s, (a - f40) / f40,
-                                      (b - f40) / f40) for a, b in cases]
+        held_cases = [drift_case_held(law, n, tdc_m, (a - f40) / f40, (b - f40) / f40)
+                      for a, b in cases]
         held[n] = min(held_cases)
         case_held[n] = held_cases
         spice.figure(f"dj_fcw{n}_ps", dj[n])
         spice.figure(f"coldstart_fcw{n}_us", cold[n])
     secs["model_s"] = time.time() - t0
-    print(f"model: locked (band, code) {locked}", file=sys.stderr)
+    print(f"model: locked (band, code) {locked}; trim {trims}; f0 pin {f0s}", file=sys.stderr)
     print("model: drift cases (end -> opposite end, % of f): "
           + ", ".join(f"{100 * (a - f40) / f40:+.2f} -> {100 * (b - f40) / f40:+.2f}"
                       for a, b in cases) + f"; LOCK held by channel {case_held}",
@@ -844,7 +930,9 @@ def main():
     phases = np.arange(BIAS_PHASES) * 2 * np.pi / BIAS_PHASES
     ring = {g: noise.phase_psd_rad2_hz(l) for g, l in noise.ring_phase_noise_by_source(
         f, isf, Q_MAX_C, phases, sources).items()}
-    out = noise.output_psd_by_source(f, ring, 2 / f40 / 8, REF_FLOOR_DBC_HZ,
+    # the TDC's quantization: the measured code width at FCW 40's locked trim, as a residue time
+    lsb40 = tdc_m.lsb_s(trims[40], 2 / f40)
+    out = noise.output_psd_by_source(f, ring, lsb40, REF_FLOOR_DBC_HZ,
                                      DEFAULT_CONFIG["kp"], DEFAULT_CONFIG["ki"] / 16, kd[40],
                                      40, F_REF_HZ, LATENCY_S)
     rj, share = noise.rj_rms_ps(f, out, 40 * F_REF_HZ)
@@ -862,6 +950,16 @@ def main():
     spice.figure("kd_max_mhz_per_lsb", max(kd.values()) / 1e6)
     spice.figure("gain16", gain16)
     spice.figure("ta_offset_ps", tx16 * 1e12)
+    spice.figure("tdc_seam_tc", fit["seam"])
+    spice.figure("tdc_seam_gap_tc", fit["seam_gap"])
+    spice.figure("tdc_trim", fit["trim"])
+    spice.figure("tdc_gain", tdc_m.gain(fit["trim"]))
+    spice.figure("tdc_ckr_delay_ps", fit["ckr_delay_s"] * 1e12)
+    spice.figure("tdc_f0", fit["f0"])
+    spice.figure("tdc_lsb40_ps", lsb40 * 1e12)
+    spice.figure("tdc_decks", fit["decks"])
+    spice.figure("tdc_sim_ref_cycles", fit["sim_s"] / 10e-9)
+    spice.figure("trim_fcw40", trims[40])
     bands = range(min(b for b, _ in setting.values()), max(b for b, _ in setting.values()) + 1)
     f_b = np.array([dco_frequency_hz(law, b, 512) for b in bands])
     spice.figure("band_step_max_pct", 100 * np.max(f_b[1:] / f_b[:-1] - 1))
@@ -884,6 +982,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimError, measure.MeasureError, ModelError, OSError, KeyError) as exc:
+    except (spice.SimError, measure.MeasureError, ModelError, tdc.BenchError, OSError,
+            KeyError) as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -15,6 +15,9 @@ mb = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(mb)
 import measure  # noqa: E402  (on the path once the bench is loaded)
 import spice  # noqa: E402
+from model import figures  # noqa: E402
+from model.inputs import ModelError  # noqa: E402
+from model.tdc import MeasuredTdc  # noqa: E402
 
 T = 250e-12
 
@@ -332,8 +335,100 @@ def test_drift_ends_cases_and_parts():
     assert (ends[cold, 1], ends[hot, -1]) in cases and (ends[hot, -1], ends[cold, 1]) in cases
 
 
-def test_f0_config():
-    # phi_0 = t_x / Tc + 2: 1.98 ns at Tc = 0.5 ns (FCW 40) is 5.96, at 0.625 ns 5.17
-    assert mb.f0_config(1.98e-9, 40) == 5
-    assert mb.f0_config(1.98e-9, 32) == 5
-    assert mb.f0_config(0.74e-9, 40) == 3
+# ---------------------------------------------------------------- the measured TDC
+# The rows below are written for these tests (a straight crossing line with the seam 0.1 Tc
+# before the CKC edge and CKR late there), not copied from a run.
+
+TDC_F = mb.TDC_FCNT_MHZ
+TDC_TC = 1e-6 / TDC_F
+
+
+def tdc_rows(gain, residues, t0=1.2e-9, beta=-0.3, seam=-0.1, ckr=0.4e-9):
+    """(r, f, ovf, t_cmp, CKR delay) of each residue (folded into [seam, seam + 1)) on the line
+    t = t0 + G r Tc, f = floor(t / Tc - beta), CKR 80 ps late below zero residue."""
+    out = []
+    for r in residues:
+        r = r if r >= seam else r + 1
+        t = t0 + gain * r * TDC_TC
+        out.append((r, np.floor(t / TDC_TC - beta), 0, t, ckr + (80e-12 if r < 0 else 0.0)))
+    return np.array(out)
+
+
+def tdc_fit_dict(gain=8.1, trim=11, **kw):
+    g16 = gain * 40 / (24 + trim)
+    return {"f_mhz": TDC_F, "trim": trim,
+            "rows": tdc_rows(gain, (-0.09, -0.045, 0, 0.045, 0.09, 0.25, 0.5, 0.75), **kw),
+            "rows16": tdc_rows(g16, (0.3, 0.45, 0.6, 0.75), **kw), "beta": kw.get("beta", -0.3),
+            "beta_width": 0.5, "seam": kw.get("seam", -0.1), "seam_gap": 0.01, "f0": 2,
+            "ckr_delay_s": 0.4e-9, "decks": 12, "sim_s": 60e-9}
+
+
+def test_the_bench_netlist_holds_the_tdc_cells():
+    assert {"bias", "counter", "residue", "ta"} <= set(mb.CELLS)
+
+
+def test_every_channel_reads_inside_the_measured_residues():
+    # a channel's residues, as times, span one of its periods from the seam: within the
+    # measured clock's period at every channel FCW 32..40
+    for n in mb.FCWS:
+        assert mb.channel_tc_s(n) <= TDC_TC * (1 + 1e-12)
+
+
+def test_tdc_fit_is_the_short_method_at_the_bench_clock(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake(f_mhz, trim=None, run_dir=None, header=None, netlist=None, side_by_side=3):
+        seen.update(f_mhz=f_mhz, trim=trim, run_dir=run_dir, header=header, netlist=netlist,
+                    side_by_side=side_by_side)
+        return "fit"
+    monkeypatch.setattr(mb.tdc, "measure_tdc", fake)
+    assert mb.tdc_fit(tmp_path, "H", "N") == "fit"
+    assert seen == {"f_mhz": 1600.0, "trim": None, "run_dir": tmp_path / "tdc", "header": "H",
+                    "netlist": "N", "side_by_side": 2}
+
+
+def test_trim16_line():
+    fit = tdc_fit_dict()
+    g, tx = mb.trim16_line(fit)
+    assert g == pytest.approx(8.1 * 40 / 35, rel=1e-9)
+    assert tx == pytest.approx(1.2e-9 - 0.4e-9, abs=1e-15)     # t0 less CKR's delay
+    fit["rows16"] = fit["rows16"].copy()
+    fit["rows16"][1:, 2] = 1                                      # ovf: two crossings left
+    with pytest.raises(ModelError):
+        mb.trim16_line(fit)
+    with pytest.raises(ModelError):
+        mb.trim16_line(dict(fit, rows16=None))
+
+
+def test_f0_config_is_the_lowest_code_at_the_channel():
+    m = MeasuredTdc(tdc_fit_dict())
+    for n in (32, 36, 40):
+        tc = mb.channel_tc_s(n)
+        # the lowest code is the seam's: t at s Tc_m at trim 16 (the trim-16 line there)
+        t16 = m.crossing_s(-0.1 * TDC_TC, 16)
+        assert mb.f0_config(m, n) == int(np.floor(t16 / tc + 0.3))
+    # a crossing that falls at the seam: the lowest code is then inside the period
+    fit = tdc_fit_dict()
+    fit["rows"][0, 3] += 1.5 * TDC_TC             # the residue at the seam crosses late
+    m2 = MeasuredTdc(fit)
+    codes = [m2.code(m2.count_residue(-k / 256, TDC_TC)[1], TDC_TC, 16, 12)[0]
+             for k in range(256)]
+    assert mb.f0_config(m2, 32) == min(codes) < codes[0]
+
+
+def test_cold_start_locks_on_the_measured_tdc():
+    from model.dco import dco_law_fit
+    b = np.repeat(np.arange(32), 3)
+    c = np.tile([0, 512, 1023], 32)
+    law = dco_law_fit(b, c, 2.8e9 * 1.03 ** b + 0.35e6 * c)
+    m = MeasuredTdc(tdc_fit_dict())
+    for n in (32, 33, 40):
+        tr = mb.cold_start(law, n, m, cycles=2500)
+        t_lock = figures.lock_start_s(tr)
+        assert t_lock < 20e-6
+        assert figures.dj_tie_pp_ps(tr, t_lock, span_s=4e-6) < 100
+        # CKR comes the measured delay after its CKC edge: REF + r Tc + d(r)
+        k = 100
+        tc = 2.0 / tr.f_dco_hz[k - 1]
+        assert tr.t_ckr_s[k] - tr.t_ref_s[k] - tr.residue_tc[k] * tc == pytest.approx(
+            m.ckr_delay_s(tr.residue_tc[k], tc), abs=1e-13)
