@@ -75,6 +75,8 @@ Figures (name = number; from the model fitted to schematic block runs):
   tdc_f0                the lowest fine code read at TDC_FCNT_MHZ, at tdc_trim
   tdc_lsb40_ps          a code's width as a residue time at FCW 40's locked trim (trim_fcw40)
   tdc_decks, tdc_sim_ref_cycles  the TDC's decks and their simulated time over 10 ns
+  cal_fail_channels     channels whose logic ends with cal_fail set (its trim rule read the
+                        measured TDC's gain out of reach)
   band_step_max_pct     the channels' bands at code 512, from the law
   drift_mhz             the largest |f(B) - f(A)| of the drift cases at the FCW 40 setting,
                         A an end of temperature and supply and B the opposite one (both
@@ -674,6 +676,14 @@ def trim16_line(fit):
     return float(g), float(t0 - np.mean(rows16[keep, 4]))
 
 
+def tdc_rows_text(rows):
+    """The fit's rows as text for the log: (r Tc, f, ovf, t_cmp ns, CKR ps) each; '-' for none."""
+    if rows is None:
+        return "-"
+    return "[" + ", ".join(f"({r:.4f}, {int(f)}, {int(o)}, {t * 1e9:.4f}, {d * 1e12:.1f})"
+                           for r, f, o, t, d in np.asarray(rows, dtype=float)) + "]"
+
+
 def cold_start(law, fcw, tdc_m, cycles=COLD_CYCLES, dco_steps_hz=None):
     """The logic's reference closed around the plant from reset, FCW fcw, its f0 pin set to
     the measured TDC's lowest code at the channel (`f0_config`), its other pins the reset
@@ -890,14 +900,14 @@ def _main(run, header, netlist, vdd, vcc, secs, t_all, tdc_job):
     fit = tdc_job.result()
     tdc_m = MeasuredTdc(fit)
     gain16, tx16 = trim16_line(fit)
-    print("model: TDC at %g MHz, trim %d: rows (r Tc, f, ovf, t_cmp ns, CKR ps) %s; seam %.4f Tc"
-          % (fit["f_mhz"], fit["trim"], [(round(r, 3), int(f), int(o), round(t * 1e9, 3),
-                                          round(d * 1e12, 1)) for r, f, o, t, d in fit["rows"]],
-             fit["seam"]), file=sys.stderr)
+    print("model: TDC at %g MHz, trim %d, beta %.4f, seam %.4f Tc; rows and trim-16 rows (r Tc, "
+          "f, ovf, t_cmp ns, CKR ps) %s %s" % (fit["f_mhz"], fit["trim"], fit["beta"], fit["seam"],
+                                               tdc_rows_text(fit["rows"]),
+                                               tdc_rows_text(fit["rows16"])), file=sys.stderr)
 
     # the model: cold start, DJ, drift case at each channel
     t0 = time.time()
-    dj, cold, kd, held, locked, case_held, trims, f0s = {}, {}, {}, {}, {}, {}, {}, {}
+    dj, cold, kd, held, locked, case_held, trims, f0s, cal = {}, {}, {}, {}, {}, {}, {}, {}, {}
     for n in FCWS:
         f0s[n] = f0_config(tdc_m, n)
         tr = cold_start(law, n, tdc_m)
@@ -909,6 +919,7 @@ def _main(run, header, netlist, vdd, vcc, secs, t_all, tdc_job):
         kd[n] = kd_hz_per_lsb(law, int(tr.out["band"][-1]), code, KD_SPAN_CODES)
         locked[n] = (int(tr.out["band"][-1]), code)
         trims[n] = int(tr.out["trim"][-1])
+        cal[n] = int(tr.out["cal_fail"][-1])
         if k_lock >= DRIFT_START:
             raise ModelError(f"FCW {n}: lock at cycle {k_lock}, after the drift's start")
         held_cases = [drift_case_held(law, n, tdc_m, (a - f40) / f40, (b - f40) / f40)
@@ -918,7 +929,8 @@ def _main(run, header, netlist, vdd, vcc, secs, t_all, tdc_job):
         spice.figure(f"dj_fcw{n}_ps", dj[n])
         spice.figure(f"coldstart_fcw{n}_us", cold[n])
     secs["model_s"] = time.time() - t0
-    print(f"model: locked (band, code) {locked}; trim {trims}; f0 pin {f0s}", file=sys.stderr)
+    print(f"model: locked (band, code) {locked}; trim {trims}; cal_fail {cal}; "
+          f"f0 pin {f0s}", file=sys.stderr)
     print("model: drift cases (end -> opposite end, % of f): "
           + ", ".join(f"{100 * (a - f40) / f40:+.2f} -> {100 * (b - f40) / f40:+.2f}"
                       for a, b in cases) + f"; LOCK held by channel {case_held}",
@@ -960,6 +972,7 @@ def _main(run, header, netlist, vdd, vcc, secs, t_all, tdc_job):
     spice.figure("tdc_decks", fit["decks"])
     spice.figure("tdc_sim_ref_cycles", fit["sim_s"] / 10e-9)
     spice.figure("trim_fcw40", trims[40])
+    spice.figure("cal_fail_channels", sum(cal.values()))
     bands = range(min(b for b, _ in setting.values()), max(b for b, _ in setting.values()) + 1)
     f_b = np.array([dco_frequency_hz(law, b, 512) for b in bands])
     spice.figure("band_step_max_pct", 100 * np.max(f_b[1:] / f_b[:-1] - 1))
