@@ -60,3 +60,13 @@ K_D 0.325 MHz a code) against a DAC span of about 330 MHz (8 %), so the code rai
 band the search picks. At tt (the same command with SKAQPLL_CORNER=tt): ends -0.69, +1.30,
 -2.66, -1.18 % (cold low, cold high, hot low, hot high), drift_mhz 158.8, LOCK held in all
 four cases at every channel (drift_lock_held 1).
+
+## With the corner's transistor TDC in the model
+The model's TDC is now the transistor TDC measured inside the model bench (design review R15;
+failure note "on the measured TDC the logic's trim rule stops away from the full scale at tt
+and slow"). `SKAQPLL_CORNER=slow python3 benches/model.py` (outside signoff, run folder
+build/bench/model/slow): drift_lock_held 0 again, drift 230.6 MHz (148.7 by temperature, 81.9
+by supply); of the four cases, cold and low to hot and high (+3.42 -> +1.76 %) and hot and high
+to cold and low held at every channel, cold and high to hot and low (+5.74 -> 0 %) only at FCW
+35, 36 and 37, and hot and low to cold and high (0 -> +5.74 %) at none. The same command at tt
+and fast: drift_lock_held 1.
