@@ -116,6 +116,9 @@ def gray_to_bin(g):
 # ---------------------------------------------------------------- the measured transistor TDC
 
 RETIME_MEASURED = 1.5    # the transistor counter takes CMP on a falling, then a rising CKC edge
+FLOOR_TC = 0.25          # the comparator's floor: at slow the smallest residues cross together
+                         # up to about 0.2 Tc above the seam (failure note on the trim rule on
+                         # the measured TDC), so the gain is read from 0.25 Tc above it
 
 
 class MeasuredTdc:
@@ -226,9 +229,9 @@ class MeasuredTdc:
 
     def gain(self, trim):
         """Crossing gain dt/dtau at trim: the least-squares slope of the crossings above the
-        seam's floor (residues 0.2 Tc or more above the seam)."""
+        seam's floor (residues FLOOR_TC or more above the seam)."""
         pts = [(a, self.crossing_s(a, trim)) for a in self.tau
-               if a >= self.seam_s + 0.2 * self.tc_meas_s]
+               if a >= self.seam_s + FLOOR_TC * self.tc_meas_s]
         if len(pts) < 2:
             raise ModelError("measured TDC: two crossings above the seam's floor needed")
         mx = sum(a for a, _ in pts) / len(pts)
