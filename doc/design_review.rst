@@ -346,21 +346,45 @@ Review of the logic, model and corners (R10 to R17)
    * - R13
      - spur and power of the transistor run taken while it still pulls in
      - A
-     - the next step (the loop's figures in lock)
-     - loop bench
-     - open: pending ``r13_transistor_run_in_lock``
+     - the run started at its own warm locked code with a first phase error of 2..3 LSB, the
+       count checked exactly against the CKC edges in the waveform, spur, power and REF's
+       distance over the last cycles whose phase error (the logic's bit-exact reference
+       replayed on the run's words) is within 2 LSB, at least 4 of them
+     - loop bench's transistor run at each corner
+     - open: a first form ran outside signoff at tt and slow, not in the bench yet: at tt the
+       logic saw +2.5 LSB, count 0, 8 locked cycles, spur -45.6 dBc (12.5 MHz resolution),
+       26.2 mW; at slow it saw +4.5 LSB (its placement read the ring's line while the ring
+       still settled after the band switch), and the 4 locked cycles, 8.4 MHz off the channel,
+       give no usable spur; pending ``r13_transistor_run_in_lock``
    * - R14
      - the settling run's counter and residue former are tt-only stand-ins
      - B
-     - the next step
-     - loop bench
-     - open: pending ``r14_settling_run_blocks``
+     - the residue former as transistors; the behavioural counter written at each corner with
+       the CKR delay and seam the bench measures on the transistor counter (its CMP retimed on
+       a falling then a rising edge, its bridges at the corner's vdd/2); f0 from the same
+       measurement
+     - loop bench at each corner
+     - open: the same first form ran outside signoff at tt and slow (lock_err 56.6 / 16.1 ps,
+       pull-in 6.34 / 3.74 MHz, REF 1.54 / 1.81 LSB from a CKC edge), not in the bench yet
+       with R13; pending ``r14_settling_run_blocks``
    * - R15
      - the model's TDC is fitted to the TA alone, not the transistor TDC
      - B
-     - the next step
-     - model bench
-     - open: pending ``r15_model_tdc``
+     - the model bench measures the corner's transistor TDC (bias, counter, residue, ta) by the
+       tdc bench's short method at 1600 MHz (``measure_tdc``: trim 16, the trim its crossing
+       gain predicts, the seam located by one more batch of residues), and the plant takes its
+       crossings, seam, quantizer and CKR delay (model.tdc.MeasuredTdc); the logic's f0 pin
+       from it, RJ's TDC share from its code width; the loop latency stays the 2 ns design
+       value (no bench measures the logic's clock-to-out and the DAC's settling together)
+     - model bench at each corner (CI); tests/test_model_tdc_measured.py (CI)
+     - model bench built (this step's CI run, tt / slow /
+       fast): DJ 43.1 (FCW 37) / 52.1 (FCW 35) / 39.6 (FCW 33) ps, RJ 7.92 / 6.88 / 8.67 ps, cold
+       start 5.61 / 10.96 / 6.58 us, drift case 1 / 0 / 1; the fit's seam -0.107 / -0.119 /
+       -0.063 Tc, CKR 357 / 501 / 263 ps after its edge; the loop bench's model
+       agreement still takes the TA alone's line (pending ``r15_model_tdc``); on the measured
+       TDC the logic's trim rule stops away from the full scale at tt and slow (failure note
+       "model: on the measured TDC the logic's trim rule stops away from the full scale at tt
+       and slow"), pending ``trim_rule_measured_tdc``
    * - R16
      - the tdc bench out of CI (16 runs of 30..40 minutes); CI at 97 minutes without it
      - C

@@ -22,13 +22,16 @@ in `signoff/skaqpll.limits.toml`.
 
 ## Results
 
-Figures from CI runs (`.ci/run` in a clean clone, `signoff run signoff/skaqpll.toml`): the tdc
-and trim rows from the first CI run of this step (the CI-time page), the others from the CI run
-of the step before (this step changed the counter's CMP retimer, which the loop bench's
-transistor run holds, and no other block those rows judge), unless a cell says "outside signoff" (the same bench run by hand, named in
-the failure note cited in `signoff/pending`). "Schematic" is a hand-written transistor netlist
+Figures from CI runs (`.ci/run` in a clean clone, `signoff run signoff/skaqpll.toml`): the model
+bench's rows (dj, rj, cold_start, drift_lock_held) from this step's CI run (the CI-time page),
+and the loop, tdc and trim rows from the same run, the others from the CI runs before it (no
+block they judge changed since), unless a
+cell says "outside signoff" (the same bench run by hand, named in the failure note cited in
+`signoff/pending`). "Schematic" is a hand-written transistor netlist
 with estimated wire loads; nothing is drawn yet, so nothing is extracted. "Model" is the
-phase-domain model fitted at the same corner to the model bench's block runs (schematic). Limits
+phase-domain model fitted at the same corner to the model bench's block runs (schematic),
+its TDC the corner's transistor TDC (bias, counter, residue former and TA) measured by the tdc
+bench's short method. Limits
 are the specification's binding rows and the project's own rows (marked *).
 
 | row | figure | limit | tt | slow | fast | run, from | state |
@@ -43,20 +46,20 @@ are the specification's binding rows and the project's own rows (marked *).
 | iq_duty_mismatch | div.duty_err_pct | <= 3 | worst of 10: 0.082 | | | div bench, 10 samples at tt | met |
 | counter_count * | counter.count_err_max | <= 0 | 0 (2.0 GHz) | 0 (2.2 GHz) | 0 (3.0 GHz) | counter bench from the start state that ran backwards, schematic | met; ten mismatch samples 0 outside signoff |
 | counter_clear * | counter.clear_high_bits | <= 0 | 0 | 0 | 0 | counter bench, schematic | met |
-| tdc_fullscale, tdc_inl | tdc.fullscale_err_lsb, tdc.inl_lsb | <= 1, <= 0.75 | runs stop at the seam | runs stop at the seam | 1600 MHz: 0.16, 0.04; 2000 MHz: 0.21, 0.11 | tdc bench, 1600 and 2000 MHz, schematic | met at fast; open at tt and slow (R11) |
-| tdc_*_mismatch | as above | as above | sample 8: 0.23, 0.11; nine samples stop (eight at the seam, one at its operating point, mended since) | | | tdc bench, 10 samples at tt, 1600 MHz | open (R11) |
-| tdc_timeout_margin * | tdc.timeout_margin_counts | >= 1 | runs stop at the seam (1.22 at 1600, 1.17 at 1650 MHz on the top residues, outside signoff) | runs stop at the seam (1.51 at 1600 MHz, outside signoff) | 0.82 (1600), 0.79 (1650) | tdc bench at the trim the logic's rule leaves, schematic | open (three attempts recorded; the third, not carried, read 1.20 at fast 1600 MHz) |
+| tdc_fullscale, tdc_inl | tdc.fullscale_err_lsb, tdc.inl_lsb | <= 1, <= 0.75 | runs stop at the seam | runs stop at the seam | 1600 MHz: 0.18, 0.04; 2000 MHz: 0.23, 0.11 | tdc bench, 1600 and 2000 MHz, schematic | met at fast; open at tt and slow (R11) |
+| tdc_*_mismatch | as above | as above | sample 8: 0.22, 0.10; nine samples stop at the seam | | | tdc bench, 10 samples at tt, 1600 MHz | open (R11) |
+| tdc_timeout_margin * | tdc.timeout_margin_counts | >= 1 | runs stop at the seam (1.22 at 1600, 1.17 at 1650 MHz on the top residues, outside signoff) | runs stop at the seam (1.51 at 1600 MHz, outside signoff) | 0.81 (1600), 0.79 (1650) | tdc bench at the trim the logic's rule leaves, schematic | open (three attempts recorded; the third, not carried, read 1.20 at fast 1600 MHz outside signoff) |
 | trim_rule_ok * | tdc.trim_rule_ok | >= 1 | runs stop at the seam | runs stop at the seam | 1 (1600, 1650, 2000 MHz) | tdc bench | met at fast; open at tt and slow (R11) |
 | lock_tt, lock | loop.lock_err_ps | <= 150 | 19.6 | 42.0 | 73.3 | loop bench, settling run (see below), schematic | met |
 | lock_pull_in | loop.pull_in_mhz | >= 2 | 4.84 | 2.06 | 10.85 | loop bench, settling run | met (slow by 0.06 MHz) |
 | lock_transistors_count | loop.tr_count_err_max | <= 1 | 0 | 1 | 0 | loop bench, transistor run (every block as transistors) | met (read from the cycle the logic primes on; from the configuration on: 0 / 1 / 0) |
-| lock_transistors_correction | loop.tr_correction_ok | >= 1 | 1 | 1 | 1 | loop bench, transistor run; the locked code from the run's own line of error against code (13.2 -> 2.7, 18.5 -> 9.3, 11.8 -> 3.4 MHz) | met |
-| ref_spur | loop.ref_spur_dbc | <= -35 | -59.8 | -47.7 | -46.3 | loop bench, transistor run, schematic TA (not yet the extracted TA) | met on the schematic TA |
+| lock_transistors_correction | loop.tr_correction_ok | >= 1 | 1 | 1 | 1 | loop bench, transistor run; the locked code from the run's own line of error against code (13.2 -> 2.3, 18.5 -> 7.5, 11.8 -> 1.9 MHz) | met |
+| ref_spur | loop.ref_spur_dbc | <= -35 | -59.2 | -51.9 | -49.4 | loop bench, transistor run, schematic TA (not yet the extracted TA) | met on the schematic TA |
 | power | loop.power_mw | <= 70 | 26.2 | | | loop bench, transistor run, both supplies | met |
 | model_agreement | loop.step_err_pct | <= 20 | 19.9 | 127.0 | 12.6 | loop bench: the model from the settling run's start against that run (model against schematic TA, fitted behavioural oscillator) | open at slow: the start sits at a seam where the transistor TDC reads its floor code (failure note "the model's agreement with the settling run misses at slow: the start sits at the seam") |
-| dj | model.dj_tie_pp_ps | <= 100 (stretch 70) | 38.2 (FCW 35) | 24.3 (FCW 32) | 36.3 (FCW 32) | model bench: model | met |
-| rj | model.rj_rms_ps | <= 10 (stretch 8) | 7.70 | (6.35) | (8.99) | model bench: model, an estimate | met (stretch met at tt) |
-| cold_start | model.coldstart_us | <= 25 | 6.90 | 9.32 | 6.47 | model bench: model with the logic's bit-exact reference | met |
+| dj | model.dj_tie_pp_ps | <= 100 (stretch 70) | 43.1 (FCW 37) | 52.1 (FCW 35) | 39.6 (FCW 33) | model bench: model on the transistor TDC | met |
+| rj | model.rj_rms_ps | <= 10 (stretch 8) | 7.92 | (6.88) | (8.67) | model bench: model, an estimate | met (stretch met at tt) |
+| cold_start | model.coldstart_us | <= 25 | 5.61 | 10.96 | 6.58 | model bench: model with the logic's bit-exact reference | met |
 | drift_lock_held * | model.drift_lock_held | >= 1 | 1 | 0 | 1 | model bench: model; locked at each end of -40..125 C and vcc 2.5 V +-5 %, drifted to the opposite end | open at slow (5.75 % one way against a DAC span of ~8 %; three attempts recorded) |
 | logic_bench | logic.failures | <= 0 | 0 (2 listed misses) | | | logic bench (RTL in Icarus around the model) | met |
 | logic_odd_distance *, logic_even_distance * | REF to CKC edge, FCW 33 and 40 | >= 1.5, >= 2 LSB | 1.51, 3.36 | | | logic bench | met |
@@ -68,8 +71,13 @@ tt / slow / fast; dco start-up at DAC 0 2.42 / 3.39 / 1.65 ns; dco + dac power 1
 clock (over the architecture's 2 mW budget: every count flop is now clocked each cycle); the
 DAC span of the channel bands 10.9 / 8.0 / 14.4 % against an estimated need of 9.8 / 11.9 /
 8.5 %; cnt_r setup 4.8 / 4.7 / 4.8 ns and hold 5.2 / 5.3 / 5.1 ns around CKR (DR5 asks 7 ns of
-hold); REF's distance from a CKC edge in lock 3.29 / 1.58 / 2.75 LSB in the settling run and 1.13 / 0.66 / 2.18 LSB over the transistor run's last cycles (DR4 asks 2). The model's fits (model bench): TA gain at trim 16 8.93 / 10.97 / 8.90, drift between the temperature and supply ends 158.8 / 230.6 / 120.5 MHz, the TDC's share
-of RJ 65 / 70 / 63 %, the ring's HBTs 23 / 23 / 22 %. Counter's MSB period 64 CKC cycles at every corner (counter bench). The crossings (outside CI) are on the crossings page, `doc/crossings.md`. The RJ figure is an estimate: ngspice has
+hold); REF's distance from a CKC edge in lock 3.29 / 1.58 / 2.75 LSB in the settling run and 1.40 / 0.57 / 2.91 LSB over the transistor run's last cycles (DR4 asks 2). The model's fits (model bench, this step's CI run): the transistor TDC at 1600 MHz, its crossing gain at trim 16 8.99 / 9.04 / 8.87,
+its seam -0.107 / -0.119 / -0.063 Tc, CKR 357 / 501 / 263 ps after its CKC edge, the trim its
+crossing gain predicts 12 / 11 / 12; drift between the temperature and supply ends 158.8 /
+230.6 / 120.5 MHz; the TDC's share of RJ 67 / 75 / 60 %, the ring's HBTs 22 / 20 / 23 %. On that
+TDC the logic's trim rule sets cal_fail at FCW 35 and 37 at tt and trims down to 0..5 at slow
+(failure note "model: on the measured TDC the logic's trim rule stops away from the full scale
+at tt and slow"); DJ stays within its row there. Counter's MSB period 64 CKC cycles at every corner (counter bench). The crossings (outside CI) are on the crossings page, `doc/crossings.md`. The RJ figure is an estimate: ngspice has
 no periodic noise analysis and its devices are silent in transient, so the ring's noise comes
 from its ISF (20 charge kicks in one transient) and .noise at one bias point, the reference
 floor is an assumed -150 dBc/Hz, and the jitter of a noiseless run is never given as random

@@ -20,7 +20,7 @@ starts for the bench's rows.
 | counter, ten mismatch samples | 10 | as above at tt | 736 | 270..346 s each | 5..6 | no: 50 CPU-minutes; the nominal runs and the 128-state walk read the same count, though not under mismatch (pending `counter_count_mismatch_ci`) |
 | tdc | 19 (3 corners x 1600, 1650 and 2000 MHz + 10 samples at 1600) | a lead-in deck (operating point, one reference cycle, 10 ns) and twelve decks of one residue each, started from its end state and stopped when CKT rises (3.2..9 ns each; four at trim 16, eight at the judged trim), three side by side | ~900 (bias, counter 736, residue, ta) | outside signoff with five to seven other ngspice processes on the cores: 241 s wall and 372 s of CPU (tt, 1600 MHz), 265 s wall (fast, 2000 MHz); lead-in deck 52..117 s, a residue's deck 15..43 s | 4..4.5 (6..7 CPU-minutes) | yes |
 | loop | 3 | fit (dco points) side by side with the TA alone at trim 8 (the model's run), offset run 0.15 us side by side with the start-up runs of the analog chain (60 ns), then side by side the settling run 0.6 us (behavioural oscillator and dividers, ~270 PSP) and the transistor run 153 ns (~1100 PSP); the model from the settling run's start (seconds) | see the runs | in CI: fit and TA alone 302 / 333 / 306 s, offset and start-up 813 / 782 / 837 s, settling run 2121 / 2141 / 2147 s and transistor run 2121 / 2095 / 2379 s of ngspice analysis (tt / slow / fast) | ~58..62 | yes |
-| model | 3 | 17 oscillator points (two reference bands at codes 0, 512, 1023, bands 0 and 31, the band and code expected nearest each channel), the DAC's code table (1024-point DC sweep), two 71-cycle ISF transients at T/200, .noise, four drift points, in two lanes; beside them from the start the transistor TDC by the tdc bench's short method at 1600 MHz (a lead-in deck and 12..15 residue decks of 3.3..8.6 ns, two at a time; the TA alone at trim 16 before it); then the model: up to four ngspice processes | ~150 + ~900 (TDC) | in CI (wall seconds of each part, tt / slow / fast): oscillator 413 / 489 / 326, DAC 119 / 48 / 94, TA 57 / 55 / 49, ISF 203 / 232 / 176, .noise 29 / 33 / 17, drift 101 / 104 / 79, model 7 / 5 / 4; the three runs ended 14..22 minutes into the spec group | 15..16 in CI (6..8.5 with the cores less loaded), both before the TDC lane; with it, outside signoff and two other workers' runs on the cores: 280 / 291 / 322 s wall (tt / slow / fast), the TDC lane 201 / 175 / 204 s beside the oscillator's 201 / 250 / 257 s | yes |
+| model | 3 | 17 oscillator points (two reference bands at codes 0, 512, 1023, bands 0 and 31, the band and code expected nearest each channel), the DAC's code table (1024-point DC sweep), two 71-cycle ISF transients at T/200, .noise, four drift points, in two lanes; beside them from the start the transistor TDC by the tdc bench's short method at 1600 MHz (a lead-in deck and 12..15 residue decks of 3.3..8.6 ns, two at a time; the TA alone at trim 16 before it); then the model: up to four ngspice processes | ~150 + ~900 (TDC) | in CI (wall seconds of each part, tt / slow / fast): oscillator 413 / 489 / 326, DAC 119 / 48 / 94, TA 57 / 55 / 49, ISF 203 / 232 / 176, .noise 29 / 33 / 17, drift 101 / 104 / 79, model 7 / 5 / 4; the three runs ended 14..22 minutes into the spec group | 15..16 in CI (6..8.5 with the cores less loaded), both before the TDC lane; with it, outside signoff and two other workers' runs on the cores: 280 / 291 / 322 s wall (tt / slow / fast), the TDC lane 201 / 175 / 204 s beside the oscillator's 201 / 250 / 257 s; in CI 620 / 659 / 533 s wall (10..11 minutes) | yes |
 | logic | 1 | 54,600 CKR edges of the RTL in Icarus through cocotb, the reset test | none | 72..92 s | 1..2 | yes |
 | fault logic_trim_step_late | 1 | the logic bench on the patched copy | none | about 90 s | 1..2 | yes |
 | fault dac_bit6_half_weight | 3 | the model bench on the patched copy, at every corner after the spec group | ~150 + ~900 (TDC) | 372..420 s a corner outside signoff before the TDC lane; with it 334 s at slow | about 7 (three corners side by side, up to twelve processes with the TDC lanes) | yes |
@@ -85,3 +85,16 @@ The second CI run of this step (`.ci/run` in a clean clone of 592190e, empty HOM
 otherwise idle; the dco bench's change reverted, the tdc bench's lead-in deck with rshunt): 81
 minutes (4874 s), spec group 4409 s, fault check 403 s (both faults caught), SIGNOFF OPEN; over
 R9's 75 minutes by 6, the loop bench's chain the longest pole.
+
+The step after (the model on the corner's transistor TDC): the model bench measures the TDC by
+the tdc bench's short method at 1600 MHz as a third lane (up to four ngspice processes a run);
+the loop bench is as before. Its CI run (`.ci/run` in a clean clone of 952baea, empty HOME; one
+Python process of an analysis of earlier loop waveforms shared the machine for the first 22
+minutes): 79 minutes, spec group 4329 s, fault check 366 s (both faults caught; the DAC fault's
+three model runs side by side with their TDC lanes), SIGNOFF OPEN, pytest 701 passed. The model
+bench's runs took 620 / 659 / 533 s wall (tt / slow / fast; the TDC lane 397 / 343 / 335 s
+beside the oscillator's 436 / 571 / 436 s, ISF 236 / 221 / 166 s, DAC 107 / 58 / 102 s, drift
+109 / 113 / 118 s, the model 13 / 17 / 11 s), within their 30-minute limit. The loop bench's
+parts: fit and TA alone 310 / 415 / 372 s, offset and start-up 894 / 844 / 895 s, settling run
+1911 / 1876 / 1965 s and transistor run 1991 / 2130 / 2189 s of ngspice analysis; still the
+longest pole, over R9's 75 minutes by 4.
