@@ -70,7 +70,7 @@ Figures (name = number; from the model fitted to schematic block runs):
   tdc_seam_tc, tdc_seam_gap_tc  the seam (the least residue the retimer takes, Tc at
                         TDC_FCNT_MHZ) and the residues' distance from it
   tdc_trim, tdc_gain    the trim of the measured rows and the crossing gain there (residues
-                        0.2 Tc and more above the seam)
+                        0.25 Tc and more above the seam, past the comparator's floor)
   tdc_ckr_delay_ps      CKR after its CKC edge, mean over residues 0.2 Tc and more above the seam
   tdc_f0                the lowest fine code read at TDC_FCNT_MHZ, at tdc_trim
   tdc_lsb40_ps          a code's width as a residue time at FCW 40's locked trim (trim_fcw40)

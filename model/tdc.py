@@ -11,6 +11,7 @@ later, so the fine code counts CKC edges from CKR to CKT:
     f = floor(G r + t_x / Tc + 2)
 A 6-bit counter reads cnt_r = n mod 64 and cnt_t = n + f mod 64, both as Gray words.
 """
+import bisect
 import math
 
 from model.inputs import ModelError
@@ -121,6 +122,19 @@ FLOOR_TC = 0.25          # the comparator's floor: at slow the smallest residues
                          # the measured TDC), so the gain is read from 0.25 Tc above it
 
 
+def _line_fit(points, what):
+    """(intercept, slope) of the least-squares line through (x, y) points."""
+    if len(points) < 2:
+        raise ModelError(f"measured TDC: two points of {what} needed")
+    mx = sum(a for a, _ in points) / len(points)
+    my = sum(b for _, b in points) / len(points)
+    sxx = sum((a - mx) ** 2 for a, _ in points)
+    if sxx <= 0:
+        raise ModelError(f"measured TDC: {what} do not spread")
+    slope = sum((a - mx) * (b - my) for a, b in points) / sxx
+    return my - slope * mx, slope
+
+
 class MeasuredTdc:
     """The transistor TDC as the tdc bench's short method measures it at one counter clock
     (benches/tdc.py, measure_tdc): each deck's residue r_k (Tc), crossing time t_k after the
@@ -174,24 +188,13 @@ class MeasuredTdc:
                    if not ovf and math.isfinite(float(t))]
             if len(pts) < 2:
                 raise ModelError("measured TDC: two trim-16 crossings needed")
-            x = [self._line(a) for a, _ in pts]
-            y = [b for _, b in pts]
-            mx, my = sum(x) / len(x), sum(y) / len(y)
-            sxx = sum((a - mx) ** 2 for a in x)
-            if sxx <= 0:
-                raise ModelError("measured TDC: the trim-16 crossings do not spread")
-            self.v = sum((a - mx) * (b - my) for a, b in zip(x, y)) / sxx
-            self.u = my - self.v * mx
+            self.u, self.v = _line_fit([(self._line(a), b) for a, b in pts],
+                                       "the trim-16 crossings")
 
     @staticmethod
     def _interp(x, xs, ys):
         """ys at x, straight between the points and on the end segments' slopes beyond."""
-        if x <= xs[0]:
-            i = 0
-        elif x >= xs[-1]:
-            i = len(xs) - 2
-        else:
-            i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
+        i = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
         return ys[i] + (x - xs[i]) * (ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i])
 
     def _line(self, tau_s):
@@ -232,12 +235,7 @@ class MeasuredTdc:
         seam's floor (residues FLOOR_TC or more above the seam)."""
         pts = [(a, self.crossing_s(a, trim)) for a in self.tau
                if a >= self.seam_s + FLOOR_TC * self.tc_meas_s]
-        if len(pts) < 2:
-            raise ModelError("measured TDC: two crossings above the seam's floor needed")
-        mx = sum(a for a, _ in pts) / len(pts)
-        my = sum(b for _, b in pts) / len(pts)
-        return (sum((a - mx) * (b - my) for a, b in pts)
-                / sum((a - mx) ** 2 for a, _ in pts))
+        return _line_fit(pts, "the crossings above the seam's floor")[1]
 
     def lsb_s(self, trim, tc_s):
         """A code's width as a residue time at trim and Tc: Tc / G."""
