@@ -310,14 +310,14 @@ def sample_word(t, wave, names, at, vdd):
     return w
 
 
-CKR_MIN_DELAY_S = 0.15e-9   # measure_tdc: E0 to CKR is never shorter (0.345..0.59 ns seen)
+CKR_MIN_DELAY_S = 0.15e-9   # E0 to CKR is never shorter on the counter (0.26..0.50 ns seen)
 
 
-def decode_cycle(wave, f_mhz, vdd, ckr_min_delay_s=0.0):
+def decode_cycle(wave, f_mhz, vdd, ckr_min_delay_s=CKR_MIN_DELAY_S):
     """One measured deck's cycle: (residue r in Tc, fine code f, ovf, crossing time t_cmp after E0
     in s (NaN without one), CKR's delay after E0 in s). E0 is the last CKC edge at least
-    ckr_min_delay_s before CKR (measure_tdc: at slow and 2000 MHz CKR comes about a period after
-    its edge, and near the seam after the next edge too), r the
+    ckr_min_delay_s before CKR (at slow and 2000 MHz CKR comes about a period after its edge, and
+    near the seam after the next edge too; the last edge before CKR took that edge), r the
     time from REF to E0. f = bin(cnt_t) - bin(cnt_r) mod 64 from the sample latches (the output
     registers copy them), cnt_r's 1 ns after CKR (frozen from CKR's rise until its fall), cnt_t's
     at the deck's end, which comes after CKT has risen (frozen by CKT). ovf = 1 when no crossing came before CKT (the time-out
@@ -557,7 +557,7 @@ class Decks:
     time, each started where the lead-in deck ended."""
 
     def __init__(self, f_mhz, run_dir=None, header=None, netlist=None, side_by_side=SIDE_BY_SIDE,
-                 ckr_min_delay_s=0.0):
+                 ckr_min_delay_s=CKR_MIN_DELAY_S):
         self.f_mhz = f_mhz
         if run_dir is None:
             self.run_dir, self.header, self.netlist = spice.setup("tdc", ["bias", "counter", "residue", "ta"])

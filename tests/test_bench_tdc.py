@@ -329,9 +329,9 @@ def test_gray_to_bin_inverts_every_word():
 
 
 def pins(code=7, cnt_r=21, res=0.3, t_cmp=3e-9, crossing=True, ckt_at=None, dt=5e-12,
-         ckr_delay=50e-12):
-    """Hand-made pins of one measured deck: CKC from 0, REF r Tc before a CKC edge, CKR 50 ps
-    after that edge (E0), cmp t_cmp after E0 (or none), CKT two counts after it (or at
+         ckr_delay=350e-12):
+    """Hand-made pins of one measured deck: CKC from 0, REF r Tc before a CKC edge, CKR 350 ps
+    (as at tt) after that edge (E0), cmp t_cmp after E0 (or none), CKT two counts after it (or at
     ckt_at), the sample latches (inverted Gray) frozen by then, the run ending 0.3 ns after CKT."""
     vdd = 1.2
     e0 = 4 * TC
@@ -366,15 +366,15 @@ def test_decode_cycle_known_answer(code, cnt_r):
     assert r == pytest.approx(0.3, abs=0.02)
     assert (f, ovf) == (code, 0)
     assert t_cmp == pytest.approx(3e-9, abs=10e-12)
-    assert d == pytest.approx(50e-12, abs=10e-12)
+    assert d == pytest.approx(350e-12, abs=10e-12)
 
 
 def test_decode_cycle_takes_e0_a_least_delay_before_ckr():
     # CKR 1.05 periods after E0 (as at slow and 2000 MHz near the seam): the edge
-    # just before CKR is the next one; with the least delay E0 is the right edge
+    # just before CKR is the next one; with the least delay (the default) E0 is the right edge
     w = pins(res=-0.1, ckr_delay=1.05 * TC)
-    r_plain = tdc.decode_cycle(w, F, 1.2)[0]
-    r, _, _, _, d = tdc.decode_cycle(w, F, 1.2, tdc.CKR_MIN_DELAY_S)
+    r_plain = tdc.decode_cycle(w, F, 1.2, ckr_min_delay_s=0.0)[0]
+    r, _, _, _, d = tdc.decode_cycle(w, F, 1.2)
     assert r_plain == pytest.approx(0.9, abs=0.02)
     assert r == pytest.approx(-0.1, abs=0.02) and d == pytest.approx(1.05 * TC, abs=10e-12)
 

@@ -15,8 +15,15 @@ one period more and CKR's delay one period less, and the crossing times no longe
 quantizer.
 
 **Fix.** measure_tdc decodes with E0 the last CKC edge at least 0.15 ns before CKR
-(tdc.CKR_MIN_DELAY_S; CKR's delay is 0.345..0.59 ns at every corner); the tdc bench's own
-decode is unchanged. The decks of the run above decoded again so: residues -0.118, -0.070,
+(tdc.CKR_MIN_DELAY_S; CKR's delay is 0.26..0.59 ns at every corner). The decks of the run above decoded again so: residues -0.118, -0.070,
 -0.025, 0.020, 0.065 Tc with CKR 588, 567, 549, 532, 513 ps, one quantizer (beta -0.98, 0.39
 counts wide), the seam at -0.196 Tc, CKR 505 ps away from it. The whole bench at slow with
 the fix: `build/bench/loop/slow`.
+
+**The tdc bench.** Its own decode took the same wrong edge at slow and 2000 MHz in CI (CKR
+14..86 ps read at 0.885..1.064 Tc, the run stopped with the seam not walked). It now decodes
+with the same least delay (the default of decode_cycle and Decks): nothing else moves, as
+every other CI run of the tdc bench read CKR 260 ps or more after its edge. Outside signoff
+(`build/bench/tdc/slow`, 2000 MHz): the seam residues read -0.118..0.065 Tc with CKR 588..513
+ps, one code (3) across them; the run stops as the tt and slow runs at the other clocks do
+(the seam not walked within 0.05 Tc on both sides, R11).
