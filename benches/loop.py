@@ -158,7 +158,8 @@ PILOT_AFTER_S = 14e-9    # transistor run's pilot: from its first REF edge to RE
                          # the band's step the ring settles at the preset within ~10 ns (tt, slow)
 PILOT_FIT_S = 6e-9       # pilot: the reset band's line over the CKC edges this long before CKR 1
 PILOT_SETTLE_S = 1.5e-9  # pilot: the switch's line from this long after the ring leaves the reset
-PILOT_SWITCH_S = 2e-9    # pilot: the switch's line over this long
+PILOT_SWITCH_S = 2.5e-9  # pilot: the switch's line over this long: four CKC edges at least, for
+                         # CKC periods up to 0.62 ns (2 ns held only three of 0.51 ns at fast)
 PILOT_TAIL_S = 4e-9      # pilot: the settled preset's frequency over its last this long
 REF_MID_S = 15e-12       # REF crosses vdd/2 this long after its pulse starts (30 ps edges)
 SETTLE_PHI0_CKC = -0.10  # settling run: CKC's phase at t = 0 on the reset band's line (the ring's

@@ -775,6 +775,27 @@ def test_pilot_phase_recovers_the_three_parts():
         loop.pilot_phase(edges[edges < 18e-9], ckr1, 18e-9)
 
 
+# CKC's rising edges (ps) of the loop bench's pilot at fast, outside signoff: the reset band
+# above the channel, an early edge at the switch (13.797 ns), then the preset's 0.50..0.51 ns
+FAST_PILOT_CKC_PS = [
+    423, 880, 1336, 1806, 2284, 2765, 3246, 3724, 4199, 4670, 5138, 5604, 6068, 6530, 6992,
+    7452, 7911, 8370, 8828, 9286, 9743, 10201, 10658, 11114, 11571, 12028, 12484, 12940, 13396,
+    13797, 14297, 14796, 15289, 15793, 16304, 16816, 17328, 17839, 18349, 18857, 19363, 19869,
+    20373, 20876, 21379, 21882, 22383, 22885, 23386, 23887, 24387, 24888, 25388, 25889, 26389,
+    26889]
+
+
+def test_pilot_phase_takes_the_switch_line_of_the_fast_pilot():
+    # a 2 ns line held three of these edges; the bench's window holds four
+    edges = np.array(FAST_PILOT_CKC_PS) * 1e-12
+    ckr1, t_end = 13.19178e-9, 26.9e-9
+    with pytest.raises(MeasureError, match="3 CKC edges after the switch"):
+        loop.pilot_phase(edges, ckr1, t_end, switch_s=2e-9)
+    _, f_a, f_b, latency, _ = loop.pilot_phase(edges, ckr1, t_end)
+    assert f_a == pytest.approx(2.187e9, rel=1e-3) and f_b == pytest.approx(1.998e9, rel=1e-3)
+    assert 0 < latency < 2e-9
+
+
 def settling_ring(t_sw_s, phi0=0.37, f_a=1.38e9, f_b=2.0e9, over_hz=30e6, tau_s=3e-9):
     """A CKC phase that switches at t_sw_s to f_b plus an overshoot over_hz decaying with tau_s
     (the ring after the band's step), as increments after the switch for CkcPhase."""
