@@ -27,6 +27,10 @@ place (specification, "The check"), each figure naming its run:
             ring's phase follows its law, so no pilot) so that the first REF edge after band
             and preset apply lies 2 LSB or more from the seam, where the model's comparison
             starts, with the logic's first error of 2..4 LSB where the two rules allow it;
+            the logic seeds its accumulator so that this error stays small, so REF's phase
+            steps SETTLE_STEP_LSB later at its SETTLE_STEP_REF-th edge after the release
+            (counted from 0), the specification's reference phase step, which the model's
+            comparison spans;
   start-up  side by side with the settling run: the analog chain alone (bias, dac, dco, div,
             both c2c, with the top's wires, decoupling, band and dac buffers and loads) at the
             fitted band and the code the fit puts on the channel, START_CYCLES from its
@@ -99,10 +103,12 @@ Figures (name = number; all from the schematic, no block is drawn yet):
                          tr_f_reset_startup_mhz from the fit and the start-up runs),
                          tr_f_preset_pilot_mhz (the settled preset, the pilot's last ns)
   step_err_pct           settle and model: the model (model/) run from the settling run's own
-                         start, the largest difference of the two phase-error responses as a
+                         start (before REF's phase step) on the run's REF edges, the largest
+                         difference of the two phase-error responses as a
                          share of the run's largest (`model_agreement`), the model's TDC the
                          fit's, its loop latency the run's own (CKR's rise to the DAC bits'
-                         change); with it model_logic_dac_mismatch, model_step_lsb,
+                         change); with it settle_step_ns and settle_step_ps (REF's step: its
+                         edge and size), model_logic_dac_mismatch, model_step_lsb,
                          model_settled_offset_lsb, model_latency_ns, model_start_residue_tc
 and the set-up figures (band, code, K_D, f0, the seam and CKR delay, the start-up's codes and
 frequencies) and the seconds of each part (wall clock: fit_s, the fit stage, and tdc_fit_s, its
@@ -147,6 +153,10 @@ T_RSTN_S = 20e-9         # settling and offset runs: reset release (behavioural 
 CONFIG_CYCLES = 3        # reset releases through two flops on CKR, then band and preset apply
 SETTLE_CYCLES = 22       # reference cycles to settle after the configuration applies
 HOLD_CYCLES = 32         # locked hold measured by the rows
+SETTLE_STEP_REF = 8      # settling run: REF's phase steps at this REF edge after RSTN's release,
+                         # counted from 0 (five cycles after band and preset apply, 18 before
+                         # the hold)
+SETTLE_STEP_LSB = 3      # settling run: the step, REF later by 3 LSB (a quarter DCO period each)
 DAC_OFFSET = 12          # settle preset above the fitted code: >= 2 MHz at ~0.35 MHz a code
 TR_CYCLES = 10           # transistor run: reference cycles after the priming (the specification's ten)
 TR_LOCK_MIN = 4          # transistor run: least cycles in lock for spur, power and distance
@@ -272,9 +282,32 @@ def top_netlist(folder):
     return out
 
 
+def ref_source(t_ref0_s, t_stop_s, vdd, step=None):
+    """REF's source line: 100 MHz, 30 ps edges, 50 %, first edge at t_ref0_s; step = (k, s):
+    every rising edge from the k-th after t_ref0_s on (k = 0 the first) comes s later (a
+    reference phase step), as a PWL."""
+    if step is None:
+        return f"Vref ref_src 0 PULSE(0 {vdd} {t_ref0_s} 30p 30p {T_REF_S / 2 - 30e-12} {T_REF_S})"
+    k_step, s_step = step
+    pts = ["0 0"]
+    for k in range(int((t_stop_s - t_ref0_s) / T_REF_S) + 2):
+        t = t_ref0_s + k * T_REF_S + (s_step if k >= k_step else 0.0)
+        pts.append(f"{t:.6e} 0 {t + 30e-12:.6e} {vdd} {t + T_REF_S / 2:.6e} {vdd} "
+                   f"{t + T_REF_S / 2 + 30e-12:.6e} 0")
+    return "Vref ref_src 0 PWL(" + "\n+ ".join(pts) + ")"
+
+
+def settle_step(t_ref0_s, t_rstn_s):
+    """The settling run's reference phase step as ref_source's (k, s): SETTLE_STEP_LSB later
+    from the SETTLE_STEP_REF-th REF edge after RSTN's release."""
+    k0 = int(np.ceil((t_rstn_s - t_ref0_s) / T_REF_S))
+    return k0 + SETTLE_STEP_REF, SETTLE_STEP_LSB / (4 * FCW * F_REF_HZ)
+
+
 def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s, save,
-              start=None, t_ref0_s=T_REF0_S):
-    """The loop deck: the top cell, its supplies, REF (first edge at t_ref0_s) and RSTN;
+              start=None, t_ref0_s=T_REF0_S, ref_step=None):
+    """The loop deck: the top cell, its supplies, REF (first edge at t_ref0_s; a phase step
+    ref_step, see `ref_source`) and RSTN;
     `behav` blocks behavioural, each from behav/<name>.sp unless folder holds its fitted copy
     (<name>_fit.sp: the counter, written by `counter_copy`).
 
@@ -307,7 +340,7 @@ def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s,
 * supplies through the package: 1 nH + 0.2 ohm each, the IP's own decoupling inside the top
 {package_supplies(vdd, vcc)}
 * REF: 100 MHz CMOS, 30 ps edges, 50 %, from a 50 ohm driver
-Vref ref_src 0 PULSE(0 {vdd} {t_ref0} 30p 30p {T_REF_S / 2 - 30e-12} {T_REF_S})
+{ref_source(t_ref0, t_stop_s, vdd, ref_step)}
 Rref ref_src ref 50
 * RSTN released once the ring and the counter run
 Vrstn rstn_src 0 PWL(0 0 {t_rstn_s} 0 {t_rstn_s + 100e-12} {vdd})
@@ -339,10 +372,11 @@ SAVE_WORDS = " ".join(f"v(xpll.r{k}) v(xpll.t{k})" for k in range(6)) + " v(xpll
 
 
 def run_loop(run, name, header, netlist, behav, fit, logic, t_stop_s, t_rstn_s, words=False,
-             start=None, t_ref0_s=T_REF0_S, counter=None):
+             start=None, t_ref0_s=T_REF0_S, counter=None, ref_step=None):
     """One loop run in its own folder; returns its waveforms and simulation seconds.
     start: the .ic lines of a start-up run, or None (see loop_deck); counter: the text of a
-    fitted behavioural counter, written into the folder as counter_fit.sp."""
+    fitted behavioural counter, written into the folder as counter_fit.sp; ref_step: REF's
+    phase step (`ref_source`)."""
     c = spice.corner()
     folder = run_folder(run, name)
     if counter is not None:
@@ -355,7 +389,7 @@ def run_loop(run, name, header, netlist, behav, fit, logic, t_stop_s, t_rstn_s, 
     deck.write_text(loop_deck(header, netlist, behav, folder, fit, t_stop_s, float(c["vdd"]),
                               float(c["vcc"]), t_rstn_s,
                               SAVE_BASE + (" " + SAVE_WORDS if words else ""), start,
-                              t_ref0_s))
+                              t_ref0_s, ref_step))
     log = spice.run(deck, folder)
     secs = [float(ln.split("=")[1]) for ln in log.splitlines()
             if ln.strip().startswith("Total analysis time")]
@@ -1116,8 +1150,10 @@ def seam_start(residues_tc, seam_tc, least_tc=SEAM_CLEAR_TC):
     return int(ok[0])
 
 
-def model_agreement(w, vdd, law, logic, mtdc, latency_s):
-    """step_err_pct: the model run from the settling run's own start, against that run.
+def model_agreement(w, vdd, law, logic, mtdc, latency_s, t_step_s):
+    """step_err_pct: the model run from the settling run's own start, against that run, across
+    REF's phase step (SETTLE_STEP_LSB at t_step_s; the model takes the run's own REF edges, so
+    it sees the same step).
 
     1. The bit-exact reference of the logic is stepped from reset on the words the logic read
        in the run; its DAC code must be the logic's at every edge (model_logic_dac_mismatch
@@ -1125,7 +1161,8 @@ def model_agreement(w, vdd, law, logic, mtdc, latency_s):
     2. Of the REF edges after band and preset apply, the first whose residue (the run's CKC
        phase at the edge and the TDC fit's seam, `seam_start`) lies at least SEAM_CLEAR_TC (2
        LSB) from the seam starts the model: a start at the seam lets one code move the
-       logic's seed by a counter period. From it the model's plant takes over: the DCO law of
+       logic's seed by a counter period; it must come before the step's edge. From it the
+       model's plant takes over: the DCO law of
        the run's oscillator (`settle_dco_law`), the TDC fit (mtdc: the transistor TDC's
        crossings, seam and CKR delay), the loop latency latency_s (the run's own), the run's
        own REF edges, the reference's state from step 1 and the run's words of the cycle
@@ -1153,8 +1190,11 @@ def model_agreement(w, vdd, law, logic, mtdc, latency_s):
     tc_s = float(np.median(np.diff(ckc)))
     phc_all = ckc_phase_cycles(ckc, refs_all)
     res = np.array([mtdc.count_residue(p, tc_s)[1] for p in phc_all])
-    ks = seam_start(res[:max(refs_all.size - 2 * MODEL_SETTLED_CYCLES, 1)],
-                    mtdc.seam_s / mtdc.tc_meas_s)
+    n_before = int(np.sum(refs_all < t_step_s - T_REF_S / 2))
+    if n_before < 1:
+        raise measure.MeasureError("model agreement: REF's phase step comes before the "
+                                   "configuration applies")
+    ks = seam_start(res[:n_before], mtdc.seam_s / mtdc.tc_meas_s)
     js = jp + 1 + ks                     # the CKR that the start's REF edge makes
     ctl, _, _ = replay_logic(cfg, r[:js], tq[:js], ovf[:js])
     refs = refs_all[ks:]
@@ -1275,13 +1315,17 @@ def main():
               f"error {e_settle:+.1f} LSB at the logic's first sample (over "
               f"{w_settle * 1e12:.0f} ps of first edges)", file=sys.stderr)
     secs = {"fit_s": fit_s}
+    step = settle_step(t_ref0_settle, T_RSTN_S)
+    t_step = t_ref0_settle + step[0] * T_REF_S + step[1]
+    spice.figure("settle_step_ns", t_step * 1e9)
+    spice.figure("settle_step_ps", step[1] * 1e12)
     failed = []
     # the settling run from the fit's end; beside it the start-up runs, then the transistor run
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         t_settle0 = time.time()
         settle_job = pool.submit(run_loop, run, "settle", header, netlist, settle_behav, fit,
                                  settle_logic, t_settle, T_RSTN_S, True, None,
-                                 t_ref0_settle, counter) if settle else None
+                                 t_ref0_settle, counter, step) if settle else None
         trf = {}
         if transistor:
             try:
@@ -1306,7 +1350,7 @@ def main():
         if settle_job is not None:
             w, settle_sim = settle_job.result()
             secs["settle_s"] = time.time() - t_settle0
-            settle_result(w, settle_sim, vdd, args, c, fit, settle_logic, mtdc)
+            settle_result(w, settle_sim, vdd, args, c, fit, settle_logic, mtdc, t_step)
     spice.figure("fit_band", fit["band"])
     spice.figure("fit_code_locked", code_lock)
     spice.figure("fit_kd_mhz_per_lsb", fit["kd_hz"] / 1e6)
@@ -1394,9 +1438,9 @@ def transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs):
     return fig
 
 
-def settle_result(w, secs, vdd, args, c, fit, logic, mtdc):
+def settle_result(w, secs, vdd, args, c, fit, logic, mtdc, t_step_s):
     """The settling run's figures, the model's agreement with it (with the TDC fit: not with
-    --behav all) and its plot."""
+    --behav all; across REF's phase step at t_step_s) and its plot."""
     fig = settle_figures(w, vdd)
     for k in ("lock_err_ps", "pull_in_mhz", "ref_ckc_distance_lsb", "f_locked_mhz",
               "phase_first_to_locked_ps", "dac_settled"):
@@ -1405,7 +1449,7 @@ def settle_result(w, secs, vdd, args, c, fit, logic, mtdc):
         ckr = measure.edges(w["time"], w["v(xpll.ckr)"], vdd / 2, "rise", min_count=3,
                             name="CKR")
         latency = loop_latency_s(ckr, dac_bit_changes_s(w, vdd))
-        agree = model_agreement(w, vdd, settle_dco_law(fit), logic, mtdc, latency)
+        agree = model_agreement(w, vdd, settle_dco_law(fit), logic, mtdc, latency, t_step_s)
         for k, v in agree.items():
             spice.figure(k, v)
     spice.figure("settle_sim_s", secs)

@@ -559,11 +559,12 @@ def fake_tdc(seam=-0.1, beta=-0.6, gain=8.0, t0=1.2e-9, ckr=0.42e-9, tc=0.5e-9):
                             ckr_delay_s=ckr))
 
 
-def model_made_run(law, logic, mtdc, cycles, dac_gain=1.0):
+def model_made_run(law, logic, mtdc, cycles, dac_gain=1.0, step_at=10):
     """A settling run made by the model itself, as read_raw would give its waveforms: REF
-    from 23.37 ns (the first edge after the loop deck's reset release), CKC from the exact
-    DCO phase, CKR, the output registers' words and the logic's DAC code. dac_gain scales the
-    DCO's frequency change with the code (a run whose oscillator the law does not describe)."""
+    from 23.37 ns (the first edge after the loop deck's reset release), SETTLE_STEP_LSB later
+    from its step_at-th edge on, CKC from the exact DCO phase, CKR, the output registers'
+    words and the logic's DAC code. dac_gain scales the DCO's frequency change with the code
+    (a run whose oscillator the law does not describe). Returns (waves, the step's edge)."""
     from model.loop import run_loop
     from model.plant import Plant
 
@@ -578,6 +579,7 @@ def model_made_run(law, logic, mtdc, cycles, dac_gain=1.0):
     plant = Plant(Scaled(law, logic["preset"], logic["band"]), loop.FCW, 1.0, 0.0,
                   latency_s=loop.LATENCY_S, trim=logic["trim"], tdc=mtdc)
     t_ref = loop.T_REF0_S + loop.T_REF_S * np.arange(2, cycles + 2)
+    t_ref[step_at:] += loop.SETTLE_STEP_LSB / (4 * loop.FCW * loop.F_REF_HZ)
     before = plant.sample(t_ref[0] - loop.T_REF_S)
     ctl = loop.Controller(loop.logic_config(logic))
     tr = run_loop(ctl, plant, cycles, ref_edges_s=t_ref, first_words=before)
@@ -595,7 +597,7 @@ def model_made_run(law, logic, mtdc, cycles, dac_gain=1.0):
     w["v(xpll.ckc)"] = levels(t, ckc_t, np.r_[0, np.arange(ckc_t.size) % 2 == 0])
     ref_t = np.ravel(np.column_stack([t_ref, t_ref + loop.T_REF_S / 2]))
     w["v(ref)"] = levels(t, ref_t, np.r_[0, np.arange(ref_t.size) % 2 == 0])
-    return w
+    return w, float(t_ref[step_at])
 
 
 def model_case():
@@ -612,18 +614,26 @@ def model_case():
 def test_model_agrees_with_a_run_it_made_itself():
     law, logic = model_case()
     mtdc = fake_tdc()
-    w = model_made_run(law, logic, mtdc, 40)
-    out = loop.model_agreement(w, VDD, law, logic, mtdc, loop.LATENCY_S)
+    w, t_step = model_made_run(law, logic, mtdc, 40)
+    out = loop.model_agreement(w, VDD, law, logic, mtdc, loop.LATENCY_S, t_step)
     assert out["model_logic_dac_mismatch"] == 0
-    assert out["model_step_lsb"] > 1
+    assert out["model_step_lsb"] > loop.SETTLE_STEP_LSB - 1
     assert out["step_err_pct"] < 3
+
+
+def test_model_agreement_refuses_a_start_after_the_step():
+    law, logic = model_case()
+    mtdc = fake_tdc()
+    w, _ = model_made_run(law, logic, mtdc, 40)
+    with pytest.raises(MeasureError, match="step"):
+        loop.model_agreement(w, VDD, law, logic, mtdc, loop.LATENCY_S, 0.0)
 
 
 def test_model_agreement_sees_an_oscillator_of_another_gain():
     law, logic = model_case()
     mtdc = fake_tdc()
-    w = model_made_run(law, logic, mtdc, 40, dac_gain=2.0)
-    out = loop.model_agreement(w, VDD, law, logic, mtdc, loop.LATENCY_S)
+    w, t_step = model_made_run(law, logic, mtdc, 40, dac_gain=2.0)
+    out = loop.model_agreement(w, VDD, law, logic, mtdc, loop.LATENCY_S, t_step)
     assert out["model_logic_dac_mismatch"] == 0        # the logic is the same either way
     assert out["step_err_pct"] > 20
 
