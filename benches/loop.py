@@ -707,6 +707,12 @@ def pilot_phase(ckc_rises_s, ckr1_s, t_end_s, fit_s=PILOT_FIT_S, settle_s=PILOT_
         raise measure.MeasureError(f"pilot: {b.sum()} CKC edges after the switch, 4 needed")
     f_s, c_s = np.polyfit(e[b], j[b], 1)
     t_sw = (c_s - c_a) / (f_a - f_s)
+    k = (e > t_sw) & (e <= t_end_s)
+    if k.any() and j[k][0] <= c_a + f_a * t_sw and late[0] > 0:
+        # at fast the ring's first edge after the switch comes early, then falls behind, and
+        # the lines meet after edges that already lag the reset line: the switch is then the
+        # last edge still on the reset line
+        t_sw = e[late[0] - 1]
     tail = (e > t_end_s - tail_s) & (e <= t_end_s) & (e > s0 + switch_s)
     if tail.sum() < 4:
         raise measure.MeasureError(f"pilot: {tail.sum()} CKC edges in its last "

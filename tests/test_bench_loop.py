@@ -801,9 +801,14 @@ def test_pilot_phase_takes_the_switch_line_of_the_fast_pilot():
     ckr1, t_end = 13.19178e-9, 26.9e-9
     with pytest.raises(MeasureError, match="3 CKC edges after the switch"):
         loop.pilot_phase(edges, ckr1, t_end, switch_s=2e-9)
-    _, f_a, f_b, latency, _ = loop.pilot_phase(edges, ckr1, t_end)
+    phi0, f_a, f_b, latency, after = loop.pilot_phase(edges, ckr1, t_end)
     assert f_a == pytest.approx(2.187e9, rel=1e-3) and f_b == pytest.approx(1.998e9, rel=1e-3)
-    assert 0 < latency < 2e-9
+    # the switch no later than the last edge on the reset line (13.396 ns), and the phase
+    # built from the parts gives back the pilot's edges after it
+    assert 0 < latency <= 13.396e-9 - ckr1 + 1e-15
+    ph = loop.CkcPhase(phi0, f_a, f_b, ckr1 + latency, after)
+    for n in range(29, 50):
+        assert ph.at(edges[n]) == pytest.approx(n, abs=1e-6)
 
 
 def settling_ring(t_sw_s, phi0=0.37, f_a=1.38e9, f_b=2.0e9, over_hz=30e6, tau_s=3e-9):
