@@ -79,7 +79,8 @@ Figures (name = number; all from the schematic, no block is drawn yet):
   lock_err_ps            settle: peak-to-peak over the last 32 reference cycles of the time
                          from each reference edge to the nearest I edge, unwrapped
   pull_in_mhz            settle: |DCO frequency in the first reference cycle once the logic
-                         drives its band and preset - locked frequency|
+                         drives its band and preset - locked frequency| (the first whole
+                         cycle from the first REF edge after the CKR that applies them)
   ref_ckc_distance_lsb   settle: least distance of REF from a CKC edge over the hold, TDC LSB
   settle_t_ref0_ns       settle: its first REF edge, with settle_e_predicted_lsb (the logic's
                          first error predicted there) and settle_seam_distance_tc (the first REF
@@ -869,13 +870,28 @@ def tdc_f0(run, header, netlist, behav, fit, vdd):
     return int(f.min()), f
 
 
-def settle_figures(w, vdd):
-    """lock_err_ps, pull_in_mhz, ref_ckc_distance_lsb and the settled DAC code."""
+def preset_ckr_s(w, vdd, logic):
+    """The CKR at whose rise the logic first drives its configured band and preset (the
+    logic's bit-exact reference stepped on the run's words gives the band, the run the code)."""
+    cfg = logic_config(logic)
+    ckr, r, tq, ovf, dac = cycle_words(w, vdd, T_RSTN_S)
+    _, band_ref, _ = replay_logic(cfg, r, tq, ovf)
+    at = np.flatnonzero((band_ref == cfg["band_cfg"]) & (dac == cfg["dac_cfg"]))
+    if at.size == 0:
+        raise measure.MeasureError(f"settling run: the logic never drives band {cfg['band_cfg']}"
+                                   f" and its preset {cfg['dac_cfg']}")
+    return float(ckr[at[0]])
+
+
+def settle_figures(w, vdd, logic):
+    """lock_err_ps, pull_in_mhz, ref_ckc_distance_lsb and the settled DAC code. The first
+    reference cycle is the first whole one at the configured band and preset: from the first
+    REF edge after the CKR that applies them (`preset_ckr_s`)."""
     t = w["time"]
     ref = measure.edges(t, w["v(ref)"], vdd / 2, "rise", min_count=HOLD_CYCLES + 4, name="REF")
     i_edges = measure.diff_edges(t, w["v(ip)"], w["v(in)"], "rise", min_count=100, name="I")
     ckc = measure.edges(t, w["v(xpll.ckc)"], vdd / 2, "rise", min_count=100, name="CKC")
-    ref_run = ref[ref > T_RSTN_S][CONFIG_CYCLES:]
+    ref_run = ref[ref > preset_ckr_s(w, vdd, logic)]
     fig = {"lock_err_ps": measure.lock_err_pp_ps(ref, i_edges, HOLD_CYCLES, name="I")}
     t0, t1 = measure.cycles_window_s(ref, HOLD_CYCLES)
     f_lock = 2 * measure.frequency_hz(i_edges[(i_edges >= t0) & (i_edges <= t1)], name="I")
@@ -1447,7 +1463,7 @@ def transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs):
 def settle_result(w, secs, vdd, args, c, fit, logic, mtdc, t_step_s):
     """The settling run's figures, the model's agreement with it (with the TDC fit: not with
     --behav all; across REF's phase step at t_step_s) and its plot."""
-    fig = settle_figures(w, vdd)
+    fig = settle_figures(w, vdd, logic)
     for k in ("lock_err_ps", "pull_in_mhz", "ref_ckc_distance_lsb", "f_locked_mhz",
               "phase_first_to_locked_ps", "dac_settled"):
         spice.figure(k, fig[k])

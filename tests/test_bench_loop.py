@@ -621,6 +621,18 @@ def test_model_agrees_with_a_run_it_made_itself():
     assert out["step_err_pct"] < 3
 
 
+def test_preset_ckr_is_the_first_ckr_at_band_and_preset():
+    law, logic = model_case()
+    mtdc = fake_tdc()
+    w, _ = model_made_run(law, logic, mtdc, 40)
+    ckr, r, tq, ovf, dac = loop.cycle_words(w, VDD, loop.T_RSTN_S)
+    t = loop.preset_ckr_s(w, VDD, logic)
+    j = int(np.flatnonzero(ckr == t)[0])
+    assert dac[j] == logic["preset"] and np.all(dac[:j] != logic["preset"])
+    with pytest.raises(MeasureError, match="never drives"):
+        loop.preset_ckr_s(w, VDD, dict(logic, preset=logic["preset"] + 300))
+
+
 def test_model_agreement_refuses_a_start_after_the_step():
     law, logic = model_case()
     mtdc = fake_tdc()
