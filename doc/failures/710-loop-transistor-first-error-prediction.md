@@ -84,3 +84,15 @@ s (slow) a cycle of this machine's ngspice analysis, about 15 minutes a corner, 
 (40 % slower) on the loop bench's chain of 65..81 minutes. With the fix the lock rule (|e| <= 2
 LSB) holds from about two cycles after the first correction at both corners, 8 or 9 cycles
 within TR_CYCLES 10, as at tt (8).
+
+**The whole run with the fix** (outside signoff, `build/bench/loop/slow_run3` and `tt_run3`,
+three corners side by side): at slow the pilot at 2.202 ns, the first REF edge placed at 2.692
+ns for +2.5 LSB, and the logic's first error came out +4.5 again (then +8.5, +4.5, +2.5, +1.5,
++0.5, +0.5, -0.5 ... -1.5): 7 cycles in lock, the count off by 1 on one cycle (the row allows
+1), spur -43.3 dBc, power 27.6 mW, REF 1.74 LSB from a CKC edge. At tt the first error came out
++2.5 as placed (8 cycles in lock, count 0, spur -45.7 dBc, 26.2 mW, 2.86 LSB). The placement
+moves REF 0.49 ns from the pilot at slow, where the ring at the reset band runs 623 MHz of CKC
+below the preset: 0.3 CKC cycle, 2.4 LSB, that the prediction must carry through the switch;
+it misses by 2 LSB there and not at tt (36 ps moved). Not mended: the first error at slow stays
+outside R13's 2..3 LSB (pending r13_transistor_run_in_lock); a second pilot at the placed edge
+would check it, at about 6 minutes more of the chain.
