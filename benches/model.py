@@ -150,17 +150,6 @@ DRIFT_VCC_V = {-1: 2.375, 1: 2.625}   # the specification's vcc, 2.5 V +-5 % (no
 TDC_FCNT_MHZ = 1600.0
 TDC_SIDE_BY_SIDE = 2             # two residue decks at once beside the bench's two lanes
 F0_RESIDUES = 256                # residues over a channel's period for its lowest code
-# The TA alone (`ta_deck`, `ta_cycles`, `ta_gain_offset`): the loop bench's own run of it at its
-# trim; this bench reads the TA inside the transistor TDC instead.
-TA_RESIDUES_S = (50e-12, 150e-12, 250e-12, 350e-12)
-TA_CYCLE_S = 11e-9               # pre high 2 ns, REFd at 3 ns; the crossing comes ~2.2 ns +
-                                 # G r Tc after CKR (tt): by ~10 ns at G 10
-TA_PRE_S = 2e-9
-TA_REFD_S = 3e-9
-TA_PED_S = 80e-12                # the pedestal's width (a few gate delays, residue block)
-TA_CKR_HIGH_S = 250e-12          # CKR high for half a 2 GHz CKC period
-TA_EDGE_S = 40e-12
-TA_STEP_S = 5e-12
 # ISF: kicks into the first stage's collector node
 ISF_NODE = ("xdco.x1.xp", "xdco.x1.xn")
 ISF_KICKS = 20                   # harmonics to 9; with 12 (harmonics to 5) |c0| read 40 %
@@ -379,94 +368,6 @@ def read_dac_table(path):
     if not np.all(np.isfinite(a)) or not np.allclose(a[:, 0], np.arange(CODES), atol=1e-6):
         raise spice.SimError(f"{p}: codes not 0..{CODES - 1} in order, or a NaN")
     return a[:, 1]
-
-
-# ---------------------------------------------------------------- TA
-
-def ta_widths_s():
-    """Per cycle (TIN width, PED width): TA_RESIDUES_S, each TIN = r Tc + the pedestal."""
-    return [(r + TA_PED_S, TA_PED_S) for r in TA_RESIDUES_S]
-
-
-def _pwl_pulses(starts_s, widths_s, vdd):
-    """PWL of high pulses (TA_EDGE_S edges) with the given starts and widths, low between."""
-    pts = ["0 0"]
-    for t, w in zip(starts_s, widths_s):
-        pts += [f"{t:.4e} 0", f"{t + TA_EDGE_S:.4e} {vdd}", f"{t + w:.4e} {vdd}",
-                f"{t + w + TA_EDGE_S:.4e} 0"]
-    return "PWL(" + " ".join(pts) + ")"
-
-
-def ta_deck(header, netlist, vdd, vcc, trim, raw):
-    """The TA alone: TIN, PED, CKR and PRE from sources through two kit inverters each, its
-    trim static, ib_ta from the bias block, CMP into a kit inverter."""
-    cyc = ta_widths_s()
-    t0 = [k * TA_CYCLE_S for k in range(len(cyc))]
-    # two inverters: the source's pulse is the pin's pulse, later by two gate delays
-    src = {"tin": ([t + TA_REFD_S for t in t0], [w for w, _ in cyc]),
-           "ped": ([t + TA_REFD_S for t in t0], [p for _, p in cyc]),
-           "ckr": ([t + TA_REFD_S + w for t, (w, _) in zip(t0, cyc)],
-                   [TA_CKR_HIGH_S] * len(cyc)),
-           "pre": ([t for t in t0], [TA_PRE_S] * len(cyc))}
-    lines = ["* model bench: the TA's crossing gain and delay", f".include {header}",
-             f".include {netlist}", f".include {spice.STDCELL}",
-             f"Vcc vcc 0 {vcc}", f"Vdd vdd 0 {vdd}",
-             "Xbias vdd ib_dac ib_div ib_ta vcc vdd 0 bias",
-             "XMdc ib_dac ib_dac 0 0 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u "
-             "pd=8.68u",
-             "XMdv ib_div ib_div 0 0 sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u "
-             "pd=8.68u"]
-    for name, (starts, widths) in src.items():
-        lines += [f"V{name} {name}_s 0 {_pwl_pulses(starts, widths, vdd)}",
-                  f"X{name}1 {name}_b {name}_s vdd 0 sg13g2_inv_1",     # Y A VDD VSS
-                  f"X{name}2 {name} {name}_b vdd 0 sg13g2_inv_1"]
-    for k in range(16):
-        lines += [f"Vtr{k} tr{k}s 0 {vdd if k < trim else 0}", f"Rtr{k} tr{k}s tr{k} 1k"]
-    trs = " ".join(f"tr{k}" for k in range(16))
-    lines += [f"Xta tin ped ckr pre {trs} ib_ta cmp vdd 0 ta",
-              "Xcl cmpb cmp vdd 0 sg13g2_inv_1",
-              ".control", "set num_threads=1", "option method=trap",
-              f"tran {TA_STEP_S} {len(cyc) * TA_CYCLE_S} 0 {TA_STEP_S}",
-              f"write {raw} v(tin) v(ped) v(ckr) v(pre) v(cmp)", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def ta_cycles(w, vdd):
-    """Per cycle: (r Tc, t_cmp) with r Tc = TIN width - PED width at the
-    pins and t_cmp = CMP's rise - CKR's rise, all at vdd/2."""
-    t = w["time"]
-    n = len(ta_widths_s())
-    e = {}
-    for name in ("tin", "ped", "ckr", "cmp"):
-        v = measure.waveform(w, f"v({name})")[1]
-        e[name] = (measure.edges(t, v, vdd / 2, "rise", name=name),
-                   measure.edges(t, v, vdd / 2, "fall", name=name))
-    out = []
-    for k in range(n):
-        a, b = k * TA_CYCLE_S, (k + 1) * TA_CYCLE_S
-        pick = {nm: (r[(r >= a) & (r < b)], f[(f >= a) & (f < b)]) for nm, (r, f) in e.items()}
-        if any(pick[nm][0].size != 1 for nm in pick) or pick["tin"][1].size != 1 or \
-                pick["ped"][1].size != 1:
-            raise measure.MeasureError(f"TA cycle {k}: not one rise of each input and of CMP "
-                                       f"({ {nm: p[0].size for nm, p in pick.items()} })")
-        rtc = (pick["tin"][1][0] - pick["tin"][0][0]) - (pick["ped"][1][0] - pick["ped"][0][0])
-        out.append((rtc, pick["cmp"][0][0] - pick["ckr"][0][0]))
-    return np.array(out)
-
-
-def ta_gain_offset(rtc_s, t_cmp_s):
-    """Crossing gain and delay by least squares on t_cmp = G r Tc + t_x: returns (G, t_x)."""
-    r = np.asarray(rtc_s, dtype=float)
-    tc = np.asarray(t_cmp_s, dtype=float)
-    if r.ndim != 1 or r.size != tc.size or r.size < 3:
-        raise measure.MeasureError(f"TA fit: {r.size} residues against {tc.size} crossings, "
-                                   f"at least 3 of each needed")
-    if not (np.all(np.isfinite(r)) and np.all(np.isfinite(tc))) or np.ptp(r) <= 0:
-        raise measure.MeasureError("TA fit: NaN, or every residue the same")
-    g, tx = np.polyfit(r, tc, 1)
-    if not g > 1:
-        raise measure.MeasureError(f"TA fit: gain {g:.3g}, the crossing does not stretch")
-    return float(g), float(tx)
 
 
 # ---------------------------------------------------------------- ISF and noise

@@ -346,27 +346,29 @@ Review of the logic, model and corners (R10 to R17)
    * - R13
      - spur and power of the transistor run taken while it still pulls in
      - A
-     - the run started at its own warm locked code with a first phase error of 2..3 LSB, the
+     - the run started at its own warm locked code with a first phase error of 2..3 LSB (its
+       first REF edge placed by a prediction calibrated on a pilot of the same deck), the
        count checked exactly against the CKC edges in the waveform, spur, power and REF's
        distance over the last cycles whose phase error (the logic's bit-exact reference
        replayed on the run's words) is within 2 LSB, at least 4 of them
-     - loop bench's transistor run at each corner
-     - open: a first form ran outside signoff at tt and slow, not in the bench yet: at tt the
-       logic saw +2.5 LSB, count 0, 8 locked cycles, spur -45.6 dBc (12.5 MHz resolution),
-       26.2 mW; at slow it saw +4.5 LSB (its placement read the ring's line while the ring
-       still settled after the band switch), and the 4 locked cycles, 8.4 MHz off the channel,
-       give no usable spur; pending ``r13_transistor_run_in_lock``
+     - loop bench's transistor run at each corner (CI)
+     - built (this step's CI run, tt / slow / fast): the logic's first error +2.5 / +4.5 / -2.5
+       LSB, count error 0 / 1 / 0, 8 / 7 / 10 cycles in lock, spur -45.7 / -43.3 / -49.3 dBc
+       (12.5 / 14.3 / 10 MHz resolution), power 26.2 mW at tt, REF 2.86 / 1.74 / 1.53 LSB from a
+       CKC edge; open at slow, where the placement misses the 2..3 LSB by 2 (failure note "the
+       transistor run's first phase error"), pending ``r13_transistor_run_in_lock``
    * - R14
      - the settling run's counter and residue former are tt-only stand-ins
      - B
      - the residue former as transistors; the behavioural counter written at each corner with
        the CKR delay and seam the bench measures on the transistor counter (its CMP retimed on
        a falling then a rising edge, its bridges at the corner's vdd/2); f0 from the same
-       measurement
-     - loop bench at each corner
-     - open: the same first form ran outside signoff at tt and slow (lock_err 56.6 / 16.1 ps,
-       pull-in 6.34 / 3.74 MHz, REF 1.54 / 1.81 LSB from a CKC edge), not in the bench yet
-       with R13; pending ``r14_settling_run_blocks``
+       measurement; the settling run's REF steps 3 LSB later five cycles after the preset
+       applies (the specification's reference phase step), which the model's comparison spans
+     - loop bench at each corner (CI)
+     - built (this step's CI run, tt / slow / fast): lock_err 47.3 / 34.0 / 44.3 ps, pull-in
+       5.46 / 4.25 / 5.46 MHz, model agreement 12.95 / 29.96 / 11.93 % on a step of 4.28 / 3.80
+       / 4.14 LSB; slow over the row's 20 % (pending ``skaqpll:spec:model_agreement``)
    * - R15
      - the model's TDC is fitted to the TA alone, not the transistor TDC
      - B
@@ -374,14 +376,16 @@ Review of the logic, model and corners (R10 to R17)
        tdc bench's short method at 1600 MHz (``measure_tdc``: trim 16, the trim its crossing
        gain predicts, the seam located by one more batch of residues), and the plant takes its
        crossings, seam, quantizer and CKR delay (model.tdc.MeasuredTdc); the logic's f0 pin
-       from it, RJ's TDC share from its code width; the loop latency stays the 2 ns design
-       value (no bench measures the logic's clock-to-out and the DAC's settling together)
+       from it, RJ's TDC share from its code width; the loop bench's model agreement on the
+       same kind of fit (its own, at the channel's counter clock); the loop latency stays the 2
+       ns design value: measured from kit flops, buffers, DAC and ring it is no delay (failure
+       note "model: the loop latency from the logic as built is not a delay the plant can take")
      - model bench at each corner (CI); tests/test_model_tdc_measured.py (CI)
      - model bench built (this step's CI run, tt / slow /
        fast): DJ 43.1 (FCW 37) / 52.1 (FCW 35) / 39.6 (FCW 33) ps, RJ 7.92 / 6.88 / 8.67 ps, cold
        start 5.61 / 10.96 / 6.58 us, drift case 1 / 0 / 1; the fit's seam -0.107 / -0.119 /
-       -0.063 Tc, CKR 357 / 501 / 263 ps after its edge; the loop bench's model
-       agreement still takes the TA alone's line (pending ``r15_model_tdc``); on the measured
+       -0.063 Tc, CKR 357 / 501 / 263 ps after its edge; the latency still the design value
+       (pending ``r15_model_tdc``); on the measured
        TDC the logic's trim rule stops away from the full scale at tt and slow (failure note
        "model: on the measured TDC the logic's trim rule stops away from the full scale at tt
        and slow"), pending ``trim_rule_measured_tdc``
@@ -396,7 +400,8 @@ Review of the logic, model and corners (R10 to R17)
      - the CI-time page; tdc bench in CI (19 runs)
      - the bench in CI: 19 runs of 150..295 s each under CI's load; this step's first CI run took 80
        minutes, over R9's 75 (the loop bench's chain, behind the tdc and div runs in
-       signoff's order); pending ``ci_time`` (the CI-time page)
+       signoff's order); the CI runs after: 79 minutes, then 85 with the loop bench's runs in
+       lock (its chain 64 minutes at fast); pending ``ci_time`` (the CI-time page)
    * - R17
      - a slow reference edge moves the crossing near the seam further off the line
      - B

@@ -99,53 +99,6 @@ def test_dac_table_reader(tmp_path):
         mb.read_dac_table(tmp_path / "none.txt")
 
 
-def test_ta_gain_and_delay_fit():
-    r = np.array([90e-12, 190e-12, 290e-12, 390e-12])
-    g, tx = mb.ta_gain_offset(r, 9.1 * r + 1.78e-9)
-    assert g == pytest.approx(9.1, rel=1e-9)
-    assert tx == pytest.approx(1.78e-9, rel=1e-9)
-    with pytest.raises(measure.MeasureError):
-        mb.ta_gain_offset(r[:2], (9.1 * r + 1.78e-9)[:2])
-    with pytest.raises(measure.MeasureError):
-        mb.ta_gain_offset(r, [np.nan] * 4)
-    with pytest.raises(measure.MeasureError):
-        mb.ta_gain_offset(r, 1.78e-9 - 9.1 * r)                    # a falling crossing
-
-
-def ta_waves(gain, tx, vdd=1.2):
-    """Piecewise-linear pins of the TA deck's cycles: TIN r Tc + p wide, PED p wide, CKR at
-    TIN's fall, CMP rising gain r Tc + tx after CKR; 2 ps edges."""
-    t = np.arange(0, len(mb.TA_RESIDUES_S) * mb.TA_CYCLE_S, 1e-12)
-    w = {"time": t}
-    for name in ("tin", "ped", "ckr", "cmp"):
-        w[f"v({name})"] = np.zeros_like(t)
-
-    def high(name, a, b):
-        w[f"v({name})"] += vdd * np.clip(np.minimum(t - a, b - t) / 2e-12, 0, 1)
-
-    p = mb.TA_PED_S
-    for k, r in enumerate(mb.TA_RESIDUES_S):
-        a = k * mb.TA_CYCLE_S + mb.TA_REFD_S
-        high("tin", a, a + r + p)
-        high("ped", a, a + p)
-        high("ckr", a + r + p, a + r + p + 250e-12)
-        c = a + r + p + gain * r + tx
-        high("cmp", c, (k + 1) * mb.TA_CYCLE_S - 0.5e-9)
-    return w
-
-
-def test_ta_cycles_read_residue_and_crossing():
-    cyc = mb.ta_cycles(ta_waves(9.0, 2.0e-9), 1.2)
-    assert cyc[:, 0] == pytest.approx(mb.TA_RESIDUES_S, abs=1e-14)
-    g, tx = mb.ta_gain_offset(cyc[:, 0], cyc[:, 1])
-    assert g == pytest.approx(9.0, rel=1e-6)
-    assert tx == pytest.approx(2.0e-9, rel=1e-6)
-    w = ta_waves(9.0, 2.0e-9)
-    w["v(cmp)"][(w["time"] > mb.TA_CYCLE_S) & (w["time"] < 2 * mb.TA_CYCLE_S)] = 0
-    with pytest.raises(measure.MeasureError):
-        mb.ta_cycles(w, 1.2)                                        # a cycle without CMP
-
-
 def test_worst_channel_in_both_orders():
     assert mb.worst_channel({32: 10.0, 40: 20.0}) == (40, 20.0)
     assert mb.worst_channel({32: 20.0, 40: 10.0}) == (32, 20.0)

@@ -50,13 +50,13 @@ are the specification's binding rows and the project's own rows (marked *).
 | tdc_*_mismatch | as above | as above | sample 8: 0.22, 0.10; nine samples stop at the seam | | | tdc bench, 10 samples at tt, 1600 MHz | open (R11) |
 | tdc_timeout_margin * | tdc.timeout_margin_counts | >= 1 | runs stop at the seam (1.22 at 1600, 1.17 at 1650 MHz on the top residues, outside signoff) | runs stop at the seam (1.51 at 1600 MHz, outside signoff) | 0.81 (1600), 0.79 (1650) | tdc bench at the trim the logic's rule leaves, schematic | open (three attempts recorded; the third, not carried, read 1.20 at fast 1600 MHz outside signoff) |
 | trim_rule_ok * | tdc.trim_rule_ok | >= 1 | runs stop at the seam | runs stop at the seam | 1 (1600, 1650, 2000 MHz) | tdc bench | met at fast; open at tt and slow (R11) |
-| lock_tt, lock | loop.lock_err_ps | <= 150 | 19.6 | 42.0 | 73.3 | loop bench, settling run (see below), schematic | met |
-| lock_pull_in | loop.pull_in_mhz | >= 2 | 4.84 | 2.06 | 10.85 | loop bench, settling run | met (slow by 0.06 MHz) |
-| lock_transistors_count | loop.tr_count_err_max | <= 1 | 0 | 1 | 0 | loop bench, transistor run (every block as transistors) | met (read from the cycle the logic primes on; from the configuration on: 0 / 1 / 0) |
-| lock_transistors_correction | loop.tr_correction_ok | >= 1 | 1 | 1 | 1 | loop bench, transistor run; the locked code from the run's own line of error against code (13.2 -> 2.3, 18.5 -> 7.5, 11.8 -> 1.9 MHz) | met |
-| ref_spur | loop.ref_spur_dbc | <= -35 | -59.2 | -51.9 | -49.4 | loop bench, transistor run, schematic TA (not yet the extracted TA) | met on the schematic TA |
-| power | loop.power_mw | <= 70 | 26.2 | | | loop bench, transistor run, both supplies | met |
-| model_agreement | loop.step_err_pct | <= 20 | 19.9 | 127.0 | 12.6 | loop bench: the model from the settling run's start against that run (model against schematic TA, fitted behavioural oscillator) | open at slow: the start sits at a seam where the transistor TDC reads its floor code (failure note "the model's agreement with the settling run misses at slow: the start sits at the seam") |
+| lock_tt, lock | loop.lock_err_ps | <= 150 | 47.3 | 34.0 | 44.3 | loop bench, settling run (see below), schematic | met |
+| lock_pull_in | loop.pull_in_mhz | >= 2 | 5.46 | 4.25 | 5.46 | loop bench, settling run, the first whole cycle at the preset | met |
+| lock_transistors_count | loop.tr_count_err_max | <= 1 | 0 | 1 | 0 | loop bench, transistor run (every block as transistors), each cycle's count against the CKC edges in the waveform | met |
+| lock_transistors_correction | loop.tr_correction_ok | >= 1 | 1 | 1 | 1 | loop bench, transistor run started at its warm locked code: the correction of a first phase error of +2.5 / +4.5 / -2.5 LSB | met |
+| ref_spur | loop.ref_spur_dbc | <= -35 | -45.7 | -43.3 | -49.3 | loop bench, transistor run over its 8 / 7 / 10 cycles in lock (resolution 12.5 / 14.3 / 10 MHz), schematic TA (not yet the extracted TA) | met on the schematic TA |
+| power | loop.power_mw | <= 70 | 26.2 | | | loop bench, transistor run in lock, both supplies | met |
+| model_agreement | loop.step_err_pct | <= 20 | 12.95 | 29.96 | 11.93 | loop bench: the model on the TDC fit from the settling run's start, across its 3 LSB reference phase step, against that run | open at slow: the model settles 1.15 LSB from the run (three attempts in the failure notes) |
 | dj | model.dj_tie_pp_ps | <= 100 (stretch 70) | 43.1 (FCW 37) | 52.1 (FCW 35) | 39.6 (FCW 33) | model bench: model on the transistor TDC | met |
 | rj | model.rj_rms_ps | <= 10 (stretch 8) | 7.92 | (6.88) | (8.67) | model bench: model, an estimate | met (stretch met at tt) |
 | cold_start | model.coldstart_us | <= 25 | 5.61 | 10.96 | 6.58 | model bench: model with the logic's bit-exact reference | met |
@@ -67,11 +67,11 @@ are the specification's binding rows and the project's own rows (marked *).
 
 Other figures of the same runs (schematic): K_D 0.413 / 0.297 / 0.542 MHz a code (dco bench) at
 tt / slow / fast; dco start-up at DAC 0 2.42 / 3.39 / 1.65 ns; dco + dac power 16.9 / 18.8 /
-16.1 mW; divider and both c2c 5.7 / 5.7 / 6.3 mW; the whole IP in the transistor run 26.2 / 27.6 / 26.3 mW (loop bench, in lock, both supplies); counter 2.5 / 2.4 / 4.2 mW at its bench's
+16.1 mW; divider and both c2c 5.7 / 5.7 / 6.3 mW; the whole IP in the transistor run 26.2 / 27.6 / 26.3 mW (loop bench, over its cycles in lock, both supplies); counter 2.5 / 2.4 / 4.2 mW at its bench's
 clock (over the architecture's 2 mW budget: every count flop is now clocked each cycle); the
 DAC span of the channel bands 10.9 / 8.0 / 14.4 % against an estimated need of 9.8 / 11.9 /
 8.5 %; cnt_r setup 4.8 / 4.7 / 4.8 ns and hold 5.2 / 5.3 / 5.1 ns around CKR (DR5 asks 7 ns of
-hold); REF's distance from a CKC edge in lock 3.29 / 1.58 / 2.75 LSB in the settling run and 1.40 / 0.57 / 2.91 LSB over the transistor run's last cycles (DR4 asks 2). The model's fits (model bench, this step's CI run): the transistor TDC at 1600 MHz, its crossing gain at trim 16 8.99 / 9.04 / 8.87,
+hold); REF's distance from a CKC edge in lock 1.70 / 2.20 / 2.55 LSB over the settling run's hold and 2.86 / 1.74 / 1.53 LSB over the transistor run's cycles in lock (DR4 asks 2). The model's fits (model bench, this step's CI run): the transistor TDC at 1600 MHz, its crossing gain at trim 16 8.99 / 9.04 / 8.87,
 its seam -0.107 / -0.119 / -0.063 Tc, CKR 357 / 501 / 263 ps after its CKC edge, the trim its
 crossing gain predicts 12 / 11 / 12; drift between the temperature and supply ends 158.8 /
 230.6 / 120.5 MHz; the TDC's share of RJ 67 / 75 / 60 %, the ring's HBTs 22 / 20 / 23 %. On that
@@ -108,11 +108,16 @@ both runs, its seam and CKR delay fit the behavioural counter, and the whole fit
 TDC. The settling run has the oscillator, DAC and dividers (div, c2c, and the counter, a copy
 fitted at the corner that behav/counter_gen.py writes into the run folder) behavioural, and the
 residue former, time amplifier, bias and logic (through d_cosim, driving kit buffers) as
-transistors; the ten-cycle run has every block as transistors and starts in lock at its own
+transistors; it starts 12 codes (5..7 MHz) above the fitted code, and its REF steps 3 LSB
+(187.5 ps) later five cycles after the preset applies, the specification's reference phase
+step, which the model (on the same TDC fit and the run's own REF edges) follows from the run's
+first edge clear of the seam for model_agreement; the ten-cycle run has every block as transistors and starts in lock at its own
 warm locked code: start-up runs of the analog chain warm the HBTs and settle the c2c's
 self-bias and find that code, then the whole deck's operating point is solved with the chain's
 nodes held at their values and RSTN low (`option rshunt=1e9` gives the dynamic nodes a path).
-Its first REF edge is placed so that the logic's first sample sees a phase error of 2..3 LSB;
+Its first REF edge is placed so that the logic's first sample sees a phase error of 2..3 LSB
+(a prediction calibrated on a pilot of the same deck; it came out +2.5 / +4.5 / -2.5 LSB at tt /
+slow / fast in this step's CI run, slow outside the band);
 its count is checked exactly against the CKC edges in the waveform, and spur, power and REF's
 distance from CKC edges are taken over its last contiguous cycles whose phase error (the
 logic's bit-exact reference replayed on the run's words) is within 2 LSB.

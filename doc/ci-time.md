@@ -19,7 +19,7 @@ starts for the bench's rows.
 | counter | 3 | six reference cycles at the corner's fastest counter clock (tt 2.0, slow 2.2, fast 3.0 GHz) and a clear | 736 | 311 s (tt), 293 (slow), 400 (fast) | 5..7 | yes |
 | counter, ten mismatch samples | 10 | as above at tt | 736 | 270..346 s each | 5..6 | no: 50 CPU-minutes; the nominal runs and the 128-state walk read the same count, though not under mismatch (pending `counter_count_mismatch_ci`) |
 | tdc | 19 (3 corners x 1600, 1650 and 2000 MHz + 10 samples at 1600) | a lead-in deck (operating point, one reference cycle, 10 ns) and twelve decks of one residue each, started from its end state and stopped when CKT rises (3.2..9 ns each; four at trim 16, eight at the judged trim), three side by side | ~900 (bias, counter 736, residue, ta) | outside signoff with five to seven other ngspice processes on the cores: 241 s wall and 372 s of CPU (tt, 1600 MHz), 265 s wall (fast, 2000 MHz); lead-in deck 52..117 s, a residue's deck 15..43 s | 4..4.5 (6..7 CPU-minutes) | yes |
-| loop | 3 | fit: the dco points (with the reset band's) side by side with the transistor TDC by the tdc bench's short method at trim 8 (a lead-in deck and ten or so residue decks, two at a time); then side by side the settling run 0.6 us (behavioural oscillator, dividers and fitted counter; transistor residue former, TA and bias) and, one after the other, the start-up runs of the analog chain (60 ns), the transistor run's pilot (the whole transistor deck for about 26 ns: 14 ns after its second REF edge, about 75 s more than the 20 ns of the runs below) and the transistor run (153 ns, ~1100 PSP); the model from the settling run's start (seconds) | see the runs | in CI: fit and TA alone 302 / 333 / 306 s, offset and start-up 813 / 782 / 837 s, settling run 2121 / 2141 / 2147 s and transistor run 2121 / 2095 / 2379 s of ngspice analysis (tt / slow / fast), before the offset run and the TA alone gave way to the TDC fit. Outside signoff at tt with two other workers on the cores (this step, `build/bench/loop/tt`): fit 196 s (its TDC part 188 s, 11 decks), start-up 122 s, pilot 261 s, transistor run 1829 s, settling run 2212 s beside them: 40 minutes in all | ~40 at tt outside CI | yes |
+| loop | 3 | fit: the dco points (with the reset band's) side by side with the transistor TDC by the tdc bench's short method at trim 8 (a lead-in deck and 8..11 residue decks, two at a time); then side by side the settling run 0.6 us (behavioural oscillator, dividers and fitted counter; transistor residue former, TA and bias; REF's 3 LSB phase step at its eighth edge after the release) and, one after the other, the start-up runs of the analog chain (60 ns), the transistor run's pilot (the whole transistor deck for about 27 ns: 14 ns after its second REF edge) and the transistor run (153 ns, ~1100 PSP); the model from the settling run's start (seconds) | see the runs | in this step's CI run (wall seconds, tt / slow / fast): fit 340 / 422 / 397 (its TDC part 317 / 241 / ~300), start-up 217 / 214 / 267, pilot 608 / 583 / 648, transistor run 2064 / 2043 / 2515, settling run 2890 / 2841 / 3430 beside them; outside signoff at tt with two other workers on the cores: fit 196 s, start-up 122 s, pilot 261 s, transistor run 1829 s, settling run 2212 s | 57 / 55 / 64 in CI (the chain of fit, start-up, pilot and transistor run) | yes |
 | model | 3 | 17 oscillator points (two reference bands at codes 0, 512, 1023, bands 0 and 31, the band and code expected nearest each channel), the DAC's code table (1024-point DC sweep), two 71-cycle ISF transients at T/200, .noise, four drift points, in two lanes; beside them from the start the transistor TDC by the tdc bench's short method at 1600 MHz (a lead-in deck and 12..15 residue decks of 3.3..8.6 ns, two at a time; the TA alone at trim 16 before it); then the model: up to four ngspice processes | ~150 + ~900 (TDC) | in CI (wall seconds of each part, tt / slow / fast): oscillator 413 / 489 / 326, DAC 119 / 48 / 94, TA 57 / 55 / 49, ISF 203 / 232 / 176, .noise 29 / 33 / 17, drift 101 / 104 / 79, model 7 / 5 / 4; the three runs ended 14..22 minutes into the spec group | 15..16 in CI (6..8.5 with the cores less loaded), both before the TDC lane; with it, outside signoff and two other workers' runs on the cores: 280 / 291 / 322 s wall (tt / slow / fast), the TDC lane 201 / 175 / 204 s beside the oscillator's 201 / 250 / 257 s; in CI 620 / 659 / 533 s wall (10..11 minutes) | yes |
 | logic | 1 | 54,600 CKR edges of the RTL in Icarus through cocotb, the reset test | none | 72..92 s | 1..2 | yes |
 | fault logic_trim_step_late | 1 | the logic bench on the patched copy | none | about 90 s | 1..2 | yes |
@@ -98,3 +98,16 @@ beside the oscillator's 436 / 571 / 436 s, ISF 236 / 221 / 166 s, DAC 107 / 58 /
 parts: fit and TA alone 310 / 415 / 372 s, offset and start-up 894 / 844 / 895 s, settling run
 1911 / 1876 / 1965 s and transistor run 1991 / 2130 / 2189 s of ngspice analysis; still the
 longest pole, over R9's 75 minutes by 4.
+
+The step after (the loop's figures in lock): the loop bench's offset run and TA-alone run gave
+way to the TDC fit (f0 and the model's TDC from it), the transistor run gained a pilot (the whole
+deck for ~27 ns) that places its first REF edge, and the settling run its reference phase step
+(no time added). Its CI run (`.ci/run` in a clean clone of 90c8caf, empty HOME, the machine
+otherwise idle): 85 minutes, spec group 4698 s, fault check 424 s (both faults caught), SIGNOFF
+OPEN, pytest 715 passed. The loop bench started about 15 minutes in, behind the tdc and div
+runs, and its chain ran 57 / 55 / 64 minutes (tt / slow / fast): in CI the pilot took 583..648
+s against 261 s outside (at tt 603 s of ngspice analysis, 543 s of it the transient of 27 ns,
+20 s a ns against the transistor run's 13), and fast's
+transistor run 2515 s against 1928 s outside. Over R9's 75 minutes by 10 (pending `ci_time`);
+the start-up runs begun beside the TDC fit (they need only the dco fit) and a shorter pilot are
+the next cuts to measure.
