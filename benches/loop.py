@@ -870,17 +870,24 @@ def tdc_f0(run, header, netlist, behav, fit, vdd):
     return int(f.min()), f
 
 
+def preset_index(cfg, band_ref, dac):
+    """Index of the first CKR at which the logic drives its configured band (from its bit-exact
+    reference) and preset (the run's code), both: the preset may equal the reset code; None
+    when it never does."""
+    at = np.flatnonzero((band_ref == cfg["band_cfg"]) & (dac == cfg["dac_cfg"]))
+    return int(at[0]) if at.size else None
+
+
 def preset_ckr_s(w, vdd, logic):
-    """The CKR at whose rise the logic first drives its configured band and preset (the
-    logic's bit-exact reference stepped on the run's words gives the band, the run the code)."""
+    """The CKR at whose rise the logic first drives its configured band and preset."""
     cfg = logic_config(logic)
     ckr, r, tq, ovf, dac = cycle_words(w, vdd, T_RSTN_S)
     _, band_ref, _ = replay_logic(cfg, r, tq, ovf)
-    at = np.flatnonzero((band_ref == cfg["band_cfg"]) & (dac == cfg["dac_cfg"]))
-    if at.size == 0:
+    jp = preset_index(cfg, band_ref, dac)
+    if jp is None:
         raise measure.MeasureError(f"settling run: the logic never drives band {cfg['band_cfg']}"
                                    f" and its preset {cfg['dac_cfg']}")
-    return float(ckr[at[0]])
+    return float(ckr[jp])
 
 
 def settle_figures(w, vdd, logic):
@@ -1199,12 +1206,10 @@ def model_agreement(w, vdd, law, logic, mtdc, latency_s, t_step_s):
     ckr, r, tq, ovf, dac = cycle_words(w, vdd, T_RSTN_S)
     cfg = logic_config(logic)
     _, band_ref, dac_ref = replay_logic(cfg, r, tq, ovf)
-    # the configuration applies: band and preset both (the preset may equal the reset code)
-    at = np.flatnonzero((band_ref == cfg["band_cfg"]) & (dac == cfg["dac_cfg"]))
-    if at.size == 0 or at[0] + 3 > r.size:
+    jp = preset_index(cfg, band_ref, dac)
+    if jp is None or jp + 3 > r.size:
         raise measure.MeasureError(f"model agreement: the logic drives band {cfg['band_cfg']} "
                                    f"and its preset {cfg['dac_cfg']} too late or never")
-    jp = int(at[0])
     # REF edge of each CKR from jp + 1 on, and its residue from the run's CKC phase
     k1 = int(np.searchsorted(ref, ckr[jp]))
     refs_all = ref[k1:]
