@@ -47,6 +47,28 @@ R_START_S = -70e-12              # first cycle: REF 70 ps after a CKC edge (just
 PRE_RISE_S, PRE_FALL_S = 6.8e-9, 7.6e-9
 
 
+def retimer_lines():
+    """The counter's REF retimer as blocks/counter.sp builds it: CKC (net ckc) through its clock
+    branch into the retimer flop, REF (net ref) through its data path, CKR (net ckr) through its
+    buffers, with the loads on ck2, clk, ckrn and ckr."""
+    return [
+        "* the counter's REF retimer (blocks/counter.sp: XC1, XC2, XC3, XC3B, XC3R, XC4R, XRB1..4,",
+        "* XFR, XKB1, XKB3 and the loads on ck2, ckrn and ckr)",
+        "xc1 ckc ck1c vdd 0 counter_inv wn=1u", "xc2 ck1c ck2 vdd 0 counter_inv wn=3u",
+        "xc3 ck2 ck3 vdd 0 counter_inv wn=6u", "xc3b ck2 clkb vdd 0 counter_inv wn=4u",
+        "xcw3 ck2 0 cparasitic c=3f", "xc4 ck3 clk vdd 0 counter_inv wn=12u",
+        "xcw1 clk 0 cparasitic c=130f",
+        "xc3r ck2 ck3r vdd 0 counter_inv wn=1u", "xc4r ck3r clkr vdd 0 counter_inv wn=1u",
+        "xrb1 ref refb vdd 0 counter_inv wn=1u", "xrb2 refb refc vdd 0 counter_inv wn=1u",
+        "xrb3 refc refd vdd 0 counter_inv wn=1u", "xrb4 refd refi vdd 0 counter_inv wn=1u",
+        "xfr refi clkr ckrq vdd 0 counter_tspc",
+        "xkb1 ckrq ckrn vdd 0 counter_inv wn=2u", "xkb3 ckrn ckr vdd 0 counter_inv wn=4u",
+        "xcw6 ckr 0 cparasitic c=10f", "xcw4 ckrn 0 cparasitic c=5f",
+        "xf1 ckrn clk f1q vdd 0 counter_tspc", "xg1 g1o ckrn f1q vdd 0 sg13g2_nor2_1",
+        "xwl1 wl1o ckrn f1q vdd 0 sg13g2_nand2_1", "xwo1 wo1o ckrn f1q vdd 0 sg13g2_nand2_1",
+    ]
+
+
 def deck_text(vdd, vcc, trim_n, cancel, header, netlist, raw):
     tc = 1e-6 / F_MHZ
     tref = 13 * tc - STEP_S
@@ -69,20 +91,7 @@ def deck_text(vdd, vcc, trim_n, cancel, header, netlist, raw):
         f"vpr pr0 0 pulse(0 {vdd} {t_ref0 + PRE_RISE_S:.6e} 50p 50p "
         f"{PRE_FALL_S - PRE_RISE_S - 50e-12:.6e} {tref:.6e})",
         "xpr1 pr1 pr0 vdrv 0 sg13g2_inv_1", "xpr2 pre pr1 vdrv 0 sg13g2_inv_2",
-        "* the counter's REF retimer (blocks/counter.sp: XC1, XC2, XC3, XC3B, XC3R, XC4R, XRB1..4,",
-        "* XFR, XKB1, XKB3 and the loads on ck2, ckrn and ckr)",
-        "xc1 ckc ck1c vdd 0 counter_inv wn=1u", "xc2 ck1c ck2 vdd 0 counter_inv wn=3u",
-        "xc3 ck2 ck3 vdd 0 counter_inv wn=6u", "xc3b ck2 clkb vdd 0 counter_inv wn=4u",
-        "xcw3 ck2 0 cparasitic c=3f", "xc4 ck3 clk vdd 0 counter_inv wn=12u",
-        "xcw1 clk 0 cparasitic c=130f",
-        "xc3r ck2 ck3r vdd 0 counter_inv wn=1u", "xc4r ck3r clkr vdd 0 counter_inv wn=1u",
-        "xrb1 ref refb vdd 0 counter_inv wn=1u", "xrb2 refb refc vdd 0 counter_inv wn=1u",
-        "xrb3 refc refd vdd 0 counter_inv wn=1u", "xrb4 refd refi vdd 0 counter_inv wn=1u",
-        "xfr refi clkr ckrq vdd 0 counter_tspc",
-        "xkb1 ckrq ckrn vdd 0 counter_inv wn=2u", "xkb3 ckrn ckr vdd 0 counter_inv wn=4u",
-        "xcw6 ckr 0 cparasitic c=10f", "xcw4 ckrn 0 cparasitic c=5f",
-        "xf1 ckrn clk f1q vdd 0 counter_tspc", "xg1 g1o ckrn f1q vdd 0 sg13g2_nor2_1",
-        "xwl1 wl1o ckrn f1q vdd 0 sg13g2_nand2_1", "xwo1 wo1o ckrn f1q vdd 0 sg13g2_nand2_1",
+        *retimer_lines(),
         "* the blocks",
         "xbias vdd ib_dac ib_div ib_ta vcc vdd 0 bias",
         "xldac ib_dac ib_dac 0 0 sg13_hv_nmos w=10u l=1u ng=2",
@@ -91,7 +100,7 @@ def deck_text(vdd, vcc, trim_n, cancel, header, netlist, raw):
         f"xta tin {ped_ta} ckr pre " + " ".join(trims) + " ib_ta cmp vdd 0 ta",
         "* next stages",
         "xlck lckq ckr vdrv vdrv vdrv 0 sg13g2_dfrbpq_1", "xwck ckr 0 cparasitic c=10f",
-        "xlcmp lcq cmp clk vdd 0 counter_tspcp", "xwcmp cmp 0 cparasitic c=3f",
+        "xlcmp cmp clkb lcq vdd 0 counter_tspc", "xwcmp cmp 0 cparasitic c=3f",
     ]
     if not cancel:
         lines.append("xwped ped 0 cparasitic c=8f")

@@ -8,13 +8,10 @@
 * Unit current 1.25 uA = ib/40: I_A = 40 uA at n = 8, a 0.27 V drop on C_A for the longest
 * residue (Tc + p = 0.665 ns at 1.6 GHz), so v(C_A) stays >= 0.75 V at slow with trim 16.
 * cmp is high from the crossing until pre rises, low otherwise (gated by the start of I_B).
-* Pedestal cancellation (design review R3): tin is r*Tc + p wide; ped, from the same chain in
-* the residue block, is p wide. During ped a replica of I_A (see "replica of I_A for the
-* pedestal" below) discharges C_B = 4 C_A by about half the pedestal's own step on C_A, so half
-* the pedestal is amplified with the residue instead of all of it. Cancelling all of it made the
-* comparator fire on its release (failure note "with the pedestal cancelled in full the
-* comparator fired on its release"); the top code's margin to the time-out at trim 16 is still
-* short of the design review's one count (pending list).
+* Pedestal cancellation (design review R3, R18): tin is r*Tc + p wide; ped, from the same chain
+* in the residue block, is p wide. During ped a replica of I_A (see "replica of I_A for the
+* pedestal" below) discharges C_B = 4 C_A by about three quarters of the pedestal's own step on
+* C_A, so a quarter of the pedestal is amplified with the residue instead of all of it.
 * Ports: tin ped ckr pre tr0..tr15 (thermometer, LSB first) ib (50 uA sourced in by the bias block)
 *        cmp vdd vss
 * Device reasons cite the gm/ID tables of sizing/ (mos_sg13_lv_nmos, mos_sg13_lv_pmos, tt, Vds 0.6 V).
@@ -78,47 +75,50 @@ XMTS13 st13 tr13 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 XMTS14 st14 tr14 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMTS15 st15 tr15 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ---- replica of I_A for the pedestal: 43 fixed units and 16 trim units of two each, the same
-* unit device and source switch as I_A's, into node xr: 59 units at trim 8 against I_A's 32, half
-* the whole node ratio C_B/C_A (~3.8; the comparator's input gates and the switches' junctions load
-* both nodes alike), so half the pedestal's step is cancelled. The other half leaves v(C_B)
-* ~15..20 mV above v(C_A) when I_B starts for the smallest residue: with the pedestal cancelled in
-* full, the comparator, released from vss as I_B starts, fired ~0.5 ns after ckr for residues up
-* to ~40 ps (typical) and ~165 ps (slow) past the seam ----
-XMR xr ib sr vss sg13_lv_nmos w=25.8u l=2u ng=43 as=4.6p ad=4.6p ps=42u pd=42u
-XMRS sr vdd vss vss sg13_lv_nmos w=21.5u l=0.13u ng=43 as=3.8p ad=3.8p ps=37u pd=37u
-XMR0 xr ib sr0 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR1 xr ib sr1 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR2 xr ib sr2 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR3 xr ib sr3 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR4 xr ib sr4 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR5 xr ib sr5 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR6 xr ib sr6 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR7 xr ib sr7 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR8 xr ib sr8 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR9 xr ib sr9 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR10 xr ib sr10 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR11 xr ib sr11 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR12 xr ib sr12 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR13 xr ib sr13 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR14 xr ib sr14 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMR15 xr ib sr15 vss sg13_lv_nmos w=1.2u l=2u ng=2 as=0.2p ad=0.2p ps=2.5u pd=2.5u
-XMRS0 sr0 tr0 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS1 sr1 tr1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS2 sr2 tr2 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS3 sr3 tr3 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS4 sr4 tr4 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS5 sr5 tr5 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS6 sr6 tr6 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS7 sr7 tr7 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS8 sr8 tr8 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS9 sr9 tr9 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS10 sr10 tr10 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS11 sr11 tr11 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS12 sr12 tr12 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS13 sr13 tr13 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS14 sr14 tr14 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
-XMRS15 sr15 tr15 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.17p ad=0.17p ps=2.2u pd=2.2u
+* ---- replica of I_A for the pedestal: 65 fixed units and 16 trim units of three, the same
+* unit device and source switch as I_A's, into node xr: 89 units at trim 8 against I_A's 32,
+* three quarters of the whole node ratio C_B/C_A (~3.8; the comparator's input gates and the
+* switches' junctions load both nodes alike), so three quarters of the pedestal's step is
+* cancelled (design review R10, R18; failure note "tdc: after trim the top code cleared the
+* time-out by 0.1..0.4 count"). Not the whole of it: PED comes out wider than TIN's pedestal at
+* tt and slow, so the residues within 15..30 ps of the seam are cancelled past zero even at three
+* quarters and cross at the start of I_B; cancelling in full widened that to 75 ps at tt and
+* 120 ps at slow (failure notes "with the pedestal cancelled in full the comparator fired on its
+* release" and "ta: the comparator's third start").
+XMR xr ib sr vss sg13_lv_nmos w=39u l=2u ng=65 as=6.95p ad=6.95p ps=63.5u pd=63.5u
+XMRS sr vdd vss vss sg13_lv_nmos w=32.5u l=0.13u ng=65 as=5.74p ad=5.74p ps=56u pd=56u
+XMR0 xr ib sr0 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR1 xr ib sr1 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR2 xr ib sr2 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR3 xr ib sr3 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR4 xr ib sr4 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR5 xr ib sr5 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR6 xr ib sr6 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR7 xr ib sr7 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR8 xr ib sr8 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR9 xr ib sr9 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR10 xr ib sr10 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR11 xr ib sr11 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR12 xr ib sr12 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR13 xr ib sr13 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR14 xr ib sr14 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMR15 xr ib sr15 vss sg13_lv_nmos w=1.8u l=2u ng=3 as=0.31p ad=0.31p ps=3.76u pd=3.76u
+XMRS0 sr0 tr0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS1 sr1 tr1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS2 sr2 tr2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS3 sr3 tr3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS4 sr4 tr4 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS5 sr5 tr5 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS6 sr6 tr6 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS7 sr7 tr7 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS8 sr8 tr8 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS9 sr9 tr9 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS10 sr10 tr10 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS11 sr11 tr11 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS12 sr12 tr12 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS13 sr13 tr13 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS14 sr14 tr14 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
+XMRS15 sr15 tr15 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=3 as=0.26p ad=0.26p ps=3.3u pd=3.3u
 
 * ---- steering: each source always runs; a pair of switches driven by complementary logic levels
 * sends it to its capacitor or to vdd, so xa and xb stay near 0.6 V (the on switch is then the
@@ -130,9 +130,9 @@ XSA va a xa vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSAD vdd tinb xa vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSB vb bon xb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSBD vdd bonb xb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* the replica's pair: twice XSA and XSAD (W 8 um at 74 uA), about the same current density
-XSR vb r xr vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.8u pd=10.8u
-XSRD vdd pedb xr vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.8u pd=10.8u
+* the replica's pair: three times XSA and XSAD (W 12 um at 111 uA), about the same current density
+XSR vb r xr vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.55p ad=2.55p ps=16.2u pd=16.2u
+XSRD vdd pedb xr vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.55p ad=2.55p ps=16.2u pd=16.2u
 
 * ---- precharge: PMOS to vdd while pre is high. B: W 16 um (about 170 ohm at Vsg 1.2 V, from ID/W
 * 34 uA/um at Vsg 0.73 V, L = 0.13 um): tau 70 ps on C_B, so 0.4 V settles to 1 mV in 0.45 ns, a
@@ -153,7 +153,7 @@ XPT1 tinb tin vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 * and at the end the on switch lets go first (xa then dips and is refilled from vdd, not from C_A).
 XIT2 a tinb vdd vss sg13g2_inv_2
 * ped input: the same two stages twice over (NMOS 2 um, PMOS 1 um; kit inv_4), into the
-* replica's switches of twice the width, so ped reaches them as tin reaches A's
+* replica's switches of three times the width
 XNT2 pedb ped vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPT2 pedb ped vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIT3 r pedb vdd vss sg13g2_inv_4
@@ -164,24 +164,30 @@ XNB bonb ckr q vdd vss sg13g2_nor2_1
 XIB bon bonb vdd vss sg13g2_inv_2
 
 * ---- comparator: its inputs sit at 0.75..1.2 V, close to vdd: a resistor-loaded NMOS preamp,
-* then a folded cascode (NMOS pair whose drains f1, f2 near 1.0 V fold into PMOS cascodes, NMOS
-* mirror at the bottom); out rises when vb < va. The ramp at the crossing is only
-* I_B/C_B = 50 mV/ns, so the delay is set by gm/C at out (about 0.6 ns at tt): out is kept small,
-* clamped just under the read-out threshold, and held low until I_B starts (no memory of the last
-* cycle, so the smallest residue sees the same comparator as the largest).
-* Preamp: NMOS pair with rppd loads (8 kohm: 30 squares of 260 ohm at w 1 um), gain ~6 with a
-* 80 ps pole; its outputs p1, p2 sit near 0.8 V, where the second stage's NMOS pair works.
+* then a folded cascode (NMOS pair whose drains f1, f2 fold into PMOS cascodes, NMOS mirror at
+* the bottom); out rises when vb < va. The ramp at the crossing is only I_B/C_B = 50 mV/ns, so
+* the delay is set by the current the fold delivers into out against out's capacitance. out
+* rests on a clamp that follows the read-out inverter's own threshold (see "Out stage") and is
+* held there, not at vss, until I_B starts: the release puts no edge on out, so a cycle with a
+* small "not crossed" input at CKR does not fire on its release (failure notes "ta: with the
+* pedestal cancelled in full the comparator fired on its release" and "ta: the comparator fires
+* on its release at fast transistors and 125 C"), and the smallest residue sees the same
+* comparator as the largest.
+* Preamp: NMOS pair with rppd loads (5 kohm: 18 squares of 260 ohm at w 1 um), gain ~3 (1.8..3.2
+* over tt, slow, fast and the hot crossings). The load's drop must stay under the pair's Vgs less
+* its Vds for saturation: 8 kohm dropped 0.4..0.5 V at 125 C with fast devices, where the pair
+* went into triode at an input near vdd and the gain fell to 0.24.
 * Pair: gm/ID ~ 15 (weak inversion, ID/W 4.8 uA/um at L = 0.26 um): W 12 um at 50 uA a side;
 * L = 0.26 um for offset. It is also the only load on C_A and C_B: its gate capacitance is in
 * both, and the B input stays on until the crossing.
 XM1 p1 va tail vss sg13_lv_nmos w=12u l=0.26u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
 XM2 p2 vb tail vss sg13_lv_nmos w=12u l=0.26u ng=4 as=2.55p ad=2.55p ps=16.7u pd=16.7u
-XRL1 vdd p1 vss rppd w=1u l=29u
-XRL2 vdd p2 vss rppd w=1u l=29u
+XRL1 vdd p1 vss rppd w=1u l=18u
+XRL2 vdd p2 vss rppd w=1u l=18u
 * Tail: 80 units (100 uA); Vdsat ~ 0.2 V keeps it saturated down to an input of 0.72 V.
 XMC tail ib sc vss sg13_lv_nmos w=48u l=2u ng=80 as=8.26p ad=8.26p ps=76.1u pd=76.1u
 XMCS sc vdd vss vss sg13_lv_nmos w=40u l=0.13u ng=80 as=6.89p ad=6.89p ps=68u pd=68u
-* Second stage pair (inputs p2, p1 near 0.8 V): gm/ID ~ 14 at L = 0.13 um (ID/W 8 uA/um):
+* Second stage pair (inputs p2, p1 near 0.85 V): gm/ID ~ 14 at L = 0.13 um (ID/W 8 uA/um):
 * W 6 um at 50 uA a side, small to keep the preamp's pole fast.
 XM3 f1 p2 tail2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
 XM4 f2 p1 tail2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
@@ -195,41 +201,54 @@ XPPB pbias pbias vdd vdd sg13_lv_pmos w=14u l=0.52u ng=2 as=3.57p ad=3.57p ps=22
 XPF1 f1 pbias vdd vdd sg13_lv_pmos w=28u l=0.52u ng=4 as=5.95p ad=5.95p ps=36.7u pd=36.7u
 XPF2 f2 pbias vdd vdd sg13_lv_pmos w=28u l=0.52u ng=4 as=5.95p ad=5.95p ps=36.7u pd=36.7u
 * Cascodes: gm/ID ~ 9 at L = 0.13 um (ID/W 12 uA/um): W 6 um at 70 uA, small for the capacitance
-* at out. Their gate vcp comes from a diode at 1.7 times their current density (16 units, 20 uA,
-* W 1 um), so f1, f2 sit ~0.2 V under vdd, above the second pair's drain needs.
+* at out. Their gate vcp comes from a long narrow diode (16 units, 20 uA, W 0.5 um, L 0.52 um):
+* vcp sits low (~0.1 V at slow), so f1, f2 sit ~0.3 V under vdd, over the fold sources' Vdsat:
+* a W 1 um, L 0.13 um diode left f1, f2 0.10..0.14 V under vdd at slow, where the fold sources
+* ran in triode and took most of the second pair's signal current away from out (failure note
+* "ta: the comparator's third start", its runs).
 XPC1 d1 vcp f1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
 XPC2 out vcp f2 vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.53p ad=1.53p ps=10u pd=10u
-XPCD vcp vcp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPCD vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=0.52u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCB vcp ib scb vss sg13_lv_nmos w=9.6u l=2u ng=16 as=1.73p ad=1.73p ps=16u pd=16u
 XMCBS scb vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=16 as=1.45p ad=1.45p ps=14.3u pd=14.3u
 * Bottom mirror: gm/ID ~ 6 at L = 0.26 um (ID/W 39 uA/um at 70 uA): W 1.8 um, small for out.
 XN1 d1 d1 vss vss sg13_lv_nmos w=1.8u l=0.26u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XN2 out d1 vss vss sg13_lv_nmos w=1.8u l=0.26u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-* Reset: out held at vss while I_B is off (bonb high), released when I_B starts.
-XNR out bonb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Clamp: an NMOS follower from vdd holds out at ~0.29 V (0.39 V slow) while vb > va (the mirror
-* would pull it to vss), so at the crossing out rises only ~0.25 V to the read-out threshold. Its gate vc (0.82 V)
-* is a long narrow NMOS diode (W 0.8 um, L 2 um: strong inversion) at 20 uA from a PMOS of a third
-* of the fold-source diode; W 0.5 um put the clamp above the read-out threshold at slow, where cmp
-* then fired at once. A 4 x 4 um cap_cmim (25 fF) holds vc against the clamp's gate kicks.
-XNCL vdd vc out vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPVC vc pbias vdd vdd sg13_lv_pmos w=4.7u l=0.52u as=1.6p ad=1.6p ps=10.1u pd=10.1u
-XNV1 vc vc vss vss sg13_lv_nmos w=0.8u l=2u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XCVC vc vss cap_cmim w=4u l=4u
-* Positive feedback: once outb starts to fall, a PMOS (W 0.5 um) from vdd pushes out on up.
-XPFB out outb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Read-out inverter skewed low (threshold ~0.55 V: NMOS 2 um against PMOS 0.5 um, minimum L).
+* Out stage. The clamp is a follower from vdd (XNCL) whose gate is the read-out inverter's own
+* output outb: out rises until outb, falling, holds XNCL's source at the current it must source,
+* so out settles on the inverter's own transfer curve, where outb = out + Vgs(XNCL), under the
+* inverter's threshold at every corner (it tracks the threshold by construction; no bias sets
+* it). A fixed sink of one unit (1.25 uA) keeps XNCL on at a balanced input; the comparator
+* must source it before out leaves the clamp (a few mV of crossed input at most), so one unit, the
+* least the unit source gives.
+* XNCL W 1 um: its gate-source capacitance sits between out and outb, which move opposite ways,
+* so it counts several times over at out; the narrow device also rests out a little further
+* under the threshold.
+XNCL vdd outb out vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMK out ib sk vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKS sk vdd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Reset: while I_B is off (bonb high) a further 24 units (30 uA) sink from out through a switch
+* at out (W 1 um, so out carries one small drain; its gate's fall at the release kicks out down,
+* the safe way). The clamp holds out through the reset as well, so the release at the start of
+* I_B moves out by a few tens of mV only and puts no edge into the read-out. 30 uA brings out
+* (~20 fF with the read-out's Miller part) from vdd, where the feedback device held it after
+* the last crossing, back to the clamp within ~0.7 ns of pre's rise; a third of it was too slow
+* at slow (out still near the threshold at the next CKR).
+XMRTW out bonb drt vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRT drt ib srt vss sg13_lv_nmos w=14.4u l=2u ng=24 as=2.55p ad=2.55p ps=23.5u pd=23.5u
+XMRTS srt vdd vss vss sg13_lv_nmos w=12u l=0.13u ng=24 as=2.12p ad=2.12p ps=21u pd=21u
+* Read-out inverter skewed low (threshold 0.45..0.53 V over the corners: NMOS 2 um against
+* PMOS 0.5 um, minimum L): its NMOS is the clamp's reference, so a skew moves the clamp with
+* it. Not smaller: outb drives XNCL's gate and the cmp gate, and a half-size inverter made the
+* delay longer.
 XNI outb out vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPI outb out vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * cmp = crossed and started: NOR of outb and bonb; nor2_2 drives the counter's input.
 XNC cmp outb bonb vdd vss sg13g2_nor2_2
+* Positive feedback from cmp itself (inverted by a kit inv_1, 2.5 fF more on cmp): once cmp has
+* fired, a PMOS (W 0.5 um) from vdd pushes out on up and holds it; before the start of I_B, cmp
+* is low and the device is off, so it cannot latch a release.
+XIFB cmpb cmp vdd vss sg13g2_inv_1
+XPFB out cmpb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ---- estimated wire loads (A and B in the ratio of their capacitors)
-XWA va vss cparasitic c=2f
-XWB vb vss cparasitic c=8f
-XWT tin vss cparasitic c=2f
-XWD ped vss cparasitic c=4f
-XWK ckr vss cparasitic c=2f
-XWP pre vss cparasitic c=2f
-XWC cmp vss cparasitic c=3f
 .ends ta
