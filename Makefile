@@ -2,10 +2,12 @@
 #   make          the typical closed loop on transistors: prints its figures, writes doc/lock.png
 #   make test     everything CI runs (.ci/run): installs, builds, pytest, signoff run
 #   make logic-bench  the logic's RTL in Icarus around the model, against its reference
+#   make layout   the TA's layout, build/layout/ta.gds (make layout-png: its picture for the docs)
 PYTHON ?= python3
 BUILD  := build
 
-.PHONY: all deps rtl sizing loop test check pytest rtl-test signoff behav-loop logic-bench clean
+.PHONY: all deps rtl sizing loop test check pytest rtl-test signoff behav-loop logic-bench clean \
+	layout extract layout-png
 
 all: deps rtl loop
 
@@ -36,22 +38,42 @@ behav-loop: rtl
 logic-bench:
 	$(PYTHON) benches/logic.py
 
+# The TA's layout, drawn by its gdstk script (a build output, never committed).
+layout: $(BUILD)/layout/ta.gds
+
+$(BUILD)/layout/ta.gds: layout/ta.py
+	$(PYTHON) layout/ta.py
+
+# Its extraction (Magic's, by signoff extract), exactly parallel devices merged, which both
+# configurations simulate (their `extracted` key).
+extract: $(BUILD)/extracted/ta_merged.spice
+
+$(BUILD)/extracted/ta_merged.spice: $(BUILD)/layout/ta.gds blocks/ta.sp layout/ta_merged.py
+	signoff extract -D extracted= --out $(BUILD)/signoff/ta-extract signoff/ta.toml ta
+	$(PYTHON) layout/ta_merged.py $(BUILD)/extracted/ta.spice $@
+
+# The picture of the TA's layout in doc/ (KLayout's Python module; not part of check).
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-png: layout
+	$(KLAYOUT_PYTHON) doc/ta_layout_png.py
+
 test:
 	bash .ci/run
 
-check: rtl pytest rtl-test signoff
+check: rtl pytest rtl-test extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 rtl-test: logic-test logic-synth
 
-signoff:
-	@set -e; for cfg in signoff/*.toml; do \
-	  case $$cfg in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$cfg"; signoff run $$cfg; \
-	  echo "== signoff/pending"; cat signoff/pending; \
-	done
+# Both configurations, the drawn TA's (DRC, LVS, extraction and six ta bench runs: minutes on
+# the whole machine) first, then the whole IP's; both run even when the first fails. At a lower
+# priority beside the other, the ta bench's runs did not finish within their time-out.
+signoff: extract
+	@rc=0; echo "== signoff run signoff/ta.toml"; signoff run signoff/ta.toml || rc=$$?; \
+	echo "== signoff run signoff/skaqpll.toml"; signoff run signoff/skaqpll.toml || rc=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$rc
 
 clean:
 	rm -rf $(BUILD)
