@@ -7,12 +7,14 @@ place (specification, "The check"), each figure naming its run:
   fit       side by side: the band and DAC code nearest FCW x 100 MHz from the transistor dco
             (the dco bench's functions), its gain K_D from codes either side, the gain of a
             band and the frequency at the logic's reset band and code (16, 512); and the
-            transistor TDC (bias, counter, residue, ta) at the nominal trim and this channel's
-            counter clock by the tdc bench's short method (benches/tdc.py, measure_tdc, two
-            decks at a time): its crossings against the residue, the seam (the least residue
-            the retimer takes), CKR's delay after its CKC edge and the lowest fine code f0. f0
-            configures the logic of both runs; the seam and CKR's delay fit the behavioural
-            counter; the whole fit is the model's TDC (model.tdc.MeasuredTdc);
+            transistor TDC (bias, counter, residue, ta) at this channel's counter clock by the
+            tdc bench's short method (benches/tdc.py, measure_tdc, two decks at a time): trim 16
+            at four residues, then the trim that their crossing gain predicts (the trim the
+            logic's rule leaves, as the model bench takes it; both runs force it): its crossings
+            against the residue, the seam (the least residue the retimer takes), CKR's delay
+            after its CKC edge and the lowest fine code f0. f0 configures the logic of both
+            runs; the seam and CKR's delay fit the behavioural counter; the whole fit is the
+            model's TDC (model.tdc.MeasuredTdc);
   settle    the settling run, started as soon as the fit ends: behavioural oscillator, DAC and
             dividers (div, c2c, and the counter, which divides CKC), the oscillator fitted to
             the dco points and the counter to the TDC fit (behav/counter_gen.py writes a copy
@@ -31,22 +33,25 @@ place (specification, "The check"), each figure naming its run:
             steps SETTLE_STEP_LSB later at its SETTLE_STEP_REF-th edge after the release
             (counted from 0), the specification's reference phase step, which the model's
             comparison spans;
-  start-up  side by side with the settling run: the analog chain alone (bias, dac, dco, div,
-            both c2c, with the top's wires, decoupling, band and dac buffers and loads) at the
-            fitted band and the code the fit puts on the channel, START_CYCLES from its
-            operating point, so the HBTs' thermal nodes and the c2c's self-bias settle; the dco
-            bench's points are read a few ns after their operating point, before the HBTs warm,
-            so the code then moves by the warm ring's error and the chain runs
+  start-up  side by side with the TDC fit, once the dco fit ends: the analog chain alone
+            (bias, dac, dco, div, both c2c, with the top's wires, decoupling, band and dac
+            buffers and loads) at the fitted band and the code the fit puts on the channel,
+            START_CYCLES from its operating point, so the HBTs' thermal nodes and the c2c's
+            self-bias settle; the dco bench's points are read a few ns after their operating
+            point, before the HBTs warm, so the code then moves by the warm ring's error and
+            the chain runs
             START_TRIM_CYCLES more: the code the warm slope between the two runs puts on the
             channel is the preset (the run's own warm locked code);
-  transistor  after the start-up runs: every block as transistors (bias, dac, dco, div, both
-            c2c, counter, residue, ta) with the logic, started from the start-up run's last
-            node voltages (thermal nodes included, mapped into the top's hierarchy and held
-            while the operating point is solved), RSTN low for T_RSTN_TR_S so the CMOS blocks
+  transistor  after the fit and the start-up runs: every block as transistors (bias, dac, dco,
+            div, both c2c, counter, residue, ta) with the logic, started from the start-up
+            run's last node voltages (thermal nodes included, mapped into the top's hierarchy
+            and held while the operating point is solved), RSTN low for T_RSTN_TR_S so the CMOS blocks
             start cleared; the logic drives its reset band and code until the configuration
             applies two CKR edges after the release, then the preset; TR_START_CYCLES +
-            TR_CYCLES reference cycles. Its first REF edge is placed for a phase error of
-            2..3 LSB at the logic's first sample (`choose_t_ref0`), by a prediction: the CKC
+            TR_CYCLES reference cycles. Its first REF edge is placed with REF's edges up to
+            the logic's first sample clear of the retimer's late window (R11), and for a
+            phase error of +2..3 LSB there (the DCO lagging, at every corner) where the window
+            allows (`choose_clear_t_ref0`), by a prediction: the CKC
             phase in three parts (the reset band and code until the configuration applies
             at CKR 1, plus the switch's latency; the preset after), the TDC fit's count
             and code at each REF edge, and the logic's bit-exact reference stepped on those
@@ -75,7 +80,8 @@ TR_LOCK_MIN of them. The correction of the right sign is one of a phase error: a
 first used sample, with error e0, the code moves in e0's sign (e0 > 0, the DCO lags, the code
 rises), and the mean |e| over the run's last three known edges is below |e0|.
 
-Figures (name = number; all from the schematic, no block is drawn yet):
+Figures (name = number; from the schematic, the TA from its extracted layout where the
+configuration names it):
   lock_err_ps            settle: peak-to-peak over the last 32 reference cycles of the time
                          from each reference edge to the nearest I edge, unwrapped
   pull_in_mhz            settle: |DCO frequency in the first reference cycle once the logic
@@ -85,8 +91,11 @@ Figures (name = number; all from the schematic, no block is drawn yet):
   settle_t_ref0_ns       settle: its first REF edge, with settle_e_predicted_lsb (the logic's
                          first error predicted there) and settle_seam_distance_tc (the first REF
                          edge after band and preset apply, from the seam, predicted)
-  tr_count_err_max       transistor: largest |cnt_r step - CKC edges counted| over every cycle
-                         whose two CKRs the run holds (0 expected); tr_count_cycles how many
+  tr_count_err_max       transistor: largest |cnt_r step - FCW/2| over the cycles in lock (row
+                         lock_transistors_count)
+  tr_count_vs_edges_max  transistor: largest |cnt_r step - CKC edges counted| over every cycle
+                         whose two CKRs the run holds; any miss fails the run; tr_count_cycles
+                         how many
   tr_correction_ok       transistor: 1 for a correction of the right sign of a phase error (the
                          rule above), else 0; with tr_e_first_lsb (the error the logic saw at
                          its first used sample), tr_e_end_lsb (the mean |e| over the last
@@ -163,6 +172,13 @@ TR_CYCLES = 10           # transistor run: reference cycles after the priming (t
 TR_LOCK_MIN = 4          # transistor run: least cycles in lock for spur, power and distance
 TR_LOCK_LSB = 2.0        # a cycle in lock: |e| <= 2 LSB at both its REF edges (DR4's bound)
 TR_E_FIRST_LSB = (2.0, 3.0)   # the phase error sought at the logic's first sample (|e|)
+TR_E_FIRST_SIGN = 1      # the first error's sign at every corner: the DCO lags (a start with it
+                         # leading, -1.5 LSB at slow, did not correct within the ten cycles with
+                         # 60 or 140 ns of warm-up: a listed miss, failure note "the transistor
+                         # run at slow: a start with the DCO leading does not correct")
+WINDOW_CLEAR_TC = 0.125  # transistor run: REF's edges up to the logic's first sample this far
+                         # (1 LSB, the pilot's prediction error at slow) from the retimer's late
+                         # window on both its sides: residue r in [m, 1 + seam - m]
 T_REF0_RANGE_S = (2.0e-9, 3.0e-9)  # transistor run: where its first REF edge may lie (two Tc)
 T_REF0_STEP_S = 2e-12
 PILOT_AFTER_S = 14e-9    # transistor run's pilot: from its first REF edge to REF 1 + this; after
@@ -182,7 +198,7 @@ SETTLE_E_FIRST_LSB = (2.0, 4.0)  # settling run: the logic's first error sought 
 SETTLE_MARGIN_TC = 0.03  # settling run: the prediction's residue error, twice what it was on the
                          # settling runs at tt and slow (0.013, 0.015 Tc)
 KP, KI = 9, 4            # architecture "Loop and budgets": Kp ~ 9, Ki ~ 1/4 (4/16)
-TRIM_NOMINAL = 8         # 8 ones: G = 8
+TRIM_BEHAV = 8           # --behav all: 8 ones, G = 8 (no transistor TDC to fit a trim on)
 OFFSET_DF_HZ = 25e6      # offset run: residue walks 25 MHz x 10 ns = 1/4 DCO cycle a cycle
 OFFSET_CYCLES = 10
 KD_SPAN = 64             # codes either side of the fitted code for K_D
@@ -629,7 +645,7 @@ class CkcPhase:
         return self.t_sw + self.tau[-1] + (d - self.dphi[-1]) / self.f_b
 
 
-def tdc_words(ph, t_ref_s, mtdc, trim=TRIM_NOMINAL):
+def tdc_words(ph, t_ref_s, mtdc, trim):
     """The counter and TDC at a REF edge from a CKC phase (CkcPhase) and the TDC fit
     (model.tdc.MeasuredTdc): (n, f, ovf, r, CKR's instant). n and the residue r (Tc) as the fit
     takes them, n = ceil(phi_c + seam); the crossing t(r Tc) after the edge E0 that makes CKR;
@@ -749,6 +765,46 @@ def choose_t_ref0(predict, lo_s=T_REF0_RANGE_S[0], hi_s=T_REF0_RANGE_S[1],
     return float(ts[k]), float(e[k]), best_len * step_s
 
 
+def clear_of_window(residues_tc, seam_tc, margin_tc=WINDOW_CLEAR_TC):
+    """True when every residue (Tc, as the fit takes them: r in [seam, seam + 1), seam < 0)
+    keeps REF clear of the retimer's late window, the REF edges that come up to -seam after a
+    CKC edge and are still taken on it with CKR late (R11): r in [margin, 1 + seam - margin],
+    REF at least margin before a CKC edge and margin past the window's end."""
+    r = np.asarray(residues_tc, dtype=float)
+    return bool(r.size) and bool(np.all((r >= margin_tc) & (r <= 1 + seam_tc - margin_tc)))
+
+
+def choose_clear_t_ref0(predict, seam_tc, lo_s=T_REF0_RANGE_S[0], hi_s=T_REF0_RANGE_S[1],
+                        step_s=T_REF0_STEP_S, band=TR_E_FIRST_LSB, sign=TR_E_FIRST_SIGN):
+    """The transistor run's first REF edge: predict(t, residues) -> (e, priming edge), filling
+    the list residues with each REF edge's residue; of the instants whose REF edges up to the
+    logic's first used sample (the priming edge and the next, residue r1) and the path the
+    correction then takes, r1 to the lock point r1 - e/8 (REF moves a Tc/8 for each LSB of
+    error: e > 0, the code rises and the CKC edges come earlier), are clear of the late window
+    (`clear_of_window`) and whose e has the given sign, those whose |e| lies in band, the middle
+    of their longest run (`choose_t_ref0`). At slow the window's near side holds a code that
+    does not move (the comparator's floor and CKR's late decision): a correction that walks REF
+    into it stalls. |e| of 2 LSB needs REF within about 2 codes of the seam, so where no
+    clear instant reaches band's least |e|, the window comes first (the largest |e| clear of
+    it). Returns (t, e, the run's width in s); raises when no instant is clear."""
+    ts = np.arange(lo_s, hi_s + step_s / 2, step_s)
+    clear = {}
+    for t in ts:
+        res = []
+        e, primed = predict(t, res)
+        path = res[:primed + 2] + ([res[primed + 1] - e / 8] if len(res) > primed + 1 else [])
+        if np.isfinite(e) and np.sign(e) == sign and primed >= 0 and abs(e) <= band[1] and \
+                len(path) == primed + 3 and clear_of_window(path, seam_tc):
+            clear[float(t)] = e
+    if not clear:
+        raise spice.SimError(f"transistor run: no first REF edge in {lo_s * 1e9:.2f}.."
+                             f"{hi_s * 1e9:.2f} ns keeps REF clear of the late window up to "
+                             f"the logic's first sample")
+    top = max(abs(e) for e in clear.values())
+    return choose_t_ref0(lambda t: (clear.get(float(t), float("nan")), 1), lo_s, hi_s, step_s,
+                         band=(min(top, band[0]), band[1]))
+
+
 def behav_dco_hz(fit, band, code):
     """The behavioural oscillator's frequency (behav/dco.sp) at a band and code:
         f = f_fit (1 + K_D / f_fit (code - code_fit)) (1 + k_band (band - band_fit))."""
@@ -832,10 +888,11 @@ def dco_fit(run, header, netlist):
 
 
 def tdc_fit(run, header, netlist):
-    """The transistor TDC at the nominal trim and this channel's counter clock, by the tdc
-    bench's short method (benches/tdc.py, measure_tdc), two decks at a time, in <run>/tdc."""
+    """The transistor TDC at this channel's counter clock, by the tdc bench's short method
+    (benches/tdc.py, measure_tdc), two decks at a time, in <run>/tdc: trim 16 at four residues,
+    then the trim that their crossing gain predicts (the rule's trim), where the fit is taken."""
     t_wall = time.time()
-    out = tdc.measure_tdc(FCW * F_REF_HZ / 2 / 1e6, trim=TRIM_NOMINAL,
+    out = tdc.measure_tdc(FCW * F_REF_HZ / 2 / 1e6, trim=None,
                           run_dir=Path(run) / "tdc", header=header, netlist=netlist,
                           side_by_side=2)
     out["wall_s"] = time.time() - t_wall
@@ -852,13 +909,13 @@ def counter_copy(tfit, vdd):
 
 
 def tdc_f0(run, header, netlist, behav, fit, vdd):
-    """Lowest fine code at the nominal trim, for `--behav all` (no transistor TDC to fit): the
+    """Lowest fine code at trim TRIM_BEHAV, for `--behav all` (no transistor TDC to fit): the
     oscillator OFFSET_DF_HZ above the channel, the loop open (Kp = Ki = 0), the fine code
     f = cnt_t - cnt_r over OFFSET_CYCLES cycles."""
     code = fit["code"] + int(round((FCW * F_REF_HZ + OFFSET_DF_HZ - fit["f_hz"]) / fit["kd_hz"]))
     t_stop = T_RSTN_S + (CONFIG_CYCLES + OFFSET_CYCLES + 1) * T_REF_S
     w, _ = run_loop(run, "offset", header, netlist, behav, fit,
-                    dict(band=fit["band"], preset=code, f0=3, trim=TRIM_NOMINAL, kp=0, ki=0),
+                    dict(band=fit["band"], preset=code, f0=3, trim=TRIM_BEHAV, kp=0, ki=0),
                     t_stop, T_RSTN_S, words=True)
     _, r, tq, ovf, _ = cycle_words(w, vdd, T_RSTN_S + CONFIG_CYCLES * T_REF_S)
     f = (tq - r) % 64
@@ -946,6 +1003,18 @@ def count_check(ckc_rises_s, ckr_rises_s, cnt_r, ckr_delay_s):
     return (steps - counted % 64 + 32) % 64 - 32, steps, counted
 
 
+def lock_count_err(steps, k0, n, fcw=None):
+    """Row lock_transistors_count's figure: the largest |cnt_r step - FCW/2| over the cycles in
+    lock, k0 to k0 + n - 1 (`lock_window`); step i (`count_check`) is cycle i's count, from
+    REF i to REF i + 1. Raises when the steps hold none of those cycles."""
+    half = (FCW if fcw is None else fcw) // 2
+    s = np.asarray(steps, dtype=int)[k0:k0 + n]
+    if n < 1 or s.size == 0:
+        raise measure.MeasureError(f"count: no count step in cycles {k0}..{k0 + n - 1}")
+    d = (s - half + 32) % 64 - 32
+    return float(np.abs(d).max())
+
+
 def lock_window(e_lsb, bound=TR_LOCK_LSB):
     """The run's last contiguous reference cycles in lock: e_lsb[k] the phase error at REF
     edge k (nan where the logic has none); cycle k (REF k to REF k + 1) is in lock when
@@ -1020,7 +1089,7 @@ def cycle_freq_err_hz(edges_s, bounds_s):
     return np.array(out)
 
 
-def transistor_run(run, header, netlist, fit, start, f0, t_ref0_s, pilot=False):
+def transistor_run(run, header, netlist, fit, start, f0, trim, t_ref0_s, pilot=False):
     """The transistor run: every block as transistors, from the start-up run's node voltages
     (start["ic"]); RSTN low for T_RSTN_TR_S, the first REF edge at t_ref0_s, then
     TR_START_CYCLES + TR_CYCLES reference cycles and 1 ns, so the last REF edge's CKR and the
@@ -1031,13 +1100,14 @@ def transistor_run(run, header, netlist, fit, start, f0, t_ref0_s, pilot=False):
     else:
         t_stop = t_ref0_s + (TR_START_CYCLES + TR_CYCLES + 1) * T_REF_S + 1e-9
     return run_loop(run, "transistor_pilot" if pilot else "transistor", header, netlist, [],
-                    fit, transistor_logic(fit, start, f0), t_stop, T_RSTN_TR_S, True,
+                    fit, transistor_logic(fit, start, f0, trim), t_stop, T_RSTN_TR_S, True,
                     start["ic"], t_ref0_s)
 
 
-def transistor_logic(fit, start, f0):
-    """The transistor run's logic: the fitted band, the warm locked code as preset, f0."""
-    return dict(band=fit["band"], preset=start["preset"], f0=f0, trim=TRIM_NOMINAL)
+def transistor_logic(fit, start, f0, trim):
+    """The transistor run's logic: the fitted band, the warm locked code as preset, f0 and the
+    TDC fit's trim (the rule's)."""
+    return dict(band=fit["band"], preset=start["preset"], f0=f0, trim=trim)
 
 
 def transistor_figures(w, vdd, logic, ckr_delay_s):
@@ -1049,7 +1119,7 @@ def transistor_figures(w, vdd, logic, ckr_delay_s):
     ckr, r, tq, ovf, dac = cycle_words(w, vdd, T_RSTN_TR_S)
     ckc = measure.edges(t, w["v(xpll.ckc)"], vdd / 2, "rise", min_count=100, name="CKC")
     err, steps, counted = count_check(ckc, ckr, r, ckr_delay_s)
-    fig = {"tr_count_err_max": float(np.abs(err).max()), "tr_count_cycles": float(err.size),
+    fig = {"tr_count_vs_edges_max": float(np.abs(err).max()), "tr_count_cycles": float(err.size),
            "tr_count_step_min": float(steps.min()), "tr_count_step_max": float(steps.max())}
     e, used, _, dac_ref = replay_outputs(logic_config(logic), r, tq, ovf)
     fig.update(phase_correction(e, used, dac))
@@ -1066,7 +1136,9 @@ def transistor_figures(w, vdd, logic, ckr_delay_s):
     k0, n = lock_window(e_ref)
     fig["tr_lock_cycles"] = float(n)
     fig["tr_e_lsb"] = e_ref
-    if n < TR_LOCK_MIN or fig["tr_count_err_max"] > 1:
+    if n:
+        fig["tr_count_err_max"] = lock_count_err(steps, k0, n)
+    if n < TR_LOCK_MIN or fig["tr_count_vs_edges_max"] > 0:
         return fig
     win = ref[k0:k0 + n + 1]
     supplies = {"vcc": (w["v(vcc_pin)"], w["i(vvcc)"]), "vdd": (w["v(vdd_pin)"], w["i(vvdd)"])}
@@ -1306,15 +1378,19 @@ def main():
     run, header, netlist = spice.setup("loop" if FCW == 40 else f"loop_fcw{FCW}",
                                        spice.BLOCKS if args.behav != "all" else [])
     t_wall = time.time()
+    start_job = None
     if args.behav == "all":
         fit, tfit, mtdc, counter = dict(ARCH_FIT), None, None, None
         f0, _ = tdc_f0(run, header, netlist, spice.BLOCKS, fit, vdd)
         settle_behav = spice.BLOCKS
     else:
-        # the transistor TDC (two decks at a time) beside the dco fit: three ngspice at most
+        # the transistor TDC (two decks at a time) beside the dco fit, then beside the start-up
+        # runs on the dco fit's band and code: three ngspice at most
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             tdc_job = pool.submit(tdc_fit, run, header, netlist)
             fit = dco_fit(run, header, netlist)
+            if transistor:
+                start_job = pool.submit(timed, warm_start, run, header, netlist, fit)
             tfit = tdc_job.result()
         mtdc = MeasuredTdc(tfit)
         f0 = int(tfit["f0"])
@@ -1328,7 +1404,8 @@ def main():
     fit_s = time.time() - t_wall
     print(f"loop: fit {fit}, f0 {f0}", file=sys.stderr)
     code_lock = fit["code"] + int(round((FCW * F_REF_HZ - fit["f_hz"]) / fit["kd_hz"]))
-    settle_logic = dict(band=fit["band"], preset=code_lock + DAC_OFFSET, f0=f0, trim=TRIM_NOMINAL)
+    settle_logic = dict(band=fit["band"], preset=code_lock + DAC_OFFSET, f0=f0,
+                        trim=TRIM_BEHAV if tfit is None else tfit["trim"])
     t_settle = T_RSTN_S + (CONFIG_CYCLES + SETTLE_CYCLES + HOLD_CYCLES + 1) * T_REF_S
     t_ref0_settle = T_REF0_S
     if mtdc is not None and settle:
@@ -1356,7 +1433,9 @@ def main():
         trf = {}
         if transistor:
             try:
-                trf = transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs)
+                start, secs["startup_s"] = start_job.result()
+                trf = transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs,
+                                      start)
             except (spice.SimError, measure.MeasureError, subprocess.CalledProcessError) as exc:
                 failed.append(str(exc))
         if trf:
@@ -1365,11 +1444,9 @@ def main():
                     spice.figure(k, v)
             print("loop: transistor run, phase error at each REF edge (LSB): "
                   + " ".join(f"{x:+.1f}" for x in trf["tr_e_lsb"]), file=sys.stderr)
-            if trf["tr_count_err_max"] > 0:
-                print(f"loop: transistor run: the count misses the CKC edges by up to "
-                      f"{trf['tr_count_err_max']:.0f}" + (", so it gives no power or spur"
-                                                          if trf["tr_count_err_max"] > 1 else ""),
-                      file=sys.stderr)
+            if trf["tr_count_vs_edges_max"] > 0:
+                failed.append(f"the count misses the CKC edges counted in the waveform by up "
+                              f"to {trf['tr_count_vs_edges_max']:.0f}: no power or spur")
             if trf["tr_lock_cycles"] < TR_LOCK_MIN:
                 failed.append(f"{trf['tr_lock_cycles']:.0f} cycles in lock (|e| <= "
                               f"{TR_LOCK_LSB} LSB), {TR_LOCK_MIN} needed: no spur, power or "
@@ -1411,25 +1488,31 @@ def save_json(path, data):
     Path(path).write_text(json.dumps(plain(data), indent=1))
 
 
-def transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs):
-    """The start-up runs, the choice of the first REF edge, the transistor run and its
-    figures (with the start-up's and the choice's)."""
+def timed(fn, *args):
+    """(fn(*args), its wall seconds)."""
     t_wall = time.time()
-    start = warm_start(run, header, netlist, fit)
-    secs["startup_s"] = time.time() - t_wall
+    return fn(*args), time.time() - t_wall
+
+
+def transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs, start):
+    """The choice of the first REF edge from the start-up runs (`warm_start`), the pilot, the
+    transistor run and its figures (with the start-up's and the choice's)."""
     ckc_end = start["ckc_end_s"]
     tc_w = float(np.mean(np.diff(ckc_end)))
     phi0 = -ckc_end[-1] / tc_w           # CKC phase at the transistor run's t = 0
     f_reset = fit["f_reset_hz"] * start["warm_ratio"] / 2
     f_lock = FCW * F_REF_HZ / 2
-    logic = transistor_logic(fit, start, f0)
+    logic = transistor_logic(fit, start, f0, tfit["trim"])
     cfg = logic_config(logic)
-    t_pilot, e_guess, _ = choose_t_ref0(
-        lambda t: predict_first_error(t, phi0, f_reset, f_lock, mtdc, cfg))
+    seam = mtdc.seam_s / mtdc.tc_meas_s
+    t_pilot, e_guess, _ = choose_clear_t_ref0(
+        lambda t, res: predict_first_error(t, phi0, f_reset, f_lock, mtdc, cfg, residues=res),
+        seam)
     # the pilot: the transistor deck over its reset epoch and the switch to the preset; its
     # CKC edges calibrate the prediction (the start's phase, both frequencies, the switch)
     t_wall = time.time()
-    wp, pilot_sim = transistor_run(run, header, netlist, fit, start, f0, t_pilot, pilot=True)
+    wp, pilot_sim = transistor_run(run, header, netlist, fit, start, f0, tfit["trim"], t_pilot,
+                                   pilot=True)
     secs["pilot_s"] = time.time() - t_wall
     ckc_p = measure.edges(wp["time"], wp["v(xpll.ckc)"], vdd / 2, "rise", min_count=20,
                           name="CKC (pilot)")
@@ -1439,10 +1522,10 @@ def transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs):
     phi0_p, f_reset_p, f_lock_p, latency_p, after_p = pilot_phase(ckc_p, ckr_p[1],
                                                                   wp["time"][-1])
 
-    def predict_p(t):
+    def predict_p(t, res=None):
         return predict_first_error(t, phi0_p, f_reset_p, f_lock_p, mtdc, cfg, latency_p,
-                                   after=after_p)
-    t_ref0, e_pred, width = choose_t_ref0(predict_p)
+                                   after=after_p, residues=res)
+    t_ref0, e_pred, width = choose_clear_t_ref0(predict_p, seam)
     print(f"loop: transistor run: pilot at {t_pilot * 1e9:.3f} ns (the start-up's prediction "
           f"{e_guess:+.1f} LSB, the pilot's {predict_p(t_pilot)[0]:+.1f}); first REF edge at "
           f"{t_ref0 * 1e9:.3f} ns, predicted error {e_pred:+.1f} LSB at the logic's first "
@@ -1453,7 +1536,7 @@ def transistor_part(run, header, netlist, fit, tfit, mtdc, f0, vdd, secs):
                "pilot": [phi0_p, f_reset_p, f_lock_p, latency_p],
                **{k: v for k, v in start.items() if k != "ic"}})
     t_wall = time.time()
-    w, sim_s = transistor_run(run, header, netlist, fit, start, f0, t_ref0)
+    w, sim_s = transistor_run(run, header, netlist, fit, start, f0, tfit["trim"], t_ref0)
     secs["transistor_s"] = time.time() - t_wall
     fig = transistor_figures(w, vdd, logic, tfit["ckr_delay_s"])
     fig.update(start["fig"])

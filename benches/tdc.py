@@ -35,11 +35,21 @@ lines and carried past the end points on the end segments' slopes, give t(r) ove
 the code edge j is where t(r) = (beta + j) Tc, read on the running maximum of t (on a floor,
 where the smallest residues cross at the comparator's start, t may wiggle by up to 0.02 Tc and
 holds no edge). From the edges: codes per period = (t(s + 1) - t(s)) / Tc (the full scale, 8 at
-G = 8; fullscale_err_lsb = |that - 8|), and INL, the edges against the straight line through the
-first and the last (peak, in LSB of that line). A crossing that falls by more than 0.02 Tc as r
-grows is a code that falls, and the run fails. Through the seam: the codes read on the two
-residues nearest it (the top one and the bottom one) must not differ by more than 8 (theta = 8
-cnt_r - f falls at the seam otherwise); more than 8 code edges in a period fails the same way.
+G = 8; fullscale_err_lsb = |that - 8|). A crossing that falls by more than 0.02 Tc as r grows is
+a code that falls, and the run fails. Through the seam: the codes read on the two residues
+nearest it (the top one and the bottom one) must not differ by more than 8 (theta = 8 cnt_r - f
+falls at the seam otherwise); more than 8 code edges in a period fails the same way.
+
+INL (R21). The code the logic reads, theta = 8 cnt_r - f, steps eight times in a counter period:
+at the n edges inside the period and 8 - n times at the seam, where the period's top code gives
+way to the next period's bottom code (once with n = 7; not at all with n = 8, where the top code
+and the next bottom code are one code of theta; two or more times where codes are skipped). Each
+edge of theta at the seam lies at the residue s. INL is taken over these eight edges against the
+endpoint line over one counter period: the line through the period's first edge (the seam's,
+where it holds one) and the same edge a period later, 1 Tc and eight codes on, so its LSB is
+Tc/8; the peak |INL| in that LSB. So the bottom and top codes' widths count, a floor at the
+bottom included, and a full-scale error of e codes enters it as up to about e LSB. The seam is known to half the seam gap; stderr gives the INL with the seam at
+either end of its interval.
 
 Residues: trim 16: four, at 0.3, 0.45, 0.6 and 0.75 Tc (above the floor where the smallest
 residues cross at the comparator's start, below the top residues that may read ovf at full
@@ -102,6 +112,7 @@ SEAM_RESIDUES_TC = (-0.09, -0.045, 0.0, 0.045, 0.09)
 MID_RESIDUES_TC = (0.25, 0.5, 0.75)
 SIDE_BY_SIDE = 3                 # ngspice processes at once
 G_TARGET = 8.0
+CODES_PER_COUNT = 8              # theta = 8 cnt_r - f: eight codes a counter period
 G_STEP = 0.25                    # gain per trim unit (architecture: trim range 6..10 in 16 units)
 RULE_LIMIT = G_TARGET + G_STEP / 2
 UNITS_FIXED = 24                 # I_A = (24 + n) units (ta block)
@@ -115,6 +126,7 @@ FLAT_TC = 0.02                   # a floor's crossings may wiggle by 0.02 Tc (0.
 RULE_CYCLES = 32                 # counted cycles of a trim step (model.controller: cyc 2..33)
 RULE_RAMP_TC = 1 / 16            # half an LSB a cycle
 RULE_PHASES = 8
+RULE_TRIMS = 3                   # trims simulated while the rule's replay moves (fast, 1650 MHz: 11, 8, 9)
 REF_EDGE_S = 100e-12
 SLOW_EDGE_S = 300e-12            # SKAQPLL_REF_SLOW=1: an off-chip reference through a pad (R17)
 
@@ -484,15 +496,29 @@ def codes_per_period(curve, f_mhz):
     return float((curve.at(curve.seam + 1) - curve.at(curve.seam)) * f_mhz * 1e6)
 
 
-def inl_peak(edges):
-    """Peak |INL| in LSB: the code edges against the straight line through the first and the
-    last, LSB = their distance over their code difference."""
-    if len(edges) < 3:
-        raise BenchError(f"only {len(edges)} code edges in one counter period")
+def inl_peak(edges, seam):
+    """Peak |INL| in LSB of theta = 8 cnt_r - f over one counter period [s, s + 1): the n code
+    edges inside it ({j: residue}, as code_edges gives them) and 8 - n edges of theta at the seam
+    s (the top code j_max gives way to the next period's bottom code, which reads as code
+    j_max + 8 - n on the same scale), against the line through the period's first edge and the
+    same edge a period (1 Tc, eight codes) later; LSB = Tc/8."""
+    n = len(edges)
+    if not 0 < n <= CODES_PER_COUNT:
+        raise BenchError(f"{n} code edges inside one counter period: theta "
+                         + ("falls at the seam" if n else "has no edge inside the period"))
     j = np.array(sorted(edges))
-    tj = np.array([edges[k] for k in j])
-    lsb = (tj[-1] - tj[0]) / (j[-1] - j[0])
-    return float(np.abs((tj - (tj[0] + (j - j[0]) * lsb)) / lsb).max())
+    if np.any(np.diff(j) != 1):
+        raise BenchError(f"code edges {list(j)} skip a code inside the period")
+    k = np.arange(j[-1] - CODES_PER_COUNT + 1, j[-1] + 1)
+    r = np.array([edges.get(int(i), seam) for i in k])
+    return float(np.abs((r - r[0]) * CODES_PER_COUNT - (k - k[0])).max())
+
+
+def with_seam(curve, seam):
+    """The same crossing curve with its seam moved to seam."""
+    c = curve.scaled(0.0, 1.0, 0.0)
+    c.seam = seam
+    return c
 
 
 def timeout_margin(t_top_s, f_mhz):
@@ -727,7 +753,7 @@ def main():
     residues = SEAM_RESIDUES_TC + MID_RESIDUES_TC
     judged = {}
     n = n_x
-    for _attempt in range(2):
+    for _attempt in range(RULE_TRIMS):
         rows = decks.run(n, residues)
         top = rows[rows[:, 2] == 0][np.argsort(rows[rows[:, 2] == 0, 0])][-2:]
         if len(top) == 2:
@@ -755,6 +781,9 @@ def main():
         if n_rule == n or n_rule in judged:
             break
         n = n_rule
+    if n not in judged:
+        raise BenchError(f"the logic's rule does not settle: it moved the trim through "
+                         f"{list(judged) + [n]} over {RULE_TRIMS} simulated trims")
     rows, curve, beta, width, gap = judged[n]
     g_n = crossing_gain(rows[:, 0], rows[:, 3], rows[:, 2], f_mhz)
     n_cross = predict_trim(g_n, n)
@@ -777,7 +806,8 @@ def main():
     spice.figure("timeout_margin_counts", timeout_margin(curve.at(curve.seam + 1), f_mhz))
     spice.figure("codes_per_period", cpp)
     spice.figure("fullscale_err_lsb", abs(cpp - G_TARGET))
-    spice.figure("inl_lsb", inl_peak(edges))
+    if len(edges) <= CODES_PER_COUNT:
+        spice.figure("inl_lsb", inl_peak(edges, curve.seam))
     spice.figure("seam_gap_tc", gap)
     spice.figure("beta_width_counts", width)
     spice.figure("ckr_delay_ps", float(np.mean(rows[:, 4])) * 1e12)
@@ -788,6 +818,14 @@ def main():
     spice.figure("run_s", time.time() - t_start)
     print(f"code edges (Tc): {({k: round(v, 4) for k, v in edges.items()})}; seam {curve.seam:.4f} Tc; "
           f"codes across the seam: top - bottom = {step}", file=sys.stderr)
+    # find the INL with the seam at either end of its interval (max(r) - 1, min(r)]
+    for s_end in (rows[:, 0].max() - 1, rows[:, 0].min()):
+        c_end = with_seam(curve, s_end)
+        try:
+            inl_end = f"{inl_peak(code_edges(c_end, beta, f_mhz), s_end):.3f} LSB"
+        except BenchError as exc:
+            inl_end = str(exc)
+        print(f"INL with the seam at {s_end:.4f} Tc: {inl_end}", file=sys.stderr)
     failed = 0
     if step > G_TARGET or len(edges) > G_TARGET:
         print(f"the TDC falls through the seam: {len(edges)} code edges in a period, top code "

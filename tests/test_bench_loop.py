@@ -260,7 +260,7 @@ def test_f0_is_the_least_fine_code_across_the_wrap(monkeypatch):
     assert f0 == 4
     assert 2 not in list(codes) and min(codes) == 4 and max(codes) == 11
     assert asked["words"] and asked["logic"]["kp"] == 0 and asked["logic"]["ki"] == 0
-    assert asked["logic"]["trim"] == loop.TRIM_NOMINAL
+    assert asked["logic"]["trim"] == loop.TRIM_BEHAV
     # the oscillator 25 MHz above the channel: 35 MHz above the fit at 0.35 MHz a code
     assert asked["logic"]["preset"] == 512 + 100
 
@@ -906,3 +906,69 @@ def test_choose_settle_t_ref0_is_clear_of_the_seam_with_the_error_sought(monkeyp
     monkeypatch.setattr(loop, "SEAM_CLEAR_TC", 0.6)            # no residue is 0.6 Tc away
     with pytest.raises(spice.SimError, match="clear of the seam"):
         loop.choose_settle_t_ref0(STEADY_FIT, mtdc, cfg)
+
+
+# ---------------------------------------------------------------- R19 and the start's window
+
+def test_lock_count_err_is_the_step_against_half_fcw_over_the_cycles_in_lock():
+    steps = [19, 21, 20, 20, 21, 20, 20]
+    # cycles 2..5 in lock: steps 20, 20, 21, 20
+    assert loop.lock_count_err(steps, 2, 4, fcw=40) == 1.0
+    assert loop.lock_count_err(steps, 2, 2, fcw=40) == 0.0
+    # a step that wraps the 6-bit count still reads its distance
+    assert loop.lock_count_err([63, 21], 0, 2, fcw=2) == 20.0
+    with pytest.raises(MeasureError, match="no count step"):
+        loop.lock_count_err(steps, 7, 2, fcw=40)
+
+
+@pytest.mark.parametrize("r, ok", [([0.3, 0.5], True), ([0.10, 0.5], False),
+                                   ([-0.05, 0.5], False), ([0.78, 0.2], False),
+                                   ([0.125, 0.775], True), ([], False)])
+def test_clear_of_window_keeps_ref_off_both_sides_of_the_late_window(r, ok):
+    # seam -0.1: REF up to 0.1 Tc after a CKC edge is taken late; r in [0.125, 0.775] is clear
+    assert loop.clear_of_window(r, -0.1) is ok
+
+
+def test_choose_clear_t_ref0_keeps_the_window_before_the_error():
+    # the residue walks down 1 Tc over 0.5 ns; e = 8 (r - 0.45): |e| in 2..3 at r 0.7..0.825
+    # and 0.075..0.2; clear (seam -0.1) only r <= 0.775 and >= 0.125
+    def predict(t, res):
+        r = 0.95 - ((t - 2.0e-9) / 0.5e-9) % 1.0
+        res.extend([r, r])
+        return 8 * (r - 0.45), 0
+    t, e, width = loop.choose_clear_t_ref0(predict, -0.1, 2.0e-9, 2.5e-9, 1e-12)
+    assert 2.0 <= abs(e) <= 3.0
+    r = 0.95 - (t - 2.0e-9) / 0.5e-9
+    assert 0.125 <= r <= 0.775
+    # the lock point r - e/8 = 0.45 is clear: both signs allowed, e > 0 (r 0.7..0.775) the
+    # longer run; with the lock point at 0.2, e > 0 from r 0.45..0.575 walks REF to it, and
+    # e < 0 from r -0.175..-0.05 starts inside the window
+    def near(t, res):
+        r = 0.95 - ((t - 2.0e-9) / 0.5e-9) % 1.0
+        res.extend([r, r])
+        return 8 * (r - 0.2), 0
+    t, e, _ = loop.choose_clear_t_ref0(near, -0.1, 2.0e-9, 2.5e-9, 1e-12)
+    assert 2.0 <= e <= 3.0
+    # the first error's sign is the bench's: a leading start, clear only from r 0.125 to the
+    # lock point, reaches |e| 0.6 at most, and the window comes first
+    e = loop.choose_clear_t_ref0(near, -0.1, 2.0e-9, 2.5e-9, 1e-12, sign=-1)[1]
+    assert -0.65 < e < 0
+    # with the lock point at 0.45 a leading start (r 0.075..0.2) is clear from r 0.125 on
+    t, e, _ = loop.choose_clear_t_ref0(predict, -0.1, 2.0e-9, 2.5e-9, 1e-12, sign=-1)
+    assert -3.0 <= e <= -2.0
+    # a lock point inside the window: no start is clear
+    def stuck(t, res):
+        res.extend([0.5, 0.5])
+        return 8 * (0.5 - 0.05), 0
+    with pytest.raises(spice.SimError, match="late window"):
+        loop.choose_clear_t_ref0(stuck, -0.1, 2.0e-9, 2.1e-9, 10e-12)
+    # where no clear instant reaches 2 LSB the largest clear |e| is taken
+    def small(t, res):
+        res.extend([0.5, 0.5])
+        return 1.2, 0                     # its lock point 0.35
+    assert loop.choose_clear_t_ref0(small, -0.1, 2.0e-9, 2.1e-9, 10e-12)[1] == 1.2
+    def inside(t, res):
+        res.extend([0.05, 0.5])
+        return 2.5, 0
+    with pytest.raises(spice.SimError, match="late window"):
+        loop.choose_clear_t_ref0(inside, -0.1, 2.0e-9, 2.1e-9, 10e-12)

@@ -204,12 +204,15 @@ def test_codes_per_period_reads_the_gain(g):
     assert tdc.codes_per_period(c, F) == pytest.approx(g, rel=1e-9)
 
 
-def test_code_edges_of_an_ideal_quantizer_are_an_lsb_apart_and_inl_is_zero():
+@pytest.mark.parametrize("beta", [-1.37, -1.0, -0.5, -0.01])
+def test_code_edges_of_an_ideal_quantizer_are_an_lsb_apart_and_inl_is_zero(beta):
+    """Gain 8: eight edges inside the period, the top code and the next period's bottom code
+    one code of theta, wherever the quantizer's offset puts them."""
     c = tdc.Curve(RES, crossing_s(RES, 8.0), seam=-0.12)
-    edges = tdc.code_edges(c, -1.37, F)
+    edges = tdc.code_edges(c, beta, F)
     assert len(edges) == 8
     assert np.diff([edges[k] for k in sorted(edges)]) == pytest.approx(1 / 8, abs=1e-9)
-    assert tdc.inl_peak(edges) == pytest.approx(0, abs=1e-9)
+    assert tdc.inl_peak(edges, c.seam) == pytest.approx(0, abs=1e-9)
 
 
 @pytest.mark.parametrize("d3, d5, want", [(0.3, -0.1, 0.3), (-0.1, 0.3, 0.3), (0.0, -0.45, 0.45)])
@@ -217,25 +220,80 @@ def test_inl_peak_is_the_worst_displaced_edge_either_order(d3, d5, want):
     edges = {j: 0.05 + j / 8 for j in range(8)}
     edges[3] += d3 / 8
     edges[5] += d5 / 8
-    assert tdc.inl_peak(edges) == pytest.approx(want, abs=1e-9)
+    assert tdc.inl_peak(edges, 0.0) == pytest.approx(want, abs=1e-9)
+    # seven edges inside and the eighth at the seam
+    edges = {j: j / 8 for j in range(1, 8)}
+    edges[3] += d3 / 8
+    edges[5] += d5 / 8
+    assert tdc.inl_peak(edges, 0.0) == pytest.approx(want, abs=1e-9)
 
 
-def test_inl_fails_on_too_few_edges():
+@pytest.mark.parametrize("shift, want", [(0.05, 0.4), (-0.03, 0.24)])
+def test_inl_counts_the_seams_edge(shift, want):
+    """Seven edges inside an ideal period: the seam is the eighth; moved by shift Tc, the bottom
+    and the top code change width by 8 shift LSB."""
+    edges = {j: j / 8 for j in range(1, 8)}
+    assert tdc.inl_peak(edges, 0.0) == pytest.approx(0, abs=1e-9)
+    assert tdc.inl_peak(edges, shift) == pytest.approx(want, abs=1e-9)
+
+
+def test_inl_counts_a_wide_bottom_code_that_the_inside_edges_miss():
+    """As at slow: residues -0.10..0.08 Tc cross on the comparator's floor (+-3 ps) and read the
+    bottom code, about 1.8 LSB wide from the seam; the trim's gain of 10.3 above it brings the
+    full scale to 7.87 codes. The inside edges alone lie near their own line (INL under 0.25,
+    the figure before the seam was counted); with the seam's edge the INL is over 1.25 at every
+    offset of the quantizer."""
+    r = np.array([-0.10, -0.055, -0.01, 0.035, 0.08, 0.25, 0.5, 0.75, 0.86])
+    floor = float(crossing_s(0.115, 10.3, p=0.0))
+    t = np.maximum(crossing_s(r, 10.3, p=0.0), floor + np.array([3, -2, 1, -3, 0, 0, 0, 0, 0]) * 1e-12)
+    c = tdc.Curve(r, t, seam=-0.12, tc_s=TC)
+    assert abs(tdc.codes_per_period(c, F) - 8) < 0.2
+    for beta in np.linspace(-1, 0, 11):
+        edges = tdc.code_edges(c, beta, F)
+        j = np.array(sorted(edges))
+        e = np.array([edges[k] for k in j])
+        lsb = (e[-1] - e[0]) / (j[-1] - j[0])
+        assert np.abs((e - e[0] - (j - j[0]) * lsb) / lsb).max() < 0.25
+        assert tdc.inl_peak(edges, c.seam) > 1.25
+
+
+def test_inl_reads_codes_skipped_at_the_seam():
+    """Six edges inside an ideal-width period: theta steps twice at the seam, a missing code."""
+    edges = {j: 0.1 + j / 8 for j in range(6)}
+    assert tdc.inl_peak(edges, 0.0) == pytest.approx(1.2, abs=1e-9)
+
+
+def test_inl_reads_the_full_scale_error_at_the_far_end():
+    """Gain 7.6 and eight edges inside: each inside code is 8/7.6 LSB wide, so the last edge lies
+    7 (8/7.6 - 1) LSB past the line, and the merged top and bottom code is that much short."""
+    edges = {j: 0.02 + j / 7.6 for j in range(8)}
+    assert tdc.inl_peak(edges, 0.0) == pytest.approx(7 * (8 / 7.6 - 1), abs=1e-9)
+
+
+@pytest.mark.parametrize("edges", [{}, {j: 0.02 + j / 9 for j in range(9)}, {1: 0.1, 2: 0.2, 4: 0.4}])
+def test_inl_fails_on_no_edge_a_falling_seam_or_a_skipped_inside_code(edges):
     with pytest.raises(BenchError):
-        tdc.inl_peak({1: 0.1, 2: 0.2})
+        tdc.inl_peak(edges, 0.0)
+
+
+def test_inl_with_the_seam_moved_keeps_the_curve():
+    c = tdc.Curve(RES, crossing_s(RES, 8.0), seam=-0.12)
+    m = tdc.with_seam(c, -0.1)
+    assert m.seam == -0.1 and c.seam == -0.12
+    assert m.at(0.3) == pytest.approx(c.at(0.3), rel=1e-12)
 
 
 def test_code_edges_follow_a_bent_curve():
-    # gain 8 up to 0.5 Tc, 9 above: the edges above 0.5 Tc close up by 8/9
+    # gain 7.5 up to 0.5 Tc, 8.5 above: the edges above 0.5 Tc close up by 7.5/8.5
     r = np.array([0.0, 0.25, 0.5, 0.75, 0.95])
-    t = np.where(r <= 0.5, crossing_s(r, 8.0), crossing_s(0.5, 8.0) + 9.0 * (r - 0.5) * TC)
+    t = np.where(r <= 0.5, crossing_s(r, 7.5), crossing_s(0.5, 7.5) + 8.5 * (r - 0.5) * TC)
     c = tdc.Curve(r, t, seam=-0.02)
     edges = tdc.code_edges(c, -1.0, F)
     e = np.array([edges[k] for k in sorted(edges)])
     gaps = np.diff(e)
-    assert gaps[0] == pytest.approx(1 / 8, abs=1e-6)
-    assert gaps[-1] == pytest.approx(1 / 9, abs=1e-6)
-    assert tdc.inl_peak(edges) > 0.1
+    assert gaps[0] == pytest.approx(1 / 7.5, abs=1e-6)
+    assert gaps[-1] == pytest.approx(1 / 8.5, abs=1e-6)
+    assert tdc.inl_peak(edges, c.seam) > 0.1
 
 
 # ---------------------------------------------------------------- time-out
