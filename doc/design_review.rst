@@ -3,11 +3,13 @@ skaqpll design review: findings, fixes and the runs that show them
 
 This is the project's one review table. It holds the findings of the review of the plan (DR1 to
 DR8), the second review of the plan (cases 1 to 3), the review of the first loop (R1 to R9) and
-the review of the logic, model and corners (R10 to R17):
-for each, the failing case, its severity, the fix (or the reason for none), the test or run that
-covers it, and its state. Every figure is from a schematic (hand-written transistor netlists
-with estimated wire loads) unless it says "model"; nothing is drawn yet. "CI" is ``.ci/run``
-(``signoff run signoff/skaqpll.toml``, pytest and the logic's Icarus benches); "outside
+the review of the logic, model and corners (R10 to R17) and the review of the TDC and the loop
+in lock (R18 to R23): for each, the failing case, its severity, the fix (or the reason for
+none), the test or run that covers it, and its state. Up to R17 every figure is from a schematic
+(hand-written transistor netlists with estimated wire loads) unless it says "model"; from R18 on
+the TA is drawn and the tdc, loop, model and ta benches simulate its extraction, the other blocks
+as schematics. "CI" is ``.ci/run`` (``signoff run`` of ``signoff/skaqpll.toml`` and
+``signoff/ta.toml``, pytest and the logic's Icarus benches); "outside
 signoff" is a run of the same bench or deck made by hand, its command named in the failure note
 cited. What is still open stands in the pending list (``signoff/pending``) under the key given.
 
@@ -355,8 +357,11 @@ Review of the logic, model and corners (R10 to R17)
      - built (this step's CI run, tt / slow / fast): the logic's first error +2.5 / +4.5 / -2.5
        LSB, count error 0 / 1 / 0, 8 / 7 / 10 cycles in lock, spur -45.7 / -43.3 / -49.3 dBc
        (12.5 / 14.3 / 10 MHz resolution), power 26.2 mW at tt, REF 2.86 / 1.74 / 1.53 LSB from a
-       CKC edge; open at slow, where the placement misses the 2..3 LSB by 2 (failure note "the
-       transistor run's first phase error"), pending ``r13_transistor_run_in_lock``
+       CKC edge; at slow the placement missed the 2..3 LSB by 2 (failure note "the
+       transistor run's first phase error"). Since R19 and R20 (the TA extracted, the rule's
+       trim): +2.5 LSB at every corner, the start lagging, 7 / 8 / 9 cycles in lock (this
+       step's runs); met. The leading start's miss at slow is pending
+       ``loop_slow_leading_start``
    * - R14
      - the settling run's counter and residue former are tt-only stand-ins
      - B
@@ -415,3 +420,127 @@ Review of the logic, model and corners (R10 to R17)
        on the committed retimer at fast, 2000 MHz, the tdc bench read no code that falls with
        the slow edge; not run at slow; the datasheet (not written yet) is to state the
        reference edge and duty: pending ``r11_seam_band``, ``datasheet``
+
+Review of the TDC and the loop in lock (R18 to R23)
+---------------------------------------------------
+
+The TA is drawn (``layout/ta.py``) and both configurations simulate its extraction (Magic's,
+through ``signoff extract``, exactly parallel devices merged by ``layout/ta_merged.py``): the
+tdc, loop and model benches in ``signoff/skaqpll.toml`` and the ta bench in ``signoff/ta.toml``.
+What the extraction moved, against the schematic of the same circuit (TA alone, ta bench at
+1600 MHz, tt and slow, failure note "ta_inl: the second and third attempts on the extracted TA";
+tdc bench at fast, 1600 MHz: extracted in this step's CI run, schematic by ``signoff sim
+signoff/skaqpll.toml tdc --corner fast --at fcnt_mhz=1600 --samples 0 --schematic`` outside
+signoff; wiring from the extraction, build/extracted/ta_merged.spice): the TA's intercept, the
+comparator's delay from CKR at the smallest residues, rose by 0.36..0.45 ns (t0 1094 against 733
+ps at tt, 1296 against 842 at slow), because the comparator, at a small overdrive with the
+extracted loads on its fold and output nodes (out 5.1 fF, f1 and f2 7.5 and 7.2 fF of wiring),
+answers more slowly the nearer the residue is to the seam; the endpoint gain rose from 8.15 to
+8.53 (tt) and 8.27 to 8.78 (slow) through that steep stretch past the seam, and the crossing gain
+at trim 16 fell from 9.28 to 9.17 (fast), so the logic's rule trims lower (11 to 9 at fast 1600
+MHz); the time-out margin at fast moved from 1.488 to 1.468 counts, full scale 0.172 to 0.181
+LSB, INL 0.261 to 0.342 LSB; ta_inl, which counts the seam's steep stretch, from 0.531 to 0.865
+LSB at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 4 24 22 20
+
+   * - finding
+     - failing case
+     - sev.
+     - fix
+     - covered by
+     - state
+   * - R18
+     - once the seam is mended the time-out margin misses at every corner: the fixed part F of
+       the top code's crossing is 0.2..0.3 ns longer than FCW 32 allows
+     - B
+     - three quarters of the pedestal cancelled (R10's third attempt: the replica of I_A at 65 +
+       3n units, its switch pair 12 um) carried into the block before drawing; the comparator's
+       third start (failure note "ta: the comparator's third start"), which does not fire on its
+       release at the two hot crossings; the pedestal cancelled in full was tried and refused by
+       the ta bench (PED matched to the pedestal: ta_inl 1.900 LSB at tt 2000 MHz; failure note
+       "ta_inl: the second and third attempts on the extracted TA"); the estimated wire loads
+       gave way to the extraction
+     - tdc bench, row tdc_timeout_margin at 1600 and 1650 MHz at every corner, on the extracted
+       TA (CI); residue and TA bench and ta bench at the crossings (outside signoff, the
+       crossings page)
+     - open: on the extracted TA (this step's CI run) tdc_timeout_margin 1.47 counts at fast
+       1600 MHz at the rule's trim 9 (1.49 on the schematic of the same circuit at trim 11,
+       outside signoff) and 1.13 in the one tt sample past the seam; fast 1650 MHz crashed in
+       CI and read 1.46 at trim 9 outside signoff after the mend (failure note "tdc: the rule's replay moved the trim twice and the bench stopped
+       on a trim it had not run"); tt and slow stop at the seam (R11), so the margin with the
+       seam mended, which R18 is about, is not measured yet; pending ``skaqpll:spec:tdc_*``
+   * - R19
+     - the transistor run's count row printed |cnt_r step - CKC edges counted|, not its own
+       |cnt_r step - FCW/2|, and read 1 at slow, where the run's first REF edges came inside the
+       retimer's late window
+     - B
+     - ``tr_count_err_max`` is the row's own figure over the cycles in lock; the exact count
+       against the waveform's CKC edges is ``tr_count_vs_edges_max``, and any miss fails the
+       run; the first REF edge placed so that REF's edges up to the logic's first sample and the
+       correction's path to the lock point stay clear of the late window (1 LSB from both its
+       sides, ``choose_clear_t_ref0``)
+     - loop bench, transistor run at every corner, row lock_transistors_count (CI);
+       tests/test_bench_loop.py (the row's figure, the window's rule)
+     - met (this step's runs and CI, tt / slow / fast): tr_count_err_max 0 / 0 / 0 over 7 / 8 /
+       9 cycles in lock, tr_count_vs_edges_max 0 at every corner; the logic's first error +2.5
+       LSB at every corner, the start lagging (failure note "the transistor run at slow: a start
+       with the DCO leading does not correct": the leading start's miss at slow is pending
+       ``loop_slow_leading_start``)
+   * - R20
+     - the loop ran at trim 8 (G 7.1..7.2) where the logic's rule leaves 11..12
+     - B
+     - the loop's TDC fit measures trim 16 at four residues and takes the fit at the trim their
+       crossing gain predicts, as the model bench does; both runs force that trim
+     - loop bench at every corner (CI)
+     - built: the rule's trim 12 / 11 / 12 at 2000 MHz (tt / slow / fast); at it lock_err 35.0 /
+       24.9 / 57.2 ps, pull-in 4.20 / 3.38 / 7.23 MHz, spur -45.4 / -47.8 / -44.0 dBc, power
+       26.28 mW at tt; REF over the settling run's hold 0.74 / 1.24 / 0.99 LSB from a CKC edge
+       (DR4 asks 2; pending ``dr4_transistor_run_distance``); model_agreement 21.65 / 32.45 /
+       15.10 %, missed at tt and slow (failure note "the model's agreement at tt misses once the
+       loop runs at the rule's trim"; pending ``skaqpll:spec:model_agreement``)
+   * - R21
+     - the tdc bench's INL left out the seam, so a 1.8 LSB bottom code passed at slow
+     - B
+     - the INL over every code edge of a counter period, the seam's included (failure note "tdc:
+       counted with the seam's edge, the floor at slow makes the INL 1 LSB or more"); the ta
+       bench: the TA alone (extracted) with TIN and PED from the residue former at the corner,
+       the sweep one counter period from the seam (the narrowest TIN behind the counter's own
+       REF retimer), row ta_inl
+     - tdc bench, row tdc_inl (CI); ta bench at 1600 and 2000 MHz at every corner, row ta_inl
+       (CI, ``signoff/ta.toml``); tests/test_bench_tdc.py, tests/test_bench_ta.py
+     - built; tdc bench at fast (this step's CI run, TA extracted): INL over every edge 0.34
+       (1600 MHz) and 0.20 (2000 MHz) LSB, met; tt and slow stop at the seam (R11), where the
+       slow run's edges read 1.0..2.0 LSB by hand (failure note "tdc: counted with the seam's
+       edge, the floor at slow makes the INL 1 LSB or more"); ta_inl (this step's CI run, tt /
+       slow / fast) 0.865 / 1.025 / 0.710 LSB at 1600 MHz and 0.994 / 1.151 / 0.825 at 2000,
+       met at fast 1600 only, three attempts recorded (failure notes "ta_inl: the extracted TA
+       misses by two, its floor and a steep stretch past the seam", "ta_inl: the second and
+       third attempts on the extracted TA"); pending ``ta:spec:ta_inl``,
+       ``skaqpll:spec:tdc_*``
+   * - R22
+     - CI's budget does not close once the TA is drawn (85 minutes before it)
+     - C
+     - the start-up runs beside the TDC fit (they need only the dco fit); both configurations at
+       once, the drawn TA's at a lower priority; the forced band, code and trim from reset (no
+       pilot) not built: CI closes without it, and it is the next cut in CPU minutes (the
+       CI-time page)
+     - CI in a clean clone, the CI-time page
+     - open: 87 minutes and 592 CPU-minutes in this step's CI run (spec group 4222 s, fault
+       check 484 s, the ta configuration about 8.5 minutes before them), over 75 by 12: the
+       loop bench's chain at fast takes 55 minutes from 13 minutes in; the pilot-free start
+       would take about 11 off; pending ``ci_time`` (the CI-time page)
+   * - R23
+     - at an odd channel the locked REF sits inside the retimer's late window: two phases 4 LSB
+       apart cannot both stay 2 LSB from the code's seam and clear of a 1 LSB window
+     - A
+     - none until R11's retimer (a window of at most 15 ps puts the code's seam on the CKC
+       edge); listed
+     - loop bench at FCW 33, settling run (outside signoff; failure note "odd channels sit
+       nearer the seam than 1.5 LSB"); logic bench, row logic_odd_distance (CI)
+     - open: the project's FCW 33 run read REF 1.19 LSB from a CKC edge over its hold at tt
+       (settling run, outside signoff), the logic bench 1.51 LSB (model); pending
+       ``r23_odd_channel_late_window``
+

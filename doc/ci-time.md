@@ -111,3 +111,36 @@ s against 261 s outside (at tt 603 s of ngspice analysis, 543 s of it the transi
 transistor run 2515 s against 1928 s outside. Over R9's 75 minutes by 10 (pending `ci_time`);
 the start-up runs begun beside the TDC fit (they need only the dco fit) and a shorter pilot are
 the next cuts to measure.
+
+## The TA drawn (R18 to R23)
+
+This step's CI run (`.ci/run` in a clean clone of 3cd9dda, empty HOME, the machine otherwise
+idle): 87 minutes wall (86 by its own line) and 592 CPU-minutes (user 589, sys 3; read from `time make test`, since the run's own CPU line printed 0: `times` in a pipe reports its subshell, mended since), SIGNOFF OPEN on
+both configurations, the layout fault and both circuit and logic faults caught. `make signoff`
+now runs the drawn TA's configuration first, alone (failure note "ta bench: its runs did not
+finish beside the whole IP's sign-off"): DRC 40 s, LVS and extraction 4 s each, the six ta bench
+runs side by side (two ngspice processes each, twelve on the eight cores) 381..445 s each, the
+layout fault 3 s; about 8.5 minutes in all. Then the whole IP's: spec group 4222 s, fault check
+484 s.
+
+The loop bench's fit now measures trim 16 at four residues before the rule's trim (15 decks at
+tt and slow, 12 at fast, against 8..11), and the start-up runs go beside it, once the dco fit
+has given band and code (they took 115..155 s of the fit's 370..440 s outside signoff). Its parts
+in this CI run (wall seconds, tt / slow / fast): fit 565 / 681 / 637 (its TDC part 431 / 379 / 388, and beside it the start-up runs 184 / 191 / 217), pilot 611 / 593 / 681, transistor run 1830 / 1788 / 2002, settling run 2503 / 2566 / 2683 beside them; the model bench 581 / 613 / 543, the tdc bench 312..352 s a run where it got past the seam. The loop bench started about
+13 minutes into the spec group, behind the tdc and div runs (signoff's order of the locked
+rows), and its chain (fit, pilot, transistor run) is again the longest pole.
+
+Over R9's and R22's 75 minutes by 12: the loop bench's chain at fast (fit, pilot and transistor run, 55 minutes) starts 13 minutes into the spec group, and the ta configuration's 8.5 minutes and the builds and tests (about 3) come before the spec group. Without the pilot (R22's forced band, code and trim acting from reset, not built in this step) about 11 minutes would come off the chain.
+
+CPU-minutes: a later machine with two cores, where CI's 120-minute limit leaves about 240
+CPU-minutes, would need 592, about 300 minutes of wall. The largest shares, from the runs above: the loop bench's three
+settling runs (about 3 x 40 CPU-minutes) and transistor runs with their pilots (about 3 x 40),
+the tdc bench's 19 runs (about 19 x 6), the dco bench (3 x 20..27), the model bench's three runs
+and the DAC fault's three (about 6 x 12), the ta bench (6 x 13). Cuts not yet made, each with
+what it would save: the forced band, code and trim acting from reset, so the transistor run
+needs no pilot (3 x 7..10 CPU-minutes, and as much wall on the chain); the tdc bench's ten
+mismatch samples at one counter clock left to the samples that get past the seam (until R11 is
+mended nine of ten stop there: about 60 CPU-minutes); the settling run's hold shortened from 32
+to 16 cycles where lock_err's 32-cycle window allows (about 3 x 8 CPU-minutes; not allowed while
+the row reads 32 cycles). Even with all three the run stays over 240 CPU-minutes; the loop's
+transistor run (about 1100 PSP devices for 150 ns) is the floor.

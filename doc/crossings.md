@@ -2,9 +2,11 @@
 
 The specification asks, before the corners count as closed, for each block's shortest bench to
 run once, outside CI, at the crossings that its ranges allow (the specification, "The check").
-This page holds those runs. Every figure is from a schematic (hand-written transistor netlists
-with estimated wire loads), outside signoff; none is a sign-off figure and none comes from an
-extracted layout.
+This page holds those runs. Every figure is from outside signoff; none is a sign-off figure.
+All are from schematics (hand-written transistor netlists with estimated wire loads) except the
+ta bench's, which simulate the TA's extracted layout (Magic's extraction, exactly parallel
+devices merged) with the residue former, the bias block and the kit gates around it as
+schematics.
 
 ## The crossings
 
@@ -27,6 +29,7 @@ vdd 1.26 V, vcc 2.625 V, res/cap/hbt bcs. The crossings take them apart:
 | div, c2c | div bench (benches/div.py), 4.0 GHz in | iq_spacing <= 4 deg, iq_duty <= 3 % |
 | counter | counter bench (benches/counter_check.py) | counter_count <= 0 counts, counter_clear <= 0 flops |
 | residue, ta | residue and TA bench (benches/ta_pedestal.py, the design review's R4 run), 1600 MHz, trim 8, half the pedestal's step cancelled | no locked row: judged against the design review's R4 (drop of v(C_A) on its line to 2 %, TIN's edges <= 20 ps, pedestal 80..100 ps) and against the corners' runs (failure note "residue and ta: the R4 run misses TIN's edges, the pedestal's spread and the 2 % line") |
+| ta | ta bench (benches/ta.py), the TA alone on its extracted layout, 1600 MHz, trim 8 | ta_inl <= 0.75 LSB |
 
 The TDC bench (bias, counter, residue and ta; 30..40 minutes a run) was not run at the
 crossings. The bias block has no row of its own; its own deck (benches/bias.sp) was run as well,
@@ -67,6 +70,43 @@ that crossing (for crossing 1 only SIGNOFF_TEMP=-40). The bench scripts choose t
 and time steps by the corner's name: the counter ran at slow's 2.2 GHz at crossings 1 and 3 and
 at fast's 3.0 GHz at crossings 2 and 4; the dco bench took slow's or fast's rough periods alike.
 Each run's header was read back to check its model sections, temperature and supplies.
+
+The ta bench ran on commit 1e1b9a4, on the TA's extracted layout. In one copy of the tree
+(`git archive 1e1b9a4`), `make layout extract` drew the TA (build/layout/ta.gds) and extracted
+it (build/extracted/ta_merged.spice: Magic's extraction by `signoff extract`, its 1045 MOS
+instances merged to 181, 961 wire capacitors); that tree was then copied once for each
+crossing, and each crossing ran in its own copy and run folder. The bench runs two ngspice decks
+side by side, so the crossings ran one after another. Crossings 1 and 2 ran under `signoff
+sim`, which gives the bench the extracted netlist (the configuration's `extracted` entry):
+
+    # crossing 1
+    signoff sim signoff/ta.toml ta --corner slow --at temp=-40 --at fcnt_mhz=1600 --samples 0 -j 1
+    # crossing 2
+    signoff sim signoff/ta.toml ta --corner fast --at temp=125 --at vdd=1.14 --at vcc=2.375 \
+        --at fcnt_mhz=1600 --samples 0 -j 1
+
+Outside signoff the bench writes its netlist from the schematic (blocks/ta.sp), so
+SKAQPLL_CORNER and the SIGNOFF_<KEY> variables alone would not simulate the extracted TA.
+Crossings 3 and 4 therefore ran the bench script with the three variables that `signoff sim`
+sets as well: SIGNOFF_DIR a run folder of its own (RUN), SIGNOFF_HEADER a header written in the
+form of signoff's (the crossing's MOS, resistor, capacitor and HBT sections, the diode section
+of its MOS process, .temp and the vdd, vcc and fcnt_mhz parameters) and SIGNOFF_NETLIST a copy
+of build/extracted/ta_merged.spice:
+
+    # crossing 3
+    SIGNOFF_DIR=RUN SIGNOFF_HEADER=RUN/header.spice SIGNOFF_NETLIST=RUN/cells.spice \
+        SIGNOFF_FCNT_MHZ=1600 SKAQPLL_CORNER=slow SIGNOFF_TEMP=-40 SIGNOFF_VDD=1.14 \
+        SIGNOFF_VCC=2.375 SIGNOFF_RES=bcs SIGNOFF_CAP=bcs SIGNOFF_HBT=wcs SIGNOFF_PROCESS=ss \
+        python3 benches/ta.py
+    # crossing 4
+    SIGNOFF_DIR=RUN SIGNOFF_HEADER=RUN/header.spice SIGNOFF_NETLIST=RUN/cells.spice \
+        SIGNOFF_FCNT_MHZ=1600 SKAQPLL_CORNER=fast SIGNOFF_TEMP=125 SIGNOFF_VDD=1.26 \
+        SIGNOFF_VCC=2.625 SIGNOFF_RES=wcs SIGNOFF_CAP=wcs SIGNOFF_HBT=bcs SIGNOFF_PROCESS=ff \
+        python3 benches/ta.py
+
+Every run's decks were read back: each includes its crossing's header (model sections,
+temperature, supplies) and the extracted netlist, not blocks/ta.sp. Other runs (the loop
+bench's) shared the machine from crossing 2 on; seconds are wall-clock under that load.
 
 The diagnostics named below ran in folders of their own: build/crossings/x1/diag_start (the dco
 bench's start-up deck run to 40 ns), x1b (a tree with the dco bench's start-up run at 20 ns),
@@ -171,6 +211,62 @@ At crossings 1 (diagnostic) and 3 the TA has its gain, but its line and TIN's ed
 aims by more than at the corners (failure note "residue and ta: the R4 run misses TIN's edges, the pedestal's spread and the 2 % line": 4.0 % tt, 13.7 % slow, 7.4 % fast; TIN's
 edges 26..57 ps), and the first ~40 ps past the seam read the comparator's start (note "ta: with the pedestal cancelled in full the comparator fired on its release").
 
+### ta bench (ta), the extracted TA, 1600 MHz, trim 8
+
+From the TA's extracted layout (commit 1e1b9a4), outside signoff; the residue former, the bias
+block and the kit gates around the TA are schematics. p is the pedestal, the narrowest TIN
+behind the counter's own REF retimer, where the sweep starts (the seam); PED is the residue
+former's PED in the seam's deck; t_seam is the crossing (cmp's rise after CKR) at the seam, the
+comparator's delay at the smallest residue; t0 is the least-squares line's crossing at the seam.
+
+| figure | limit | 1 slow and cold | 2 fast, hot, low supply | 3 slow MOS, fast passives | 4 fast MOS, slow passives |
+|---|---|---|---|---|---|
+| inl_lsb | <= 0.75 | 1.158 missed | 0.618 met | no figure | 0.593 met |
+| inl_at_lsb (past the seam) | | 2.01 | 1.66 | | 1.74 |
+| gain (endpoint line) | | 9.12 | 8.04 | | 8.15 |
+| gain_lsq | | 7.86 | 7.42 | | 7.55 |
+| t0_ps | | 1561 | 778 | | 841 |
+| t_seam_ps | | 645 | 361 | | 434 |
+| crossing at p + Tc, ps after CKR | | 6561 | 5470 | | 5603 |
+| p (tin_seam_ps) | | 94.5 | 73.3 | | 65.1 |
+| ped_ps | | 121.3 | 92.0 | | 81.5 |
+| floor_ps | | 0 | 0 | | 0 |
+| seconds | | 217 | 260 | 20 (stopped) | 249 |
+
+Crossing 1 misses ta_inl by more than the slow corner does (1.025 LSB at slow and 1600 MHz,
+failure note "ta_inl: the second and third attempts on the extracted TA"): the same steep
+stretch past the seam, here 22 ps for each ps of TIN over its first 52 ps (645 ps at p = 94.5 ps,
+1787 ps at 146.3 ps), against an endpoint gain of 9.1. Crossings 2 and 4 meet the row, under the
+fast corner's 0.710 LSB; their steep stretch is 14 ps/ps over the first 45 ps of TIN (361 to
+1009 ps, and 434 to 1070 ps).
+
+Crossing 3: the bench stopped on its first pedestal deck after 20 s, "ngspice failed on
+.../ta_00_ped1.sp (exit 0): Error: Transient op failed, timestep too small; Error: The operating
+point could not be simulated successfully." (gmin and source stepping failed, every node NaN).
+That deck alone, in the same copy (diagnostics, not the bench), converges with crossing 1's
+passives (res and cap wcs) and with res wcs and cap bcs; it fails with res bcs and cap wcs, and
+fails as well with the schematic TA (blocks/ta.sp) in place of the extracted one; it converges
+with `.option rshunt=1e12` in the header. The bcs resistors at ss and -40 C stop the pedestal
+deck's operating point, the schematic TA's too; the node was not isolated. (The residue and TA
+bench's operating point failed at crossing 1 and converged at crossing 3, failure note "residue
+and TA bench: the operating point fails at slow and cold".) The whole bench with that option in
+the header (a diagnostic, not the bench; 275 s) read inl_lsb 1.165 at 1.75 LSB, gain 8.93,
+gain_lsq 7.66, t0 1451 ps, t_seam 558 ps, the crossing at p + Tc 6350 ps, p 87.8 ps, PED 115.4
+ps. The same diagnostic at crossing 1 (res and cap wcs, 290 s) read inl_lsb 1.168, gain 9.13,
+t_seam 652 ps, p 94.5 ps and PED 121.1 ps against the bench's 1.158, 9.12, 645 ps, 94.5 ps and
+121.3 ps there: the option moves the figures by about 0.01 LSB.
+
+The comparator did not fire on its release at any crossing (crossing 3 in the diagnostic). In
+the bench's lead-in deck (CKR 0.8 ns after REF, TIN 412..584 ps: a large residue, v(C_B) well
+above v(C_A) when the comparator is released) cmp stayed under 5 mV up to the deck's end,
+0.38..0.42 ns after CKR, where the former comparator fired at 216 ps (crossing 2) and 263 ps
+(crossing 4) after CKR whatever the residue (failure note "ta: the comparator fires on its
+release at fast transistors and 125 C"). Every sweep deck's crossing rises with TIN, from
+t_seam to 5.5..6.6 ns at p + Tc. At crossings 2 and 4 only the seam's decks, with TIN within
+4 ps of p, saw cmp rise within 0.42 ns of CKR, at 345..405 ps, later for a wider TIN. The
+block's comparator is its third start (failure note "ta: the comparator's third start", whose
+residue and TA bench runs at crossings 2 and 4, schematic, did not fire on release either).
+
 ### bias deck (benches/bias.sp, copies at the corners and at each crossing)
 
 | figure | tt | slow | fast | 1 | 2 | 3 | 4 |
@@ -192,6 +288,8 @@ sees that: the TA's currents, the divider's tail, the DAC's input.
   limit"); the bench's own figures since are in the next section.
 - No mismatch samples at any crossing.
 - The loop, model and logic benches: they are not a block's shortest bench.
+- The ta bench at 2000 MHz (ta_inl's other counter clock) at any crossing; at crossing 3 it gave
+  no figure (its pedestal deck's operating point), and the figures there are a diagnostic's.
 
 ## Runs after the first mends
 
@@ -227,7 +325,16 @@ crossings (schematic, outside signoff): the dco bench's and the residue and TA b
 
 ## What stands open
 
-- ta at crossings 2 and 4: no time gain with the comparator as committed (note "ta: the comparator fires on its release at fast transistors and 125 C"; a mend tried and not kept).
+- ta at crossings 2 and 4: closed for the comparator. The former comparator fired on its release
+  there (note "ta: the comparator fires on its release at fast transistors and 125 C"). Its third
+  start, in the block since, did not: the residue and TA bench at both crossings (schematic,
+  gains 8.30 and 8.45; note "ta: the comparator's third start") and the ta bench on the extracted
+  TA (section "ta bench (ta), the extracted TA").
+- ta_inl at crossing 1: 1.158 LSB against 0.75 on the extracted TA (notes "ta_inl: the extracted
+  TA misses by two, its floor and a steep stretch past the seam" and "ta_inl: the second and
+  third attempts on the extracted TA").
+- The ta bench at crossing 3: its pedestal deck's operating point fails (bcs resistors at ss and
+  -40 C, on the schematic TA too); a diagnostic with `.option rshunt=1e12` reads 1.165 LSB.
 - The residue and TA bench's line at every crossing (R4's 2 %), as at the corners.
 
 No block or bench was changed for the first runs; the mends are those of the section above,
