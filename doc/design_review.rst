@@ -468,9 +468,9 @@ LSB at tt.
        crossings page)
      - open: on the extracted TA (this step's CI run) tdc_timeout_margin 1.47 counts at fast
        1600 MHz at the rule's trim 9 (1.49 on the schematic of the same circuit at trim 11,
-       outside signoff) and 1.13 in the one tt sample past the seam; fast 1650 MHz crashed in
-       CI and read 1.46 at trim 9 outside signoff after the mend (failure note "tdc: the rule's replay moved the trim twice and the bench stopped
-       on a trim it had not run"); tt and slow stop at the seam (R11), so the margin with the
+       outside signoff) and 1.46 at 1650 MHz at trim 9 (the rule's replay moved 11, 8, 9;
+       failure note "tdc: the rule's replay moved the trim twice and the bench stopped on a trim
+       it had not run"), 1.13 in the one tt sample past the seam; tt and slow stop at the seam (R11), so the margin with the
        seam mended, which R18 is about, is not measured yet; pending ``skaqpll:spec:tdc_*``
    * - R19
      - the transistor run's count row printed |cnt_r step - CKC edges counted|, not its own
@@ -528,10 +528,12 @@ LSB at tt.
        pilot) not built: CI closes without it, and it is the next cut in CPU minutes (the
        CI-time page)
      - CI in a clean clone, the CI-time page
-     - open: 87 minutes and 592 CPU-minutes in this step's CI run (spec group 4222 s, fault
-       check 484 s, the ta configuration about 8.5 minutes before them), over 75 by 12: the
-       loop bench's chain at fast takes 55 minutes from 13 minutes in; the pilot-free start
-       would take about 11 off; pending ``ci_time`` (the CI-time page)
+     - open: 49 minutes and 324 CPU-minutes in this step's last CI run on 8 cores (spec group
+       2534 s, fault check 241 s, the ta configuration about 4 minutes before them), within 75;
+       the run before it, on the same decks but the tdc bench's mend, read 87 minutes and 592
+       CPU-minutes with every ngspice process about 1.6 times slower, and two cores would need
+       about 165 minutes against CI's 120; the pilot-free start is not built; pending
+       ``ci_time`` (the CI-time page)
    * - R23
      - at an odd channel the locked REF sits inside the retimer's late window: two phases 4 LSB
        apart cannot both stay 2 LSB from the code's seam and clear of a 1 LSB window

@@ -144,3 +144,20 @@ mended nine of ten stop there: about 60 CPU-minutes); the settling run's hold sh
 to 16 cycles where lock_err's 32-cycle window allows (about 3 x 8 CPU-minutes; not allowed while
 the row reads 32 cycles). Even with all three the run stays over 240 CPU-minutes; the loop's
 transistor run (about 1100 PSP devices for 150 ns) is the floor.
+
+The last CI run of this step (`.ci/run` in a clean clone of 2ef9170, empty HOME, the machine
+otherwise idle; the same decks as the run above but for the tdc bench's mend of the rule's
+replay, failure note "tdc: the rule's replay moved the trim twice and the bench stopped on a trim
+it had not run"): 49 minutes wall and 324 CPU-minutes (user 322, sys 2, the run's own line),
+SIGNOFF OPEN on both configurations, all three faults caught, every figure the runs share with
+the run above the same. The ta configuration took about 4 minutes (DRC 15 s, LVS and extraction
+2 s each, the six ta bench runs 163..191 s each, spec group 194 s), then the whole IP's spec
+group 2534 s and its fault check 241 s. The loop bench's parts (wall seconds, tt / slow / fast):
+fit 370 / 418 / 395 (its TDC part 307 / 254 / 270, the start-up runs 127 / 112 / 130 beside it),
+pilot 322 / 312 / 345, transistor run 1049 / 1028 / 1255, settling run 1372 / 1340 / 1601 beside
+them; the tdc bench 176..286 s a run where it got past the seam. Every ngspice process took about
+0.6 of its time in the run above (the fast transistor run 1255 s against 2002 s), with the same
+decks and the machine otherwise idle in both: the machine, not the project, made the difference,
+so the budget is met on 8 cores in this run but not with margin on a slower one. On a machine
+with two cores the 324 CPU-minutes would need about 165 minutes against CI's 120; the cuts named
+above (the pilot-free start first) stand (pending `ci_time`).

@@ -13,8 +13,9 @@ and took the rule's stop at the second as if it were simulated. On the extracted
 the rule's stops split over three trims (8, 9, 10) with the start phase.
 
 **Fix.** Up to three trims are simulated while the rule's replay moves (RULE_TRIMS); if it still
-moves after the third, the bench fails with the trims it went through. Not run again in CI in this
-step (the CI run above was the step's last); outside signoff, `signoff sim signoff/skaqpll.toml
+moves after the third, the bench fails with the trims it went through. Outside signoff, `signoff sim signoff/skaqpll.toml
 tdc --corner fast --at fcnt_mhz=1650 --samples 0` (TA extracted, 273 s): trims 11, 8, 9, the rule
 at 9 stops at [9, 9, 8, 8, 8, 10, 10, 9], so 9 is judged: time-out margin 1.456 counts, full
 scale 0.214 LSB, INL 0.348 LSB, trim_rule_ok 1, all met.
+In the CI run of commit 2ef9170 the same figures: trims 11, 8, 9, margin 1.456 counts, INL
+0.348 LSB, trim_rule_ok 1.
