@@ -161,3 +161,9 @@ decks and the machine otherwise idle in both: the machine, not the project, made
 so the budget is met on 8 cores in this run but not with margin on a slower one. On a machine
 with two cores the 324 CPU-minutes would need about 165 minutes against CI's 120; the cuts named
 above (the pilot-free start first) stand (pending `ci_time`).
+
+A second CI run on the same code (`.ci/run` in a clean clone of cc9fe4c, which changed only docs
+and the pending list's reasons, empty HOME, the machine otherwise idle): 59 minutes wall and 398
+CPU-minutes (user 395, sys 3), the ta configuration's spec group 240 s, the whole IP's spec group
+3059 s and fault check 214 s, the same items failed and passed as in the run above, SIGNOFF OPEN
+on both. The same decks thus took 49, 59 and 87 minutes on this machine across three runs.
