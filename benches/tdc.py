@@ -7,8 +7,10 @@ Set-up. CKC: a 1.2 V sine at fcnt_mhz (env SIGNOFF_FCNT_MHZ: 1600, 1650 or 2000;
 signoff) squared by two kit inverters (the c2c block's kind of edge and drive; a sine source
 sets no breakpoints, so the solver's steps follow the circuit's own edges). REF: a pulse with
 100 ps edges through two kit inverters (outside signoff, with SKAQPLL_REF_SLOW=1, an off-chip
-reference instead: 300 ps edges through 50 ohm into a pad's 0.4 pF, design review R17). FCW = 2
-fcnt_mhz / 100 (static pins), ib_ta from the bias block (its other two outputs into diodes like
+reference instead: 300 ps edges through 50 ohm into a pad's 0.4 pF, design review R17). The counter
+is instanced by the top's own line (read from blocks/skaqpll.sp, not rewritten), its nets
+driven where the top's ports would be: FCW = 2 fcnt_mhz / 100 on the FCW pins, RSTN high, vss
+ground. ib_ta from the bias block (its other two outputs into diodes like
 their consumers'), trim pins static. Next stages: ckr into a kit flop's clock pin and 10 fF (the
 logic), cnt_r, cnt_t, ovf and ckt 3 fF each.
 
@@ -199,6 +201,29 @@ def ref_pwl(edges, vdd, t_shift=0.0, edge_s=REF_EDGE_S):
     return " ".join(f"{t:.6e} {v:g}" for t, v in pts)
 
 
+TOP = ROOT / "blocks" / "skaqpll.sp"
+
+
+def top_counter_line(top=TOP):
+    """The top cell's counter instance (`Xcnt ...`), as the top wires it, continuation lines
+    joined; BenchError unless the top holds exactly one."""
+    body, inside = [], False
+    for ln in Path(top).read_text().splitlines():
+        low = ln.strip().lower()
+        if low.startswith(".subckt skaqpll "):
+            inside = True
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and low.startswith("+") and body:
+            body[-1] += " " + ln.strip()[1:].strip()
+        elif inside and low and not low.startswith("*"):
+            body.append(ln.strip())
+    found = [ln for ln in body if ln.split()[0].lower() == "xcnt"]
+    if len(found) != 1 or found[0].split()[-1].lower() != "counter":
+        raise BenchError(f"{top}: {len(found)} counter instances 'Xcnt ... counter', 1 expected")
+    return found[0]
+
+
 def deck_text(trim_n, residue, f_mhz, header, netlist, raw_name, start_ic=""):
     """One transient deck at trim n: stimulus, the four cells, their next stages. With no
     residue (None) it is the lead-in deck: the operating point (C_A and C_B held at vdd there by
@@ -245,15 +270,16 @@ def deck_text(trim_n, residue, f_mhz, header, netlist, raw_name, start_ic=""):
                   "xrf1 rf1 rf0 vdrv 0 sg13g2_inv_1",
                   "xrf2 ref rf1 vdrv 0 sg13g2_inv_1"]
     lines += [
-        "* FCW and trim pins: static levels",
-        f"vfh fch 0 {vdd}", "vfl fcl 0 0",
+        "* FCW pins, RSTN and trim pins: static levels; the top's vss is ground",
+        *(f"vfcw{i} fcw{i} 0 {vdd if b else 0}" for i, b in enumerate(bits)),
+        f"vrstn rstn 0 {vdd}", "vvss vss 0 0",
         f"vth trh 0 {vdd}", "vtl trl 0 0",
         "* the cells",
         "xbias vdd ib_dac ib_div ib_ta vcc vdd 0 bias",
         "xldac ib_dac ib_dac 0 0 sg13_hv_nmos w=10u l=1u ng=2",
         "xldiv ib_div ib_div 0 0 sg13_hv_nmos w=10u l=1u ng=2",
-        "xcnt ckc ref cmp " + " ".join("fch" if b else "fcl" for b in bits)
-        + " ckr ckt pre ovf r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 msb fch vdd 0 counter",
+        "* the counter as the top wires it",
+        top_counter_line(),
         "xres ref ckr tin ped vdd 0 residue",
         "xta tin ped ckr pre " + " ".join(trims) + " ib_ta cmp vdd 0 ta",
         "* next stages: the logic's clock pin and input wires",
