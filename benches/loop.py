@@ -23,8 +23,9 @@ place (specification, "The check"), each figure naming its run:
             measured delay after that edge, its CMP retimer on a falling then a rising edge);
             the residue former, the time amplifier and bias as transistors; the logic through
             d_cosim driving kit buffers; supplies through 1 nH + 0.2 ohm with the IP's
-            decoupling. FCW 40, started DAC_OFFSET codes (>= 2 MHz) above the fitted code, the
-            reference accumulator seeded at reset release; settles, then holds HOLD_CYCLES;
+            decoupling. FCW 40 (--fcw another channel) on the top's FCW pins, which the
+            counter and the logic read; started DAC_OFFSET codes (>= 2 MHz) above the fitted
+            code, the reference accumulator seeded at reset release; settles, then holds HOLD_CYCLES;
             its first REF edge placed from the fit (`choose_settle_t_ref0`: the behavioural
             ring's phase follows its law, so no pilot) so that the first REF edge after band
             and preset apply lies 2 LSB or more from the seam, where the model's comparison
@@ -248,10 +249,10 @@ def run_folder(run, name):
 def build_logic(folder, band, preset, f0, trim, kp=KP, ki=KI):
     """Compile the logic for d_cosim (Icarus) into folder with its configuration built in: the
     forcing mode (band, trim, integrator preset and f0 given; no band search, no trim), so the
-    loop starts near lock at once."""
+    loop starts near lock at once. FCW is not built in: the logic reads the top's FCW pins."""
     src = [ROOT / "rtl" / n for n in ("logic_cosim.sv", "skaqpll_logic.sv",
                                       "skaqpll_watchdog.sv", "skaqpll_gain_est.sv")]
-    cfg = {"FCW": FCW, "KP": kp, "KI": ki, "BAND": band, "TRIM": trim,
+    cfg = {"KP": kp, "KI": ki, "BAND": band, "TRIM": trim,
            "DAC": int(np.clip(preset, 0, 1023)), "F0": f0,
            "FORCE_BAND": 1, "SKIP_SEARCH": 1, "FORCE_TRIM": 1, "FORCE_DAC": 1}
     subprocess.run(["iverilog", "-g2012", "-s", "logic_cosim", "-o", "logic_cosim.vvp"]
@@ -282,21 +283,10 @@ def package_supplies(vdd, vcc):
                      f"R{n} {n}_l {n}_pin {R_SUPPLY_OHM}" for n, v in (("vcc", vcc), ("vdd", vdd)))
 
 
-def top_netlist(folder):
-    """The top, blocks/skaqpll.sp, for this run's channel. The top ties the counter's static
-    pins fcw0..fcw5 for FCW 40 (the counter reads F = floor(FCW/2) from fcw5..fcw1); at another
-    channel a copy in folder has them set to FCW's bits, vdd for 1 and vss for 0."""
-    top = ROOT / "blocks" / "skaqpll.sp"
-    if FCW == 40:
-        return top
-    pins = " ".join("vdd" if (FCW >> k) & 1 else "vss" for k in range(6))
-    text, n = re.subn(r"(?m)^(Xcnt ckc ref cmp)(?: \S+){6} ", rf"\1 {pins} ", top.read_text())
-    if n != 1:
-        raise spice.SimError(f"the top has {n} counter instances 'Xcnt ckc ref cmp ...', 1 "
-                             f"expected")
-    out = Path(folder) / "skaqpll_fcw.sp"
-    out.write_text(text)
-    return out
+def fcw_pins(vdd):
+    """The FCW pins' sources: the channel's bits, bit 0 first, static from a 1 kohm driver."""
+    return "\n".join(f"Vfcw{k} fcw{k}_src 0 {vdd if (FCW >> k) & 1 else 0}\n"
+                     f"Rfcw{k} fcw{k}_src fcw{k} 1k" for k in range(6))
 
 
 def ref_source(t_ref0_s, t_stop_s, vdd, step=None):
@@ -351,7 +341,7 @@ def loop_deck(header, netlist, behav, folder, fit, t_stop_s, vdd, vcc, t_rstn_s,
 .include {header}
 {chr(10).join(models)}
 .include {spice.STDCELL}
-.include {top_netlist(folder)}
+.include {ROOT / "blocks" / "skaqpll.sp"}
 * the behavioural oscillator's fit at this corner (used only where dco is behavioural)
 {params}
 * supplies through the package: 1 nH + 0.2 ohm each, the IP's own decoupling inside the top
@@ -362,12 +352,14 @@ Rref ref_src ref 50
 * RSTN released once the ring and the counter run
 Vrstn rstn_src 0 PWL(0 0 {t_rstn_s} 0 {t_rstn_s + 100e-12} {vdd})
 Rrstn rstn_src rstn 1k
+* FCW: the channel, static on the top's FCW pins (the counter's and the logic's)
+{fcw_pins(vdd)}
 * the lane loads stand in as 20 fF on each output until the repeaters are built
 Cip ip 0 20f
 Cin in 0 20f
 Cqp qp 0 20f
 Cqn qn 0 20f
-Xpll ref rstn ip in qp qn vcc_pin vdd_pin 0 skaqpll
+Xpll ref rstn fcw0 fcw1 fcw2 fcw3 fcw4 fcw5 ip in qp qn vcc_pin vdd_pin 0 skaqpll
 {f".include {start}" if start else ""}
 .tran {t_step} {t_stop_s} 0 {t_step}
 .control
@@ -416,17 +408,7 @@ def run_loop(run, name, header, netlist, behav, fit, logic, t_stop_s, t_rstn_s, 
 def chain_instances(top_text):
     """The top cell's instance lines of the analog chain (CHAIN, the decoupling and the kit
     buffers of band and dac), continuation lines joined, and the nets they name."""
-    body, inside = [], False
-    for ln in top_text.splitlines():
-        low = ln.strip().lower()
-        if low.startswith(".subckt skaqpll "):
-            inside = True
-        elif low.startswith(".ends"):
-            inside = False
-        elif inside and low.startswith("+") and body:
-            body[-1] += " " + ln.strip()[1:]
-        elif inside and low and not low.startswith("*"):
-            body.append(ln.strip())
+    body = tdc.top_lines(top_text)
     keep = [ln for ln in body if ln.split()[0].lower() in CHAIN or
             ln.split()[0].lower().startswith(("xdc", "xbuf_b", "xbuf_c"))]
     missing = [n for n in CHAIN if n not in {ln.split()[0].lower() for ln in keep}]

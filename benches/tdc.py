@@ -204,11 +204,11 @@ def ref_pwl(edges, vdd, t_shift=0.0, edge_s=REF_EDGE_S):
 TOP = ROOT / "blocks" / "skaqpll.sp"
 
 
-def top_counter_line(top=TOP):
-    """The top cell's counter instance (`Xcnt ...`), as the top wires it, continuation lines
-    joined; BenchError unless the top holds exactly one."""
+def top_lines(top_text):
+    """The top cell's element lines (inside .subckt skaqpll), continuation lines joined,
+    comments left out."""
     body, inside = [], False
-    for ln in Path(top).read_text().splitlines():
+    for ln in top_text.splitlines():
         low = ln.strip().lower()
         if low.startswith(".subckt skaqpll "):
             inside = True
@@ -218,7 +218,13 @@ def top_counter_line(top=TOP):
             body[-1] += " " + ln.strip()[1:].strip()
         elif inside and low and not low.startswith("*"):
             body.append(ln.strip())
-    found = [ln for ln in body if ln.split()[0].lower() == "xcnt"]
+    return body
+
+
+def top_counter_line(top=TOP):
+    """The top cell's counter instance (`Xcnt ...`), as the top wires it, continuation lines
+    joined; BenchError unless the top holds exactly one."""
+    found = [ln for ln in top_lines(Path(top).read_text()) if ln.split()[0].lower() == "xcnt"]
     if len(found) != 1 or found[0].split()[-1].lower() != "counter":
         raise BenchError(f"{top}: {len(found)} counter instances 'Xcnt ... counter', 1 expected")
     return found[0]

@@ -9,9 +9,10 @@
 #                      an initial value (not synthesisable on sg13g2_stdcell) and on a latch;
 #                      prints the cell count
 #
-# The d_cosim model takes the static configuration as parameters at build time (its vectors
-# cannot carry more than 32 bits each); LOGIC_COSIM_PARAMS sets them, e.g.
-#   make logic-vvp LOGIC_COSIM_PARAMS="FCW=36 DAC=600"
+# The d_cosim model takes FCW on its input vector, from the top's FCW pins, and the rest of
+# the static configuration as parameters at build time (its vectors cannot carry more than 32
+# bits each); LOGIC_COSIM_PARAMS sets them, e.g.
+#   make logic-vvp LOGIC_COSIM_PARAMS="KP=9 DAC=600"
 # Changing them needs the .vvp rebuilt (make -B logic-vvp).
 
 LOGIC_BUILD        ?= build/logic
@@ -19,7 +20,7 @@ IVERILOG           ?= iverilog
 VVP                ?= vvp
 YOSYS              ?= yosys
 PYTHON             ?= python3
-LOGIC_COSIM_PARAMS ?= FCW=40 KP=9 KI=4 BAND=16 TRIM=16 DAC=512 F0=3 FORCE_BAND=1 \
+LOGIC_COSIM_PARAMS ?= KP=9 KI=4 BAND=16 TRIM=16 DAC=512 F0=3 FORCE_BAND=1 \
                       SKIP_SEARCH=1 FORCE_TRIM=1 FORCE_DAC=1
 
 LOGIC_RTL   := rtl/skaqpll_logic.sv rtl/skaqpll_watchdog.sv rtl/skaqpll_gain_est.sv

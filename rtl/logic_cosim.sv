@@ -12,11 +12,13 @@
 //        [14]     ovf
 //        [15]     ref (REF, the REF watchdog's clock)
 //        [16]     cnt_msb (the counter's free-running MSB, the LOCK watchdog's clock)
+//        [17:22]  fcw[0..5] (the top's FCW pins, which also drive the counter's)
 //
 // ngspice 45's Icarus shim carries each vector port in one 32-bit word: a 33rd bit is lost
 // (seen in a d_cosim run with a 33-bit input, and a 57-bit input hung the run). So neither
-// vector may pass 32 bits, and the static configuration pins are parameters here, set when
-// the .vvp is built (iverilog -P logic_cosim.FCW=40 ...); the logic samples them at reset
+// vector may pass 32 bits. FCW comes in on the top's FCW pins, the same nets that set the
+// counter's time-out; the rest of the static configuration is parameters here, set when the
+// .vvp is built (iverilog -P logic_cosim.KP=9 ...). The logic samples all of it at reset
 // release as it would the pins. The other status pins (lol, cal_fail, band_err, trim, f0,
 // state), e_out and valid stay inside: only the Icarus benches read them.
 //
@@ -28,7 +30,6 @@
 `default_nettype none
 
 module logic_cosim #(
-  parameter int FCW  = 40,   // DCO cycles a reference cycle, 32..40
   parameter int KP   = 9,    // proportional gain, DAC codes per LSB
   parameter int KI   = 4,    // integral gain, 1/16 code per LSB a cycle
   parameter int BAND = 16,   // band, 0..31
@@ -42,12 +43,12 @@ module logic_cosim #(
 ) (
   // Ascending on purpose: index i is the i-th node of the d_cosim list.
   /* verilator lint_off ASCRANGE */
-  input  logic [0:16] din,
+  input  logic [0:22] din,
   output logic [0:31] dout
   /* verilator lint_on ASCRANGE */
 );
 
-  logic [5:0]  cnt_r, cnt_t;
+  logic [5:0]  cnt_r, cnt_t, fcw;
   logic [4:0]  band;
   logic [9:0]  dac;
   logic [15:0] tr;
@@ -58,6 +59,7 @@ module logic_cosim #(
     for (int i = 0; i < 6; i++) begin
       cnt_r[i] = din[2 + i];
       cnt_t[i] = din[8 + i];
+      fcw[i]   = din[17 + i];
     end
 
   // The status pins past 32 bits are left inside: only benches read them.
@@ -65,7 +67,7 @@ module logic_cosim #(
   skaqpll_logic logic_i (
     .ckr(din[0]), .rstn(din[1]), .ref_clk(din[15]), .cnt_msb(din[16]), .cnt_r, .cnt_t,
     .ovf(din[14]),
-    .fcw(6'(FCW)), .kp(5'(KP)), .ki(5'(KI)),
+    .fcw, .kp(5'(KP)), .ki(5'(KI)),
     .force_band(FORCE_BAND), .skip_search(SKIP_SEARCH), .force_trim(FORCE_TRIM),
     .force_dac(FORCE_DAC),
     .band_cfg(5'(BAND)), .trim_cfg(5'(TRIM)), .dac_cfg(10'(DAC)), .f0_cfg(6'(F0)),

@@ -412,7 +412,7 @@ def test_cycle_freq_err_fails_without_edges_in_a_cycle():
 # ---------------------------------------------------------------- the start-up run's node map
 
 TOP = """* top
-.subckt skaqpll ref rstn ip in qp qn vcc vdd vss
+.subckt skaqpll ref rstn fcw0 fcw1 fcw2 fcw3 fcw4 fcw5 ip in qp qn vcc vdd vss
 Xbias vdd ib_dac ib_div ib_ta vcc vdd vss bias
 Xdac c0 c1 ib_dac itail vcc vdd vss dac
 Xdco op on b0 itail vcc vdd vss dco
@@ -658,16 +658,37 @@ def test_settle_dco_law_is_the_behavioural_oscillator_s_line():
         assert dco_frequency_hz(law, 9, c) == pytest.approx(4.01e9 + 0.4e6 * (c - 480))
 
 
-def test_top_netlist_sets_the_counter_s_fcw_pins_to_the_channel(tmp_path, monkeypatch):
-    assert loop.top_netlist(tmp_path) == loop.ROOT / "blocks" / "skaqpll.sp"
-    monkeypatch.setattr(loop, "FCW", 33)
-    text = loop.top_netlist(tmp_path).read_text()
-    line = [ln for ln in text.splitlines() if ln.startswith("Xcnt ")][0]
-    assert line.split()[4:10] == ["vdd", "vss", "vss", "vss", "vss", "vdd"]   # 33 = 100001
-    monkeypatch.setattr(loop, "FCW", 38)
-    line = [ln for ln in loop.top_netlist(tmp_path).read_text().splitlines()
-            if ln.startswith("Xcnt ")][0]
-    assert line.split()[4:10] == ["vss", "vdd", "vdd", "vss", "vss", "vdd"]   # 38 = 100110
+def test_fcw_pins_carry_the_channel_bit_0_first(monkeypatch):
+    monkeypatch.setattr(loop, "FCW", 33)                       # 33 = 100001
+    levels = [ln.split()[3] for ln in loop.fcw_pins(1.2).splitlines() if ln.startswith("Vfcw")]
+    assert levels == ["1.2", "0", "0", "0", "0", "1.2"]
+    monkeypatch.setattr(loop, "FCW", 38)                       # 38 = 100110
+    levels = [ln.split()[3] for ln in loop.fcw_pins(1.2).splitlines() if ln.startswith("Vfcw")]
+    assert levels == ["0", "1.2", "1.2", "0", "0", "1.2"]
+
+
+def test_loop_deck_runs_the_top_as_shipped_with_the_channel_on_its_fcw_pins(tmp_path,
+                                                                             monkeypatch):
+    monkeypatch.setenv("SKAQPLL_CORNER", "tt")
+    monkeypatch.setattr(loop, "FCW", 32)
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    fit = dict(f_hz=3.2e9, code=500, kd_hz=0.4e6, band=3, k_band=0.03)
+    text = loop.loop_deck("H", tmp_path / "cells.spice", [], tmp_path, fit, 100e-9, 1.2, 2.5,
+                          5e-9, "v(ref)")
+    assert f".include {loop.ROOT / 'blocks' / 'skaqpll.sp'}" in text
+    assert "Xpll ref rstn fcw0 fcw1 fcw2 fcw3 fcw4 fcw5 ip in" in text
+    assert "Vfcw5 fcw5_src 0 1.2" in text and "Vfcw0 fcw0_src 0 0" in text
+    assert not list(tmp_path.glob("skaqpll*.sp"))
+
+
+def test_the_top_s_counter_and_logic_read_its_fcw_pins():
+    top = (loop.ROOT / "blocks" / "skaqpll.sp").read_text()
+    head = [ln for ln in top.splitlines() if ln.startswith(".subckt skaqpll ")][0]
+    assert head.split()[2:10] == ["ref", "rstn", "fcw0", "fcw1", "fcw2", "fcw3", "fcw4", "fcw5"]
+    cnt = [ln for ln in top.splitlines() if ln.startswith("Xcnt ")][0]
+    assert cnt.split()[4:10] == [f"fcw{k}" for k in range(6)]
+    bridged = top[top.index("Alog_in"):top.index("Alogic")].replace("[", " ").replace("]", " ")
+    assert all(f"fcw{k}" in bridged.split() for k in range(6))
 
 
 # ---------------------------------------------------------------- the first REF edge

@@ -494,3 +494,42 @@ def test_seam_residues_between_the_bounds():
 
 def test_seam_residues_none_when_bracketed():
     assert tdc.seam_residues([-0.04, 0.0, 0.04, 0.25, 0.5, 0.75, 0.93]) == ()
+
+
+# ---------------------------------------------------------------- the counter as the top wires it
+
+TOP_TEXT = """* a top
+.subckt skaqpll ref rstn fcw0 fcw1 fcw2 fcw3 fcw4 fcw5 ip in qp qn vcc vdd vss
+Xres ref ckr tin ped vdd vss residue
+Xcnt ckc ref cmp fcw0 fcw1 fcw2 fcw3 fcw4 fcw5 ckr ckt pre ovf r0 r1 r2 r3 r4 r5
++ t0 t1 t2 t3 t4 t5 msb rstn vdd vss counter
+.ends
+"""
+
+
+def test_top_counter_line_is_the_top_s_own_instance_joined(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(TOP_TEXT)
+    line = tdc.top_counter_line(top)
+    assert line.split()[:10] == ["Xcnt", "ckc", "ref", "cmp"] + [f"fcw{k}" for k in range(6)]
+    assert line.split()[-4:] == ["rstn", "vdd", "vss", "counter"] and "+" not in line.split()
+
+
+@pytest.mark.parametrize("text", [TOP_TEXT.replace("Xcnt", "Xcount"),
+                                  TOP_TEXT.replace("Xres", "Xcnt ckc ref counter\nXres")])
+def test_top_counter_line_fails_without_exactly_one_counter(tmp_path, text):
+    top = tmp_path / "top.sp"
+    top.write_text(text)
+    with pytest.raises(BenchError, match="counter instances"):
+        tdc.top_counter_line(top)
+
+
+@pytest.mark.parametrize("f_mhz, bits", [(1600.0, "000001"), (1650.0, "100001"),
+                                         (2000.0, "000101")])
+def test_decks_drive_the_top_s_fcw_nets_with_the_channel(monkeypatch, f_mhz, bits):
+    monkeypatch.setenv("SKAQPLL_CORNER", "tt")
+    text = tdc.deck_text(16, None, f_mhz, "H", "N", "tdc_00_lead.raw")
+    assert tdc.top_counter_line() in text.splitlines()
+    for k, b in enumerate(bits):
+        assert f"vfcw{k} fcw{k} 0 {'1.2' if b == '1' else '0'}" in text
+    assert "vrstn rstn 0 1.2" in text and "vvss vss 0 0" in text

@@ -1,9 +1,10 @@
-* smoke: the loop's logic (rtl/logic_cosim.sv, built with its default configuration: FCW 40,
-* Kp 9, Ki 4/16, band 16, trim 16, integrator preset 512, f0 3) run by ngspice through d_cosim
-* (Icarus). Counter words come from pulse sources through adc_bridge; every output goes through
-* a dac_bridge into a kit buffer (sg13g2_buf_1 on vdd) with a wire load, and the codes are
-* read back from the buffers' outputs. 100 MHz ckr, 20 cycles; REF 1 ns ahead of ckr and the
-* counter's MSB at 31.25 MHz clock the two watchdogs, which must not act.
+* smoke: the loop's logic (rtl/logic_cosim.sv, built with its default configuration: Kp 9,
+* Ki 4/16, band 16, trim 16, integrator preset 512, f0 3; FCW 40 on its FCW pins) run by
+* ngspice through d_cosim (Icarus). Counter words come from pulse sources through
+* adc_bridge; every output goes through a dac_bridge into a kit buffer (sg13g2_buf_1 on vdd)
+* with a wire load, and the codes are read back from the buffers' outputs. 100 MHz ckr, 20
+* cycles; REF 1 ns ahead of ckr and the counter's MSB at 31.25 MHz clock the two watchdogs,
+* which must not act.
 *
 * Stimulus: rstn rises at 12 ns, between the edges at 5 and 15 ns. The counter's words change
 * 6 ns after each ckr edge (4 ns before the next): cnt_r steps 0, 21, 42, 0 ... (21, 21, 22
@@ -48,17 +49,26 @@ vt3 t3 0 pulse(0 {vdd} 20.95n 0.1n 0.1n 9.9n 30n)
 vt4 t4 0 pulse(0 {vdd} 10.95n 0.1n 0.1n 9.9n 30n)
 vt5 t5 0 pulse(0 {vdd} 20.95n 0.1n 0.1n 9.9n 30n)
 vovf ovf 0 0
+* FCW 40 on the FCW pins (bit 0 first: 000101)
+vf0 fcw0 0 0
+vf1 fcw1 0 0
+vf2 fcw2 0 0
+vf3 fcw3 0 {vdd}
+vf4 fcw4 0 0
+vf5 fcw5 0 {vdd}
 
 * ---- into the logic: threshold at mid-rail; 1 ps delay (XSPICE's default is 1 ns)
 .model adc_vdd adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-aad [ckr rstn r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 ovf ref msb]
-+   [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf d_ref d_msb]
+aad [ckr rstn r0 r1 r2 r3 r4 r5 t0 t1 t2 t3 t4 t5 ovf ref msb fcw0 fcw1 fcw2 fcw3 fcw4 fcw5]
++   [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf d_ref d_msb
++    d_f0 d_f1 d_f2 d_f3 d_f4 d_f5]
 +   adc_vdd
 
-* ---- the logic: one input vector (17 nodes) and one output vector (32 nodes), in the order
+* ---- the logic: one input vector (23 nodes) and one output vector (32 nodes), in the order
 * of rtl/logic_cosim.sv; delay 1 ps, the least d_cosim takes (its default is 1 ns), so the
 * kit buffers give the only real edge
-alogic [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf d_ref d_msb]
+alogic [d_ckr d_rstn d_r0 d_r1 d_r2 d_r3 d_r4 d_r5 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_ovf d_ref d_msb
++  d_f0 d_f1 d_f2 d_f3 d_f4 d_f5]
 + [d_b0 d_b1 d_b2 d_b3 d_b4
 +  d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9
 +  d_tr0 d_tr1 d_tr2 d_tr3 d_tr4 d_tr5 d_tr6 d_tr7 d_tr8 d_tr9 d_tr10 d_tr11 d_tr12 d_tr13

@@ -1,7 +1,7 @@
 // tb_cosim: Icarus check of logic_cosim's packing, the layout that d_cosim sees. Built with
-// unequal, non-symmetric settings (band 5, trim 3, preset 300, FCW 36, f0 2) so that a swapped
-// or reversed bus shows: every output bit is compared at its vector index, and the input
-// buses are read back inside the logic; a locked count sequence (18 counts a cycle, fine code
+// unequal, non-symmetric settings (band 5, trim 3, preset 300, f0 2, and FCW 36 on its pins) so
+// that a swapped or reversed bus shows: every output bit is compared at its vector index, and
+// the input buses are read back inside the logic, FCW once sampled at reset release; a locked count sequence (18 counts a cycle, fine code
 // f0 + 4) sets LOCK at dout[31] at the 64th sample and not before. Prints "N passed, M
 // failed", exits non-zero on a failure, and fails on any unknown output.
 `timescale 1ps / 1ps
@@ -9,10 +9,10 @@
 
 module tb_cosim;
 
-  logic [0:16] din;
+  logic [0:22] din;
   wire  [0:31] dout;
 
-  logic_cosim #(.FCW(36), .KP(9), .KI(4), .BAND(5), .TRIM(3), .DAC(300), .F0(2)) dut (
+  logic_cosim #(.KP(9), .KI(4), .BAND(5), .TRIM(3), .DAC(300), .F0(2)) dut (
     .din, .dout
   );
 
@@ -37,6 +37,11 @@ module tb_cosim;
     end
     din[14] = ov;
     din[15] = ckr;     // REF beside CKR
+  endtask
+
+  // The FCW pins, LSB first.
+  task automatic drive_fcw(input logic [5:0] f);
+    for (int i = 0; i < 6; i++) din[17 + i] = f[i];
   endtask
 
   // The counter's MSB at CKC / 64 (1.8 GHz at FCW 36): 17.8 ns a half period.
@@ -65,6 +70,7 @@ module tb_cosim;
 
   initial begin
     drive(1'b0, 1'bx, 6'd0, 6'd0, 1'b0);
+    drive_fcw(6'd36);
     #1000 drive(1'b0, 1'b0, 6'd0, 6'd0, 1'b0);
     #1000;
     check((^dout) !== 1'bx, "reset, no clock: no unknown output");
@@ -82,9 +88,15 @@ module tb_cosim;
     check(dac == 300, $sformatf("dac preset 300 at dout[5:14], LSB first (%0d)", dac));
     check(dut.logic_i.cnt_r == 6'b000111 && dut.logic_i.cnt_t == 6'b110001 && dut.logic_i.ovf == 1'b1,
           "din[2:7], din[8:13], din[14]: cnt_r, cnt_t LSB first and ovf");
+    check(dut.logic_i.fcw == 6'd36, "din[17:22]: the FCW pins, LSB first");
     check(dut.logic_i.fcw_q == 36 && dut.logic_i.f0_q == 2 && dut.logic_i.kp_q == 9
           && dut.logic_i.ki_q == 4 && dut.logic_i.fband_q && dut.logic_i.ftrim_q
-          && dut.logic_i.preset_q == 300, "parameters reach the configuration pins");
+          && dut.logic_i.preset_q == 300, "FCW pins and parameters reach the configuration");
+    drive_fcw(6'd33);
+    #5000 din[0] = 1'b1;
+    #5000 din[0] = 1'b0;
+    check(dut.logic_i.fcw_q == 36, "FCW is held from reset release: a later change of the pins is not taken");
+    drive_fcw(6'd36);
     check(dut.logic_i.ref_clk === din[15] && dut.logic_i.cnt_msb === din[16],
           "din[15], din[16]: REF and the counter's MSB");
     check(dout[31] === 1'b0, "dout[31]: LOCK 0 after release");
