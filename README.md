@@ -47,8 +47,8 @@ project's own rows (marked *).
 | counter_count * | counter.count_err_max | <= 0 | 0 (2.0 GHz) | 0 (2.2 GHz) | 0 (3.0 GHz) | counter bench from the start state that ran backwards, schematic | met; ten mismatch samples 0 outside signoff |
 | counter_clear * | counter.clear_high_bits | <= 0 | 0 | 0 | 0 | counter bench, schematic | met |
 | ta_inl | ta.inl_lsb (signoff/ta.toml) | <= 0.75 | 0.865 (1600), 0.994 (2000) | 1.025, 1.151 | 0.710, 0.825 | ta bench: the TA alone, extracted, TIN swept over one counter period from the seam, 1600 / 2000 MHz | open: met at fast 1600 MHz only; a steep stretch over the first 1..2 LSB past the seam (three attempts recorded) |
-| tdc_fullscale, tdc_inl | tdc.fullscale_err_lsb, tdc.inl_lsb | <= 1, <= 0.75 | runs stop at the seam | runs stop at the seam | 1600 MHz: 0.18, 0.34; 2000 MHz: 0.32, 0.20 | tdc bench, 1600 and 2000 MHz, TA extracted, INL over every edge of the period (R21) | met at fast; open at tt and slow (R11) |
-| tdc_*_mismatch | as above | as above | sample 8: 0.14, 0.18; nine samples stop at the seam | | | tdc bench, 10 samples at tt, 1600 MHz, TA extracted | open (R11) |
+| tdc_fullscale, tdc_inl | tdc.fullscale_err_lsb, tdc.inl_lsb | <= 1, <= 0.75 | missed (the TA alone misses ta_inl here: 0.865 LSB at 1600 MHz, 0.994 at 2000); runs stop at the seam | missed (the TA alone misses ta_inl here: 1.025, 1.151); runs stop at the seam | 1600 MHz: 0.18, 0.34; 2000 MHz: 0.32, 0.20 | tdc bench, 1600 and 2000 MHz, TA extracted, INL over every edge of the period (R21) | met at fast; missed at tt and slow, where the runs also stop at the seam (R11) |
+| tdc_*_mismatch | as above | as above | missed (the TA alone misses ta_inl at tt); sample 8: 0.14, 0.18; nine samples stop at the seam | | | tdc bench, 10 samples at tt, 1600 MHz, TA extracted | missed; nine samples stop at the seam (R11) |
 | tdc_timeout_margin * | tdc.timeout_margin_counts | >= 1 | runs stop at the seam (sample 8: 1.13) | runs stop at the seam | 1.47 (1600), 1.46 (1650) | tdc bench at the trim the logic's rule leaves (9 at fast), TA extracted | met at fast; open at tt and slow (R11) |
 | trim_rule_ok * | tdc.trim_rule_ok | >= 1 | runs stop at the seam | runs stop at the seam | 1 (1600, 1650, 2000 MHz) | tdc bench, TA extracted | met at fast; open at tt and slow (R11) |
 | lock_tt, lock | loop.lock_err_ps | <= 150 | 35.0 | 24.9 | 57.2 | loop bench, settling run (see below), TA extracted, at the rule's trim | met |
