@@ -20,6 +20,10 @@ in `signoff/skaqpll.limits.toml`.
               lock and loss of lock, watchdogs, registers ──► trim[15:0] to ta
 ```
 
+The channel is set on the top's FCW pins (fcw0..fcw5, static). They set the counter's time-out
+and reach the logic, which samples them when RSTN is released, so FCW must be changed only
+while RSTN is low.
+
 ## Results
 
 Figures from this step's CI run (`.ci/run` in a clean clone, `signoff run` on both
