@@ -3,8 +3,8 @@ skaqpll design review: findings, fixes and the runs that show them
 
 This is the project's one review table. It holds the findings of the review of the plan (DR1 to
 DR8), the second review of the plan (cases 1 to 3), the review of the first loop (R1 to R9) and
-the review of the logic, model and corners (R10 to R17) and the review of the TDC and the loop
-in lock (R18 to R23): for each, the failing case, its severity, the fix (or the reason for
+the review of the logic, model and corners (R10 to R17), the review of the TDC and the loop
+in lock (R18 to R23) and a finding of the project's own runs: for each, the failing case, its severity, the fix (or the reason for
 none), the test or run that covers it, and its state. Up to R17 every figure is from a schematic
 (hand-written transistor netlists with estimated wire loads) unless it says "model"; from R18 on
 the TA is drawn and the tdc, loop, model and ta benches simulate its extraction, the other blocks
@@ -496,10 +496,10 @@ LSB at tt.
        crossing gain predicts, as the model bench does; both runs force that trim
      - loop bench at every corner (CI)
      - built: the rule's trim 12 / 11 / 12 at 2000 MHz (tt / slow / fast); at it lock_err 35.0 /
-       24.9 / 57.2 ps, pull-in 4.20 / 3.38 / 7.23 MHz, spur -45.4 / -47.8 / -44.0 dBc, power
+       24.9 / 57.2 ps, pull-in 4.20 / 3.38 / 7.26 MHz, spur -45.4 / -47.8 / -44.0 dBc, power
        26.28 mW at tt; REF over the settling run's hold 0.74 / 1.24 / 0.99 LSB from a CKC edge
        (DR4 asks 2; pending ``dr4_transistor_run_distance``); model_agreement 21.65 / 32.45 /
-       15.10 %, missed at tt and slow (failure note "the model's agreement at tt misses once the
+       15.16 %, missed at tt and slow (failure note "the model's agreement at tt misses once the
        loop runs at the rule's trim"; pending ``skaqpll:spec:model_agreement``)
    * - R21
      - the tdc bench's INL left out the seam, so a 1.8 LSB bottom code passed at slow
@@ -528,12 +528,11 @@ LSB at tt.
        pilot) not built: CI closes without it, and it is the next cut in CPU minutes (the
        CI-time page)
      - CI in a clean clone, the CI-time page
-     - open: 49 minutes and 324 CPU-minutes in this step's last CI run on 8 cores (spec group
-       2534 s, fault check 241 s, the ta configuration about 4 minutes before them), within 75;
-       the run before it, on the same decks but the tdc bench's mend, read 87 minutes and 592
-       CPU-minutes with every ngspice process about 1.6 times slower, and two cores would need
-       about 165 minutes against CI's 120; the pilot-free start is not built; pending
-       ``ci_time`` (the CI-time page)
+     - open: the last CI run (the FCW pins, no run added) took 93 minutes and 625 CPU-minutes
+       on 8 cores, over 75; the decks before it read 49, 59 and 87 minutes (324 to 592
+       CPU-minutes) as the machine's speed varied, and two cores would need over 165 minutes
+       against CI's 120; the pilot-free start is not built; pending ``ci_time`` (the CI-time
+       page)
    * - R23
      - at an odd channel the locked REF sits inside the retimer's late window: two phases 4 LSB
        apart cannot both stay 2 LSB from the code's seam and clear of a 1 LSB window
@@ -546,3 +545,22 @@ LSB at tt.
        (settling run, outside signoff), the logic bench 1.51 LSB (model); pending
        ``r23_odd_channel_late_window``
 
+Found in the project's own runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 4 24 22 20
+
+   * - finding
+     - failing case
+     - sev.
+     - fix
+     - covered by
+     - state
+   * - FCW pins
+     - the top tied the counter to FCW 41, so FCW 32..35 lost precharge releases
+     - A
+     - top FCW pins drive counter and logic
+     - row tdc_top_fcw32_gain (CI); loop bench FCW 32, 35 (outside signoff)
+     - met: 9.04 / 8.94 / 9.17

@@ -55,13 +55,14 @@ project's own rows (marked *).
 | tdc_*_mismatch | as above | as above | missed (the TA alone misses ta_inl at tt); sample 8: 0.14, 0.18; nine samples stop at the seam | | | tdc bench, 10 samples at tt, 1600 MHz, TA extracted | missed; nine samples stop at the seam (R11) |
 | tdc_timeout_margin * | tdc.timeout_margin_counts | >= 1 | runs stop at the seam (sample 8: 1.13) | runs stop at the seam | 1.47 (1600), 1.46 (1650) | tdc bench at the trim the logic's rule leaves (9 at fast), TA extracted | met at fast; open at tt and slow (R11) |
 | trim_rule_ok * | tdc.trim_rule_ok | >= 1 | runs stop at the seam | runs stop at the seam | 1 (1600, 1650, 2000 MHz) | tdc bench, TA extracted | met at fast; open at tt and slow (R11) |
+| tdc_top_fcw32_gain * | model.gain16 | >= 8 | 9.04 | 8.94 | 9.17 | model bench: the TDC's crossing gain at trim 16, 1600 MHz, FCW 32 on the top's FCW pins, the counter instanced by the top's own line, TA extracted | met |
 | lock_tt, lock | loop.lock_err_ps | <= 150 | 35.0 | 24.9 | 57.2 | loop bench, settling run (see below), TA extracted, at the rule's trim | met |
-| lock_pull_in | loop.pull_in_mhz | >= 2 | 4.20 | 3.38 | 7.23 | loop bench, settling run, the first whole cycle at the preset | met |
+| lock_pull_in | loop.pull_in_mhz | >= 2 | 4.20 | 3.38 | 7.26 | loop bench, settling run, the first whole cycle at the preset | met |
 | lock_transistors_count | loop.tr_count_err_max | <= 1 | 0 | 0 | 0 | loop bench, transistor run (every block as transistors, TA extracted): \|cnt_r step - FCW/2\| over its 7 / 8 / 9 cycles in lock; the exact count against the CKC edges in the waveform 0 at every corner | met |
 | lock_transistors_correction | loop.tr_correction_ok | >= 1 | 1 | 1 | 1 | loop bench, transistor run started at its warm locked code: the correction of a first phase error of +2.5 LSB at every corner (a start with the DCO leading at slow does not correct: listed) | met |
 | ref_spur | loop.ref_spur_dbc | <= -35 | -45.4 | -47.8 | -44.0 | loop bench, transistor run over its 7 / 8 / 9 cycles in lock (resolution 14.3 / 12.5 / 11.1 MHz), TA extracted | met |
 | power | loop.power_mw | <= 70 | 26.3 | | | loop bench, transistor run in lock, both supplies, TA extracted | met |
-| model_agreement | loop.step_err_pct | <= 20 | 21.65 | 32.45 | 15.10 | loop bench: the model on the TDC fit from the settling run's start, across its 3 LSB reference phase step, against that run | open at tt and slow since the loop runs at the rule's trim (failure notes) |
+| model_agreement | loop.step_err_pct | <= 20 | 21.65 | 32.45 | 15.16 | loop bench: the model on the TDC fit from the settling run's start, across its 3 LSB reference phase step, against that run | open at tt and slow since the loop runs at the rule's trim (failure notes) |
 | dj | model.dj_tie_pp_ps | <= 100 (stretch 70) | 31.6 (FCW 34) | 36.5 (FCW 37) | 40.7 (FCW 35) | model bench: model on the transistor TDC, TA extracted | met |
 | rj | model.rj_rms_ps | <= 10 (stretch 8) | 8.04 | (7.17) | (9.31) | model bench: model, an estimate | met (the stretch 8 missed at tt, 8.04, and at fast, 9.31) |
 | cold_start | model.coldstart_us | <= 25 | 7.72 | 8.49 | 7.58 | model bench: model with the logic's bit-exact reference | met |

@@ -167,3 +167,19 @@ and the pending list's reasons, empty HOME, the machine otherwise idle): 59 minu
 CPU-minutes (user 395, sys 3), the ta configuration's spec group 240 s, the whole IP's spec group
 3059 s and fault check 214 s, the same items failed and passed as in the run above, SIGNOFF OPEN
 on both. The same decks thus took 49, 59 and 87 minutes on this machine across three runs.
+
+## The channel on the top's FCW pins
+
+This step's CI run (`.ci/run` in a clean clone of 953869a, empty HOME, the machine otherwise
+idle): 93 minutes wall and 625 CPU-minutes (user 621, sys 4, the run's own lines), exit 0,
+SIGNOFF OPEN on both configurations, every fault caught (the whole IP's fault check 456 s).
+The ta configuration's spec group took 384 s, the whole IP's 4710 s. The step adds no run: the
+new row tdc_top_fcw32_gain reads the model bench's TDC lane, and the decks gained only the FCW
+pins' sources and six bridged inputs of the logic. The loop bench's parts (wall seconds, tt /
+slow / fast): fit 699 / 655 / 612, start-up 244 / 171 / 193, pilot 713 / 670 / 664, transistor
+run 2268 / 1941 / 1952, settling run 2982 / 2785 / 2707. Each is 1.5 to 2.2 times its figure in
+the 49-minute run and within about 20 % of the 87-minute run, both on the decks before this
+step. A slower machine is the likely cause, as between those two runs; it was not measured on
+this step's decks alone. Over R9's 75 minutes by 18, under CI's 120; the cuts above stand
+(pending `ci_time`).
+

@@ -38,5 +38,9 @@ Runs, typical corner, TA extracted:
   nothing. The transistor run did not start at either channel: its placement found no first
   REF edge in 2..3 ns that keeps REF clear of the retimer's late window up to the logic's first
   sample (pending `loop_other_channels`).
+- CI (`.ci/run` in a clean clone of 953869a): tdc_top_fcw32_gain 9.04 / 8.94 / 9.17 (tt / slow
+  / fast), met; every other figure as in the CI run before but the fast settling run's
+  pull-in, 7.26 MHz against 7.23, and step_err, 15.16 % against 15.10 %, whose deck gained the
+  FCW pins' sources and bridged inputs.
 - tb_cosim (Icarus): the FCW pins reach the logic LSB first, and a change of the pins after
   reset release is not taken.
