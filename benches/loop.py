@@ -25,7 +25,8 @@ place (specification, "The check"), each figure naming its run:
             d_cosim driving kit buffers; supplies through 1 nH + 0.2 ohm with the IP's
             decoupling. FCW 40 (--fcw another channel) on the top's FCW pins, which the
             counter and the logic read; started DAC_OFFSET codes (>= 2 MHz) above the fitted
-            code, the reference accumulator seeded at reset release; settles, then holds HOLD_CYCLES;
+            code, the reference accumulator seeded at reset release; settles, then holds
+            HOLD_CYCLES;
             its first REF edge placed from the fit (`choose_settle_t_ref0`: the behavioural
             ring's phase follows its law, so no pilot) so that the first REF edge after band
             and preset apply lies 2 LSB or more from the seam, where the model's comparison

@@ -7,11 +7,11 @@ Set-up. CKC: a 1.2 V sine at fcnt_mhz (env SIGNOFF_FCNT_MHZ: 1600, 1650 or 2000;
 signoff) squared by two kit inverters (the c2c block's kind of edge and drive; a sine source
 sets no breakpoints, so the solver's steps follow the circuit's own edges). REF: a pulse with
 100 ps edges through two kit inverters (outside signoff, with SKAQPLL_REF_SLOW=1, an off-chip
-reference instead: 300 ps edges through 50 ohm into a pad's 0.4 pF, design review R17). The counter
-is instanced by the top's own line (read from blocks/skaqpll.sp, not rewritten), its nets
-driven where the top's ports would be: FCW = 2 fcnt_mhz / 100 on the FCW pins, RSTN high, vss
-ground. ib_ta from the bias block (its other two outputs into diodes like
-their consumers'), trim pins static. Next stages: ckr into a kit flop's clock pin and 10 fF (the
+reference instead: 300 ps edges through 50 ohm into a pad's 0.4 pF, design review R17). The
+counter is instanced by the top's own line (read from blocks/skaqpll.sp, not rewritten), its
+nets driven where the top's ports would be: FCW = 2 fcnt_mhz / 100 on the FCW pins, RSTN high,
+vss ground. ib_ta from the bias block (its other two outputs into diodes like their
+consumers'), trim pins static. Next stages: ckr into a kit flop's clock pin and 10 fF (the
 logic), cnt_r, cnt_t, ovf and ckt 3 fF each.
 
 Decks. A lead-in deck starts from the operating point (C_A and C_B held at vdd there by .ic, as
