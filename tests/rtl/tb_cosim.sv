@@ -1,9 +1,10 @@
 // tb_cosim: Icarus check of logic_cosim's packing, the layout that d_cosim sees. Built with
 // unequal, non-symmetric settings (band 5, trim 3, preset 300, f0 2, and FCW 36 on its pins) so
 // that a swapped or reversed bus shows: every output bit is compared at its vector index, and
-// the input buses are read back inside the logic, FCW once sampled at reset release; a locked count sequence (18 counts a cycle, fine code
-// f0 + 4) sets LOCK at dout[31] at the 64th sample and not before. Prints "N passed, M
-// failed", exits non-zero on a failure, and fails on any unknown output.
+// the input buses are read back inside the logic, FCW once sampled at reset release; a locked
+// count sequence (18 counts a cycle, fine code f0 + 4) sets LOCK at dout[31] at the 64th
+// sample and not before. Prints "N passed, M failed", exits non-zero on a failure, and fails
+// on any unknown output.
 `timescale 1ps / 1ps
 `default_nettype none
 
