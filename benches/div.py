@@ -1,14 +1,19 @@
-"""div bench: the quadrature divider with both c2c as its load, fed at 4.0 GHz.
+"""div bench: the quadrature divider clocked by the dco as the top wires it, both c2c as its load.
 
-Set up: the bias block feeds the divider's ib (its other two outputs go into diodes like their
-consumers'); a differential clock with 30 ps edges at ECL levels (common mode vcc - 1.2 V,
-0.4 V peak-to-peak each side) reaches ckp/ckn through 250 ohm rppd resistors, about the output
-impedance of the dco's emitter followers; ip/in drive the c2c that makes ckc, qp/qn an equal
-c2c; each c2c output drives 10 fF of wire and a sg13g2_inv_2, the counter's first stage.
-Run: a transient of 18 ns (trap, 1 ps steps at most, 250 a DCO cycle), one thread.
+Set up: bias, dac and dco as in the top (the dco's band and DAC code held at the setting nearest
+4.0 GHz at the corner, SETTING), 5 fF of wire on each clock side, the divider's ckp/ckn on the
+dco's op/on; ip/in drive the c2c that makes ckc, qp/qn an equal c2c; each c2c output drives 10 fF
+of wire and a sg13g2_inv_2, the counter's first stage. Under mismatch every device of the ring,
+its bias and DAC, the divider and both c2c carries its own, so the clock's duty error reaches
+the divider as it does on the chip.
+Start: the operating point (the bias block's own start-up takes far longer than a bench run),
+then a 50 ps pulse of 200 uA between op and on kicks the ring out of its balanced point.
+Run: a transient of 18 ns (trap, 2 ps steps at most, 125 a DCO cycle), one thread.
 Measure, over the output cycles after 12 ns (12 of them): iq_err_deg, duty_err_pct,
-ckc_duty_err_pct, power_mw (divider and both c2c, each also alone), swing_mv (the smaller
-differential amplitude of I and Q) and fout_mhz, which must be half the input.
+ckc_duty_err_pct, clk_duty_err_pct (the ring's differential duty at the divider's clock
+input), power_mw (divider and both c2c, each also alone), swing_mv (the smaller differential
+amplitude of I and Q), f_in_mhz (the ring's) and fout_mhz, which must be half the input and
+within F_TOL of 2.0 GHz.
 Print `name = number`; any failed step exits non-zero.
 """
 import sys
@@ -19,11 +24,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 import measure  # noqa: E402
 
-F_IN_HZ = 4.0e9          # DCO frequency at the top channel: I and Q at 2.0 GHz (the
-                         # first argument, in GHz, moves it for runs outside signoff)
-T_EDGE_S = 30e-12        # 0..100 % edge of the clock source
-SWING_V = 0.4            # each side, peak-to-peak
-T_SETTLE_S = 12e-9       # the c2c self-bias settles in about 3 ns time constants: 4 of them
+F_IN_HZ = 4.0e9          # DCO frequency at the top channel: I and Q at 2.0 GHz
+F_TOL = 0.08             # the ring's frequency may miss F_IN_HZ by 8 %: under mismatch the
+                         # ring's PTAT reference moves it (3801..4097 MHz over 30 samples at tt)
+SETTING = {              # (band, DAC code) nearest 4.0 GHz at each corner: the dco bench's
+    "tt": (21, 457),     # band table at codes 0 and 1023 and its 4.0 GHz setting, moved along
+    "slow": (28, 444),   # the band's slope to 4000 MHz
+    "fast": (13, 461)}
+KICK = "PULSE(0 200u 0.1n 10p 10p 50p 1)"   # the ring's start: one pulse into op, out of on
+T_STEP_S = 2e-12         # largest time step
+T_SETTLE_S = 12e-9       # the ring starts in about 3 ns, the c2c self-bias settles in about
+                         # 3 ns time constants after it
+# operating-point guesses of the bias block's and the ring's references (the nominal operating
+# point at tt, those below vcc as offsets from it): without them the operating point failed in
+# two of ten mismatch samples at tt, gmin and source stepping included
+NODESET = {"xbias.pb": (1, -0.86), "xbias.na": (0, 0.66), "xbias.s": (0, 0.01),
+           "xbias.r": (0, 0.06), "ib_dac": (0, 0.82), "ib_div": (0, 0.82), "ib_ta": (0, 0.82),
+           "xdco.qa": (0, 0.77), "xdco.qc": (0, 0.72), "xdco.er": (0, 0.056),
+           "xdco.qb": (1, -1.01), "xdco.qd": (1, -0.96), "xdco.nt": (0, 0.87),
+           "xdco.su": (0, 0.015), "xdiv.tm": (0, 0.56), "xdiv.ts": (0, 0.56)}  # (x vcc, + V)
 MIN_CYCLES = 8           # output cycles the figures must be taken over
 
 
@@ -32,52 +51,37 @@ def t_stop_s(f_in_hz):
     return T_SETTLE_S + (MIN_CYCLES + 4) * 2.0 / f_in_hz
 
 
-def clock_pwl(period_s, edge_s, cm_below_vcc_v, swing_v, sign):
-    """One side of the clock as a repeating PWL that starts at its common mode, mid-edge.
-
-    Starting at the common mode puts the divider's operating point, and so the self-heating of
-    each npn13G2, where the running clock holds it on average; a clock that starts at a rail
-    heats one side of each clock pair and skews I against Q for tens of ns (thermal time
-    constant of npn13G2 Nx=1 about 5 ns). sign = +1 for ckp, -1 for ckn."""
-    cm = f"vcc-{cm_below_vcc_v}"
-    up, down = ("+", "-") if sign > 0 else ("-", "+")
-    hi, lo = f"{{{cm}{up}{swing_v / 2}}}", f"{{{cm}{down}{swing_v / 2}}}"
-    mid = f"{{{cm}}}"
-    h = edge_s / 2
-    pts = [(0, mid), (h, hi), (period_s / 2 - h, hi), (period_s / 2 + h, lo),
-           (period_s - h, lo), (period_s, mid)]
-    return "PWL(" + " ".join(f"{t:.6g} {v}" for t, v in pts) + ") r=0"
-
-
-def deck_text(header, netlist, f_in_hz, cm_below_vcc_v=1.2, swing_v=SWING_V, edge_s=T_EDGE_S):
-    """The bench deck: cells, sources with real impedance, loads, transient and waveforms."""
-    period = 1.0 / f_in_hz
-    return f"""* div bench: divider + both c2c, {f_in_hz / 1e9:g} GHz in through rppd source impedance
+def deck_text(header, netlist, band, code, vdd, vcc):
+    """The bench deck: cells, supplies, the ring's bits and kick, loads, transient and waveforms."""
+    bits = [f"Vb{k} b{k}s 0 {vdd if (band >> k) & 1 else 0}\nRb{k} b{k}s b{k} 1k"
+            for k in range(5)]
+    bits += [f"Vc{k} c{k}s 0 {vdd if (code >> k) & 1 else 0}\nRc{k} c{k}s c{k} 1k"
+             for k in range(10)]
+    return f"""* div bench: divider + both c2c, clocked by the dco at band {band} code {code}
 .include {header}
 .include {netlist}
 .include {spice.STDCELL}
 
-* supplies: the divider, the c2c pair, the bias block and the counter loads each on their own
-* source, so each block's power is read alone
-Vccdiv vccd 0 {{vcc}}
-Vccc2c vccc 0 {{vcc}}
-Vddc2c vddc 0 {{vdd}}
-Vccbias vccb 0 {{vcc}}
-Vddbias vddb 0 {{vdd}}
-Vddload vddl 0 {{vdd}}
+* supplies: the ring (bias, dac, dco), the divider, the c2c pair and the counter loads each on
+* their own source, so each block's power is read alone
+Vccring vccr 0 {vcc}
+Vddring vddr 0 {vdd}
+Vccdiv vccd 0 {vcc}
+Vccc2c vccc 0 {vcc}
+Vddc2c vddc 0 {vdd}
+Vddload vddl 0 {vdd}
 
-* bias block, enabled; ib_dac and ib_ta go into diodes like their consumers'
-Xbias vddb ib_dac ib_div ib_ta vccb vddb 0 bias
-XMLD ib_dac ib_dac 0 0 sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* band and DAC bits, static: the logic's buffer as a source of 1 kohm
+{chr(10).join(bits)}
+
+* the ring as the top wires it; ib_ta ends in a diode like the TA's
+Xbias vddr ib_dac ib_div ib_ta vccr vddr 0 bias
+Xdac c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 ib_dac itail vccr vddr 0 dac
+Xdco ckp ckn b0 b1 b2 b3 b4 itail vccr vddr 0 dco
 XMLT ib_ta ib_ta 0 0 sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-
-* clock: ECL levels, {edge_s * 1e12:g} ps edges, complementary, through 250 ohm of rppd each side
-Vckp sp 0 {clock_pwl(period, edge_s, cm_below_vcc_v, swing_v, +1)}
-Vckn sn 0 {clock_pwl(period, edge_s, cm_below_vcc_v, swing_v, -1)}
-XRSP sp ckp 0 rppd w=1u l=0.69u
-XRSN sn ckn 0 rppd w=1u l=0.69u
 XCWP ckp 0 cparasitic c=5f
 XCWN ckn 0 cparasitic c=5f
+Ikick ckn ckp {KICK}
 
 Xdiv ckp ckn ip in qp qn ib_div vccd 0 div
 XCWI1 ip 0 cparasitic c=5f
@@ -93,23 +97,26 @@ XINVI ckcb ckc vddl 0 sg13g2_inv_2
 XCLQ ckq 0 cparasitic c=10f
 XINVQ ckqb ckq vddl 0 sg13g2_inv_2
 
+{chr(10).join(f".nodeset v({n})={k * vcc + v:.4g}" for n, (k, v) in NODESET.items())}
+
 .control
 set num_threads=1
 option method=trap
-tran 0.5p {t_stop_s(f_in_hz)} 0 1p
+tran {T_STEP_S / 2:g} {t_stop_s(F_IN_HZ):g} 0 {T_STEP_S:g}
 write div.raw v(ckp) v(ckn) v(ip) v(in) v(qp) v(qn) v(ckc) v(ckq) i(vccdiv) i(vccc2c) i(vddc2c)
 .endc
 .end
 """
 
 
-def figures(w, f_in_hz, vcc, vdd):
+def figures(w, vcc, vdd, f_target_hz=F_IN_HZ):
     """The bench's figures from its waveforms, in the order they are printed.
 
-    Edges are the differential zero crossings of ip - in and qp - qn (ckc at vdd/2), from
-    T_SETTLE_S on; I's rising edges bound the whole output cycles that every figure uses.
+    Edges are the differential zero crossings of ckp - ckn, ip - in and qp - qn (ckc at vdd/2),
+    from T_SETTLE_S on; I's rising edges bound the whole output cycles that every figure uses.
     iq_err_deg: worst |360 (q_k - i_k) / T_k - 90| over rising and falling pairs;
-    duty_err_pct: worst |duty - 50 %| of I and Q; power: -mean(V i) of each block's supplies."""
+    duty_err_pct: worst |duty - 50 %| of I and Q; clk_duty_err_pct: the same of the clock over
+    the clock cycles inside I's; power: -mean(V i) of each block's supplies."""
     t = w["time"]
 
     def settled(e):
@@ -119,14 +126,25 @@ def figures(w, f_in_hz, vcc, vdd):
         settled(measure.diff_edges(t, w[p], w[n], d, min_count=MIN_CYCLES + 1, name=nm))
         for p, n, d, nm in (("v(ip)", "v(in)", "rise", "I"), ("v(ip)", "v(in)", "fall", "I"),
                             ("v(qp)", "v(qn)", "rise", "Q"), ("v(qp)", "v(qn)", "fall", "Q")))
+    k_r, k_f = (settled(measure.diff_edges(t, w["v(ckp)"], w["v(ckn)"], d,
+                                           min_count=2 * MIN_CYCLES + 1, name="clock"))
+                for d in ("rise", "fall"))
     c_r, c_f = (settled(measure.edges(t, w["v(ckc)"], vdd / 2, d, min_count=MIN_CYCLES + 1,
                                       name="ckc")) for d in ("rise", "fall"))
     for e, nm in ((i_r, "I"), (q_r, "Q"), (c_r, "ckc")):
         measure.require_edges(e, MIN_CYCLES + 1, nm + " after settling")
+    measure.require_edges(k_r, 2 * MIN_CYCLES + 1, "clock after settling")
     t_out = measure.period_s(i_r, name="I")
     fout_mhz = 1e-6 / t_out
-    if abs(fout_mhz - f_in_hz / 2e6) > 0.01 * f_in_hz / 2e6:
-        raise measure.MeasureError(f"I at {fout_mhz:.1f} MHz, not half of the input: no division")
+    k_in = k_r[(k_r >= i_r[0]) & (k_r <= i_r[-1])]
+    f_in_mhz = 1e-6 * measure.frequency_hz(k_in, name="clock")
+    if abs(fout_mhz - f_in_mhz / 2) > 0.01 * f_in_mhz / 2:
+        raise measure.MeasureError(f"I at {fout_mhz:.1f} MHz, not half of the input "
+                                   f"({f_in_mhz:.1f} MHz): no division")
+    if abs(f_in_mhz - f_target_hz / 1e6) > F_TOL * f_target_hz / 1e6:
+        raise measure.MeasureError(f"the ring runs at {f_in_mhz:.1f} MHz, more than "
+                                   f"{100 * F_TOL:g} % from {f_target_hz / 1e6:.0f} MHz")
+    k_f_in = k_f[(k_f >= k_in[0]) & (k_f <= k_in[-1])]
     p_div = measure.average_power_mw(t, {"vccdiv": (vcc, w["i(vccdiv)"])}, i_r)
     p_c2c = measure.average_power_mw(t, {"vccc2c": (vcc, w["i(vccc2c)"]),
                                          "vddc2c": (vdd, w["i(vddc2c)"])}, i_r)
@@ -142,6 +160,8 @@ def figures(w, f_in_hz, vcc, vdd):
         "power_div_mw": p_div,
         "power_c2c_mw": p_c2c,
         "power_mw": p_div + p_c2c,
+        "f_in_mhz": f_in_mhz,
+        "clk_duty_err_pct": measure.duty_err_pct(measure.duty_pct(k_in, k_f_in, "clock")),
     }
 
 
@@ -151,21 +171,23 @@ def amplitude_v(t, v_diff, i_rise_s):
     return (v_diff[m].max() - v_diff[m].min()) / 2
 
 
-def main(f_in_hz):
+def main():
     """Set up, run, measure, print."""
     corner = spice.corner()
-    run, header, netlist = spice.setup("div", ["bias", "div", "c2c"])
+    vcc, vdd = float(corner["vcc"]), float(corner["vdd"])
+    band, code = SETTING.get(corner["corner"], SETTING["tt"])
+    run, header, netlist = spice.setup("div", ["bias", "dac", "dco", "div", "c2c"])
     deck = run / "div.sp"
-    deck.write_text(deck_text(header.resolve(), netlist.resolve(), f_in_hz))
+    deck.write_text(deck_text(header.resolve(), netlist.resolve(), band, code, vdd, vcc))
     spice.run(deck, run)
     w = spice.read_raw(run / "div.raw")
-    for name, value in figures(w, f_in_hz, float(corner["vcc"]), float(corner["vdd"])).items():
+    for name, value in figures(w, vcc, vdd).items():
         spice.figure(name, value)
 
 
 if __name__ == "__main__":
     try:
-        main(float(sys.argv[1]) * 1e9 if len(sys.argv) > 1 else F_IN_HZ)
+        main()
     except (spice.SimError, measure.MeasureError, OSError, KeyError, ValueError) as exc:
         print(f"div bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
