@@ -564,3 +564,9 @@ Found in the project's own runs
      - top FCW pins drive counter and logic
      - row tdc_top_fcw32_gain (CI); loop bench FCW 32, 35 (outside signoff)
      - met: 9.04 / 8.94 / 9.17
+   * - I/Q from the ring
+     - ring mismatch moves the clock's duty; the divider turns it into spacing error
+     - B
+     - none yet: three duty-loop attempts failed
+     - div bench clocked by the ring, row iq_spacing_mismatch_3sigma (CI)
+     - open: 4.87 deg against 4; pending

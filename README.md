@@ -44,10 +44,10 @@ project's own rows (marked *).
 | dco_fmax | dco.fmax_mhz | >= 4000 | 5766 | 4574 | 7275 | dco bench, schematic | met |
 | dco_band_overlap | dco.overlap_min_pct | >= 20 | 60.0 | 59.9 | 63.3 | dco bench, schematic | met |
 | dco_vce * | dco.vce_margin_v | >= 0 | 0.254 | 0.184 | 0.308 | dco bench, schematic (rating 1.6 V) | met |
-| iq_spacing | div.iq_err_deg | <= 4 | 0.0011 | 0.0013 | 0.0010 | div bench, 4.0 GHz in, schematic | met |
-| iq_duty | div.duty_err_pct | <= 3 | 0.00012 | 0.00007 | 0.00004 | div bench, schematic | met |
-| iq_spacing_mismatch | div.iq_err_deg | <= 4 | worst of 10: 0.47 | | | div bench, 10 samples at tt | met |
-| iq_duty_mismatch | div.duty_err_pct | <= 3 | worst of 10: 0.082 | | | div bench, 10 samples at tt | met |
+| iq_spacing | div.iq_err_deg | <= 4 | 0.038 | 0.073 | 0.021 | div bench, clocked by the ring at 4.0 GHz, schematic | met |
+| iq_duty | div.duty_err_pct | <= 3 | 0.00016 | 0.00021 | 0.00012 | div bench, clocked by the ring, schematic | met |
+| iq_spacing_mismatch | div.iq_err_deg | <= 4 | worst of 10: 3.88; mean + 3 sigma of 30: 4.87 | | | div bench clocked by the ring, mismatch on every device, samples at tt, schematic | unmet: the ten samples pass, the project's row iq_spacing_mismatch_3sigma misses (pending; three attempts recorded) |
+| iq_duty_mismatch | div.duty_err_pct | <= 3 | worst of 10: 0.15 | | | div bench clocked by the ring, 10 samples at tt, schematic | met |
 | counter_count * | counter.count_err_max | <= 0 | 0 (2.0 GHz) | 0 (2.2 GHz) | 0 (3.0 GHz) | counter bench from the start state that ran backwards, schematic | met; ten mismatch samples 0 outside signoff |
 | counter_clear * | counter.clear_high_bits | <= 0 | 0 | 0 | 0 | counter bench, schematic | met |
 | ta_inl | ta.inl_lsb (signoff/ta.toml) | <= 0.75 | 0.865 (1600), 0.994 (2000) | 1.025, 1.151 | 0.710, 0.825 | ta bench: the TA alone, extracted, TIN swept over one counter period from the seam, 1600 / 2000 MHz | open: met at fast 1600 MHz only; a steep stretch over the first 1..2 LSB past the seam (three attempts recorded) |
@@ -73,7 +73,7 @@ project's own rows (marked *).
 
 Other figures of the same runs (schematic): K_D 0.413 / 0.297 / 0.542 MHz a code (dco bench) at
 tt / slow / fast; dco start-up at DAC 0 2.42 / 3.39 / 1.65 ns; dco + dac power 16.9 / 18.8 /
-16.1 mW; divider and both c2c 5.7 / 5.7 / 6.3 mW; the whole IP in the transistor run 26.3 / 27.7 / 26.4 mW (loop bench, over its cycles in lock, both supplies, TA extracted); counter 2.5 / 2.4 / 4.2 mW at its bench's
+16.1 mW; divider and both c2c 5.7 / 5.8 / 6.3 mW (div bench, clocked by the ring); the whole IP in the transistor run 26.3 / 27.7 / 26.4 mW (loop bench, over its cycles in lock, both supplies, TA extracted); counter 2.5 / 2.4 / 4.2 mW at its bench's
 clock (over the architecture's 2 mW budget: every count flop is now clocked each cycle); the
 DAC span of the channel bands 10.9 / 8.0 / 14.4 % against an estimated need of 9.8 / 11.9 /
 8.5 %; cnt_r setup 4.8 / 4.7 / 4.8 ns and hold 5.2 / 5.3 / 5.1 ns around CKR (DR5 asks 7 ns of

@@ -15,7 +15,7 @@ starts for the bench's rows.
 | bench | runs | what one run simulates | MOS devices | measured | minutes a run | in CI |
 |---|---|---|---|---|---|---|
 | dco | 3 | start-up, then ~70 points (32 bands at codes 0 and 1023, the channel bands' span, K_D, drift, V_CE), 50 steps a DCO cycle at each corner's own period | ~150 (bias, dac, dco, div, 2 c2c; ~60 HBT) | 17.3 s a point (tt), 22.7 (slow), 19.2 (fast) in CI | 20..27 | yes |
-| div | 13 (3 corners + 10 samples) | 18 ns at 4.0 GHz in | ~110 | about 1 minute | 1..2 | yes |
+| div | 33 (3 corners + 30 samples at tt, the locked row's ten among them) | an operating point, then 18 ns of the ring (bias, dac, dco) clocking the divider at 4.0 GHz | ~150 | 31 runs at tt in 285 s wall and 35 CPU-minutes on eight cores (signoff sim) | about 1.1 CPU-minutes | yes |
 | counter | 3 | six reference cycles at the corner's fastest counter clock (tt 2.0, slow 2.2, fast 3.0 GHz) and a clear | 736 | 311 s (tt), 293 (slow), 400 (fast) | 5..7 | yes |
 | counter, ten mismatch samples | 10 | as above at tt | 736 | 270..346 s each | 5..6 | no: 50 CPU-minutes; the nominal runs and the 128-state walk read the same count, though not under mismatch (pending `counter_count_mismatch_ci`) |
 | tdc | 19 (3 corners x 1600, 1650 and 2000 MHz + 10 samples at 1600) | a lead-in deck (operating point, one reference cycle, 10 ns) and twelve decks of one residue each, started from its end state and stopped when CKT rises (3.2..9 ns each; four at trim 16, eight at the judged trim), three side by side | ~900 (bias, counter 736, residue, ta) | outside signoff with five to seven other ngspice processes on the cores: 241 s wall and 372 s of CPU (tt, 1600 MHz), 265 s wall (fast, 2000 MHz); lead-in deck 52..117 s, a residue's deck 15..43 s | 4..4.5 (6..7 CPU-minutes) | yes |
