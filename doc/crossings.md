@@ -26,7 +26,7 @@ vdd 1.26 V, vcc 2.625 V, res/cap/hbt bcs. The crossings take them apart:
 | blocks | shortest bench | rows that judge it |
 |---|---|---|
 | bias, dac, dco | dco bench (benches/dco.py) | dco_fmin <= 3200 MHz, dco_fmax >= 4000 MHz, dco_band_overlap >= 20 %, dco_vce >= 0 V (project row) |
-| div, c2c | div bench (benches/div.py), 4.0 GHz in | iq_spacing <= 4 deg, iq_duty <= 3 % |
+| div, c2c | div bench (benches/div.py), 4.0 GHz in (the run below: ideal source) | iq_spacing <= 4 deg, iq_duty <= 3 % |
 | counter | counter bench (benches/counter_check.py) | counter_count <= 0 counts, counter_clear <= 0 flops |
 | residue, ta | residue and TA bench (benches/ta_pedestal.py, the design review's R4 run), 1600 MHz, trim 8, half the pedestal's step cancelled | no locked row: judged against the design review's R4 (drop of v(C_A) on its line to 2 %, TIN's edges <= 20 ps, pedestal 80..100 ps) and against the corners' runs (failure note "residue and ta: the R4 run misses TIN's edges, the pedestal's spread and the 2 % line") |
 | ta | ta bench (benches/ta.py), the TA alone on its extracted layout, 1600 MHz, trim 8 | ta_inl <= 0.75 LSB |
@@ -147,6 +147,11 @@ estimated DAC span margin is negative (the R5 estimate; failure note "dco: the D
 figures without a locked row.
 
 ### div bench (div, c2c), 4.0 GHz in
+
+These runs are of the div bench as it was then: the divider clocked by an ideal differential
+source of exactly 50 % duty through 250 ohm. The bench now clocks the divider from the ring,
+with the band and DAC code nearest 4.0 GHz set only for the three locked corners; the
+crossings were not run again with it.
 
 | figure | limit | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|---|
