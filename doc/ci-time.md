@@ -183,3 +183,11 @@ step. A slower machine is the likely cause, as between those two runs; it was no
 this step's decks alone. Over R9's 75 minutes by 18, under CI's 120; the cuts above stand
 (pending `ci_time`).
 
+The step that clocks the divider from the ring (`.ci/run` in a clean clone of 059c007, empty
+HOME, the machine otherwise idle): exit 0, 83 minutes, 568 CPU-minutes; `signoff run`'s spec
+group 4293 s, its fault check 397 s (both faults caught); SIGNOFF OPEN on both
+configurations. The div bench now runs 33 times (30 samples at tt, the locked row's ten among
+them, and the three corners), each an operating point and 18 ns of the ring, bias, DAC,
+divider and both c2c: about 1.1 CPU-minutes a run, some 36 CPU-minutes in all. Over R9's 75
+minutes by 8, under CI's 120 (pending `ci_time`).
+
