@@ -46,7 +46,7 @@ project's own rows (marked *).
 | dco_vce * | dco.vce_margin_v | >= 0 | 0.254 | 0.184 | 0.308 | dco bench, schematic (rating 1.6 V) | met |
 | iq_spacing | div.iq_err_deg | <= 4 | 0.038 | 0.073 | 0.021 | div bench, clocked by the ring at 4.0 GHz, schematic | met |
 | iq_duty | div.duty_err_pct | <= 3 | 0.00016 | 0.00021 | 0.00012 | div bench, clocked by the ring, schematic | met |
-| iq_spacing_mismatch | div.iq_err_deg | <= 4 | worst of 10: 3.88; mean + 3 sigma of 30: 4.87 | | | div bench clocked by the ring, mismatch on every device, samples at tt, schematic | unmet: the ten samples pass, the project's row iq_spacing_mismatch_3sigma misses (pending; three attempts recorded) |
+| iq_spacing_mismatch | div.iq_err_deg | <= 4 | worst of 10: 3.88; mean + 3 sigma of 30: 4.87 | | | div bench clocked by the ring, mismatch on every device, samples at tt, schematic (CI run); the ring at 3801..4097 MHz across the samples, its band and code not retuned a sample | unmet: the ten samples pass, the project's row iq_spacing_mismatch_3sigma misses (pending; three attempts recorded) |
 | iq_duty_mismatch | div.duty_err_pct | <= 3 | worst of 10: 0.15 | | | div bench clocked by the ring, 10 samples at tt, schematic | met |
 | counter_count * | counter.count_err_max | <= 0 | 0 (2.0 GHz) | 0 (2.2 GHz) | 0 (3.0 GHz) | counter bench from the start state that ran backwards, schematic | met; ten mismatch samples 0 outside signoff |
 | counter_clear * | counter.clear_high_bits | <= 0 | 0 | 0 | 0 | counter bench, schematic | met |
